@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by hand calculation
+and without simulation. Each finding below is a case that breaks the plan, with the fix that the
+design now carries and the test or run that covers it. A finding whose covering test does not
+exist yet says so, and its part stands in signoff/pending until it does.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Fast corner, long channel. The strobe's mean at the pad follows the termination down to
+       115 mV while a supply-ratiometric VREF rises to 131 mV, and a 24 mV receiver offset adds
+       to it. The 40 mV error moves each strobe edge about 34 ps in opposite directions, so the
+       even and odd sampling points sit 68 ps apart in a 60 ps eye and the VREF search finds no
+       window.
+     - serious
+     - Training starts with strobe centring: the DQS VREF code is swept both ways to where words
+       stop arriving and the midpoint is kept.
+     - Logic case with a 40 mV strobe offset and the lane at the fast corner. The logic is not
+       built yet. The lane runs at ff in CI with codes from its own block runs.
+   * - DR2
+     - One DQS VREF code moves the even-odd difference by 3.4 to 3.8 ps, wider than the old
+       stop band of one deskew step, and the trim had no bound, so it could oscillate.
+     - serious
+     - A bounded sweep of a few codes keeps the code with the smallest difference and raises a
+       flag above 4 ps.
+     - Logic case whose offset falls between codes. Not built yet.
+   * - DR3
+     - At the fast corner a quarter-UI step is about 17 ps, so four settings leave a 50 ps gap,
+       and the fixed strobe delay spreads by about 54 ps over corners.
+     - serious
+     - delay_quarter has q[2:0] (eight settings, over one UI at every corner) and the deskew
+       covers half the largest step plus 10 ps of skew either way.
+     - bench/strobe_tb.sp prints the eight settings' delays and bench/deskew.sp the deskew step
+       and range. The lane runs at every corner.
+   * - DR4
+     - With a fixed strobe delay near 90 ps the rising edge samples bit 1 at one corner and bit
+       2 at another, and the self-synchronising checker accepts every rotation of the word.
+     - serious
+     - A word-alignment step with the DRAM's read-calibration burst sets a bit slip of 0 to 15
+       in rd_deser.
+     - Logic case with data one UI late (not built yet). The lane's bit recovery already finds
+       and prints the offset of the received run (first_bit).
+   * - DR5
+     - A BL16 burst is two periods of the word clock, so the last group of four bits is never
+       retimed once the gate closes.
+     - serious
+     - demux4 stores each bit within the strobe cycle that sampled it, and the bench DRAM stops
+       DQS after a postamble of one cycle.
+     - The lane bench reads the last bits of the last burst after DQS has stopped and counts
+       them in lane.bits.
+   * - DR6
+     - One self-synchronising checker repeats an error at bit m at m+6 and m+7, so each phase's
+       errors leak into the other's count and the duty trim sees nothing.
+     - serious
+     - Separate checkers on the even and odd streams of each bit, which works because every
+       second bit of PRBS7 is PRBS7 again.
+     - Logic case with a known duty error. Not built yet.
+   * - DR7
+     - The all-zero sequence satisfies the PRBS7 recurrence, so DAC codes above the pad's high
+       level and an undriven DQ pass.
+     - serious
+     - A dwell also fails when its words hold too small a share of ones.
+     - Logic cases with DQ absent and on the long channel at the fast corner. Not built yet.
+   * - DR8
+     - Codes trained on sixteen seeded model bits carry skews and offsets that the one-bit
+       transistor lane does not have.
+     - serious
+     - The model bit whose codes go to the lane carries exactly the lane's own impairments.
+     - The lane prints how far its codes sit from its own eye centre once the model exists.
+       Until then the lane takes codes from its own block runs.
+   * - DR9
+     - A pad-to-sampler gain of 4 carried by the Cherry-Hooper stages clips them at about 37 mV
+       at the pad, so the long-mode zero acts on a clipped signal and the model credits an eye
+       that the transistors cannot show.
+     - serious
+     - The Cherry-Hooper stages stay linear with a gain near 1.5, and the output buffer carries
+       a gain near 3 with the zero and the limiting.
+     - bench/rx_ac.sp (peaking in both modes and DC gain). The offset bench and the agreement
+       rows are not built yet.
+   * - DR10
+     - ``open`` reaches the divider 70 to 290 ps ahead of its delayed clock, so for some codes
+       the reset is released inside the flops' recovery window.
+     - minor
+     - strobe_div resynchronises ``open`` on the delayed strobe.
+     - The lane at every corner, with the bits compared in order.
+   * - DR11
+     - A 7 mV residual threshold at 2 mV/ps costs 7 ps of eye width that the timing budget left
+       out.
+     - minor
+     - A budget line for the residual threshold and the bounded trim. The margin left is 27 ps.
+     - The model's margin row. Not built yet.
+   * - DR12
+     - A time-out counter that never expires would hang the strobe-absent case until the
+       bench's own limit, and a fault in the routed block would rerun the flow.
+     - minor
+     - Each logic case has its own cycle bound, and the layout fault damages the routed
+       database that make builds.
+     - The faults check. Not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - One isolated BL16 read at typical. The strobe path is at least 90 ps, so the first eye
+       centre it reaches is at 150 ps and the word spans strobe cycles 1 to 9 of the ten sent.
+       Counted from either end, one group of four falls outside the divider's two word periods,
+       and at the slow corner training may pick a delay where no strobe edge samples bit 0.
+       Back-to-back PRBS training and the lane run never need a burst's end bits.
+     - serious
+     - Framing is defined per burst: the divider's start phase, a half-word reset on ``open``,
+       and a FIFO write by the postamble edge. Training is restricted to delays that the
+       preamble covers.
+     - Single-read logic cases. The logic is not built yet, so the rule stands in the pending
+       rows of rd_deser, rd_fifo and the training sequencer.
+   * - RV2
+     - Fast corner. A 50 ps deskew range inside a 70 ps usable eye finds only one eye edge, so
+       step 2 keeps a point 14 ps off centre, and a centred bit whose even and odd edges are
+       12 ps apart passes at every code, so step 3 sees no difference and never flags.
+     - serious
+     - The sweep must find both eye edges, by sweeping quarter-UI and deskew codes together or
+       by a deskew range wider than the eye. A window that touches the end of a sweep is
+       unresolved and never taken as centred.
+     - Logic cases for steps 2 and 3 at the fast corner's delays. Not built yet. The rule
+       stands in the sequencer's pending row.
+   * - RV3
+     - Each demux output changes in the strobe cycle that sampled its bit, so the eight outputs
+       belong to one group for only about 100 ps of each 800 ps word period. A capture on one
+       div4 edge that comes 100 ps late mixes two groups.
+     - serious
+     - The lane's bit recovery reads each slot in the middle of its own hold window. rd_deser
+       must capture slots 0-1 and 2-3 on opposite div4 edges, and the flow must constrain its
+       inputs with each demux output's earliest and latest change against div4, measured at
+       every corner.
+     - The lane bench (bit recovery). rd_deser and the flow are not built yet, and the rule
+       stands in their pending rows.
+   * - RV4
+     - Two reads issued two controller clocks apart leave DQS quiet for 1.2 ns, but gate_en
+       cannot be low for less than 1.6 ns. Dropping it cuts off a postamble or preamble, and
+       holding it leaves the divider counting ten cycles between burst starts, so the second
+       word is framed four bits off its trained slip.
+     - serious
+     - Each burst's framing ends from a count of strobe cycles and is re-armed while DQS is low,
+       independently of gate_en's clock grid.
+     - Logic cases with gaps of one and two clocks. Not built yet. The rule stands in the
+       pending rows of rl_gate and strobe_div framing.

@@ -1,0 +1,48 @@
+* strongarm sampler with sr latch
+.subckt sampler inp inn clk q qb vdd vss
+
+* input pair and tail
+Ntail tail clk vss vss nmos_lvt nfin=20 $ peak tail near 0.4 mA, pulls tail low within 10 ps
+Ninp xp inp tail vss nmos_lvt nfin=16 $ first cut, about 1 fF per side, gm/id near 8 at the 0.45 V input
+Ninn xn inn tail vss nmos_lvt nfin=16 $ matched to Ninp
+
+* regenerative pair
+Nlatp outm outp xp vss nmos_lvt nfin=8 $ half the input pair, regeneration tau near 5 ps
+Nlatn outp outm xn vss nmos_lvt nfin=8 $ matched to Nlatp
+Nloadm outm outp vdd vdd pmos_lvt nfin=6 $ restores the losing side to vdd
+Nloadp outp outm vdd vdd pmos_lvt nfin=6 $ matched to Nloadm
+
+* reset
+Nrstm outm clk vdd vdd pmos_lvt nfin=4 $ output reset within 40 ps at ss
+Nrstp outp clk vdd vdd pmos_lvt nfin=4 $ matched to Nrstm
+Nrsxp xp clk vdd vdd pmos_lvt nfin=2 $ clears residue on the pair drains
+Nrsxn xn clk vdd vdd pmos_lvt nfin=2 $ matched to Nrsxp
+
+* output buffers
+Nbufmp setm outm vdd vdd pmos_lvt nfin=2 $ isolates outm from the sr latch state
+Nbufmn setm outm vss vss nmos_lvt nfin=2 $ as Nbufmp
+Nbufpp reset outp vdd vdd pmos_lvt nfin=2 $ matched to Nbufmp
+Nbufpn reset outp vss vss nmos_lvt nfin=2 $ matched to Nbufmn
+
+* sr latch, setm rises when inp is above inn
+Nqup1 q1 reset vdd vdd pmos_lvt nfin=4 $ nor stack, drives the demux data line
+Nqup2 q qb q1 vdd pmos_lvt nfin=4 $ as Nqup1
+Nqdn1 q reset vss vss nmos_lvt nfin=2 $ half the pmos stack
+Nqdn2 q qb vss vss nmos_lvt nfin=2 $ as Nqdn1
+Nqbup1 qb1 setm vdd vdd pmos_lvt nfin=4 $ mirror of the q side
+Nqbup2 qb q qb1 vdd pmos_lvt nfin=4 $ as Nqbup1
+Nqbdn1 qb setm vss vss nmos_lvt nfin=2 $ as Nqdn1
+Nqbdn2 qb q vss vss nmos_lvt nfin=2 $ as Nqdn1
+
+Cw_tail tail vss {cwire*cap_scale}
+Cw_xp xp vss {cwire*cap_scale}
+Cw_xn xn vss {cwire*cap_scale}
+Cw_outm outm vss {cwire*cap_scale}
+Cw_outp outp vss {cwire*cap_scale}
+Cw_setm setm vss {cwire*cap_scale}
+Cw_reset reset vss {cwire*cap_scale}
+Cw_q1 q1 vss {cwire*cap_scale}
+Cw_qb1 qb1 vss {cwire*cap_scale}
+Cw_q q vss {cwire*cap_scale}
+Cw_qb qb vss {cwire*cap_scale}
+.ends sampler

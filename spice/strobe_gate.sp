@@ -1,0 +1,74 @@
+.subckt strobe_gate inp inn gate_en clk open vdd vss
+
+* true side amplifier
+Nta tail_a vdd vss vss nmos_lvt nfin=3 $ gate at vdd, about 60 uA at typical
+Nia mirror_a inp tail_a vss nmos_slvt nfin=4 $ gm/id near 10 at 30 uA, 1 fF on the receiver
+Nja amp_a inn tail_a vss nmos_slvt nfin=4 $ matches nia
+Npma mirror_a mirror_a vdd vdd pmos_slvt nfin=3 $ diode, holds the pair drains near 0.4 V
+Npoa amp_a mirror_a vdd vdd pmos_slvt nfin=3 $ mirrors npma
+
+* complement side amplifier
+Ntb tail_b vdd vss vss nmos_lvt nfin=3 $ as nta
+Nib mirror_b inn tail_b vss nmos_slvt nfin=4 $ as nia
+Njb amp_b inp tail_b vss nmos_slvt nfin=4 $ as nja
+Npmb mirror_b mirror_b vdd vdd pmos_slvt nfin=3 $ as npma
+Npob amp_b mirror_b vdd vdd pmos_slvt nfin=3 $ as npoa
+
+* restoring inverters and crossing trim
+Nra strobe_n amp_a vss vss nmos_slvt nfin=2 $ threshold near the amplifier mid-swing
+Npra strobe_n amp_a vdd vdd pmos_slvt nfin=2 $ as nra
+Nrb strobe_p amp_b vss vss nmos_slvt nfin=2 $ as nra
+Nprb strobe_p amp_b vdd vdd pmos_slvt nfin=2 $ as nra
+Nxa strobe_n strobe_p vss vss nmos_slvt nfin=1 $ weak, pulls the crossing to mid-rail
+Npxa strobe_n strobe_p vdd vdd pmos_slvt nfin=1 $ as nxa
+Nxb strobe_p strobe_n vss vss nmos_slvt nfin=1 $ as nxa
+Npxb strobe_p strobe_n vdd vdd pmos_slvt nfin=1 $ as nxa
+
+* enable latch, transparent while the strobe is low
+Nei enable_n gate_en vss vss nmos_lvt nfin=1 $ static input, minimum size
+Npei enable_n gate_en vdd vdd pmos_lvt nfin=1 $ as nei
+Nli shut strobe_n enable_n vss nmos_slvt nfin=2 $ pass gate, on while strobe_n is high
+Npli shut strobe_p enable_n vdd pmos_slvt nfin=2 $ as nli
+Nlf held open_fb vss vss nmos_slvt nfin=2 $ feedback inverter
+Nplf held open_fb vdd vdd pmos_slvt nfin=2 $ as nlf
+Nlh shut strobe_p held vss nmos_slvt nfin=2 $ hold pass gate, on while the strobe is high
+Nplh shut strobe_n held vdd pmos_slvt nfin=2 $ as nlh
+Nlo open_fb shut vss vss nmos_slvt nfin=2 $ latch loop
+Nplo open_fb shut vdd vdd pmos_slvt nfin=2 $ as nlo
+Noo open shut vss vss nmos_lvt nfin=2 $ drives the divider input
+Npoo open shut vdd vdd pmos_lvt nfin=2 $ as noo
+
+* late strobe for the gate, three inverters after the latch clock
+Nd1 late1 strobe_p vss vss nmos_slvt nfin=2 $ delay past the latch closing
+Npd1 late1 strobe_p vdd vdd pmos_slvt nfin=2 $ as nd1
+Nd2 late2 late1 vss vss nmos_slvt nfin=2 $ as nd1
+Npd2 late2 late1 vdd vdd pmos_slvt nfin=2 $ as nd1
+Nd3 late3 late2 vss vss nmos_slvt nfin=2 $ as nd1
+Npd3 late3 late2 vdd vdd pmos_slvt nfin=2 $ as nd1
+
+* clk is high only with the strobe high and the latch open
+Ng1 clk late3 vss vss nmos_slvt nfin=2 $ nor, drives the 2-fin quarter chain input
+Ng2 clk shut vss vss nmos_slvt nfin=2 $ as ng1
+Npg1 gate_mid late3 vdd vdd pmos_slvt nfin=4 $ series pair, twice the nmos for equal edges
+Npg2 clk shut gate_mid vdd pmos_slvt nfin=4 $ as npg1
+
+* wire loads
+Cw_tail_a tail_a vss {cwire*cap_scale}
+Cw_mirror_a mirror_a vss {cwire*cap_scale}
+Cw_amp_a amp_a vss {cwire*cap_scale}
+Cw_tail_b tail_b vss {cwire*cap_scale}
+Cw_mirror_b mirror_b vss {cwire*cap_scale}
+Cw_amp_b amp_b vss {cwire*cap_scale}
+Cw_strobe_n strobe_n vss {cwire*cap_scale}
+Cw_strobe_p strobe_p vss {cwire*cap_scale}
+Cw_enable_n enable_n vss {cwire*cap_scale}
+Cw_shut shut vss {cwire*cap_scale}
+Cw_held held vss {cwire*cap_scale}
+Cw_open_fb open_fb vss {cwire*cap_scale}
+Cw_late1 late1 vss {cwire*cap_scale}
+Cw_late2 late2 vss {cwire*cap_scale}
+Cw_late3 late3 vss {cwire*cap_scale}
+Cw_gate_mid gate_mid vss {cwire*cap_scale}
+Cw_clk clk vss {cwire*cap_scale}
+Cw_open open vss {cwire*cap_scale}
+.ends strobe_gate
