@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/galena.toml
 
-.PHONY: all tables lane channel test check clean
+.PHONY: all tables lane channel test check clean plots
 
 all: build/bin/galena-meas
 
@@ -30,3 +30,8 @@ check: all
 
 clean:
 	rm -rf build
+
+# plots from the last `make lane` and `make channel` runs
+plots:
+	$(PYTHON) bench/plot_eye.py --csv build/signoff/galena.sim.lane/spec/lane/tt/lane_eye.csv \
+		--out doc/lane_eye_tt.png --title "DQ receiver output, long channel, long mode, tt (transistors)"

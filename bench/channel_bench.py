@@ -21,23 +21,22 @@ TRAN = "0.5p 3n 0 0.5p"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 
 
-def terminated(name, kind, drive, src, far):
-    """A coupled channel with one near port driven and every other port in 40 ohm."""
+def terminated(name, kind, driven, source):
+    """A coupled channel with one near port driven and every other port in 40 ohm.
+
+    The driving source is {name}_src and the victim's far end is {name}_far.
+    """
     near = {line: f"{name}_near_{line}" for line in channel.LINES}
-    ends = {line: f"{name}_far_{line}" for line in channel.LINES}
-    ends["dq"] = far
-    out = [f"V{name} {src} 0 {drive}", f"R{name}_src {src} {near[drive_line(name)]} {PORT}"]
+    far = {line: f"{name}_far_{line}" for line in channel.LINES}
+    far["dq"] = f"{name}_far"
+    out = [f"V{name} {name}_src 0 {source}", f"R{name}_src {name}_src {near[driven]} {PORT}"]
     for line in channel.LINES:
-        if line != drive_line(name):
+        if line != driven:
             out.append(f"R{name}_near_{line} {near[line]} 0 {PORT}")
-        out.append(f"R{name}_far_{line} {ends[line]} 0 {PORT}")
-    ports = [near[line] for line in channel.LINES] + [ends[line] for line in channel.LINES]
+        out.append(f"R{name}_far_{line} {far[line]} 0 {PORT}")
+    ports = [near[line] for line in channel.LINES] + [far[line] for line in channel.LINES]
     out.append(f"X{name} {' '.join(ports)} 0 channel_{kind}")
     return out
-
-
-def drive_line(name):
-    return {"fext1": "n1", "fext2": "n2"}.get(name, "dq")
 
 
 def ac_deck(folder):
@@ -45,10 +44,10 @@ def ac_deck(folder):
         "channel ac",
         ".options klu",
         f".include {folder / 'channels.sp'}",
-        *terminated("long", "long", "dc 0 ac 1", "long_src", "long_far"),
-        *terminated("short", "short", "dc 0 ac 1", "short_src", "short_far"),
-        *terminated("fext1", "long", "dc 0 ac 1", "fext1_src", "fext1_far"),
-        *terminated("fext2", "long", "dc 0 ac 1", "fext2_src", "fext2_far"),
+        *terminated("long", "long", "dq", "dc 0 ac 1"),
+        *terminated("short", "short", "dq", "dc 0 ac 1"),
+        *terminated("fext1", "long", "n1", "dc 0 ac 1"),
+        *terminated("fext2", "long", "n2", "dc 0 ac 1"),
     ]
 
     # single lines for the strobe, logged beside the coupled ones
@@ -83,10 +82,10 @@ def ac_deck(folder):
 def tran_deck(folder):
     body = [
         "channel pulse",
-        ".options klu",
+        ".options klu noinit",
         f".include {folder / 'channels.sp'}",
-        *terminated("long", "long", PULSE, "long_src", "long_far"),
-        *terminated("short", "short", PULSE, "short_src", "short_far"),
+        *terminated("long", "long", "dq", PULSE),
+        *terminated("short", "short", "dq", PULSE),
         ".control",
         "set filetype=binary",
         f"tran {TRAN}",

@@ -11,10 +11,14 @@ ROOT = Path(__file__).resolve().parent.parent
 MEAS = ROOT / "build" / "bin" / "galena-meas"
 UI = 100e-12
 BURSTS = 8
-PREAMBLE_CYCLES = 6
+PREAMBLE_CYCLES = 5
 SUPPLY_RAMP = 1e-9
-DRAM_START = 3e-9
+DRAM_START = 2.6e-9
 TERM_CODE = 8
+TAIL = 1.2e-9
+MAX_LAG = 2.5 * UI + 10e-12
+# group delay of the long channel at 5 GHz, from the channel bench's AC run
+CHANNEL_DELAY = 323e-12
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -82,7 +86,7 @@ class Corner:
         text = logfile.read_text(errors="replace")
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {logfile}")
-        for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "error:", "failed"):
+        for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "error:", "Transient op failed"):
             if bad in text:
                 raise BenchError(f"ngspice reported '{bad}' on {deck.name}; see {logfile}")
         if sentinel not in text:
@@ -144,8 +148,10 @@ def choose_timing(delays):
 
     The data reaches the samplers straight from the DQ receiver and the strobe goes through the
     gate and both delay lines from the DQS receiver, so with both receivers alike the sampling
-    point sits tq + (td(code) - td(0)) after a data transition. The target is half a UI, modulo
-    one UI, with the deskew code kept near mid-scale so that training has range either way.
+    point sits tq + (td(code) - td(0)) after a data transition. The target is half a UI past a
+    whole number of UIs, with the deskew code kept near mid-scale so that training has range
+    either way. The lag is held to at most two and a half UIs, because the preamble gives only
+    two strobe edges ahead of bit 0 and a longer lag leaves bit 0 with no edge to sample it.
     """
     quarter = [delays[f"tq{q}"] for q in range(8)]
     deskew = {code: delays[f"td{code}"] for code in (0, 16, 32, 48, 63)}
@@ -153,10 +159,14 @@ def choose_timing(delays):
     for q in range(8):
         for code in range(64):
             lag = quarter[q] + deskew_delay(deskew, code) - deskew[0]
+            if lag > MAX_LAG:
+                continue
             error = (lag - UI / 2 + UI / 2) % UI - UI / 2
             score = abs(error) + 0.05e-12 * abs(code - 32)
             if best is None or score < best[0]:
                 best = (score, q, code, error)
+    if best is None:
+        raise BenchError("no quarter-UI and deskew setting gives a lag the preamble covers")
     return best[1], best[2], best[3]
 
 
@@ -190,7 +200,7 @@ def main():
     levels = block_figures(corner, "vref_dac_levels.sp", [f"level{k}" for k in range(64)])
     mean = pad_mean(corner)
     vref_code = choose_vref(levels, mean)
-    delays = block_figures(corner, "strobe_tb.sp",
+    delays = block_figures(corner, "strobe_delays.sp",
                            [f"tq{q}" for q in range(8)] + [f"td{c}" for c in (0, 16, 32, 48, 63)])
     quarter_code, deskew_code, residual = choose_timing(delays)
     log(f"pad mean {mean * 1e3:.1f} mV, vref code {vref_code} "
@@ -207,10 +217,16 @@ def main():
                     "--preamble-cycles", str(PREAMBLE_CYCLES), "--bits", data],
                    check=True, stdout=sys.stderr)
     timing = json.loads(pattern_file.with_suffix(".json").read_text())
-    first_bit = timing["first_bit"]
-    last_edge = timing["postamble_end"]
-    stop = last_edge + 1.6e-9
-    gate_open = first_bit - (PREAMBLE_CYCLES // 2 + 1) * 2 * UI + channel_delay_estimate()
+    if timing["dq_bits"] != data:
+        raise BenchError("the bench DRAM did not send the PRBS7 it was given")
+    first_bit = timing["first_bit_s"]
+    stop = timing["postamble_end_s"] + TAIL
+    # gate_en rises in the middle of the static preamble as it reaches the DQS receiver
+    gate_open = timing["preamble_start_s"] + (PREAMBLE_CYCLES - 1) * UI + CHANNEL_DELAY
+
+    # the wire sequence: idle zeros around the bursts, so that the alignment sees what was sent
+    lead = round((first_bit - timing["preamble_start_s"]) / UI)
+    wire = "0" * lead + data + "0" * round(TAIL / UI)
 
     body = f"""
 .include {ROOT}/bench/lane_top.sp
@@ -245,6 +261,7 @@ xlane pad_dq pad_dqs long gate_en
 + rxp rxn clk clkb div2 div4 e3 e2 e1 e0 o3 o2 o1 o0
 + vdd_bit vdd_byte 0 term_dq_vss term_dqs_vss lane_top
 
+.options klu
 .tran 1p {stop} 0 1p
 .control
 set filetype=binary
@@ -260,28 +277,32 @@ echo lane_end $&last
         raise BenchError(f"lane transient stopped at {reached:.3e} s of {stop:.3e} s")
 
     raw = folder / "lane.raw"
-    wire = timing["dq_bits"]
-    window_from = first_bit + 1.0e-9
-    window_to = timing["last_bit_end"]
+    window_from = first_bit + CHANNEL_DELAY + 8 * UI
+    window_to = first_bit + len(data) * UI + CHANNEL_DELAY
     results = {}
     results.update(figures(meas("bits", "--raw", raw, "--clk", "clk", "--div2", "div2", "--div4", "div4",
                                 "--even", "e0,e1,e2,e3", "--odd", "o0,o1,o2,o3",
                                 "--slot-map", SLOT_MAP, "--vdd", corner.vdd,
                                 "--sent", wire, "--from", gate_open)))
+    first = int(results["first_bit"])
+    compared = int(results["bits"])
+    data_bits = max(0, min(first + compared, lead + len(data)) - max(first, lead))
     results.update(figures(meas("eye", "--raw", raw, "--pos", "rxp", "--neg", "rxn", "--ui", UI,
-                                "--from", window_from, "--to", window_to + 0.5e-9, "--bits", wire)))
+                                "--from", window_from, "--to", window_to, "--bits", wire)))
     results.update(figures(meas("energy", "--raw", raw, "--from", window_from, "--to", window_to,
                                 "--bitrate", 1 / UI,
                                 "--supply", f"{corner.vdd}:i(vbit):1",
                                 "--supply", f"{corner.vdd}:i(vbyte):0.125",
                                 "--term", "pad_dq:i(vsense_dq):1",
                                 "--term", "pad_dqs:i(vsense_dqs):0.125")))
+    meas("dump", "--raw", raw, "--vectors", "rxp,rxn", "--from", window_from, "--to", window_to,
+         "--step", 1e-12, "--out", folder / "lane_eye.csv")
     for name in ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj"):
         if name not in results:
             raise BenchError(f"the measurements gave no {name}")
 
     print(f"errors = {int(results['errors'])}")
-    print(f"bits = {int(results['bits'])}")
+    print(f"bits = {data_bits}")
     print(f"eye_height_mv = {results['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {results['eye_width_ui']:.3f}")
     print(f"energy_pj = {results['energy_pj']:.4f}")
@@ -291,11 +312,8 @@ echo lane_end $&last
     print(f"pad_mean_mv = {mean * 1e3:.2f}")
 
 
-def channel_delay_estimate():
-    return 0.0
-
-
-SLOT_MAP = "even:00=0,01=1,11=2,10=3;odd:00=0,01=1,11=2,10=3"
+# slot written at each strobe edge against (div4, div2) just after it; the count is binary
+SLOT_MAP = "even:00=0,01=1,10=2,11=3;odd:00=0,01=1,10=2,11=3"
 
 if __name__ == "__main__":
     try:

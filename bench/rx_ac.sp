@@ -3,9 +3,7 @@ rx_ac: receiver response at 5 GHz over DC, short and long mode
 .include ../spice/rx.sp
 .include ../spice/rx_bias.sp
 
-.temp 25
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
-.option num_threads=1
 
 Vsupply vdd 0 {vdd}
 Vpad inp 0 dc 0.125 ac 1

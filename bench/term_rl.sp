@@ -1,7 +1,6 @@
 term_rl return loss at code 8
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/term.sp
-.temp 25
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
 
 vsupply vdd 0 {vdd}

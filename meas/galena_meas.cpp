@@ -10,6 +10,7 @@
 #include "channel.hpp"
 #endif
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -264,6 +265,49 @@ int run_probe(int argc, char** argv)
     return 0;
 }
 
+// vectors resampled on a uniform grid, as CSV for the plots
+int run_dump(int argc, char** argv)
+{
+    Options options(argc, argv, {"raw", "vectors", "from", "to", "step", "out"}, {});
+    double from = options.number("from");
+    double to = options.number("to");
+    double step = options.number("step");
+    if (!(step > 0) || !(to > from))
+        throw UsageError("dump needs --step above zero and --to after --from");
+    auto names = split(options.text("vectors"), ',');
+    RawFile raw = read_raw(options.text("raw"));
+    const auto& time = raw.vec("time");
+    check_time_grid(time, raw.path + " time");
+    if (from < time.front() || to > time.back())
+        throw std::runtime_error("dump window lies outside the time range of " + raw.path);
+    std::vector<Wave> columns;
+    for (const auto& name : names) {
+        if (name.empty())
+            throw UsageError("--vectors: empty name in '" + options.text("vectors") + "'");
+        columns.emplace_back(time, raw.vec(name), name);
+    }
+
+    std::FILE* out = std::fopen(options.text("out").c_str(), "w");
+    if (!out)
+        throw std::runtime_error("cannot write " + options.text("out"));
+    std::fprintf(out, "time");
+    for (const auto& name : names)
+        std::fprintf(out, ",%s", name.c_str());
+    std::fprintf(out, "\n");
+    long points = static_cast<long>(std::floor((to - from) / step + 1e-6)) + 1;
+    for (long k = 0; k < points; ++k) {
+        double t = std::min(from + step * static_cast<double>(k), to);
+        std::fprintf(out, "%.6e", t);
+        for (const auto& column : columns)
+            std::fprintf(out, ",%.6e", column.at(t));
+        std::fprintf(out, "\n");
+    }
+    if (std::fclose(out) != 0)
+        throw std::runtime_error("cannot finish " + options.text("out"));
+    figure("points", points);
+    return 0;
+}
+
 void usage()
 {
     std::fprintf(stderr,
@@ -274,6 +318,7 @@ void usage()
                  "                        [--state-delay S] [--vdd V] [--from S]\n"
                  "       galena-meas energy --raw F --from S --to S --bitrate HZ [--supply V:I:W ...] [--term V:I:W ...]\n"
                  "       galena-meas probe --raw F --vector NAME --at X\n"
+                 "       galena-meas dump --raw F --vectors A,B,... --from S --to S --step S --out FILE.csv\n"
 #ifdef GALENA_CHANNEL
                  "       galena-meas channel ...\n"
 #endif
@@ -300,6 +345,8 @@ int main(int argc, char** argv)
             return run_energy(argc, argv);
         if (command == "probe")
             return run_probe(argc, argv);
+        if (command == "dump")
+            return run_dump(argc, argv);
 #ifdef GALENA_CHANNEL
         if (command == "channel")
             return channel_main(argc - 1, argv + 1);

@@ -2,13 +2,14 @@
 .subckt demux4 d clk div2 div4 q3 q2 q1 q0 vdd vss
 
 * clock buffer
-Nckinp ckn clk vdd vdd pmos_lvt nfin=2 $ only load on the clk pin, about 0.3 fF
+Nckinp ckn clk vdd vdd pmos_lvt nfin=2 $ only load on the clk pin, about 0.25 fF
 Nckinn ckn clk vss vss nmos_lvt nfin=2 $ as Nckinp
 Nckp ckp ckn vdd vdd pmos_lvt nfin=4 $ drives four nand3 inputs and four gates, about 1 fF
 Nckn ckp ckn vss vss nmos_lvt nfin=4 $ as Nckp
 
 * slot select, taken on the rising edge of clk
-* The divider moves on the falling edge of the strobe, so both instances take the same state for the two bits of one strobe cycle.
+* the divider moves on the falling edge of the strobe, so both instances take the same state for the two
+* bits of one strobe cycle
 Xsel2 div2 ckp ckn sel2 sel2n vdd vss demux4_select
 Xsel4 div4 ckp ckn sel4 sel4n vdd vss demux4_select
 
@@ -26,22 +27,6 @@ Xslot3 d enable3 enable3n q3 vdd vss demux4_latch
 
 Cw_ckn ckn vss {cwire*cap_scale}
 Cw_ckp ckp vss {cwire*cap_scale}
-Cw_sel2 sel2 vss {cwire*cap_scale}
-Cw_sel2n sel2n vss {cwire*cap_scale}
-Cw_sel4 sel4 vss {cwire*cap_scale}
-Cw_sel4n sel4n vss {cwire*cap_scale}
-Cw_enable0 enable0 vss {cwire*cap_scale}
-Cw_enable0n enable0n vss {cwire*cap_scale}
-Cw_enable1 enable1 vss {cwire*cap_scale}
-Cw_enable1n enable1n vss {cwire*cap_scale}
-Cw_enable2 enable2 vss {cwire*cap_scale}
-Cw_enable2n enable2n vss {cwire*cap_scale}
-Cw_enable3 enable3 vss {cwire*cap_scale}
-Cw_enable3n enable3n vss {cwire*cap_scale}
-Cw_q0 q0 vss {cwire*cap_scale}
-Cw_q1 q1 vss {cwire*cap_scale}
-Cw_q2 q2 vss {cwire*cap_scale}
-Cw_q3 q3 vss {cwire*cap_scale}
 .ends demux4
 
 * select latch, open while ck is low

@@ -8,11 +8,11 @@
 * first stage, transadmittance
 Ntail1p sa1 pbias vdd vdd pmos_lvt nfin=16 $ 120 uA split tail, Vsd near 0.2 V
 Ntail1n sb1 pbias vdd vdd pmos_lvt nfin=16 $ matches Ntail1p
-Nin1p x1n inp sa1 vdd pmos_slvt nfin=16 $ slvt for headroom at a 125 mV input, gm/id 8
-Nin1n x1p inn sb1 vdd pmos_slvt nfin=16 $ matches Nin1p
+Nin1p x1n inp sa1 vdd pmos_lvt nfin=16 $ gm/id 8 at 120 uA, stays saturated with x1 near 0.2 V
+Nin1n x1p inn sb1 vdd pmos_lvt nfin=16 $ matches Nin1p
 Rdeg1 sa1 sb1 {3000*res_scale}
-Nsink1p x1n nbias vss vss nmos_lvt nfin=14 $ takes about 80% of the tail so x1 sits near 0.2 V
-Nsink1n x1p nbias vss vss nmos_lvt nfin=14 $ matches Nsink1p
+Nsink1p x1n nbias vss vss nmos_lvt nfin=11 $ takes about 65% of the tail so x1 sits near 0.2 V
+Nsink1n x1p nbias vss vss nmos_lvt nfin=11 $ matches Nsink1p
 Rbias1p x1n vss {10000*res_scale}
 Rbias1n x1p vss {10000*res_scale}
 
@@ -50,10 +50,10 @@ Ntail5p s3p nbias vss vss nmos_lvt nfin=50 $ 380 uA split tail, gm/id 9
 Ntail5n s3n nbias vss vss nmos_lvt nfin=50 $ matches Ntail5p
 Nin3p x3n y2p s3p vss nmos_slvt nfin=40 $ gm 3.4 mS sets the long-mode boost with Rdeg3
 Nin3n x3p y2n s3n vss nmos_slvt nfin=40 $ matches Nin3p
-Rdeg3 s3p s3n {5000*res_scale}
-Czero3p s3p zp {100e-15*cap_scale}
-Czero3n s3n zn {100e-15*cap_scale}
-Nzerop zp long vss vss nmos_lvt nfin=32 $ on resistance well under the 320 ohm of Czero3 at 5 GHz
+Rdeg3 s3p s3n {6000*res_scale}
+Czero3p s3p zp {120e-15*cap_scale}
+Czero3n s3n zn {120e-15*cap_scale}
+Nzerop zp long vss vss nmos_lvt nfin=32 $ on resistance well under the 270 ohm of Czero3 at 5 GHz
 Nzeron zn long vss vss nmos_lvt nfin=32 $ matches Nzerop
 Nsource3p x3n pbias vdd vdd pmos_lvt nfin=40 $ carries most of the TAS current so Rpull3 shunts little
 Nsource3n x3p pbias vdd vdd pmos_lvt nfin=40 $ matches Nsource3p

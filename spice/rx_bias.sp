@@ -11,12 +11,12 @@ Rgm ns vss {2400*res_scale}
 
 * start-up
 Rstart vdd su {200000*res_scale}
-Nsense su nbias vss vss nmos_lvt nfin=2 $ pulls su low once nbias is up
+Nsense su nbias vss vss nmos_rvt nfin=1 $ weak rvt device, so the injector stays on until nbias is near its final value
 Ninject pbias su nbias vss nmos_lvt nfin=2 $ pulls pbias down and nbias up while su is high
 
 * line decoupling
-Cnbias nbias vss {30e-15*cap_scale}
-Cpbias pbias vdd {30e-15*cap_scale}
+Cnbias nbias vss {10e-15*cap_scale}
+Cpbias pbias vdd {10e-15*cap_scale}
 
 Cw_ns ns vss {cwire*cap_scale}
 Cw_su su vss {cwire*cap_scale}

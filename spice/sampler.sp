@@ -2,18 +2,18 @@
 .subckt sampler inp inn clk q qb vdd vss
 
 * input pair and tail
-Ntail tail clk vss vss nmos_lvt nfin=20 $ peak tail near 0.4 mA, pulls tail low within 10 ps
-Ninp xp inp tail vss nmos_lvt nfin=16 $ first cut, about 1 fF per side, gm/id near 8 at the 0.45 V input
+Ntail tail clk vss vss nmos_lvt nfin=20 $ peak 0.19 mA at tt and 0.14 mA at ss
+Ninp xp inp tail vss nmos_lvt nfin=16 $ first cut, 1 fF per side while evaluating, gm/id 6 to 7 at a 0.45 V gate
 Ninn xn inn tail vss nmos_lvt nfin=16 $ matched to Ninp
 
 * regenerative pair
-Nlatp outm outp xp vss nmos_lvt nfin=8 $ half the input pair, regeneration tau near 5 ps
+Nlatp outm outp xp vss nmos_lvt nfin=8 $ half the input pair, 5 mV resolves in 54 ps at ss
 Nlatn outp outm xn vss nmos_lvt nfin=8 $ matched to Nlatp
 Nloadm outm outp vdd vdd pmos_lvt nfin=6 $ restores the losing side to vdd
 Nloadp outp outm vdd vdd pmos_lvt nfin=6 $ matched to Nloadm
 
 * reset
-Nrstm outm clk vdd vdd pmos_lvt nfin=4 $ output reset within 40 ps at ss
+Nrstm outm clk vdd vdd pmos_lvt nfin=4 $ outputs back to 80% within 15 ps at ss
 Nrstp outp clk vdd vdd pmos_lvt nfin=4 $ matched to Nrstm
 Nrsxp xp clk vdd vdd pmos_lvt nfin=2 $ clears residue on the pair drains
 Nrsxn xn clk vdd vdd pmos_lvt nfin=2 $ matched to Nrsxp

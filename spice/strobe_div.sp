@@ -8,7 +8,7 @@ Nckp ckp ckn vdd vdd pmos_lvt nfin=4 $ drives 12 transmission gates, about 1.2 f
 Nckn ckp ckn vss vss nmos_lvt nfin=4 $ as Nckp
 
 * open resynchronised on the rising edge
-* Reset is asserted at once but released on a rising edge, 100 ps before the counter's next falling edge.
+* reset is asserted at once but released on a rising edge, 100 ps before the counter's next falling edge
 Nopnp openn open vdd vdd pmos_lvt nfin=1 $ reset fan-out of one gate
 Nopnn openn open vss vss nmos_lvt nfin=1 $ as Nopnp
 Xsync vdd ckp ckn open openn run runn vdd vss strobe_div_flop
@@ -30,12 +30,6 @@ Ndiv4n div4 count4n vss vss nmos_lvt nfin=4 $ as Ndiv2p
 Cw_ckn ckn vss {cwire*cap_scale}
 Cw_ckp ckp vss {cwire*cap_scale}
 Cw_openn openn vss {cwire*cap_scale}
-Cw_run run vss {cwire*cap_scale}
-Cw_runn runn vss {cwire*cap_scale}
-Cw_count2 count2 vss {cwire*cap_scale}
-Cw_next2 next2 vss {cwire*cap_scale}
-Cw_count4 count4 vss {cwire*cap_scale}
-Cw_count4n count4n vss {cwire*cap_scale}
 Cw_next4 next4 vss {cwire*cap_scale}
 Cw_div2 div2 vss {cwire*cap_scale}
 Cw_div4 div4 vss {cwire*cap_scale}

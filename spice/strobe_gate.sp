@@ -24,27 +24,33 @@ Npxa strobe_n strobe_p vdd vdd pmos_slvt nfin=1 $ as nxa
 Nxb strobe_p strobe_n vss vss nmos_slvt nfin=1 $ as nxa
 Npxb strobe_p strobe_n vdd vdd pmos_slvt nfin=1 $ as nxa
 
-* enable latch, transparent while the strobe is low
+* enable latch, transparent only while both the early and the late strobe are low
 Nei enable_n gate_en vss vss nmos_lvt nfin=1 $ static input, minimum size
 Npei enable_n gate_en vdd vdd pmos_lvt nfin=1 $ as nei
-Nli shut strobe_n enable_n vss nmos_slvt nfin=2 $ pass gate, on while strobe_n is high
-Npli shut strobe_p enable_n vdd pmos_slvt nfin=2 $ as nli
-Nlf held open_fb vss vss nmos_slvt nfin=2 $ feedback inverter
-Nplf held open_fb vdd vdd pmos_slvt nfin=2 $ as nlf
-Nlh shut strobe_p held vss nmos_slvt nfin=2 $ hold pass gate, on while the strobe is high
-Nplh shut strobe_n held vdd pmos_slvt nfin=2 $ as nlh
+Nle pass strobe_n enable_n vss nmos_slvt nfin=2 $ shuts on the early rising strobe, ahead of late3
+Nple pass strobe_p enable_n vdd pmos_slvt nfin=2 $ as nle
+Nll shut late3 pass vss nmos_slvt nfin=2 $ opens on late4 falling, after late3 holds clk low
+Npll shut late4 pass vdd pmos_slvt nfin=2 $ as nll
+Nhe shut strobe_p held vss nmos_slvt nfin=2 $ hold while the early strobe is high
+Nphe shut strobe_n held vdd pmos_slvt nfin=2 $ as nhe
+Nhl shut late4 held vss nmos_slvt nfin=2 $ hold while the late strobe is high
+Nphl shut late3 held vdd pmos_slvt nfin=2 $ as nhl
 Nlo open_fb shut vss vss nmos_slvt nfin=2 $ latch loop
 Nplo open_fb shut vdd vdd pmos_slvt nfin=2 $ as nlo
+Nlf held open_fb vss vss nmos_slvt nfin=2 $ feedback inverter
+Nplf held open_fb vdd vdd pmos_slvt nfin=2 $ as nlf
 Noo open shut vss vss nmos_lvt nfin=2 $ drives the divider input
 Npoo open shut vdd vdd pmos_lvt nfin=2 $ as noo
 
-* late strobe for the gate, three inverters after the latch clock
+* late strobe, three inverters after the early one
 Nd1 late1 strobe_p vss vss nmos_slvt nfin=2 $ delay past the latch closing
 Npd1 late1 strobe_p vdd vdd pmos_slvt nfin=2 $ as nd1
 Nd2 late2 late1 vss vss nmos_slvt nfin=2 $ as nd1
 Npd2 late2 late1 vdd vdd pmos_slvt nfin=2 $ as nd1
 Nd3 late3 late2 vss vss nmos_slvt nfin=2 $ as nd1
 Npd3 late3 late2 vdd vdd pmos_slvt nfin=2 $ as nd1
+Nd4 late4 late3 vss vss nmos_slvt nfin=1 $ latch clock only
+Npd4 late4 late3 vdd vdd pmos_slvt nfin=1 $ as nd4
 
 * clk is high only with the strobe high and the latch open
 Ng1 clk late3 vss vss nmos_slvt nfin=2 $ nor, drives the 2-fin quarter chain input
@@ -62,12 +68,14 @@ Cw_amp_b amp_b vss {cwire*cap_scale}
 Cw_strobe_n strobe_n vss {cwire*cap_scale}
 Cw_strobe_p strobe_p vss {cwire*cap_scale}
 Cw_enable_n enable_n vss {cwire*cap_scale}
+Cw_pass pass vss {cwire*cap_scale}
 Cw_shut shut vss {cwire*cap_scale}
 Cw_held held vss {cwire*cap_scale}
 Cw_open_fb open_fb vss {cwire*cap_scale}
 Cw_late1 late1 vss {cwire*cap_scale}
 Cw_late2 late2 vss {cwire*cap_scale}
 Cw_late3 late3 vss {cwire*cap_scale}
+Cw_late4 late4 vss {cwire*cap_scale}
 Cw_gate_mid gate_mid vss {cwire*cap_scale}
 Cw_clk clk vss {cwire*cap_scale}
 Cw_open open vss {cwire*cap_scale}

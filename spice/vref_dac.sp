@@ -311,8 +311,10 @@ Cw_vref vref vss {cwire*cap_scale}
 * decoupling in code-switched segments
 * The far plates follow the code, so the capacitors divide the supply in the
 * same ratio as the string and vref tracks a supply ramp without an RC lag.
-Chigh vref vdd {1.608e-14*cap_scale}
-Clow vref vss {2.049e-13*cap_scale}
+* Chigh and Clow are set about 10 fF below the string's ratio, for the tree's own
+* capacitance (mostly the on path's gate overlap), from the supply-ramp response.
+Chigh vref vdd {1.32e-14*cap_scale}
+Clow vref vss {1.97e-13*cap_scale}
 Cseg0 vref codebuf0 {1.25e-15*cap_scale}
 Cseg1 vref codebuf1 {2.5e-15*cap_scale}
 Cseg2 vref codebuf2 {5e-15*cap_scale}

@@ -1,0 +1,121 @@
+strobe path delays for the lane's code choice
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/strobe_gate.sp
+.include ../spice/delay_quarter.sp
+.include ../spice/delay_deskew.sp
+.param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
+.param swing=0.075 cm=0.45
+.param q2=0 q1=0 q0=0 d5=0 d4=0 d3=0 d2=0 d1=0 d0=0
+
+Vsupply vdd 0 {vdd}
+
+* DQS at the receiver output: low, then toggling at 5 GHz from 0.4 ns
+Vdqs dqs 0 pulse(-1 1 0.39n 20p 20p 80p 200p)
+Bp source_p 0 v={cm + swing*v(dqs)}
+Bn source_n 0 v={cm - swing*v(dqs)}
+Rp source_p inp {40*res_scale}
+Rn source_n inn {40*res_scale}
+Edifference difference 0 inp inn 1
+
+* gate opened during the first low phase, from a logic-sized inverter
+Venable enable_n 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)
+Nen gate_en enable_n 0 0 nmos_lvt nfin=2
+Nep gate_en enable_n vdd vdd pmos_lvt nfin=2
+Cw_gate_en gate_en 0 {cwire*cap_scale}
+
+Vq2 q2 0 {vdd*q2}
+Vq1 q1 0 {vdd*q1}
+Vq0 q0 0 {vdd*q0}
+Vd5 d5 0 {vdd*d5}
+Vd4 d4 0 {vdd*d4}
+Vd3 d3 0 {vdd*d3}
+Vd2 d2 0 {vdd*d2}
+Vd1 d1 0 {vdd*d1}
+Vd0 d0 0 {vdd*d0}
+
+xgate inp inn gate_en gated open vdd 0 strobe_gate
+xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
+xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
+
+* the divider's reset input and the samplers', demuxes' and divider's clock pins
+Nopen open_n open 0 0 nmos_lvt nfin=1
+Nopenp open_n open vdd vdd pmos_lvt nfin=1
+Cw_open_n open_n 0 {cwire*cap_scale}
+Cclk clk 0 {8e-15*cap_scale}
+Cclkb clkb 0 {8e-15*cap_scale}
+
+.control
+set num_threads=1
+let problems = 0
+let tq = vector(8)
+let td = vector(5)
+
+* q over 0..7 at deskew code 0, then deskew codes 0, 16, 32, 48 and 63 at q = 0
+let setting = 0
+while setting < 13
+  let q = setting
+  let code = 0
+  if setting > 7
+    let q = 0
+    let code = 16*(setting - 8)
+  end
+  if setting = 12
+    let code = 63
+  end
+  let bit = floor(q/4)
+  alterparam q2 = $&bit
+  let bit = floor(q/2) - 2*floor(q/4)
+  alterparam q1 = $&bit
+  let bit = q - 2*floor(q/2)
+  alterparam q0 = $&bit
+  let bit = floor(code/32)
+  alterparam d5 = $&bit
+  let bit = floor(code/16) - 2*floor(code/32)
+  alterparam d4 = $&bit
+  let bit = floor(code/8) - 2*floor(code/16)
+  alterparam d3 = $&bit
+  let bit = floor(code/4) - 2*floor(code/8)
+  alterparam d2 = $&bit
+  let bit = floor(code/2) - 2*floor(code/4)
+  alterparam d1 = $&bit
+  let bit = code - 2*floor(code/2)
+  alterparam d0 = $&bit
+  reset
+  tran 1p 1.5n 0 1p
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let delay = -1
+
+  * the third input cycle, so that the chain has settled and clk is not yet one cycle behind
+  meas tran delay trig v(difference) val=0 rise=3 targ v(clk) val=$&half rise=3
+  if delay le 0
+    let problems = problems + 1
+    echo "no delay measured at q $&q, code $&code"
+  end
+  if setting < 8
+    let tq[q] = delay
+  else
+    let td[setting - 8] = delay
+  end
+  destroy all
+  let setting = setting + 1
+end
+
+let tq0 = tq[0]
+let tq1 = tq[1]
+let tq2 = tq[2]
+let tq3 = tq[3]
+let tq4 = tq[4]
+let tq5 = tq[5]
+let tq6 = tq[6]
+let tq7 = tq[7]
+let td0 = td[0]
+let td16 = td[1]
+let td32 = td[2]
+let td48 = td[3]
+let td63 = td[4]
+print tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7
+print td0 td16 td32 td48 td63
+print problems
+.endc
+.end

@@ -1,0 +1,194 @@
+strobe path from the DQS receiver output to clk and clkb
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/strobe_gate.sp
+.include ../spice/delay_quarter.sp
+.include ../spice/delay_deskew.sp
+.param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
+.param swing=0.075 cm=0.45 open_at=0.3n close_at=2.8n
+.param q2=0 q1=0 q0=0 d5=0 d4=0 d3=0 d2=0 d1=0 d0=0
+
+Vsupply vdd 0 {vdd}
+
+* DQS at the receiver output: static low, one preamble toggle from 0.6 ns,
+* an 8-cycle burst from 0.8 ns, one postamble cycle, then low again
+Vdqs dqs 0 pwl(0 -1 0.59n -1 0.61n 1 0.69n 1 0.71n -1 0.79n -1
++ 0.81n 1 0.89n 1 0.91n -1 0.99n -1 1.01n 1 1.09n 1 1.11n -1 1.19n -1
++ 1.21n 1 1.29n 1 1.31n -1 1.39n -1 1.41n 1 1.49n 1 1.51n -1 1.59n -1
++ 1.61n 1 1.69n 1 1.71n -1 1.79n -1 1.81n 1 1.89n 1 1.91n -1 1.99n -1
++ 2.01n 1 2.09n 1 2.11n -1 2.19n -1 2.21n 1 2.29n 1 2.31n -1 2.39n -1
++ 2.41n 1 2.49n 1 2.51n -1 2.59n -1)
+Bp source_p 0 v={cm + swing*v(dqs)}
+Bn source_n 0 v={cm - swing*v(dqs)}
+Rp source_p inp {40*res_scale}
+Rn source_n inn {40*res_scale}
+Edifference difference 0 inp inn 1
+
+* gate_en from a logic-sized inverter
+Venable enable_n 0 pwl(0 {vdd} {open_at-9p} {vdd} {open_at+9p} 0 {close_at-9p} 0 {close_at+9p} {vdd})
+Nen gate_en enable_n 0 0 nmos_lvt nfin=2
+Nep gate_en enable_n vdd vdd pmos_lvt nfin=2
+Cw_gate_en gate_en 0 {cwire*cap_scale}
+
+Vq2 q2 0 {vdd*q2}
+Vq1 q1 0 {vdd*q1}
+Vq0 q0 0 {vdd*q0}
+Vd5 d5 0 {vdd*d5}
+Vd4 d4 0 {vdd*d4}
+Vd3 d3 0 {vdd*d3}
+Vd2 d2 0 {vdd*d2}
+Vd1 d1 0 {vdd*d1}
+Vd0 d0 0 {vdd*d0}
+
+xgate inp inn gate_en gated open vdd 0 strobe_gate
+xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
+xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
+
+* divider reset input, sampler, demux and divider clock inputs
+Nopen open_n open 0 0 nmos_lvt nfin=1
+Nopenp open_n open vdd vdd pmos_lvt nfin=1
+Cw_open_n open_n 0 {cwire*cap_scale}
+Cclk clk 0 {8e-15*cap_scale}
+Cclkb clkb 0 {8e-15*cap_scale}
+
+.control
+set num_threads=1
+let problems = 0
+let tq = vector(8)
+let td = vector(5)
+
+* delay from the input crossing to clk on the sixth rising edge, the fourth of the burst
+let setting = 0
+while setting < 13
+  let q = setting
+  let code = 0
+  if setting > 7
+    let q = 0
+    let code = 16*(setting - 8)
+  end
+  if setting = 12
+    let code = 63
+  end
+  let bit = floor(q/4)
+  alterparam q2 = $&bit
+  let bit = floor(q/2) - 2*floor(q/4)
+  alterparam q1 = $&bit
+  let bit = q - 2*floor(q/2)
+  alterparam q0 = $&bit
+  let bit = floor(code/32)
+  alterparam d5 = $&bit
+  let bit = floor(code/16) - 2*floor(code/32)
+  alterparam d4 = $&bit
+  let bit = floor(code/8) - 2*floor(code/16)
+  alterparam d3 = $&bit
+  let bit = floor(code/4) - 2*floor(code/8)
+  alterparam d2 = $&bit
+  let bit = floor(code/2) - 2*floor(code/4)
+  alterparam d1 = $&bit
+  let bit = code - 2*floor(code/2)
+  alterparam d0 = $&bit
+  reset
+  if setting = 0
+    tran 1p 3.1n 0 1p
+  else
+    tran 1p 2.2n 0 1p
+  end
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let delay = -1
+  meas tran delay trig v(difference) val=0 rise=6 targ v(clk) val=$&half rise=6
+  if delay le 0
+    let problems = problems + 1
+    echo "no delay measured at q $&q, code $&code"
+  end
+
+  * first run: the preamble toggle, the burst and the postamble all reach clk whole, nothing after
+  if setting = 0
+    let n = length(v(clk))
+    let high = v(clk) gt 0.9*supply
+    let low = v(clk) gt 0.1*supply
+    let up_high = high[1,n-1] - high[0,n-2]
+    let up_low = low[1,n-1] - low[0,n-2]
+    let pulses = mean(up_high gt 0.5)*(n-1)
+    let starts = mean(up_low gt 0.5)*(n-1)
+    if (pulses ne 10) or (starts ne 10)
+      let problems = problems + 1
+    end
+    echo "whole pattern: $&pulses whole clk pulses and $&starts starts for 10 input cycles"
+  end
+
+  if setting < 8
+    let tq[q] = delay
+  else
+    let td[setting - 8] = delay
+  end
+  destroy all
+  let setting = setting + 1
+end
+let tq0 = tq[0]
+let tq1 = tq[1]
+let tq2 = tq[2]
+let tq3 = tq[3]
+let tq4 = tq[4]
+let tq5 = tq[5]
+let tq6 = tq[6]
+let tq7 = tq[7]
+let td0 = td[0]
+let td16 = td[1]
+let td32 = td[2]
+let td48 = td[3]
+let td63 = td[4]
+
+* gate_en edges across the low phase from 1.30 to 1.40 ns, mostly near the closing edge
+alterparam q2 = 0
+alterparam q1 = 0
+alterparam q0 = 0
+alterparam d5 = 0
+alterparam d4 = 0
+alterparam d3 = 0
+alterparam d2 = 0
+alterparam d1 = 0
+alterparam d0 = 0
+let places = vector(8)
+let places[0] = 1.29e-9
+let places[1] = 1.31e-9
+let places[2] = 1.35e-9
+let places[3] = 1.38e-9
+let places[4] = 1.39e-9
+let places[5] = 1.40e-9
+let places[6] = 1.41e-9
+let places[7] = 1.42e-9
+let runts = 0
+let step = 0
+while step < 16
+  let edge = places[step - 8*floor(step/8)]
+  if step < 8
+    alterparam open_at = $&edge
+    alterparam close_at = 2.8e-9
+  else
+    alterparam open_at = 0.3e-9
+    alterparam close_at = $&edge
+  end
+  reset
+  tran 1p 2.1n 0 1p
+  let supply = v(vdd)[0]
+  let n = length(v(clk))
+  let high = v(clk) gt 0.9*supply
+  let low = v(clk) gt 0.1*supply
+  let up_high = high[1,n-1] - high[0,n-2]
+  let up_low = low[1,n-1] - low[0,n-2]
+  let pulses = mean(up_high gt 0.5)*(n-1)
+  let starts = mean(up_low gt 0.5)*(n-1)
+  if pulses ne starts
+    let runts = runts + 1
+  end
+  echo "gate_en edge at $&edge s: $&starts clk starts, $&pulses whole pulses"
+  destroy all
+  let step = step + 1
+end
+
+print tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7
+print td0 td16 td32 td48 td63
+print runts
+print problems
+.endc
+.end

@@ -1,0 +1,32 @@
+# Strobe gate
+
+## Design
+
+The DQS receiver output is turned into CMOS levels by two five-transistor amplifiers, one for each polarity, each with a PMOS mirror load and an NMOS tail whose gate is tied to vdd. Each amplifier drives a 2-fin inverter, and a weak cross-coupled pair between the two inverter outputs pulls their crossings together. This gives `strobe_p` (high while DQS is high) and `strobe_n`.
+
+The gate is a static latch followed by a NOR. The NOR output `clk` is high only while the late strobe (`late3`, three inverters after `strobe_p`, inverted) is low and the latch node `shut` is low. The latch is transparent only while both the early strobe and the late strobe are low, so it closes on the early rising edge, ahead of the edge that the NOR passes, and opens only after `late3` already holds `clk` low. `open` is the latch state, buffered by its own inverter.
+
+| Port | Level | Note |
+|---|---|---|
+| inp, inn | 0.45 V common mode, 150 to 300 mV peak-to-peak differential | outp above outn while DQS is high |
+| gate_en | CMOS | raised in the preamble's static low, dropped after the postamble |
+| clk | CMOS | gated strobe, same polarity as DQS, drives the quarter chain (2-fin input) |
+| open | CMOS | latch state, to the strobe divider |
+
+## Results (schematic)
+
+From the input crossing to `clk` with a 300 mV differential input through 40 ohm, loaded by a 2-fin inverter (scratch testbench):
+
+| Corner | Delay, rising (ps) | Delay, falling (ps) | Supply current (uA) |
+|---|---|---|---|
+| tt, 25 C | 23.9 | 25.4 | 131 |
+| ss, 125 C | 31.9 | 34.0 | 105 |
+| ss, -40 C | 27.0 | 28.4 | 103 |
+| ff, -40 C | 18.9 | 20.1 | 170 |
+| ff, 125 C | 22.0 | 23.8 | 173 |
+
+These figures were taken before the third late inverter was added and are a few ps low. The strobe testbench (bench/strobe_tb.sp) gives the path figures.
+
+## Failures met
+
+A latch clocked by the early strobe and a NOR fed by a strobe delayed by two or three inverters left a hazard at the opening edge. With `gate_en` raised during a high phase, the latch opened on the early falling edge while the delayed strobe was still high, and `clk` showed a 117 mV runt at typical (scratch sweep of the `gate_en` edge over one strobe cycle). Opening the latch only once the late strobe is also low (series pass gates on `strobe_p` and `late4`, parallel hold gates) removed it. The same sweep in 0.5 ps steps across the closing edge then showed either a whole pulse or none, at worst a pulse 1 ps short.
