@@ -5,6 +5,10 @@ deskew delay against code, largest step and monotonic range
 
 Vsupply vdd 0 {vdd}
 
+* the MOS gate loads leave internal device nodes without a DC path at ss, -40 C,
+* which stalls the operating point; a 1 Tohm shunt on every node settles it
+.options rshunt=1e12
+
 * 5 GHz strobe through a quarter-chain sized driver
 Vclock source 0 pulse(0 {vdd} 100p 18p 18p 82p 200p)
 Nsn source_n source 0 0 nmos_slvt nfin=2

@@ -261,7 +261,8 @@ xlane pad_dq pad_dqs long gate_en
 + rxp rxn clk clkb div2 div4 e3 e2 e1 e0 o3 o2 o1 o0
 + vdd_bit vdd_byte 0 term_dq_vss term_dqs_vss lane_top
 
-.options klu
+* the deskew's MOS gate loads leave internal nodes with no DC path at ss, -40 C
+.options klu rshunt=1e12
 .tran 1p {stop} 0 1p
 .control
 set filetype=binary
@@ -282,7 +283,7 @@ echo lane_end $&last
     results = {}
     results.update(figures(meas("bits", "--raw", raw, "--clk", "clk", "--div2", "div2", "--div4", "div4",
                                 "--even", "e0,e1,e2,e3", "--odd", "o0,o1,o2,o3",
-                                "--slot-map", SLOT_MAP, "--vdd", corner.vdd,
+                                "--slot-map", SLOT_MAP, "--state-delay", STATE_DELAY, "--vdd", corner.vdd,
                                 "--sent", wire, "--from", gate_open)))
     first = int(results["first_bit"])
     compared = int(results["bits"])
@@ -312,8 +313,11 @@ echo lane_end $&last
     print(f"pad_mean_mv = {mean * 1e3:.2f}")
 
 
-# slot written at each strobe edge against (div4, div2) just after it; the count is binary
+# slot written at each strobe edge against (div4, div2) held through it; the count is binary.
+# The divider moves 31 ps (ff, -40 C) to 64 ps (ss, 125 C) after a falling edge, so the state is
+# read just ahead of the edge, as the odd demux's select latch holds it.
 SLOT_MAP = "even:00=0,01=1,10=2,11=3;odd:00=0,01=1,10=2,11=3"
+STATE_DELAY = -5e-12
 
 if __name__ == "__main__":
     try:

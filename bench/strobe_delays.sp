@@ -9,6 +9,9 @@ strobe path delays for the lane's code choice
 
 Vsupply vdd 0 {vdd}
 
+* the deskew's MOS gate loads leave internal nodes with no DC path at ss, -40 C
+.options rshunt=1e12
+
 * DQS at the receiver output: low, then toggling at 5 GHz from 0.4 ns
 Vdqs dqs 0 pulse(-1 1 0.39n 20p 20p 80p 200p)
 Bp source_p 0 v={cm + swing*v(dqs)}

@@ -9,6 +9,10 @@ strobe path from the DQS receiver output to clk and clkb
 
 Vsupply vdd 0 {vdd}
 
+* the MOS gate loads leave internal device nodes without a DC path at ss, -40 C,
+* which stalls the operating point; a 1 Tohm shunt on every node settles it
+.options rshunt=1e12
+
 * DQS at the receiver output: static low, one preamble toggle from 0.6 ns,
 * an 8-cycle burst from 0.8 ns, one postamble cycle, then low again
 Vdqs dqs 0 pwl(0 -1 0.59n -1 0.61n 1 0.69n 1 0.71n -1 0.79n -1

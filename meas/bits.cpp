@@ -1,3 +1,4 @@
+#include <cmath>
 #include "bits.hpp"
 
 #include <algorithm>
@@ -58,8 +59,8 @@ Recovered recover_bits(const Wave& clk, const Wave& div2, const Wave& div4, cons
 {
     if (even.size() != 4 || odd.size() != 4)
         throw std::runtime_error("bits: each demux needs four outputs");
-    if (!(options.vdd > 0) || !(options.read_delay > 0) || !(options.state_delay >= 0))
-        throw std::runtime_error("bits: vdd and the read delay must be positive, the state delay not negative");
+    if (!(options.vdd > 0) || !(options.read_delay > 0) || !std::isfinite(options.state_delay))
+        throw std::runtime_error("bits: vdd and the read delay must be positive, the state delay finite");
     const double threshold = options.vdd / 2;
     const double end = clk.end();
     if (options.from >= end)
@@ -80,6 +81,10 @@ Recovered recover_bits(const Wave& clk, const Wave& div2, const Wave& div4, cons
         throw std::runtime_error("bits: read delay " + std::to_string(options.read_delay * 1e12)
                                  + " ps reaches the next write of the slot (clk period "
                                  + std::to_string(period * 1e12) + " ps)");
+    // a negative state delay reads the divider just ahead of the edge, as a select latch holds it
+    if (options.state_delay <= -period / 4 || options.state_delay >= period / 2)
+        throw std::runtime_error("bits: state delay " + std::to_string(options.state_delay * 1e12)
+                                 + " ps lies outside a quarter period before to half a period after the edge");
 
     struct Event {
         double time;
@@ -100,6 +105,8 @@ Recovered recover_bits(const Wave& clk, const Wave& div2, const Wave& div4, cons
         // past the end the slot is read at the last sample, once it has been written
         if (state_time > end || event.time + options.read_delay / 2 > end)
             break;
+        if (state_time < clk.start())
+            continue;
         read_time = std::min(read_time, end);
 
         int key = (div4.at(state_time) > threshold ? 2 : 0) + (div2.at(state_time) > threshold ? 1 : 0);

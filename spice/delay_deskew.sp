@@ -31,8 +31,8 @@ Npi6 stage6 stage5 vdd vdd pmos_slvt nfin=3 $ as ni1
 * switched loads
 Ns1code5 load1_code5 code5 stage1 vss nmos_slvt nfin=3 $ on resistance a third of the inverter's
 Nps1code5 load1_code5 code5_n stage1 vdd pmos_slvt nfin=3 $ as ns1code5
-Nm1code5 vss load1_code5 vss vss nmos_lvt nfin=12 $ 35 LSB over six stages, 2 LSB above codes 0 to 31 so the MSB step stays positive
-Npm1code5 vdd load1_code5 vdd vdd pmos_lvt nfin=12 $ as nm1code5
+Nm1code5 vss load1_code5 vss vss nmos_lvt nfin=13 $ 35 LSB over six stages, 2 LSB above codes 0 to 31 so the MSB step stays positive
+Npm1code5 vdd load1_code5 vdd vdd pmos_lvt nfin=13 $ as nm1code5
 Nk1code5 load1_code5 code5_n vss vss nmos_lvt nfin=1 $ holds the idle load at vss, a floating load stalls the operating point
 Ns1code4 load1_code4 code4 stage1 vss nmos_slvt nfin=3 $ on resistance a third of the inverter's
 Nps1code4 load1_code4 code4_n stage1 vdd pmos_slvt nfin=3 $ as ns1code4
@@ -41,8 +41,8 @@ Npm1code4 vdd load1_code4 vdd vdd pmos_lvt nfin=3 $ as nm1code4
 Nk1code4 load1_code4 code4_n vss vss nmos_lvt nfin=1 $ holds the idle load at vss, a floating load stalls the operating point
 Ns2code5 load2_code5 code5 stage2 vss nmos_slvt nfin=3 $ as ns1code5
 Nps2code5 load2_code5 code5_n stage2 vdd pmos_slvt nfin=3 $ as ns2code5
-Nm2code5 vss load2_code5 vss vss nmos_lvt nfin=11 $ trimmed for the code weight
-Npm2code5 vdd load2_code5 vdd vdd pmos_lvt nfin=11 $ as nm2code5
+Nm2code5 vss load2_code5 vss vss nmos_lvt nfin=13 $ as nm1code5
+Npm2code5 vdd load2_code5 vdd vdd pmos_lvt nfin=13 $ as nm2code5
 Nk2code5 load2_code5 code5_n vss vss nmos_lvt nfin=1 $ as nk1code5
 Ns2code4 load2_code4 code4 stage2 vss nmos_slvt nfin=3 $ as ns1code4
 Nps2code4 load2_code4 code4_n stage2 vdd pmos_slvt nfin=3 $ as ns2code4
@@ -51,7 +51,7 @@ Npm2code4 vdd load2_code4 vdd vdd pmos_lvt nfin=3 $ as nm2code4
 Nk2code4 load2_code4 code4_n vss vss nmos_lvt nfin=1 $ as nk1code4
 Ns3code5 load3_code5 code5 stage3 vss nmos_slvt nfin=3 $ as ns1code5
 Nps3code5 load3_code5 code5_n stage3 vdd pmos_slvt nfin=3 $ as ns3code5
-Nm3code5 vss load3_code5 vss vss nmos_lvt nfin=12 $ as nm1code5
+Nm3code5 vss load3_code5 vss vss nmos_lvt nfin=12 $ trimmed for the code weight
 Npm3code5 vdd load3_code5 vdd vdd pmos_lvt nfin=12 $ as nm3code5
 Nk3code5 load3_code5 code5_n vss vss nmos_lvt nfin=1 $ as nk1code5
 Ns3code4 load3_code4 code4 stage3 vss nmos_slvt nfin=3 $ as ns1code4
@@ -61,8 +61,8 @@ Npm3code4 vdd load3_code4 vdd vdd pmos_lvt nfin=3 $ as nm3code4
 Nk3code4 load3_code4 code4_n vss vss nmos_lvt nfin=1 $ as nk1code4
 Ns4code5 load4_code5 code5 stage4 vss nmos_slvt nfin=3 $ as ns1code5
 Nps4code5 load4_code5 code5_n stage4 vdd pmos_slvt nfin=3 $ as ns4code5
-Nm4code5 vss load4_code5 vss vss nmos_lvt nfin=11 $ trimmed for the code weight
-Npm4code5 vdd load4_code5 vdd vdd pmos_lvt nfin=11 $ as nm4code5
+Nm4code5 vss load4_code5 vss vss nmos_lvt nfin=12 $ trimmed for the code weight
+Npm4code5 vdd load4_code5 vdd vdd pmos_lvt nfin=12 $ as nm4code5
 Nk4code5 load4_code5 code5_n vss vss nmos_lvt nfin=1 $ as nk1code5
 Ns4code4 load4_code4 code4 stage4 vss nmos_slvt nfin=3 $ as ns1code4
 Nps4code4 load4_code4 code4_n stage4 vdd pmos_slvt nfin=3 $ as ns4code4
@@ -71,8 +71,8 @@ Npm4code4 vdd load4_code4 vdd vdd pmos_lvt nfin=3 $ as nm4code4
 Nk4code4 load4_code4 code4_n vss vss nmos_lvt nfin=1 $ as nk1code4
 Ns5code5 load5_code5 code5 stage5 vss nmos_slvt nfin=3 $ as ns1code5
 Nps5code5 load5_code5 code5_n stage5 vdd pmos_slvt nfin=3 $ as ns5code5
-Nm5code5 vss load5_code5 vss vss nmos_lvt nfin=12 $ as nm1code5
-Npm5code5 vdd load5_code5 vdd vdd pmos_lvt nfin=12 $ as nm5code5
+Nm5code5 vss load5_code5 vss vss nmos_lvt nfin=13 $ as nm1code5
+Npm5code5 vdd load5_code5 vdd vdd pmos_lvt nfin=13 $ as nm5code5
 Nk5code5 load5_code5 code5_n vss vss nmos_lvt nfin=1 $ as nk1code5
 Ns5code4 load5_code4 code4 stage5 vss nmos_slvt nfin=3 $ as ns1code4
 Nps5code4 load5_code4 code4_n stage5 vdd pmos_slvt nfin=3 $ as ns5code4
@@ -81,8 +81,8 @@ Npm5code4 vdd load5_code4 vdd vdd pmos_lvt nfin=3 $ as nm5code4
 Nk5code4 load5_code4 code4_n vss vss nmos_lvt nfin=1 $ as nk1code4
 Ns6code5 load6_code5 code5 stage6 vss nmos_slvt nfin=3 $ as ns1code5
 Nps6code5 load6_code5 code5_n stage6 vdd pmos_slvt nfin=3 $ as ns6code5
-Nm6code5 vss load6_code5 vss vss nmos_lvt nfin=12 $ as nm1code5
-Npm6code5 vdd load6_code5 vdd vdd pmos_lvt nfin=12 $ as nm6code5
+Nm6code5 vss load6_code5 vss vss nmos_lvt nfin=13 $ as nm1code5
+Npm6code5 vdd load6_code5 vdd vdd pmos_lvt nfin=13 $ as nm6code5
 Nk6code5 load6_code5 code5_n vss vss nmos_lvt nfin=1 $ as nk1code5
 Ns6code4 load6_code4 code4 stage6 vss nmos_slvt nfin=3 $ as ns1code4
 Nps6code4 load6_code4 code4_n stage6 vdd pmos_slvt nfin=3 $ as ns6code4

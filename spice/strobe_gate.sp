@@ -1,8 +1,8 @@
 .subckt strobe_gate inp inn gate_en clk open vdd vss
 
 * true side amplifier
-Nta tail_a vdd vss vss nmos_lvt nfin=3 $ gate at vdd, about 60 uA at typical
-Nia mirror_a inp tail_a vss nmos_slvt nfin=4 $ gm/id near 10 at 30 uA, 1 fF on the receiver
+Nta tail_a vdd vss vss nmos_lvt nfin=3 $ gate at vdd, about 55 uA at tt
+Nia mirror_a inp tail_a vss nmos_slvt nfin=4 $ about 27 uA a side at tt, small load on the receiver
 Nja amp_a inn tail_a vss nmos_slvt nfin=4 $ matches nia
 Npma mirror_a mirror_a vdd vdd pmos_slvt nfin=3 $ diode, holds the pair drains near 0.4 V
 Npoa amp_a mirror_a vdd vdd pmos_slvt nfin=3 $ mirrors npma

@@ -40,7 +40,7 @@ class Digital:
         return np.interp(grid, t, v)
 
 
-def write_demux(path, wire, cycles, end, flip=None, slot_map=MAP, binary=True):
+def write_demux(path, wire, cycles, end, flip=None, slot_map=MAP, binary=True, count_on_fall=False):
     # clk crosses vdd/2 at FIRST_EDGE + n * PERIOD (rising) and half a period later (falling);
     # div2 and div4 move 20 ps after each rising edge, a slot 40 ps after the edge it samples
     slots = parse_map(slot_map)
@@ -53,11 +53,12 @@ def write_demux(path, wire, cycles, end, flip=None, slot_map=MAP, binary=True):
         fall = rise + PERIOD / 2
         clk.set(rise - RAMP / 2, 1)
         clk.set(fall - RAMP / 2, 0)
-        high_div2 ^= 1
-        if high_div2:
-            high_div4 ^= 1
-        div2.set(rise + 20e-12, high_div2)
-        div4.set(rise + 20e-12, high_div4)
+        if not count_on_fall:
+            high_div2 ^= 1
+            if high_div2:
+                high_div4 ^= 1
+            div2.set(rise + 20e-12, high_div2)
+            div4.set(rise + 20e-12, high_div4)
         key = f"{high_div4}{high_div2}"
         for phase, outputs, when, label in ((0, even, rise, "even"), (1, odd, fall, "odd")):
             index = 2 * n + phase
@@ -65,6 +66,14 @@ def write_demux(path, wire, cycles, end, flip=None, slot_map=MAP, binary=True):
                 continue
             bit = wire[index] ^ (1 if index == flip else 0)
             outputs[slots[label][key]].set(when + 40e-12, bit)
+        # a divider that counts on the falling edge moves 40 ps after it, so the odd bit of the
+        # cycle sees the state held through its own edge
+        if count_on_fall:
+            high_div2 ^= 1
+            if high_div2:
+                high_div4 ^= 1
+            div2.set(fall + 40e-12, high_div2)
+            div4.set(fall + 40e-12, high_div4)
 
     signals = {"v(clk)": clk, "v(div2)": div2, "v(div4)": div4}
     for k in range(4):
@@ -181,3 +190,24 @@ def test_bad_inputs(meas, tmp_path):
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:"))
     expect_failure(bits(meas, garbled, SENT), "point count")
+
+
+def test_state_read_ahead_of_the_edge(meas, tmp_path):
+    wire = reference(64)
+    path = write_demux(tmp_path / "fall.raw", wire, 32, 32 * PERIOD + 1e-9, count_on_fall=True)
+    ahead = meas("bits", "--raw", path, "--clk", "clk", "--div2", "div2", "--div4", "div4", "--even", EVEN,
+                 "--odd", ODD, "--slot-map", MAP, "--sent", "".join(map(str, wire)), "--state-delay", -5e-12)
+    assert ahead.status == 0, ahead.stderr
+    assert ahead.figures()["errors"] == 0
+    after = meas("bits", "--raw", path, "--clk", "clk", "--div2", "div2", "--div4", "div4", "--even", EVEN,
+                 "--odd", ODD, "--slot-map", MAP, "--sent", "".join(map(str, wire)), "--state-delay", 60e-12)
+    assert after.status == 0, after.stderr
+    assert after.figures()["errors"] > 10
+
+
+def test_state_delay_out_of_range_fails(meas, tmp_path):
+    wire = reference(64)
+    path = write_demux(tmp_path / "range.raw", wire, 32, 32 * PERIOD + 1e-9)
+    result = meas("bits", "--raw", path, "--clk", "clk", "--div2", "div2", "--div4", "div4", "--even", EVEN,
+                  "--odd", ODD, "--slot-map", MAP, "--sent", "".join(map(str, wire)), "--state-delay", -80e-12)
+    expect_failure(result, "state delay")

@@ -17,7 +17,7 @@ Cycle k is the k-th rising edge of clk after `open` rises (k = 1, 2, ...), with 
 | q2 | k mod 4 = 3 | k mod 4 = 3 | 1 0 |
 | q3 | k mod 4 = 0 | k mod 4 = 0 | 1 1 |
 
-For the even instance the levels in the last column hold for the whole high phase of clk after the edge. For the odd instance the divider moves on the same edge, so the levels in the table are the ones held through the edge, and the levels that settle after it (64 ps later at ss, 125 °C) are one count higher: q0 for 0 1, q1 for 1 0, q2 for 1 1 and q3 for 0 0.
+For the even instance the levels in the last column hold for the whole high phase of clk after the edge. For the odd instance the divider moves on the same edge, so the levels in the table are the ones held through the edge, and the levels that settle after it (58 ps later at ss, 125 °C) are one count higher: q0 for 0 1, q1 for 1 0, q2 for 1 1 and q3 for 0 0.
 
 With bit 0 the even bit of cycle 1, even q[j] carries bits 8m + 2j and odd q[j] carries bits 8m + 2j + 1, so the eight outputs in the order even q0, odd q0, even q1, odd q1, and so on, are eight consecutive bits.
 
@@ -35,7 +35,7 @@ When `open` falls the divider is reset at once. The even select latch follows th
 
 ## Timing limits
 
-The odd instance takes the divider state on the rising edge of clkb, and the divider moves on the falling edge of clk. clkb must therefore rise before the divider output moves, which is 31 ps after the falling edge of clk at ff, −40 °C and 64 ps at ss, 125 °C. With clkb delayed against clk in bench/demux_tb.sp at ff, −40 °C (±5 mV), a lag of 25 ps passes and a lag of 40 ps puts 105 reads in the wrong slot. A lead of 25 ps passes, and a lag of 25 ps passes at ss, 125 °C. The clock driver should keep the skew between clk and clkb within ±15 ps.
+The odd instance takes the divider state on the rising edge of clkb, and the divider moves on the falling edge of clk. clkb must therefore rise before the divider output moves, which is 29 ps after the falling edge of clk at ff, −40 °C and 58 ps at ss, 125 °C. With clkb delayed against clk in bench/demux_tb.sp at ff, −40 °C (±5 mV), a lag of 25 ps passes and a lag of 40 ps puts 93 reads in the wrong slot. A lead of 25 ps passes, and a lag of 25 ps passes at ss, 125 °C. The clock driver should keep the skew between clk and clkb within ±15 ps.
 
 A slot latch closes two gate delays after its own clock falls. The sampler must have resolved and q must have passed the latch by then. At ss, 125 °C a ±5 mV input reaches q 54 ps after the edge, well inside the 100 ps high phase, but a smaller input takes longer and is stored as whatever q shows when the latch closes.
 
@@ -59,14 +59,14 @@ bench/demux_tb.sp drives both samplers from one 40 ohm source per side at a 0.45
 
 | Corner | Input | Wrong reads (of 384) | Held outputs wrong (of 8) | clk rise, 20 to 80% | div2 after clk falls | Supply power |
 |---|---|---|---|---|---|---|
-| tt, 25 °C | ±5 mV | 0 | 0 | 11 ps | 44 ps | 81 µW |
-| tt, 25 °C | ±150 mV | 0 | 0 | 11 ps | 44 ps | 80 µW |
-| ss, 125 °C | ±5 mV | 0 | 0 | 16 ps | 64 ps | 75 µW |
-| ss, 125 °C | ±150 mV | 0 | 0 | 16 ps | 64 ps | 72 µW |
-| ss, −40 °C | ±5 mV | 0 | 0 | 11 ps | 55 ps | 68 µW |
-| ss, −40 °C | ±150 mV | 0 | 0 | 11 ps | 55 ps | 67 µW |
-| ff, −40 °C | ±5 mV | 0 | 0 | 9 ps | 31 ps | 95 µW |
-| ff, −40 °C | ±150 mV | 0 | 0 | 9 ps | 31 ps | 93 µW |
-| ff, 125 °C | ±5 mV | 0 | 0 | 11 ps | 36 ps | 106 µW |
+| tt, 25 °C | ±5 mV | 0 | 0 | 11 ps | 40 ps | 78 µW |
+| tt, 25 °C | ±150 mV | 0 | 0 | 11 ps | 40 ps | 76 µW |
+| ss, 125 °C | ±5 mV | 0 | 0 | 16 ps | 58 ps | 71 µW |
+| ss, 125 °C | ±150 mV | 0 | 0 | 16 ps | 58 ps | 69 µW |
+| ss, −40 °C | ±5 mV | 0 | 0 | 11 ps | 49 ps | 64 µW |
+| ss, −40 °C | ±150 mV | 0 | 0 | 11 ps | 49 ps | 64 µW |
+| ff, −40 °C | ±5 mV | 0 | 0 | 9 ps | 29 ps | 91 µW |
+| ff, −40 °C | ±150 mV | 0 | 0 | 9 ps | 29 ps | 90 µW |
+| ff, 125 °C | ±5 mV | 0 | 0 | 11 ps | 34 ps | 103 µW |
 
 The supply power includes the testbench's clock and `open` drivers.

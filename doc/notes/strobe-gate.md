@@ -25,7 +25,7 @@ From the input crossing to `clk` with a 300 mV differential input through 40 ohm
 | ff, -40 C | 18.9 | 20.1 | 170 |
 | ff, 125 C | 22.0 | 23.8 | 173 |
 
-These figures were taken before the third late inverter was added and are a few ps low. The strobe testbench (bench/strobe_tb.sp) gives the path figures.
+These figures were taken with two late inverters, before the third was added, and are a few ps low. The path figures are in the strobe delay chain notes.
 
 ## Failures met
 
