@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/galena.toml
 
-.PHONY: all tables lane channel test check clean plots
+.PHONY: all tables lane channel test check clean plots chains
 
 all: build/bin/galena-meas
 
@@ -35,3 +35,7 @@ clean:
 plots:
 	$(PYTHON) bench/plot_eye.py --csv build/signoff/galena.sim.lane/spec/lane/tt/lane_eye.csv \
 		--out doc/lane_eye_tt.png --title "DQ receiver output, long channel, long mode, tt (transistors)"
+
+# the two delay lines are generated netlists
+chains:
+	$(PYTHON) spice/gen/delay_chains.py
