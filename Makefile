@@ -31,10 +31,13 @@ check: all
 clean:
 	rm -rf build
 
-# plots from the last `make lane` and `make channel` runs
+# eye plots from the lane runs that the last `make check` left
 plots:
-	$(PYTHON) bench/plot_eye.py --csv build/signoff/galena.sim.lane/spec/lane/tt/lane_eye.csv \
-		--out doc/lane_eye_tt.png --title "DQ receiver output, long channel, long mode, tt (transistors)"
+	for corner in tt ss; do \
+		$(PYTHON) bench/plot_eye.py --csv build/signoff/galena/spec/lane/$$corner/lane_eye.csv \
+			--out doc/lane_eye_$$corner.png \
+			--title "DQ receiver output, long channel, long mode, $$corner (transistors)" || exit 1; \
+	done
 
 # the two delay lines are generated netlists
 chains:

@@ -26,7 +26,7 @@ def main():
     span = 2 * args.ui
     phase = np.mod(time, span) / args.ui
     breaks = np.where(np.diff(phase) < 0)[0] + 1
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for piece_phase, piece_diff in zip(np.split(phase, breaks), np.split(diff, breaks)):
         axes.plot(piece_phase, piece_diff, color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.set_xlim(0, 2)

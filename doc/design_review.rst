@@ -42,8 +42,8 @@ First review
      - serious
      - delay_quarter has q[2:0] (eight settings, over one UI at every corner) and the deskew
        covers half the largest step plus 10 ps of skew either way.
-     - bench/strobe_tb.sp prints the eight settings' delays and bench/deskew.sp the deskew step
-       and range. The lane runs at every corner.
+     - bench/strobe_tb.sp prints the eight settings' delays, and bench deskew in sign-off holds
+       the step at ss and the range at ff. The lane runs at every corner.
    * - DR4
      - With a fixed strobe delay near 90 ps the rising edge samples bit 1 at one corner and bit
        2 at another, and the self-synchronising checker accepts every rotation of the word.
@@ -59,7 +59,8 @@ First review
      - demux4 stores each bit within the strobe cycle that sampled it, and the bench DRAM stops
        DQS after a postamble of one cycle.
      - The lane bench reads the last bits of the last burst after DQS has stopped and counts
-       them in lane.bits.
+       them in lane.bits. The postamble's own samples overwrite both q0 outputs, so the last q0
+       pair must be taken within its window (pending row demux_postamble_q0).
    * - DR6
      - One self-synchronising checker repeats an error at bit m at m+6 and m+7, so each phase's
        errors leak into the other's count and the duty trim sees nothing.
@@ -131,8 +132,11 @@ Second review
      - Framing is defined per burst: the divider's start phase, a half-word reset on ``open``,
        and a FIFO write by the postamble edge. Training is restricted to delays that the
        preamble covers.
-     - Single-read logic cases. The logic is not built yet, so the rule stands in the pending
-       rows of rd_deser, rd_fifo and the training sequencer.
+     - Seen at typical in the first lane run, whose codes put the strobe 350 ps behind the data:
+       bit 0 had no strobe edge and only 127 bits were compared. The lane's code choice now keeps
+       the lag within two and a half UIs, and a goal in signoff/galena.toml holds all 128 bits.
+       Single-read logic cases are not built yet, and the framing rule stands in the pending
+       rows of the logic.
    * - RV2
      - Fast corner. A 50 ps deskew range inside a 70 ps usable eye finds only one eye edge, so
        step 2 keeps a point 14 ps off centre, and a centred bit whose even and odd edges are
@@ -152,8 +156,8 @@ Second review
        must capture slots 0-1 and 2-3 on opposite div4 edges, and the flow must constrain its
        inputs with each demux output's earliest and latest change against div4, measured at
        every corner.
-     - The lane bench (bit recovery). rd_deser and the flow are not built yet, and the rule
-       stands in their pending rows.
+     - The lane bench's bit recovery, with the slot rule of demux4. rd_deser and the flow are
+       not built yet, and the rule stands in their pending rows.
    * - RV4
      - Two reads issued two controller clocks apart leave DQS quiet for 1.2 ns, but gate_en
        cannot be low for less than 1.6 ns. Dropping it cuts off a postamble or preamble, and

@@ -1,4 +1,3 @@
-* 1:4 demux of one sampler output
 .subckt demux4 d clk div2 div4 q3 q2 q1 q0 vdd vss
 
 * clock buffer

@@ -1,8 +1,3 @@
-* Receiver: two Cherry-Hooper TAS-TIS stages and an active-load TIS output buffer.
-* Topology after "Effect of Output Buffer Design on 40Gb/s Limiting Amplifiers
-* Designed with InP HBT Technology", sections 3 and 5: the buffer's feedback zero
-* (here the switched source-degeneration capacitor) sets the peaking.
-
 .subckt rx inp inn outp outn long nbias pbias vdd vss
 
 * first stage, transadmittance
@@ -46,6 +41,8 @@ Rload2p vdd y2p {1500*res_scale}
 Rload2n vdd y2n {1500*res_scale}
 
 * buffer, transadmittance with the switched zero
+* the buffer's feedback zero sets the peaking, after "Effect of Output Buffer Design on 40Gb/s
+* Limiting Amplifiers Designed with InP HBT Technology", sections 3 and 5
 Ntail5p s3p nbias vss vss nmos_lvt nfin=50 $ 380 uA split tail, gm/id 9
 Ntail5n s3n nbias vss vss nmos_lvt nfin=50 $ matches Ntail5p
 Nin3p x3n y2p s3p vss nmos_slvt nfin=40 $ gm 3.4 mS sets the long-mode boost with Rdeg3

@@ -1,5 +1,3 @@
-* Constant-gm bias for the two receivers of a byte, with start-up.
-
 .subckt rx_bias nbias pbias vdd vss
 
 * beta multiplier

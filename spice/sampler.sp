@@ -1,4 +1,3 @@
-* strongarm sampler with sr latch
 .subckt sampler inp inn clk q qb vdd vss
 
 * input pair and tail

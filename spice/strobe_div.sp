@@ -1,4 +1,3 @@
-* strobe divider, counts on the falling edge of clk
 .subckt strobe_div clk open div2 div4 vdd vss
 
 * clock buffer

@@ -21,7 +21,24 @@ the long one.
 
 ## Results
 
-RESULTS_TABLE
+The lane figures come from `signoff run signoff/galena.toml` on a clean clone (bench lane, one run at each corner). The lane is every block of the data path as transistors in one ngspice deck, from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic, at both ends of the temperature range, and the worst is given.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 | bench lane, transistors |
+| bits compared in the run | 128 | 128 | 128 | at least 127 | bench lane, transistors |
+| eye height at the DQ receiver output (mV, differential) | 744.9 | 352.6 | 878.9 | at least 100 at ss | bench lane, transistors |
+| eye width at the DQ receiver output (UI) | 0.835 | 0.864 | 0.822 | at least 0.6 at ss | bench lane, transistors |
+| energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.237 | 0.203 | 0.265 | at most 1.2 at tt | bench lane, transistors |
+| return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
+| receiver peaking at 5 GHz, long mode (dB) | 6.57 | 7.0 | 5.66 | at least 5 | bench rx_ac, schematic |
+| receiver response at 5 GHz, short mode (dB) | -0.45 | -0.64 | -0.32 | -3 to 1 | bench rx_ac, schematic |
+| largest deskew step at ss (ps) | | 3.55 | | at most 6 | bench deskew, schematic |
+| monotonic deskew range at ff (ps) | | | 69.3 | at least 50 | bench deskew, schematic |
+| long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
+| far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
+
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The link model, the offset bench, the training logic and its flow are not built yet, so their rows stand in signoff/pending. The datasheet (doc/datasheet.md) has the block figures, and doc/design_review.rst the review of the plan.
 
 ## Use
 

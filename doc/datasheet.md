@@ -18,9 +18,21 @@ Block benches also run at both ends of the temperature range (-40 and 125 C) at 
 
 The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after a static preamble with one toggle, and a postamble of one strobe cycle after which DQS stops. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. Both receivers are in long mode. The codes come from the lane's own block runs at the corner: the VREF code nearest the pad's mean level, and the quarter-UI and deskew codes that put the strobe mid-eye with at most two and a half UIs of lag (bench/strobe_delays.sp). The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output.
 
-LANE_TABLE
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 |
+| bits compared | 128 | 128 | 128 | at least 127 |
+| eye height at the DQ receiver output (mV, differential) | 744.9 | 352.6 | 878.9 | at least 100 at ss |
+| eye width at the DQ receiver output (UI) | 0.835 | 0.864 | 0.822 | at least 0.6 at ss |
+| energy per bit (pJ) | 0.237 | 0.203 | 0.265 | at most 1.2 at tt |
+| pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
+| VREF code | 29 | 35 | 23 | |
+| quarter-UI code | 3 | 0 | 1 | |
+| deskew code | 30 | 36 | 25 | |
 
-The eye at typical is plotted in lane_eye_tt.png. A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
+Figures from bench lane in `signoff run signoff/galena.toml` on a clean clone, one run at each corner (transistors). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. One lane run takes about 10.5 CPU minutes at tt, of which the two block runs for the codes take about 2.
+
+The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png. A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 
 ## Blocks on their own benches (schematic)
 
@@ -38,6 +50,10 @@ The eye at typical is plotted in lane_eye_tt.png. A run of 128 bits shows that t
 | sampler clock to q, 5 mV input (ps) | 37 | 54 | 26 | | bench/sampler_tb.sp |
 
 The receiver rows at the other temperatures and corners are in the receiver's note, and the return loss at every corner and temperature is in signoff's table. The DAC's largest step misses 3 mV at ff by 0.07 mV: a supply-ratiometric string cannot hold both ends of the 40 to 210 mV span and a 3 mV step over the 0.665 to 0.735 V supply range (see the DAC note).
+
+## Devices
+
+The blocks are sized from the gm/ID and FO4 tables in tables/ (doc/tables.md). The ss devices are slower at 125 C than at -40 C: the FO4 delay of an lvt inverter at ss is 5.89 ps at -40 C and 7.16 ps at 125 C, with no temperature inversion at 0.665 V. Below the zero-temperature-coefficient point (VGS near 0.45 V for nmos_lvt) the current at a fixed VGS rises with temperature, so biases held at a fixed VGS are weakest at ss and -40 C, which no lane corner covers and the block benches reach.
 
 ## Channels (bench parts)
 
