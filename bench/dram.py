@@ -25,16 +25,6 @@ def seconds(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def prbs7(count):
-    """x^7 + x^6 + 1 from the all-ones state, the feedback bit sent first."""
-    state, bits = 0x7F, []
-    for _ in range(count):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
-        bits.append(feedback)
-    return bits
-
-
 def prbs15(count, seed):
     """x^15 + x^14 + 1 from a given state, for the neighbours."""
     state, bits = seed & 0x7FFF, []
@@ -48,10 +38,10 @@ def prbs15(count, seed):
 
 
 def dq_bits(count, meas=MEAS):
-    """The measurement tool's PRBS7 where it is built, else the same sequence here."""
+    """The measurement tool's PRBS7, so that the bits sent and the bits checked are one sequence."""
     meas = pathlib.Path(meas)
     if not meas.exists():
-        return prbs7(count)
+        raise RuntimeError(f"{meas} is missing; run make first")
     done = subprocess.run([str(meas), "prbs7", "--bits", str(count)], capture_output=True, text=True)
     text = done.stdout.strip()
     if done.returncode != 0 or len(text) != count or set(text) - {"0", "1"}:

@@ -231,7 +231,11 @@ def test_driver_timing(tmp_path):
         assert levels(text, name, centres) == pytest.approx(0.5 * pattern)
 
 
-def test_driver_prbs_matches_meas(meas):
-    result = meas("prbs7", "--bits", 128)
-    assert result.status == 0, result.stderr
-    assert "".join(map(str, dram.prbs7(128))) == result.stdout.strip()
+def test_driver_sends_the_meas_prbs(meas_binary):
+    from test_meas_prbs import reference
+    assert dram.dq_bits(128, meas_binary) == reference(128)
+
+
+def test_driver_without_meas_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="missing"):
+        dram.dq_bits(128, tmp_path / "no-such-tool")
