@@ -1,5 +1,4 @@
 PYTHON ?= python3
-SIGNOFF ?= signoff
 CONFIG := signoff/galena.toml
 
 .PHONY: all tables lane channel test check clean plots chains
@@ -12,10 +11,10 @@ tables:
 	$(PYTHON) tables/sweep.py
 
 lane: all
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner tt
 
 channel: all
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	signoff sim $(CONFIG) channel --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -24,7 +23,7 @@ test: all
 check: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	signoff run signoff/galena.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
