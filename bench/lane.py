@@ -287,6 +287,7 @@ echo lane_end $&last
                                 "--sent", wire, "--from", gate_open)))
     first = int(results["first_bit"])
     compared = int(results["bits"])
+    # errors count every bit compared, idle ones included; bits counts only the burst's data bits
     data_bits = max(0, min(first + compared, lead + len(data)) - max(first, lead))
     results.update(figures(meas("eye", "--raw", raw, "--pos", "rxp", "--neg", "rxn", "--ui", UI,
                                 "--from", window_from, "--to", window_to, "--bits", wire)))

@@ -49,7 +49,7 @@ The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png. A run 
 | VREF DAC largest step (mV) | 2.92 | 2.78 | 3.07 | at most 3 | bench/vref_dac_levels.sp |
 | sampler clock to q, 5 mV input (ps) | 37 | 54 | 26 | | bench/sampler_tb.sp |
 
-The receiver rows at the other temperatures and corners are in the receiver's note, and the return loss at every corner and temperature is in signoff's table. The DAC's largest step misses 3 mV at ff by 0.07 mV: a supply-ratiometric string cannot hold both ends of the 40 to 210 mV span and a 3 mV step over the 0.665 to 0.735 V supply range (see the DAC note).
+The figures in this table come from runs of the named decks at each corner's own temperature while the blocks were designed. Sign-off reruns bench/term_rl.sp, bench/rx_ac.sp and bench/deskew.sp at both ends of the temperature range at every corner it needs; bench/vref_dac_levels.sp runs inside every lane run, and bench/sampler_tb.sp is not part of sign-off. The receiver rows at the other temperatures and corners are in the receiver's note, and the return loss at every corner and temperature is in signoff's table. The DAC's largest step misses 3 mV at ff by 0.07 mV: a supply-ratiometric string cannot hold both ends of the 40 to 210 mV span and a 3 mV step over the 0.665 to 0.735 V supply range (see the DAC note).
 
 ## Devices
 

@@ -4,6 +4,10 @@
 
 The first whole-lane run at tt (bench lane, codes vref 29, q 7, deskew 29) gave 36 errors in 127 bits although the eye at the receiver output was 746 mV and 0.835 UI. The bit recovery had been given a Gray order for the divider state (div4 div2 = 00, 01, 11, 10), while strobe_div counts in binary. Read again from the same waveforms with the binary order, the run had no error. The lane now passes the binary slot map, and reads the divider state 5 ps ahead of each strobe edge, because the divider moves 31 to 64 ps after a falling edge and the odd demux takes the state held through that edge.
 
+## Divider state read too late at ff
+
+The first run at ff (q 1, deskew 26) gave 29 errors with the divider state read 30 ps after each strobe edge. At ff and -40 C the divider moves 29 to 31 ps after a falling edge, so the odd bits were read against the next count. Read again from the same waveforms 5 ps ahead of each edge, the run had no error, and the clean-clone runs at every corner since have had none.
+
 ## Bit 0 with no strobe edge
 
 The same run compared only 127 of the 128 data bits: the received run started at data bit 1. The code choice had put the sampling point about 350 ps after the data transitions (q 7). The preamble gives two strobe edges ahead of bit 0, so a lag beyond two and a half UIs leaves bit 0 with no edge at all. This is the isolated-read case of the second design review seen at typical. The code choice now keeps the lag within two and a half UIs, and the next run (q 3, deskew 32, lag about 250 ps) compared all 128 bits with no error.
