@@ -1,11 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/galena.toml
 
-.PHONY: all tables lane channel test check clean plots chains
+.PHONY: all tables lane channel test check clean plots chains snapshot
 
-all: build/bin/galena-meas
+.DEFAULT_GOAL := all
 
 include meas/meas.mk
+-include model/model.mk
+-include bench/logic/logic.mk
+
+all: build/bin/galena-meas $(MODEL_TARGETS) $(LOGIC_TARGETS)
 
 tables:
 	$(PYTHON) tables/sweep.py
@@ -41,3 +45,11 @@ plots:
 # the two delay lines are generated netlists
 chains:
 	$(PYTHON) spice/gen/delay_chains.py
+
+# parameter snapshots of the block runs for the logic bench, which runs without corners
+snapshot: all
+	@mkdir -p bench/logic/snapshot
+	for corner in tt ss ff; do \
+		GALENA_SNAPSHOT=$(CURDIR)/bench/logic/snapshot/$$corner.params \
+			signoff sim $(CONFIG) model --corner $$corner --out build/snapshot/$$corner || exit 1; \
+	done

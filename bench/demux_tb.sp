@@ -19,14 +19,14 @@ Bstrobe strobe 0 v=v(square)*v(window)
 Bstrobeb strobeb 0 v={vdd}-v(square)*v(window)
 
 * clock drivers, matched
-Ndrvap clkd strobe vdd vdd pmos_lvt nfin=2
-Ndrvan clkd strobe vss vss nmos_lvt nfin=2
-Ndrvbp clk clkd vdd vdd pmos_lvt nfin=4
-Ndrvbn clk clkd vss vss nmos_lvt nfin=4
-Ndrvcp clkbd strobeb vdd vdd pmos_lvt nfin=2
-Ndrvcn clkbd strobeb vss vss nmos_lvt nfin=2
-Ndrvdp clkb clkbd vdd vdd pmos_lvt nfin=4
-Ndrvdn clkb clkbd vss vss nmos_lvt nfin=4
+Ndrvap clkd strobe vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvan clkd strobe vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvbp clk clkd vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07
+Ndrvbn clk clkd vss vss nmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07
+Ndrvcp clkbd strobeb vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvcn clkbd strobeb vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvdp clkb clkbd vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07
+Ndrvdn clkb clkbd vss vss nmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07
 Cw_clk clk 0 {cwire*cap_scale}
 Cw_clkb clkb 0 {cwire*cap_scale}
 
@@ -39,10 +39,10 @@ Vsense_do clkb clk_do 0
 
 * gate state, rises and falls while the strobe is low
 Vopen opensrc 0 pwl(0 0 300p 0 320p {vdd} 14000p {vdd} 14020p 0)
-Nopap openb opensrc vdd vdd pmos_lvt nfin=1
-Nopan openb opensrc vss vss nmos_lvt nfin=1
-Nopbp open openb vdd vdd pmos_lvt nfin=2
-Nopbn open openb vss vss nmos_lvt nfin=2
+Nopap openb opensrc vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
+Nopan openb opensrc vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
+Nopbp open openb vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Nopbn open openb vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
 
 * receiver output, prbs7 from 40 ohm
 Vdatap datap 0 pwl(

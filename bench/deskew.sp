@@ -11,10 +11,10 @@ Vsupply vdd 0 {vdd}
 
 * 5 GHz strobe through a quarter-chain sized driver
 Vclock source 0 pulse(0 {vdd} 100p 18p 18p 82p 200p)
-Nsn source_n source 0 0 nmos_slvt nfin=2
-Nsp source_n source vdd vdd pmos_slvt nfin=3
-Ndn in source_n 0 0 nmos_slvt nfin=2
-Ndp in source_n vdd vdd pmos_slvt nfin=3
+Nsn source_n source 0 0 nmos_slvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Nsp source_n source vdd vdd pmos_slvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07
+Ndn in source_n 0 0 nmos_slvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndp in source_n vdd vdd pmos_slvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07
 Cw_source_n source_n 0 {cwire*cap_scale}
 Cw_in in 0 {cwire*cap_scale}
 

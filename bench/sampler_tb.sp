@@ -12,10 +12,10 @@ Vss vss 0 0
 
 * clock through two inverters, 5 GHz
 Vsquare square 0 pulse(0 {vdd} 92.5p 15p 15p 85p 200p)
-Ndrvap clkd square vdd vdd pmos_lvt nfin=2
-Ndrvan clkd square vss vss nmos_lvt nfin=2
-Ndrvbp clk clkd vdd vdd pmos_lvt nfin=3
-Ndrvbn clk clkd vss vss nmos_lvt nfin=3
+Ndrvap clkd square vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvan clkd square vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvbp clk clkd vdd vdd pmos_lvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07
+Ndrvbn clk clkd vss vss nmos_lvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07
 Cw_clk clk 0 {cwire*cap_scale}
 Vsense clk clk_pin 0
 

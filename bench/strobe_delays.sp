@@ -22,8 +22,8 @@ Edifference difference 0 inp inn 1
 
 * gate opened during the first low phase, from a logic-sized inverter
 Venable enable_n 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)
-Nen gate_en enable_n 0 0 nmos_lvt nfin=2
-Nep gate_en enable_n vdd vdd pmos_lvt nfin=2
+Nen gate_en enable_n 0 0 nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Nep gate_en enable_n vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
 Cw_gate_en gate_en 0 {cwire*cap_scale}
 
 Vq2 q2 0 {vdd*q2}
@@ -41,8 +41,8 @@ xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
 xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
 
 * the divider's reset input and the samplers', demuxes' and divider's clock pins
-Nopen open_n open 0 0 nmos_lvt nfin=1
-Nopenp open_n open vdd vdd pmos_lvt nfin=1
+Nopen open_n open 0 0 nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
+Nopenp open_n open vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
 Cw_open_n open_n 0 {cwire*cap_scale}
 Cclk clk 0 {8e-15*cap_scale}
 Cclkb clkb 0 {8e-15*cap_scale}

@@ -29,8 +29,8 @@ Edifference difference 0 inp inn 1
 
 * gate_en from a logic-sized inverter
 Venable enable_n 0 pwl(0 {vdd} {open_at-9p} {vdd} {open_at+9p} 0 {close_at-9p} 0 {close_at+9p} {vdd})
-Nen gate_en enable_n 0 0 nmos_lvt nfin=2
-Nep gate_en enable_n vdd vdd pmos_lvt nfin=2
+Nen gate_en enable_n 0 0 nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Nep gate_en enable_n vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
 Cw_gate_en gate_en 0 {cwire*cap_scale}
 
 Vq2 q2 0 {vdd*q2}
@@ -48,8 +48,8 @@ xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
 xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
 
 * divider reset input, sampler, demux and divider clock inputs
-Nopen open_n open 0 0 nmos_lvt nfin=1
-Nopenp open_n open vdd vdd pmos_lvt nfin=1
+Nopen open_n open 0 0 nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
+Nopenp open_n open vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
 Cw_open_n open_n 0 {cwire*cap_scale}
 Cclk clk 0 {8e-15*cap_scale}
 Cclkb clkb 0 {8e-15*cap_scale}

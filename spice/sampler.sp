@@ -1,37 +1,37 @@
 .subckt sampler inp inn clk q qb vdd vss
 
 * input pair and tail
-Ntail tail clk vss vss nmos_lvt nfin=20 $ peak 0.19 mA at tt and 0.14 mA at ss
-Ninp xp inp tail vss nmos_lvt nfin=16 $ first cut, 1 fF per side while evaluating, gm/id 6 to 7 at a 0.45 V gate
-Ninn xn inn tail vss nmos_lvt nfin=16 $ matched to Ninp
+Ntail tail clk vss vss nmos_lvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ peak 0.19 mA at tt and 0.14 mA at ss
+Ninp xp inp tail vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ first cut, 1 fF per side while evaluating, gm/id 6 to 7 at a 0.45 V gate
+Ninn xn inn tail vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matched to Ninp
 
 * regenerative pair
-Nlatp outm outp xp vss nmos_lvt nfin=8 $ half the input pair, 5 mV resolves in 54 ps at ss
-Nlatn outp outm xn vss nmos_lvt nfin=8 $ matched to Nlatp
-Nloadm outm outp vdd vdd pmos_lvt nfin=6 $ restores the losing side to vdd
-Nloadp outp outm vdd vdd pmos_lvt nfin=6 $ matched to Nloadm
+Nlatp outm outp xp vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ half the input pair, 5 mV resolves in 54 ps at ss
+Nlatn outp outm xn vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ matched to Nlatp
+Nloadm outm outp vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ restores the losing side to vdd
+Nloadp outp outm vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ matched to Nloadm
 
 * reset
-Nrstm outm clk vdd vdd pmos_lvt nfin=4 $ outputs back to 80% within 15 ps at ss
-Nrstp outp clk vdd vdd pmos_lvt nfin=4 $ matched to Nrstm
-Nrsxp xp clk vdd vdd pmos_lvt nfin=2 $ clears residue on the pair drains
-Nrsxn xn clk vdd vdd pmos_lvt nfin=2 $ matched to Nrsxp
+Nrstm outm clk vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ outputs back to 80% within 15 ps at ss
+Nrstp outp clk vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ matched to Nrstm
+Nrsxp xp clk vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ clears residue on the pair drains
+Nrsxn xn clk vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ matched to Nrsxp
 
 * output buffers
-Nbufmp setm outm vdd vdd pmos_lvt nfin=2 $ isolates outm from the sr latch state
-Nbufmn setm outm vss vss nmos_lvt nfin=2 $ as Nbufmp
-Nbufpp reset outp vdd vdd pmos_lvt nfin=2 $ matched to Nbufmp
-Nbufpn reset outp vss vss nmos_lvt nfin=2 $ matched to Nbufmn
+Nbufmp setm outm vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ isolates outm from the sr latch state
+Nbufmn setm outm vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ as Nbufmp
+Nbufpp reset outp vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ matched to Nbufmp
+Nbufpn reset outp vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ matched to Nbufmn
 
 * sr latch, setm rises when inp is above inn
-Nqup1 q1 reset vdd vdd pmos_lvt nfin=4 $ nor stack, drives the demux data line
-Nqup2 q qb q1 vdd pmos_lvt nfin=4 $ as Nqup1
-Nqdn1 q reset vss vss nmos_lvt nfin=2 $ half the pmos stack
-Nqdn2 q qb vss vss nmos_lvt nfin=2 $ as Nqdn1
-Nqbup1 qb1 setm vdd vdd pmos_lvt nfin=4 $ mirror of the q side
-Nqbup2 qb q qb1 vdd pmos_lvt nfin=4 $ as Nqbup1
-Nqbdn1 qb setm vss vss nmos_lvt nfin=2 $ as Nqdn1
-Nqbdn2 qb q vss vss nmos_lvt nfin=2 $ as Nqdn1
+Nqup1 q1 reset vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ nor stack, drives the demux data line
+Nqup2 q qb q1 vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ as Nqup1
+Nqdn1 q reset vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ half the pmos stack
+Nqdn2 q qb vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ as Nqdn1
+Nqbup1 qb1 setm vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ mirror of the q side
+Nqbup2 qb q qb1 vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ as Nqbup1
+Nqbdn1 qb setm vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ as Nqdn1
+Nqbdn2 qb q vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ as Nqdn1
 
 Cw_tail tail vss {cwire*cap_scale}
 Cw_xp xp vss {cwire*cap_scale}

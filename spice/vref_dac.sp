@@ -6,40 +6,40 @@ Nhigh high sel out vss nmos_lvt nfin={nfin} adej={nfin*1.46e-15} pdej={nfin*6.1e
 .subckt vref_dac code5 code4 code3 code2 code1 code0 vref vdd vss
 
 * code inversion and buffering
-Nib0p codeb0 code0 vdd vdd pmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nib0n codeb0 code0 vss vss nmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nbuf0p codebuf0 codeb0 vdd vdd pmos_lvt nfin=1 $ drives 1.25 fF of segment capacitance
-Nbuf0n codebuf0 codeb0 vss vss nmos_lvt nfin=1 $ drives 1.25 fF of segment capacitance
+Nib0p codeb0 code0 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nib0n codeb0 code0 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nbuf0p codebuf0 codeb0 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 1.25 fF of segment capacitance
+Nbuf0n codebuf0 codeb0 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 1.25 fF of segment capacitance
 Cw_codeb0 codeb0 vss {cwire*cap_scale}
 Cw_codebuf0 codebuf0 vss {cwire*cap_scale}
-Nib1p codeb1 code1 vdd vdd pmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nib1n codeb1 code1 vss vss nmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nbuf1p codebuf1 codeb1 vdd vdd pmos_lvt nfin=1 $ drives 2.5 fF of segment capacitance
-Nbuf1n codebuf1 codeb1 vss vss nmos_lvt nfin=1 $ drives 2.5 fF of segment capacitance
+Nib1p codeb1 code1 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nib1n codeb1 code1 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nbuf1p codebuf1 codeb1 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 2.5 fF of segment capacitance
+Nbuf1n codebuf1 codeb1 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 2.5 fF of segment capacitance
 Cw_codeb1 codeb1 vss {cwire*cap_scale}
 Cw_codebuf1 codebuf1 vss {cwire*cap_scale}
-Nib2p codeb2 code2 vdd vdd pmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nib2n codeb2 code2 vss vss nmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nbuf2p codebuf2 codeb2 vdd vdd pmos_lvt nfin=1 $ drives 5 fF of segment capacitance
-Nbuf2n codebuf2 codeb2 vss vss nmos_lvt nfin=1 $ drives 5 fF of segment capacitance
+Nib2p codeb2 code2 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nib2n codeb2 code2 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nbuf2p codebuf2 codeb2 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 5 fF of segment capacitance
+Nbuf2n codebuf2 codeb2 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 5 fF of segment capacitance
 Cw_codeb2 codeb2 vss {cwire*cap_scale}
 Cw_codebuf2 codebuf2 vss {cwire*cap_scale}
-Nib3p codeb3 code3 vdd vdd pmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nib3n codeb3 code3 vss vss nmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nbuf3p codebuf3 codeb3 vdd vdd pmos_lvt nfin=1 $ drives 10 fF of segment capacitance
-Nbuf3n codebuf3 codeb3 vss vss nmos_lvt nfin=1 $ drives 10 fF of segment capacitance
+Nib3p codeb3 code3 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nib3n codeb3 code3 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nbuf3p codebuf3 codeb3 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 10 fF of segment capacitance
+Nbuf3n codebuf3 codeb3 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ drives 10 fF of segment capacitance
 Cw_codeb3 codeb3 vss {cwire*cap_scale}
 Cw_codebuf3 codebuf3 vss {cwire*cap_scale}
-Nib4p codeb4 code4 vdd vdd pmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nib4n codeb4 code4 vss vss nmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nbuf4p codebuf4 codeb4 vdd vdd pmos_lvt nfin=2 $ drives 20 fF of segment capacitance
-Nbuf4n codebuf4 codeb4 vss vss nmos_lvt nfin=2 $ drives 20 fF of segment capacitance
+Nib4p codeb4 code4 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nib4n codeb4 code4 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nbuf4p codebuf4 codeb4 vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ drives 20 fF of segment capacitance
+Nbuf4n codebuf4 codeb4 vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ drives 20 fF of segment capacitance
 Cw_codeb4 codeb4 vss {cwire*cap_scale}
 Cw_codebuf4 codebuf4 vss {cwire*cap_scale}
-Nib5p codeb5 code5 vdd vdd pmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nib5n codeb5 code5 vss vss nmos_lvt nfin=1 $ static level for the tree gates and the buffer
-Nbuf5p codebuf5 codeb5 vdd vdd pmos_lvt nfin=2 $ drives 40 fF of segment capacitance
-Nbuf5n codebuf5 codeb5 vss vss nmos_lvt nfin=2 $ drives 40 fF of segment capacitance
+Nib5p codeb5 code5 vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nib5n codeb5 code5 vss vss nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08 $ static level for the tree gates and the buffer
+Nbuf5p codebuf5 codeb5 vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ drives 40 fF of segment capacitance
+Nbuf5n codebuf5 codeb5 vss vss nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ drives 40 fF of segment capacitance
 Cw_codeb5 codeb5 vss {cwire*cap_scale}
 Cw_codebuf5 codebuf5 vss {cwire*cap_scale}
 

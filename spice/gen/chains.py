@@ -1,3 +1,21 @@
+import re
+
+# one fin pitch (27 nm) by one contacted gate pitch (54 nm) of diffusion a fin, as in term
+JUNCTION_AREA = 1.46e-15
+JUNCTION_PERIMETER = 6.1e-8
+DEVICE = re.compile(r"^(N\S+ .* nfin=(\d+))( .*)$")
+
+
+def with_junctions(line):
+    match = DEVICE.match(line)
+    if not match or "adej=" in line:
+        return line
+    fins = int(match.group(2))
+    area, perimeter = f"{fins * JUNCTION_AREA:.4g}", f"{fins * JUNCTION_PERIMETER:.4g}"
+    return (f"{match.group(1)} adej={area} pdej={perimeter} asej={area} psej={perimeter}"
+            f"{match.group(3)}")
+
+
 def wire(nets):
     return "\n".join(f"Cw_{n} {n} vss {{cwire*cap_scale}}" for n in nets)
 
@@ -62,4 +80,4 @@ def chain(cell, ports, codes, stages, loads, sizes, notes, driver=None):
         lines += driver["lines"]
         nets += [n for n in driver["nets"] if n not in nets]
     lines += ["", "* wire loads", wire(nets), f".ends {cell}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(with_junctions(line) for line in lines) + "\n"
