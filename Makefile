@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/galena.toml
 
-.PHONY: all tables lane channel test check clean plots chains snapshot
+.PHONY: all tables lane channel test check clean plots chains snapshot crossed
 
 .DEFAULT_GOAL := all
 
@@ -34,13 +34,17 @@ check: all
 clean:
 	rm -rf build
 
-# eye plots from the lane runs that the last `make check` left
+# eye, bathtub and training plots from the runs that the last `make check` left
 plots:
 	for corner in tt ss; do \
 		$(PYTHON) bench/plot_eye.py --csv build/signoff/galena/spec/lane/$$corner/lane_eye.csv \
 			--out doc/lane_eye_$$corner.png \
 			--title "DQ receiver output, long channel, long mode, $$corner (transistors)" || exit 1; \
 	done
+	$(PYTHON) bench/plot_bathtub.py --csv build/signoff/galena/spec/model/ss/bathtub.csv \
+		--out doc/bathtub_ss.png --title "statistical eye, long channel, long mode, ss (model)"
+	$(PYTHON) bench/plot_training.py --csv build/signoff/galena/spec/lane/ss/training.csv \
+		--out doc/training_trace_ss.png --title "x16 training on the model at ss, long channel, long mode"
 
 # the two delay lines are generated netlists
 chains:
@@ -53,3 +57,7 @@ snapshot: all
 		GALENA_SNAPSHOT=$(CURDIR)/bench/logic/snapshot/$$corner.params \
 			signoff sim $(CONFIG) model --corner $$corner --out build/snapshot/$$corner || exit 1; \
 	done
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed:
+	$(PYTHON) bench/crossed.py --out build/crossed

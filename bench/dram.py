@@ -14,6 +14,8 @@ MEAS = ROOT / "build" / "bin" / "galena-meas"
 SOURCE_OHM = 40
 PAD_F = 200e-15
 BURST = 16
+# read preamble: static low, then two toggling strobe cycles ahead of bit 0
+PREAMBLE_TOGGLES = 2
 NEIGHBOUR_SEEDS = {"n1": 0x1D3B, "n2": 0x6A55}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -68,9 +70,11 @@ def data_changes(bits, first, ui, swing):
     return changes
 
 
-def strobe_changes(count, first, ui, swing):
-    # one toggle at the end of the preamble, the bursts, then one postamble cycle
-    changes = [(first - 2 * ui, swing), (first - ui, 0.0)]
+def strobe_changes(count, first, ui, swing, toggles=PREAMBLE_TOGGLES):
+    # toggling cycles at the end of the preamble, the bursts, then one postamble cycle
+    changes = []
+    for cycle in range(toggles, 0, -1):
+        changes += [(first - 2 * cycle * ui, swing), (first - (2 * cycle - 1) * ui, 0.0)]
     for k in range(count):
         changes.append((first + k * ui, swing if k % 2 == 0 else 0.0))
     end = first + count * ui
@@ -86,8 +90,8 @@ def source(name, points):
 
 def build(start, bursts, preamble_cycles, ui=100e-12, edge=20e-12, swing=0.5, bits=None,
           meas=MEAS):
-    if preamble_cycles < 1:
-        raise ValueError("the preamble needs at least one strobe cycle for its toggle")
+    if preamble_cycles < PREAMBLE_TOGGLES + 1:
+        raise ValueError(f"the preamble needs a static cycle ahead of its {PREAMBLE_TOGGLES} toggling cycles")
     if edge <= 0 or edge >= ui:
         raise ValueError("the edge must be shorter than the UI")
     if start <= edge / 2:
@@ -119,6 +123,7 @@ def build(start, bursts, preamble_cycles, ui=100e-12, edge=20e-12, swing=0.5, bi
         "bits": count,
         "bursts": bursts,
         "preamble_cycles": preamble_cycles,
+        "preamble_toggles": PREAMBLE_TOGGLES,
         "last_strobe_fall_s": first + (count + 1) * ui,
         "postamble_end_s": first + (count + 2) * ui,
         "edge_s": edge,
@@ -135,7 +140,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="SPICE include to write")
     parser.add_argument("--start", type=seconds, required=True, help="start of the preamble")
     parser.add_argument("--bursts", type=int, default=8)
-    parser.add_argument("--preamble-cycles", type=int, default=2)
+    parser.add_argument("--preamble-cycles", type=int, default=3)
     parser.add_argument("--ui", type=seconds, default=100e-12)
     parser.add_argument("--edge", type=seconds, default=20e-12)
     parser.add_argument("--swing", type=float, default=0.5, help="open-circuit swing in volts")

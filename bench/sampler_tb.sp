@@ -40,6 +40,7 @@ Xcap inp_ac inn_ac clkhold qh qhb vdd vss sampler
 .tran 0.5p 1300p 0 0.5p
 
 .control
+set num_threads=1
 run
 let vsupply = v(vdd)[0]
 let half = vsupply/2
@@ -51,6 +52,10 @@ meas tran delay_rise trig v(clk) val=$&half rise=5 targ v(q) val=$&half rise=1 t
 meas tran delay_fall trig v(clk) val=$&half rise=6 targ v(q) val=$&half fall=1 td=1050p
 meas tran q_high find v(q) at=1000p
 meas tran q_low find v(q) at=1200p
+
+* reset of the output and pair drain that fell, from the falling clk edge to 80% of the supply
+meas tran reset_time trig v(clk) val=$&half fall=5 targ v(xdut.outm) val=$&v80 rise=1 td=1000p
+meas tran reset_drain trig v(clk) val=$&half fall=5 targ v(xdut.xp) val=$&v80 rise=1 td=1000p
 
 * kickback onto the source, the input is static from 800 to 980 ps
 let kick_diff = v(inp)-v(inn)-v(srcp)+v(srcn)

@@ -3,14 +3,14 @@ strobe path delays for the lane's code choice
 .include ../spice/strobe_gate.sp
 .include ../spice/delay_quarter.sp
 .include ../spice/delay_deskew.sp
+.include ../spice/sampler.sp
+.include ../spice/strobe_div.sp
+.include ../spice/demux4.sp
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
 .param swing=0.075 cm=0.45
 .param q2=0 q1=0 q0=0 d5=0 d4=0 d3=0 d2=0 d1=0 d0=0
 
 Vsupply vdd 0 {vdd}
-
-* the deskew's MOS gate loads leave internal nodes with no DC path at ss, -40 C
-.options rshunt=1e12
 
 * DQS at the receiver output: low, then toggling at 5 GHz from 0.4 ns
 Vdqs dqs 0 pulse(-1 1 0.39n 20p 20p 80p 200p)
@@ -40,12 +40,50 @@ xgate inp inn gate_en gated open vdd 0 strobe_gate
 xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
 xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
 
-* the divider's reset input and the samplers', demuxes' and divider's clock pins
-Nopen open_n open 0 0 nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
-Nopenp open_n open vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
-Cw_open_n open_n 0 {cwire*cap_scale}
-Cclk clk 0 {8e-15*cap_scale}
-Cclkb clkb 0 {8e-15*cap_scale}
+* next stages on clk, clkb and open, wired as in the lane
+xs_even rxp rxn clk even evenb vdd 0 sampler
+xs_odd rxp rxn clkb odd oddb vdd 0 sampler
+xdiv clk open div2 div4 vdd 0 strobe_div
+xdm_even even clk div2 div4 e3 e2 e1 e0 vdd 0 demux4
+xdm_odd odd clkb div2 div4 o3 o2 o1 o0 vdd 0 demux4
+
+* the operating point of the loads' balanced latches fails for some codes at ss and ff, -40 C, so
+* every run starts from zero with their outputs set, and the gate opens after the power-up
+.ic v(even)=0 v(evenb)={vdd} v(odd)=0 v(oddb)={vdd} v(div2)=0 v(div4)=0
+.ic v(e3)=0 v(e2)=0 v(e1)=0 v(e0)=0 v(o3)=0 v(o2)=0 v(o1)=0 v(o0)=0
+
+* DQ receiver output held at a 150 mV differential through 40 ohm
+Vdata_p data_p 0 {cm + 0.075}
+Vdata_n data_n 0 {cm - 0.075}
+Rdata_p data_p rxp {40*res_scale}
+Rdata_n data_n rxn {40*res_scale}
+
+* logic flop inputs on the demux outputs, word logic on the divider
+Ce3 e3 0 {1e-15*cap_scale}
+Ce2 e2 0 {1e-15*cap_scale}
+Ce1 e1 0 {1e-15*cap_scale}
+Ce0 e0 0 {1e-15*cap_scale}
+Co3 o3 0 {1e-15*cap_scale}
+Co2 o2 0 {1e-15*cap_scale}
+Co1 o1 0 {1e-15*cap_scale}
+Co0 o0 0 {1e-15*cap_scale}
+Cdiv2 div2 0 {2e-15*cap_scale}
+Cdiv4 div4 0 {2e-15*cap_scale}
+
+* wire loads
+Cw_rxp rxp 0 {cwire*cap_scale}
+Cw_rxn rxn 0 {cwire*cap_scale}
+Cw_clk clk 0 {cwire*cap_scale}
+Cw_clkb clkb 0 {cwire*cap_scale}
+Cw_gated gated 0 {cwire*cap_scale}
+Cw_quarter quarter 0 {cwire*cap_scale}
+Cw_open open 0 {cwire*cap_scale}
+Cw_even even 0 {cwire*cap_scale}
+Cw_evenb evenb 0 {cwire*cap_scale}
+Cw_odd odd 0 {cwire*cap_scale}
+Cw_oddb oddb 0 {cwire*cap_scale}
+Cw_div2 div2 0 {cwire*cap_scale}
+Cw_div4 div4 0 {cwire*cap_scale}
 
 .control
 set num_threads=1
@@ -84,13 +122,13 @@ while setting < 13
   let bit = code - 2*floor(code/2)
   alterparam d0 = $&bit
   reset
-  tran 1p 1.5n 0 1p
+  tran 1p 1.5n 0 1p uic
   let supply = v(vdd)[0]
   let half = supply/2
   let delay = -1
 
   * the third input cycle, so that the chain has settled and clk is not yet one cycle behind
-  meas tran delay trig v(difference) val=0 rise=3 targ v(clk) val=$&half rise=3
+  meas tran delay trig v(difference) val=0 rise=3 targ v(clk) val=$&half rise=3 td=0.3n
   if delay le 0
     let problems = problems + 1
     echo "no delay measured at q $&q, code $&code"

@@ -3,15 +3,14 @@ strobe path from the DQS receiver output to clk and clkb
 .include ../spice/strobe_gate.sp
 .include ../spice/delay_quarter.sp
 .include ../spice/delay_deskew.sp
+.include ../spice/sampler.sp
+.include ../spice/strobe_div.sp
+.include ../spice/demux4.sp
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
 .param swing=0.075 cm=0.45 open_at=0.3n close_at=2.8n
 .param q2=0 q1=0 q0=0 d5=0 d4=0 d3=0 d2=0 d1=0 d0=0
 
 Vsupply vdd 0 {vdd}
-
-* the MOS gate loads leave internal device nodes without a DC path at ss, -40 C,
-* which stalls the operating point; a 1 Tohm shunt on every node settles it
-.options rshunt=1e12
 
 * DQS at the receiver output: static low, one preamble toggle from 0.6 ns,
 * an 8-cycle burst from 0.8 ns, one postamble cycle, then low again
@@ -47,12 +46,50 @@ xgate inp inn gate_en gated open vdd 0 strobe_gate
 xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
 xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
 
-* divider reset input, sampler, demux and divider clock inputs
-Nopen open_n open 0 0 nmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
-Nopenp open_n open vdd vdd pmos_lvt nfin=1 adej=1.46e-15 pdej=6.1e-08 asej=1.46e-15 psej=6.1e-08
-Cw_open_n open_n 0 {cwire*cap_scale}
-Cclk clk 0 {8e-15*cap_scale}
-Cclkb clkb 0 {8e-15*cap_scale}
+* next stages on clk, clkb and open, wired as in the lane
+xs_even rxp rxn clk even evenb vdd 0 sampler
+xs_odd rxp rxn clkb odd oddb vdd 0 sampler
+xdiv clk open div2 div4 vdd 0 strobe_div
+xdm_even even clk div2 div4 e3 e2 e1 e0 vdd 0 demux4
+xdm_odd odd clkb div2 div4 o3 o2 o1 o0 vdd 0 demux4
+
+* the operating point of the loads' balanced latches fails for some codes at ss and ff, -40 C, so
+* every run starts from zero with their outputs set, and clk is counted from 0.3 ns, after the power-up
+.ic v(even)=0 v(evenb)={vdd} v(odd)=0 v(oddb)={vdd} v(div2)=0 v(div4)=0
+.ic v(e3)=0 v(e2)=0 v(e1)=0 v(e0)=0 v(o3)=0 v(o2)=0 v(o1)=0 v(o0)=0
+
+* DQ receiver output held at a 150 mV differential through 40 ohm
+Vdata_p data_p 0 {cm + 0.075}
+Vdata_n data_n 0 {cm - 0.075}
+Rdata_p data_p rxp {40*res_scale}
+Rdata_n data_n rxn {40*res_scale}
+
+* logic flop inputs on the demux outputs, word logic on the divider
+Ce3 e3 0 {1e-15*cap_scale}
+Ce2 e2 0 {1e-15*cap_scale}
+Ce1 e1 0 {1e-15*cap_scale}
+Ce0 e0 0 {1e-15*cap_scale}
+Co3 o3 0 {1e-15*cap_scale}
+Co2 o2 0 {1e-15*cap_scale}
+Co1 o1 0 {1e-15*cap_scale}
+Co0 o0 0 {1e-15*cap_scale}
+Cdiv2 div2 0 {2e-15*cap_scale}
+Cdiv4 div4 0 {2e-15*cap_scale}
+
+* wire loads
+Cw_rxp rxp 0 {cwire*cap_scale}
+Cw_rxn rxn 0 {cwire*cap_scale}
+Cw_clk clk 0 {cwire*cap_scale}
+Cw_clkb clkb 0 {cwire*cap_scale}
+Cw_gated gated 0 {cwire*cap_scale}
+Cw_quarter quarter 0 {cwire*cap_scale}
+Cw_open open 0 {cwire*cap_scale}
+Cw_even even 0 {cwire*cap_scale}
+Cw_evenb evenb 0 {cwire*cap_scale}
+Cw_odd odd 0 {cwire*cap_scale}
+Cw_oddb oddb 0 {cwire*cap_scale}
+Cw_div2 div2 0 {cwire*cap_scale}
+Cw_div4 div4 0 {cwire*cap_scale}
 
 .control
 set num_threads=1
@@ -92,14 +129,14 @@ while setting < 13
   alterparam d0 = $&bit
   reset
   if setting = 0
-    tran 1p 3.1n 0 1p
+    tran 1p 3.1n 0 1p uic
   else
-    tran 1p 2.2n 0 1p
+    tran 1p 2.2n 0 1p uic
   end
   let supply = v(vdd)[0]
   let half = supply/2
   let delay = -1
-  meas tran delay trig v(difference) val=0 rise=6 targ v(clk) val=$&half rise=6
+  meas tran delay trig v(difference) val=0 rise=6 targ v(clk) val=$&half rise=6 td=0.3n
   if delay le 0
     let problems = problems + 1
     echo "no delay measured at q $&q, code $&code"
@@ -108,8 +145,9 @@ while setting < 13
   * first run: the preamble toggle, the burst and the postamble all reach clk whole, nothing after
   if setting = 0
     let n = length(v(clk))
-    let high = v(clk) gt 0.9*supply
-    let low = v(clk) gt 0.1*supply
+    let settled = time gt 0.3e-9
+    let high = (v(clk) gt 0.9*supply)*settled
+    let low = (v(clk) gt 0.1*supply)*settled
     let up_high = high[1,n-1] - high[0,n-2]
     let up_low = low[1,n-1] - low[0,n-2]
     let pulses = mean(up_high gt 0.5)*(n-1)
@@ -173,11 +211,12 @@ while step < 16
     alterparam close_at = $&edge
   end
   reset
-  tran 1p 2.1n 0 1p
+  tran 1p 2.1n 0 1p uic
   let supply = v(vdd)[0]
   let n = length(v(clk))
-  let high = v(clk) gt 0.9*supply
-  let low = v(clk) gt 0.1*supply
+  let settled = time gt 0.3e-9
+  let high = (v(clk) gt 0.9*supply)*settled
+  let low = (v(clk) gt 0.1*supply)*settled
   let up_high = high[1,n-1] - high[0,n-2]
   let up_low = low[1,n-1] - low[0,n-2]
   let pulses = mean(up_high gt 0.5)*(n-1)

@@ -1,21 +1,21 @@
 .subckt sampler inp inn clk q qb vdd vss
 
 * input pair and tail
-Ntail tail clk vss vss nmos_lvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ peak 0.19 mA at tt and 0.14 mA at ss
-Ninp xp inp tail vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ first cut, 1 fF per side while evaluating, gm/id 6 to 7 at a 0.45 V gate
-Ninn xn inn tail vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matched to Ninp
+Ntail tail clk vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ twice the 16-fin cut, so the larger pair decides no later
+Ninp xp inp tail vss nmos_lvt nfin=80 adej=1.168e-13 pdej=4.88e-06 asej=1.168e-13 psej=4.88e-06 $ 3.5 mV sigma a device, 4.9 of the 6 mV input-referred sigma
+Ninn xn inn tail vss nmos_lvt nfin=80 adej=1.168e-13 pdej=4.88e-06 asej=1.168e-13 psej=4.88e-06 $ matched to Ninp
 
 * regenerative pair
-Nlatp outm outp xp vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ half the input pair, 5 mV resolves in 54 ps at ss
-Nlatn outp outm xn vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ matched to Nlatp
-Nloadm outm outp vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ restores the losing side to vdd
-Nloadp outp outm vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ matched to Nloadm
+Nlatp outm outp xp vss nmos_lvt nfin=24 adej=3.504e-14 pdej=1.464e-06 asej=3.504e-14 psej=1.464e-06 $ a shift here moves the trip by 0.27 of itself at ss, 2.4 mV sigma
+Nlatn outp outm xn vss nmos_lvt nfin=24 adej=3.504e-14 pdej=1.464e-06 asej=3.504e-14 psej=1.464e-06 $ matched to Nlatp
+Nloadm outm outp vdd vdd pmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ a shift here moves the trip by under 0.03 of itself, so kept small
+Nloadp outp outm vdd vdd pmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ matched to Nloadm
 
 * reset
-Nrstm outm clk vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ outputs back to 80% within 15 ps at ss
-Nrstp outp clk vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ matched to Nrstm
-Nrsxp xp clk vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ clears residue on the pair drains
-Nrsxn xn clk vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ matched to Nrsxp
+Nrstm outm clk vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ outputs back to 80% within 45 ps at ss, under half the low phase
+Nrstp outp clk vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ matched to Nrstm
+Nrsxp xp clk vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ pair drains back to 80% within 53 ps at ss
+Nrsxn xn clk vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ matched to Nrsxp
 
 * output buffers
 Nbufmp setm outm vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07 $ isolates outm from the sr latch state

@@ -217,9 +217,9 @@ def test_driver_timing(tmp_path):
     assert levels(text, "dq", [edge])[0] == pytest.approx(0.25)
     assert levels(text, "dqs", [first])[0] == pytest.approx(0.25)
 
-    # static preamble with one toggle, one postamble cycle, then low
+    # static preamble, two toggling cycles, one postamble cycle, then low
     preamble = first - np.array([5.5, 4.5, 3.5, 2.5, 1.5, 0.5]) * ui
-    assert levels(text, "dqs", preamble) == pytest.approx([0, 0, 0, 0, 0.5, 0])
+    assert levels(text, "dqs", preamble) == pytest.approx([0, 0, 0.5, 0, 0.5, 0])
     after = first + np.array([32.5, 33.5, 34.5, 50]) * ui
     assert levels(text, "dqs", after) == pytest.approx([0.5, 0, 0, 0])
     assert levels(text, "dq", [first - ui / 2, first + 32.5 * ui]) == pytest.approx([0, 0])

@@ -30,16 +30,16 @@ def test_deskew_kept_near_mid_scale():
 
 
 def test_lag_never_passes_the_preamble():
-    # a slow strobe path: q = 0 already lags 240 ps, so only 250 ps is allowed
-    quarter, code, _ = lane.choose_timing(delays(240e-12, 30e-12, 1.5e-12))
-    lag = 240e-12 + quarter * 30e-12 + code * 1.5e-12
-    assert lag <= 2.5 * UI + 10e-12
+    # a slow strobe path: q = 0 already lags 440 ps, so only 450 ps is allowed
+    quarter, code, _ = lane.choose_timing(delays(440e-12, 30e-12, 1.5e-12))
+    lag = 440e-12 + quarter * 30e-12 + code * 1.5e-12
+    assert lag <= 4.5 * UI + 10e-12
     assert quarter == 0
 
 
 def test_no_setting_in_reach_fails():
     with pytest.raises(lane.BenchError):
-        lane.choose_timing(delays(300e-12, 30e-12, 1.5e-12))
+        lane.choose_timing(delays(500e-12, 30e-12, 1.5e-12))
 
 
 def test_vref_nearest_in_both_orders():

@@ -69,4 +69,17 @@ bench/demux_tb.sp drives both samplers from one 40 ohm source per side at a 0.45
 | ff, −40 °C | ±150 mV | 0 | 0 | 9 ps | 29 ps | 90 µW |
 | ff, 125 °C | ±5 mV | 0 | 0 | 11 ps | 34 ps | 103 µW |
 
-The supply power includes the testbench's clock and `open` drivers.
+The supply power includes the testbench's clock and `open` drivers. The table above predates the junction areas and the 80-fin sampler.
+
+With junction areas on every device and the 80-fin sampler (40-fin tail), bench/demux_tb.sp at ±5 mV, run with plain ngspice on copies under /tmp/strobe/ at each corner's models, supply, temperature and scales, gave:
+
+| Corner | Wrong reads (of 384) | Held outputs wrong (of 8) | clk rise, 20 to 80% | div2 after clk falls | Sampler clk pin | Supply power |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 0 | 0 | 15 ps | 46 ps | 3.13 fF | 167 µW |
+| tt, 125 °C | 0 | 0 | 20 ps | 54 ps | 3.14 fF | 184 µW |
+| ss, -40 °C | 0 | 0 | 17 ps | 62 ps | 2.62 fF | 143 µW |
+| ss, 125 °C | 0 | 0 | 24 ps | 72 ps | 2.52 fF | 157 µW |
+| ff, -40 °C | 0 | 0 | 13 ps | 36 ps | 3.79 fF | 197 µW |
+| ff, 125 °C | 0 | 0 | 18 ps | 42 ps | 3.83 fF | 219 µW |
+
+The divider's clk pin is 0.30 to 0.42 fF and each demux's 0.20 to 0.28 fF over these runs. The clock drivers of the testbench (4-fin lvt) were sized for the 16-fin sampler, so the clk edges are slower than in the lane, where delay_deskew drives clk through 7-fin and 9-fin slvt devices.

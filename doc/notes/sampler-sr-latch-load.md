@@ -10,4 +10,4 @@ The NAND inputs see a gate capacitance that depends on the state of the latch, b
 
 ## Fix
 
-An inverter of two fins now buffers each StrongARM output, and the SR latch is built from NOR gates on the inverted outputs. Both inverters are in the same state during reset, so the regeneration starts from equal loads. The same bench resolves ±5 mV in 45 ps (rising q) at typical and 63 ps at ss, 125 °C.
+An inverter of two fins now buffers each StrongARM output, and the SR latch is built from NOR gates on the inverted outputs. Both inverters are in the same state during reset, so the regeneration starts from equal loads. With the 16-fin first cut the same bench resolved ±5 mV in 45 ps (rising q) at typical and 63 ps at ss, 125 °C.

@@ -25,7 +25,17 @@ From the input crossing to `clk` with a 300 mV differential input through 40 ohm
 | ff, -40 C | 18.9 | 20.1 | 170 |
 | ff, 125 C | 22.0 | 23.8 | 173 |
 
-These figures were taken with two late inverters, before the third was added, and are a few ps low. The path figures are in the strobe delay chain notes.
+These figures were taken with two late inverters, before the third was added, and without junction areas, and are low. The path figures are in the strobe delay chain notes.
+
+With junction areas and the real clock loads (bench/strobe_tb.sp on copies under /tmp/strobe/ at the corner's models, supply, temperature and scales, without its twelve delay settings, which bench/strobe_delays.sp covers), the whole pattern and the `gate_en` sweep gave:
+
+| Corner | Whole pattern (clk pulses for 10 input cycles) | gate_en edges swept | Runts |
+|---|---|---|---|
+| ss, 125 C | 10 whole, 10 starts | 16 | 0 |
+| ss, -40 C | 10 whole, 10 starts | 16 | 0 |
+| ff, -40 C | 10 whole, 10 starts | 16 | 0 |
+
+`gate_en` rising at the eight places from 1.29 to 1.42 ns let three or two whole clk pulses through and `gate_en` falling there let four or five, with the count changing between 1.35 and 1.38 ns at ss, 125 C and between 1.38 and 1.39 ns at ff, -40 C. Every clk start was a whole pulse. The testbench was not run at tt or at ff, 125 C after the junction areas were added.
 
 ## Failures met
 
