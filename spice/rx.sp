@@ -1,80 +1,106 @@
 .subckt rx inp inn outp outn long nbias pbias vdd vss
 
 * first stage, transadmittance
-Ntail1p sa1 pbias vdd vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ 120 uA split tail, Vsd near 0.2 V
-Ntail1n sb1 pbias vdd vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Ntail1p
-Nin1p x1n inp sa1 vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ gm/id 8 at 120 uA, stays saturated with x1 near 0.2 V
-Nin1n x1p inn sb1 vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Nin1p
+Ntail1p sa1 pbias vdd vdd pmos_lvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ 170 uA per side at 2.4 uA per fin, so it stays saturated with 0.2 V
+Ntail1n sb1 pbias vdd vdd pmos_lvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ matches Ntail1p
+Nin1p x1n inp sa1 vdd pmos_lvt nfin=96 adej=1.402e-13 pdej=5.856e-06 asej=1.402e-13 psej=5.856e-06 $ lvt keeps it saturated at a 0 V pad with x1 near 0.13 V, 2/gm well under Rdeg1
+Nin1n x1p inn sb1 vdd pmos_lvt nfin=96 adej=1.402e-13 pdej=5.856e-06 asej=1.402e-13 psej=5.856e-06 $ matches Nin1p
 Rdeg1 sa1 sb1 {3000*res_scale}
-Nsink1p x1n nbias vss vss nmos_lvt nfin=11 adej=1.606e-14 pdej=6.71e-07 asej=1.606e-14 psej=6.71e-07 $ takes about 65% of the tail so x1 sits near 0.2 V
-Nsink1n x1p nbias vss vss nmos_lvt nfin=11 adej=1.606e-14 pdej=6.71e-07 asej=1.606e-14 psej=6.71e-07 $ matches Nsink1p
-Rbias1p x1n vss {10000*res_scale}
-Rbias1n x1p vss {10000*res_scale}
+Nsink1p x1n nbias vss vss nmos_lvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ takes the TAS current, ratioed to Ntail1p from the same reference
+Nsink1n x1p nbias vss vss nmos_lvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ matches Nsink1p
+Rb1p x1n vss {20000*res_scale}
+Rb1n x1p vss {20000*res_scale}
 
 * first stage, transimpedance
-Ntail2 s2 pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 250 uA for the TIS loop gain
-Nfb1p y1p x1n s2 vdd pmos_slvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ gm/id 9, gate near 0.2 V
-Nfb1n y1n x1p s2 vdd pmos_slvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ matches Nfb1p
-Rfb1p y1p x1n {10000*res_scale}
-Rfb1n y1n x1p {10000*res_scale}
-Rload1p y1p vss {1600*res_scale}
-Rload1n y1n vss {1600*res_scale}
+Ntail2 s2 pbias vdd vdd pmos_lvt nfin=120 adej=1.752e-13 pdej=7.32e-06 asej=1.752e-13 psej=7.32e-06 $ 290 uA for the TIS loop gain
+Nfb1p y1p x1n s2 vdd pmos_slvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ slvt for tail headroom with its gate near 0.13 V
+Nfb1n y1n x1p s2 vdd pmos_slvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ matches Nfb1p
+Rf1p y1p x1n {1400*res_scale}
+Rf1n y1n x1p {1400*res_scale}
+Nl1p y1p nbias vss vss nmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ fixed part of the load, 105 uA
+Nl1n y1n nbias vss vss nmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ matches Nl1p
+Ntrim1p y1p g1 vss vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ common-mode trim, about 40 uA
+Ntrim1n y1n g1 vss vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Ntrim1p
+
+* first stage common mode, y1 held at 0.171 vdd
+Rsense1p y1p cm1 {20000*res_scale}
+Rsense1n y1n cm1 {20000*res_scale}
+Rlowtop vdd low {58000*res_scale}
+Rlowbottom low vss {12000*res_scale}
+Ntail9 s9 pbias vdd vdd pmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ 19 uA
+Nerror1a g1 low s9 vdd pmos_lvt nfin=12 adej=1.752e-14 pdej=7.32e-07 asej=1.752e-14 psej=7.32e-07 $ pmos pair, its inputs sit near 0.12 V
+Nerror1b d1 cm1 s9 vdd pmos_lvt nfin=12 adej=1.752e-14 pdej=7.32e-07 asej=1.752e-14 psej=7.32e-07 $ matches Nerror1a
+Nmirror1a d1 d1 vss vss nmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ mirror load
+Nmirror1b g1 d1 vss vss nmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ matches Nmirror1a
+Cc1 g1 vss {50e-15*cap_scale}
 
 * second stage, transadmittance
-Ntail3p sa2 pbias vdd vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ 100 uA split tail
-Ntail3n sb2 pbias vdd vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Ntail3p
-Nin2p x2n y1p sa2 vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ lvt keeps it saturated with its drain near 0.4 V
-Nin2n x2p y1n sb2 vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Nin2p
-Rdeg2 sa2 sb2 {3000*res_scale}
-Nsink2p x2n nbias vss vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ takes about 60% of the tail
-Nsink2n x2p nbias vss vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ matches Nsink2p
-Rbias2p x2n vss {8000*res_scale}
-Rbias2n x2p vss {8000*res_scale}
+Ntail3p sa2 pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 95 uA per side
+Ntail3n sb2 pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Ntail3p
+Nin2p x2n y1p sa2 vdd pmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ saturated with its drain at the Nfb2p gate level
+Nin2n x2p y1n sb2 vdd pmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ matches Nin2p
+Rdeg2 sa2 sb2 {2600*res_scale}
+Nsink2p x2n nbias vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ takes the TAS current, ratioed to Ntail3p
+Nsink2n x2p nbias vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nsink2p
+Ntrim2p x2n g2 vss vss nmos_rvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ common-mode trim, rvt so the loop keeps range at ff and 125 C
+Ntrim2n x2p g2 vss vss nmos_rvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ matches Ntrim2p
 
 * second stage, transimpedance
-Ntail4 s4 nbias vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 230 uA
-Nfb2p chp x2n s4 vss nmos_slvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ slvt for tail headroom with its gate near 0.4 V
-Nfb2n chn x2p s4 vss nmos_slvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ matches Nfb2p
-Rfb2p chp x2n {10000*res_scale}
-Rfb2n chn x2p {10000*res_scale}
-Rload2p vdd chp {1500*res_scale}
-Rload2n vdd chn {1500*res_scale}
+Nfb2p chp x2n vss vss nmos_slvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ no tail, its gate level sets x2
+Nfb2n chn x2p vss vss nmos_slvt nfin=72 adej=1.051e-13 pdej=4.392e-06 asej=1.051e-13 psej=4.392e-06 $ matches Nfb2p
+Rf2p chp x2n {9000*res_scale}
+Rf2n chn x2p {9000*res_scale}
+Nl2p chp pbias vdd vdd pmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ current-source load, 110 uA
+Nl2n chn pbias vdd vdd pmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ matches Nl2p
 
-* buffer, transadmittance with the switched zero
-* the buffer's feedback zero sets the peaking, after "Effect of Output Buffer Design on 40Gb/s
-* Limiting Amplifiers Designed with InP HBT Technology", sections 3 and 5
-Ntail5p s3p nbias vss vss nmos_lvt nfin=50 adej=7.3e-14 pdej=3.05e-06 asej=7.3e-14 psej=3.05e-06 $ 380 uA split tail, gm/id 9
-Ntail5n s3n nbias vss vss nmos_lvt nfin=50 adej=7.3e-14 pdej=3.05e-06 asej=7.3e-14 psej=3.05e-06 $ matches Ntail5p
-Nin3p x3n chp s3p vss nmos_slvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ gm 3.4 mS sets the long-mode boost with Rdeg3
-Nin3n x3p chn s3n vss nmos_slvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nin3p
-Rdeg3 s3p s3n {6000*res_scale}
-Czero3p s3p zp {120e-15*cap_scale}
-Czero3n s3n zn {120e-15*cap_scale}
-Nzerop zp long vss vss nmos_lvt nfin=32 adej=4.672e-14 pdej=1.952e-06 asej=4.672e-14 psej=1.952e-06 $ on resistance well under the 270 ohm of Czero3 at 5 GHz
-Nzeron zn long vss vss nmos_lvt nfin=32 adej=4.672e-14 pdej=1.952e-06 asej=4.672e-14 psej=1.952e-06 $ matches Nzerop
-Nsource3p x3n pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ carries most of the TAS current so Rpull3 shunts little
-Nsource3n x3p pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nsource3p
-Rpull3p vdd x3n {4000*res_scale}
-Rpull3n vdd x3p {4000*res_scale}
-
-* buffer, transimpedance with active load
-Ntail6 s6 nbias vss vss nmos_lvt nfin=60 adej=8.76e-14 pdej=3.66e-06 asej=8.76e-14 psej=3.66e-06 $ 450 uA, sets the limited swing
-Nfb3p outp x3n s6 vss nmos_slvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ gm 2.9 mS drives the 6 fF sampler load
-Nfb3n outn x3p s6 vss nmos_slvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nfb3p
-Rfb3p outp x3n {10000*res_scale}
-Rfb3n outn x3p {10000*res_scale}
-Nloadp outp gc vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 7.5 times Nmirror, about half of Ntail6
-Nloadn outn gc vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nloadp
-
-* output common mode
-Rsensep outp cm {20000*res_scale}
-Rsensen outn cm {20000*res_scale}
+* second stage common mode, ch held at 0.643 vdd
+Rsense2p chp cm2 {20000*res_scale}
+Rsense2n chn cm2 {20000*res_scale}
 Rtargettop vdd target {25000*res_scale}
 Rtargetbottom target vss {45000*res_scale}
-Nerrorp vdd cm s7 vss nmos_slvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ gm/id 15 for loop gain
-Nerrorn gc target s7 vss nmos_slvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ matches Nerrorp
-Ntail7 s7 nbias vss vss nmos_lvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ 60 uA
-Nmirror gc gc vdd vdd pmos_lvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ diode for Nloadp and Nloadn
+Nerror2a d2 target s8 vss nmos_slvt nfin=24 adej=3.504e-14 pdej=1.464e-06 asej=3.504e-14 psej=1.464e-06 $ wide so g2 can reach low at ff and 125 C
+Nerror2b g2 cm2 s8 vss nmos_slvt nfin=24 adej=3.504e-14 pdej=1.464e-06 asej=3.504e-14 psej=1.464e-06 $ matches Nerror2a
+Ntail8 s8 nbias vss vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ 38 uA
+Nmirror2a d2 d2 vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ mirror load
+Nmirror2b g2 d2 vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ matches Nmirror2a
+Cc2 g2 vss {50e-15*cap_scale}
+
+* buffer, transadmittance
+Ntail5p s3p nbias vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 97 uA per side
+Ntail5n s3n nbias vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Ntail5p
+Nin3p x3n chp s3p vss nmos_slvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 40 fins keep the gate load on chp small, so the Cherry-Hooper output holds its bandwidth
+Nin3n x3p chn s3n vss nmos_slvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nin3p
+Rdeg3 s3p s3n {900*res_scale}
+Nsrc3p x3n pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ feeds Nin3p's current, ratioed to Ntail5p
+Nsrc3n x3p pbias vdd vdd pmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ matches Nsrc3p
+Rp3p vdd x3n {200000*res_scale}
+Rp3n vdd x3p {200000*res_scale}
+
+* buffer, transimpedance with active load and the switched feedback zero
+Ntail6 s6 nbias vss vss nmos_lvt nfin=432 adej=6.307e-13 pdej=2.635e-05 asej=6.307e-13 psej=2.635e-05 $ 1 mA, twice the current raises the loop gain against the fixed sampler and T-network loads
+Nfb3p outp x3n s6 vss nmos_slvt nfin=128 adej=1.869e-13 pdej=7.808e-06 asej=1.869e-13 psej=7.808e-06 $ 3.9 uA per fin, wider only adds x3 capacitance
+Nfb3n outn x3p s6 vss nmos_slvt nfin=128 adej=1.869e-13 pdej=7.808e-06 asej=1.869e-13 psej=7.808e-06 $ matches Nfb3p
+Nloadp outp gc vdd vdd pmos_lvt nfin=180 adej=2.628e-13 pdej=1.098e-05 asej=2.628e-13 psej=1.098e-05 $ active load, 490 uA at 2.7 uA per fin for its output resistance
+Nloadn outn gc vdd vdd pmos_lvt nfin=180 adej=2.628e-13 pdej=1.098e-05 asej=2.628e-13 psej=1.098e-05 $ matches Nloadp
+Rfa3p outp mp {2500*res_scale}
+Rfb3p mp x3n {2500*res_scale}
+Rfa3n outn mn {2500*res_scale}
+Rfb3n mn x3p {2500*res_scale}
+Czp mp zp {45e-15*cap_scale}
+Czn mn zn {45e-15*cap_scale}
+Nz zp long zn vss nmos_lvt nfin=32 adej=4.672e-14 pdej=1.952e-06 asej=4.672e-14 psej=1.952e-06 $ differential switch, half the width of two grounded ones for the same on resistance
+Rzp zp vss {100000*res_scale}
+Rzn zn vss {100000*res_scale}
+
+* output common mode, held at 0.58 vdd to leave the active loads headroom at 125 C
+Rsensep outp cm {200000*res_scale}
+Rsensen outn cm {200000*res_scale}
+Routtop vdd outref {29000*res_scale}
+Routbottom outref vss {40000*res_scale}
+Nerrorp vdd cm s7 vss nmos_slvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ error pair
+Nerrorn gc outref s7 vss nmos_slvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Nerrorp
+Ntail7 s7 nbias vss vss nmos_lvt nfin=48 adej=7.008e-14 pdej=2.928e-06 asej=7.008e-14 psej=2.928e-06 $ 110 uA
+Nmirror gc gc vdd vdd pmos_lvt nfin=20 adej=2.92e-14 pdej=1.22e-06 asej=2.92e-14 psej=1.22e-06 $ Nloadp over Nmirror matches half of Ntail6 over half of Ntail7, so the error pair balances
 
 Cw_sa1 sa1 vss {cwire*cap_scale}
 Cw_sb1 sb1 vss {cwire*cap_scale}
@@ -83,25 +109,36 @@ Cw_x1p x1p vss {cwire*cap_scale}
 Cw_s2 s2 vss {cwire*cap_scale}
 Cw_y1p y1p vss {cwire*cap_scale}
 Cw_y1n y1n vss {cwire*cap_scale}
+Cw_g1 g1 vss {cwire*cap_scale}
+Cw_cm1 cm1 vss {cwire*cap_scale}
+Cw_low low vss {cwire*cap_scale}
+Cw_s9 s9 vss {cwire*cap_scale}
+Cw_d1 d1 vss {cwire*cap_scale}
 Cw_sa2 sa2 vss {cwire*cap_scale}
 Cw_sb2 sb2 vss {cwire*cap_scale}
 Cw_x2n x2n vss {cwire*cap_scale}
 Cw_x2p x2p vss {cwire*cap_scale}
-Cw_s4 s4 vss {cwire*cap_scale}
+Cw_g2 g2 vss {cwire*cap_scale}
 Cw_chp chp vss {cwire*cap_scale}
 Cw_chn chn vss {cwire*cap_scale}
+Cw_cm2 cm2 vss {cwire*cap_scale}
+Cw_target target vss {cwire*cap_scale}
+Cw_d2 d2 vss {cwire*cap_scale}
+Cw_s8 s8 vss {cwire*cap_scale}
 Cw_s3p s3p vss {cwire*cap_scale}
 Cw_s3n s3n vss {cwire*cap_scale}
-Cw_zp zp vss {cwire*cap_scale}
-Cw_zn zn vss {cwire*cap_scale}
 Cw_x3n x3n vss {cwire*cap_scale}
 Cw_x3p x3p vss {cwire*cap_scale}
 Cw_s6 s6 vss {cwire*cap_scale}
+Cw_gc gc vss {cwire*cap_scale}
+Cw_mp mp vss {cwire*cap_scale}
+Cw_mn mn vss {cwire*cap_scale}
+Cw_zp zp vss {cwire*cap_scale}
+Cw_zn zn vss {cwire*cap_scale}
+Cw_cm cm vss {cwire*cap_scale}
+Cw_outref outref vss {cwire*cap_scale}
+Cw_s7 s7 vss {cwire*cap_scale}
 Cw_outp outp vss {cwire*cap_scale}
 Cw_outn outn vss {cwire*cap_scale}
-Cw_gc gc vss {cwire*cap_scale}
-Cw_cm cm vss {cwire*cap_scale}
-Cw_target target vss {cwire*cap_scale}
-Cw_s7 s7 vss {cwire*cap_scale}
 
 .ends rx
