@@ -6,8 +6,8 @@ CONFIG := signoff/galena.toml
 .DEFAULT_GOAL := all
 
 include meas/meas.mk
--include model/model.mk
--include bench/logic/logic.mk
+include model/model.mk
+include bench/logic/logic.mk
 
 all: build/bin/galena-meas $(MODEL_TARGETS) $(LOGIC_TARGETS)
 

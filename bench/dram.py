@@ -14,8 +14,9 @@ MEAS = ROOT / "build" / "bin" / "galena-meas"
 SOURCE_OHM = 40
 PAD_F = 200e-15
 BURST = 16
-# read preamble: static low, then two toggling strobe cycles ahead of bit 0
-PREAMBLE_TOGGLES = 2
+# read preamble: static low, then four toggling strobe cycles ahead of bit 0; after a long idle
+# the long channel leaves the first pulses too small to pass the strobe gate at ss
+PREAMBLE_TOGGLES = 4
 NEIGHBOUR_SEEDS = {"n1": 0x1D3B, "n2": 0x6A55}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -140,7 +141,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="SPICE include to write")
     parser.add_argument("--start", type=seconds, required=True, help="start of the preamble")
     parser.add_argument("--bursts", type=int, default=8)
-    parser.add_argument("--preamble-cycles", type=int, default=3)
+    parser.add_argument("--preamble-cycles", type=int, default=5)
     parser.add_argument("--ui", type=seconds, default=100e-12)
     parser.add_argument("--edge", type=seconds, default=20e-12)
     parser.add_argument("--swing", type=float, default=0.5, help="open-circuit swing in volts")

@@ -1,134 +1,28 @@
 #!/usr/bin/env python3
 import json
-import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from model_bench import BenchError, Corner, block_runs, figures, log, read_params
+
 ROOT = Path(__file__).resolve().parent.parent
 MEAS = ROOT / "build" / "bin" / "galena-meas"
+MODEL = ROOT / "build" / "bin" / "galena-model"
+LOGIC = ROOT / "build" / "bin" / "galena-logic"
 UI = 100e-12
 BURSTS = 8
-PREAMBLE_CYCLES = 5
+PREAMBLE_CYCLES = 7
 SUPPLY_RAMP = 1e-9
 DRAM_START = 2.6e-9
 TERM_CODE = 8
 TAIL = 1.2e-9
-MAX_LAG = 2.5 * UI + 10e-12
+# the last two of the read preamble's toggling cycles give bit 0 an edge up to 4.5 UI before it;
+# the first ones can be too small after a long idle to pass the strobe gate
+MAX_LAG = 4.5 * UI + 10e-12
 # group delay of the long channel at 5 GHz, from the channel bench's AC run
 CHANNEL_DELAY = 323e-12
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def strip_own_setup(deck_text):
-    """Drop a standalone deck's own models, cells and corner parameters."""
-    kept = []
-    for line in deck_text.splitlines()[1:]:
-        lowered = line.strip().lower()
-        if lowered.startswith((".include", ".inc ", ".lib")) and (".pm" in lowered or "spice/" in lowered):
-            continue
-        if lowered.startswith(".temp"):
-            continue
-        if lowered.startswith(".param") and re.search(r"\b(vdd|res_scale|cap_scale|cwire)\s*=", lowered):
-            continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
-class Corner:
-    def __init__(self):
-        self.name = environment("SIGNOFF_CORNER")
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        self.header = environment("SIGNOFF_HEADER")
-        self.netlist = environment("SIGNOFF_NETLIST")
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        pdk = environment("PDK_ROOT")
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\n"
-            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-    def deck(self, name, title, body):
-        path = self.folder / f"{name}.sp"
-        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
-        return path
-
-    def ngspice(self, deck, sentinel):
-        logfile = deck.with_suffix(".log")
-        with open(logfile, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=out, stderr=subprocess.STDOUT)
-        text = logfile.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {logfile}")
-        for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "error:", "Transient op failed"):
-            if bad in text:
-                raise BenchError(f"ngspice reported '{bad}' on {deck.name}; see {logfile}")
-        if sentinel not in text:
-            raise BenchError(f"{deck.name} did not reach its end ({sentinel}); see {logfile}")
-        return text
-
-
-def block_figures(corner, bench, names):
-    source = (ROOT / "bench" / bench).read_text()
-    deck = corner.deck(Path(bench).stem, f"{bench} at {corner.name}",
-                       strip_own_setup(source) + "\n.control\necho block_run_complete\n.endc")
-    text = corner.ngspice(deck, "block_run_complete")
-    values = figures(text)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{bench} printed no {', '.join(missing)}")
-    return values
-
-
-def pad_mean(corner):
-    """Mean pad level: half the high level of a DRAM driving the long channel into term at code 8."""
-    bits = format(TERM_CODE, "04b")
-    codes = "\n".join(f"Vt{3 - i} t{3 - i} 0 {{vdd*{bit}}}" for i, bit in enumerate(bits))
-    body = f"""
-.include {corner.folder}/channels.sp
-Vsupply vdd 0 {{vdd}}
-Vdram src 0 0.5
-Rdram src near 40
-xchannel near pad 0 channel_long_single
-xterm pad t3 t2 t1 t0 vdd 0 term
-{codes}
-.control
-op
-print v(pad)
-echo pad_run_complete
-.endc"""
-    text = corner.ngspice(corner.deck("pad_level", "pad level at mid-scale termination", body),
-                          "pad_run_complete")
-    match = re.search(r"v\(pad\)\s*=\s*([-+0-9.eE]+)", text)
-    if not match:
-        raise BenchError("pad level run printed no v(pad)")
-    return float(match.group(1)) / 2
 
 
 def choose_vref(levels, mean):
@@ -150,8 +44,8 @@ def choose_timing(delays):
     gate and both delay lines from the DQS receiver, so with both receivers alike the sampling
     point sits tq + (td(code) - td(0)) after a data transition. The target is half a UI past a
     whole number of UIs, with the deskew code kept near mid-scale so that training has range
-    either way. The lag is held to at most two and a half UIs, because the preamble gives only
-    two strobe edges ahead of bit 0 and a longer lag leaves bit 0 with no edge to sample it.
+    either way. The lag is held to at most four and a half UIs, because the preamble gives only
+    four strobe edges ahead of bit 0 and a longer lag leaves bit 0 with no edge to sample it.
     """
     quarter = [delays[f"tq{q}"] for q in range(8)]
     deskew = {code: delays[f"td{code}"] for code in (0, 16, 32, 48, 63)}
@@ -162,7 +56,8 @@ def choose_timing(delays):
             if lag > MAX_LAG:
                 continue
             error = (lag - UI / 2 + UI / 2) % UI - UI / 2
-            score = abs(error) + 0.05e-12 * abs(code - 32)
+            # near mid-scale first, then the shorter lag, which leaves more preamble edges spare
+            score = abs(error) + 0.05e-12 * abs(code - 32) + 1e-3 * lag
             if best is None or score < best[0]:
                 best = (score, q, code, error)
     if best is None:
@@ -180,32 +75,54 @@ def code_sources(prefix, value, width, rail):
     return "\n".join(lines)
 
 
-def meas(*arguments):
-    if not MEAS.exists():
-        raise BenchError(f"{MEAS} is missing; run make first")
-    result = subprocess.run([str(MEAS), *map(str, arguments)], capture_output=True, text=True)
+def tool(binary, *arguments):
+    if not binary.exists():
+        raise BenchError(f"{binary} is missing; run make first")
+    result = subprocess.run([str(binary), *map(str, arguments)], capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"galena-meas {arguments[0]} failed: {result.stderr.strip()}")
+        raise BenchError(f"{binary.name} {arguments[0]} failed with exit {result.returncode}")
     return result.stdout
+
+
+def meas(*arguments):
+    return tool(MEAS, *arguments)
 
 
 def main():
     corner = Corner()
     folder = corner.folder
 
-    subprocess.run([sys.executable, str(ROOT / "bench" / "channel.py"), "--out", str(folder)],
-                   check=True, stdout=sys.stderr)
+    # block runs at this corner, the link model's parameters among them
+    params_file = block_runs(corner)
+    params = read_params(params_file)
+    mean = float(params["pad_mean_v"][0])
+    levels = {f"level{code}": level for code, level in enumerate(params["dac_v"])}
+    delays = {f"tq{q}": value for q, value in enumerate(params["quarter_s"])}
+    deskew = dict(zip((int(code) for code in params["deskew_code"]), params["deskew_s"]))
+    delays.update({f"td{code}": value for code, value in deskew.items()})
 
-    # codes from block runs at this corner
-    levels = block_figures(corner, "vref_dac_levels.sp", [f"level{k}" for k in range(64)])
-    mean = pad_mean(corner)
-    vref_code = choose_vref(levels, mean)
-    delays = block_figures(corner, "strobe_delays.sp",
-                           [f"tq{q}" for q in range(8)] + [f"td{c}" for c in (0, 16, 32, 48, 63)])
-    quarter_code, deskew_code, residual = choose_timing(delays)
-    log(f"pad mean {mean * 1e3:.1f} mV, vref code {vref_code} "
-        f"({levels[f'level{vref_code}'] * 1e3:.1f} mV), q {quarter_code}, deskew {deskew_code}, "
-        f"residual {residual * 1e12:.1f} ps")
+    # the codes that the block runs alone would pick, kept for comparison
+    block_vref = choose_vref(levels, mean)
+    block_quarter, block_deskew, _ = choose_timing(delays)
+
+    # training on the model, with the lane's own bit carrying no seeded impairment
+    trained = figures(tool(LOGIC, "train", "--params", params_file, "--channel", "long",
+                           "--mode", "long", "--trace", folder / "training.csv"))
+    for name in ("vref_code", "dqs_vref_code", "quarter_code", "deskew_code"):
+        if name not in trained:
+            raise BenchError(f"galena-logic train printed no {name}")
+    vref_code = int(trained["vref_code"])
+    dqs_vref_code = int(trained["dqs_vref_code"])
+    quarter_code = int(trained["quarter_code"])
+    deskew_code = int(trained["deskew_code"])
+    if not (0 <= vref_code < 64 and 0 <= dqs_vref_code < 64 and 0 <= quarter_code < 8
+            and 0 <= deskew_code < 64):
+        raise BenchError(f"training gave codes out of range: {trained}")
+    lag = delays[f"tq{quarter_code}"] + deskew_delay(deskew, deskew_code) - deskew[0]
+    log(f"pad mean {mean * 1e3:.1f} mV; trained codes vref {vref_code}, dqs vref {dqs_vref_code}, "
+        f"q {quarter_code}, deskew {deskew_code} (strobe lag {lag * 1e12:.1f} ps); block-run codes "
+        f"vref {block_vref}, q {block_quarter}, deskew {block_deskew}")
 
     # bench DRAM and its pattern
     data = meas("prbs7", "--bits", 16 * BURSTS).strip()
@@ -222,7 +139,8 @@ def main():
     first_bit = timing["first_bit_s"]
     stop = timing["postamble_end_s"] + TAIL
     # gate_en rises in the middle of the static preamble as it reaches the DQS receiver
-    gate_open = timing["preamble_start_s"] + (PREAMBLE_CYCLES - 1) * UI + CHANNEL_DELAY
+    static = 2 * PREAMBLE_CYCLES - 2 * timing["preamble_toggles"]
+    gate_open = timing["preamble_start_s"] + static / 2 * UI + CHANNEL_DELAY
 
     # the wire sequence: idle zeros around the bursts, so that the alignment sees what was sent
     lead = round((first_bit - timing["preamble_start_s"]) / UI)
@@ -247,7 +165,7 @@ Rfar_n2 far_n2 0 40
 
 * static codes and controls from the logic's supply
 {code_sources("vr_dq", vref_code, 6, "vdd_bit")}
-{code_sources("vr_dqs", vref_code, 6, "vdd_byte")}
+{code_sources("vr_dqs", dqs_vref_code, 6, "vdd_byte")}
 {code_sources("q", quarter_code, 3, "vdd_byte")}
 {code_sources("d", deskew_code, 6, "vdd_bit")}
 {code_sources("t", TERM_CODE, 4, "vdd_bit")}
@@ -278,7 +196,7 @@ echo lane_end $&last
         raise BenchError(f"lane transient stopped at {reached:.3e} s of {stop:.3e} s")
 
     raw = folder / "lane.raw"
-    window_from = first_bit + CHANNEL_DELAY + 8 * UI
+    window_from = first_bit + CHANNEL_DELAY
     window_to = first_bit + len(data) * UI + CHANNEL_DELAY
     results = {}
     results.update(figures(meas("bits", "--raw", raw, "--clk", "clk", "--div2", "div2", "--div4", "div4",
@@ -303,14 +221,35 @@ echo lane_end $&last
         if name not in results:
             raise BenchError(f"the measurements gave no {name}")
 
+    # the model's eye for the same wire sequence, window and VREF code
+    model = figures(tool(MODEL, "eye", "--params", params_file, "--channel", "long", "--mode", "long",
+                         "--vref-code", vref_code, "--bits", wire, "--first-bit", lead, "--count", len(data),
+                         "--csv", folder / "model_eye.csv"))
+    for name in ("eye_height_mv", "eye_width_ui"):
+        if name not in model:
+            raise BenchError(f"galena-model eye printed no {name}")
+    height_error = abs(model["eye_height_mv"] - results["eye_height_mv"]) / results["eye_height_mv"] * 100
+    width_error = abs(model["eye_width_ui"] - results["eye_width_ui"]) / results["eye_width_ui"] * 100
+
     print(f"errors = {int(results['errors'])}")
     print(f"bits = {data_bits}")
     print(f"eye_height_mv = {results['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {results['eye_width_ui']:.3f}")
     print(f"energy_pj = {results['energy_pj']:.4f}")
+    print(f"model_height_mv = {model['eye_height_mv']:.2f}")
+    print(f"model_width_ui = {model['eye_width_ui']:.3f}")
+    print(f"height_error_pct = {height_error:.2f}")
+    print(f"width_error_pct = {width_error:.2f}")
     print(f"vref_code = {vref_code}")
+    print(f"dqs_vref_code = {dqs_vref_code}")
     print(f"quarter_code = {quarter_code}")
     print(f"deskew_code = {deskew_code}")
+    print(f"strobe_lag_ps = {lag * 1e12:.1f}")
+    print(f"block_vref_code = {block_vref}")
+    print(f"block_quarter_code = {block_quarter}")
+    print(f"block_deskew_code = {block_deskew}")
+    if "training_us" in trained:
+        print(f"training_us = {trained['training_us']:.3f}")
     print(f"pad_mean_mv = {mean * 1e3:.2f}")
 
 

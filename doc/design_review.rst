@@ -168,3 +168,112 @@ Second review
        independently of gate_en's clock grid.
      - Logic cases with gaps of one and two clocks. Not built yet. The rule stands in the
        pending rows of rl_gate and strobe_div framing.
+
+Review of the first landed lane
+-------------------------------
+
+The landed netlists, benches and logs were read, and the receiver and sampler were simulated
+alone at single corners. Each finding below is fixed at its cause, and the run named in the last
+column shows the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL1
+     - ss, 125 C, 0.665 V. The Cherry-Hooper levels were the difference of the pbias tails and
+       the nbias sinks, so the second transimpedance tail sat in triode with 50 mV across it.
+       The gain from pad to the Cherry-Hooper output was 1.06 and fell to 0.5 at 125 mV from
+       VREF, and the receiver's DC gain ran from 6.0 dB (ss, 125 C) to 19.9 dB (ff, -40 C).
+     - serious
+     - Every sink or source that carries a transadmittance stage's current is ratioed to that
+       stage's tail, and local common-mode loops hold each stage's output level. The current
+       sources run at about 2.5 uA a fin so that they keep their saturation at 125 C, and
+       rx_bias runs its constant-gm core in weak inversion, which holds gm R within 1.56 to
+       1.75 over the corners.
+     - rx_ac rows rx_dc_gain (12.96 dB worst, ss, 125 C, against 12) and rx_ch_compression
+       (0.88 dB worst, ff, 125 C, against 1) at every corner and both temperature ends
+       (schematic). The smallest tail drain-source voltage is 121 mV (ss, -40 C).
+   * - RL2
+     - The long-mode zero was a switched capacitor on the sources of an extra transadmittance
+       pair. The long-mode peak lay at 8.4 GHz at ff, -40 C and at 4.7 GHz at ss, 125 C, and
+       rx_ac sampled three frequencies, so nothing showed where it peaked.
+     - serious
+     - The buffer's feedback resistor is a 2.5 k plus 2.5 k T network, and ``long`` closes one
+       NMOS (Nz) that joins 45 fF from each T midpoint, so the zero is in the buffer's own
+       negative feedback. rx_ac sweeps 0.1 to 20 GHz logarithmically and prints the peak's
+       frequency and height.
+     - rx_ac at every corner and both temperature ends (schematic): peaking_long 5.23 dB worst
+       (ff, 125 C), peaking_short 0.86 dB worst (ss, -40 C), and rx_peak_frequency from 3.99
+       GHz (ss, 125 C) to 6.47 GHz (ff, -40 C). The row misses its 4 GHz floor by 0.01 GHz at
+       ss, 125 C and stands in signoff/pending. The T network's R and C both follow the 15%
+       passive spread, so the peak moves by a ratio of 1.62 to 1.66 between ss, 125 C and ff,
+       -40 C against the window's 1.625.
+   * - RL3
+     - 16-fin sampler input pairs gave about 14 mV sigma at the sampler input, so with a
+       receiver gain of 2 at ss, 125 C the worst of 20 seeds after VREF training came near
+       13 mV at the pad.
+     - serious
+     - 80-fin input pair, 24-fin regenerative NMOS pair and 40-fin tail. The receiver's DC gain
+       is now at least 12 dB at every corner and temperature end.
+     - bench/sampler_offset.sp over 20 fixed seeds (schematic): 5.70 mV sigma at tt, 5.99 mV
+       at ss, 125 C, 5.63 mV at ss, -40 C and 5.56 mV at ff, -40 C at the sampler input, about
+       2.3 mV at the pad by the plan's budget. The project's offset bench (receiver and both
+       samplers, VREF trained per seed) is not built yet and stands in signoff/pending.
+   * - RL4
+     - ss, an isolated BL16 read with DQ 15 ps late. The fixed strobe delay left only the
+       250 ps centre reachable with one toggling preamble cycle, with 10 ps to spare.
+     - serious
+     - The bench DRAM's read preamble is a static low part and then four toggling strobe
+       cycles, stated in the datasheet's interface table. The sequencer's sweeps keep the lag
+       within 4.5 UI. A first fix with two toggling cycles failed on transistors at ss, because
+       the first pulses after a long idle do not pass the strobe gate (lane bring-up note). The
+       fixed strobe delay itself rose to 253 ps at ss with the junction areas and was not cut.
+     - The logic case ss_isolated_late (model, ss parameters, DQ 15 ps late) delivers all
+       sixteen bits, and the lane at every corner counts every one of the 128 data bits. The
+       fixed delay stands in signoff/pending as strobe_fixed_delay.
+   * - RL5
+     - The lane's eye window started eight UIs after the first bit and dropped the period's only
+       run of six zeros and its lone one after the idle preamble.
+     - serious
+     - The eye is measured from the first data bit, with the idle bits before it in the sent
+       sequence, at the receiver output on transistors and in the model alike.
+     - lane rows eye_height and eye_width at every corner, and the model's eye for the same
+       wire sequence (agree_height, agree_width).
+   * - RL6
+     - Only term and vref_dac gave their devices junction areas, so the other blocks ran
+       with the model's default of none.
+     - serious
+     - Every device of every block, and the bench drivers, carry adej and asej of 1.46e-15 m2
+       and pdej and psej of 61 nm per fin. The delay line generator adds them. The deskew line
+       then missed its step row (10.44 ps at ss, 125 C) and was retuned (strobe deskew note).
+     - deskew rows at ss and ff, both temperature ends (schematic): largest step 4.76 ps
+       (ss, 125 C), monotonic range 67.6 ps (ff, -40 C). No transistor line in spice/ lacks
+       the areas.
+   * - RL7
+     - Minor findings: the deskew's MSB step was 5.39 ps at ff, 125 C; rx_ac drove the pad from
+       an ideal 125 mV source; the lane's block-run codes assumed equal DQ and DQS receiver
+       delays and gave DQS the DQ VREF code; rx_ac and deskew loaded their block with ideal
+       capacitors.
+     - minor
+     - The mid-scale deskew step is 1.67 ps at ff, 125 C. rx_ac drives the pad through 40 ohm
+       into the termination at code 8 at each corner's own pad mean, with VREF from the DAC.
+       The lane takes every code, the DQS VREF among them, from training on the model. rx_ac
+       loads the receiver with the two samplers, and deskew and strobe_delays load the line
+       with the samplers, divider and demux clock pins.
+     - rx_ac and deskew in sign-off; the lane prints the trained codes beside the block-run
+       ones.
+   * - RN1
+     - Found in the model bench's runs. The receiver's output noise is 64 mV rms at tt (0.1 to
+       20 GHz), about 8 mV rms referred to the pad, mostly from the second transadmittance
+       stage's current sinks and tails, which run in weak inversion for headroom. The
+       statistical eye's margin at 1e-12 is negative at tt and ss.
+     - serious
+     - Not fixed in this revision (receiver noise note).
+     - The model's margin row (a stretch row) prints the effect at every corner. The item
+       stands in signoff/pending as rx_noise.

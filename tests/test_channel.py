@@ -195,13 +195,13 @@ def levels(pwl_text, name, times):
 def test_driver_timing(tmp_path):
     out = tmp_path / "dram.sp"
     subprocess.run([sys.executable, str(ROOT / "bench" / "dram.py"), "--out", str(out),
-                    "--start", "1n", "--bursts", "2", "--preamble-cycles", "3"], check=True)
+                    "--start", "1n", "--bursts", "2", "--preamble-cycles", "5"], check=True)
     timing = json.loads(out.with_suffix(".json").read_text())
     text = out.read_text()
     ui = timing["ui_s"]
     first = timing["first_bit_s"]
     assert ui == pytest.approx(100e-12)
-    assert first == pytest.approx(1e-9 + 6 * ui)
+    assert first == pytest.approx(1e-9 + 10 * ui)
     assert timing["bits"] == 32
     assert timing["postamble_end_s"] == pytest.approx(first + 34 * ui)
 
@@ -217,9 +217,9 @@ def test_driver_timing(tmp_path):
     assert levels(text, "dq", [edge])[0] == pytest.approx(0.25)
     assert levels(text, "dqs", [first])[0] == pytest.approx(0.25)
 
-    # static preamble, two toggling cycles, one postamble cycle, then low
-    preamble = first - np.array([5.5, 4.5, 3.5, 2.5, 1.5, 0.5]) * ui
-    assert levels(text, "dqs", preamble) == pytest.approx([0, 0, 0.5, 0, 0.5, 0])
+    # static preamble, four toggling cycles, one postamble cycle, then low
+    preamble = first - np.array([9.5, 8.5, 7.5, 6.5, 5.5, 4.5, 3.5, 2.5, 1.5, 0.5]) * ui
+    assert levels(text, "dqs", preamble) == pytest.approx([0, 0, 0.5, 0, 0.5, 0, 0.5, 0, 0.5, 0])
     after = first + np.array([32.5, 33.5, 34.5, 50]) * ui
     assert levels(text, "dqs", after) == pytest.approx([0.5, 0, 0, 0])
     assert levels(text, "dq", [first - ui / 2, first + 32.5 * ui]) == pytest.approx([0, 0])

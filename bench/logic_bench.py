@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Logic bench: the Verilator cases around the link model and the Icarus reset test."""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "bin" / "galena-logic"
+RESET_TB = ROOT / "build" / "logic" / "reset_tb.vvp"
+SNAPSHOTS = ROOT / "bench" / "logic" / "snapshot"
+CORNERS = ("tt", "ss")
+
+CASE_LINE = re.compile(r"case (\w+) corner=(\w+) cycles=(\d+) bound=(\d+) checks=(\d+) failed=(\d+)$")
+CHECK_LINE = re.compile(r"failed check: (\w+): (.+)$")
+FIGURE_LINE = re.compile(r"(\w+) = (-?\d+)$")
+FINISH_LINE = re.compile(r"\S+: \$finish called at \d+ \(\S+\)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(command):
+    try:
+        done = subprocess.run([str(part) for part in command], capture_output=True, text=True, cwd=ROOT)
+    except OSError as error:
+        raise BenchError(f"{command[0]} could not run: {error}")
+    if done.returncode != 0:
+        raise BenchError(f"{pathlib.Path(command[0]).name} exited with {done.returncode}: "
+                         f"{done.stderr.strip()[-400:]}")
+    return done.stdout.splitlines()
+
+
+def parse_cases(lines):
+    cases, failed_checks = [], []
+    for line in lines:
+        line = line.rstrip()
+        if not line:
+            continue
+        match = CASE_LINE.match(line)
+        if match:
+            name, corner, cycles, bound, checks, failed = match.groups()
+            cases.append({"name": name, "corner": corner, "cycles": int(cycles), "bound": int(bound),
+                          "checks": int(checks), "failed": int(failed)})
+            continue
+        match = CHECK_LINE.match(line)
+        if match:
+            failed_checks.append(match.groups())
+            continue
+        raise BenchError(f"unparsed line from galena-logic: '{line}'")
+    if not cases:
+        raise BenchError("galena-logic ran no case")
+    for name, _ in failed_checks:
+        if name not in {case["name"] for case in cases}:
+            raise BenchError(f"failed check for unknown case '{name}'")
+    return cases, failed_checks
+
+
+def parse_reset(lines):
+    figures = {}
+    for line in lines:
+        line = line.rstrip()
+        if not line or FINISH_LINE.match(line):
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line from the reset test: '{line}'")
+        figures[match.group(1)] = int(match.group(2))
+    for name in ("outputs_checked", "unknown_after_reset"):
+        if name not in figures:
+            raise BenchError(f"the reset test printed no {name}")
+    if figures["outputs_checked"] < 1:
+        raise BenchError("the reset test checked no output")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    # GALENA_LOGIC_SNAPSHOTS points the bench at parameter files made outside the repository
+    parser.add_argument("--snapshots", default=os.environ.get("GALENA_LOGIC_SNAPSHOTS", str(SNAPSHOTS)),
+                        help="folder of tt.params and ss.params")
+    parser.add_argument("--binary", default=str(BINARY))
+    parser.add_argument("--reset-tb", default=str(RESET_TB))
+    args = parser.parse_args(argv)
+
+    try:
+        binary, reset_tb = pathlib.Path(args.binary), pathlib.Path(args.reset_tb)
+        snapshots = pathlib.Path(args.snapshots)
+        for path, what in ((binary, "the Verilator bench"), (reset_tb, "the compiled reset test")):
+            if not path.is_file():
+                raise BenchError(f"{what} {path} is missing; run make first")
+        for corner in CORNERS:
+            if not (snapshots / f"{corner}.params").is_file():
+                raise BenchError(f"snapshot {snapshots / (corner + '.params')} is missing; run make snapshot")
+
+        cases, failed_checks = parse_cases(run([binary, "cases", "--snapshots", snapshots.resolve()]))
+        reset = parse_reset(run(["vvp", "-n", reset_tb]))
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    for case in cases:
+        print(f"case {case['name']} at {case['corner']}: {case['checks']} checks, {case['failed']} failed, "
+              f"{case['cycles']} of {case['bound']} cycles")
+    for case in cases:
+        if case["failed"]:
+            print(f"failed case: {case['name']}")
+    for name, what in failed_checks:
+        print(f"failed check in {name}: {what}")
+    if reset["unknown_after_reset"]:
+        print("failed case: reset")
+
+    failures = sum(case["failed"] for case in cases) + (1 if reset["unknown_after_reset"] else 0)
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"unknown_after_reset = {reset['unknown_after_reset']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,861 @@
+#!/usr/bin/env python3
+import hashlib
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "bin" / "galena-model"
+GENERATOR = "bench/model_bench.py"
+
+UI = 100e-12
+TERM_CODE = 8
+DRAM_SOURCE = 40.0
+DRAM_PAD = 200e-15
+DRAM_SWING = 0.5
+DRAM_EDGE = 20e-12
+STEP_HZ = 25e6
+POINTS = 4000
+CHECK_STRIDE = 100
+NOISE_BAND = (0.1e9, 20e9)
+SWEEP_SPAN = 0.25
+FIT_SPAN = 0.15
+FIT_LIMIT = 0.05
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+# a singular-matrix warning inside gmin stepping is recovered from, so it is not listed
+FAILURES = ("Timestep too small", "simulation(s) aborted", "Error:", "error:", "Transient op failed",
+            "Gmin stepping failed", "source stepping failed", "doAnalyses:")
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def strip_own_setup(deck_text):
+    """Drop a standalone deck's own models, cells and corner parameters."""
+    kept = []
+    for line in deck_text.splitlines()[1:]:
+        lowered = line.strip().lower()
+        if lowered.startswith((".include", ".inc ", ".lib")) and (".pm" in lowered or "spice/" in lowered):
+            continue
+        if lowered.startswith(".temp"):
+            continue
+        if lowered.startswith(".param") and re.search(r"\b(vdd|res_scale|cap_scale|cwire)\s*=", lowered):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def check_log(text, name, sentinel):
+    for bad in FAILURES:
+        if bad in text:
+            raise BenchError(f"ngspice reported '{bad}' on {name}")
+    if sentinel not in text:
+        raise BenchError(f"{name} did not reach its end ({sentinel})")
+
+
+class Corner:
+    def __init__(self):
+        self.name = environment("SIGNOFF_CORNER")
+        self.process = environment("SIGNOFF_PROCESS")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.res_scale = float(environment("SIGNOFF_RES_SCALE"))
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.cpu = {}
+        pdk = environment("PDK_ROOT")
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    def deck(self, name, title, body):
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        return path
+
+    def ngspice(self, deck, sentinel):
+        logfile = deck.with_suffix(".log")
+        before = os.times()
+        with open(logfile, "w") as out:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=out, stderr=subprocess.STDOUT)
+        after = os.times()
+        self.cpu[deck.stem] = (after.children_user - before.children_user
+                               + after.children_system - before.children_system)
+        text = logfile.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {logfile}")
+        try:
+            check_log(text, deck.name, sentinel)
+        except BenchError as error:
+            raise BenchError(f"{error}; see {logfile}") from None
+        return text
+
+
+# ngspice ascii raw files
+
+def read_raw(path):
+    """Vectors of the single plot in an ascii raw file, complex where the plot is."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    heading = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        heading[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(heading["No. Variables"])
+        points = int(heading["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} has no usable raw heading") from None
+    is_complex = "complex" in heading.get("Flags", "")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise BenchError(f"{path} has a garbled variable list")
+        names.append(fields[1].lower())
+    index += 1 + count
+    if index >= len(lines) or not lines[index].startswith("Values:"):
+        raise BenchError(f"{path} has no values")
+    tokens = " ".join(lines[index + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise BenchError(f"{path} holds {len(tokens)} values for {points} points of {count} vectors")
+    table = np.array(tokens, dtype=object).reshape(points, count + 1)[:, 1:]
+
+    def number(token):
+        if is_complex:
+            real, _, imag = token.partition(",")
+            return complex(float(real), float(imag))
+        return float(token)
+
+    vectors = {}
+    for column, name in enumerate(names):
+        vectors[name] = np.array([number(token) for token in table[:, column]])
+    return vectors
+
+
+def grid():
+    return STEP_HZ * np.arange(1, POINTS + 1)
+
+
+def ac_sweep():
+    return f"ac lin {POINTS} {STEP_HZ:.10g} {STEP_HZ * POINTS:.10g}"
+
+
+def check_grid(vectors, name):
+    frequency = np.real(vectors["frequency"])
+    if len(frequency) != POINTS or np.max(np.abs(frequency / grid() - 1)) > 1e-9:
+        raise BenchError(f"{name} is not on the {POINTS}-point grid of {STEP_HZ:g} Hz")
+
+
+def z_parameters(port1_drive1, port2_drive1, port1_drive2, port2_drive2, current=1.0):
+    """Z11, Z12, Z21, Z22 from the port voltages with a current into port 1, then into port 2."""
+    return {
+        "z11": np.asarray(port1_drive1) / current,
+        "z21": np.asarray(port2_drive1) / current,
+        "z12": np.asarray(port1_drive2) / current,
+        "z22": np.asarray(port2_drive2) / current,
+    }
+
+
+# tanh fit
+
+def tanh_model(parameters, x):
+    amplitude, gain, offset = parameters
+    return amplitude * np.tanh(gain * (x - offset) / amplitude)
+
+
+def zero_crossing(x, y):
+    """The x where y changes sign, nearest the smallest |y|, by linear interpolation."""
+    changes = np.nonzero(np.sign(y[:-1]) * np.sign(y[1:]) <= 0)[0]
+    if len(changes) == 0:
+        raise BenchError("the transfer never crosses zero")
+    k = changes[np.argmin(np.abs(y[changes]) + np.abs(y[changes + 1]))]
+    if y[k + 1] == y[k]:
+        return float(x[k])
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def fit_tanh(x, y, span=None, iterations=200):
+    """y = A tanh(g (x - offset) / A), with its rms residual over the largest |y| fitted.
+
+    The offset is the measured zero crossing, because the samplers decide on the sign and a
+    fitted offset would be pulled by any asymmetry of the compression. A and g come from
+    damped Gauss-Newton over the points within span of the offset.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 5 or len(x) != len(y) or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BenchError("tanh fit needs at least five finite points")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    offset = zero_crossing(x, y)
+    if span is not None:
+        kept = np.abs(x - offset) <= span
+        x, y = x[kept], y[kept]
+        if len(x) < 5:
+            raise BenchError("tanh fit has fewer than five points within its span")
+    centre = np.argsort(np.abs(x - offset))[:max(3, len(x) // 10)]
+    slope = np.polyfit(x[centre] - offset, y[centre], 1)[0]
+    if slope == 0:
+        raise BenchError("tanh fit: the transfer has no slope")
+    parameters = np.array([1.1 * np.max(np.abs(y)), slope])
+
+    def residual(p):
+        return tanh_model((p[0], p[1], offset), x) - y
+
+    damping = 1e-3
+    error = residual(parameters)
+    cost = float(error @ error)
+    for _ in range(iterations):
+        jacobian = np.empty((len(x), 2))
+        for k in range(2):
+            step = 1e-7 * max(abs(parameters[k]), 1e-6)
+            shifted = parameters.copy()
+            shifted[k] += step
+            jacobian[:, k] = (residual(shifted) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        improved = False
+        while damping < 1e12:
+            delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = parameters + delta
+            trial_error = residual(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if np.all(np.isfinite(trial_error)) and trial_cost < cost:
+                parameters, error, damping = trial, trial_error, max(damping / 10, 1e-12)
+                improved = cost - trial_cost > 1e-15 * cost
+                cost = trial_cost
+                break
+            damping *= 10
+        if not improved:
+            break
+    # the form is even in A
+    amplitude = abs(float(parameters[0]))
+    rms = math.sqrt(cost / len(x)) / np.max(np.abs(y))
+    return (amplitude, float(parameters[1]), offset), rms
+
+
+def checked_fit(name, x, y, span=None):
+    parameters, rms = fit_tanh(x, y, span)
+    log(f"{name}: A {parameters[0] * 1e3:.2f} mV, g {parameters[1]:.3f}, "
+        f"offset {parameters[2] * 1e3:.3f} mV, rms residual {rms * 100:.2f}% of the peak")
+    if rms > FIT_LIMIT:
+        raise BenchError(f"{name}: tanh fit residual {rms * 100:.2f}% of the peak, over {FIT_LIMIT * 100:.0f}%")
+    return parameters
+
+
+# parameter file
+
+ENTRIES = [
+    ("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("ui_s", 1),
+    ("dram_source_ohm", 1), ("dram_pad_f", 1), ("dram_swing_v", 1), ("dram_edge_s", 1),
+    ("freq_hz", "N"),
+    *[(f"channel_{kind}_{z}", "2N") for kind in ("long", "short") for z in ("z11", "z12", "z21", "z22")],
+    ("pad_z", "2N"),
+    ("rx_ch_long", "2N"), ("rx_ch_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
+    ("rx_ch_tanh", 3), ("rx_out_tanh_long", 3), ("rx_out_tanh_short", 3),
+    ("rx_noise_v", 1),
+    ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
+    ("quarter_s", 8), ("deskew_code", "M"), ("deskew_s", "M"),
+    ("dac_v", 64), ("pad_mean_v", 1),
+]
+
+
+def expected_count(rule, points, codes):
+    return {"N": points, "2N": 2 * points, "M": codes}.get(rule, rule)
+
+
+def format_values(value):
+    if isinstance(value, str):
+        return value
+    array = np.atleast_1d(np.asarray(value))
+    if np.iscomplexobj(array):
+        array = np.column_stack([array.real, array.imag]).ravel()
+    return " ".join(format(float(item), ".12g") for item in array)
+
+
+def write_params(path, values, comment):
+    """The parameter file: a comment line, then one entry a line in the fixed order."""
+    lines = [f"# {comment}"]
+    for name, _ in ENTRIES:
+        if name not in values:
+            raise BenchError(f"parameter {name} was not measured")
+        text = format_values(values[name])
+        if "nan" in text.lower() or "inf" in text.lower():
+            raise BenchError(f"parameter {name} is not finite")
+        lines.append(f"{name} {text}")
+    unknown = set(values) - {name for name, _ in ENTRIES}
+    if unknown:
+        raise BenchError(f"unknown parameters {', '.join(sorted(unknown))}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    read_params(path)
+    return Path(path)
+
+
+def read_params(path):
+    """Read a parameter file back as the model does, failing on the first bad entry."""
+    rules = dict(ENTRIES)
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, *fields = line.split()
+        where = f"{path}:{number}: {name}"
+        if name not in rules:
+            raise BenchError(f"{where}: unknown entry")
+        if name in found:
+            raise BenchError(f"{where}: duplicate entry")
+        if not fields:
+            raise BenchError(f"{where}: no values")
+        if name == "corner":
+            if len(fields) != 1:
+                raise BenchError(f"{where}: expected one word")
+            found[name] = fields[0]
+            continue
+        try:
+            numbers = np.array([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{where}: unparsable number") from None
+        if not np.all(np.isfinite(numbers)):
+            raise BenchError(f"{where}: non-finite number")
+        found[name] = numbers
+    missing = [name for name in rules if name not in found]
+    if missing:
+        raise BenchError(f"{path}: missing {', '.join(missing)}")
+    points = len(found["freq_hz"])
+    codes = len(found["deskew_code"])
+    for name, rule in ENTRIES:
+        if name == "corner":
+            continue
+        if len(found[name]) != expected_count(rule, points, codes):
+            raise BenchError(f"{path}: {name} has {len(found[name])} values, "
+                             f"expected {expected_count(rule, points, codes)}")
+    if len(found["deskew_s"]) != codes or found["deskew_code"][0] != 0 or found["deskew_code"][-1] != 63 \
+            or np.any(np.diff(found["deskew_code"]) <= 0):
+        raise BenchError(f"{path}: deskew_code must rise from 0 to 63")
+    return found
+
+
+# block runs
+
+def block_figures(corner, bench, names):
+    source = (ROOT / "bench" / bench).read_text()
+    deck = corner.deck(Path(bench).stem, f"{bench} at {corner.name}",
+                       strip_own_setup(source) + "\n.control\necho block_run_complete\n.endc")
+    text = corner.ngspice(deck, "block_run_complete")
+    values = figures(text)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{bench} printed no {', '.join(missing)}")
+    return values
+
+
+def code_sources(prefix, value, width, resistance=1000):
+    """Static code bits, each from a driver's resistance to vdd or to ground."""
+    lines = []
+    for bit in range(width):
+        rail = "vdd" if (value >> bit) & 1 else "0"
+        lines.append(f"R{prefix}{bit} {prefix}{bit} {rail} {resistance}")
+    return "\n".join(lines)
+
+
+def code_pins(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
+
+
+def pad_mean(corner):
+    """Mean pad level: half the high level of a DRAM driving the long channel into term at code 8."""
+    body = f"""
+.include {corner.folder}/channels.sp
+Vsupply vdd 0 {{vdd}}
+Vdram src 0 {DRAM_SWING}
+Rdram src near {DRAM_SOURCE}
+xchannel near pad 0 channel_long_single
+xterm pad {code_pins("t", 4)} vdd 0 term
+{code_sources("t", TERM_CODE, 4)}
+.control
+op
+print v(pad)
+echo pad_run_complete
+.endc"""
+    text = corner.ngspice(corner.deck("pad_level", "pad level at mid-scale termination", body),
+                          "pad_run_complete")
+    match = re.search(r"v\(pad\)\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError("pad level run printed no v(pad)")
+    return float(match.group(1)) / 2
+
+
+def channel_z(corner):
+    """Z-parameters of the DQ line of both channels, neighbours in 40 ohm at both ends.
+
+    Only port 1 is driven over the whole grid. The ladders are symmetric end to end and
+    reciprocal, so Z22 and Z12 are taken from Z11 and Z21 after a drive at port 2 has
+    confirmed both on every hundredth point of the grid; this halves the run.
+    """
+    parts = []
+    for kind in ("long", "short"):
+        parts.append(f"""* {kind} channel
+I{kind}1 0 {kind}_near dc 0 ac 1
+I{kind}2 0 {kind}_far dc 0 ac 0
+x{kind} {kind}_n1a {kind}_near {kind}_n2a {kind}_n1b {kind}_far {kind}_n2b 0 channel_{kind}
+R{kind}_n1a {kind}_n1a 0 {DRAM_SOURCE}
+R{kind}_n2a {kind}_n2a 0 {DRAM_SOURCE}
+R{kind}_n1b {kind}_n1b 0 {DRAM_SOURCE}
+R{kind}_n2b {kind}_n2b 0 {DRAM_SOURCE}
+Rleak{kind}a {kind}_near 0 1e12
+Rleak{kind}b {kind}_far 0 1e12""")
+    probes = "v(long_near) v(long_far) v(short_near) v(short_far)"
+    check = STEP_HZ * CHECK_STRIDE
+    body = f"""
+.include {corner.folder}/channels.sp
+* the DQ line has no DC path of its own, so each port leaks 1 Tohm to ground
+{chr(10).join(parts)}
+.options klu
+.control
+set filetype=ascii
+{ac_sweep()}
+write {corner.folder}/channel_z.raw {probes}
+alter @ilong1[acmag] = 0
+alter @ishort1[acmag] = 0
+alter @ilong2[acmag] = 1
+alter @ishort2[acmag] = 1
+ac lin {POINTS // CHECK_STRIDE} {check:.10g} {STEP_HZ * POINTS:.10g}
+write {corner.folder}/channel_z_port2.raw {probes}
+echo channel_run_complete
+.endc"""
+    corner.ngspice(corner.deck("channel_z", "channel Z-parameters", body), "channel_run_complete")
+    vectors = read_raw(corner.folder / "channel_z.raw")
+    check_grid(vectors, "channel_z.raw")
+    reverse = read_raw(corner.folder / "channel_z_port2.raw")
+    picked = np.arange(CHECK_STRIDE - 1, POINTS, CHECK_STRIDE)
+    if len(reverse["frequency"]) != len(picked) or \
+            np.max(np.abs(np.real(reverse["frequency"]) / grid()[picked] - 1)) > 1e-9:
+        raise BenchError("channel_z_port2.raw is not on every hundredth point of the grid")
+    values = {}
+    for kind in ("long", "short"):
+        z11 = vectors[f"v({kind}_near)"]
+        z21 = vectors[f"v({kind}_far)"]
+        mismatch = max(np.max(np.abs(reverse[f"v({kind}_far)"] - z11[picked]) / np.abs(z11[picked])),
+                       np.max(np.abs(reverse[f"v({kind}_near)"] - z21[picked]) / np.abs(z21[picked])))
+        if mismatch > 1e-5:
+            raise BenchError(f"channel {kind} is not symmetric and reciprocal (error {mismatch:.1e})")
+        z = z_parameters(z11, z21, z21, z11)
+        for key, response in z.items():
+            values[f"channel_{kind}_{key}"] = response
+        log(f"channel {kind}: |z21| at 5 GHz {abs(z21[199]):.2f} ohm, port 2 against port 1 {mismatch:.1e}")
+    return values
+
+
+def receiver_netlist(vref_code, dram_dc):
+    return f"""
+Vsupply vdd 0 {{vdd}}
+
+* bench DRAM straight at the pad, termination at code 8
+Vdram src 0 dc {dram_dc:.6f} ac 1
+Rdram src pad {DRAM_SOURCE}
+xterm pad {code_pins("t", 4)} vdd 0 term
+{code_sources("t", TERM_CODE, 4)}
+
+* VREF from the DQ DAC at the code nearest the pad mean
+xdac {code_pins("r", 6)} vref vdd 0 vref_dac
+{code_sources("r", vref_code, 6)}
+
+Vlong long_source 0 {{vdd}}
+Rlong long_source long 100
+xbias nbias pbias vdd 0 rx_bias
+xrx pad vref outp outn long nbias pbias vdd 0 rx
+
+* both samplers as lane_top wires them, clocks held low
+xs_even outp outn clk_even q_even qb_even vdd 0 sampler
+xs_odd outp outn clk_odd q_odd qb_odd vdd 0 sampler
+Rclk_even clk_even 0 100
+Rclk_odd clk_odd 0 100
+Cq_even q_even 0 {{1.5e-15*cap_scale}}
+Cq_odd q_odd 0 {{1.5e-15*cap_scale}}
+"""
+
+
+def receiver(corner, vref_code, vref_level, division):
+    """Small-signal responses, DC transfers and output noise of the DQ receiver.
+
+    division is the pad level over the DRAM's open-circuit level, from the pad level run.
+    """
+    sweep_from = (vref_level - SWEEP_SPAN - 0.05) / division
+    sweep_to = (vref_level + SWEEP_SPAN + 0.05) / division
+    probes = "v(pad) v(vref) v(xrx.chp) v(xrx.chn) v(outp) v(outn)"
+    noise_points = round((NOISE_BAND[1] - NOISE_BAND[0]) / STEP_HZ) + 1
+    folder = corner.folder
+    body = receiver_netlist(vref_code, vref_level / division) + f"""
+.control
+set filetype=ascii
+
+* the DRAM level that puts the pad on VREF, so both inputs sit at the pad mean
+let level = {vref_level / division:.6f}
+let pass = 0
+while pass < 3
+  alter vdram dc = $&level
+  op
+  let level = level + (v(vref) - v(pad))/{division:.6f}
+  let pass = pass + 1
+end
+alter vdram dc = $&level
+op
+let input_dc = v(pad) - v(vref)
+let output_cm = (v(outp) + v(outn))/2
+echo receiver_input_dc = $&input_dc
+echo receiver_output_cm = $&output_cm
+echo receiver_pad_dc = $&level
+
+{ac_sweep()}
+write {folder}/rx_ac_long.raw {probes}
+
+* output noise without KLU, long mode
+noise v(outp,outn) vdram lin {noise_points} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}
+* the plots are numbered across analyses, so the spectrum is found as the one before the total
+let total = onoise_total
+echo receiver_noise_total = $&total
+setplot previous
+write {folder}/rx_noise.raw onoise_spectrum
+
+* the sweeps come last, so that every small-signal run keeps the trimmed DRAM level
+alter vlong dc = 0
+{ac_sweep()}
+write {folder}/rx_ac_short.raw {probes}
+dc vdram {sweep_from:.4f} {sweep_to:.4f} 0.002
+write {folder}/rx_dc_short.raw {probes}
+alter vlong dc = {corner.vdd}
+dc vdram {sweep_from:.4f} {sweep_to:.4f} 0.002
+write {folder}/rx_dc_long.raw {probes}
+echo receiver_run_complete
+.endc"""
+    text = corner.ngspice(corner.deck("receiver", "DQ receiver, both modes, sampler loads", body),
+                          "receiver_run_complete")
+    printed = figures(text)
+    for name in ("receiver_input_dc", "receiver_output_cm", "receiver_noise_total"):
+        if name not in printed:
+            raise BenchError(f"receiver run printed no {name}")
+    if abs(printed["receiver_input_dc"]) > 1e-4:
+        raise BenchError(f"receiver inputs left {printed['receiver_input_dc'] * 1e3:.2f} mV apart")
+
+    values = {}
+    for mode in ("long", "short"):
+        vectors = read_raw(folder / f"rx_ac_{mode}.raw")
+        check_grid(vectors, f"rx_ac_{mode}.raw")
+        if mode == "long":
+            # 1 V behind the DRAM's 40 ohm, so the pad takes (1 - v(pad)) / 40
+            pad = vectors["v(pad)"]
+            values["pad_z"] = DRAM_SOURCE * pad / (1 - pad)
+            log(f"pad impedance {abs(values['pad_z'][3]):.2f} ohm at 100 MHz, "
+                f"{abs(values['pad_z'][199]):.2f} ohm at 5 GHz")
+        differential = vectors["v(pad)"] - vectors["v(vref)"]
+        values[f"rx_ch_{mode}"] = (vectors["v(xrx.chp)"] - vectors["v(xrx.chn)"]) / differential
+        values[f"rx_out_{mode}"] = (vectors["v(outp)"] - vectors["v(outn)"]) / differential
+        out = values[f"rx_out_{mode}"]
+        log(f"receiver {mode} mode: DC gain {20 * np.log10(abs(out[0])):.2f} dB, "
+            f"5 GHz over DC {20 * np.log10(abs(out[199]) / abs(out[0])):.2f} dB")
+
+        sweep = read_raw(folder / f"rx_dc_{mode}.raw")
+        v = sweep["v(pad)"] - sweep["v(vref)"]
+        u = sweep["v(xrx.chp)"] - sweep["v(xrx.chn)"]
+        w = sweep["v(outp)"] - sweep["v(outn)"]
+        if v.min() > -SWEEP_SPAN or v.max() < SWEEP_SPAN:
+            raise BenchError(f"receiver DC sweep covers {v.min() * 1e3:.0f} to {v.max() * 1e3:.0f} mV only")
+        # the pad stays between ground and its high level, so only that span of v is fitted
+        if mode == "long":
+            values["rx_ch_tanh"] = checked_fit("rx_ch_tanh", v, u, FIT_SPAN)
+        reached = np.abs(v - values["rx_ch_tanh"][2]) <= FIT_SPAN
+        values[f"rx_out_tanh_{mode}"] = checked_fit(f"rx_out_tanh_{mode}", u[reached], w[reached])
+
+    spectrum = np.real(read_raw(folder / "rx_noise.raw")["onoise_spectrum"])
+    if len(spectrum) != noise_points:
+        raise BenchError("receiver noise run gave a short spectrum")
+    values["rx_noise_v"] = math.sqrt(np.trapezoid(spectrum ** 2, dx=STEP_HZ))
+    log(f"receiver noise {values['rx_noise_v'] * 1e3:.3f} mV rms "
+        f"(ngspice's own total {printed['receiver_noise_total'] * 1e3:.3f} mV)")
+    return values, printed["receiver_output_cm"]
+
+
+# sampler
+
+SAMPLER_PERIOD = 200e-12
+SAMPLER_FIRST_EDGE = 300e-12
+SAMPLER_STEP_EDGE = 2e-12
+SAMPLER_SWING = 20e-3
+OFFSET_RANGE = 1e-3
+OFFSET_STEP = 0.125e-3
+
+
+def sampler_run(corner, name, cycles, common_mode):
+    """One transient with a cycle for each (before, after, at) input step; returns its decisions.
+
+    The differential input sits at `before` from 80 ps ahead of the square wave's rising edge,
+    and steps to `after` at `at` seconds from that edge. The decision of each cycle is read just
+    ahead of the next edge, and the clock crossings are measured at the sampler's own pin.
+    """
+    points = [(0.0, 0.0)]
+    for k, (before, after, at) in enumerate(cycles):
+        edge = SAMPLER_FIRST_EDGE + k * SAMPLER_PERIOD
+        start = edge - 80e-12
+        step = edge + at
+        points += [(start - SAMPLER_STEP_EDGE / 2, points[-1][1]), (start + SAMPLER_STEP_EDGE / 2, before),
+                   (step - SAMPLER_STEP_EDGE / 2, before), (step + SAMPLER_STEP_EDGE / 2, after)]
+    stop = SAMPLER_FIRST_EDGE + len(cycles) * SAMPLER_PERIOD
+
+    def source(sign):
+        pairs = " ".join(f"{time:.5e} {common_mode + sign * level / 2:.7f}" for time, level in points)
+        return f"PWL({pairs})"
+
+    body = f"""
+Vsupply vdd 0 {{vdd}}
+
+* clock through two inverters, rising edges from {SAMPLER_FIRST_EDGE * 1e12:.0f} ps
+Vsquare square 0 pulse(0 {{vdd}} {SAMPLER_FIRST_EDGE - 7.5e-12:.4e} 15p 15p 85p {SAMPLER_PERIOD:.4e})
+Ndrvap clkd square vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvan clkd square 0 0 nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
+Ndrvbp clk clkd vdd vdd pmos_lvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07
+Ndrvbn clk clkd 0 0 nmos_lvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07
+Cw_clkd clkd 0 {{cwire*cap_scale}}
+Cw_clk clk 0 {{cwire*cap_scale}}
+
+* differential input through 40 ohm each side
+Vsourcep sourcep 0 {source(1)}
+Vsourcen sourcen 0 {source(-1)}
+Rsourcep sourcep inp {{40*res_scale}}
+Rsourcen sourcen inn {{40*res_scale}}
+
+xsampler inp inn clk q qb vdd 0 sampler
+Cq q 0 {{1.5e-15*cap_scale}}
+Cqb qb 0 {{cwire*cap_scale}}
+.control
+set filetype=ascii
+tran 1p {stop:.5e} 0 1p
+write {corner.folder}/{name}.raw v(clk) v(q) v(sourcep) v(sourcen)
+let last = time[length(time) - 1]
+echo sampler_end $&last
+.endc"""
+    text = corner.ngspice(corner.deck(name, f"sampler {name}", body), "sampler_end")
+    reached = float(re.search(r"sampler_end\s+([-+0-9.eE]+)", text).group(1))
+    if reached < stop * 0.999:
+        raise BenchError(f"{name} stopped at {reached:.3e} s of {stop:.3e} s")
+
+    wave = read_raw(corner.folder / f"{name}.raw")
+    time = np.real(wave["time"])
+    half = corner.vdd / 2
+    clock = np.real(wave["v(clk)"])
+    q = np.real(wave["v(q)"])
+    rising = np.nonzero((clock[:-1] < half) & (clock[1:] >= half))[0]
+    crossings = time[rising] + (half - clock[rising]) * (time[rising + 1] - time[rising]) \
+        / (clock[rising + 1] - clock[rising])
+    crossings = crossings[crossings > SAMPLER_FIRST_EDGE - 50e-12]
+    if len(crossings) < len(cycles):
+        raise BenchError(f"{name}: {len(crossings)} clock edges for {len(cycles)} cycles")
+    reads = SAMPLER_FIRST_EDGE + (np.arange(len(cycles)) + 1) * SAMPLER_PERIOD - 10e-12
+    decisions = np.interp(reads, time, q) > half
+    return decisions, crossings[:len(cycles)]
+
+
+def flip_point(levels, decisions):
+    """Where a swept decision changes, placed by counting the decisions on each side.
+
+    Near the trip point a decision can follow the previous one, so one or two may fall out of
+    order; the count still places the flip. None when the ends agree or the order is scattered.
+    """
+    decisions = np.asarray(decisions, dtype=bool)
+    if len(decisions) < 2 or decisions[0] == decisions[-1]:
+        return None
+    k = int(np.sum(decisions == decisions[0]))
+    ordered = np.arange(len(decisions)) < k
+    if np.sum(ordered != (decisions == decisions[0])) > 4:
+        return None
+    return (levels[k - 1] + levels[k]) / 2
+
+
+def sampler(corner, common_mode):
+    """Trip point, effective sampling instant and aperture of one sampler with nominal devices."""
+    # trip point, swept up then down, with a polarity check ahead of it
+    ramp = np.arange(-OFFSET_RANGE, OFFSET_RANGE + OFFSET_STEP / 2, OFFSET_STEP)
+    levels = np.concatenate([[SAMPLER_SWING, -SAMPLER_SWING], ramp, ramp[::-1]])
+    decisions, _ = sampler_run(corner, "sampler_trip", [(level, level, 0.0) for level in levels], common_mode)
+    if decisions[0] == decisions[1]:
+        raise BenchError(f"sampler gave the same decision for {SAMPLER_SWING * 1e3:.0f} mV either way")
+    positive = decisions[0]
+    decisions = decisions == positive
+    up = flip_point(ramp, decisions[2:2 + len(ramp)])
+    down = flip_point(ramp[::-1], decisions[2 + len(ramp):])
+    if up is None or down is None:
+        raise BenchError(f"sampler trip point is not within {OFFSET_RANGE * 1e3:.1f} mV or not single")
+    offset = round((up + down) / 2, 9)
+    log(f"sampler trip {up * 1e3:.3f} mV rising, {down * 1e3:.3f} mV falling")
+
+    # the step time at which the decision flips, for 10, 50 and 90% of the sensitivity ahead of it
+    shares = (0.1, 0.5, 0.9)
+    coarse = np.arange(-30e-12, 45.1e-12, 5e-12)
+
+    def plan(times):
+        return [(offset - (1 - share) * SAMPLER_SWING, offset + share * SAMPLER_SWING, at)
+                for share in shares for at in times[share]]
+
+    def flips(name, times):
+        result, crossings = sampler_run(corner, name, plan(times), common_mode)
+        result = result == positive
+        edges = SAMPLER_FIRST_EDGE + np.arange(len(result)) * SAMPLER_PERIOD
+        lag = float(np.mean(crossings - edges))
+        found = {}
+        k = 0
+        for share in shares:
+            steps = np.asarray(times[share])
+            delays = edges[k:k + len(steps)] + steps - crossings[k:k + len(steps)]
+            found[share] = flip_point(delays, result[k:k + len(steps)])
+            if found[share] is None:
+                pattern = "".join("1" if bit else "0" for bit in result[k:k + len(steps)])
+                raise BenchError(f"{name}: no clean flip of the decision at {share:.0%} ({pattern})")
+            k += len(steps)
+        return found, lag
+
+    rough, lag = flips("sampler_coarse", {share: coarse for share in shares})
+    fine_steps = np.arange(-3e-12, 3.1e-12, 0.5e-12)
+    found, _ = flips("sampler_fine", {share: rough[share] + lag + fine_steps for share in shares})
+    log("sampler flips at " + ", ".join(f"{share:.0%} {found[share] * 1e12:.2f} ps" for share in shares)
+        + f" after the clk crossing (coarse {', '.join(f'{rough[s] * 1e12:.1f}' for s in shares)} ps)")
+    return {
+        "sampler_offset_v": offset,
+        "sampler_delay_s": found[0.5],
+        "sampler_aperture_s": found[0.9] - found[0.1],
+    }
+
+
+# the whole set
+
+CELLS = ("term", "vref_dac", "rx", "rx_bias", "strobe_gate", "delay_quarter", "delay_deskew",
+         "sampler", "strobe_div", "demux4")
+
+
+def block_versions():
+    """Git blob ids of the block netlists, so that a parameter file names what it ran on."""
+    versions = []
+    for cell in CELLS:
+        data = (ROOT / "spice" / f"{cell}.sp").read_bytes()
+        blob = hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()
+        versions.append(f"{cell} {blob[:10]}")
+    return ", ".join(versions)
+
+
+def strobe_delays(corner):
+    names = [f"tq{q}" for q in range(8)] + [f"td{code}" for code in (0, 16, 32, 48, 63)]
+    printed = block_figures(corner, "strobe_delays.sp", names)
+    codes = sorted(int(name[2:]) for name in printed if re.fullmatch(r"td\d+", name))
+    if codes[0] != 0 or codes[-1] != 63:
+        raise BenchError("strobe delays do not span deskew codes 0 to 63")
+    return {
+        "quarter_s": [printed[f"tq{q}"] for q in range(8)],
+        "deskew_code": codes,
+        "deskew_s": [printed[f"td{code}"] for code in codes],
+    }
+
+
+def block_runs(corner):
+    folder = corner.folder
+    versions = block_versions()
+    subprocess.run([sys.executable, str(ROOT / "bench" / "channel.py"), "--out", str(folder)],
+                   check=True, stdout=sys.stderr)
+
+    values = {
+        "corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp, "ui_s": UI,
+        "dram_source_ohm": DRAM_SOURCE, "dram_pad_f": DRAM_PAD, "dram_swing_v": DRAM_SWING,
+        "dram_edge_s": DRAM_EDGE, "freq_hz": grid(),
+    }
+
+    levels = block_figures(corner, "vref_dac_levels.sp", [f"level{code}" for code in range(64)])
+    values["dac_v"] = [levels[f"level{code}"] for code in range(64)]
+    mean = pad_mean(corner)
+    values["pad_mean_v"] = mean
+    vref_code = min(range(64), key=lambda code: abs(values["dac_v"][code] - mean))
+    vref_level = values["dac_v"][vref_code]
+    log(f"pad mean {mean * 1e3:.2f} mV, VREF code {vref_code} at {vref_level * 1e3:.2f} mV")
+
+    values.update(channel_z(corner))
+    responses, common_mode = receiver(corner, vref_code, vref_level, 2 * mean / DRAM_SWING)
+    values.update(responses)
+    log(f"receiver output common mode {common_mode * 1e3:.1f} mV")
+    values.update(sampler(corner, common_mode))
+    values.update(strobe_delays(corner))
+
+    log("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in corner.cpu.items())
+        + f", total {sum(corner.cpu.values()):.1f}")
+
+    source = (f"block runs at {corner.name} ({corner.process} models, {corner.vdd:g} V, {corner.temp:g} C, "
+              f"res_scale {corner.res_scale:g})")
+    path = write_params(folder / f"{corner.name}.params", values,
+                        f"written by {GENERATOR} from {source}; generated, do not edit")
+    with open(path, "a") as out:
+        out.write(f"# blocks: {versions}\n")
+
+    snapshot = os.environ.get("GALENA_SNAPSHOT")
+    if snapshot:
+        write_snapshot(path, snapshot, source)
+    return path
+
+
+def write_snapshot(path, snapshot, source):
+    lines = Path(path).read_text().splitlines(keepends=True)
+    lines[0] = f"# generated by make snapshot with {GENERATOR} from {source}; do not edit\n"
+    Path(snapshot).parent.mkdir(parents=True, exist_ok=True)
+    Path(snapshot).write_text("".join(lines))
+    read_params(snapshot)
+
+
+def main():
+    corner = Corner()
+    path = block_runs(corner)
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing; run make first ({path} was written)")
+    result = subprocess.run([str(MODEL), "figures", "--params", str(path),
+                             "--bathtub-csv", str(corner.folder / "bathtub.csv")],
+                            capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"galena-model figures exited {result.returncode}")
+    relayed = figures(result.stdout)
+    if not relayed:
+        raise BenchError("galena-model figures printed no figures")
+    for name, value in relayed.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError, OSError, KeyError, ValueError) as error:
+        log(f"model: {error}")
+        sys.exit(1)

@@ -1,0 +1,268 @@
+#include "params.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace galena::model {
+
+double Tanh::operator()(double x) const
+{
+    return amplitude * std::tanh(gain * (x - offset) / amplitude);
+}
+
+namespace {
+
+enum class Count { one, grid, pairs, three, eight, codes, sixty_four };
+
+const std::map<std::string, Count>& layout()
+{
+    static const std::map<std::string, Count> names = {
+        {"corner", Count::one}, {"vdd_v", Count::one}, {"temp_c", Count::one}, {"ui_s", Count::one},
+        {"dram_source_ohm", Count::one}, {"dram_pad_f", Count::one}, {"dram_swing_v", Count::one},
+        {"dram_edge_s", Count::one}, {"freq_hz", Count::grid},
+        {"channel_long_z11", Count::pairs}, {"channel_long_z12", Count::pairs},
+        {"channel_long_z21", Count::pairs}, {"channel_long_z22", Count::pairs},
+        {"channel_short_z11", Count::pairs}, {"channel_short_z12", Count::pairs},
+        {"channel_short_z21", Count::pairs}, {"channel_short_z22", Count::pairs},
+        {"pad_z", Count::pairs}, {"rx_ch_long", Count::pairs}, {"rx_ch_short", Count::pairs},
+        {"rx_out_long", Count::pairs}, {"rx_out_short", Count::pairs},
+        {"rx_ch_tanh", Count::three}, {"rx_out_tanh_long", Count::three}, {"rx_out_tanh_short", Count::three},
+        {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
+        {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"deskew_code", Count::codes},
+        {"deskew_s", Count::codes}, {"dac_v", Count::sixty_four}, {"pad_mean_v", Count::one},
+    };
+    return names;
+}
+
+struct Entry {
+    int line = 0;
+    std::vector<std::string> words;
+};
+
+class Reader {
+public:
+    Reader(const std::string& text, const std::string& name) : name_(name)
+    {
+        std::istringstream stream(text);
+        std::string line;
+        int number = 0;
+        while (std::getline(stream, line)) {
+            ++number;
+            if (!line.empty() && line.back() == '\r')
+                line.pop_back();
+            std::istringstream words(line);
+            std::string word;
+            Entry entry;
+            entry.line = number;
+            while (words >> word)
+                entry.words.push_back(word);
+            if (entry.words.empty())
+                continue;
+            if (entry.words.front()[0] == '#') {
+                if (source.empty())
+                    source = line.substr(line.find('#') + 1);
+                continue;
+            }
+            std::string key = entry.words.front();
+            entry.words.erase(entry.words.begin());
+            if (!layout().count(key))
+                fail(entry.line, "unknown entry '" + key + "'");
+            if (entries_.count(key))
+                fail(entry.line, "duplicate entry '" + key + "' (first on line "
+                                     + std::to_string(entries_[key].line) + ")");
+            entries_[key] = entry;
+        }
+        for (const auto& item : layout())
+            if (!entries_.count(item.first))
+                throw std::runtime_error(name_ + ": missing entry '" + item.first + "'");
+
+        size_t points = entries_["freq_hz"].words.size();
+        size_t codes = entries_["deskew_code"].words.size();
+        for (const auto& item : layout()) {
+            size_t expected = 0;
+            switch (item.second) {
+            case Count::one: expected = 1; break;
+            case Count::grid: expected = points; break;
+            case Count::pairs: expected = 2 * points; break;
+            case Count::three: expected = 3; break;
+            case Count::eight: expected = 8; break;
+            case Count::codes: expected = codes; break;
+            case Count::sixty_four: expected = 64; break;
+            }
+            const Entry& entry = entries_[item.first];
+            if (entry.words.size() != expected)
+                fail(entry.line, "'" + item.first + "' has " + std::to_string(entry.words.size())
+                                     + " values, expected " + std::to_string(expected));
+        }
+    }
+
+    std::string word(const std::string& key) { return entries_.at(key).words.front(); }
+
+    std::vector<double> numbers(const std::string& key)
+    {
+        const Entry& entry = entries_.at(key);
+        std::vector<double> values;
+        values.reserve(entry.words.size());
+        for (size_t k = 0; k < entry.words.size(); ++k) {
+            const std::string& text = entry.words[k];
+            char* end = nullptr;
+            errno = 0;
+            double value = std::strtod(text.c_str(), &end);
+            if (end != text.c_str() + text.size() || errno == ERANGE || !std::isfinite(value))
+                fail(entry.line, "'" + key + "' value " + std::to_string(k + 1) + " ('" + text
+                                     + "') is not a finite number");
+            values.push_back(value);
+        }
+        return values;
+    }
+
+    double number(const std::string& key) { return numbers(key).front(); }
+
+    Spectrum spectrum(const std::string& key)
+    {
+        auto values = numbers(key);
+        Spectrum out(values.size() / 2);
+        for (size_t k = 0; k < out.size(); ++k)
+            out[k] = {values[2 * k], values[2 * k + 1]};
+        return out;
+    }
+
+    Tanh tanh(const std::string& key)
+    {
+        auto values = numbers(key);
+        Tanh out{values[0], values[1], values[2]};
+        if (!(out.amplitude > 0) || !(out.gain > 0))
+            fail(entries_.at(key).line, "'" + key + "' needs a positive amplitude and gain");
+        return out;
+    }
+
+    [[noreturn]] void fail(int line, const std::string& message)
+    {
+        throw std::runtime_error(name_ + ":" + std::to_string(line) + ": " + message);
+    }
+
+    [[noreturn]] void fail(const std::string& key, const std::string& message)
+    {
+        fail(entries_.at(key).line, "'" + key + "' " + message);
+    }
+
+    std::string source;
+
+private:
+    std::string name_;
+    std::map<std::string, Entry> entries_;
+};
+
+}
+
+double Params::strobe_delay(int quarter, int deskew) const
+{
+    if (quarter < 0 || quarter >= static_cast<int>(quarter_s.size()))
+        throw std::invalid_argument("quarter-UI setting " + std::to_string(quarter) + " outside 0 to 7");
+    if (deskew < 0 || deskew > 63)
+        throw std::invalid_argument("deskew code " + std::to_string(deskew) + " outside 0 to 63");
+    size_t k = 1;
+    while (k + 1 < deskew_code.size() && deskew_code[k] < deskew)
+        ++k;
+    double share = (deskew - deskew_code[k - 1]) / (deskew_code[k] - deskew_code[k - 1]);
+    double at_code = deskew_s[k - 1] + share * (deskew_s[k] - deskew_s[k - 1]);
+    return quarter_s[quarter] + at_code - deskew_s.front();
+}
+
+Params parse_params(const std::string& text, const std::string& source_name)
+{
+    Reader reader(text, source_name);
+    Params p;
+    p.source = reader.source;
+
+    p.corner = reader.word("corner");
+    if (p.corner != "tt" && p.corner != "ss" && p.corner != "ff")
+        reader.fail("corner", "is '" + p.corner + "', not tt, ss or ff");
+    p.vdd = reader.number("vdd_v");
+    p.temp_c = reader.number("temp_c");
+    p.ui = reader.number("ui_s");
+    p.dram_source_ohm = reader.number("dram_source_ohm");
+    p.dram_pad_f = reader.number("dram_pad_f");
+    p.dram_swing_v = reader.number("dram_swing_v");
+    p.dram_edge_s = reader.number("dram_edge_s");
+    if (!(p.ui > 0))
+        reader.fail("ui_s", "must be positive");
+    if (!(p.dram_source_ohm > 0))
+        reader.fail("dram_source_ohm", "must be positive");
+    if (p.dram_pad_f < 0)
+        reader.fail("dram_pad_f", "must not be negative");
+    if (!(p.dram_edge_s > 0) || p.dram_edge_s >= p.ui)
+        reader.fail("dram_edge_s", "must lie between 0 and one UI");
+
+    p.freq = reader.numbers("freq_hz");
+    if (p.freq.size() < 4)
+        reader.fail("freq_hz", "needs at least 4 points");
+    double df = p.freq.front();
+    if (!(df > 0))
+        reader.fail("freq_hz", "must start above 0 Hz");
+    for (size_t k = 0; k < p.freq.size(); ++k)
+        if (std::fabs(p.freq[k] - (k + 1) * df) > 1e-6 * df)
+            reader.fail("freq_hz", "point " + std::to_string(k + 1) + " is not " + std::to_string(k + 1)
+                                       + " times the first; the grid must be linear from df");
+
+    auto z = [&](const std::string& channel) {
+        return ZParameters{reader.spectrum(channel + "_z11"), reader.spectrum(channel + "_z12"),
+                           reader.spectrum(channel + "_z21"), reader.spectrum(channel + "_z22")};
+    };
+    p.channel_long = z("channel_long");
+    p.channel_short = z("channel_short");
+    p.pad_z = reader.spectrum("pad_z");
+    p.rx_ch_long = reader.spectrum("rx_ch_long");
+    p.rx_ch_short = reader.spectrum("rx_ch_short");
+    p.rx_out_long = reader.spectrum("rx_out_long");
+    p.rx_out_short = reader.spectrum("rx_out_short");
+    p.rx_ch_tanh = reader.tanh("rx_ch_tanh");
+    p.rx_out_tanh_long = reader.tanh("rx_out_tanh_long");
+    p.rx_out_tanh_short = reader.tanh("rx_out_tanh_short");
+
+    p.rx_noise_v = reader.number("rx_noise_v");
+    if (p.rx_noise_v < 0)
+        reader.fail("rx_noise_v", "must not be negative");
+    p.sampler_offset_v = reader.number("sampler_offset_v");
+    p.sampler_delay_s = reader.number("sampler_delay_s");
+    p.sampler_aperture_s = reader.number("sampler_aperture_s");
+    if (p.sampler_aperture_s < 0 || p.sampler_aperture_s >= p.ui)
+        reader.fail("sampler_aperture_s", "must lie between 0 and one UI");
+
+    p.quarter_s = reader.numbers("quarter_s");
+    p.deskew_code = reader.numbers("deskew_code");
+    p.deskew_s = reader.numbers("deskew_s");
+    if (p.deskew_code.size() < 2)
+        reader.fail("deskew_code", "needs at least two codes");
+    for (size_t k = 0; k < p.deskew_code.size(); ++k) {
+        double code = p.deskew_code[k];
+        if (code != std::floor(code) || (k > 0 && code <= p.deskew_code[k - 1]))
+            reader.fail("deskew_code", "must be whole numbers, rising");
+    }
+    if (p.deskew_code.front() != 0 || p.deskew_code.back() != 63)
+        reader.fail("deskew_code", "must start at 0 and end at 63");
+
+    p.dac_v = reader.numbers("dac_v");
+    p.pad_mean_v = reader.number("pad_mean_v");
+    return p;
+}
+
+Params read_params(const std::string& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read the parameter file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    if (file.bad())
+        throw std::runtime_error(path + ": read error");
+    return parse_params(text.str(), path);
+}
+
+}

@@ -1,0 +1,84 @@
+#pragma once
+
+#include <complex>
+#include <string>
+#include <vector>
+
+// The parameter file is written by the model bench from block runs at one corner, and read
+// here. It is plain text with one entry a line: a name, then its values separated by
+// spaces. A line starting with # is a comment and blank lines are ignored. The first line
+// is a comment naming the generator, its runs and the corner. Units are SI (V, s, Hz, ohm,
+// F). Responses are given on the grid freq_hz as re im pairs, so they hold 2N values for N
+// frequencies. The grid is linear from df to N df without DC. Write every number with at
+// least 10 significant digits, because the channel's Z-parameters are large and nearly
+// equal at low frequency and the model takes their differences.
+//
+// | Name | Values | Meaning |
+// |---|---|---|
+// | corner | 1 word | tt, ss or ff |
+// | vdd_v, temp_c, ui_s | 1 each | supply, temperature, unit interval |
+// | dram_source_ohm, dram_pad_f, dram_swing_v, dram_edge_s | 1 each | bench DRAM: source resistance, pad capacitance at the DRAM side, open-circuit swing, 0 to 100% edge time |
+// | freq_hz | N | frequency grid, df to N df |
+// | channel_long_z11, _z12, _z21, _z22 | 2N each | Z-parameters of the long channel's DQ line, port 1 at the DRAM, port 2 at the pad, neighbours terminated |
+// | channel_short_z11, _z12, _z21, _z22 | 2N each | the same for the short channel |
+// | pad_z | 2N | impedance into the DQ pad, termination at code 8, receiver attached |
+// | rx_ch_long, rx_ch_short | 2N each | (chp - chn) / (inp - inn) of the receiver in each mode |
+// | rx_out_long, rx_out_short | 2N each | (outp - outn) / (inp - inn) in each mode |
+// | rx_ch_tanh | 3 | A, g, offset: chp - chn = A tanh(g (v - offset) / A), v = inp - inn |
+// | rx_out_tanh_long, rx_out_tanh_short | 3 each | A, g, offset: outp - outn = A tanh(g (u - offset) / A), u = chp - chn |
+// | rx_noise_v | 1 | rms noise at outp - outn, long mode |
+// | sampler_offset_v | 1 | sampler input-referred offset, nominal devices |
+// | sampler_delay_s | 1 | clk crossing at half supply to the effective sampling instant |
+// | sampler_aperture_s | 1 | width of the sampler's sensitivity window |
+// | quarter_s | 8 | DQS receiver output zero crossing to clk, q = 0 to 7, deskew code 0 |
+// | deskew_code | M | codes of the deskew measurements, rising from 0 to 63 |
+// | deskew_s | M | strobe delay at those codes, q = 0 |
+// | dac_v | 64 | VREF DAC level at each code |
+// | pad_mean_v | 1 | DQ pad mean level, DRAM driving, termination at code 8 |
+//
+// A reader fails, naming the entry, on a missing entry, a duplicate, an unknown name, a
+// wrong count of values, or a number that does not parse or is not finite.
+
+namespace galena::model {
+
+using Spectrum = std::vector<std::complex<double>>;
+
+struct Tanh {
+    double amplitude = 1.0;
+    double gain = 1.0;
+    double offset = 0.0;
+
+    double operator()(double x) const;
+};
+
+struct ZParameters {
+    Spectrum z11, z12, z21, z22;
+};
+
+struct Params {
+    std::string source;   // the file's first comment line
+    std::string corner;
+    double vdd = 0, temp_c = 0, ui = 0;
+    double dram_source_ohm = 0, dram_pad_f = 0, dram_swing_v = 0, dram_edge_s = 0;
+    std::vector<double> freq;
+    ZParameters channel_long, channel_short;
+    Spectrum pad_z;
+    Spectrum rx_ch_long, rx_ch_short, rx_out_long, rx_out_short;
+    Tanh rx_ch_tanh, rx_out_tanh_long, rx_out_tanh_short;
+    double rx_noise_v = 0;
+    double sampler_offset_v = 0, sampler_delay_s = 0, sampler_aperture_s = 0;
+    std::vector<double> quarter_s;
+    std::vector<double> deskew_code, deskew_s;
+    std::vector<double> dac_v;
+    double pad_mean_v = 0;
+
+    double df() const { return freq.front(); }
+
+    // strobe delay from the DQS receiver output to clk at (q, code)
+    double strobe_delay(int quarter, int deskew) const;
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& source_name);
+
+}

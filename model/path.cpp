@@ -1,0 +1,167 @@
+#include "path.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace galena::model {
+
+namespace {
+
+// the model's time step; the eye code interpolates between points
+const double largest_step = 1e-12;
+
+double crossing_time(const Trace& edge, double level)
+{
+    for (size_t k = 1; k < edge.value.size(); ++k)
+        if ((edge.value[k - 1] - level) * (edge.value[k] - level) <= 0 && edge.value[k] != edge.value[k - 1]) {
+            double share = (level - edge.value[k - 1]) / (edge.value[k] - edge.value[k - 1]);
+            return edge.time(k - 1) + share * edge.step;
+        }
+    throw std::runtime_error("edge response never reaches half its final value");
+}
+
+}
+
+std::vector<Transition> transitions(const std::vector<int>& levels, double ui, double swing,
+                                    double rise_shift, double fall_shift)
+{
+    std::vector<Transition> out;
+    int previous = 0;
+    for (size_t k = 0; k <= levels.size(); ++k) {
+        int level = k < levels.size() ? levels[k] : 0;
+        if (level != 0 && level != 1)
+            throw std::invalid_argument("wire level " + std::to_string(level) + " at UI " + std::to_string(k)
+                                        + " is not 0 or 1");
+        if (level != previous) {
+            double shift = level > previous ? rise_shift : fall_shift;
+            out.push_back({static_cast<double>(k) * ui + shift, (level - previous) * swing});
+        }
+        previous = level;
+    }
+    return out;
+}
+
+Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
+{
+    grid_ = grid_for(params_, largest_step);
+    const bool long_mode = mode == Mode::Long;
+    const Spectrum& ch = long_mode ? params_.rx_ch_long : params_.rx_ch_short;
+    const Spectrum& out = long_mode ? params_.rx_out_long : params_.rx_out_short;
+    const std::string suffix = long_mode ? "_long" : "_short";
+    buffer_tanh_ = long_mode ? params_.rx_out_tanh_long : params_.rx_out_tanh_short;
+
+    // channel and termination
+    Spectrum pad = pad_transfer(params_, channel == Channel::Long ? params_.channel_long : params_.channel_short);
+
+    // Cherry-Hooper stages, then the buffer as the ratio of the two responses
+    Spectrum stages = normalised(with_dc(ch), "rx_ch" + suffix);
+    double floor = 1e-9 * std::abs(with_dc(ch).front());
+    Spectrum ratio(ch.size());
+    for (size_t k = 0; k < ch.size(); ++k)
+        ratio[k] = std::abs(ch[k]) > floor ? out[k] / ch[k] : 0.0;
+    Spectrum buffer = normalised(with_dc(ratio), "rx_out" + suffix + " / rx_ch" + suffix);
+
+    Spectrum first(pad.size()), whole(pad.size());
+    for (size_t k = 0; k < pad.size(); ++k) {
+        first[k] = pad[k] * stages[k];
+        whole[k] = first[k] * buffer[k];
+    }
+
+    const double edge = params_.dram_edge_s;
+    pad_edge_ = edge_response(pad, grid_, edge);
+    first_edge_ = edge_response(first, grid_, edge);
+    buffer_ = std::make_unique<Taps>(buffer, grid_);
+
+    Trace linear = edge_response(whole, grid_, edge);
+    pad_delay_ = crossing_time(pad_edge_, 0.5 * pad_edge_.value.back());
+    latency_ = crossing_time(linear, 0.5 * linear.value.back());
+}
+
+Trace Path::superpose(const Trace& edge, const std::vector<Transition>& edges, double bias, double from,
+                      size_t count) const
+{
+    const double h = edge.step;
+    const long size = static_cast<long>(edge.value.size());
+    const double final_value = edge.value.back();
+    Trace out;
+    out.start = from;
+    out.step = h;
+    out.value.assign(count, bias);
+    std::vector<double> settled(count + 1, 0.0);
+
+    for (const auto& transition : edges) {
+        // output point n sits at edge position n + offset, so the interpolation share is
+        // the same for every point of one transition
+        double offset = (from - transition.time - edge.start) / h;
+        double whole = std::floor(offset);
+        double share = offset - whole;
+        long shift = static_cast<long>(whole);
+        long begin = std::max(0L, -shift);
+        long end = std::min(static_cast<long>(count), size - 1 - shift);
+        for (long n = begin; n < end; ++n) {
+            long k = n + shift;
+            out.value[n] += transition.step * (edge.value[k] + share * (edge.value[k + 1] - edge.value[k]));
+        }
+        settled[std::min(std::max(end, begin), static_cast<long>(count))] += transition.step * final_value;
+    }
+
+    double running = 0.0;
+    for (size_t n = 0; n < count; ++n) {
+        running += settled[n];
+        out.value[n] += running;
+    }
+    return out;
+}
+
+Trace Path::pad(const std::vector<Transition>& edges, double from, double to) const
+{
+    size_t count = static_cast<size_t>(std::ceil((to - from) / step())) + 1;
+    return superpose(pad_edge_, edges, 0.0, from, count);
+}
+
+Trace Path::linear(const std::vector<Transition>& edges, double from, double to) const
+{
+    const double h = step();
+    size_t count = static_cast<size_t>(std::ceil((to - from) / h)) + 1;
+    size_t longer = static_cast<size_t>(buffer_->last() - buffer_->first());
+    return superpose(first_edge_, edges, 0.0, from - static_cast<double>(buffer_->last()) * h, count + longer);
+}
+
+Trace Path::stages(const Trace& linear, double bias) const
+{
+    Trace out = linear;
+    for (double& v : out.value)
+        v = params_.rx_ch_tanh(v + bias);
+    return out;
+}
+
+Trace Path::limiter_input(const Trace& linear, double bias) const
+{
+    Trace out;
+    out.start = linear.start + static_cast<double>(buffer_->last()) * linear.step;
+    out.step = linear.step;
+    out.value = buffer_->convolve(stages(linear, bias).value);
+    return out;
+}
+
+Trace Path::receive(const Trace& linear, double bias) const
+{
+    Trace out = limiter_input(linear, bias);
+    for (double& v : out.value)
+        v = buffer_tanh_(v);
+    return out;
+}
+
+Trace Path::output(const std::vector<Transition>& edges, double bias, double from, double to) const
+{
+    return receive(linear(edges, from, to), bias);
+}
+
+Trace Path::pulse(double from, double to) const
+{
+    const double swing = params_.dram_swing_v;
+    return pad({{0.0, swing}, {params_.ui, -swing}}, from, to);
+}
+
+}

@@ -1,0 +1,169 @@
+module regs (
+    input  logic         clk,
+    input  logic         rst,
+    input  logic [7:0]   address,
+    input  logic [15:0]  write_data,
+    input  logic         write,
+    output logic [15:0]  read_data,
+
+    output logic         start,
+    output logic         override,
+    output logic         check,
+    output logic         flush,
+    output logic         clear,
+    output logic [4:0]   read_latency,
+    output logic [4:0]   dwell_reads,
+    output logic [4:0]   min_words,
+    output logic [7:0]   dwell_timeout,
+    output logic [15:0]  step_limit,
+    output logic [2:0]   quarter_max,
+    output logic [1:0]   trim_span,
+    output logic [3:0]   trim_step,
+    output logic [9:0]   trim_limit,
+    output logic [15:0]  cal_pattern,
+    output logic [95:0]  vref_override,
+    output logic [95:0]  deskew_override,
+    output logic [63:0]  slip_override,
+    output logic [11:0]  dqs_override,
+    output logic [5:0]   quarter_override,
+
+    input  logic         busy,
+    input  logic         done,
+    input  logic [2:0]   step,
+    input  logic [15:0]  flags,
+    input  logic [7:0]   unresolved,
+    input  logic [19:0]  trim_residual,
+    input  logic [139:0] trim_table,
+    input  logic [95:0]  vref_kept,
+    input  logic [95:0]  deskew_kept,
+    input  logic [63:0]  slip_kept,
+    input  logic [11:0]  dqs_kept,
+    input  logic [5:0]   quarter_kept,
+    input  logic [255:0] errors_even,
+    input  logic [255:0] errors_odd,
+    input  logic [255:0] ones_even,
+    input  logic [255:0] ones_odd,
+    input  logic [127:0] compared,
+    input  logic [127:0] received,
+    input  logic [127:0] mismatches
+);
+
+    localparam logic [7:0] A_CONTROL = 8'h00,
+                           A_LATENCY = 8'h04, A_DWELL_READS = 8'h05, A_MIN_WORDS = 8'h06,
+                           A_DWELL_TIMEOUT = 8'h07, A_STEP_LIMIT = 8'h08, A_QUARTER_MAX = 8'h09,
+                           A_TRIM_SPAN = 8'h0a, A_TRIM_LIMIT = 8'h0b, A_CAL_PATTERN = 8'h0c,
+                           A_TRIM_STEP = 8'h0f;
+
+    logic [15:0] bit_override [0:15];
+    logic [8:0]  byte_override [0:1];
+
+    always_comb
+        for (int b = 0; b < 16; b++) begin
+            vref_override[b * 6 +: 6] = bit_override[b][5:0];
+            deskew_override[b * 6 +: 6] = bit_override[b][11:6];
+            slip_override[b * 4 +: 4] = bit_override[b][15:12];
+        end
+
+    assign dqs_override = {byte_override[1][5:0], byte_override[0][5:0]};
+    assign quarter_override = {byte_override[1][8:6], byte_override[0][8:6]};
+
+    // write
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            start <= 1'b0;
+            flush <= 1'b0;
+            clear <= 1'b0;
+            override <= 1'b0;
+            check <= 1'b0;
+            read_latency <= 5'd12;
+            dwell_reads <= 5'd10;
+            min_words <= 5'd8;
+            dwell_timeout <= 8'd40;
+            step_limit <= 16'h4000;
+            quarter_max <= 3'd7;
+            trim_span <= 2'd2;
+            trim_step <= 4'd6;
+            trim_limit <= 10'd48;
+            cal_pattern <= 16'h8e35;
+            for (int b = 0; b < 16; b++)
+                bit_override[b] <= {4'd0, 6'd32, 6'd32};
+            for (int byte_index = 0; byte_index < 2; byte_index++)
+                byte_override[byte_index] <= {3'd3, 6'd32};
+        end else begin
+            start <= 1'b0;
+            flush <= 1'b0;
+            clear <= 1'b0;
+            if (write)
+                case (address)
+                    A_CONTROL: begin
+                        start <= write_data[0];
+                        override <= write_data[1];
+                        check <= write_data[2];
+                        flush <= write_data[3];
+                        clear <= write_data[4];
+                    end
+                    A_LATENCY: read_latency <= write_data[4:0];
+                    A_DWELL_READS: dwell_reads <= write_data[4:0];
+                    A_MIN_WORDS: min_words <= write_data[4:0];
+                    A_DWELL_TIMEOUT: dwell_timeout <= write_data[7:0];
+                    A_STEP_LIMIT: step_limit <= write_data;
+                    A_QUARTER_MAX: quarter_max <= write_data[2:0];
+                    A_TRIM_SPAN: trim_span <= write_data[1:0];
+                    A_TRIM_STEP: trim_step <= write_data[3:0];
+                    A_TRIM_LIMIT: trim_limit <= write_data[9:0];
+                    A_CAL_PATTERN: cal_pattern <= write_data;
+                    default:
+                        if (address[7:4] == 4'h2)
+                            bit_override[address[3:0]] <= write_data;
+                        else if (address[7:1] == 7'h19)
+                            byte_override[address[0]] <= write_data[8:0];
+                endcase
+        end
+
+    // read
+    always_comb begin
+        read_data = '0;
+        case (address[7:4])
+            4'h0:
+                case (address[3:0])
+                    4'h0: read_data = {13'd0, check, override, 1'b0};
+                    4'h1: read_data = {9'd0, step, 1'b0, done && flags == '0, done, busy};
+                    4'h2: read_data = flags;
+                    4'h3: read_data = {8'd0, unresolved};
+                    4'h4: read_data = {11'd0, read_latency};
+                    4'h5: read_data = {11'd0, dwell_reads};
+                    4'h6: read_data = {11'd0, min_words};
+                    4'h7: read_data = {8'd0, dwell_timeout};
+                    4'h8: read_data = step_limit;
+                    4'h9: read_data = {13'd0, quarter_max};
+                    4'ha: read_data = {14'd0, trim_span};
+                    4'hb: read_data = {6'd0, trim_limit};
+                    4'hc: read_data = cal_pattern;
+                    4'hd: read_data = {6'd0, trim_residual[9:0]};
+                    4'he: read_data = {6'd0, trim_residual[19:10]};
+                    4'hf: read_data = {12'd0, trim_step};
+                    default: read_data = '0;
+                endcase
+            4'h1: read_data = {slip_kept[address[3:0] * 4 +: 4], deskew_kept[address[3:0] * 6 +: 6],
+                               vref_kept[address[3:0] * 6 +: 6]};
+            4'h2: read_data = bit_override[address[3:0]];
+            4'h3:
+                case (address[3:0])
+                    4'h0: read_data = {7'd0, quarter_kept[2:0], dqs_kept[5:0]};
+                    4'h1: read_data = {7'd0, quarter_kept[5:3], dqs_kept[11:6]};
+                    4'h2: read_data = {7'd0, byte_override[0]};
+                    4'h3: read_data = {7'd0, byte_override[1]};
+                    default: read_data = '0;
+                endcase
+            4'h4, 4'h5: read_data = address[0] ? errors_odd[address[4:1] * 16 +: 16]
+                                               : errors_even[address[4:1] * 16 +: 16];
+            4'h6, 4'h7: read_data = address[0] ? ones_odd[address[4:1] * 16 +: 16]
+                                               : ones_even[address[4:1] * 16 +: 16];
+            4'h8: read_data = {received[address[3:0] * 8 +: 8], compared[address[3:0] * 8 +: 8]};
+            4'h9: read_data = {8'd0, mismatches[address[3:0] * 8 +: 8]};
+            4'ha: read_data = (address[3:0] < 4'he) ? {6'd0, trim_table[address[3:0] * 10 +: 10]} : '0;
+            default: read_data = '0;
+        endcase
+    end
+
+endmodule

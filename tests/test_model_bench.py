@@ -1,0 +1,250 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import model_bench  # noqa: E402
+from conftest import run_ngspice  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+
+# tanh fit
+
+@pytest.mark.parametrize("gain", [3.2, -3.2])
+def test_tanh_fit_recovers_a_known_tanh(gain):
+    x = np.linspace(-0.25, 0.25, 201)
+    y = 0.24 * np.tanh(gain * (x - 0.004) / 0.24)
+    (amplitude, fitted_gain, offset), residual = model_bench.fit_tanh(x, y)
+    assert amplitude == pytest.approx(0.24, rel=1e-4)
+    assert fitted_gain == pytest.approx(gain, rel=1e-4)
+    assert offset == pytest.approx(0.004, abs=1e-6)
+    assert residual < 1e-5
+
+
+def test_tanh_fit_keeps_the_zero_crossing_under_uneven_compression():
+    x = np.linspace(-0.25, 0.25, 201) + 0.003
+    y = np.where(x > 0.003, 0.2 * np.tanh(3 * (x - 0.003) / 0.2), 0.3 * np.tanh(3 * (x - 0.003) / 0.3))
+    (_, gain, offset), _ = model_bench.fit_tanh(x, y)
+    assert offset == pytest.approx(0.003, abs=1e-5)
+    assert 2.5 < gain < 3.5
+
+
+def test_tanh_fit_span_keeps_only_the_points_near_the_crossing():
+    x = np.linspace(-0.25, 0.25, 201)
+    y = np.where(np.abs(x) <= 0.1, 2 * x, 0.2 * np.sign(x))
+    (_, gain, _), residual = model_bench.fit_tanh(x, y, span=0.05)
+    assert gain == pytest.approx(2, rel=0.02)
+    assert residual < 0.01
+
+
+def test_tanh_fit_reports_a_poor_fit():
+    x = np.linspace(-0.25, 0.25, 201)
+    y = np.where(x > 0, 0.1, -0.1) + 0.5 * x ** 2
+    with pytest.raises(BenchError, match="residual"):
+        model_bench.checked_fit("step", x, y)
+
+
+def test_tanh_fit_rejects_garbled_input():
+    with pytest.raises(BenchError):
+        model_bench.fit_tanh([0.0, 0.1, np.nan, 0.3, 0.4], [0.0, 0.1, 0.2, 0.3, 0.4])
+
+
+# Z-parameter reduction
+
+def test_z_parameters_of_a_resistor_tee():
+    # arms of 10 and 30 ohm from ports 1 and 2, 50 ohm to ground in the middle
+    arm1, arm2, shunt = 10.0, 30.0, 50.0
+    drive1 = (arm1 + shunt, shunt)
+    drive2 = (shunt, arm2 + shunt)
+    z = model_bench.z_parameters(*(np.full(3, value) for value in (*drive1, *drive2)))
+    assert np.allclose(z["z11"], 60.0)
+    assert np.allclose(z["z21"], 50.0)
+    assert np.allclose(z["z12"], 50.0)
+    assert np.allclose(z["z22"], 80.0)
+
+
+def test_z_parameters_scale_with_the_drive_current():
+    z = model_bench.z_parameters([2.0], [1.0], [1.0], [4.0], current=2.0)
+    assert z["z11"][0] == 1.0 and z["z22"][0] == 2.0 and z["z12"][0] == 0.5
+
+
+# ngspice logs and raw files
+
+def test_a_complete_log_passes():
+    model_bench.check_log("No. of Data Rows : 4000\nrun_complete\n", "deck.sp", "run_complete")
+
+
+@pytest.mark.parametrize("text", [
+    "No. of Data Rows : 4000\n",
+    "Error: no such vector v(pad)\nrun_complete\n",
+    "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\nrun_complete\n",
+    "",
+])
+def test_a_failed_or_truncated_log_raises(text):
+    with pytest.raises(BenchError):
+        model_bench.check_log(text, "deck.sp", "run_complete")
+
+
+RAW = """Title: test
+Date: today
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tv(pad)\tvoltage
+Values:
+ 0\t1.0e9,0.0
+\t3.0,-4.0
+
+ 1\t2.0e9,0.0
+\t1.5,2.5
+
+"""
+
+
+def test_raw_reader_reads_complex_vectors(tmp_path):
+    path = tmp_path / "ac.raw"
+    path.write_text(RAW)
+    vectors = model_bench.read_raw(path)
+    assert np.allclose(vectors["v(pad)"], [3 - 4j, 1.5 + 2.5j])
+    assert np.allclose(vectors["frequency"].real, [1e9, 2e9])
+
+
+def test_raw_reader_rejects_a_truncated_file(tmp_path):
+    path = tmp_path / "ac.raw"
+    path.write_text(RAW[:RAW.index(" 1\t2.0e9")])
+    with pytest.raises(BenchError, match="holds"):
+        model_bench.read_raw(path)
+
+
+# parameter file
+
+def sample_values(points=4):
+    response = np.arange(1, points + 1) * (1 + 0.5j)
+    values = {
+        "corner": "tt", "vdd_v": 0.7, "temp_c": 25.0, "ui_s": 1e-10,
+        "dram_source_ohm": 40.0, "dram_pad_f": 2e-13, "dram_swing_v": 0.5, "dram_edge_s": 2e-11,
+        "freq_hz": 25e6 * np.arange(1, points + 1),
+        "pad_z": response, "rx_ch_long": response, "rx_ch_short": response,
+        "rx_out_long": response, "rx_out_short": response,
+        "rx_ch_tanh": (0.25, 2.8, -0.003), "rx_out_tanh_long": (0.42, 2.6, 0.0004),
+        "rx_out_tanh_short": (0.42, 2.6, 0.0004), "rx_noise_v": 0.01,
+        "sampler_offset_v": 1e-5, "sampler_delay_s": -2e-12, "sampler_aperture_s": 6e-12,
+        "quarter_s": 1e-11 * np.arange(8), "deskew_code": [0, 16, 32, 48, 63],
+        "deskew_s": [5e-11, 6e-11, 7e-11, 8e-11, 9e-11],
+        "dac_v": np.linspace(0.04, 0.21, 64), "pad_mean_v": 0.1217,
+    }
+    for kind in ("long", "short"):
+        for z in ("z11", "z12", "z21", "z22"):
+            values[f"channel_{kind}_{z}"] = response
+    return values
+
+
+def test_parameter_file_format(tmp_path):
+    path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "written by test; do not edit")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# written by test; do not edit"
+    entries = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert [line.split()[0] for line in lines[1:]] == [name for name, _ in model_bench.ENTRIES]
+    assert entries["corner"] == ["tt"]
+    assert entries["pad_z"][:4] == ["1", "0.5", "2", "1"]
+    assert len(entries["channel_long_z21"]) == 8
+    assert entries["deskew_code"] == ["0", "16", "32", "48", "63"]
+    assert len(entries["dac_v"]) == 64
+    assert float(entries["sampler_delay_s"][0]) == -2e-12
+    read = model_bench.read_params(path)
+    assert np.allclose(read["freq_hz"], 25e6 * np.arange(1, 5))
+
+
+def test_parameter_writer_refuses_a_missing_or_foreign_entry(tmp_path):
+    values = sample_values()
+    del values["rx_noise_v"]
+    with pytest.raises(BenchError, match="rx_noise_v"):
+        model_bench.write_params(tmp_path / "a.params", values, "test")
+    values = sample_values()
+    values["rx_gain"] = 1.0
+    with pytest.raises(BenchError, match="rx_gain"):
+        model_bench.write_params(tmp_path / "b.params", values, "test")
+    values = sample_values()
+    values["rx_noise_v"] = float("nan")
+    with pytest.raises(BenchError, match="rx_noise_v"):
+        model_bench.write_params(tmp_path / "c.params", values, "test")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("rx_noise_v 0.01\n", ""), "missing rx_noise_v"),
+    (lambda text: text + "rx_noise_v 0.02\n", "duplicate"),
+    (lambda text: text.replace("rx_noise_v 0.01", "rx_noise_v 0.0x1"), "unparsable"),
+    (lambda text: text.replace("rx_noise_v 0.01", "rx_noise_v inf"), "non-finite"),
+    (lambda text: text.replace("rx_noise_v 0.01", "rx_noise_v 0.01 0.02"), "rx_noise_v has 2"),
+    (lambda text: text + "rx_gain 3\n", "unknown"),
+    (lambda text: text.replace("pad_z 1 0.5", "pad_z 1"), "pad_z has 7"),
+])
+def test_parameter_reader_fails_on_a_bad_entry(tmp_path, edit, message):
+    path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "test")
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(BenchError, match=message):
+        model_bench.read_params(path)
+
+
+# sampler decisions
+
+def test_flip_point_is_the_midpoint_of_the_change():
+    levels = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    assert model_bench.flip_point(levels, np.array([False, False, True, True, True])) == -0.5
+    assert model_bench.flip_point(levels[::-1], np.array([True, True, True, False, False])) == -0.5
+
+
+def test_flip_point_counts_through_a_decision_out_of_order():
+    levels = np.arange(8.0)
+    decisions = np.array([False, False, False, True, False, True, True, True])
+    assert model_bench.flip_point(levels, decisions) == 3.5
+    assert model_bench.flip_point(levels[::-1], ~decisions) == 3.5
+
+
+def test_flip_point_refuses_no_change_or_a_scattered_sweep():
+    levels = np.arange(12.0)
+    assert model_bench.flip_point(levels, np.zeros(12, bool)) is None
+    assert model_bench.flip_point(levels, np.arange(12) % 2 == 1) is None
+
+
+def test_z_parameters_from_ngspice_on_a_resistor_tee(ngspice, tmp_path):
+    deck = f"""resistor tee
+I1 0 p1 dc 0 ac 1
+I2 0 p2 dc 0 ac 0
+R1 p1 m 10
+R2 p2 m 30
+R3 m 0 50
+.control
+set filetype=ascii
+ac lin 3 25e6 75e6
+write {tmp_path}/drive1.raw v(p1) v(p2)
+alter @i1[acmag] = 0
+alter @i2[acmag] = 1
+ac lin 3 25e6 75e6
+write {tmp_path}/drive2.raw v(p1) v(p2)
+.endc
+.end
+"""
+    run_ngspice(ngspice, tmp_path, deck)
+    first = model_bench.read_raw(tmp_path / "drive1.raw")
+    second = model_bench.read_raw(tmp_path / "drive2.raw")
+    z = model_bench.z_parameters(first["v(p1)"], first["v(p2)"], second["v(p1)"], second["v(p2)"])
+    assert np.allclose(z["z11"], 60) and np.allclose(z["z22"], 80)
+    assert np.allclose(z["z12"], 50) and np.allclose(z["z21"], 50)
+
+
+def test_snapshot_keeps_the_entries_and_names_make_snapshot(tmp_path):
+    path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "written by test; do not edit")
+    snapshot = tmp_path / "snapshot" / "tt.params"
+    model_bench.write_snapshot(path, snapshot, "block runs at tt")
+    original = path.read_text().splitlines()
+    copied = snapshot.read_text().splitlines()
+    assert copied[0].startswith("# generated by make snapshot with bench/model_bench.py from block runs at tt")
+    assert "do not edit" in copied[0]
+    assert copied[1:] == original[1:]

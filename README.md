@@ -44,16 +44,20 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement tool (build/bin/galena-meas) |
+| `make` | builds the measurement tool (build/bin/galena-meas), the link model (build/bin/galena-model and its library) and the logic's Verilator bench and Icarus reset test (build/bin/galena-logic) |
 | `make tables` | sweeps the device tables in tables/ |
-| `make lane` | runs the transistor lane at typical and prints errors, bits, the eye and the energy |
+| `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement |
 | `make check` | runs the tests, then `signoff run signoff/galena.toml`, and prints signoff/pending |
+| `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
+| `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
+| `make plots` | redraws the eyes, the bathtub and the training trace from the runs that `make check` left |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under
-`$PDK_ROOT/asap7`, g++ and make, Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the
-Python packages into `.venv`), and `signoff`, the sign-off command. `signoff run` judges every
+`$PDK_ROOT/asap7`, g++ and make, Verilator 5 and Icarus Verilog 13, Python 3 with numpy, matplotlib
+and pytest (`.ci/run` installs the Python packages into `.venv`), and `signoff`, the sign-off
+command. `signoff run` judges every
 row of the specification at every corner and ends in one verdict line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
 reason, which is where the rows not yet met stand.
@@ -63,8 +67,10 @@ reason, which is where the rows not yet met stand.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits |
-| bench/ | ngspice decks, the lane top, the channel and DRAM generators, and the bench scripts |
+| bench/ | ngspice decks, the lane top, the channel and DRAM generators, the bench scripts, and bench/logic/ (the logic's Verilator bench, reset test and parameter snapshots) |
 | meas/ | the measurement code in C++ (waveform reader, eye, bit recovery, energy, channel figures) |
+| model/ | the link model in C++: channel and termination, receiver stages in circuit order, strobe path, statistical eye |
+| rtl/ | the read logic in SystemVerilog: rd_deser, rd_fifo, prbs, rl_gate, the training sequencer and the registers |
 | tables/ | gm/ID and FO4 tables swept from the kit, with their generator |
 | tests/ | pytest tests, with tests/cases/ for inputs the project writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

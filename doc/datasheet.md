@@ -2,7 +2,7 @@
 
 galena-strobe is the read path of one DQ bit of an LPDDR-style interface at 10 Gb/s with its forwarded strobe. The DQ and DQS pads are terminated to VSS by a segmented 40 ohm termination. Each pad drives a receiver that compares it with its own VREF from a 6-bit resistor-string DAC. The strobe is gated from the read latency, delayed by a quarter-UI line and a per-bit deskew line, and clocks two StrongARM samplers on its two edges. Each sampler feeds a 1:4 demux, so the block delivers eight bits every 800 ps to the logic, which completes the 1:16 word at 625 MHz.
 
-The design is pre-layout. Every figure below names the run that made it and whether it comes from the schematic of one block or from the whole lane on transistors (the lane is also a schematic, with every block as transistors). No figure comes from the model yet, and none from an extracted layout.
+The design is pre-layout. Every figure below names the run that made it and whether it comes from the schematic of one block, from the whole lane on transistors (the lane is also a schematic, with every block as transistors), or from the link model. None comes from an extracted layout.
 
 ## Operating conditions
 
@@ -12,44 +12,97 @@ The design is pre-layout. Every figure below names the run that made it and whet
 | ss | 7nm_SS | 0.665 | 125 | 1.15 | 0.1725 |
 | ff | 7nm_FF | 0.735 | -40 | 0.85 | 0.1275 |
 
-Block benches also run at both ends of the temperature range (-40 and 125 C) at every corner.
+Block benches also run at both ends of the temperature range (-40 and 125 C) at every corner. The crossed corners (slow devices cold, fast devices hot at the low supply, the passive spread against the devices) are in doc/notes/crossed-corners.md.
+
+## Read interface
+
+The bench DRAM stands for the memory. Its DQ and DQS drivers have a 40 ohm source, a 0.5 V open-circuit swing, 20 ps edges and a 200 fF pad, and the termination holds both lines low while they are idle.
+
+| Phase | DQS | DQ |
+|---|---|---|
+| idle | low | low |
+| read preamble, static part | low for at least one strobe cycle | low |
+| read preamble, toggling part | four strobe cycles, high then low for one UI each | low |
+| data | edge-aligned with DQ, rising at bit 0, BL16 (eight strobe cycles a burst) | one bit a UI |
+| postamble | one more strobe cycle | low |
+
+Reads up to two controller clocks apart keep DQS toggling between their bursts. The long channel leaves the first toggling cycles after an idle period too small to pass the strobe gate at ss, so only the last two are counted on. The read logic raises gate_en four UIs ahead of bit 0 and frames each burst on the two preamble cycles after it. The transistor lane raises gate_en in the static part, and its bit recovery does not depend on the count.
 
 ## Lane on transistors
 
-The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after a static preamble with one toggle, and a postamble of one strobe cycle after which DQS stops. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. Both receivers are in long mode. The codes come from the lane's own block runs at the corner: the VREF code nearest the pad's mean level, and the quarter-UI and deskew codes that put the strobe mid-eye with at most two and a half UIs of lag (bench/strobe_delays.sp). The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output.
+The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after the read preamble above. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. Both receivers are in long mode. The lane bench first runs the block simulations that give the link model its parameters at the corner, trains the sixteen bits of an x16 interface on the model with the read logic in Verilator, and drives the transistor lane with the codes that the logic found for the lane's own bit. That bit carries no seeded skew or offset. The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output from the first data bit, with the idle bits before it in the sent sequence, and the model's eye for exactly the same wire sequence and VREF code is measured with the same code.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 errors | 0 | 0 | 0 | 0 |
-| bits compared | 128 | 128 | 128 | at least 127 |
-| eye height at the DQ receiver output (mV, differential) | 744.9 | 352.6 | 878.9 | at least 100 at ss |
-| eye width at the DQ receiver output (UI) | 0.835 | 0.864 | 0.822 | at least 0.6 at ss |
-| energy per bit (pJ) | 0.237 | 0.203 | 0.265 | at most 1.2 at tt |
+| PRBS7 errors | 0 | 0 | FF_ERRORS | 0 |
+| bits compared | 128 | 128 | FF_BITS | at least 127 |
+| eye height at the DQ receiver output (mV, differential, transistors) | 666.6 | 394.9 | FF_HEIGHT | at least 100 at ss |
+| eye width at the DQ receiver output (UI, transistors) | 0.656 | 0.708 | FF_WIDTH | at least 0.6 at ss |
+| eye height, same run in the model (mV) | 773.3 | 589.7 | FF_MHEIGHT | |
+| eye width, same run in the model (UI) | 0.833 | 0.816 | FF_MWIDTH | |
+| model against transistors, height (%) | 16.0 | 49.3 | FF_HERR | at most 20 |
+| model against transistors, width (%) | 27.0 | 15.2 | FF_WERR | at most 20 |
+| energy per bit (pJ) | 0.264 | 0.271 | FF_ENERGY | at most 1.2 at tt |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
-| VREF code | 29 | 35 | 23 | |
-| quarter-UI code | 3 | 0 | 1 | |
-| deskew code | 30 | 36 | 25 | |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 28, 28, 4, 35 | 34, 34, 4, 24 | FF_CODES | |
+| codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 4, 31 | 23, 4, 23 | |
+| strobe lag of the trained codes (ps) | 340.5 | 436.2 | FF_LAG | at most 450 |
+| training time at 625 MHz (us) | 76.6 | 76.7 | FF_TRAIN | |
 
-Figures from bench lane in `signoff run signoff/galena.toml` on a clean clone, one run at each corner (transistors). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. One lane run takes about 10.5 CPU minutes at tt, of which the two block runs for the codes take about 2.
+Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. One lane run takes about 20 CPU minutes, of which the block runs take about 9 (the strobe delay run alone about 7) and the lane transient about 10.
 
-The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png. A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
+The model agrees with the transistors within 20% on height at tt and on width at ss, and not on the others. The transistor eye is set by the lone one after the idle preamble and the run of zeros, which the transistor receiver passes at about half the model's level (0.15 against 0.28 V at ss). The model's receiver has no memory beyond its linear responses, and the transistor lane also carries the two neighbours' crosstalk, which the model leaves out. The rows stand in signoff/pending until the model or the receiver is mended.
+
+The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png, and the training at ss in training_trace_ss.png (code against dwell, pass and fail for each bit and phase). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
+
+## Link model
+
+The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters, the pad impedance with the termination at code 8 and the receiver attached, the receiver's Cherry-Hooper and buffer responses in both modes with tanh fits of their DC transfers, its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
+
+| Figure (model) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| long channel, long mode: eye height (mV) / width (UI) | 775.0 / 0.833 | 590.6 / 0.816 | 833.4 / 0.793 | at least 100 / 0.6 |
+| short channel, short mode: eye height (mV) / width (UI) | 890.0 / 0.926 | 653.7 / 0.919 | 975.1 / 0.928 | stretch, at least 100 / 0.6 |
+| long channel read in short mode: eye height (mV) | 199.4 | 103.9 | 249.5 | stretch, printed |
+| short channel read in long mode: eye height (mV) | 976.4 | 749.0 | 1040.6 | stretch, printed |
+| timing margin at 1e-12 (UI) | -0.013 | -0.169 | 0.107 | stretch, at least 0.2 |
+| assumed random jitter (ps rms) | 1 | 1 | 1 | |
+| receiver output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 | |
+| sampler aperture (ps) | 10.0 | 14.5 | 7.0 | |
+
+Figures from `signoff sim signoff/galena.toml model --corner CORNER` (the runs behind the committed snapshots in bench/logic/snapshot/). The margin is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The noise is referred to the buffer's input, so that the buffer's limiting compresses it. The receiver's noise (about 8 mV rms at the pad) closes the margin at tt and ss (doc/notes/rx-noise.md), and the row is a stretch row. The bathtub at ss is plotted in bathtub_ss.png.
+
+## Training logic
+
+The read logic (rtl/, doc/notes/logic-design.md) trains sixteen bits at x16: strobe centring, VREF search, per-bit deskew, duty trim, VREF re-centre and word alignment, each step bounded by a time-out. Its bench closes the loops around the model in Verilator, with the lane's bit free of added impairments and the other fifteen with seeded skews and offsets.
+
+| Figure | Value | Limit |
+|---|---|---|
+| cases run | 15 | at least 8 |
+| failed checks | 161, all in train_long_short | 0 |
+| outputs unknown after reset (Icarus) | 0 of 521 | 0 |
+
+Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots (model). Fourteen cases pass: training on the long channel in long mode, the short channel in short mode and the short channel in long mode, strobe absent (ends in the deskew time-out flag), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes, data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Training on the long channel read in short mode ends with the alignment flag, and every bit then has errors: the strobe's duty distortion in short mode puts the even and odd windows 25 to 40 ps apart in a 42 ps eye. It stays in as a listed miss. The bench runs in about 2.5 CPU minutes.
 
 ## Blocks on their own benches (schematic)
 
-| Figure | tt | ss, 125 C | ff, -40 C | Limit | Run |
+| Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.88 | 14.25 | 16.76 | at least 12 | bench/term_rl.sp |
-| termination at code 8 (ohm) | 39.97 | 47.35 | 33.47 | | bench/term_rl.sp |
-| receiver peaking at 5 GHz, long mode (dB) | 9.6 | 7.0 | 11.4 | at least 5 | bench/rx_ac.sp |
-| receiver peaking at 5 GHz, short mode (dB) | -0.48 | -0.64 | -0.32 | -3 to 1 | bench/rx_ac.sp |
-| receiver DC gain (dB) | 16.8 | 6.0 | 19.9 | | bench/rx_ac.sp |
-| receiver output common mode (V) | 0.462 | 0.436 | 0.483 | | bench/rx_ac.sp |
-| VREF DAC level at code 0 (mV) | 37.55 | 35.78 | 39.42 | at most 40 | bench/vref_dac_levels.sp |
-| VREF DAC level at code 63 (mV) | 221.46 | 210.37 | 232.53 | at least 210 | bench/vref_dac_levels.sp |
-| VREF DAC largest step (mV) | 2.92 | 2.78 | 3.07 | at most 3 | bench/vref_dac_levels.sp |
-| sampler clock to q, 5 mV input (ps) | 37 | 54 | 26 | | bench/sampler_tb.sp |
+| receiver DC gain, pad to sampler input (dB), -40 / 125 C | 18.74 / 13.38 | 18.01 / 12.96 | 19.40 / 13.63 | at least 12 | bench/rx_ac.sp |
+| receiver response at 5 GHz, long mode (dB), -40 / 125 C | 9.49 / 6.04 | 9.64 / 5.66 | 7.40 / 5.23 | at least 5 | bench/rx_ac.sp |
+| receiver response at 5 GHz, short mode (dB), -40 / 125 C | 0.58 / -0.08 | 0.86 / -0.03 | 0.36 / -0.11 | -3 to 1 | bench/rx_ac.sp |
+| long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench/rx_ac.sp |
+| Cherry-Hooper compression at 125 mV (dB), -40 / 125 C | 0.42 / 0.80 | 0.47 / 0.76 | 0.46 / 0.88 | at most 1 | bench/rx_ac.sp |
+| largest deskew step (ps), -40 / 125 C | | 3.02 / 4.76 | | at most 6 | bench/deskew.sp |
+| monotonic deskew range (ps), -40 / 125 C | | | 67.6 / 78.3 | at least 50 | bench/deskew.sp |
+| strobe path delay, q = 0 to 7 at deskew 0 (ps) | 183 to 373 | 253 to 493 | 138 to 295 | | bench/strobe_delays.sp |
+| sampler offset sigma at its input, 20 seeds (mV) | 5.70 | 5.99 | 5.56 (-40 C) | | bench/sampler_offset.sp |
+| sampler clock to q, 5 mV input (ps) | 48 | 69 | 34 | | bench/sampler_tb.sp |
+| VREF DAC level at code 0 / 63 (mV) | 37.55 / 221.46 | 35.78 / 210.37 | 39.42 / 232.53 | at most 40 / at least 210 | bench/vref_dac_levels.sp |
+| VREF DAC largest step (mV) | 2.92 | 2.78 | 3.07 | at most 3 (plan) | bench/vref_dac_levels.sp |
 
-The figures in this table come from runs of the named decks at each corner's own temperature while the blocks were designed. Sign-off reruns bench/term_rl.sp, bench/rx_ac.sp and bench/deskew.sp at both ends of the temperature range at every corner it needs; bench/vref_dac_levels.sp runs inside every lane run, and bench/sampler_tb.sp is not part of sign-off. The receiver rows at the other temperatures and corners are in the receiver's note, and the return loss at every corner and temperature is in signoff's table. The DAC's largest step misses 3 mV at ff by 0.07 mV: a supply-ratiometric string cannot hold both ends of the 40 to 210 mV span and a 3 mV step over the 0.665 to 0.735 V supply range (see the DAC note).
+The receiver and deskew rows come from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner and both temperature ends. The strobe path delays and the sampler figures come from plain ngspice runs of the named decks at each corner's own temperature (strobe delay chain note and sampler note). The receiver draws 2.48 mA at tt (1.74 mW) with its own bias. The long-mode peak misses its 4 GHz floor by 0.01 GHz at ss, 125 C (signoff/pending). The return loss and DAC rows are from the first revision's runs. term has not changed since, and vref_dac only by the junction areas of its switches, which do not move its DC levels.
 
 ## Devices
 
@@ -68,4 +121,4 @@ The loss and crosstalk are plotted in channel_loss.png. The channels are the pro
 
 ## Not yet measured
 
-The link model, the training logic, the offset bench, the short-channel lane, the doubled wire loads, the OpenROAD flow and the planted faults are not built yet, so their rows have no figure. signoff/pending lists each with its reason.
+The offset bench, the short-channel lane, the doubled wire loads, the OpenROAD flow and the planted faults are not built yet, so their rows have no figure. signoff/pending lists each with its reason, with the rows that are measured and unmet.

@@ -15,3 +15,9 @@ The same run compared only 127 of the 128 data bits: the received run started at
 ## Cost of the strobe delay run
 
 The lane's code choice first used bench/strobe_tb.sp, which also sweeps gate_en edges for runt pulses, and took 6 of the run's 15 CPU minutes at tt. bench/strobe_delays.sp measures only the thirteen delays that the choice needs, in 1.5 ns transients, and takes about 1.7 minutes.
+
+## First preamble pulses lost at ss
+
+The first lane runs with trained codes used a read preamble of two toggling strobe cycles. At ss the run compared only 124 of the 128 data bits, and at tt 127: the received run started at data bit 4 at ss and bit 1 at tt. Training had put the strobe 436 ps behind the data at ss (q 4, deskew 24) and 340 ps at tt, inside the 4.5 UI that two toggling cycles cover on paper. The DQS pad waveform at ss shows why they did not. After the long idle the long channel's pad sits at 0 V, and the first toggles reach only 136 and 157 mV against a DQS VREF of 132 mV (the strobe centring sets it near the pad's mean), so the receiver's output never gives the strobe gate a full pulse. The first deskewed clock edge came from the DQS edge of bit 0 itself. The model's strobe gate takes every zero crossing of the receiver output, so the logic's isolated-read case at ss passed on the model and missed nothing there.
+
+The fixed part of the strobe path grew with the junction areas (253 ps at ss against 186), so no quarter-UI and deskew setting at ss has a lag under 2.5 UI, and the lane needs edges from at least the last two preamble cycles. The bench DRAM's read preamble now toggles for four strobe cycles after its static part, and the logic's bench sends the same preamble to the model. The gate still opens four UIs ahead of bit 0 in the logic's bench and in the static part in the lane, and the lag stays within 4.5 UI, so the last two toggling cycles carry the edges that bit 0 needs and the first two only bring the pad's mean up.

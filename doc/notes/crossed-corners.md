@@ -1,0 +1,42 @@
+# Crossed corners
+
+The locked corners tie slow devices to 125 C, the low supply and R and C 15% high, and fast devices to -40 C, the high supply and R and C 15% low. The specification's ranges also allow the crossings, so each block's shortest bench was run once at four of them with `make crossed` (bench/crossed.py), outside CI. The runner takes each deck as it stands and places the crossing's models, temperature, supply and passive scales after the deck's own, one ngspice process at a time. It exists because `signoff sim --at` sets a parameter only in a deck that names it, and most decks take res_scale and cap_scale through their blocks alone.
+
+| Crossing | Models | Supply (V) | Temperature (C) | R and C scale |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 | -40 | 1.15 |
+| ff_hot_low | ff | 0.665 | 125 | 0.85 |
+| ss_low_rc | ss | 0.665 | 125 | 0.85 |
+| ff_high_rc | ff | 0.735 | -40 | 1.15 |
+
+Each figure is judged against the specification's limit where a locked row names it, the project's receiver rows, and zero misses for the benches that count their own. The deskew step and range limits are applied at every crossing, although the locked rows hold the step at ss and the range at ff only.
+
+## Results
+
+All figures are from the schematic, one run of each deck at each crossing, on the blocks of this revision.
+
+| Bench (blocks) | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|
+| term_rl (term), return loss (dB) | 14.74 | 17.15 | 17.93 | 15.23 |
+| vref_dac_levels (vref_dac), span (mV) | 35.7 to 210.4 | 35.8 to 210.4 | 35.8 to 210.4 | 39.4 to 232.5 |
+| vref_dac_levels, largest step (mV) | 2.77 | 2.79 | 2.78 | 3.07 |
+| rx_ac (rx, rx_bias), DC gain (dB) | 18.01 | 13.35 | **10.39** | 20.68 |
+| rx_ac, long mode at 5 GHz over DC (dB) | 9.64 | 5.13 | **4.35** | 9.46 |
+| rx_ac, short mode at 5 GHz over DC (dB) | 0.86 | -0.11 | -0.08 | 0.48 |
+| rx_ac, long-mode peak (GHz) | 4.37 | 5.77 | 5.64 | 4.37 |
+| rx_ac, Cherry-Hooper compression (dB) | 0.47 | 0.86 | 0.86 | 0.61 |
+| deskew (delay_deskew), largest step (ps) | 3.02 | 2.40 | 4.71 | 1.57 |
+| deskew, monotonic range (ps) | 109.5 | 84.1 | 115.9 | **34.0** |
+| sampler_tb (sampler), clk to q rising / falling (ps) | 60.1 / 48.4 | 44.1 / 35.3 | 63.5 / 50.6 | 36.8 / 29.9 |
+| demux_tb (sampler, strobe_div, demux4), wrong reads | 0 | 0 | 0 | 0 |
+| strobe_tb (strobe path), runt pulses and missing delays | 0 | 0 | see below | see below |
+
+The DAC's largest step at ff_high_rc (3.07 mV) is the known supply-ratiometric miss of the plan's 3 mV step at the high supply, the same as at the ff corner, and not a specification row.
+
+## What failed
+
+The receiver at ss devices with R and C 15% low (ss_low_rc) gives a DC gain of 10.39 dB against the project's 12 dB and a long-mode response at 5 GHz of 4.35 dB against the specification's 5 dB. Its gains are ratios of resistors to the transconductance of slow devices at 125 C, and the constant-gm bias holds gm R only where R and the devices move together, as they do at the locked corners. Low R with slow devices takes about 2.5 dB off the DC gain and with it the buffer's loop gain, which bounds the boost of the switched zero. It was not mended in this revision and stands in signoff/pending as crossed_rx_ss_low_rc.
+
+The deskew line at ff devices with R and C 15% high (ff_high_rc) steps back by 0.15 ps on the falling clk edge from code 31 to 32, so its monotonic run ends at code 31 with 34 ps. The largest step is 1.57 ps and the rest of the line is monotonic. A likely cause, not checked by a run, is that the lower codes' switched nets carry more of their load as wire capacitance, which grows with cap_scale, while the MSB's load is mostly device capacitance, which does not. One more fin on the MSB's load would cover the 0.15 ps, with the step at ss still well under 6 ps. It was not mended in this revision and stands in signoff/pending as crossed_deskew_ff_high_rc.
+
+The locked corners are unchanged.

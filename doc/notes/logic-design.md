@@ -1,0 +1,194 @@
+# Read logic
+
+## Design
+
+The read logic takes the sixteen DQ bits of an x16 interface from their demux outputs to 16-bit words on the controller clock, and trains every code of the read path. It is synthesisable SystemVerilog in rtl/ with galena_logic as its top. clk_ctl is the controller's free-running 625 MHz clock. Every bit also has its own strobe domain, clocked by the div4 output of its own strobe_div after its own deskew.
+
+| Module | Clock | Function |
+|---|---|---|
+| rd_deser | div4 of its bit, both edges | the eight demux outputs to a 16-bit word with a bit slip of 0 to 15, burst framing |
+| rd_fifo | div4 falling edge to clk_ctl | asynchronous FIFO, 8 words deep, Gray pointers with two-flop synchronisers |
+| rl_gate | clk_ctl | gate_en from the read latency, read slots, the framing re-arm, the quiet signal for code changes |
+| prbs_gen, prbs_check | clk_ctl | PRBS7 generator, and per bit an even and an odd self-synchronising checker with error, ones and word counts |
+| seq, seq_window, seq_run, seq_edges | clk_ctl | training sequencer, steps 0 to 5, with its window trackers |
+| regs | clk_ctl | register block |
+| galena_logic | all | top: sixteen rd_deser and rd_fifo pairs, the code outputs, the read slots |
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk_ctl | in | 1 | controller clock |
+| rst | in | 1 | reset, asserted at once, released on clk_ctl |
+| div4 | in | 16 | each bit's div4 |
+| even, odd | in | 64 each | demux outputs, bit b's q[j] at 4b + j |
+| host_read, host_calibrate | in | 1 each | a read from the controller while no training runs, and its kind |
+| reg_address, reg_write_data, reg_write, reg_read_data | in, in, in, out | 8, 16, 1, 16 | register bus, written on clk_ctl, read combinationally |
+| gate_en | out | 2 | to each byte's strobe_gate |
+| read_command, read_calibrate | out | 1 each | read to the DRAM, and whether it asks for the calibration burst |
+| vref_code, deskew_code | out | 96 each | six bits a DQ bit |
+| dqs_vref_code, quarter_code | out | 12, 6 | six and three bits a byte |
+| read_data, read_valid | out | 256, 16 | each bit's last word and a one-cycle valid for a read's word |
+| prbs_word | out | 16 | generator word, stepped on every read command |
+| train_busy, train_done, train_pass | out | 1 each | training state |
+
+## Word path
+
+### Slot capture and framing
+
+rd_deser follows the demux slot rule (see the demux slot rule notes). On the rising edge of div4 it takes slots 2 and 3 of both demux instances, which then hold the previous group of four strobe cycles. On the falling edge it reads slots 0 and 1 live, appends the eight positions of the group in time order to a 31-position history, and counts the edge. A word is written on the third falling edge after the gate opens and on every second one after it.
+
+The strobe after the gate opens carries two preamble cycles, eight cycles for every burst and one postamble cycle. The divider counts 8n + 3 cycles for n bursts, so it ends in state 3 with div4 high, and the reset that strobe_div applies when the gate closes pulls div4 low. That falling edge is the one that writes the last word of every burst. It takes slots 0 and 1 from the held demux outputs, which no later strobe edge disturbs. An isolated BL16 read therefore reaches clk_ctl about four clocks after its gate closes, without a later read.
+
+The framing count is cleared by rearm from rl_gate. rearm rises half a clk_ctl cycle after gate_en falls, after the divider's reset edge, and falls as soon as gate_en rises again, in the static part of the next preamble. No div4 edge comes near either of its edges.
+
+### Bit slip
+
+A word is the sixteen positions that end slip positions before the newest one. With the gate opening in the static preamble, the first rising strobe edge is 4 UI before bit 0, so a strobe lag of L UI from a DQS edge to its sampler clock puts bit 0 at position 4 - floor(L) of the burst, and the slip for aligned data is floor(L). A lag of up to 4.5 UI keeps bit 0 on the first preamble edge. Slips 0 to 15 are all deliverable for isolated reads because the history holds 31 positions. During steps 0 to 4 the slip is held at 4, so every word of a read train but the first holds only data.
+
+Word bit k comes from the even sampler when k + slip is even. The checkers split the phases by this rule, so their even and odd counts always belong to clk and clkb.
+
+### FIFO, read slots and valid words
+
+Each bit's rd_fifo is written on the falling edge of div4 and read on clk_ctl whenever it is not empty. Reads up to two clocks apart share one gate period, because the bench DRAM keeps DQS toggling through a one-burst gap, and the gap then yields a word of its own. rl_gate marks every open cycle but the postamble one as a slot and records whether a read was sent into it. The marks go into a 16-entry ring, each bit pops its own mark with each word, and read_valid is raised only for a read's word. A flush (sequencer or register) moves every read pointer to its write pointer while the logic is quiet.
+
+### Read latency and codes
+
+A read command is driven for one cycle and taken by the DRAM and by rl_gate on the next edge. gate_en rises READ_LATENCY edges after that edge and stays high for two cycles, the data cycle and the postamble, and windows of reads two clocks apart or closer merge. quiet is high when no read is in flight and the gate is closed. The code outputs are registers loaded from the sequencer, or from the override registers, only while quiet is high, so every code changes only with the gate closed.
+
+## PRBS
+
+prbs_gen is x^7 + x^6 + 1 from all ones, sixteen bits a step with bit 0 first. Each bit has two checkers, one on its even and one on its odd sampler stream. Every second bit of PRBS7 is PRBS7 again, so each stream checks itself with the same recurrence, and an error at one bit of a phase counts three times in that phase only (the bit and the two that use it). After a clear the first two words of a PRBS dwell only fill the history, because the first word of a train at slip 4 holds preamble samples, and the first calibration word is skipped likewise.
+
+A dwell passes for a bit and phase when at least MIN_WORDS words were compared, no error was counted, and between a quarter and three quarters of the compared bits were ones. The all-zero stream satisfies the recurrence, so an undriven line, a stuck line or a VREF outside the swing fails on the ones count. Calibration dwells pass when every compared word equals CAL_PATTERN.
+
+## Training sequence
+
+One dwell is run at every sweep point. The sequencer waits for quiet, lets the codes settle for four cycles, flushes the FIFOs and clears the checkers, issues DWELL_READS reads back to back, and waits until every bit has all its words or DWELL_TIMEOUT cycles have passed. The DRAM starts its pattern again after an idle spell, so every dwell of a sweep carries the same bits.
+
+| Step | Swept | Sweep points | Kept | Flag when nothing passes |
+|---|---|---|---|---|
+| 0 strobe centring | each byte's DQS VREF, 0 to 63 | 64 | midpoint of the codes where every bit of the byte got all its words | dqs_no_window |
+| 1 VREF search | each bit's VREF, 0 to 62 in steps of 2, each code at quarter settings 2 to QUARTER_MAX - 2 in turn, deskew at 32 | 32 x 4 | the byte's quarter setting where most bits have a window and, among those, the narrowest is widest, and each bit's window centre there | vref_no_window |
+| 2 per-bit deskew | deskew 0 to 63 at the quarter setting one below and one above, then two below and two above when an edge is still missing | 128 to 256 | each bit's centre of the common window of both phases | deskew_no_window, deskew_timeout when a dwell gets no word |
+| 3 duty trim | the DQS VREF at step 0's code and TRIM_STEP, 2 TRIM_STEP codes either side, then one code apart around the best; at each code the four deskew sweeps of step 2 per phase | 320 to 1920 | the code with the smallest even-odd difference of window centres, and the deskew centres found there | trim_no_window, trim_residual when the residual exceeds TRIM_LIMIT |
+| 4 VREF re-centre | each bit's VREF, 0 to 63, at its final timing | 64 | window centre | recentre_no_window |
+| 5 word alignment | each bit's slip, 0 to 15, on the calibration burst | 16 | the first slip at which every word matches | align_fail |
+
+A window is a run of passing sweep points. A run that begins at the first point of its sweep or is still passing at the last is unresolved, and no centre is taken from it. A step whose window is unresolved keeps its default (VREF 32, DQS VREF 32, quarter setting 3, deskew 32, slip 0) and sets its bit in UNRESOLVED, which is not a failure. A step in which nothing passes keeps its default and sets its no-window flag. Training continues after a no-window flag, so a VREF out of range ends with the no-window flags of steps 1, 2 and 4 set. A step-2 dwell in which some bit receives no word sets deskew_timeout and ends training at once, so a missing strobe ends there.
+
+### Timing windows from several quarter settings
+
+On the model a timing eye is about 80 ps wide at typical against a deskew range of 85 ps, so one deskew sweep rarely holds both edges. Steps 2 and 3 therefore take the left edge of a window from the sweep one quarter step early and the right edge from the sweep one quarter step late. Each is the run through an anchor code that maps near the chosen setting's mid-scale point (48 one step early, 16 one step late, a quarter step being about 18 deskew codes at every corner). Because the two sweeps sit symmetrically about the chosen setting, the centre in deskew codes at that setting is half the sum of the two edge codes, whatever the quarter step is. When an edge lies outside both near sweeps, the sweeps two steps away are run too (anchors 62 and 0). Mixed pairs need the quarter step in deskew codes, which the sequencer measures as the mean shift of every edge seen in two adjacent sweeps. Step 1 keeps the quarter setting between 2 and QUARTER_MAX - 2 so that all four sweeps exist.
+
+### Duty trim
+
+The residual is the magnitude of the mean even-minus-odd difference of the window centres over the bits of the byte where both are resolved, in sixteenths of a deskew code. A code counts only when at least four bits of the byte resolve both windows, and a bit that does not keeps its step-2 deskew. TRIM_LIMIT is set by the host to 4 ps in those units (the bench divides 4 ps by the model's mean deskew step). The coarse pass with a step of six codes covers about 35 mV of strobe offset either way, which step 0 cannot take out when its window runs off an end of the DAC, and the fine pass then settles on the smallest residual. Both passes are bounded, so the trim never oscillates. TRIM_RESIDUAL and the trim table hold what the fine pass measured.
+
+### Bounds
+
+Every dwell is bounded by DWELL_TIMEOUT, every step by STEP_LIMIT x 16 cycles (step_timeout, training ends), and the number of dwells of every step is fixed. A full training takes about 1360 dwells and 50,000 to 115,000 cycles (80 to 180 us at 625 MHz), depending on how many far sweeps are needed.
+
+## Clock-domain crossings
+
+| Signal | From | To | Method |
+|---|---|---|---|
+| words | div4 falling edge of each bit | clk_ctl | rd_fifo, Gray pointers, two-flop synchronisers both ways |
+| rearm | clk_ctl (falling-edge flop and gate_en) | each bit's framing count | asynchronous clear, asserted half a cycle after the gate closes and released as it opens, away from every div4 edge (timing exception) |
+| slip | clk_ctl code register | rd_deser | static while the gate is open (timing exception) |
+| rst | pad | every domain | asserted at once, released on clk_ctl while the gate is closed |
+| gate_en | clk_ctl | strobe_gate | the gate changes state only while the strobe is low |
+
+The write side's copy of the read pointer is synchronised on div4, which runs only during bursts. It is up to date after two falling edges of each burst, before the first write, so a FIFO that is read every cycle never looks full.
+
+## Register map
+
+All registers are 16 bits. Pulses read as 0.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0 | 0 start (pulse), 1 override, 2 check (PRBS checkers on host reads), 3 flush (pulse), 4 clear counts (pulse) |
+| 0x01 | STATUS | ro | 0 | 0 busy, 1 done, 2 pass, 6:4 step |
+| 0x02 | FLAGS | ro | 0 | 0 dqs_no_window, 1 vref_no_window, 2 deskew_no_window, 3 deskew_timeout, 4 trim_no_window, 5 trim_residual, 6 recentre_no_window, 7 align_fail, 8 step_timeout |
+| 0x03 | UNRESOLVED | ro | 0 | bit n: step n kept a default for an unresolved window |
+| 0x04 | READ_LATENCY | rw | 12 | 4:0, clamped to 2 to 30 |
+| 0x05 | DWELL_READS | rw | 10 | 4:0 |
+| 0x06 | MIN_WORDS | rw | 8 | 4:0 |
+| 0x07 | DWELL_TIMEOUT | rw | 40 | 7:0, cycles after the last read of a dwell |
+| 0x08 | STEP_LIMIT | rw | 0x4000 | 15:0, units of 16 cycles |
+| 0x09 | QUARTER_MAX | rw | 7 | 2:0 |
+| 0x0a | TRIM_SPAN | rw | 2 | 1:0, candidates either side |
+| 0x0b | TRIM_LIMIT | rw | 48 | 9:0, sixteenths of a deskew code |
+| 0x0c | CAL_PATTERN | rw | 0x8e35 | the calibration burst, bit 0 first |
+| 0x0d, 0x0e | TRIM_RESIDUAL0, 1 | ro | 0x3ff | 9:0, kept residual of each byte |
+| 0x0f | TRIM_STEP | rw | 6 | 3:0, codes between coarse candidates |
+| 0x10 + b | CODE | ro | | trained codes of bit b: 15:12 slip, 11:6 deskew, 5:0 VREF |
+| 0x20 + b | OVERRIDE | rw | 0x0820 | same fields, used while CONTROL.override is set |
+| 0x30 + B | BYTE_CODE | ro | | trained codes of byte B: 8:6 quarter setting, 5:0 DQS VREF |
+| 0x32 + B | BYTE_OVERRIDE | rw | 0x0e0 | same fields |
+| 0x40 + 2b + p | ERRORS | ro | 0 | errors of bit b, phase p (0 even, 1 odd), saturating |
+| 0x60 + 2b + p | ONES | ro | 0 | ones of bit b, phase p |
+| 0x80 + b | WORDS | ro | 0 | 15:8 words received, 7:0 words compared |
+| 0x90 + b | MISMATCHES | ro | 0 | calibration words that differed |
+| 0xa0 + 7B + k | TRIM_TABLE | ro | 0x3ff | residual of fine candidate k of byte B, 0x3ff when unresolved |
+
+The calibration pattern has bit 0 and bit 15 set and sixteen distinct rotations, so no slip of an isolated or repeated burst matches it but the right one.
+
+## Verilator bench
+
+build/bin/galena-logic wraps the Verilated top in an event loop on a ps time axis. clk_ctl has a period of 1600 ps. The bench DRAM takes a read command on the clock edge after it is driven and sends bit 0 twelve clocks and 400 ps later, so with READ_LATENCY 12 the gate opens 4 UI before bit 0 and closes 2800 ps after it. A read is a static low, a two-cycle preamble with edges 4, 3, 2 and 1 UI before bit 0, sixteen bits with DQS edge-aligned, and one postamble cycle. Reads up to two clocks apart keep DQS toggling through the gap. Each bit carries its own PRBS7 stream, which starts again after 20 idle clocks.
+
+At every gate period the bench builds one Burst for each bit from the DRAM's wire sequences and the gate times, and passes it to galena::model::Link::read with that bit's codes (from the logic's code outputs) and its Impairment. One Link per channel and mode serves all sixteen bits. Bit 0 is the model's own lane and carries no impairment. Bits 1 to 15 carry skews drawn uniformly from -10 to 10 ps and offsets from -5 to 5 mV (splitmix64, seed 0x5eed0016). The gated sampler edges and decisions go through the demux slot rule: a slot is written 50 ps after its sampling edge, div4 moves 40 ps after the falling edge of clk, and the divider is reset 20 ps after the gate closes. The demux outputs are applied in time order and the model is evaluated at every div4 edge.
+
+`galena-logic train --params FILE --channel long|short --mode long|short [--trace CSV]` trains the sixteen bits at that corner and prints bit 0's codes and the training time. The trace has one row for every bit and dwell with the swept field and code, the quarter setting and DQS VREF in force, and the pass of each phase (for step 0 the byte's word arrival).
+
+bench/logic_bench.py runs `galena-logic cases` on the snapshots in bench/logic/snapshot/ (or --snapshots DIR, or the folder in GALENA_LOGIC_SNAPSHOTS) and the Icarus reset test, and prints failures, cases and unknown_after_reset. It fails on a missing binary or snapshot, a crash or a line it cannot read.
+
+| Case | Corner | Bound (cycles) | Pass when |
+|---|---|---|---|
+| train_long_long, train_short_short, train_long_short, train_short_long | tt | 200,000 | training ends with no flag, every bit reads without error with its trained codes moved by 3 deskew codes or 2 VREF codes either way, and 12 PRBS reads after training give no error and every word as sent |
+| single_read | tt, after train_long_long | 2,000 | one isolated read gives exactly one word on every bit, equal to the one sent |
+| close_reads | tt, after train_long_long | 2,000 | reads one clock apart, then two clocks apart, give four words on every bit, as sent |
+| prbs_checker | tt, after train_long_long | 4,000 | one flipped bit in the even stream counts 3 even errors and no odd one, then likewise for the odd stream, and the generator follows PRBS7 |
+| strobe_absent | tt | 60,000 | training ends with deskew_timeout |
+| vref_out_of_range | tt, DQ offset 300 mV | 200,000 | training ends with the no-window flags of steps 1, 2 and 4 and no time-out |
+| dq_absent | tt, DQ held low | 200,000 | training ends with vref_no_window, and reads then give no error and no ones |
+| strobe_offset | tt, DQS offset 40 mV | 200,000 | as a training case, without the margin check |
+| duty_trim | tt, duty error 3.5 ps | 200,000 | the kept residual is the smallest of the fine table, at least three codes resolved, trim_residual set exactly when it exceeds TRIM_LIMIT, no other flag |
+| data_late | tt, DQ 100 ps late | 200,000 | as a training case, without the margin check; the words come back in order |
+| ss_isolated_late | ss, DQ 15 ps late | 200,000 | training ends with no flag and an isolated read gives all sixteen bits on every bit |
+| registers | tt | 3,000 | every writable register reads back four patterns, and override codes reach the code outputs |
+
+A case that runs past its bound fails by name, so a sequencer that hangs is caught without waiting for the bench's time limit.
+
+## Reset test
+
+bench/logic/reset_tb.sv holds reset for four clocks, releases it, runs eight clocks of clk_ctl with div4 and the demux outputs low, and counts output bits that are x or z (521 bits). make compiles it to build/logic/reset_tb.vvp with iverilog -g2012.
+
+## Results
+
+Model results, not transistors. The last run was `galena-logic cases --snapshots bench/logic/snapshot` with every case but the two short-mode trainings named by --case, on the final RTL, the committed snapshots (written by `make snapshot`) and the model library built from model/ at 02:08, which sums the receiver buffer at each sampling instant. It took 461.5 s of CPU. bench/logic_bench.py was not run whole on this revision, because the short-mode trainings take half an hour each (see below).
+
+| Case | Corner | Checks | Failed | Cycles |
+|---|---|---|---|---|
+| train_long_long | tt | 242 | 0 | 50,067 |
+| single_read | tt | 16 | 0 | 102 |
+| close_reads | tt | 16 | 0 | 166 |
+| prbs_checker | tt | 33 | 0 | 203 |
+| train_short_long | tt | 242 | 0 | 50,003 |
+| train_short_short | tt | 242 | 0 | 52,371 (interim tt file, see below) |
+| train_long_short | tt | not finished | | |
+| strobe_absent | tt | 3 | 0 | 11,013 |
+| vref_out_of_range | tt | 2 | 0 | 88,517 |
+| dq_absent | tt | 3 | 0 | 88,646 |
+| strobe_offset | tt | 50 | 0 | 49,480 |
+| duty_trim | tt | 7 | 0 | 49,350 |
+| data_late | tt | 50 | 0 | 49,416 |
+| ss_isolated_late | ss | 18 | 0 | 49,452 |
+| registers | tt | 130 | 0 | 168 |
+
+The same RTL on the model bench's interim tt and ss files of 02:01 and 02:06 gave the same passes, at 41 to 87 s of CPU for each training in long mode and 2.3 s for strobe_absent. train_short_short passed in that run after 2006 s of CPU, and train_long_short was stopped after 14 minutes.
+
+The reset test gives unknown_after_reset = 0 of 521 output bits. Yosys (read_slang, synth -top galena_logic, check) reports no problem and no latch: about 11,300 flops and 75,700 cells.
+
+The short-mode trainings are this slow because the model's buffer sum at every sampling instant is slow in short mode (all CPU in Path::output_at). With the model library of 01:08, which kept the whole receiver output, an earlier revision of the sequencer (step 1 scored by the narrowest window alone, the duty trim over five codes without a coarse pass, the far deskew sweeps always run) passed every case but train_long_short in one bench run of 158 s of CPU, train_short_short included.
+
+train_long_short is a listed miss. On the long channel in short mode the strobe itself loses its duty cycle: the even and odd windows sit 25 to 40 ps apart, the common window of both phases is narrow or absent for some bits at every quarter setting, and that run ended with vref_no_window, recentre_no_window and align_fail. The final revision scores step 1 by the number of bits with a window and lets the duty trim work from half the byte, and its result on this case is not known yet.

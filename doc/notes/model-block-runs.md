@@ -1,0 +1,102 @@
+# Block runs for the link model
+
+The model bench (bench/model_bench.py, bench `model` in signoff/galena.toml) simulates the blocks at one corner through signoff's header and cell netlist, writes the parameter file CORNER.params in its run folder, and then runs `galena-model figures` on that file and prints the model's figures. The file format is documented once, in model/params.hpp. The lane bench imports `Corner` and `block_runs` from this module, so both benches take their parameters from the same runs.
+
+Every run uses the blocks as they stand in spice/, one ngspice process at a time with one thread. Each log is checked for the end of its analysis and for ngspice's failure messages, and each raw file for its length and frequency grid, so that an aborted run fails the bench even when ngspice exits with 0.
+
+## Runs
+
+| Run | Deck | Analysis | Entries |
+|---|---|---|---|
+| DAC levels | bench/vref_dac_levels.sp | 64 operating points | dac_v |
+| pad level | pad_level.sp | operating point, DRAM at 0.5 V through the long channel into term at code 8 | pad_mean_v (half the pad's high level) |
+| channels | channel_z.sp | AC, 1 A into the DQ line at one port, the other port open | channel_long_z*, channel_short_z* |
+| receiver | receiver.sp | operating point, AC in both modes, noise, DC sweeps | pad_z, rx_ch_*, rx_out_*, rx_*_tanh*, rx_noise_v |
+| sampler | sampler_trip.sp, sampler_coarse.sp, sampler_fine.sp | transient | sampler_offset_v, sampler_delay_s, sampler_aperture_s |
+| strobe delays | bench/strobe_delays.sp | transient at 13 settings | quarter_s, deskew_code, deskew_s |
+
+Every response is on the linear grid of 4000 points from 25 MHz to 100 GHz.
+
+### Channels
+
+channel.py writes the coupled ladders. Both neighbours are terminated in 40 ohm at both ends, and each DQ port leaks 1 Tohm to ground, because the DQ line has no DC path of its own. Only port 1 (the DRAM end) is driven over the whole grid, and Z22 and Z12 are taken from Z11 and Z21. The ladders are built symmetric end to end and are reciprocal, and a drive at port 2 on every hundredth grid point confirms this to 1e-5 in every run, or the bench fails. A full drive of both ports agreed to 5e-11, and the shortcut halves the run.
+
+### Receiver
+
+The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. Both samplers load the outputs as lane_top wires them, with their clocks held low through 100 ohm and 1.5 fF on each q. Responses are formed from the probed nodes, (chp - chn) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
+
+pad_z comes from the same long-mode AC run. With 1 V of AC behind the DRAM's 40 ohm, the pad takes (1 - v(pad)) / 40, so pad_z = 40 v(pad) / (1 - v(pad)). It includes the pad capacitance, the termination at code 8 and the receiver's input at the pad mean. A separate run with 1 A into the pad (held at the DAC level through a 1 H inductor) agreed with it to 2e-6 at tt.
+
+The DC sweep steps the DRAM source so that inp - inn covers at least ±250 mV (the range comes from the pad level run). chp - chn is fitted against inp - inn, and outp - outn against chp - chn in each mode, with A tanh(g (x - offset) / A). The offset is the measured zero crossing of the transfer, because the samplers decide on its sign. With the offset left free, the uneven compression of the first stages at ss pulled it to -9.6 mV while the transfer crossed zero within 0.1 mV. A and g come from damped Gauss-Newton in numpy over ±150 mV about the crossing, which is as far as the pad can move (ground to its high level, plus margin). The buffer is fitted over the points of the same sweep. The bench fails when the rms residual exceeds 5% of the largest fitted output. The noise run (long mode, default solver) covers 0.1 to 20 GHz on the 25 MHz grid, and rx_noise_v is the root of the integrated output spectrum. It includes the DRAM's source resistance, the termination and the DAC, as in the lane.
+
+### Sampler
+
+One sampler is clocked at 5 GHz by a square wave with 15 ps edges through two inverters (2 and 3 fins), with 1.5 fF on q. Its inputs come from two PWL sources through 40 ohm each, at the receiver's output common mode from the receiver run. A decision is read 10 ps before the next rising edge.
+
+The trip point is found on a staircase of ±1 mV in 0.125 mV steps, swept up and then down after a polarity check at ±20 mV, and sampler_offset_v is the mean of the two flip levels. Its resolution is 0.06 mV.
+
+For the timing, the differential input sits at -(1 - s) 20 mV before a 2 ps step to +s 20 mV, where s is 0.1, 0.5 or 0.9. With a linear sensitivity h(t), the decision flips where the share of the integrated sensitivity ahead of the step equals s, so the step times of the flips give the 10, 50 and 90% points. One cycle is spent for each step time, first on a 5 ps grid from -30 to +45 ps, then on a 0.5 ps grid across the flip. The times are taken against each cycle's own clk crossing at half supply. sampler_delay_s is the 50% point and sampler_aperture_s the span from 10 to 90%. A maximum step of 1 ps gave the same figures as 0.5 ps within 0.02 ps at tt on the first-cut (16-fin) sampler, at half the CPU time.
+
+### Strobe delays and DAC levels
+
+The two standalone decks run as the lane bench runs them: their own models, cells and corner parameters are dropped, and the printed figures are read. deskew_code lists every td figure that the deck prints.
+
+## Snapshot for the logic bench
+
+When GALENA_SNAPSHOT names a file, `block_runs` also writes the parameter file there, with a first line saying that `make snapshot` generated it. `make snapshot` runs the bench at tt, ss and ff into bench/logic/snapshot/. The last comment line of every parameter file gives the git blob id of each block netlist that the runs used.
+
+## Results
+
+Block figures at each corner's own temperature, from the schematic runs of the `make snapshot` loop (bench/logic/snapshot/CORNER.params, run folders build/snapshot/CORNER). The blocks changed while these runs were made, and the last comment line of each file names the netlists it used. Gains and peaking are read from rx_out_long and rx_out_short on the grid, so they sit at 25 MHz steps.
+
+| Figure | tt, 25 C | ss, 125 C | ff, -40 C |
+|---|---|---|---|
+| pad mean (mV) | 121.7 | 132.4 | 110.6 |
+| VREF code nearest the pad mean (level, mV) | 29 (122.2) | 35 (132.6) | 23 (109.9) |
+| pad impedance at 100 MHz and 5 GHz (ohm) | 40.0, 38.3 | 47.6, 44.1 | 33.5, 32.7 |
+| pad to receiver output, DC gain (dB) | 16.37 | 12.49 | 18.41 |
+| long mode, 5 GHz over DC (dB) | 7.79 | 4.39 | 9.05 |
+| long mode, frequency of the peak (GHz) | 4.10 | 3.10 | 5.25 |
+| short mode, 5 GHz over DC (dB) | 0.62 | 0.11 | 0.58 |
+| rx_ch_tanh, A (mV) and g | 515, 1.37 | 310, 0.99 | 633, 1.65 |
+| rx_out_tanh_long, A (mV) and g | 536, 5.17 | 471, 4.39 | 572, 5.59 |
+| fit residuals, ch, buffer long, buffer short (% of peak) | 0.60, 0.88, 0.88 | 1.97, 0.33, 0.33 | 0.12, 1.25, 1.25 |
+| output noise, 0.1 to 20 GHz (mV rms) | 85.3 | 62.8 | 89.7 |
+| sampler offset (mV) | 0.00 | 0.00 | 0.00 |
+| sampler delay after the clk crossing (ps) | 8.03 | 10.04 | 5.72 |
+| sampler aperture, 10 to 90% (ps) | 9.50 | 14.00 | 6.99 |
+| quarter_s at q = 0 and q = 7 (ps) | 183.2, 372.9 | 253.4, 493.2 | 138.3, 295.0 |
+| deskew range, code 0 to 63 (ps) | 93.2 | 124.7 | 68.1 |
+| DAC span (mV) | 37.5 to 221.5 | 35.8 to 210.4 | 39.4 to 232.5 |
+
+The buffer's DC transfer is the same in both modes, because the long-mode zero is a switched capacitor.
+
+Most of the output noise comes from the second transadmittance stage. With the snapshot's tt receiver deck rerun with a noise summary for each device, its current sinks (Nsink2p, Nsink2n) gave 43% of the output noise power, its split tails (Ntail3p, Ntail3n) 20% and its degeneration resistor (Rdeg2) 8%. The figure is small-signal at the balanced operating point, so it overstates the noise at the output when the buffer limits.
+
+## Cost
+
+CPU seconds of each run in the snapshot runs, on a shared machine.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| DAC levels | 20.0 | 32.2 | 22.5 |
+| pad level | 0.1 | 0.1 | 0.1 |
+| channels | 25.7 | 33.3 | 33.3 |
+| receiver (with the pad impedance) | 15.2 | 13.8 | 29.3 |
+| sampler, three transients | 16.1 | 18.2 | 25.5 |
+| strobe delays | 379.4 | 431.6 | 447.5 |
+| total | 456 | 529 | 558 |
+
+The runs of this bench take 57 to 88 s at a corner. The strobe delay deck, with its clock loads from the samplers, divider and demuxes, takes 6 to 7.5 minutes on its own, so the whole set is well over the 3 minutes it should take.
+
+## Problems met
+
+**Noise spectrum not found.** ngspice numbers its plots across every analysis of a run, so after two operating points, an AC and a DC sweep the noise plots were noise4 and noise5, and `setplot noise1` failed. The spectrum is now taken with `setplot previous` from the integrated plot that the noise analysis leaves current.
+
+**DC sweep short at ff.** The first sweep range assumed a pad level of half the DRAM level, and at ff (term near 34 ohm) inp - inn reached only 232 mV. The range now comes from the ratio of pad level to DRAM level in the pad level run, with 50 mV to spare either side.
+
+**Singular-matrix warnings.** The strobe delay deck prints singular-matrix warnings on floating deskew and quarter-UI nodes during gmin stepping, which then completes. Those warnings are not treated as failures, while a failed gmin or source stepping, a failed transient operating point or an aborted analysis is.
+
+**Strobe delay deck failing its operating point.** In one tt run, made while the samplers, divider and demuxes were being added to bench/strobe_delays.sp as clock loads, the transient operating point failed for q = 7 and for deskew code 16 (gmin and source stepping failed, trouble at gate_en). The deck printed -1 for those delays, and the bench stopped there, as it must. Later runs of the deck as committed passed at every corner.
+
+**Sampler decisions out of order near the trip point.** With the 80-fin input pair at ss, 125 C, the staircase gave 0 0 1 0 1 1 across the trip point on the way up (and the mirror image on the way down), because an input of 0.1 mV does not resolve within the clock's high phase and the SR latch keeps the previous decision. The first flip found no single change and failed the run. A flip is now placed by counting the decisions on each side, which allows up to two of them out of order, and the run still fails on a scattered sweep or when both ends of a sweep agree.
