@@ -9,7 +9,7 @@ SPICE = Path(__file__).resolve().parent.parent
 QUARTER_LOAD, QUARTER_SWITCH, QUARTER_Q0_LOAD = 26, 3, 28
 
 # deskew line
-DESKEW_CODE5 = [14, 14, 13, 13, 14, 14]
+DESKEW_CODE5 = [14, 14, 14, 13, 14, 14]
 DESKEW_CODE4 = [4, 5, 4, 5, 4, 5]
 DESKEW_CODE3 = [4, 4, 4, 4]
 DESKEW_CODE2 = [4, 4]
