@@ -23,11 +23,14 @@ channel: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# sign-off runs even when a test fails, so both results are printed
+# the tests run on one core beside sign-off, and both results are printed whatever either gives
 check: all
-	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
 	signoff run signoff/galena.toml || status=1; \
+	wait $$tests || status=1; \
+	echo "--- pytest"; cat build/pytest.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -252,8 +252,8 @@ column shows the fix.
      - Every device of every block, and the bench drivers, carry adej and asej of 1.46e-15 m2
        and pdej and psej of 61 nm per fin. The delay line generator adds them. The deskew line
        then missed its step row (10.44 ps at ss, 125 C) and was retuned (strobe deskew note).
-     - deskew rows at ss and ff, both temperature ends (schematic): largest step 4.76 ps
-       (ss, 125 C), monotonic range 67.6 ps (ff, -40 C). No transistor line in spice/ lacks
+     - deskew rows at ss and ff, both temperature ends (schematic): largest step 4.77 ps
+       (ss, 125 C), monotonic range 67.8 ps (ff, -40 C). No transistor line in spice/ lacks
        the areas.
    * - RL7
      - Minor findings: the deskew's MSB step was 5.39 ps at ff, 125 C; rx_ac drove the pad from
@@ -261,7 +261,7 @@ column shows the fix.
        delays and gave DQS the DQ VREF code; rx_ac and deskew loaded their block with ideal
        capacitors.
      - minor
-     - The mid-scale deskew step is 1.67 ps at ff, 125 C. rx_ac drives the pad through 40 ohm
+     - The mid-scale deskew step is 1.99 ps at ff, 125 C. rx_ac drives the pad through 40 ohm
        into the termination at code 8 at each corner's own pad mean, with VREF from the DAC.
        The lane takes every code, the DQS VREF among them, from training on the model. rx_ac
        loads the receiver with the two samplers, and deskew and strobe_delays load the line
@@ -269,8 +269,8 @@ column shows the fix.
      - rx_ac and deskew in sign-off; the lane prints the trained codes beside the block-run
        ones.
    * - RN1
-     - Found in the model bench's runs. The receiver's output noise is 64 mV rms at tt (0.1 to
-       20 GHz), about 8 mV rms referred to the pad, mostly from the second transadmittance
+     - Found in the model bench's runs. The receiver's output noise is 67.2 mV rms at tt (0.1 to
+       20 GHz, model bench), about 8 mV rms referred to the pad, mostly from the second transadmittance
        stage's current sinks and tails, which run in weak inversion for headroom. The
        statistical eye's margin at 1e-12 is negative at tt and ss.
      - serious

@@ -31,16 +31,16 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | eye width at the DQ receiver output (UI) | 0.656 | 0.708 | 0.620 | at least 0.6 at ss | bench lane, transistors |
 | model against transistors, eye height / width (%) | 16.0 / 27.0 | 49.3 / 15.2 | 14.4 / 27.9 | at most 20 | bench lane, model and transistors |
 | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.264 | 0.271 | 0.274 | at most 1.2 at tt | bench lane, transistors |
-| eye height / width, long channel, long mode (mV / UI) | 775 / 0.833 | 591 / 0.816 | 833 / 0.793 | at least 100 / 0.6 | bench model, model |
-| timing margin at 1e-12, 1 ps rms jitter (UI) | -0.013 | -0.169 | 0.107 | at least 0.2 (stretch) | bench model, model |
+| eye height / width, long channel, long mode (mV / UI) | 775 / 0.833 | 591 / 0.816 | 834 / 0.793 | at least 100 / 0.6 | bench model, model |
+| timing margin at 1e-12, 1 ps rms jitter (UI) | -0.017 | -0.167 | 0.109 | at least 0.2 (stretch) | bench model, model |
 | logic cases run / failed checks / unknown after reset | 15 / 161 / 0 | | | at least 8 / 0 / 0 | bench logic, model |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
 | receiver DC gain, pad to sampler input (dB) | 13.38 | 12.96 | 13.63 | at least 12 | bench rx_ac, schematic |
 | long-mode peak (GHz) | 4.80 to 5.26 | 3.99 to 4.37 | 5.90 to 6.47 | 4 to 6.5 | bench rx_ac, schematic |
-| largest deskew step at ss (ps) | | 4.76 | | at most 6 | bench deskew, schematic |
-| monotonic deskew range at ff (ps) | | | 67.6 | at least 50 | bench deskew, schematic |
+| largest deskew step at ss (ps) | | 4.77 | | at most 6 | bench deskew, schematic |
+| monotonic deskew range at ff (ps) | | | 67.8 | at least 50 | bench deskew, schematic |
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 

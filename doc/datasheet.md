@@ -61,11 +61,11 @@ The model follows the read path in circuit order at each corner, from parameters
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| long channel, long mode: eye height (mV) / width (UI) | 775.0 / 0.833 | 590.6 / 0.816 | 833.4 / 0.793 | at least 100 / 0.6 |
-| short channel, short mode: eye height (mV) / width (UI) | 890.0 / 0.926 | 653.7 / 0.919 | 975.1 / 0.928 | stretch, at least 100 / 0.6 |
-| long channel read in short mode: eye height (mV) | 199.4 | 103.9 | 249.5 | stretch, printed |
-| short channel read in long mode: eye height (mV) | 976.4 | 749.0 | 1040.6 | stretch, printed |
-| timing margin at 1e-12 (UI) | -0.013 | -0.169 | 0.107 | stretch, at least 0.2 |
+| long channel, long mode: eye height (mV) / width (UI) | 774.9 / 0.833 | 591.0 / 0.816 | 833.6 / 0.793 | at least 100 / 0.6 |
+| short channel, short mode: eye height (mV) / width (UI) | 886.3 / 0.925 | 650.7 / 0.917 | 971.5 / 0.927 | stretch, at least 100 / 0.6 |
+| long channel read in short mode: eye height (mV) | 194.3 | 101.3 | 243.2 | stretch, printed |
+| short channel read in long mode: eye height (mV) | 976.3 | 749.3 | 1040.7 | stretch, printed |
+| timing margin at 1e-12 (UI) | -0.017 | -0.167 | 0.109 | stretch, at least 0.2 |
 | assumed random jitter (ps rms) | 1 | 1 | 1 | |
 | receiver output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 | |
 | sampler aperture (ps) | 10.0 | 14.5 | 7.0 | |
@@ -94,8 +94,8 @@ Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots 
 | receiver response at 5 GHz, short mode (dB), -40 / 125 C | 0.58 / -0.08 | 0.86 / -0.03 | 0.36 / -0.11 | -3 to 1 | bench/rx_ac.sp |
 | long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench/rx_ac.sp |
 | Cherry-Hooper compression at 125 mV (dB), -40 / 125 C | 0.42 / 0.80 | 0.47 / 0.76 | 0.46 / 0.88 | at most 1 | bench/rx_ac.sp |
-| largest deskew step (ps), -40 / 125 C | | 3.02 / 4.76 | | at most 6 | bench/deskew.sp |
-| monotonic deskew range (ps), -40 / 125 C | | | 67.6 / 78.3 | at least 50 | bench/deskew.sp |
+| largest deskew step (ps), -40 / 125 C | | 3.03 / 4.77 | | at most 6 | bench/deskew.sp |
+| monotonic deskew range (ps), -40 / 125 C | | | 67.8 / 78.6 | at least 50 | bench/deskew.sp |
 | strobe path delay, q = 0 to 7 at deskew 0 (ps) | 183 to 373 | 253 to 493 | 138 to 295 | | bench/strobe_delays.sp |
 | sampler offset sigma at its input, 20 seeds (mV) | 5.70 | 5.99 | 5.56 (-40 C) | | bench/sampler_offset.sp |
 | sampler clock to q, 5 mV input (ps) | 48 | 69 | 34 | | bench/sampler_tb.sp |

@@ -13,7 +13,7 @@ Each figure is judged against the specification's limit where a locked row names
 
 ## Results
 
-All figures are from the schematic, one run of each deck at each crossing, on the blocks of this revision.
+All figures are from the schematic, one run of each deck at each crossing, on the blocks of this revision (the deskew line before and after the fix described below).
 
 | Bench (blocks) | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ All figures are from the schematic, one run of each deck at each crossing, on th
 | rx_ac, long-mode peak (GHz) | 4.37 | 5.77 | 5.64 | 4.37 |
 | rx_ac, Cherry-Hooper compression (dB) | 0.47 | 0.86 | 0.86 | 0.61 |
 | deskew (delay_deskew), largest step (ps) | 3.02 | 2.40 | 4.71 | 1.57 |
-| deskew, monotonic range (ps) | 109.5 | 84.1 | 115.9 | **34.0** |
+| deskew, monotonic range (ps) | 109.5 | 84.1 | 115.9 | **34.0**, 70.9 after the fix |
 | sampler_tb (sampler), clk to q rising / falling (ps) | 60.1 / 48.4 | 44.1 / 35.3 | 63.5 / 50.6 | 36.8 / 29.9 |
 | demux_tb (sampler, strobe_div, demux4), wrong reads | 0 | 0 | 0 | 0 |
 | strobe_tb (strobe path), runt pulses and missing delays | 0 | 0 | see below | see below |
@@ -37,6 +37,6 @@ The DAC's largest step at ff_high_rc (3.07 mV) is the known supply-ratiometric m
 
 The receiver at ss devices with R and C 15% low (ss_low_rc) gives a DC gain of 10.39 dB against the project's 12 dB and a long-mode response at 5 GHz of 4.35 dB against the specification's 5 dB. Its gains are ratios of resistors to the transconductance of slow devices at 125 C, and the constant-gm bias holds gm R only where R and the devices move together, as they do at the locked corners. Low R with slow devices takes about 2.5 dB off the DC gain and with it the buffer's loop gain, which bounds the boost of the switched zero. It was not mended in this revision and stands in signoff/pending as crossed_rx_ss_low_rc.
 
-The deskew line at ff devices with R and C 15% high (ff_high_rc) steps back by 0.15 ps on the falling clk edge from code 31 to 32, so its monotonic run ends at code 31 with 34 ps. The largest step is 1.57 ps and the rest of the line is monotonic. A likely cause, not checked by a run, is that the lower codes' switched nets carry more of their load as wire capacitance, which grows with cap_scale, while the MSB's load is mostly device capacitance, which does not. One more fin on the MSB's load would cover the 0.15 ps, with the step at ss still well under 6 ps. It was not mended in this revision and stands in signoff/pending as crossed_deskew_ff_high_rc.
+The deskew line at ff devices with R and C 15% high (ff_high_rc) stepped back by 0.15 ps on the falling clk edge from code 31 to 32, so its monotonic run ended at code 31 with 34 ps. The largest step was 1.57 ps and the rest of the line was monotonic. A likely cause, not checked by a run, is that the lower codes' switched nets carry more of their load as wire capacitance, which grows with cap_scale, while the MSB's load is mostly device capacitance, which does not. The MSB's load on stage 3 was made one fin heavier (14, 14, 14, 13, 14, 14 fins), which adds about 0.5 ps to the 31 to 32 step everywhere. The crossing then gave a largest step of 1.57 ps and a monotonic range of 70.9 ps, and the locked rows held (largest step 4.77 ps at ss, 125 C, range 67.8 ps at ff, -40 C, `signoff sim` of bench/deskew.sp). The case is kept as the project's row deskew_range_high_c (ff devices at -40 C with cap_scale 1.15; the line has no resistors).
 
 The locked corners are unchanged.

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The model bench's noise run of the DQ receiver (long mode, 0.1 to 20 GHz, with the DRAM's source, the termination at code 8, the DAC and both samplers attached) gave 85.3, 62.8 and 89.7 mV rms at the receiver output at tt, ss and ff on the receiver of the first repair pass. The statistical eye then closes to a margin of -0.005, -0.24 and -0.17 UI at 1e-12. The final receiver was rerun at tt, 25 C in the same deck (a scratch copy of the model bench's receiver deck with the new rx, rx_bias and sampler netlists): 64.3 mV rms at the output and 16.7 mV rms referred to the DRAM's open-circuit source, so about 8 mV rms at the pad. The output density is flat from 0.1 to 10 GHz at about 0.35 to 0.40 uV per root hertz, so it is thermal and not flicker noise.
+The model bench's noise run of the DQ receiver (long mode, 0.1 to 20 GHz, with the DRAM's source, the termination at code 8, the DAC and both samplers attached) gave 85.3, 62.8 and 89.7 mV rms at the receiver output at tt, ss and ff on the receiver of the first repair pass. The statistical eye then closed to a margin of -0.005, -0.24 and -0.17 UI at 1e-12. On the final receiver the model bench gives 67.2, 50.4 and 69.6 mV rms and a margin of -0.017, -0.167 and 0.109 UI at tt, ss and ff. The final receiver was rerun at tt, 25 C in the same deck (a scratch copy of the model bench's receiver deck with the new rx, rx_bias and sampler netlists): 64.3 mV rms at the output and 16.7 mV rms referred to the DRAM's open-circuit source, so about 8 mV rms at the pad. The output density is flat from 0.1 to 10 GHz at about 0.35 to 0.40 uV per root hertz, so it is thermal and not flicker noise.
 
 A single nmos_lvt with a 2 kohm load in the same kit and simulator gives 5.1 nV per root hertz at its gate (150 uA), close to 4kT gamma over gm, so the device noise model reads as expected and the receiver's figure is its own.
 

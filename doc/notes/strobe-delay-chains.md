@@ -10,7 +10,7 @@ delay_deskew has six loaded stages, two unloaded inverters and a complementary d
 
 | Bit | Stages | Switch (fins) | Load (fins, n and p each) | Weight |
 |---|---|---|---|---|
-| code5 | 1 to 6 | 3 | 14, 14, 13, 13, 14, 14 | about 32 LSB |
+| code5 | 1 to 6 | 3 | 14, 14, 14, 13, 14, 14 | about 32 LSB, one fin over the balance so that the 31 to 32 step stays positive with fast devices and high capacitance |
 | code4 | 1 to 6 | 2 | 4, 5, 4, 5, 4, 5 | about 16 LSB |
 | code3 | 3 to 6 | 1 | 4 on each | about 8 LSB |
 | code2 | 5, 6 | 1 | 4 on each | about 4 LSB |
@@ -35,14 +35,14 @@ The loads' latches make the operating point fail for some codes at ss and ff, -4
 
 ## Results (schematic)
 
-delay_deskew on bench/deskew.sp, all 64 codes, run by `signoff sim signoff/galena.toml deskew --corner ss --out /tmp/strobe/deskew_ss` and the same with `--corner ff --out /tmp/strobe/deskew_ff` (each at -40 and 125 C). The strobe enters through two quarter-chain sized inverters, and the delay runs from `in` to clk. The step and range take the worse of the two clk edges, the smallest step is the smallest of either edge, and the skew is the largest clk to clkb crossing difference on either edge over all codes.
+delay_deskew on bench/deskew.sp, all 64 codes, run by `signoff sim signoff/galena.toml deskew --corner ss` and the same with `--corner ff` (each at -40 and 125 C), after the MSB load was made one fin heavier (see the crossed corners note). The strobe enters through two quarter-chain sized inverters, and the delay runs from `in` to clk. The step and range take the worse of the two clk edges, the smallest step is the smallest of either edge, and the skew is the largest clk to clkb crossing difference on either edge over all codes.
 
 | Corner | Code 0 (ps) | step_max_ps | range_ps | Smallest step (ps) | Step 31 to 32 (ps) | Skew (ps) |
 |---|---|---|---|---|---|---|
-| ss, 125 C | 90.0 | 4.76 | 118.0 | 0.35 | 1.25 | 3.5 |
-| ss, -40 C | 76.3 | 3.02 | 109.5 | 0.21 | 0.82 | 2.3 |
-| ff, -40 C | 49.4 | 1.85 | 67.6 | 0.24 | 1.52 | 1.6 |
-| ff, 125 C | 58.2 | 2.17 | 78.3 | 0.43 | 1.67 | 2.3 |
+| ss, 125 C | 90.0 | 4.77 | 118.3 | 0.33 | 1.70 | 3.5 |
+| ss, -40 C | 76.3 | 3.03 | 109.8 | 0.21 | 1.28 | 2.3 |
+| ff, -40 C | 49.4 | 1.86 | 67.8 | 0.24 | 1.79 | 1.6 |
+| ff, 125 C | 58.2 | 2.18 | 78.6 | 0.43 | 1.99 | 2.3 |
 
 The specification's rows (largest step at most 6 ps at ss, monotonic range at least 50 ps at ff) hold at both temperatures, and the line is monotonic over all 64 codes at all four. The largest step is the 47 to 48 step on the falling clk edge at ss, 125 C, where code4's load slows the edges that code5 has already slowed. The range covers half the largest quarter-UI step plus 10 ps either way at every corner run (table below). At tt, 25 C a scratch run of 14 codes (0 to 4, 7, 8, 15, 16, 31, 32, 47, 48, 63) gave 65.3 ps at code 0, a range of 92.2 ps and no step above 2.3 ps.
 
