@@ -27,9 +27,9 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 | bench lane, transistors |
 | bits compared in the run | 128 | 128 | 128 | at least 127 | bench lane, transistors |
-| eye height at the DQ receiver output (mV, differential) | 666.6 | 394.9 | 726.5 | at least 100 at ss | bench lane, transistors |
+| eye height at the DQ receiver output (mV, differential) | 668.3 | 394.9 | 733.8 | at least 100 at ss | bench lane, transistors |
 | eye width at the DQ receiver output (UI) | 0.656 | 0.708 | 0.620 | at least 0.6 at ss | bench lane, transistors |
-| model against transistors, eye height / width (%) | 16.0 / 27.0 | 49.3 / 15.2 | 14.4 / 27.9 | at most 20 | bench lane, model and transistors |
+| model against transistors, eye height / width (%) | 15.7 / 27.0 | 49.3 / 15.2 | 13.3 / 28.0 | at most 20 | bench lane, model and transistors |
 | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.264 | 0.271 | 0.274 | at most 1.2 at tt | bench lane, transistors |
 | eye height / width, long channel, long mode (mV / UI) | 775 / 0.833 | 591 / 0.816 | 834 / 0.793 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.017 | -0.167 | 0.109 | at least 0.2 (stretch) | bench model, model |

@@ -36,22 +36,22 @@ The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one b
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 | at least 127 |
-| eye height at the DQ receiver output (mV, differential, transistors) | 666.6 | 394.9 | 726.5 | at least 100 at ss |
+| eye height at the DQ receiver output (mV, differential, transistors) | 668.3 | 394.9 | 733.8 | at least 100 at ss |
 | eye width at the DQ receiver output (UI, transistors) | 0.656 | 0.708 | 0.620 | at least 0.6 at ss |
 | eye height, same run in the model (mV) | 773.3 | 589.7 | 831.2 | |
 | eye width, same run in the model (UI) | 0.833 | 0.816 | 0.793 | |
-| model against transistors, height (%) | 16.0 | 49.3 | 14.4 | at most 20 |
-| model against transistors, width (%) | 27.0 | 15.2 | 27.9 | at most 20 |
+| model against transistors, height (%) | 15.7 | 49.3 | 13.3 | at most 20 |
+| model against transistors, width (%) | 27.0 | 15.2 | 28.0 | at most 20 |
 | energy per bit (pJ) | 0.264 | 0.271 | 0.274 | at most 1.2 at tt |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
-| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 28, 28, 4, 35 | 34, 34, 4, 24 | 23, 24, 3, 42 | |
-| codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 4, 31 | 23, 4, 23 | |
-| strobe lag of the trained codes (ps) | 340.5 | 436.2 | 249.2 | at most 450 |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 28, 28, 4, 34 | 34, 34, 4, 24 | 23, 24, 3, 41 | |
+| codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 1, 32 | 23, 4, 23 | |
+| strobe lag of the trained codes (ps) | 339.3 | 436.4 | 248.4 | at most 450 |
 | training time at 625 MHz (us) | 76.6 | 76.7 | 138.5 | |
 
-Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. One lane run takes about 20 CPU minutes, of which the block runs take about 9 (the strobe delay run alone about 7) and the lane transient about 10.
+Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 10.6 CPU minutes (the strobe delay run alone 7.5), the training about one, and the lane transient 17 minutes of wall time on a machine shared with the other two lane runs.
 
-The model agrees with the transistors within 20% on height at tt and ff and on width at ss, and not on the others. The transistor eye is set by the lone one after the idle preamble and the run of zeros, which the transistor receiver passes at about half the model's level (0.15 against 0.28 V at ss). The model's receiver has no memory beyond its linear responses, and the transistor lane also carries the two neighbours' crosstalk, which the model leaves out. The rows stand in signoff/pending until the model or the receiver is mended.
+The model agrees with the transistors within 20% on height at tt and ff and on width at ss, and not on height at ss or width at tt and ff. The transistor eye is set by the lone one after the idle preamble and the run of zeros, which the transistor receiver passes at about half the model's level (0.15 against 0.28 V at ss). The model's receiver has no memory beyond its linear responses, and the transistor lane also carries the two neighbours' crosstalk, which the model leaves out. The rows stand in signoff/pending until the model or the receiver is mended.
 
 The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png, and the training at ss in training_trace_ss.png (code against dwell, pass and fail for each bit and phase). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 
