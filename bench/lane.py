@@ -179,7 +179,7 @@ xlane pad_dq pad_dqs long gate_en
 + rxp rxn clk clkb div2 div4 e3 e2 e1 e0 o3 o2 o1 o0
 + vdd_bit vdd_byte 0 term_dq_vss term_dqs_vss lane_top
 
-* the deskew's MOS gate loads leave internal nodes with no DC path at ss, -40 C
+* the quarter line's MOS gate loads leave internal nodes with no DC path at ss, -40 C
 .options klu rshunt=1e12
 .tran 1p {stop} 0 1p
 .control

@@ -29,7 +29,7 @@ All figures are from the schematic, one run of each deck at each crossing, on th
 | deskew, monotonic range (ps) | 109.5 | 84.1 | 115.9 | **34.0**, 70.9 after the fix |
 | sampler_tb (sampler), clk to q rising / falling (ps) | 60.1 / 48.4 | 44.1 / 35.3 | 63.5 / 50.6 | 36.8 / 29.9 |
 | demux_tb (sampler, strobe_div, demux4), wrong reads | 0 | 0 | 0 | 0 |
-| strobe_tb (strobe path), runt pulses and missing delays | 0 | 0 | see below | see below |
+| strobe_tb (strobe path), runt pulses and missing delays | 0 | 0 | 0 | 0 |
 
 The DAC's largest step at ff_high_rc (3.07 mV) is the known supply-ratiometric miss of the plan's 3 mV step at the high supply, the same as at the ff corner, and not a specification row.
 
