@@ -230,8 +230,9 @@ column shows the fix.
        250 ps centre reachable with one toggling preamble cycle, with 10 ps to spare.
      - serious
      - The bench DRAM's read preamble is a static low part and then four toggling strobe
-       cycles, stated in the datasheet's interface table. The sequencer's sweeps keep the lag
-       within 4.5 UI. A first fix with two toggling cycles failed on transistors at ss, because
+       cycles, stated in the datasheet's interface table. The lane's trained lags are 339, 436
+       and 248 ps at tt, ss and ff. A rule in the sequencer that bounds the sweeps to a lag of
+       4.5 UI was not checked by reading the RTL. A first fix with two toggling cycles failed on transistors at ss, because
        the first pulses after a long idle do not pass the strobe gate (lane bring-up note). The
        fixed strobe delay itself rose to 253 ps at ss with the junction areas and was not cut.
      - The logic case ss_isolated_late (model, ss parameters, DQ 15 ps late) delivers all

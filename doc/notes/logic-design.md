@@ -42,7 +42,7 @@ The framing count is cleared by rearm from rl_gate. rearm rises half a clk_ctl c
 
 ### Bit slip
 
-A word is the sixteen positions that end slip positions before the newest one. With the gate opening in the static preamble, the first rising strobe edge is 4 UI before bit 0, so a strobe lag of L UI from a DQS edge to its sampler clock puts bit 0 at position 4 - floor(L) of the burst, and the slip for aligned data is floor(L). A lag of up to 4.5 UI keeps bit 0 on the first preamble edge. Slips 0 to 15 are all deliverable for isolated reads because the history holds 31 positions. During steps 0 to 4 the slip is held at 4, so every word of a read train but the first holds only data.
+A word is the sixteen positions that end slip positions before the newest one. With the gate opening four UIs ahead of bit 0, in the low phase before the third of the four toggling preamble cycles, the first rising strobe edge it passes is 4 UI before bit 0, so a strobe lag of L UI from a DQS edge to its sampler clock puts bit 0 at position 4 - floor(L) of the burst, and the slip for aligned data is floor(L). A lag of up to 4.5 UI keeps bit 0 on the first preamble edge. Slips 0 to 15 are all deliverable for isolated reads because the history holds 31 positions. During steps 0 to 4 the slip is held at 4, so every word of a read train but the first holds only data.
 
 Word bit k comes from the even sampler when k + slip is even. The checkers split the phases by this rule, so their even and odd counts always belong to clk and clkb.
 
