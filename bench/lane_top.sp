@@ -15,7 +15,9 @@ xbias nbias pbias vdd_byte vss rx_bias
 
 * receivers
 xrx_dq pad_dq vref_dq rxp rxn long nbias pbias vdd_bit vss rx
-xrx_dqs pad_dqs vref_dqs dqs_p dqs_n long nbias pbias vdd_byte vss rx
+* the strobe receiver always peaks: unpeaked, a strobe after a long idle on the long channel
+* toggles about its drifting baseline and its duty error swamps the eye
+xrx_dqs pad_dqs vref_dqs dqs_p dqs_n vdd_byte nbias pbias vdd_byte vss rx
 
 * strobe path
 xgate dqs_p dqs_n gate_en gated open vdd_byte vss strobe_gate

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -103,16 +104,16 @@ class Corner:
 
     def ngspice(self, deck, sentinel):
         logfile = deck.with_suffix(".log")
-        before = os.times()
         with open(logfile, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=out, stderr=subprocess.STDOUT)
-        after = os.times()
-        self.cpu[deck.stem] = (after.children_user - before.children_user
-                               + after.children_system - before.children_system)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
+                                       stdout=out, stderr=subprocess.STDOUT)
+            # the child's own usage, so that runs in parallel threads are counted apart
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[deck.stem] = usage.ru_utime + usage.ru_stime
         text = logfile.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}; see {logfile}")
+        if process.returncode != 0:
+            raise BenchError(f"ngspice exited {process.returncode} on {deck.name}; see {logfile}")
         try:
             check_log(text, deck.name, sentinel)
         except BenchError as error:
@@ -274,6 +275,119 @@ def checked_fit(name, x, y, span=None):
     return parameters
 
 
+# buffer loop
+#
+# The buffer is a transadmittance stage into a transimpedance loop whose pair limits inside
+# its own feedback, so it is modelled by its nodes rather than as a filter and a tanh. With
+# u = chp - chn, z = s3p - s3n, e = x3p - x3n and w = outp - outn, time constants relative
+# to the T network's resistance, and m its middle node (q the switched capacitor in long mode):
+#
+#   z = Z(u)                                  transadmittance, static
+#   tau_x de/dt = a z + (m - e) - gx e        loop input node
+#   m = (e - w + q / rho) / (2 + 1 / rho)     long mode; m = (e - w) / 2 in short mode
+#   tau_q dq/dt = (m - q) / rho               long mode
+#   tau_o dw/dt = F(e) - w                    pair and output node
+#
+# Z and F are tanh fits of the DC sweep and a, gx its linear regression at DC, where
+# q = m and (e + w) / 2 = a z - gx e. The time constants come from the AC runs.
+
+LOOP_NAMES = {"long": ("tau_x", "tau_q", "rho", "tau_o"), "short": ("tau_x", "tau_o")}
+LOOP_START = {"tau_x": 50e-12, "tau_q": 150e-12, "rho": 0.2, "tau_o": 5e-12}
+LOOP_FIT_TOP = 20e9
+LOOP_FIT_STRIDE = 8
+LOOP_FIT_LIMIT = 0.2
+
+
+def buffer_statics(sweep):
+    u = sweep["v(xrx.chp)"] - sweep["v(xrx.chn)"]
+    z = sweep["v(xrx.s3p)"] - sweep["v(xrx.s3n)"]
+    e = sweep["v(xrx.x3p)"] - sweep["v(xrx.x3n)"]
+    w = sweep["v(outp)"] - sweep["v(outn)"]
+    (a, gx), *_ = np.linalg.lstsq(np.column_stack([z, -e]), (e + w) / 2, rcond=None)
+    spread = float(np.sqrt(np.mean(((e + w) / 2 - a * z + gx * e) ** 2)) / np.max(np.abs((e + w) / 2)))
+    log(f"buffer loop at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
+    if not (a > 0) or spread > FIT_LIMIT:
+        raise BenchError(f"buffer loop at DC: a {a:.4g} with {spread * 100:.2f}% residual")
+    return {"rx_tas_tanh": checked_fit("rx_tas_tanh", u, z),
+            "rx_loop_dc": (float(a), float(gx)),
+            "rx_loop_tanh": checked_fit("rx_loop_tanh", e, w)}
+
+
+def loop_response(mode, constants, a, gx, tas_gain, loop_gain, freq):
+    """e / u and w / u of the buffer loop, linearised at its balance point."""
+    p = dict(zip(LOOP_NAMES[mode], constants))
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    one, zero = np.ones_like(s), np.zeros_like(s)
+    if mode == "long":
+        rho = p["rho"]
+        rows = [[s * p["tau_x"] + 1 + gx, -one, zero, zero],
+                [-one, (2 + 1 / rho) * one, one, -one / rho],
+                [-loop_gain * one, zero, 1 + s * p["tau_o"], zero],
+                [zero, -one / rho, zero, s * p["tau_q"] + 1 / rho]]
+    else:
+        rows = [[s * p["tau_x"] + 1 + gx, -one, zero],
+                [-one, 2 * one, one],
+                [-loop_gain * one, zero, 1 + s * p["tau_o"]]]
+    drive = [a * tas_gain * one] + [zero] * (len(rows) - 1)
+    matrix = np.moveaxis(np.array(rows), -1, 0)
+    solution = np.linalg.solve(matrix, np.moveaxis(np.array(drive), -1, 0)[..., None])[..., 0]
+    return solution[:, 0], solution[:, 2]
+
+
+def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, iterations=100):
+    """Time constants by damped Gauss-Newton on their logarithms, e and w weighted alike."""
+    scale = abs(w_measured[0])
+
+    def residual(logs):
+        e, w = loop_response(mode, np.exp(logs), a, gx, tas_gain, loop_gain, freq)
+        error = np.concatenate([(w - w_measured) / scale, (e - e_measured) / scale])
+        return np.concatenate([error.real, error.imag])
+
+    logs = np.log([LOOP_START[name] for name in LOOP_NAMES[mode]])
+    error = residual(logs)
+    cost = float(error @ error)
+    damping = 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((len(error), len(logs)))
+        for k in range(len(logs)):
+            shifted = logs.copy()
+            shifted[k] += 1e-5
+            jacobian[:, k] = (residual(shifted) - error) / 1e-5
+        normal = jacobian.T @ jacobian
+        improved = False
+        while damping < 1e10:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(len(logs)),
+                                   -jacobian.T @ error)
+            trial_error = residual(logs + step)
+            trial_cost = float(trial_error @ trial_error)
+            if np.all(np.isfinite(trial_error)) and trial_cost < cost:
+                improved = cost - trial_cost > 1e-10 * cost
+                logs, error, cost = logs + step, trial_error, trial_cost
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        if not improved:
+            break
+    return np.exp(logs), math.sqrt(cost / len(error))
+
+
+def buffer_dynamics(mode, vectors, values):
+    freq = np.real(vectors["frequency"])
+    u = vectors["v(xrx.chp)"] - vectors["v(xrx.chn)"]
+    e = (vectors["v(xrx.x3p)"] - vectors["v(xrx.x3n)"]) / u
+    w = (vectors["v(outp)"] - vectors["v(outn)"]) / u
+    kept = np.nonzero(freq <= LOOP_FIT_TOP)[0][::LOOP_FIT_STRIDE]
+    a, gx = values["rx_loop_dc"]
+    tas_gain, loop_gain = values["rx_tas_tanh"][1], values["rx_loop_tanh"][1]
+    constants, rms = fit_loop(mode, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
+    named = ", ".join(f"{name} {value:.4g}" for name, value in zip(LOOP_NAMES[mode], constants))
+    log(f"buffer loop, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
+    if rms > LOOP_FIT_LIMIT or not np.all(np.isfinite(constants)):
+        raise BenchError(f"buffer loop, {mode} mode: fit residual {rms * 100:.2f}% of the DC gain, "
+                         f"over {LOOP_FIT_LIMIT * 100:.0f}%")
+    return constants
+
+
 # parameter file
 
 ENTRIES = [
@@ -283,7 +397,8 @@ ENTRIES = [
     *[(f"channel_{kind}_{z}", "2N") for kind in ("long", "short") for z in ("z11", "z12", "z21", "z22")],
     ("pad_z", "2N"),
     ("rx_ch_long", "2N"), ("rx_ch_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
-    ("rx_ch_tanh", 3), ("rx_out_tanh_long", 3), ("rx_out_tanh_short", 3),
+    ("rx_ch_tanh", 3), ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3),
+    ("rx_loop_long", 4), ("rx_loop_short", 2),
     ("rx_noise_v", 1),
     ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
     ("quarter_s", 8), ("deskew_code", "M"), ("deskew_s", "M"),
@@ -513,7 +628,8 @@ def receiver(corner, vref_code, vref_level, division):
     """
     sweep_from = (vref_level - SWEEP_SPAN - 0.05) / division
     sweep_to = (vref_level + SWEEP_SPAN + 0.05) / division
-    probes = "v(pad) v(vref) v(xrx.chp) v(xrx.chn) v(outp) v(outn)"
+    probes = ("v(pad) v(vref) v(xrx.chp) v(xrx.chn) v(xrx.s3p) v(xrx.s3n) v(xrx.x3p) v(xrx.x3n) "
+              "v(outp) v(outn)")
     noise_points = round((NOISE_BAND[1] - NOISE_BAND[0]) / STEP_HZ) + 1
     folder = corner.folder
     body = receiver_netlist(vref_code, vref_level / division) + f"""
@@ -552,8 +668,6 @@ write {folder}/rx_noise.raw onoise_spectrum
 alter vlong dc = 0
 {ac_sweep()}
 write {folder}/rx_ac_short.raw {probes}
-dc vdram {sweep_from:.4f} {sweep_to:.4f} 0.002
-write {folder}/rx_dc_short.raw {probes}
 alter vlong dc = {corner.vdd}
 dc vdram {sweep_from:.4f} {sweep_to:.4f} 0.002
 write {folder}/rx_dc_long.raw {probes}
@@ -585,17 +699,18 @@ echo receiver_run_complete
         log(f"receiver {mode} mode: DC gain {20 * np.log10(abs(out[0])):.2f} dB, "
             f"5 GHz over DC {20 * np.log10(abs(out[199]) / abs(out[0])):.2f} dB")
 
-        sweep = read_raw(folder / f"rx_dc_{mode}.raw")
-        v = sweep["v(pad)"] - sweep["v(vref)"]
-        u = sweep["v(xrx.chp)"] - sweep["v(xrx.chn)"]
-        w = sweep["v(outp)"] - sweep["v(outn)"]
-        if v.min() > -SWEEP_SPAN or v.max() < SWEEP_SPAN:
-            raise BenchError(f"receiver DC sweep covers {v.min() * 1e3:.0f} to {v.max() * 1e3:.0f} mV only")
-        # the pad stays between ground and its high level, so only that span of v is fitted
-        if mode == "long":
-            values["rx_ch_tanh"] = checked_fit("rx_ch_tanh", v, u, FIT_SPAN)
-        reached = np.abs(v - values["rx_ch_tanh"][2]) <= FIT_SPAN
-        values[f"rx_out_tanh_{mode}"] = checked_fit(f"rx_out_tanh_{mode}", u[reached], w[reached])
+    # the DC transfers are those of long mode, whose switch carries no DC current
+    sweep = read_raw(folder / "rx_dc_long.raw")
+    v = sweep["v(pad)"] - sweep["v(vref)"]
+    if v.min() > -SWEEP_SPAN or v.max() < SWEEP_SPAN:
+        raise BenchError(f"receiver DC sweep covers {v.min() * 1e3:.0f} to {v.max() * 1e3:.0f} mV only")
+    # the pad stays between ground and its high level, so only that span of v is fitted
+    u = sweep["v(xrx.chp)"] - sweep["v(xrx.chn)"]
+    values["rx_ch_tanh"] = checked_fit("rx_ch_tanh", v, u, FIT_SPAN)
+    reached = np.abs(v - values["rx_ch_tanh"][2]) <= FIT_SPAN
+    values.update(buffer_statics({name: vector[reached] for name, vector in sweep.items()}))
+    for mode in ("long", "short"):
+        values[f"rx_loop_{mode}"] = buffer_dynamics(mode, read_raw(folder / f"rx_ac_{mode}.raw"), values)
 
     spectrum = np.real(read_raw(folder / "rx_noise.raw")["onoise_spectrum"])
     if len(spectrum) != noise_points:
@@ -771,9 +886,34 @@ def block_versions():
     return ", ".join(versions)
 
 
+# the thirteen settings of bench/strobe_delays.sp (q 0 to 7, then deskew codes 0, 16, 32, 48
+# and 63), in parts that run side by side, and the figures that each part measures
+STROBE_PARTS = [(0, 4, [f"tq{q}" for q in range(4)]), (4, 8, [f"tq{q}" for q in range(4, 8)]),
+                (8, 13, [f"td{code}" for code in (0, 16, 32, 48, 63)])]
+
+
 def strobe_delays(corner):
-    names = [f"tq{q}" for q in range(8)] + [f"td{code}" for code in (0, 16, 32, 48, 63)]
-    printed = block_figures(corner, "strobe_delays.sp", names)
+    source = (ROOT / "bench" / "strobe_delays.sp").read_text()
+    bounds = "let first_setting = 0\nlet end_setting = 13\n"
+    if source.count(bounds) != 1:
+        raise BenchError("bench/strobe_delays.sp no longer sets its setting bounds as the bench expects")
+
+    def part(first, end, names):
+        text = source.replace(bounds, f"let first_setting = {first}\nlet end_setting = {end}\n")
+        deck = corner.deck(f"strobe_delays_{first}", f"bench/strobe_delays.sp, settings {first} to {end - 1}, "
+                           f"at {corner.name}", strip_own_setup(text) + "\n.control\necho block_run_complete\n.endc")
+        values = figures(corner.ngspice(deck, "block_run_complete"))
+        if values.get("problems") != 0:
+            raise BenchError(f"strobe delays, settings {first} to {end - 1}: a delay was not measured")
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise BenchError(f"strobe delays printed no {', '.join(missing)}")
+        return {name: values[name] for name in names}
+
+    printed = {}
+    with ThreadPoolExecutor(max_workers=len(STROBE_PARTS)) as pool:
+        for result in [pool.submit(part, *item) for item in STROBE_PARTS]:
+            printed.update(result.result())
     codes = sorted(int(name[2:]) for name in printed if re.fullmatch(r"td\d+", name))
     if codes[0] != 0 or codes[-1] != 63:
         raise BenchError("strobe delays do not span deskew codes 0 to 63")
@@ -796,20 +936,15 @@ def block_runs(corner):
         "dram_edge_s": DRAM_EDGE, "freq_hz": grid(),
     }
 
-    levels = block_figures(corner, "vref_dac_levels.sp", [f"level{code}" for code in range(64)])
-    values["dac_v"] = [levels[f"level{code}"] for code in range(64)]
-    mean = pad_mean(corner)
-    values["pad_mean_v"] = mean
-    vref_code = min(range(64), key=lambda code: abs(values["dac_v"][code] - mean))
-    vref_level = values["dac_v"][vref_code]
-    log(f"pad mean {mean * 1e3:.2f} mV, VREF code {vref_code} at {vref_level * 1e3:.2f} mV")
-
-    values.update(channel_z(corner))
-    responses, common_mode = receiver(corner, vref_code, vref_level, 2 * mean / DRAM_SWING)
-    values.update(responses)
-    log(f"receiver output common mode {common_mode * 1e3:.1f} mV")
-    values.update(sampler(corner, common_mode))
-    values.update(strobe_delays(corner))
+    # the strobe delays take most of the time and depend on nothing else, so they run beside
+    # the rest
+    pool = ThreadPoolExecutor(max_workers=1)
+    delays = pool.submit(strobe_delays, corner)
+    try:
+        values.update(other_block_runs(corner))
+        values.update(delays.result())
+    finally:
+        pool.shutdown(wait=True)
 
     log("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in corner.cpu.items())
         + f", total {sum(corner.cpu.values()):.1f}")
@@ -825,6 +960,24 @@ def block_runs(corner):
     if snapshot:
         write_snapshot(path, snapshot, source)
     return path
+
+
+def other_block_runs(corner):
+    values = {}
+    levels = block_figures(corner, "vref_dac_levels.sp", [f"level{code}" for code in range(64)])
+    values["dac_v"] = [levels[f"level{code}"] for code in range(64)]
+    mean = pad_mean(corner)
+    values["pad_mean_v"] = mean
+    vref_code = min(range(64), key=lambda code: abs(values["dac_v"][code] - mean))
+    vref_level = values["dac_v"][vref_code]
+    log(f"pad mean {mean * 1e3:.2f} mV, VREF code {vref_code} at {vref_level * 1e3:.2f} mV")
+
+    values.update(channel_z(corner))
+    responses, common_mode = receiver(corner, vref_code, vref_level, 2 * mean / DRAM_SWING)
+    values.update(responses)
+    log(f"receiver output common mode {common_mode * 1e3:.1f} mV")
+    values.update(sampler(corner, common_mode))
+    return values
 
 
 def write_snapshot(path, snapshot, source):

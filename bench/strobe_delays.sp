@@ -91,9 +91,12 @@ let problems = 0
 let tq = vector(8)
 let td = vector(5)
 
-* q over 0..7 at deskew code 0, then deskew codes 0, 16, 32, 48 and 63 at q = 0
-let setting = 0
-while setting < 13
+* q over 0..7 at deskew code 0, then deskew codes 0, 16, 32, 48 and 63 at q = 0; a bench may
+* run a part of the settings by changing the two bounds
+let first_setting = 0
+let end_setting = 13
+let setting = first_setting
+while setting < end_setting
   let q = setting
   let code = 0
   if setting > 7

@@ -278,3 +278,62 @@ column shows the fix.
      - Not fixed in this revision (receiver noise note).
      - The model's margin row (a stretch row) prints the effect at every corner. The item
        stands in signoff/pending as rx_noise.
+
+Changes after the first trained lanes
+-------------------------------------
+
+These faults were found in the lane, model and logic runs with trained codes. Each changes the
+plan, so each is kept here with its failing case like a review finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TL1
+     - Lane at ss, trained codes. The model's eye was 49.3% higher than the transistors' (and
+       27% and 28% wider at tt and ff). The lone one after the idle preamble reached 0.28 V at
+       the model's output and 0.16 V on transistors. The buffer's transimpedance pair limits
+       inside its own feedback, so during a run the loop is open and its input node x3 sits
+       about 120 mV from balance, and the next transition starts late. The model had a linear
+       buffer response and a tanh after it, with no such memory.
+     - serious
+     - The model runs the buffer as its loop: transadmittance, loop input node, the T network
+       with its switched capacitor, and the pair and output node, with static parts from the
+       receiver's DC sweep and time constants fitted to its AC runs, x3 and s3 now probed
+       (model buffer loop note).
+     - Lane at every corner (transistors against model): agree_height and agree_width,
+       figures in the datasheet.
+   * - TL2
+     - Logic case train_long_short (long channel read in short mode). Both receivers took the
+       byte's mode, and an unpeaked strobe after a long idle toggles about a baseline that is
+       still rising. Its first gated cycles carried a quarter UI of duty error, training ended
+       with align_fail and every bit then had errors.
+     - serious
+     - The DQS receiver's mode pin is tied to long in lane_top, so the strobe always peaks; the
+       DQ receiver keeps the byte's mode. The model's strobe runs in long mode likewise.
+     - Logic cases train_long_short and train_short_short (model). The short channel with
+       the strobe in long mode is not yet run on transistors (the short lane is not built).
+   * - TL3
+     - Logic bench. The bench DRAM sent bit 0 400 ps after the gate opened on the DRAM's own
+       time axis, so at the strobe gate, with about 4 UI of flight, the gate opened on the edge
+       of the first toggling cycle. Which preamble cycle it caught depended on a few ps of the
+       receiver's latency, and a model with a later first edge misframed every burst.
+     - serious
+     - The bench launches bit 0 so that its strobe edge reaches the gate 450 ps after gate_en
+       rises, half a UI into the low phase before the third toggling cycle, taking the model's
+       strobe latency off the launch. The logic has no read-gate training, so the round trip
+       must be known to about half a UI (logic note).
+     - Every logic case (model).
+   * - TL4
+     - Logic case train_long_short, margin check. VREF was centred on read trains, whose bursts
+       follow data. A burst after an idle line starts from the termination's low level, and
+       isolated reads failed at VREF two codes above the trained one.
+     - moderate
+     - Training step 6 sweeps VREF again on reads four cycles apart, each behind an idle line,
+       at the final timing and slip, and keeps that window's centre.
+     - Logic cases, each training's margin check on isolated reads (model).

@@ -56,13 +56,6 @@ WireEye WireRun::at_code(int vref_code) const
     return out;
 }
 
-Trace WireRun::limiter_input(int vref_code) const
-{
-    if (vref_code < 0 || vref_code > 63)
-        throw std::invalid_argument("VREF code " + std::to_string(vref_code) + " outside 0 to 63");
-    return path_.limiter_input(linear_, -path_.params().dac_v[vref_code]);
-}
-
 int best_index(const std::vector<double>& heights)
 {
     int best = -1;
@@ -181,18 +174,23 @@ Bathtub statistical_eye(const Path& path, int vref_code, const StatisticalOption
     // reaches the target, so its width is 0
     WireEye measured = run.at_code(vref_code);
 
-    // the sampler decides on the sign of the output less its threshold, which the buffer's
-    // tanh maps one to one onto its input
+    // the sampler decides on the sign of the output less its threshold; the loop's pair
+    // maps both one to one back onto its input, where the noise is referred, and the output
+    // node's lag is kept because the output itself is mapped back
     Trace signal = measured.output;
     StatisticalOptions referred = options;
     if (options.noise_at == NoiseAt::limiter) {
-        const Tanh& limiter = path.output_tanh();
-        if (!(std::fabs(options.threshold) < limiter.amplitude))
+        const Tanh& pair = path.loop_tanh();
+        if (!(std::fabs(options.threshold) < pair.amplitude))
             throw std::runtime_error("statistical eye: the threshold lies outside the buffer's swing");
-        signal = run.limiter_input(vref_code);
-        referred.threshold = limiter.offset + limiter.amplitude / limiter.gain
-                                                  * std::atanh(options.threshold / limiter.amplitude);
-        referred.noise = options.noise / limiter.gain;
+        auto back = [&](double v) {
+            double share = std::clamp(v / pair.amplitude, -1 + 1e-12, 1 - 1e-12);
+            return pair.offset + pair.amplitude / pair.gain * std::atanh(share);
+        };
+        for (double& v : signal.value)
+            v = back(v);
+        referred.threshold = back(options.threshold);
+        referred.noise = options.noise / pair.gain;
     }
 
     // levels from a UI and the jitter's reach either side of the measured eye's centre, on

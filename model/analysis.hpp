@@ -23,9 +23,6 @@ public:
 
     WireEye at_code(int vref_code) const;
 
-    // the buffer's signal ahead of its tanh at a code, on the same time axis
-    Trace limiter_input(int vref_code) const;
-
 private:
     const Path& path_;
     std::vector<int> wire_;
@@ -54,7 +51,7 @@ struct Bathtub {
 };
 
 // where the Gaussian noise is added: at the receiver output, or at the input of the
-// buffer's tanh, divided by the tanh's small-signal gain, so that limiting compresses it
+// buffer loop's pair, divided by the pair's small-signal gain, so that limiting compresses it
 enum class NoiseAt { output, limiter };
 
 struct StatisticalOptions {

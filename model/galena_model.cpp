@@ -244,7 +244,7 @@ int run_figures(int argc, char** argv)
                  "sampler aperture (%.2f ps), duty error after trim (4 ps) and deskew quantisation and training error "
                  "(6 ps); with the noise added at the output instead the bathtub is %.3f UI wide\n",
                  tub.bits, long_code, params.sampler_offset_v * 1e3, rj * 1e12, params.rx_noise_v * 1e3,
-                 params.rx_noise_v / path.output_tanh().gain * 1e3, params.sampler_aperture_s * 1e12,
+                 params.rx_noise_v / path.loop_tanh().gain * 1e3, params.sampler_aperture_s * 1e12,
                  output_tub.width / ui);
     figures.add("bathtub_width_ui", tub.width / ui);
     figures.add("margin_ui", (tub.width - budget) / ui);
@@ -376,6 +376,42 @@ int run_read(int argc, char** argv)
     return 0;
 }
 
+int run_trace(int argc, char** argv)
+{
+    Options options(argc, argv, {"params", "channel", "mode", "vref-code", "bits", "csv"});
+    Channel channel = options.channel();
+    Mode mode = options.mode();
+    int code = static_cast<int>(options.whole("vref-code", 0, 63));
+    std::vector<int> wire = galena::parse_bits(options.text("bits"), "--bits");
+    std::string file = options.text("csv");
+    Params params = read_params(options.text("params"));
+
+    Path path(params, channel, mode);
+    const double ui = params.ui;
+    const double from = -ui, to = static_cast<double>(wire.size()) * ui + path.tail();
+    auto edges = transitions(wire, ui, params.dram_swing_v);
+    const double bias = -params.dac_v[code];
+    Trace pad = path.pad(edges, from, to);
+    Trace linear = path.linear(edges, from, to);
+    Trace stages = path.stages(linear, bias);
+    Trace loop = path.loop_input(linear, bias);
+    Trace out = path.receive(linear, bias);
+
+    // every stage in circuit order on the pad's time axis, for comparison with a transistor run
+    Csv csv(file);
+    std::fprintf(csv.get(), "time,pad,stages,loop_input,out\n");
+    for (size_t k = 0; k < pad.value.size(); ++k) {
+        double t = pad.time(k);
+        std::fprintf(csv.get(), "%.6e,%.6e,%.6e,%.6e,%.6e\n", t, pad.value[k], stages.at(t), loop.at(t), out.at(t));
+    }
+    csv.close();
+    Figures figures;
+    figures.add("points", static_cast<long>(pad.value.size()));
+    figures.add("latency_ps", path.latency() * 1e12);
+    figures.print();
+    return 0;
+}
+
 void usage()
 {
     std::fprintf(stderr,
@@ -383,6 +419,8 @@ void usage()
                  "       galena-model eye --params FILE --channel long|short --mode long|short --vref-code N\n"
                  "                        --bits 0101... --first-bit K [--count N] [--csv OUT]\n"
                  "       galena-model pulse --params FILE --channel long|short [--mode long|short] [--csv OUT]\n"
+                 "       galena-model trace --params FILE --channel long|short --mode long|short --vref-code N\n"
+                 "                          --bits 0101... --csv OUT\n"
                  "       galena-model read --params FILE --channel long|short --mode long|short --dq 0101...\n"
                  "                         --dqs 0101... --gate-open S --gate-close S --dq-vref N --dqs-vref N\n"
                  "                         --quarter Q --deskew D [--dq-skew S] [--dq-offset V]\n"
@@ -407,6 +445,8 @@ int main(int argc, char** argv)
             return run_pulse(argc, argv);
         if (command == "read")
             return run_read(argc, argv);
+        if (command == "trace")
+            return run_trace(argc, argv);
         std::fprintf(stderr, "galena-model: unknown subcommand '%s'\n", command.c_str());
         usage();
         return 2;

@@ -53,12 +53,14 @@ private:
 
 struct Link::State {
     State(const std::string& file, Channel channel, Mode mode)
-        : params(read_params(file)), path(params, channel, mode)
+        // the strobe receiver's mode is tied to long in every lane
+        : params(read_params(file)), path(params, channel, mode), strobe_path(params, channel, Mode::Long)
     {
     }
 
     Params params;
     Path path;
+    Path strobe_path;
     Cache<std::tuple<std::vector<int>, int, double>, Trace> data;
     Cache<std::tuple<std::vector<int>, int, double, double>, std::vector<Crossing>> strobe;
 };
@@ -75,6 +77,11 @@ Link& Link::operator=(Link&&) noexcept = default;
 double Link::ui() const
 {
     return state_->params.ui;
+}
+
+double Link::strobe_latency() const
+{
+    return state_->strobe_path.latency();
 }
 
 std::vector<Sample> Link::read(const Burst& burst, const Codes& codes, const Impairment& impairment) const
@@ -104,10 +111,10 @@ std::vector<Sample> Link::read(const Burst& burst, const Codes& codes, const Imp
     });
     auto crossings = state_->strobe.get(
         {burst.dqs, codes.dqs_vref, impairment.dqs_offset_v, impairment.duty_error_s}, [&] {
-            Trace strobe = path.output(transitions(burst.dqs, p.ui, p.dram_swing_v, -impairment.duty_error_s / 2,
-                                                   impairment.duty_error_s / 2),
-                                       impairment.dqs_offset_v - p.dac_v[codes.dqs_vref], -p.ui,
-                                       span_end(burst.dqs.size()));
+            Trace strobe = state_->strobe_path.output(
+                transitions(burst.dqs, p.ui, p.dram_swing_v, -impairment.duty_error_s / 2,
+                            impairment.duty_error_s / 2),
+                impairment.dqs_offset_v - p.dac_v[codes.dqs_vref], -p.ui, span_end(burst.dqs.size()));
             return zero_crossings(strobe);
         });
 

@@ -58,6 +58,9 @@ public:
 
     double ui() const;
 
+    // DRAM strobe edge to the 50% point of the DQS receiver output's linear edge response
+    double strobe_latency() const;
+
 private:
     struct State;
     std::unique_ptr<State> state_;

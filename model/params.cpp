@@ -18,7 +18,7 @@ double Tanh::operator()(double x) const
 
 namespace {
 
-enum class Count { one, grid, pairs, three, eight, codes, sixty_four };
+enum class Count { one, two, grid, pairs, three, four, eight, codes, sixty_four };
 
 const std::map<std::string, Count>& layout()
 {
@@ -32,7 +32,8 @@ const std::map<std::string, Count>& layout()
         {"channel_short_z21", Count::pairs}, {"channel_short_z22", Count::pairs},
         {"pad_z", Count::pairs}, {"rx_ch_long", Count::pairs}, {"rx_ch_short", Count::pairs},
         {"rx_out_long", Count::pairs}, {"rx_out_short", Count::pairs},
-        {"rx_ch_tanh", Count::three}, {"rx_out_tanh_long", Count::three}, {"rx_out_tanh_short", Count::three},
+        {"rx_ch_tanh", Count::three}, {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
+        {"rx_loop_tanh", Count::three}, {"rx_loop_long", Count::four}, {"rx_loop_short", Count::two},
         {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
         {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"deskew_code", Count::codes},
         {"deskew_s", Count::codes}, {"dac_v", Count::sixty_four}, {"pad_mean_v", Count::one},
@@ -88,9 +89,11 @@ public:
             size_t expected = 0;
             switch (item.second) {
             case Count::one: expected = 1; break;
+            case Count::two: expected = 2; break;
             case Count::grid: expected = points; break;
             case Count::pairs: expected = 2 * points; break;
             case Count::three: expected = 3; break;
+            case Count::four: expected = 4; break;
             case Count::eight: expected = 8; break;
             case Count::codes: expected = codes; break;
             case Count::sixty_four: expected = 64; break;
@@ -223,8 +226,23 @@ Params parse_params(const std::string& text, const std::string& source_name)
     p.rx_out_long = reader.spectrum("rx_out_long");
     p.rx_out_short = reader.spectrum("rx_out_short");
     p.rx_ch_tanh = reader.tanh("rx_ch_tanh");
-    p.rx_out_tanh_long = reader.tanh("rx_out_tanh_long");
-    p.rx_out_tanh_short = reader.tanh("rx_out_tanh_short");
+    p.rx_tas_tanh = reader.tanh("rx_tas_tanh");
+    p.rx_loop_tanh = reader.tanh("rx_loop_tanh");
+    auto dc = reader.numbers("rx_loop_dc");
+    p.rx_loop_a = dc[0];
+    p.rx_loop_gx = dc[1];
+    if (!(p.rx_loop_a > 0) || p.rx_loop_gx < 0)
+        reader.fail("rx_loop_dc", "needs a positive a and a gx of at least 0");
+    auto long_loop = reader.numbers("rx_loop_long");
+    p.rx_loop_long = Loop{long_loop[0], long_loop[1], long_loop[2], long_loop[3], true};
+    auto short_loop = reader.numbers("rx_loop_short");
+    p.rx_loop_short = Loop{short_loop[0], 0.0, 0.0, short_loop[1], false};
+    for (double value : long_loop)
+        if (!(value > 0))
+            reader.fail("rx_loop_long", "needs positive time constants and rho");
+    for (double value : short_loop)
+        if (!(value > 0))
+            reader.fail("rx_loop_short", "needs positive time constants");
 
     p.rx_noise_v = reader.number("rx_noise_v");
     if (p.rx_noise_v < 0)

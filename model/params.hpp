@@ -25,7 +25,11 @@
 // | rx_ch_long, rx_ch_short | 2N each | (chp - chn) / (inp - inn) of the receiver in each mode |
 // | rx_out_long, rx_out_short | 2N each | (outp - outn) / (inp - inn) in each mode |
 // | rx_ch_tanh | 3 | A, g, offset: chp - chn = A tanh(g (v - offset) / A), v = inp - inn |
-// | rx_out_tanh_long, rx_out_tanh_short | 3 each | A, g, offset: outp - outn = A tanh(g (u - offset) / A), u = chp - chn |
+// | rx_tas_tanh | 3 | A, g, offset: the buffer's transadmittance output z = Z(u), u = chp - chn |
+// | rx_loop_dc | 2 | a, gx: the buffer loop's input node at DC, (e + w) / 2 = a z - gx e |
+// | rx_loop_tanh | 3 | A, g, offset: the loop's pair and output node at DC, w = F(e) |
+// | rx_loop_long | 4 | tau_x, tau_q, rho, tau_o: the loop's time constants and switched-capacitor branch in long mode |
+// | rx_loop_short | 2 | tau_x, tau_o: the same in short mode, with no switched branch |
 // | rx_noise_v | 1 | rms noise at outp - outn, long mode |
 // | sampler_offset_v | 1 | sampler input-referred offset, nominal devices |
 // | sampler_delay_s | 1 | clk crossing at half supply to the effective sampling instant |
@@ -51,6 +55,12 @@ struct Tanh {
     double operator()(double x) const;
 };
 
+// The buffer loop of the receiver, in its own normalised node voltages (see path.hpp).
+struct Loop {
+    double tau_x = 0, tau_q = 0, rho = 0, tau_o = 0;
+    bool switched = false;   // long mode: the feedback zero's capacitor branch is connected
+};
+
 struct ZParameters {
     Spectrum z11, z12, z21, z22;
 };
@@ -64,7 +74,9 @@ struct Params {
     ZParameters channel_long, channel_short;
     Spectrum pad_z;
     Spectrum rx_ch_long, rx_ch_short, rx_out_long, rx_out_short;
-    Tanh rx_ch_tanh, rx_out_tanh_long, rx_out_tanh_short;
+    Tanh rx_ch_tanh, rx_tas_tanh, rx_loop_tanh;
+    double rx_loop_a = 0, rx_loop_gx = 0;
+    Loop rx_loop_long, rx_loop_short;
     double rx_noise_v = 0;
     double sampler_offset_v = 0, sampler_delay_s = 0, sampler_aperture_s = 0;
     std::vector<double> quarter_s;

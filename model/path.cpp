@@ -42,6 +42,80 @@ std::vector<Transition> transitions(const std::vector<int>& levels, double ui, d
     return out;
 }
 
+LoopRun run_loop(const Params& p, const Loop& loop, const Trace& u)
+{
+    const Tanh& tas = p.rx_tas_tanh;
+    const Tanh& pair = p.rx_loop_tanh;
+    const double a = p.rx_loop_a, gx = p.rx_loop_gx;
+    LoopRun out;
+    out.e.start = out.w.start = u.start;
+    out.e.step = out.w.step = u.step;
+    if (u.value.empty())
+        return out;
+
+    auto middle = [&](double e, double w, double q) {
+        return loop.switched ? (e - w + q / loop.rho) / (2 + 1 / loop.rho) : (e - w) / 2;
+    };
+
+    // DC point: (e + F(e)) / 2 + gx e = a z rises with e, so bisection finds it
+    const double z0 = tas(u.value.front());
+    auto balance = [&](double e) { return (e + pair(e)) / 2 + gx * e - a * z0; };
+    double low = -1.0, high = 1.0;
+    while (balance(low) > 0 && low > -1e6)
+        low *= 2;
+    while (balance(high) < 0 && high < 1e6)
+        high *= 2;
+    for (int k = 0; k < 200; ++k) {
+        double mid = 0.5 * (low + high);
+        (balance(mid) < 0 ? low : high) = mid;
+    }
+    double e = 0.5 * (low + high);
+    double w = pair(e);
+    double q = (e - w) / 2;
+
+    // substeps short against the fastest rate of the loop; the output node is integrated
+    // exactly over each substep, so a small tau_o needs none
+    const double slope = pair.gain;
+    double rate = (1 + gx + slope / 2) / loop.tau_x;
+    if (loop.switched)
+        rate = std::max(rate, 1 / (loop.rho * loop.tau_q));
+    const int substeps = static_cast<int>(std::max(1.0, std::ceil(u.step * rate / 0.2)));
+    if (substeps > 100000)
+        throw std::runtime_error("buffer loop: a time constant is too short for the model's step");
+    const double h = u.step / substeps;
+    const double follow = 1 - std::exp(-h / loop.tau_o);
+
+    auto rates = [&](double e_now, double q_now, double z, double& de, double& dq) {
+        double m = middle(e_now, w, q_now);
+        de = (a * z + (m - e_now) - gx * e_now) / loop.tau_x;
+        dq = loop.switched ? (m - q_now) / (loop.rho * loop.tau_q) : 0.0;
+    };
+
+    out.e.value.resize(u.value.size());
+    out.w.value.resize(u.value.size());
+    out.e.value[0] = e;
+    out.w.value[0] = w;
+    double z_before = z0;
+    for (size_t n = 1; n < u.value.size(); ++n) {
+        double z_after = tas(u.value[n]);
+        for (int k = 0; k < substeps; ++k) {
+            double z_start = z_before + (z_after - z_before) * k / substeps;
+            double z_mid = z_before + (z_after - z_before) * (k + 0.5) / substeps;
+            double de, dq;
+            rates(e, q, z_start, de, dq);
+            double e_half = e + 0.5 * h * de, q_half = q + 0.5 * h * dq;
+            rates(e_half, q_half, z_mid, de, dq);
+            e += h * de;
+            q += h * dq;
+            w += (pair(e) - w) * follow;
+        }
+        z_before = z_after;
+        out.e.value[n] = e;
+        out.w.value[n] = w;
+    }
+    return out;
+}
+
 Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
 {
     grid_ = grid_for(params_, largest_step);
@@ -49,12 +123,13 @@ Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
     const Spectrum& ch = long_mode ? params_.rx_ch_long : params_.rx_ch_short;
     const Spectrum& out = long_mode ? params_.rx_out_long : params_.rx_out_short;
     const std::string suffix = long_mode ? "_long" : "_short";
-    buffer_tanh_ = long_mode ? params_.rx_out_tanh_long : params_.rx_out_tanh_short;
+    loop_ = long_mode ? params_.rx_loop_long : params_.rx_loop_short;
 
     // channel and termination
     Spectrum pad = pad_transfer(params_, channel == Channel::Long ? params_.channel_long : params_.channel_short);
 
-    // Cherry-Hooper stages, then the buffer as the ratio of the two responses
+    // Cherry-Hooper stages; the buffer's measured response sets only the latency, because
+    // the buffer itself runs as its loop
     Spectrum stages = normalised(with_dc(ch), "rx_ch" + suffix);
     double floor = 1e-9 * std::abs(with_dc(ch).front());
     Spectrum ratio(ch.size());
@@ -71,7 +146,6 @@ Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
     const double edge = params_.dram_edge_s;
     pad_edge_ = edge_response(pad, grid_, edge);
     first_edge_ = edge_response(first, grid_, edge);
-    buffer_ = std::make_unique<Taps>(buffer, grid_);
 
     Trace linear = edge_response(whole, grid_, edge);
     pad_delay_ = crossing_time(pad_edge_, 0.5 * pad_edge_.value.back());
@@ -122,10 +196,8 @@ Trace Path::pad(const std::vector<Transition>& edges, double from, double to) co
 
 Trace Path::linear(const std::vector<Transition>& edges, double from, double to) const
 {
-    const double h = step();
-    size_t count = static_cast<size_t>(std::ceil((to - from) / h)) + 1;
-    size_t longer = static_cast<size_t>(buffer_->last() - buffer_->first());
-    return superpose(first_edge_, edges, 0.0, from - static_cast<double>(buffer_->last()) * h, count + longer);
+    size_t count = static_cast<size_t>(std::ceil((to - from) / step())) + 1;
+    return superpose(first_edge_, edges, 0.0, from, count);
 }
 
 Trace Path::stages(const Trace& linear, double bias) const
@@ -136,21 +208,14 @@ Trace Path::stages(const Trace& linear, double bias) const
     return out;
 }
 
-Trace Path::limiter_input(const Trace& linear, double bias) const
+Trace Path::loop_input(const Trace& linear, double bias) const
 {
-    Trace out;
-    out.start = linear.start + static_cast<double>(buffer_->last()) * linear.step;
-    out.step = linear.step;
-    out.value = buffer_->convolve(stages(linear, bias).value);
-    return out;
+    return run_loop(params_, loop_, stages(linear, bias)).e;
 }
 
 Trace Path::receive(const Trace& linear, double bias) const
 {
-    Trace out = limiter_input(linear, bias);
-    for (double& v : out.value)
-        v = buffer_tanh_(v);
-    return out;
+    return run_loop(params_, loop_, stages(linear, bias)).w;
 }
 
 Trace Path::output(const std::vector<Transition>& edges, double bias, double from, double to) const

@@ -20,6 +20,22 @@ struct Transition {
 std::vector<Transition> transitions(const std::vector<int>& levels, double ui, double swing,
                                     double rise_shift = 0.0, double fall_shift = 0.0);
 
+// The receiver's buffer loop, with u = chp - chn, z = s3p - s3n, e = x3p - x3n, w = outp - outn,
+// m the feedback network's middle node and q its switched capacitor, every voltage
+// differential and every time constant relative to the feedback network's resistance:
+//
+//   z = Z(u)
+//   tau_x de/dt = a z + (m - e) - gx e
+//   m = (e - w + q / rho) / (2 + 1 / rho), or (e - w) / 2 with the branch switched off
+//   tau_q dq/dt = (m - q) / rho
+//   tau_o dw/dt = F(e) - w
+//
+// It starts at its DC point for the first input value. Returns e and w on u's time axis.
+struct LoopRun {
+    Trace e, w;
+};
+LoopRun run_loop(const Params& params, const Loop& loop, const Trace& u);
+
 // one line from the DRAM through the channel to the pad, and the receiver behind it
 class Path {
 public:
@@ -27,7 +43,8 @@ public:
 
     const Params& params() const { return params_; }
     double step() const { return grid_.step(); }
-    const Tanh& output_tanh() const { return buffer_tanh_; }
+    // the buffer loop's pair and output node at DC, out = F(e)
+    const Tanh& loop_tanh() const { return params_.rx_loop_tanh; }
 
     double pad_delay() const { return pad_delay_; }
     double latency() const { return latency_; }
@@ -45,8 +62,8 @@ public:
     Trace linear(const std::vector<Transition>& edges, double from, double to) const;
     Trace receive(const Trace& linear, double bias) const;
 
-    // the buffer's signal ahead of its tanh, y in out = A tanh(g (y - offset) / A)
-    Trace limiter_input(const Trace& linear, double bias) const;
+    // the buffer loop's input node e, which the output follows through F
+    Trace loop_input(const Trace& linear, double bias) const;
 
     // the Cherry-Hooper output
     Trace stages(const Trace& linear, double bias) const;
@@ -60,10 +77,9 @@ private:
 
     Params params_;
     Grid grid_;
-    Tanh buffer_tanh_;
+    Loop loop_;
     Trace pad_edge_;
     Trace first_edge_;
-    std::unique_ptr<Taps> buffer_;
     double pad_delay_ = 0.0, latency_ = 0.0;
 };
 

@@ -2,9 +2,6 @@
 
 #include "params.hpp"
 
-#include <map>
-#include <memory>
-#include <mutex>
 #include <vector>
 
 namespace galena::model {
@@ -44,27 +41,5 @@ Spectrum normalised(const Spectrum& with_dc_first, const std::string& name);
 
 // response to a unit step at the DRAM source that ramps linearly over edge, centred on t = 0
 Trace edge_response(const Spectrum& transfer, const Grid& grid, double edge);
-
-// impulse response sampled on the grid step, truncated where its energy has died away;
-// tap k weights the input at (first + k) steps earlier
-class Taps {
-public:
-    Taps(const Spectrum& transfer, const Grid& grid);
-
-    long first() const { return first_; }
-    long last() const { return first_ + static_cast<long>(value_.size()) - 1; }
-    const std::vector<double>& reversed() const { return reversed_; }
-
-    // y[n] = sum_k tap[k] u[n + last - first - k], which is 'valid' linear convolution: the
-    // input runs last - first points longer than the output
-    std::vector<double> convolve(const std::vector<double>& input) const;
-
-private:
-    long first_ = 0;
-    std::vector<double> value_;
-    std::vector<double> reversed_;
-    mutable std::mutex lock_;
-    mutable std::map<size_t, std::shared_ptr<const Spectrum>> transforms_;
-};
 
 }

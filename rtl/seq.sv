@@ -56,6 +56,9 @@ module seq (
     localparam logic [5:0] VREF_DEFAULT = 6'd32, DQS_DEFAULT = 6'd32, DESKEW_DEFAULT = 6'd32;
     localparam logic [2:0] QUARTER_DEFAULT = 3'd3;
     localparam logic [3:0] SLIP_TRAINING = 4'd4;
+    // step 6 spaces its reads this many idle cycles apart, so that each burst follows an
+    // idle line and a gate of its own
+    localparam logic [2:0] ISOLATION_GAP = 3'd3;
     localparam logic [9:0] RESIDUAL_NONE = 10'h3ff;
 
     logic [3:0]  state /*verilator public_flat_rd*/;
@@ -74,6 +77,7 @@ module seq (
     logic        fine;
     logic [3:0]  settle;
     logic [4:0]  issued;
+    logic [2:0]  gap;
     logic [7:0]  timer;
     logic [23:0] step_timer;
 
@@ -390,7 +394,8 @@ module seq (
         for (int b = 0; b < 16; b++) begin
             vref_out[b * 6 +: 6] = (field == FIELD_VREF) ? code : vref[b];
             deskew_out[b * 6 +: 6] = (field == FIELD_DESKEW) ? code : deskew[b];
-            slip_out[b * 4 +: 4] = (field == FIELD_SLIP) ? code[3:0] : busy ? SLIP_TRAINING : slip[b];
+            slip_out[b * 4 +: 4] = (field == FIELD_SLIP) ? code[3:0]
+                                   : (busy && step != 3'd6) ? SLIP_TRAINING : slip[b];
             vref_kept[b * 6 +: 6] = vref[b];
             deskew_kept[b * 6 +: 6] = deskew[b];
             slip_kept[b * 4 +: 4] = slip[b];
@@ -418,7 +423,7 @@ module seq (
         end
     end
 
-    assign read = (state == S_ISSUE);
+    assign read = (state == S_ISSUE) && gap == '0;
     assign check_enable = (state == S_ISSUE) || (state == S_WAIT) || (state == S_CLOSE);
     assign check_clear = (state == S_SETTLE) && (settle == 4'd3);
     assign flush = check_clear;
@@ -476,6 +481,7 @@ module seq (
             fine <= 1'b0;
             settle <= '0;
             issued <= '0;
+            gap <= '0;
             timer <= '0;
             step_timer <= '0;
             for (int b = 0; b < 16; b++) begin
@@ -538,18 +544,24 @@ module seq (
                         settle <= settle + 4'd1;
                         if (settle == 4'd3) begin
                             issued <= '0;
+                            gap <= '0;
                             state <= S_ISSUE;
                         end
                     end else
                         settle <= '0;
 
-                S_ISSUE: begin
-                    issued <= issued + 5'd1;
-                    if (issued + 5'd1 >= dwell_reads) begin
-                        timer <= '0;
-                        state <= S_WAIT;
+                S_ISSUE:
+                    if (gap != '0)
+                        gap <= gap - 3'd1;
+                    else begin
+                        issued <= issued + 5'd1;
+                        gap <= (step == 3'd6) ? ISOLATION_GAP : 3'd0;
+                        if (issued + 5'd1 >= dwell_reads) begin
+                            gap <= '0;
+                            timer <= '0;
+                            state <= S_WAIT;
+                        end
                     end
-                end
 
                 // the dwell time-out
                 S_WAIT: begin
@@ -651,13 +663,34 @@ module seq (
                             begin_sweep(FIELD_SLIP, 6'd15, 3'd0, 6'd0);
                         end
 
-                        // word alignment on the calibration burst
+                        // word alignment on the calibration burst, then VREF once more on
+                        // isolated reads, whose first bits follow an idle line
+                        3'd5: begin
+                            calibrate <= 1'b0;
+                            if (any_both == '1) begin
+                                for (int b = 0; b < 16; b++)
+                                    slip[b] <= first_both[b][3:0];
+                                step <= 3'd6;
+                                step_timer <= '0;
+                                begin_sweep(FIELD_VREF, 6'd63, 3'd0, 6'd0);
+                            end else begin
+                                for (int b = 0; b < 16; b++)
+                                    if (any_both[b])
+                                        slip[b] <= first_both[b][3:0];
+                                flags[F_ALIGN_FAIL] <= 1'b1;
+                                state <= S_FINISH;
+                            end
+                        end
+
+                        // VREF re-centre on isolated reads at the final timing and slip
                         default: begin
                             for (int b = 0; b < 16; b++)
-                                if (any_both[b])
-                                    slip[b] <= first_both[b][3:0];
+                                if (length_both[b] != '0)
+                                    vref[b] <= vref_centre[b];
+                                else if (!any_both[b])
+                                    flags[F_RECENTRE_NOWIN] <= 1'b1;
                                 else
-                                    flags[F_ALIGN_FAIL] <= 1'b1;
+                                    unresolved[6] <= 1'b1;
                             state <= S_FINISH;
                         end
                     endcase

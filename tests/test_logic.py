@@ -130,11 +130,11 @@ def test_training_trace(logic_binary, tmp_path):
     assert dwells == list(range(len(dwells)))
     assert len(rows) == 16 * len(dwells)
     steps = [int(row["step"]) for row in rows]
-    assert steps == sorted(steps) and set(steps) == set(range(6))
+    assert steps == sorted(steps) and set(steps) == set(range(7))
     assert all(row["pass_even"] in "01" and row["pass_odd"] in "01" for row in rows)
     assert all(0 <= int(row["code"]) <= 63 for row in rows)
     fields = {int(row["step"]): row["field"] for row in rows}
-    assert fields == {0: "dqs_vref", 1: "vref", 2: "deskew", 3: "deskew", 4: "vref", 5: "slip"}
+    assert fields == {0: "dqs_vref", 1: "vref", 2: "deskew", 3: "deskew", 4: "vref", 5: "slip", 6: "vref"}
     # the last dwell's cycle is the training time in clocks, within a clock
     last = max(int(row["cycle"]) for row in rows)
     assert abs(float(figures["training_us"]) * 625 - last) < 200

@@ -122,6 +122,57 @@ def test_raw_reader_rejects_a_truncated_file(tmp_path):
         model_bench.read_raw(path)
 
 
+# buffer loop
+
+LOOP = {"long": (44e-12, 170e-12, 0.18, 12e-12), "short": (38e-12, 12e-12)}
+
+
+@pytest.mark.parametrize("mode", ["long", "short"])
+def test_loop_fit_recovers_known_time_constants(mode):
+    freq = 25e6 * np.arange(1, 801)
+    e, w = model_bench.loop_response(mode, LOOP[mode], 5.9, 0.26, 0.41, 6.2, freq)
+    constants, rms = model_bench.fit_loop(mode, freq, e, w, 5.9, 0.26, 0.41, 6.2)
+    assert rms < 1e-4
+    assert constants == pytest.approx(LOOP[mode], rel=1e-3)
+
+
+def test_loop_response_at_dc_is_the_static_balance():
+    # (e + w) / 2 = a z - gx e with w = F' e and z = Z' u, for u = 1
+    e, w = model_bench.loop_response("long", LOOP["long"], 5.9, 0.26, 0.41, 6.2, [1.0])
+    expected_e = 5.9 * 0.41 / ((1 + 6.2) / 2 + 0.26)
+    assert e[0].real == pytest.approx(expected_e, rel=1e-6)
+    assert w[0].real == pytest.approx(6.2 * expected_e, rel=1e-6)
+
+
+def test_long_mode_loop_peaks_and_short_mode_does_not():
+    freq = np.array([0.1e9, 5e9])
+    for mode, rising in (("long", True), ("short", False)):
+        _, w = model_bench.loop_response(mode, LOOP[mode], 5.9, 0.26, 0.41, 6.2, freq)
+        assert (abs(w[1]) > 1.5 * abs(w[0])) == rising
+
+
+def test_loop_statics_recover_a_and_gx():
+    u = np.linspace(-0.3, 0.3, 61)
+    z = 0.09 * np.tanh(0.41 * u / 0.09)
+    e = np.linspace(-0.15, 0.15, 61)
+    w = 0.41 * np.tanh(6.2 * e / 0.41)
+    # the loop input that balances a = 5.9, gx = 0.26 at each point, with z from u
+    sweep = {"v(xrx.chp)": u, "v(xrx.chn)": 0 * u, "v(xrx.s3p)": ((e + w) / 2 + 0.26 * e) / 5.9,
+             "v(xrx.s3n)": 0 * u, "v(xrx.x3p)": e, "v(xrx.x3n)": 0 * u, "v(outp)": w, "v(outn)": 0 * u}
+    values = model_bench.buffer_statics(sweep)
+    assert values["rx_loop_dc"] == pytest.approx((5.9, 0.26), rel=1e-6)
+    assert values["rx_loop_tanh"][:2] == pytest.approx((0.41, 6.2), rel=1e-3)
+
+
+def test_loop_statics_refuse_an_inverted_loop():
+    e = np.linspace(-0.15, 0.15, 61)
+    w = 0.41 * np.tanh(6.2 * e / 0.41)
+    sweep = {"v(xrx.chp)": e, "v(xrx.chn)": 0 * e, "v(xrx.s3p)": -((e + w) / 2 + 0.26 * e) / 5.9,
+             "v(xrx.s3n)": 0 * e, "v(xrx.x3p)": e, "v(xrx.x3n)": 0 * e, "v(outp)": w, "v(outn)": 0 * e}
+    with pytest.raises(BenchError, match="buffer loop"):
+        model_bench.buffer_statics(sweep)
+
+
 # parameter file
 
 def sample_values(points=4):
@@ -132,8 +183,10 @@ def sample_values(points=4):
         "freq_hz": 25e6 * np.arange(1, points + 1),
         "pad_z": response, "rx_ch_long": response, "rx_ch_short": response,
         "rx_out_long": response, "rx_out_short": response,
-        "rx_ch_tanh": (0.25, 2.8, -0.003), "rx_out_tanh_long": (0.42, 2.6, 0.0004),
-        "rx_out_tanh_short": (0.42, 2.6, 0.0004), "rx_noise_v": 0.01,
+        "rx_ch_tanh": (0.25, 2.8, -0.003), "rx_tas_tanh": (0.09, 0.41, 0.0),
+        "rx_loop_dc": (5.9, 0.26), "rx_loop_tanh": (0.41, 6.2, 0.0),
+        "rx_loop_long": (44e-12, 170e-12, 0.18, 12e-12), "rx_loop_short": (38e-12, 12e-12),
+        "rx_noise_v": 0.01,
         "sampler_offset_v": 1e-5, "sampler_delay_s": -2e-12, "sampler_aperture_s": 6e-12,
         "quarter_s": 1e-11 * np.arange(8), "deskew_code": [0, 16, 32, 48, 63],
         "deskew_s": [5e-11, 6e-11, 7e-11, 8e-11, 9e-11],

@@ -52,6 +52,12 @@ def realistic(df=25e6, points=4000):
     values["rx_ch_short"] = poles(freq, 1.5, 25e9, 40e9)
     values["rx_out_long"] = values["rx_ch_long"] * peaking(freq, 3.0, 1.8e9, 7e9, 14e9)
     values["rx_out_short"] = values["rx_ch_short"] * poles(freq, 3.0, 12e9, 30e9)
+    # a buffer loop as the model bench fits it from the receiver at ss
+    values["rx_tas_tanh"] = [0.0899, 0.4146, 0.0]
+    values["rx_loop_dc"] = [5.87, 0.256]
+    values["rx_loop_tanh"] = [0.4068, 6.234, 0.0]
+    values["rx_loop_long"] = [44.2e-12, 170e-12, 0.177, 12.5e-12]
+    values["rx_loop_short"] = [37.6e-12, 11.6e-12]
     return values
 
 
@@ -78,8 +84,12 @@ def base(freq):
         "freq_hz": freq,
         "pad_z": 40 / (1 + 1j * 2 * np.pi * freq * 40 * 200e-15),
         "rx_ch_tanh": [0.4, 1.5, 0.0],
-        "rx_out_tanh_long": [0.45, 3.0, 0.0],
-        "rx_out_tanh_short": [0.45, 3.0, 0.0],
+        "rx_tas_tanh": [0.1, 0.5, 0.0],
+        "rx_loop_dc": [6.0, 0.25],
+        "rx_loop_tanh": [0.45, 6.0, 0.0],
+        # a loop that settles within a few ps, so a flat receiver holds its DC levels mid-UI
+        "rx_loop_long": [1e-12, 1e-12, 1.0, 1e-12],
+        "rx_loop_short": [1e-12, 1e-12],
         "rx_noise_v": 2e-3,
         "sampler_offset_v": 0.0,
         "sampler_delay_s": 10e-12,
@@ -218,6 +228,12 @@ def replace(name, new):
     (replace("freq_hz", "freq_hz " + " ".join(f"{k * 1e9:g}" for k in [1, 2, 3, 5] + list(range(5, 101)))),
      ["freq_hz", "linear"]),
     (replace("rx_ch_tanh", "rx_ch_tanh 0 1.5 0"), ["rx_ch_tanh", "positive"]),
+    (replace("rx_loop_tanh", "rx_loop_tanh 0.45 -6 0"), ["rx_loop_tanh", "positive"]),
+    (replace("rx_loop_dc", "rx_loop_dc -6 0.25"), ["rx_loop_dc", "positive"]),
+    (replace("rx_loop_dc", "rx_loop_dc 6 -0.25"), ["rx_loop_dc", "gx"]),
+    (replace("rx_loop_long", "rx_loop_long 1e-12 1e-12 0 1e-12"), ["rx_loop_long", "positive"]),
+    (replace("rx_loop_short", "rx_loop_short 1e-12 1e-12 1e-12"), ["rx_loop_short", "expected 2"]),
+    (replace("rx_loop_short", "rx_loop_short 0 1e-12"), ["rx_loop_short", "positive"]),
 ])
 def test_bad_file_fails(model, tmp_path, change, words):
     expect_failure(model("pulse", "--params", garble(tmp_path, change), "--channel", "long"), *words)
@@ -255,3 +271,8 @@ def test_negative_receiver_gain_fails(model, tmp_path):
 def test_bad_options_fail(model, arguments, words):
     expect_failure(model("pulse", "--params", CASES / "flat.params", *arguments), *words)
 
+
+if __name__ == "__main__":
+    (CASES / "flat.params").write_text(text(flat(), "# written by tests/test_model_params.py (flat): a 2 ohm channel "
+                                                    "into a 40 ohm pad and a flat receiver, for the model tests; "
+                                                    "do not edit"))

@@ -13,11 +13,35 @@ MIDDLE = HIGH / 2
 WIRE = [0] * 10 + reference(127) + [0] * 12
 
 
-def level(v, first, second):
-    amplitude, gain, offset = first
-    stages = amplitude * math.tanh(gain * (v - offset) / amplitude)
-    amplitude, gain, offset = second
-    return amplitude * math.tanh(gain * (stages - offset) / amplitude)
+CH = [0.4, 1.5, 0.0]
+TAS = [0.1, 0.5, 0.0]
+LOOP_DC = [6.0, 0.25]
+PAIR = [0.45, 6.0, 0.0]
+
+
+def tanh_fit(x, parameters):
+    amplitude, gain, offset = parameters
+    return amplitude * math.tanh(gain * (x - offset) / amplitude)
+
+
+def loop_point(v, ch=CH, tas=TAS, loop_dc=LOOP_DC, pair=PAIR):
+    """The buffer loop's input node and output at DC for the pad-referred input v:
+    (e + F(e)) / 2 + gx e = a Z(u), solved by bisection."""
+    a, gx = loop_dc
+    z = tanh_fit(tanh_fit(v, ch), tas)
+    low, high = -10.0, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if (middle + tanh_fit(middle, pair)) / 2 + gx * middle < a * z:
+            low = middle
+        else:
+            high = middle
+    e = (low + high) / 2
+    return e, tanh_fit(e, pair)
+
+
+def level(v, **stages):
+    return loop_point(v, **stages)[1]
 
 
 def eye(model, path, vref_code=30, mode="long", channel="long", wire=WIRE, first_bit=10, csv=None):
@@ -37,22 +61,23 @@ def centred(**changes):
     return values
 
 
-@pytest.mark.parametrize("first, second", [
-    ([0.4, 1.5, 0.0], [0.45, 3.0, 0.0]),
-    ([0.4, 1.5, 0.01], [0.45, 3.0, -0.02]),
-    ([0.2, 2.5, -0.03], [0.3, 1.2, 0.05]),
+@pytest.mark.parametrize("stages", [
+    {},
+    {"ch": [0.4, 1.5, 0.01], "pair": [0.45, 6.0, -0.02]},
+    {"ch": [0.2, 2.5, -0.03], "tas": [0.15, 0.3, 0.01], "loop_dc": [3.0, 0.0], "pair": [0.3, 9.0, 0.05]},
 ])
-def test_flat_receiver_gives_its_tanh_levels(model, tmp_path, first, second):
-    path = write(tmp_path / "rx.params", centred(rx_ch_tanh=first, rx_out_tanh_long=second))
+def test_flat_receiver_gives_its_loop_levels(model, tmp_path, stages):
+    names = {"ch": "rx_ch_tanh", "tas": "rx_tas_tanh", "loop_dc": "rx_loop_dc", "pair": "rx_loop_tanh"}
+    path = write(tmp_path / "rx.params", centred(**{names[key]: value for key, value in stages.items()}))
     csv = tmp_path / "out.csv"
     figures = eye(model, path, csv=csv)
     rows = np.loadtxt(csv, delimiter=",", skiprows=1)
     assert np.allclose(rows[:, 1], -rows[:, 2])
     difference = rows[:, 1] - rows[:, 2]
-    one = level(HIGH - MIDDLE, first, second)
-    zero = level(-MIDDLE, first, second)
-    # a flat path has no delay, so bit k is settled at the middle of UI k but for the
-    # ringing of the 100 GHz band, which is below 0.5 mV there
+    one = level(HIGH - MIDDLE, **stages)
+    zero = level(-MIDDLE, **stages)
+    # a flat path has no delay and the loop settles in a few ps, so bit k is settled at the
+    # middle of UI k but for the ringing of the 100 GHz band, which is below 0.5 mV there
     for k in range(10, 137):
         value = np.interp((k + 0.5) * UI, rows[:, 0], difference)
         assert value == pytest.approx(one if WIRE[k] else zero, abs=5e-4)
@@ -60,44 +85,56 @@ def test_flat_receiver_gives_its_tanh_levels(model, tmp_path, first, second):
 
 
 def test_vref_is_taken_from_the_dac_at_the_code(model, tmp_path):
-    first, second = [0.4, 1.5, 0.0], [0.45, 3.0, 0.0]
     path = write(tmp_path / "rx.params", centred())
     for code in (5, 30, 50):
         vref = MIDDLE if code == 30 else 0.04 + 0.0027 * code
-        expected = level(HIGH - vref, first, second) - level(-vref, first, second)
+        expected = level(HIGH - vref) - level(-vref)
         assert eye(model, path, vref_code=code)["eye_height_mv"] == pytest.approx(expected * 1e3, abs=0.2)
 
 
-@pytest.mark.parametrize("long_amplitude, short_amplitude", [(0.45, 0.3), (0.3, 0.45)])
-def test_mode_picks_its_buffer(model, tmp_path, long_amplitude, short_amplitude):
-    path = write(tmp_path / "rx.params", centred(rx_out_tanh_long=[long_amplitude, 3.0, 0.0],
-                                                  rx_out_tanh_short=[short_amplitude, 3.0, 0.0]))
-    for mode, amplitude in (("long", long_amplitude), ("short", short_amplitude)):
-        second = [amplitude, 3.0, 0.0]
-        expected = level(HIGH - MIDDLE, [0.4, 1.5, 0.0], second) - level(-MIDDLE, [0.4, 1.5, 0.0], second)
-        assert eye(model, path, mode=mode)["eye_height_mv"] == pytest.approx(expected * 1e3, abs=0.2)
+@pytest.mark.parametrize("slow", ["long", "short"])
+def test_mode_picks_its_loop(model, tmp_path, slow):
+    # an output node of 800 ps closes the eye of its own mode only
+    values = centred()
+    values[f"rx_loop_{slow}"] = [1e-12, 1e-12, 1.0, 800e-12] if slow == "long" else [1e-12, 800e-12]
+    path = write(tmp_path / "rx.params", values)
+    expected = level(HIGH - MIDDLE) - level(-MIDDLE)
+    for mode in ("long", "short"):
+        height = eye(model, path, mode=mode)["eye_height_mv"]
+        if mode == slow:
+            assert height < 0.5 * expected * 1e3
+        else:
+            assert height == pytest.approx(expected * 1e3, abs=0.2)
 
 
 def test_first_stage_gain_is_the_tanh_not_the_response(model, tmp_path):
-    # the responses are normalised to DC, so their own gain must not scale the output
+    # the responses are normalised to DC, and the buffer's own measured response sets only
+    # the latency, so neither gain may scale the output
     values = centred()
     for name in ("rx_ch_long", "rx_out_long"):
         values[name] = 10 * values[name]
     path = write(tmp_path / "rx.params", values)
-    first, second = [0.4, 1.5, 0.0], [0.45, 3.0, 0.0]
-    expected = level(HIGH - MIDDLE, first, second) - level(-MIDDLE, first, second)
+    expected = level(HIGH - MIDDLE) - level(-MIDDLE)
     assert eye(model, path)["eye_height_mv"] == pytest.approx(expected * 1e3, abs=0.2)
 
 
-def test_buffer_response_filters_after_the_first_tanh(model, tmp_path):
-    # a slow buffer closes the eye, a slow Cherry-Hooper response with the same buffer does
-    # as well; with both flat the eye is open to its tanh levels
-    freq = flat()["freq_hz"]
-    slow = 1 / (1 + 1j * freq / 1.5e9)
+@pytest.mark.parametrize("tau_o", [10e-12, 20e-12, 40e-12])
+def test_output_node_follows_the_pair_with_its_time_constant(model, tmp_path, tau_o):
+    # tau_o dw/dt = F(e) - w, read back from the trace's loop input and output
     values = centred()
-    values["rx_out_long"] = values["rx_ch_long"] * 3 * slow
-    slow_buffer = eye(model, write(tmp_path / "buffer.params", values))
-    assert slow_buffer["eye_height_mv"] < 500
+    values["rx_loop_long"] = [1e-12, 1e-12, 1.0, tau_o]
+    path = write(tmp_path / "rx.params", values)
+    csv = tmp_path / "trace.csv"
+    result = model("trace", "--params", path, "--channel", "long", "--mode", "long", "--vref-code", 30,
+                   "--bits", "".join(map(str, WIRE)), "--csv", csv)
+    assert result.status == 0, result.stderr
+    rows = np.loadtxt(csv, delimiter=",", skiprows=1)
+    time, e, out = rows[:, 0], rows[:, 3], rows[:, 4]
+    slope = np.gradient(out, time)
+    target = np.array([tanh_fit(value, PAIR) for value in e])
+    moving = np.abs(target - out) > 0.05
+    assert moving.sum() > 100
+    assert np.median(tau_o * slope[moving] / (target - out)[moving]) == pytest.approx(1.0, abs=0.03)
 
 
 def test_long_mode_opens_the_long_channel(model, tmp_path):
@@ -167,15 +204,15 @@ def test_bathtub_from_jitter_alone(model, tmp_path, rj_ps):
     assert values["rj_ps"] == rj_ps
 
 
-def limiter_level(v):
-    # the buffer's signal ahead of its tanh: the flat buffer passes the first tanh's output
-    return 0.4 * math.tanh(1.5 * v / 0.4)
+def loop_input(v):
+    # the loop's input node, which the statistical eye reads with the noise referred to it
+    return loop_point(v)[0]
 
 
 @pytest.mark.parametrize("sigmas", [6.0, 7.5])
-def test_noise_is_referred_to_the_buffer_tanh(model, tmp_path, sigmas):
-    # the output noise over the buffer's small-signal gain (3) against the level ahead of it
-    noise = 3 * limiter_level(MIDDLE) / sigmas
+def test_noise_is_referred_to_the_loop_input(model, tmp_path, sigmas):
+    # the output noise over the pair's small-signal gain (6) against the loop input's level
+    noise = 6 * loop_input(HIGH - MIDDLE) / sigmas
     path = write(tmp_path / "noise.params", centred(rx_noise_v=noise))
     values = figures(model, path)
     # the lowest BER is where the ringing of the 100 GHz band lifts the levels by about 1%
@@ -186,9 +223,9 @@ def test_noise_is_referred_to_the_buffer_tanh(model, tmp_path, sigmas):
 
 def test_output_noise_is_the_harsher_case(model, tmp_path):
     # noise of a 5.5th of the output level keeps the BER above 1e-12 at the output, while
-    # referred ahead of the buffer's tanh it leaves 7.7 sigma
-    one = level(HIGH - MIDDLE, [0.4, 1.5, 0.0], [0.45, 3.0, 0.0])
-    assert 3 * limiter_level(MIDDLE) / one * 5.5 == pytest.approx(7.7, abs=0.05)
+    # referred to the loop input it leaves over 7.03 sigma, the distance of 1e-12
+    one = level(HIGH - MIDDLE)
+    assert 6 * loop_input(HIGH - MIDDLE) / one * 5.5 > 7.2
     path = write(tmp_path / "noise.params", centred(rx_noise_v=one / 5.5))
     values = figures(model, path)
     assert values["margin_output_noise_ui"] == pytest.approx(-0.15, abs=1e-6)
@@ -196,14 +233,14 @@ def test_output_noise_is_the_harsher_case(model, tmp_path):
 
 
 def test_threshold_is_the_sampler_offset(model, tmp_path):
-    # a threshold half way to the one level, taken back through the buffer's tanh, leaves
-    # the nearer level 6 sigma away
-    one = level(HIGH - MIDDLE, [0.4, 1.5, 0.0], [0.45, 3.0, 0.0])
-    inner = limiter_level(MIDDLE)
+    # a threshold half way to the one level, taken back through the pair's tanh, leaves the
+    # nearer level 6 sigma away
+    one = level(HIGH - MIDDLE)
+    inner = loop_input(HIGH - MIDDLE)
     for sign in (1, -1):
         threshold = sign * one / 2
-        referred = 0.45 / 3 * math.atanh(threshold / 0.45)
-        noise = 3 * (inner - abs(referred)) / 6
+        referred = 0.45 / 6 * math.atanh(threshold / 0.45)
+        noise = 6 * (inner - abs(referred)) / 6
         path = write(tmp_path / "threshold.params", centred(rx_noise_v=noise, sampler_offset_v=threshold))
         expected = math.log10(0.5 * 0.5 * math.erfc(6 / math.sqrt(2)))
         assert expected - 0.2 < figures(model, path)["lowest_ber_log10"] < expected + 0.01
@@ -225,9 +262,9 @@ def test_negative_jitter_fails(model):
 
 
 def test_closed_eye_still_gives_every_figure(model, tmp_path):
-    # a 200 MHz buffer in long mode closes the long-mode eyes and leaves the short mode open
+    # an 800 ps output node in long mode closes the long-mode eyes and leaves the short mode open
     values = centred()
-    values["rx_out_long"] = values["rx_ch_long"] * 3 / (1 + 1j * values["freq_hz"] / 0.2e9)
+    values["rx_loop_long"] = [1e-12, 1e-12, 1.0, 800e-12]
     result = figures(model, write(tmp_path / "closed.params", values))
     assert result["height_long_mv"] < 0 and result["width_long_ui"] == 0
     assert result["height_long_shortmode_mv"] > 700

@@ -39,6 +39,7 @@ Bench::Bench(const Scenario& scenario)
     : scenario_(scenario), top_(std::make_unique<Vgalena_logic>()),
       link_(std::make_unique<model::Link>(scenario.parameters, scenario.channel, scenario.mode))
 {
+    flight_ps_ = link_->strobe_latency() * 1e12;
     auto seeded = seeded_impairments(impairment_seed);
     for (int b = 0; b < 16; ++b) {
         impairments[b].dq_skew_s = seeded[b].skew_ps * 1e-12 + scenario.dq_skew_s;
@@ -205,11 +206,18 @@ void Bench::run_until(double end_ps)
     }
 }
 
+// bit 0 leaves the DRAM this long after the clock edge, ahead of gate_lead_ps by the strobe's
+// flight through the channel and its receiver
+double Bench::data_after_edge_ps() const
+{
+    return gate_lead_ps - flight_ps_;
+}
+
 // the DRAM takes the command on this edge
 void Bench::command(bool calibrate)
 {
     Read read;
-    read.bit0_ps = now_ps_ + dram_latency * clock_ps + data_after_edge_ps;
+    read.bit0_ps = now_ps_ + dram_latency * clock_ps + data_after_edge_ps();
     read.calibrate = calibrate;
 
     // after an idle spell the DRAM starts its pattern again, so every dwell of a sweep
@@ -256,8 +264,8 @@ double Bench::predicted_close(double open_ps) const
     }
     if (last < 0.0)
         return open_ps + 2 * clock_ps;
-    // gate_en falls two clocks after it rose, and it rose 4 UI before bit 0
-    return last + 2 * clock_ps - data_after_edge_ps;
+    // gate_en falls two clocks after it rose
+    return last + 2 * clock_ps - data_after_edge_ps();
 }
 
 std::vector<const Bench::Read*> Bench::period_reads(double close_ps) const

@@ -95,6 +95,8 @@ private:
     Scenario scenario_;
     std::unique_ptr<Vgalena_logic> top_;
     std::unique_ptr<model::Link> link_;
+    double flight_ps_ = 0.0;
+    double data_after_edge_ps() const;
     double now_ps_ = 0.0;
     long cycle_count_ = 0;
     bool gate_ = false;

@@ -9,6 +9,8 @@ LOGIC_VERILATOR_FLAGS := --cc --exe --build -j 2 -O3 --no-timing --top-module ga
 
 build/bin/galena-logic: $(LOGIC_RTL) $(LOGIC_SOURCES) $(LOGIC_HEADERS) $(LOGIC_MODEL)
 	@mkdir -p build/logic/verilated build/bin
+	@# verilator's own make does not see the model library, so its old link would be kept
+	rm -f build/logic/verilated/galena-logic
 	verilator $(LOGIC_VERILATOR_FLAGS) --Mdir build/logic/verilated -o galena-logic \
 		-CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model -I$(CURDIR)/bench/logic" \
 		-LDFLAGS "$(abspath $(LOGIC_MODEL))" \

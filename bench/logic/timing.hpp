@@ -10,7 +10,10 @@ namespace galena::logic {
 constexpr double ui_ps = 100.0;
 constexpr double clock_ps = 1600.0;
 constexpr int dram_latency = 12;        // controller clocks from a read command to its data
-constexpr double data_after_edge_ps = 400.0;   // bit 0 after the clock edge, so the gate opens 4 UI ahead
+// bit 0's strobe edge reaches the strobe gate this long after the clock edge that raises
+// gate_en, so the gate opens half a UI into the low phase before the third toggling cycle,
+// where a trained read latency would put it
+constexpr double gate_lead_ps = 450.0;
 constexpr int preamble_toggles = 4;            // toggling strobe cycles of the read preamble
 constexpr double divider_delay_ps = 40.0;      // clk falling to div4, tt
 constexpr double slot_delay_ps = 50.0;         // sampler and slot latch, edge to q

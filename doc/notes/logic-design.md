@@ -42,7 +42,7 @@ The framing count is cleared by rearm from rl_gate. rearm rises half a clk_ctl c
 
 ### Bit slip
 
-A word is the sixteen positions that end slip positions before the newest one. With the gate opening four UIs ahead of bit 0, in the low phase before the third of the four toggling preamble cycles, the first rising strobe edge it passes is 4 UI before bit 0, so a strobe lag of L UI from a DQS edge to its sampler clock puts bit 0 at position 4 - floor(L) of the burst, and the slip for aligned data is floor(L). A lag of up to 4.5 UI keeps bit 0 on the first preamble edge. Slips 0 to 15 are all deliverable for isolated reads because the history holds 31 positions. During steps 0 to 4 the slip is held at 4, so every word of a read train but the first holds only data.
+A word is the sixteen positions that end slip positions before the newest one. With the gate opening four and a half UIs ahead of bit 0's strobe edge at the gate, in the low phase before the third of the four toggling preamble cycles, the first rising strobe edge it passes is 4 UI before bit 0, so a strobe lag of L UI from a DQS edge to its sampler clock puts bit 0 at position 4 - floor(L) of the burst, and the slip for aligned data is floor(L). A lag of up to 4.5 UI keeps bit 0 on the first preamble edge. Slips 0 to 15 are all deliverable for isolated reads because the history holds 31 positions. During steps 0 to 4 the slip is held at 4, so every word of a read train but the first holds only data. Step 6 runs at the slip that step 5 found.
 
 Word bit k comes from the even sampler when k + slip is even. The checkers split the phases by this rule, so their even and odd counts always belong to clk and clkb.
 
@@ -62,7 +62,7 @@ A dwell passes for a bit and phase when at least MIN_WORDS words were compared, 
 
 ## Training sequence
 
-One dwell is run at every sweep point. The sequencer waits for quiet, lets the codes settle for four cycles, flushes the FIFOs and clears the checkers, issues DWELL_READS reads back to back, and waits until every bit has all its words or DWELL_TIMEOUT cycles have passed. The DRAM starts its pattern again after an idle spell, so every dwell of a sweep carries the same bits.
+One dwell is run at every sweep point. The sequencer waits for quiet, lets the codes settle for four cycles, flushes the FIFOs and clears the checkers, issues DWELL_READS reads back to back (four cycles apart in step 6), and waits until every bit has all its words or DWELL_TIMEOUT cycles have passed. The DRAM starts its pattern again after an idle spell, so every dwell of a sweep carries the same bits.
 
 | Step | Swept | Sweep points | Kept | Flag when nothing passes |
 |---|---|---|---|---|
@@ -71,9 +71,12 @@ One dwell is run at every sweep point. The sequencer waits for quiet, lets the c
 | 2 per-bit deskew | deskew 0 to 63 at the quarter setting one below and one above, then two below and two above when an edge is still missing | 128 to 256 | each bit's centre of the common window of both phases | deskew_no_window, deskew_timeout when a dwell gets no word |
 | 3 duty trim | the DQS VREF at step 0's code and TRIM_STEP, 2 TRIM_STEP codes either side, then one code apart around the best; at each code the four deskew sweeps of step 2 per phase | 320 to 1920 | the code with the smallest even-odd difference of window centres, and the deskew centres found there | trim_no_window, trim_residual when the residual exceeds TRIM_LIMIT |
 | 4 VREF re-centre | each bit's VREF, 0 to 63, at its final timing | 64 | window centre | recentre_no_window |
-| 5 word alignment | each bit's slip, 0 to 15, on the calibration burst | 16 | the first slip at which every word matches | align_fail |
+| 5 word alignment | each bit's slip, 0 to 15, on the calibration burst | 16 | the first slip at which every word matches | align_fail, which ends training |
+| 6 isolated VREF re-centre | each bit's VREF, 0 to 63, at its final timing and slip, on reads four cycles apart | 64 | window centre | recentre_no_window |
 
-A window is a run of passing sweep points. A run that begins at the first point of its sweep or is still passing at the last is unresolved, and no centre is taken from it. A step whose window is unresolved keeps its default (VREF 32, DQS VREF 32, quarter setting 3, deskew 32, slip 0) and sets its bit in UNRESOLVED, which is not a failure. A step in which nothing passes keeps its default and sets its no-window flag. Training continues after a no-window flag, so a VREF out of range ends with the no-window flags of steps 1, 2 and 4 set. A step-2 dwell in which some bit receives no word sets deskew_timeout and ends training at once, so a missing strobe ends there.
+Steps 0 to 4 read trains, so every burst but the first follows data. A burst after an idle line starts from the termination's low level, and on the long channel read in short mode its first bits sit lower than any bit of a train. The VREF that step 4 centres on trains then leaves isolated reads about 6 mV of margin on one side only. Step 6 reads every burst after an idle line of its own (its own gate period, with the found slip), so that the kept VREF is the centre of the window that isolated reads leave. The DRAM's pattern carries on across reads that close, so the checkers see one PRBS stream.
+
+A window is a run of passing sweep points. A run that begins at the first point of its sweep or is still passing at the last is unresolved, and no centre is taken from it. A step whose window is unresolved keeps its default (VREF 32, DQS VREF 32, quarter setting 3, deskew 32, slip 0) and sets its bit in UNRESOLVED, which is not a failure. A step in which nothing passes keeps its default and sets its no-window flag. Training continues after a no-window flag, so a VREF out of range ends with the no-window flags of steps 1, 2 and 4 set (step 5 then fails to align and training ends there). A step-2 dwell in which some bit receives no word sets deskew_timeout and ends training at once, so a missing strobe ends there.
 
 ### Timing windows from several quarter settings
 
@@ -134,7 +137,7 @@ The calibration pattern has bit 0 and bit 15 set and sixteen distinct rotations,
 
 ## Verilator bench
 
-build/bin/galena-logic wraps the Verilated top in an event loop on a ps time axis. clk_ctl has a period of 1600 ps. The bench DRAM takes a read command on the clock edge after it is driven and sends bit 0 twelve clocks and 400 ps later, so with READ_LATENCY 12 the gate opens 4 UI before bit 0 and closes 2800 ps after it. A read is a static low, a two-cycle preamble with edges 4, 3, 2 and 1 UI before bit 0, sixteen bits with DQS edge-aligned, and one postamble cycle. Reads up to two clocks apart keep DQS toggling through the gap. Each bit carries its own PRBS7 stream, which starts again after 20 idle clocks.
+build/bin/galena-logic wraps the Verilated top in an event loop on a ps time axis. clk_ctl has a period of 1600 ps. The bench DRAM takes a read command on the clock edge after it is driven and sends bit 0 twelve clocks later, timed so that bit 0's strobe edge reaches the strobe gate 450 ps after the clock edge that raises gate_en. With READ_LATENCY 12 the gate therefore opens half a UI into the low phase before the third toggling preamble cycle as the gate sees it. The bench takes the strobe's flight (the model's DQS latency, DRAM edge to the 50% point of the receiver output's edge response, about 4 UI) off the DRAM's launch, which stands for a read latency set to the round trip. The logic has no read-gate training, so in a system the round trip must be known to within about half a UI. A read is a static low, four toggling preamble cycles with rising edges 8, 6, 4 and 2 UI before bit 0, sixteen bits with DQS edge-aligned, and one postamble cycle. Reads up to two clocks apart keep DQS toggling through the gap. Each bit carries its own PRBS7 stream, which starts again after 20 idle clocks.
 
 At every gate period the bench builds one Burst for each bit from the DRAM's wire sequences and the gate times, and passes it to galena::model::Link::read with that bit's codes (from the logic's code outputs) and its Impairment. One Link per channel and mode serves all sixteen bits. Bit 0 is the model's own lane and carries no impairment. Bits 1 to 15 carry skews drawn uniformly from -10 to 10 ps and offsets from -5 to 5 mV (splitmix64, seed 0x5eed0016). The gated sampler edges and decisions go through the demux slot rule: a slot is written 50 ps after its sampling edge, div4 moves 40 ps after the falling edge of clk, and the divider is reset 20 ps after the gate closes. The demux outputs are applied in time order and the model is evaluated at every div4 edge.
 

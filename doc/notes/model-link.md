@@ -24,10 +24,24 @@ The receiver is followed in circuit order. VREF and the offset are DC terms and 
 | input | v = pad + dq_offset - dac_v[code] |
 | Cherry-Hooper response | x = v filtered by G1 = rx_ch / rx_ch(0) |
 | Cherry-Hooper limiting | u = A1 tanh(g1 (x - offset1) / A1), from rx_ch_tanh |
-| buffer response | y = u filtered by G2 = (rx_out / rx_ch) / (rx_out(0) / rx_ch(0)) |
-| buffer limiting | out = A2 tanh(g2 (y - offset2) / A2), from rx_out_tanh_long or _short |
+| buffer transadmittance | z = Z(u), from rx_tas_tanh |
+| buffer loop | e, m, q and out from the loop equations below |
 
-The channel and G1 are applied together to each edge response, so the first tanh sees a sum of edge responses and needs no convolution. G2 acts on the output of a nonlinearity, so it is applied as a convolution with its impulse response, sampled on the model's step. Where |rx_ch| falls below 1e-9 of its DC value the buffer response is set to zero. The taps are truncated where less than 1e-7 of their energy lies outside either end. Both responses must have a positive DC value. The mode selects rx_ch, rx_out and the buffer's tanh, for the DQ and DQS receivers alike.
+The channel and G1 are applied together to each edge response, so the first tanh sees a sum of edge responses and needs no convolution. Both responses must have a positive DC value.
+
+The buffer is a transadmittance stage feeding a transimpedance loop whose pair limits inside its own feedback. While the output is limited the loop is open and its input node (x3 in the netlist) swings far from its balance point, so the next transition starts late and a lone bit after a run comes out small. A linear buffer response followed by a tanh misses this, so the buffer is modelled by its nodes. With z the transadmittance output (s3p - s3n), e the loop input (x3p - x3n), m the middle node of the feedback T network, q its switched capacitor and w = out, every voltage differential and every time constant relative to the T network's resistance,
+
+    tau_x de/dt = a z + (m - e) - gx e
+    m = (e - w + q / rho) / (2 + 1 / rho)        long mode
+    m = (e - w) / 2                              short mode
+    tau_q dq/dt = (m - q) / rho                  long mode
+    tau_o dw/dt = F(e) - w
+
+Z and F are tanh fits (rx_tas_tanh, rx_loop_tanh) of the long-mode DC sweep, over the span of the input that the pad reaches. At DC q = m, so (e + w) / 2 = a z - gx e, and a and gx (rx_loop_dc) are its least-squares fit over the same sweep. The time constants (rx_loop_long, rx_loop_short) are fitted to the AC runs' e / u and w / u up to 20 GHz, both weighted alike, by damped Gauss-Newton on their logarithms. The mode selects its time constants, and the switched branch exists in long mode only.
+
+The loop starts at its DC point for the first input value and is integrated on the model's step, in substeps of at most 0.2 over its fastest rate, by the midpoint rule for e and q. With the fitted constants that is one substep of the 0.61 ps step at every corner, and four substeps of 0.15 ps changed the ss eye height by 0.04 mV. The output node is integrated exactly over each substep, because tau_o can be shorter than a substep. rx_out_long and rx_out_short still set the path's latency (below) and nothing else.
+
+The DQ receiver takes the lane's mode. The DQS receiver's mode pin is tied to long in the lane, so the model's strobe always runs in long mode. Unpeaked, a strobe after a long idle on the long channel toggles about a baseline that is still rising, and its first cycles carry a duty error of a quarter UI (see the logic notes).
 
 ## Strobe and samplers
 
@@ -62,9 +76,9 @@ with s_k = +1 for a one and -1 for a zero, and w_m Gaussian weights of the rando
 
     margin = bathtub width - sampler_aperture_s - 4 ps (duty error after trim) - 6 ps (deskew quantisation and training error)
 
-The noise is taken ahead of the buffer's tanh. rx_noise_v is a small-signal figure, and most of it is noise of the earlier stages amplified by the buffer, which the buffer stops amplifying where it limits. The sampler decides on the sign of out - V_th, and the tanh maps this one to one onto y - y_th, so the levels y_k are the buffer's signal ahead of its tanh and
+The noise is taken ahead of the loop's pair. rx_noise_v is a small-signal figure, and most of it is noise of the earlier stages amplified by the buffer, which the buffer stops amplifying where it limits. The sampler decides on the sign of out - V_th, and F maps both one to one back onto the pair's input, so the levels y_k are the output taken back through F (which keeps the output node's lag) and
 
-    y_th = offset2 + (A2 / g2) atanh(V_th / A2),   sigma = rx_noise_v / g2
+    y_k = offset_F + (A_F / g_F) atanh(out_k / A_F),   y_th = offset_F + (A_F / g_F) atanh(V_th / A_F),   sigma = rx_noise_v / g_F
 
 with V_th = sampler_offset_v. The same bathtub with the noise added at the output (levels out_k, threshold V_th, sigma = rx_noise_v) gives margin_output_noise_ui. It is the bound for noise that arises after the limiting, and it is printed beside margin_ui.
 
@@ -78,6 +92,7 @@ Every figure is printed as `name = number` on stdout, and messages go to stderr.
 |---|---|---|
 | figures | `--params FILE [--rj-ps 1.0] [--bathtub-csv OUT]` | height_long_mv, width_long_ui, vref_code_long, and the same for short (short channel, short mode), long_shortmode and short_longmode; bathtub_width_ui, margin_ui, margin_output_noise_ui, lowest_ber_log10, rj_ps, noise_mv, aperture_ps, duty_budget_ps, deskew_budget_ps |
 | eye | `--params FILE --channel long\|short --mode long\|short --vref-code N --bits WIRE --first-bit K [--count N] [--csv OUT]` | eye_height_mv, eye_width_ui |
+| trace | `--params FILE --channel --mode --vref-code N --bits WIRE --csv OUT` | points, latency_ps; the CSV holds time, pad, stages (u), loop_input (e) and out for the whole sequence |
 | pulse | `--params FILE --channel long\|short [--mode long\|short] [--csv OUT]` | pulse_peak_mv, pulse_peak_ps, pad_delay_ps, pad_high_mv, latency_ps (DRAM edge to the 50% point of the receiver output's linear edge response, long mode by default) |
 | read | `--params FILE --channel --mode --dq WIRE --dqs WIRE --gate-open S --gate-close S --dq-vref N --dqs-vref N --quarter Q --deskew D [--dq-skew S] [--dq-offset V] [--dqs-offset V] [--duty-error S]` | samples, then sampleK_time_ps, sampleK_rising, sampleK_bit |
 
@@ -88,7 +103,7 @@ The eye window of `eye` runs from wire bit K over N UIs, by default to the last 
 These are left out of the model, and each is a reason for it to differ from the transistor lane:
 
 - The neighbours of the DQ line are terminated and idle, so there is no crosstalk. The DQS line uses the DQ line's Z-parameters, not those of the single line.
-- The receiver's responses are small-signal, taken at the pad mean, and its large-signal behaviour is only the two tanh fits. Slewing and a bias that moves with the signal are not modelled.
+- The Cherry-Hooper stages are a small-signal response taken at the pad mean and a tanh. The buffer loop's time constants are small-signal too, fitted at its balance point, and its nonlinearity is only the two static tanh fits, so a capacitance or bias that moves with the signal is not modelled.
 - The bench DRAM's edges are ideal linear ramps with no jitter.
 - The strobe path from the DQS receiver output to clk is a fixed delay for each setting, with no dependence on the strobe's slope or pattern.
 
