@@ -401,7 +401,7 @@ ENTRIES = [
     ("rx_loop_long", 4), ("rx_loop_short", 2),
     ("rx_noise_v", 1),
     ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
-    ("quarter_s", 8), ("deskew_code", "M"), ("deskew_s", "M"),
+    ("quarter_s", 8), ("quarter_fall_s", 8), ("deskew_code", "M"), ("deskew_s", "M"), ("deskew_fall_s", "M"),
     ("dac_v", 64), ("pad_mean_v", 1),
 ]
 
@@ -888,8 +888,9 @@ def block_versions():
 
 # the thirteen settings of bench/strobe_delays.sp (q 0 to 7, then deskew codes 0, 16, 32, 48
 # and 63), in parts that run side by side, and the figures that each part measures
-STROBE_PARTS = [(0, 4, [f"tq{q}" for q in range(4)]), (4, 8, [f"tq{q}" for q in range(4, 8)]),
-                (8, 13, [f"td{code}" for code in (0, 16, 32, 48, 63)])]
+STROBE_PARTS = [(0, 4, [f"tq{edge}{q}" for edge in ("", "f") for q in range(4)]),
+                (4, 8, [f"tq{edge}{q}" for edge in ("", "f") for q in range(4, 8)]),
+                (8, 13, [f"td{edge}{code}" for edge in ("", "f") for code in (0, 16, 32, 48, 63)])]
 
 
 def strobe_delays(corner):
@@ -919,8 +920,10 @@ def strobe_delays(corner):
         raise BenchError("strobe delays do not span deskew codes 0 to 63")
     return {
         "quarter_s": [printed[f"tq{q}"] for q in range(8)],
+        "quarter_fall_s": [printed[f"tqf{q}"] for q in range(8)],
         "deskew_code": codes,
         "deskew_s": [printed[f"td{code}"] for code in codes],
+        "deskew_fall_s": [printed[f"tdf{code}"] for code in codes],
     }
 
 

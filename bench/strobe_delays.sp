@@ -90,6 +90,8 @@ set num_threads=1
 let problems = 0
 let tq = vector(8)
 let td = vector(5)
+let tqf = vector(8)
+let tdf = vector(5)
 
 * q over 0..7 at deskew code 0, then deskew codes 0, 16, 32, 48 and 63 at q = 0; a bench may
 * run a part of the settings by changing the two bounds
@@ -132,14 +134,22 @@ while setting < end_setting
 
   * the third input cycle, so that the chain has settled and clk is not yet one cycle behind
   meas tran delay trig v(difference) val=0 rise=3 targ v(clk) val=$&half rise=3 td=0.3n
+  let falling = -1
+  meas tran falling trig v(difference) val=0 fall=3 targ v(clk) val=$&half fall=3 td=0.3n
   if delay le 0
     let problems = problems + 1
     echo "no delay measured at q $&q, code $&code"
   end
+  if falling le 0
+    let problems = problems + 1
+    echo "no falling delay measured at q $&q, code $&code"
+  end
   if setting < 8
     let tq[q] = delay
+    let tqf[q] = falling
   else
     let td[setting - 8] = delay
+    let tdf[setting - 8] = falling
   end
   destroy all
   let setting = setting + 1
@@ -158,8 +168,23 @@ let td16 = td[1]
 let td32 = td[2]
 let td48 = td[3]
 let td63 = td[4]
+let tqf0 = tqf[0]
+let tqf1 = tqf[1]
+let tqf2 = tqf[2]
+let tqf3 = tqf[3]
+let tqf4 = tqf[4]
+let tqf5 = tqf[5]
+let tqf6 = tqf[6]
+let tqf7 = tqf[7]
+let tdf0 = tdf[0]
+let tdf16 = tdf[1]
+let tdf32 = tdf[2]
+let tdf48 = tdf[3]
+let tdf63 = tdf[4]
 print tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7
 print td0 td16 td32 td48 td63
+print tqf0 tqf1 tqf2 tqf3 tqf4 tqf5 tqf6 tqf7
+print tdf0 tdf16 tdf32 tdf48 tdf63
 print problems
 .endc
 .end

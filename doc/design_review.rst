@@ -337,3 +337,17 @@ plan, so each is kept here with its failing case like a review finding.
      - Training step 6 sweeps VREF again on reads four cycles apart, each behind an idle line,
        at the final timing and slip, and keeps that window's centre.
      - Logic cases, each training's margin check on isolated reads (model).
+   * - TL5
+     - Lane at ss with the codes trained on the buffer-loop model (DQS VREF 36): bit 0 of the
+       first burst read wrong. The first toggling preamble cycles after an idle line are short
+       (57, 75 and 83 ps high at the DQS receiver output), and the quarter and deskew lines
+       shorten a short high phase far more than a long one: the third pulse, which samples
+       bit 0 at a 4.45 UI lag, reached clk as 16 ps. The model's strobe path delayed both
+       edges alike, so the duty trim did not see the lines' loss.
+     - serious
+     - bench/strobe_delays.sp measures both edges, and the model gives falling crossings their
+       own quarter and deskew delays, so the trim settles lower (DQS VREF 33 at ss). The lines'
+       loss of short pulses and the receiver's slow recovery from idle are not changed and stand
+       in signoff/pending as strobe_first_pulse (strobe first pulse note).
+     - Lane at ss (transistors), prbs rows; the strobe path's nodes saved in a 5.6 ns rerun of
+       the lane deck at DQS VREF 36, 33 and 31.

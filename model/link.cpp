@@ -118,11 +118,12 @@ std::vector<Sample> Link::read(const Burst& burst, const Codes& codes, const Imp
             return zero_crossings(strobe);
         });
 
-    const double delay = p.strobe_delay(codes.quarter, codes.deskew);
+    const double rising_delay = p.strobe_delay(codes.quarter, codes.deskew, true);
+    const double falling_delay = p.strobe_delay(codes.quarter, codes.deskew, false);
     std::vector<Sample> samples;
     for (const Crossing& crossing : gate(*crossings, burst.gate_open_s, burst.gate_close_s)) {
         Sample sample;
-        sample.time_s = crossing.time + delay;
+        sample.time_s = crossing.time + (crossing.rising ? rising_delay : falling_delay);
         sample.rising = crossing.rising;
         double instant = sample.time_s + p.sampler_delay_s - impairment.dq_skew_s;
         double level = aperture_mean([&](double t) { return data->at(t); }, instant,

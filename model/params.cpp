@@ -35,8 +35,9 @@ const std::map<std::string, Count>& layout()
         {"rx_ch_tanh", Count::three}, {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
         {"rx_loop_tanh", Count::three}, {"rx_loop_long", Count::four}, {"rx_loop_short", Count::two},
         {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
-        {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"deskew_code", Count::codes},
-        {"deskew_s", Count::codes}, {"dac_v", Count::sixty_four}, {"pad_mean_v", Count::one},
+        {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"quarter_fall_s", Count::eight},
+        {"deskew_code", Count::codes}, {"deskew_s", Count::codes}, {"deskew_fall_s", Count::codes},
+        {"dac_v", Count::sixty_four}, {"pad_mean_v", Count::one},
     };
     return names;
 }
@@ -164,18 +165,20 @@ private:
 
 }
 
-double Params::strobe_delay(int quarter, int deskew) const
+double Params::strobe_delay(int quarter, int deskew, bool rising) const
 {
     if (quarter < 0 || quarter >= static_cast<int>(quarter_s.size()))
         throw std::invalid_argument("quarter-UI setting " + std::to_string(quarter) + " outside 0 to 7");
     if (deskew < 0 || deskew > 63)
         throw std::invalid_argument("deskew code " + std::to_string(deskew) + " outside 0 to 63");
+    const std::vector<double>& at_q = rising ? quarter_s : quarter_fall_s;
+    const std::vector<double>& line = rising ? deskew_s : deskew_fall_s;
     size_t k = 1;
     while (k + 1 < deskew_code.size() && deskew_code[k] < deskew)
         ++k;
     double share = (deskew - deskew_code[k - 1]) / (deskew_code[k] - deskew_code[k - 1]);
-    double at_code = deskew_s[k - 1] + share * (deskew_s[k] - deskew_s[k - 1]);
-    return quarter_s[quarter] + at_code - deskew_s.front();
+    double at_code = line[k - 1] + share * (line[k] - line[k - 1]);
+    return at_q[quarter] + at_code - line.front();
 }
 
 Params parse_params(const std::string& text, const std::string& source_name)
@@ -254,8 +257,10 @@ Params parse_params(const std::string& text, const std::string& source_name)
         reader.fail("sampler_aperture_s", "must lie between 0 and one UI");
 
     p.quarter_s = reader.numbers("quarter_s");
+    p.quarter_fall_s = reader.numbers("quarter_fall_s");
     p.deskew_code = reader.numbers("deskew_code");
     p.deskew_s = reader.numbers("deskew_s");
+    p.deskew_fall_s = reader.numbers("deskew_fall_s");
     if (p.deskew_code.size() < 2)
         reader.fail("deskew_code", "needs at least two codes");
     for (size_t k = 0; k < p.deskew_code.size(); ++k) {

@@ -34,9 +34,11 @@
 // | sampler_offset_v | 1 | sampler input-referred offset, nominal devices |
 // | sampler_delay_s | 1 | clk crossing at half supply to the effective sampling instant |
 // | sampler_aperture_s | 1 | width of the sampler's sensitivity window |
-// | quarter_s | 8 | DQS receiver output zero crossing to clk, q = 0 to 7, deskew code 0 |
+// | quarter_s | 8 | DQS receiver output rising zero crossing to clk rising, q = 0 to 7, deskew code 0 |
+// | quarter_fall_s | 8 | the same for the falling crossing and clk falling |
 // | deskew_code | M | codes of the deskew measurements, rising from 0 to 63 |
-// | deskew_s | M | strobe delay at those codes, q = 0 |
+// | deskew_s | M | rising strobe delay at those codes, q = 0 |
+// | deskew_fall_s | M | falling strobe delay at those codes, q = 0 |
 // | dac_v | 64 | VREF DAC level at each code |
 // | pad_mean_v | 1 | DQ pad mean level, DRAM driving, termination at code 8 |
 //
@@ -79,15 +81,16 @@ struct Params {
     Loop rx_loop_long, rx_loop_short;
     double rx_noise_v = 0;
     double sampler_offset_v = 0, sampler_delay_s = 0, sampler_aperture_s = 0;
-    std::vector<double> quarter_s;
-    std::vector<double> deskew_code, deskew_s;
+    std::vector<double> quarter_s, quarter_fall_s;
+    std::vector<double> deskew_code, deskew_s, deskew_fall_s;
     std::vector<double> dac_v;
     double pad_mean_v = 0;
 
     double df() const { return freq.front(); }
 
-    // strobe delay from the DQS receiver output to clk at (q, code)
-    double strobe_delay(int quarter, int deskew) const;
+    // strobe delay from the DQS receiver output's crossing to clk's edge of the same
+    // direction at (q, code)
+    double strobe_delay(int quarter, int deskew, bool rising = true) const;
 };
 
 Params read_params(const std::string& path);

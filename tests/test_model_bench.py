@@ -188,8 +188,9 @@ def sample_values(points=4):
         "rx_loop_long": (44e-12, 170e-12, 0.18, 12e-12), "rx_loop_short": (38e-12, 12e-12),
         "rx_noise_v": 0.01,
         "sampler_offset_v": 1e-5, "sampler_delay_s": -2e-12, "sampler_aperture_s": 6e-12,
-        "quarter_s": 1e-11 * np.arange(8), "deskew_code": [0, 16, 32, 48, 63],
-        "deskew_s": [5e-11, 6e-11, 7e-11, 8e-11, 9e-11],
+        "quarter_s": 1e-11 * np.arange(8), "quarter_fall_s": 1e-11 * np.arange(8) + 2e-12,
+        "deskew_code": [0, 16, 32, 48, 63],
+        "deskew_s": [5e-11, 6e-11, 7e-11, 8e-11, 9e-11], "deskew_fall_s": [5e-11, 6e-11, 7e-11, 8e-11, 9e-11],
         "dac_v": np.linspace(0.04, 0.21, 64), "pad_mean_v": 0.1217,
     }
     for kind in ("long", "short"):

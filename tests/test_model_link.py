@@ -19,6 +19,7 @@ def lane_values(**changes):
     values = flat()
     values["dac_v"] = [MIDDLE if code == 30 else 0.04 + 0.0027 * code for code in range(64)]
     values["quarter_s"] = [40e-12 + 25e-12 * q for q in range(8)]
+    values["quarter_fall_s"] = [40e-12 + 25e-12 * q for q in range(8)]
     values["sampler_delay_s"] = 10e-12
     # a buffer loop fast enough that its crossings lag by under 0.01 ps
     values["rx_loop_long"] = [0.05e-12, 0.05e-12, 1.0, 0.05e-12]
@@ -76,6 +77,20 @@ def test_deskew_is_interpolated_between_measured_codes(model, tmp_path, code, ad
                  lane_values(deskew_s=[5e-12, 15e-12, 35e-12, 45e-12, 75e-12]))
     samples = read(model, path, deskew=code)
     assert samples[0][0] == pytest.approx(840 + added, abs=0.05)
+
+
+@pytest.mark.parametrize("quarter_shift, deskew_shift", [(-8e-12, 0.0), (0.0, -8e-12), (5e-12, -2e-12)])
+def test_falling_edges_take_their_own_delays(model, tmp_path, quarter_shift, deskew_shift):
+    # a strobe path that shortens its high phase moves the falling clk edges alone
+    base = read(model, write(tmp_path / "even.params", lane_values()), deskew=40)
+    values = lane_values(quarter_fall_s=[40e-12 + 25e-12 * q + quarter_shift for q in range(8)],
+                         deskew_fall_s=[0.0, 17.6e-12, 35.2e-12 + deskew_shift, 52.8e-12 + deskew_shift,
+                                        69.3e-12 + deskew_shift])
+    moved = read(model, write(tmp_path / "short.params", values), deskew=40)
+    # code 40 lies half way from 32 to 48, both moved by deskew_shift, and code 0 is not moved
+    for before, after in zip(base, moved):
+        expected = 0.0 if before[1] else (quarter_shift + deskew_shift) * 1e12
+        assert after[0] - before[0] == pytest.approx(expected, abs=1e-4)
 
 
 def test_sampler_delay_moves_the_decision_not_the_clock(model, tmp_path):

@@ -95,8 +95,10 @@ def base(freq):
         "sampler_delay_s": 10e-12,
         "sampler_aperture_s": 5e-12,
         "quarter_s": [90e-12 + 25e-12 * q for q in range(8)],
+        "quarter_fall_s": [90e-12 + 25e-12 * q for q in range(8)],
         "deskew_code": [0, 16, 32, 48, 63],
         "deskew_s": [0.0, 17.6e-12, 35.2e-12, 52.8e-12, 69.3e-12],
+        "deskew_fall_s": [0.0, 17.6e-12, 35.2e-12, 52.8e-12, 69.3e-12],
         "dac_v": [0.04 + 0.0027 * code for code in range(64)],
         "pad_mean_v": 0.12,
     }

@@ -8,6 +8,6 @@ The first full training on the model (tt, long channel, long mode, library of 01
 
 Step 1 now reads every VREF code at each quarter setting in turn, in place of a whole VREF sweep for each quarter setting, so each code's waveforms are made once. It keeps a run tracker for every bit and quarter setting (seq_run), and it steps VREF by two codes, because step 4 searches VREF again at one code a step. The bench DRAM starts its pattern again after an idle spell, so every dwell of a sweep carries the same bits and hits the cache. A training then took 15 to 19 s of CPU, and the bench 158 s.
 
-## Open
+## Since then
 
-The library of 02:08 keeps only the Cherry-Hooper output of a sequence and sums the buffer's taps at each sampling instant, a change made while the bench still sent a new DQ sequence with nearly every read. Now that a sweep repeats its sequence, every read at a new deskew code pays the sums again, and steps 2 and 3 are about 1100 of the 1360 dwells of a training. With the final sequencer (the duty trim's first pass reads every second deskew code, and the sweeps two quarter steps out run only when an edge is missing) a training in long mode costs 41 to 87 s of CPU with that library, and train_short_short took 2006 s. The bench stays above its budget of 5 minutes of CPU until the model keeps the whole output of a sequence between reads again, as the library of 01:08 did.
+The model keeps the whole receiver output of a sequence again: the buffer loop is integrated once over the sequence (one substep of the 0.61 ps step at tt and ss, two at ff), and the strobe's crossings are kept per sequence. Step 6 reads isolated bursts whose data carry on from read to read, so each of its reads makes sixteen new waveforms, and it was the largest cost of a training (59 s of 60 at tt while the loop ran four substeps a step). With one substep a training on the long channel in long mode takes 18.7 s of CPU at tt (`galena-logic train`, committed snapshot), and `galena-logic cases` on the committed snapshots took 197 s of CPU for all fifteen cases.

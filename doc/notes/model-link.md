@@ -39,7 +39,7 @@ The buffer is a transadmittance stage feeding a transimpedance loop whose pair l
 
 Z and F are tanh fits (rx_tas_tanh, rx_loop_tanh) of the long-mode DC sweep, over the span of the input that the pad reaches. At DC q = m, so (e + w) / 2 = a z - gx e, and a and gx (rx_loop_dc) are its least-squares fit over the same sweep. The time constants (rx_loop_long, rx_loop_short) are fitted to the AC runs' e / u and w / u up to 20 GHz, both weighted alike, by damped Gauss-Newton on their logarithms. The mode selects its time constants, and the switched branch exists in long mode only.
 
-The loop starts at its DC point for the first input value and is integrated on the model's step, in substeps of at most 0.2 over its fastest rate, by the midpoint rule for e and q. With the fitted constants that is one substep of the 0.61 ps step at every corner, and four substeps of 0.15 ps changed the ss eye height by 0.04 mV. The output node is integrated exactly over each substep, because tau_o can be shorter than a substep. rx_out_long and rx_out_short still set the path's latency (below) and nothing else.
+The loop starts at its DC point for the first input value and is integrated on the model's step, in substeps of at most 0.2 over its fastest rate, by the midpoint rule for e and q. With the fitted constants that is one substep of the 0.61 ps step at tt and ss and two at ff, and four substeps of 0.15 ps changed the ss eye height by 0.04 mV. The output node is integrated exactly over each substep, because tau_o can be shorter than a substep. rx_out_long and rx_out_short still set the path's latency (below) and nothing else.
 
 The DQ receiver takes the lane's mode. The DQS receiver's mode pin is tied to long in the lane, so the model's strobe always runs in long mode. Unpeaked, a strobe after a long idle on the long channel toggles about a baseline that is still rising, and its first cycles carry a duty error of a quarter UI (see the logic notes).
 
@@ -49,7 +49,7 @@ The DQS pad waveform comes from the same channel and pad model, and the DQS rece
 
     t_clk = t_crossing + quarter_s[q] + deskew(code) - deskew_s(0)
 
-where deskew(code) is interpolated linearly between the measured codes. Rising crossings clock the even sampler (clk) and falling crossings the odd one (clkb). The sampling instant is t_clk + sampler_delay_s, and the decision is 1 when the DQ receiver output, averaged over a window of sampler_aperture_s centred on that instant (Simpson's rule on five points), exceeds sampler_offset_v.
+where deskew(code) is interpolated linearly between the measured codes. A falling crossing takes quarter_fall_s and deskew_fall_s in the same way, because the strobe path does not delay both edges alike (at ss it shortens a 94 ps high phase to 81 ps). Rising crossings clock the even sampler (clk) and falling crossings the odd one (clkb). The sampling instant is t_clk + sampler_delay_s, and the decision is 1 when the DQ receiver output, averaged over a window of sampler_aperture_s centred on that instant (Simpson's rule on five points), exceeds sampler_offset_v.
 
 | Impairment | Applied as |
 |---|---|
@@ -105,29 +105,29 @@ These are left out of the model, and each is a reason for it to differ from the 
 - The neighbours of the DQ line are terminated and idle, so there is no crosstalk. The DQS line uses the DQ line's Z-parameters, not those of the single line.
 - The Cherry-Hooper stages are a small-signal response taken at the pad mean and a tanh. The buffer loop's time constants are small-signal too, fitted at its balance point, and its nonlinearity is only the two static tanh fits, so a capacitance or bias that moves with the signal is not modelled.
 - The bench DRAM's edges are ideal linear ramps with no jitter.
-- The strobe path from the DQS receiver output to clk is a fixed delay for each setting, with no dependence on the strobe's slope or pattern.
+- The strobe path from the DQS receiver output to clk is a fixed delay for each setting and edge, with no dependence on the strobe's slope or pattern. On transistors at ss a high phase under about 85 ps loses far more than the steady 10 ps in the quarter and deskew lines (55 and 74 ps pulses vanish and 83 ps leaves 16 ps), which the model does not show.
 
 ## Results
 
-The figures below are from `galena-model figures` (model) on the parameter files that bench/model_bench.py wrote from block runs at tt, ss and ff after the receiver's rework. They stand for those files only, and the model bench's figures at sign-off supersede them.
+The figures below are from the model bench (`signoff sim signoff/galena.toml model` at each corner, model on block runs of the schematic), the runs that wrote the committed snapshots with `make snapshot`. The model bench's figures at sign-off supersede them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, long channel, long mode (mV) | 871.3 | 524.0 | 867.7 |
-| eye width, long channel, long mode (UI) | 0.826 | 0.893 | 0.856 |
-| DQ VREF code | 28 | 32 | 21 |
-| eye height, short channel, short mode (mV) | 864.9 | 611.1 | 943.5 |
-| eye width, short channel, short mode (UI) | 0.927 | 0.917 | 0.931 |
-| eye height, long channel, short mode (mV) | 201.7 | 98.8 | 238.6 |
-| eye height, short channel, long mode (mV) | 946.0 | 726.6 | 1035.1 |
-| rx_noise_v at the output (mV rms) | 85.8 | 58.7 | 89.7 |
-| sampler aperture (ps) | 9.5 | 14.0 | 7.0 |
-| bathtub width at 1e-12 (UI) | 0.231 | 0 | 0 |
-| lowest BER | 1.3e-14 | 2.1e-8 | 7.5e-11 |
-| margin at 1e-12, 1 ps rms jitter (UI) | 0.036 | -0.240 | -0.170 |
-| margin with the noise at the output (UI) | -0.195 | -0.240 | -0.170 |
+| eye height, long channel, long mode (mV) | 685.4 | 453.6 | 776.4 |
+| eye width, long channel, long mode (UI) | 0.628 | 0.721 | 0.573 |
+| DQ VREF code | 26 | 32 | 20 |
+| eye height, short channel, short mode (mV) | 903.8 | 649.0 | 985.8 |
+| eye width, short channel, short mode (UI) | 0.862 | 0.886 | 0.862 |
+| eye height, long channel, short mode (mV) | 211.4 | 108.0 | 245.3 |
+| eye height, short channel, long mode (mV) | 987.5 | 778.0 | 1068.3 |
+| rx_noise_v at the output (mV rms) | 67.2 | 50.4 | 69.6 |
+| sampler aperture (ps) | 10.0 | 14.5 | 7.0 |
+| bathtub width at 1e-12 (UI) | 0 | 0 | 0.024 |
+| lowest BER | 2.1e-12 | 3.6e-9 | 7.0e-13 |
+| margin at 1e-12, 1 ps rms jitter (UI) | -0.200 | -0.245 | -0.146 |
+| margin with the noise at the output (UI) | -0.200 | -0.245 | -0.170 |
 
-The margin is set by the noise. The output noise in these files is 12, 14 and 11 mV rms referred to the pad (tt, ss, ff), against eye openings of several hundred millivolts at the output, and at ss and ff the bathtub does not reach 1e-12 even with the noise referred ahead of the buffer's tanh.
+The margin is set by the noise (receiver noise note). With the buffer loop the eyes are narrower than with the buffer as a filter and a tanh (0.826, 0.893 and 0.856 UI before), as the transistor lane's are, and the bathtub reaches 1e-12 only at ff.
 
 ## Tests
 
