@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 
 COLUMNS = ("dwell", "step", "field", "code", "bit", "pass_even", "pass_odd")
 STEPS = {0: "strobe centring", 1: "VREF search", 2: "deskew", 3: "duty trim", 4: "VREF re-centre",
-         5: "word alignment"}
+         5: "alignment", 6: "isolated VREF"}
 
 
 def read_trace(path):
@@ -47,7 +47,7 @@ def main():
         if dwells:
             for axis in axes:
                 axis.axvline(min(dwells), color="grey", linewidth=0.5)
-            axes[0].text(min(dwells), 66, name, fontsize=7, rotation=30, va="bottom")
+            axes[0].text(min(dwells), 66, name, fontsize=7, rotation=60, va="bottom")
     axes[0].set_ylim(-2, 64)
     axes[1].set_ylim(-2, 64)
     axes[1].set_xlabel("dwell")

@@ -26,63 +26,61 @@ The bench DRAM stands for the memory. Its DQ and DQS drivers have a 40 ohm sourc
 | data | edge-aligned with DQ, rising at bit 0, BL16 (eight strobe cycles a burst) | one bit a UI |
 | postamble | one more strobe cycle | low |
 
-Reads up to two controller clocks apart keep DQS toggling between their bursts. The long channel leaves the first toggling cycles after an idle period too small to pass the strobe gate at ss, so only the last two are counted on. The read logic raises gate_en four UIs ahead of bit 0 and frames each burst on the two preamble cycles after it. The transistor lane raises gate_en in the static part, and its bit recovery does not depend on the count.
+Reads up to two controller clocks apart keep DQS toggling between their bursts. After an idle period the long channel leaves the first toggling cycles short or too small to cross VREF at ss, so only the last two are counted on. The read logic expects gate_en to rise half a UI into the low phase before the third toggling cycle, as the strobe gate sees it, and frames each burst on the two preamble cycles after it. The read latency must place it there, because the logic has no read-gate training (signoff/pending). The transistor lane raises gate_en in the static part, and its bit recovery does not depend on the count.
 
 ## Lane on transistors
 
-The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after the read preamble above. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. Both receivers are in long mode. The lane bench first runs the block simulations that give the link model its parameters at the corner, trains the sixteen bits of an x16 interface on the model with the read logic in Verilator, and drives the transistor lane with the codes that the logic found for the lane's own bit. That bit carries no seeded skew or offset. The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output from the first data bit, with the idle bits before it in the sent sequence, and the model's eye for exactly the same wire sequence and VREF code is measured with the same code.
+The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after the read preamble above. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. The DQ receiver is in long mode, and the DQS receiver's mode pin is tied to long in every lane. The lane bench first runs the block simulations that give the link model its parameters at the corner, trains the sixteen bits of an x16 interface on the model with the read logic in Verilator, and drives the transistor lane with the codes that the logic found for the lane's own bit. That bit carries no seeded skew or offset. The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output from the first data bit, with the idle bits before it in the sent sequence, and the model's eye for exactly the same wire sequence and VREF code is measured with the same code.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 | at least 127 |
-| eye height at the DQ receiver output (mV, differential, transistors) | 668.3 | 394.9 | 733.8 | at least 100 at ss |
-| eye width at the DQ receiver output (UI, transistors) | 0.656 | 0.708 | 0.620 | at least 0.6 at ss |
-| eye height, same run in the model (mV) | 773.3 | 589.7 | 831.2 | |
-| eye width, same run in the model (UI) | 0.833 | 0.816 | 0.793 | |
-| model against transistors, height (%) | 15.7 | 49.3 | 13.3 | at most 20 |
-| model against transistors, width (%) | 27.0 | 15.2 | 28.0 | at most 20 |
-| energy per bit (pJ) | 0.264 | 0.271 | 0.274 | at most 1.2 at tt |
+| eye height at the DQ receiver output (mV, differential, transistors) | 647.0 | 376.5 | 755.2 | at least 100 at ss |
+| eye width at the DQ receiver output (UI, transistors) | 0.654 | 0.713 | 0.615 | at least 0.6 at ss |
+| eye height, same run in the model (mV) | 670.9 | 449.3 | 763.2 | |
+| eye width, same run in the model (UI) | 0.587 | 0.690 | 0.535 | |
+| model against transistors, height (%) | 3.7 | 19.3 | 1.1 | at most 20 |
+| model against transistors, width (%) | 10.3 | 3.3 | 12.9 | at most 20 |
+| energy per bit (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
-| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 28, 28, 4, 34 | 34, 34, 4, 24 | 23, 24, 3, 41 | |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 24, 28, 5, 22 | 30, 33, 4, 29 | 19, 22, 4, 23 | |
 | codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 1, 32 | 23, 4, 23 | |
-| strobe lag of the trained codes (ps) | 339.3 | 436.4 | 248.4 | at most 450 |
-| training time at 625 MHz (us) | 76.6 | 76.7 | 138.5 | |
+| strobe lag of the trained codes (ps) | 346.4 | 446.7 | 250.4 | at most 450 |
+| training time at 625 MHz (us) | 108.5 | 89.7 | 142.0 | |
 
-Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 10.6 CPU minutes (the strobe delay run alone 7.5), the training about one, and the lane transient 17 minutes of wall time on a machine shared with the other two lane runs.
+Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 4.5 CPU minutes (3.7 of them in the strobe delay runs, which go in three parts side by side) and 2 minutes of wall time, the training 17 s and the lane transient 7.2 minutes, 9.5 minutes in all, on a machine shared with the other two lane runs.
 
-The model agrees with the transistors within 20% on height at tt and ff and on width at ss, and not on height at ss or width at tt and ff. The transistor eye is set by the lone one after the idle preamble and the run of zeros, which the transistor receiver passes at about half the model's level (0.15 against 0.28 V at ss). The model's receiver has no memory beyond its linear responses, and the transistor lane also carries the two neighbours' crosstalk, which the model leaves out. The rows stand in signoff/pending until the model or the receiver is mended.
-
-The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png, and the training at ss in training_trace_ss.png (code against dwell, pass and fail for each bit and phase). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
+The model agrees with the transistors within 20% on both figures at every corner. The closest is the height at ss (19.3%), where the model's lone one after the idle preamble still comes out about 0.05 V higher than the transistors' (model buffer loop note). The trained DQ VREF lies 4 to 5 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line.
 
 ## Link model
 
-The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters, the pad impedance with the termination at code 8 and the receiver attached, the receiver's Cherry-Hooper and buffer responses in both modes with tanh fits of their DC transfers, its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
+The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters, the pad impedance with the termination at code 8 and the receiver attached, the receiver's Cherry-Hooper response in both modes with a tanh fit of its DC transfer, the buffer as its feedback loop (static transfers from the DC sweep, time constants fitted to the AC runs), its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| long channel, long mode: eye height (mV) / width (UI) | 774.9 / 0.833 | 591.0 / 0.816 | 833.6 / 0.793 | at least 100 / 0.6 |
-| short channel, short mode: eye height (mV) / width (UI) | 886.3 / 0.925 | 650.7 / 0.917 | 971.5 / 0.927 | stretch, at least 100 / 0.6 |
-| long channel read in short mode: eye height (mV) | 194.3 | 101.3 | 243.2 | stretch, printed |
-| short channel read in long mode: eye height (mV) | 976.3 | 749.3 | 1040.7 | stretch, printed |
-| timing margin at 1e-12 (UI) | -0.017 | -0.167 | 0.109 | stretch, at least 0.2 |
+| long channel, long mode: eye height (mV) / width (UI) | 685.4 / 0.628 | 453.6 / 0.721 | 776.4 / 0.573 | at least 100 / 0.6 |
+| short channel, short mode: eye height (mV) / width (UI) | 903.8 / 0.862 | 649.0 / 0.886 | 985.8 / 0.862 | stretch, at least 100 / 0.6 |
+| long channel read in short mode: eye height (mV) | 211.4 | 108.0 | 245.3 | stretch, printed |
+| short channel read in long mode: eye height (mV) | 987.5 | 778.0 | 1068.3 | stretch, printed |
+| timing margin at 1e-12 (UI) | -0.200 | -0.245 | -0.146 | stretch, at least 0.2 |
 | assumed random jitter (ps rms) | 1 | 1 | 1 | |
 | receiver output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 | |
 | sampler aperture (ps) | 10.0 | 14.5 | 7.0 | |
 
-Figures from `signoff sim signoff/galena.toml model --corner CORNER` (the runs behind the committed snapshots in bench/logic/snapshot/). The margin is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The noise is referred to the buffer's input, so that the buffer's limiting compresses it. The receiver's noise (about 8 mV rms at the pad) closes the margin at tt and ss (doc/notes/rx-noise.md), and the row is a stretch row. The bathtub at ss is plotted in bathtub_ss.png.
+Figures from `signoff sim signoff/galena.toml model --corner CORNER` (the runs behind the committed snapshots in bench/logic/snapshot/). The margin is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The noise is referred to the input of the buffer loop's pair, so that the pair's limiting compresses it. The receiver's noise (about 8 mV rms at the pad) closes the margin at every corner (doc/notes/rx-noise.md): the bathtub reaches 1e-12 only at ff, and only for 0.024 UI. The row is a stretch row. The bathtub at ss is plotted in bathtub_ss.png.
 
 ## Training logic
 
-The read logic (rtl/, doc/notes/logic-design.md) trains sixteen bits at x16: strobe centring, VREF search, per-bit deskew, duty trim, VREF re-centre and word alignment, each step bounded by a time-out. Its bench closes the loops around the model in Verilator, with the lane's bit free of added impairments and the other fifteen with seeded skews and offsets.
+The read logic (rtl/, doc/notes/logic-design.md) trains sixteen bits at x16: strobe centring, VREF search, per-bit deskew, duty trim, VREF re-centre, word alignment and a last VREF re-centre on isolated reads, each step bounded by a time-out. Its bench closes the loops around the model in Verilator, with the lane's bit free of added impairments and the other fifteen with seeded skews and offsets.
 
 | Figure | Value | Limit |
 |---|---|---|
 | cases run | 15 | at least 8 |
-| failed checks | 161, all in train_long_short | 0 |
+| failed checks | 0 | 0 |
 | outputs unknown after reset (Icarus) | 0 of 521 | 0 |
 
-Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots (model). Fourteen cases pass: training on the long channel in long mode, the short channel in short mode and the short channel in long mode, strobe absent (ends in the deskew time-out flag), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes, data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Training on the long channel read in short mode ends with the alignment flag, and every bit then has errors: the strobe's duty distortion in short mode puts the even and odd windows 25 to 40 ps apart in a 42 ps eye. It stays in as a listed miss. The bench runs in about 2.5 CPU minutes.
+Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots (model). Every case passes: training on both channels in both modes, strobe absent (ends in the deskew time-out flag), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes, data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. The cases take about 3.5 CPU minutes.
 
 ## Blocks on their own benches (schematic)
 

@@ -168,30 +168,26 @@ bench/logic/reset_tb.sv holds reset for four clocks, releases it, runs eight clo
 
 ## Results
 
-Model results, not transistors. The last run was `galena-logic cases --snapshots bench/logic/snapshot` with every case but the two short-mode trainings named by --case, on the final RTL, the committed snapshots (written by `make snapshot`) and the model library built from model/ at 02:08, which sums the receiver buffer at each sampling instant. It took 461.5 s of CPU. bench/logic_bench.py was not run whole on this revision, because the short-mode trainings take half an hour each (see below).
+Model results, not transistors. The last run was `galena-logic cases --snapshots bench/logic/snapshot` on the final RTL and the committed snapshots (written by `make snapshot` from the model bench with the buffer loop and the strobe path's separate rise and fall delays). It took 170 s of CPU for all fifteen cases, and `signoff sim signoff/galena.toml logic` on the same RTL and a snapshot of the run before gave failures 0, cases 15 and unknown_after_reset 0.
 
 | Case | Corner | Checks | Failed | Cycles |
 |---|---|---|---|---|
-| train_long_long | tt | 242 | 0 | 50,067 |
+| train_long_long | tt | 242 | 0 | 68,499 |
 | single_read | tt | 16 | 0 | 102 |
 | close_reads | tt | 16 | 0 | 166 |
 | prbs_checker | tt | 33 | 0 | 203 |
-| train_short_long | tt | 242 | 0 | 50,003 |
-| train_short_short | tt | 242 | 0 | 52,371 (interim tt file, see below) |
-| train_long_short | tt | not finished | | |
+| train_short_short | tt | 242 | 0 | 56,339 |
+| train_long_short | tt | 242 | 0 | 59,219 |
+| train_short_long | tt | 242 | 0 | 61,011 |
 | strobe_absent | tt | 3 | 0 | 11,013 |
-| vref_out_of_range | tt | 2 | 0 | 88,517 |
-| dq_absent | tt | 3 | 0 | 88,646 |
-| strobe_offset | tt | 50 | 0 | 49,480 |
-| duty_trim | tt | 7 | 0 | 49,350 |
-| data_late | tt | 50 | 0 | 49,416 |
-| ss_isolated_late | ss | 18 | 0 | 49,452 |
+| vref_out_of_range | tt | 2 | 0 | 89,029 |
+| dq_absent | tt | 3 | 0 | 89,158 |
+| strobe_offset | tt | 50 | 0 | 67,912 |
+| duty_trim | tt | 7 | 0 | 67,782 |
+| data_late | tt | 50 | 0 | 72,520 |
+| ss_isolated_late | ss | 18 | 0 | 56,172 |
 | registers | tt | 130 | 0 | 168 |
 
-The same RTL on the model bench's interim tt and ss files of 02:01 and 02:06 gave the same passes, at 41 to 87 s of CPU for each training in long mode and 2.3 s for strobe_absent. train_short_short passed in that run after 2006 s of CPU, and train_long_short was stopped after 14 minutes.
+The reset test gives unknown_after_reset = 0 of 521 output bits.
 
-The reset test gives unknown_after_reset = 0 of 521 output bits. Yosys (read_slang, synth -top galena_logic, check) reports no problem and no latch: about 11,300 flops and 75,700 cells.
-
-The short-mode trainings are this slow because the model's buffer sum at every sampling instant is slow in short mode (all CPU in Path::output_at). With the model library of 01:08, which kept the whole receiver output, an earlier revision of the sequencer (step 1 scored by the narrowest window alone, the duty trim over five codes without a coarse pass, the far deskew sweeps always run) passed every case but train_long_short in one bench run of 158 s of CPU, train_short_short included.
-
-train_long_short is a listed miss. On the long channel in short mode the strobe itself loses its duty cycle: the even and odd windows sit 25 to 40 ps apart, the common window of both phases is narrow or absent for some bits at every quarter setting, and that run ended with vref_no_window, recentre_no_window and align_fail. The final revision scores step 1 by the number of bits with a window and lets the duty trim work from half the byte, and its result on this case is not known yet.
+train_long_short failed in three ways before it passed. With the strobe receiver in the byte's mode, the unpeaked strobe after an idle line toggled about a rising baseline, its first gated cycles carried a quarter UI of duty error, and training ended with align_fail. With the strobe receiver tied to long mode, training passed, but isolated reads failed at VREF two codes above the trained one on up to 13 bits, because VREF had been centred on read trains only; step 6 removed that. In between, the buffer-loop model moved the strobe's first gated sampler edge after idle about 0.3 UI later at the same codes, and with the bench's old gate timing, which opened the gate 4 UI ahead of bit 0 on the DRAM's time axis and so on the first toggling cycle's edge at the gate, every training case misframed; the bench now times the gate from the strobe's flight.

@@ -20,7 +20,7 @@ Run on the ss input above, the loop's x3 followed the transistors' within a few 
 
 ## Results
 
-`galena-model eye` on the old lane runs' wire and VREF code, with parameters from the same corner's receiver deck (model against transistors):
+First, `galena-model eye` on the old lane runs' wire and VREF code, with parameters refitted from the same corner's receiver deck (model against transistors), e and w weighted three to one in the AC fit:
 
 | | tt | ss |
 |---|---|---|
@@ -28,4 +28,14 @@ Run on the ss input above, the loop's x3 followed the transistors' within a few 
 | eye width, model / transistors (UI) | 0.633 / 0.656 | 0.711 / 0.708 |
 | height / width error (%) | 5.8 / 3.5 | 17.1 / 0.5 |
 
-The AC fit leaves 8 to 15% rms of the DC gain over 0 to 20 GHz, largest in long mode at ff, and the lone one is still 0.05 V high at ss. Fixing the output node's time constant at the 19 ps that x3 to out shows in short mode made the AC fit worse (12 to 14%), so it was left free.
+The weight of three on e had no reason behind it. With both nodes weighted alike the AC fit's residual fell from 8 to 15% to 3 to 6% of the DC gain, and the lone one at ss from 0.196 to 0.187 V against the transistors' 0.174 V (the rerun receiver above).
+
+The lane bench at every corner, with codes trained on the final model (`signoff sim signoff/galena.toml lane`, transistors against model):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| eye height, transistors / model (mV) | 647.0 / 670.9 | 376.5 / 449.3 | 755.2 / 763.2 |
+| eye width, transistors / model (UI) | 0.654 / 0.587 | 0.713 / 0.690 | 0.615 / 0.535 |
+| height / width error (%) | 3.7 / 10.3 | 19.3 / 3.3 | 1.1 / 12.9 |
+
+The height at ss is the nearest to the specification's 20%. The model's lone one after the idle preamble is still about 0.05 V high there, and the static tanh of the pair puts its flat levels about 10 mV beyond the transistors'. The model is now narrower than the transistors at tt and ff.
