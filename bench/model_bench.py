@@ -282,20 +282,22 @@ def checked_fit(name, x, y, span=None):
 # u = chp - chn, z = s3p - s3n, e = x3p - x3n and w = outp - outn, time constants relative
 # to the T network's resistance, and m its middle node (q the switched capacitor in long mode):
 #
-#   z = Z(u)                                  transadmittance, static
-#   tau_x de/dt = a z + (m - e) - gx e        loop input node
-#   m = (e - w + q / rho) / (2 + 1 / rho)     long mode; m = (e - w) / 2 in short mode
-#   tau_q dq/dt = (m - q) / rho               long mode
-#   tau_o dw/dt = F(e) - w                    pair and output node
+#   z = Z(u)                                                  transadmittance, static
+#   (tau_x + tau_g) de/dt + tau_g dw/dt = a z + (m - e) - gx e    loop input node
+#   tau_h de/dt + (tau_o + tau_h) dw/dt = F(e) - w                pair and output node
+#   m = (e - w + q / rho) / (2 + 1 / rho)                     long mode; (e - w) / 2 in short mode
+#   tau_q dq/dt = (m - q) / rho                               long mode
 #
-# Z and F are tanh fits of the DC sweep and a, gx its linear regression at DC, where
+# tau_g and tau_h carry the pair's gate-drain capacitance, which couples the loop input to the
+# output. Z and F are tanh fits of the DC sweep and a, gx its linear regression at DC, where
 # q = m and (e + w) / 2 = a z - gx e. The time constants come from the AC runs.
 
-LOOP_NAMES = {"long": ("tau_x", "tau_q", "rho", "tau_o"), "short": ("tau_x", "tau_o")}
-LOOP_START = {"tau_x": 50e-12, "tau_q": 150e-12, "rho": 0.2, "tau_o": 5e-12}
+LOOP_NAMES = {"long": ("tau_x", "tau_q", "rho", "tau_o", "tau_g", "tau_h"),
+              "short": ("tau_x", "tau_o", "tau_g", "tau_h")}
+LOOP_START = {"tau_x": 50e-12, "tau_q": 150e-12, "rho": 0.2, "tau_o": 10e-12, "tau_g": 5e-12, "tau_h": 2e-12}
 LOOP_FIT_TOP = 20e9
 LOOP_FIT_STRIDE = 8
-LOOP_FIT_LIMIT = 0.2
+LOOP_FIT_LIMIT = 0.05
 
 
 def buffer_statics(sweep):
@@ -318,16 +320,16 @@ def loop_response(mode, constants, a, gx, tas_gain, loop_gain, freq):
     p = dict(zip(LOOP_NAMES[mode], constants))
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     one, zero = np.ones_like(s), np.zeros_like(s)
+    input_row = [s * (p["tau_x"] + p["tau_g"]) + 1 + gx, -one, s * p["tau_g"]]
+    output_row = [-loop_gain * one + s * p["tau_h"], zero, 1 + s * (p["tau_o"] + p["tau_h"])]
     if mode == "long":
         rho = p["rho"]
-        rows = [[s * p["tau_x"] + 1 + gx, -one, zero, zero],
+        rows = [input_row + [zero],
                 [-one, (2 + 1 / rho) * one, one, -one / rho],
-                [-loop_gain * one, zero, 1 + s * p["tau_o"], zero],
+                output_row + [zero],
                 [zero, -one / rho, zero, s * p["tau_q"] + 1 / rho]]
     else:
-        rows = [[s * p["tau_x"] + 1 + gx, -one, zero],
-                [-one, 2 * one, one],
-                [-loop_gain * one, zero, 1 + s * p["tau_o"]]]
+        rows = [input_row, [-one, 2 * one, one], output_row]
     drive = [a * tas_gain * one] + [zero] * (len(rows) - 1)
     matrix = np.moveaxis(np.array(rows), -1, 0)
     solution = np.linalg.solve(matrix, np.moveaxis(np.array(drive), -1, 0)[..., None])[..., 0]
@@ -398,7 +400,7 @@ ENTRIES = [
     ("pad_z", "2N"),
     ("rx_ch_long", "2N"), ("rx_ch_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
     ("rx_ch_tanh", 3), ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3),
-    ("rx_loop_long", 4), ("rx_loop_short", 2),
+    ("rx_loop_long", 6), ("rx_loop_short", 4),
     ("rx_noise_v", 1),
     ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
     ("quarter_s", 8), ("quarter_fall_s", 8), ("deskew_code", "M"), ("deskew_s", "M"), ("deskew_fall_s", "M"),

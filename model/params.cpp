@@ -18,7 +18,7 @@ double Tanh::operator()(double x) const
 
 namespace {
 
-enum class Count { one, two, grid, pairs, three, four, eight, codes, sixty_four };
+enum class Count { one, two, grid, pairs, three, four, six, eight, codes, sixty_four };
 
 const std::map<std::string, Count>& layout()
 {
@@ -33,7 +33,7 @@ const std::map<std::string, Count>& layout()
         {"pad_z", Count::pairs}, {"rx_ch_long", Count::pairs}, {"rx_ch_short", Count::pairs},
         {"rx_out_long", Count::pairs}, {"rx_out_short", Count::pairs},
         {"rx_ch_tanh", Count::three}, {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
-        {"rx_loop_tanh", Count::three}, {"rx_loop_long", Count::four}, {"rx_loop_short", Count::two},
+        {"rx_loop_tanh", Count::three}, {"rx_loop_long", Count::six}, {"rx_loop_short", Count::four},
         {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
         {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"quarter_fall_s", Count::eight},
         {"deskew_code", Count::codes}, {"deskew_s", Count::codes}, {"deskew_fall_s", Count::codes},
@@ -95,6 +95,7 @@ public:
             case Count::pairs: expected = 2 * points; break;
             case Count::three: expected = 3; break;
             case Count::four: expected = 4; break;
+            case Count::six: expected = 6; break;
             case Count::eight: expected = 8; break;
             case Count::codes: expected = codes; break;
             case Count::sixty_four: expected = 64; break;
@@ -237,15 +238,15 @@ Params parse_params(const std::string& text, const std::string& source_name)
     if (!(p.rx_loop_a > 0) || p.rx_loop_gx < 0)
         reader.fail("rx_loop_dc", "needs a positive a and a gx of at least 0");
     auto long_loop = reader.numbers("rx_loop_long");
-    p.rx_loop_long = Loop{long_loop[0], long_loop[1], long_loop[2], long_loop[3], true};
+    p.rx_loop_long = Loop{long_loop[0], long_loop[1], long_loop[2], long_loop[3], long_loop[4], long_loop[5], true};
     auto short_loop = reader.numbers("rx_loop_short");
-    p.rx_loop_short = Loop{short_loop[0], 0.0, 0.0, short_loop[1], false};
-    for (double value : long_loop)
-        if (!(value > 0))
-            reader.fail("rx_loop_long", "needs positive time constants and rho");
-    for (double value : short_loop)
-        if (!(value > 0))
-            reader.fail("rx_loop_short", "needs positive time constants");
+    p.rx_loop_short = Loop{short_loop[0], 0.0, 0.0, short_loop[1], short_loop[2], short_loop[3], false};
+    for (size_t k = 0; k < long_loop.size(); ++k)
+        if (!(long_loop[k] > 0) && !(k >= 4 && long_loop[k] == 0))
+            reader.fail("rx_loop_long", "needs positive time constants and rho, and couplings of at least 0");
+    for (size_t k = 0; k < short_loop.size(); ++k)
+        if (!(short_loop[k] > 0) && !(k >= 2 && short_loop[k] == 0))
+            reader.fail("rx_loop_short", "needs positive time constants, and couplings of at least 0");
 
     p.rx_noise_v = reader.number("rx_noise_v");
     if (p.rx_noise_v < 0)

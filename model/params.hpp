@@ -28,8 +28,8 @@
 // | rx_tas_tanh | 3 | A, g, offset: the buffer's transadmittance output z = Z(u), u = chp - chn |
 // | rx_loop_dc | 2 | a, gx: the buffer loop's input node at DC, (e + w) / 2 = a z - gx e |
 // | rx_loop_tanh | 3 | A, g, offset: the loop's pair and output node at DC, w = F(e) |
-// | rx_loop_long | 4 | tau_x, tau_q, rho, tau_o: the loop's time constants and switched-capacitor branch in long mode |
-// | rx_loop_short | 2 | tau_x, tau_o: the same in short mode, with no switched branch |
+// | rx_loop_long | 6 | tau_x, tau_q, rho, tau_o, tau_g, tau_h: the loop's time constants, switched-capacitor branch and gate-drain coupling in long mode |
+// | rx_loop_short | 4 | tau_x, tau_o, tau_g, tau_h: the same in short mode, with no switched branch |
 // | rx_noise_v | 1 | rms noise at outp - outn, long mode |
 // | sampler_offset_v | 1 | sampler input-referred offset, nominal devices |
 // | sampler_delay_s | 1 | clk crossing at half supply to the effective sampling instant |
@@ -59,7 +59,7 @@ struct Tanh {
 
 // The buffer loop of the receiver, in its own normalised node voltages (see path.hpp).
 struct Loop {
-    double tau_x = 0, tau_q = 0, rho = 0, tau_o = 0;
+    double tau_x = 0, tau_q = 0, rho = 0, tau_o = 0, tau_g = 0, tau_h = 0;
     bool switched = false;   // long mode: the feedback zero's capacitor branch is connected
 };
 

@@ -73,21 +73,36 @@ LoopRun run_loop(const Params& p, const Loop& loop, const Trace& u)
     double w = pair(e);
     double q = (e - w) / 2;
 
-    // substeps short against the fastest rate of the loop; the output node is integrated
-    // exactly over each substep, so a small tau_o needs none
-    const double slope = pair.gain;
-    double rate = (1 + gx + slope / 2) / loop.tau_x;
+    // the two coupled derivatives come from a 2 x 2 system; substeps are kept short against
+    // the fastest rate of the loop, for the midpoint rule
+    const double left = loop.tau_x + loop.tau_g, right = loop.tau_o + loop.tau_h;
+    const double det = left * right - loop.tau_g * loop.tau_h;
+    if (!(det > 0))
+        throw std::runtime_error("buffer loop: its time constants leave no solution for the derivatives");
+    // fastest rate: the larger eigenvalue of the (e, w) system at its balance point, or the
+    // switched branch
+    const double share = loop.switched ? 1 / (2 + 1 / loop.rho) : 0.5;
+    const double input_e = share - 1 - gx, input_w = -share, output_e = pair.gain, output_w = -1;
+    const double jee = (right * input_e - loop.tau_g * output_e) / det;
+    const double jew = (right * input_w - loop.tau_g * output_w) / det;
+    const double jwe = (left * output_e - loop.tau_h * input_e) / det;
+    const double jww = (left * output_w - loop.tau_h * input_w) / det;
+    const double trace = jee + jww, product = jee * jww - jew * jwe;
+    const double discriminant = trace * trace / 4 - product;
+    double rate = discriminant >= 0 ? std::fabs(trace) / 2 + std::sqrt(discriminant) : std::sqrt(std::fabs(product));
     if (loop.switched)
         rate = std::max(rate, 1 / (loop.rho * loop.tau_q));
     const int substeps = static_cast<int>(std::max(1.0, std::ceil(u.step * rate / 0.2)));
     if (substeps > 100000)
         throw std::runtime_error("buffer loop: a time constant is too short for the model's step");
     const double h = u.step / substeps;
-    const double follow = 1 - std::exp(-h / loop.tau_o);
 
-    auto rates = [&](double e_now, double q_now, double z, double& de, double& dq) {
-        double m = middle(e_now, w, q_now);
-        de = (a * z + (m - e_now) - gx * e_now) / loop.tau_x;
+    auto rates = [&](double e_now, double w_now, double q_now, double z, double& de, double& dw, double& dq) {
+        double m = middle(e_now, w_now, q_now);
+        double input = a * z + (m - e_now) - gx * e_now;
+        double output = pair(e_now) - w_now;
+        de = (right * input - loop.tau_g * output) / det;
+        dw = (left * output - loop.tau_h * input) / det;
         dq = loop.switched ? (m - q_now) / (loop.rho * loop.tau_q) : 0.0;
     };
 
@@ -101,13 +116,13 @@ LoopRun run_loop(const Params& p, const Loop& loop, const Trace& u)
         for (int k = 0; k < substeps; ++k) {
             double z_start = z_before + (z_after - z_before) * k / substeps;
             double z_mid = z_before + (z_after - z_before) * (k + 0.5) / substeps;
-            double de, dq;
-            rates(e, q, z_start, de, dq);
-            double e_half = e + 0.5 * h * de, q_half = q + 0.5 * h * dq;
-            rates(e_half, q_half, z_mid, de, dq);
+            double de, dw, dq;
+            rates(e, w, q, z_start, de, dw, dq);
+            double e_half = e + 0.5 * h * de, w_half = w + 0.5 * h * dw, q_half = q + 0.5 * h * dq;
+            rates(e_half, w_half, q_half, z_mid, de, dw, dq);
             e += h * de;
+            w += h * dw;
             q += h * dq;
-            w += (pair(e) - w) * follow;
         }
         z_before = z_after;
         out.e.value[n] = e;

@@ -25,12 +25,13 @@ std::vector<Transition> transitions(const std::vector<int>& levels, double ui, d
 // differential and every time constant relative to the feedback network's resistance:
 //
 //   z = Z(u)
-//   tau_x de/dt = a z + (m - e) - gx e
+//   (tau_x + tau_g) de/dt + tau_g dw/dt = a z + (m - e) - gx e
+//   tau_h de/dt + (tau_o + tau_h) dw/dt = F(e) - w
 //   m = (e - w + q / rho) / (2 + 1 / rho), or (e - w) / 2 with the branch switched off
 //   tau_q dq/dt = (m - q) / rho
-//   tau_o dw/dt = F(e) - w
 //
-// It starts at its DC point for the first input value. Returns e and w on u's time axis.
+// tau_g and tau_h are the pair's gate-drain coupling of the loop input and the output. It
+// starts at its DC point for the first input value. Returns e and w on u's time axis.
 struct LoopRun {
     Trace e, w;
 };

@@ -124,7 +124,7 @@ def test_raw_reader_rejects_a_truncated_file(tmp_path):
 
 # buffer loop
 
-LOOP = {"long": (44e-12, 170e-12, 0.18, 12e-12), "short": (38e-12, 12e-12)}
+LOOP = {"long": (18e-12, 150e-12, 0.064, 14e-12, 4.2e-12, 2.4e-12), "short": (23e-12, 13e-12, 2.7e-12, 3.2e-12)}
 
 
 @pytest.mark.parametrize("mode", ["long", "short"])
@@ -185,7 +185,8 @@ def sample_values(points=4):
         "rx_out_long": response, "rx_out_short": response,
         "rx_ch_tanh": (0.25, 2.8, -0.003), "rx_tas_tanh": (0.09, 0.41, 0.0),
         "rx_loop_dc": (5.9, 0.26), "rx_loop_tanh": (0.41, 6.2, 0.0),
-        "rx_loop_long": (44e-12, 170e-12, 0.18, 12e-12), "rx_loop_short": (38e-12, 12e-12),
+        "rx_loop_long": (18e-12, 150e-12, 0.064, 14e-12, 4.2e-12, 2.4e-12),
+        "rx_loop_short": (23e-12, 13e-12, 2.7e-12, 3.2e-12),
         "rx_noise_v": 0.01,
         "sampler_offset_v": 1e-5, "sampler_delay_s": -2e-12, "sampler_aperture_s": 6e-12,
         "quarter_s": 1e-11 * np.arange(8), "quarter_fall_s": 1e-11 * np.arange(8) + 2e-12,

@@ -22,8 +22,8 @@ def lane_values(**changes):
     values["quarter_fall_s"] = [40e-12 + 25e-12 * q for q in range(8)]
     values["sampler_delay_s"] = 10e-12
     # a buffer loop fast enough that its crossings lag by under 0.01 ps
-    values["rx_loop_long"] = [0.05e-12, 0.05e-12, 1.0, 0.05e-12]
-    values["rx_loop_short"] = [0.05e-12, 0.05e-12]
+    values["rx_loop_long"] = [0.05e-12, 0.05e-12, 1.0, 0.05e-12, 0.0, 0.0]
+    values["rx_loop_short"] = [0.05e-12, 0.05e-12, 0.0, 0.0]
     values.update(changes)
     return values
 

@@ -56,8 +56,8 @@ def realistic(df=25e6, points=4000):
     values["rx_tas_tanh"] = [0.0899, 0.4146, 0.0]
     values["rx_loop_dc"] = [5.87, 0.256]
     values["rx_loop_tanh"] = [0.4068, 6.234, 0.0]
-    values["rx_loop_long"] = [44.2e-12, 170e-12, 0.177, 12.5e-12]
-    values["rx_loop_short"] = [37.6e-12, 11.6e-12]
+    values["rx_loop_long"] = [18.4e-12, 150.7e-12, 0.064, 14.1e-12, 4.23e-12, 2.36e-12]
+    values["rx_loop_short"] = [22.8e-12, 13.2e-12, 2.68e-12, 3.21e-12]
     return values
 
 
@@ -88,8 +88,8 @@ def base(freq):
         "rx_loop_dc": [6.0, 0.25],
         "rx_loop_tanh": [0.45, 6.0, 0.0],
         # a loop that settles within a few ps, so a flat receiver holds its DC levels mid-UI
-        "rx_loop_long": [1e-12, 1e-12, 1.0, 1e-12],
-        "rx_loop_short": [1e-12, 1e-12],
+        "rx_loop_long": [1e-12, 1e-12, 1.0, 1e-12, 0.0, 0.0],
+        "rx_loop_short": [1e-12, 1e-12, 0.0, 0.0],
         "rx_noise_v": 2e-3,
         "sampler_offset_v": 0.0,
         "sampler_delay_s": 10e-12,
@@ -233,9 +233,10 @@ def replace(name, new):
     (replace("rx_loop_tanh", "rx_loop_tanh 0.45 -6 0"), ["rx_loop_tanh", "positive"]),
     (replace("rx_loop_dc", "rx_loop_dc -6 0.25"), ["rx_loop_dc", "positive"]),
     (replace("rx_loop_dc", "rx_loop_dc 6 -0.25"), ["rx_loop_dc", "gx"]),
-    (replace("rx_loop_long", "rx_loop_long 1e-12 1e-12 0 1e-12"), ["rx_loop_long", "positive"]),
-    (replace("rx_loop_short", "rx_loop_short 1e-12 1e-12 1e-12"), ["rx_loop_short", "expected 2"]),
-    (replace("rx_loop_short", "rx_loop_short 0 1e-12"), ["rx_loop_short", "positive"]),
+    (replace("rx_loop_long", "rx_loop_long 1e-12 1e-12 0 1e-12 0 0"), ["rx_loop_long", "positive"]),
+    (replace("rx_loop_long", "rx_loop_long 1e-12 1e-12 1 1e-12 -1e-12 0"), ["rx_loop_long", "at least 0"]),
+    (replace("rx_loop_short", "rx_loop_short 1e-12 1e-12 0"), ["rx_loop_short", "expected 4"]),
+    (replace("rx_loop_short", "rx_loop_short 0 1e-12 0 0"), ["rx_loop_short", "positive"]),
 ])
 def test_bad_file_fails(model, tmp_path, change, words):
     expect_failure(model("pulse", "--params", garble(tmp_path, change), "--channel", "long"), *words)

@@ -96,7 +96,7 @@ def test_vref_is_taken_from_the_dac_at_the_code(model, tmp_path):
 def test_mode_picks_its_loop(model, tmp_path, slow):
     # an output node of 800 ps closes the eye of its own mode only
     values = centred()
-    values[f"rx_loop_{slow}"] = [1e-12, 1e-12, 1.0, 800e-12] if slow == "long" else [1e-12, 800e-12]
+    values[f"rx_loop_{slow}"] = [1e-12, 1e-12, 1.0, 800e-12, 0.0, 0.0] if slow == "long" else [1e-12, 800e-12, 0.0, 0.0]
     path = write(tmp_path / "rx.params", values)
     expected = level(HIGH - MIDDLE) - level(-MIDDLE)
     for mode in ("long", "short"):
@@ -122,7 +122,7 @@ def test_first_stage_gain_is_the_tanh_not_the_response(model, tmp_path):
 def test_output_node_follows_the_pair_with_its_time_constant(model, tmp_path, tau_o):
     # tau_o dw/dt = F(e) - w, read back from the trace's loop input and output
     values = centred()
-    values["rx_loop_long"] = [1e-12, 1e-12, 1.0, tau_o]
+    values["rx_loop_long"] = [1e-12, 1e-12, 1.0, tau_o, 0.0, 0.0]
     path = write(tmp_path / "rx.params", values)
     csv = tmp_path / "trace.csv"
     result = model("trace", "--params", path, "--channel", "long", "--mode", "long", "--vref-code", 30,
@@ -264,7 +264,7 @@ def test_negative_jitter_fails(model):
 def test_closed_eye_still_gives_every_figure(model, tmp_path):
     # an 800 ps output node in long mode closes the long-mode eyes and leaves the short mode open
     values = centred()
-    values["rx_loop_long"] = [1e-12, 1e-12, 1.0, 800e-12]
+    values["rx_loop_long"] = [1e-12, 1e-12, 1.0, 800e-12, 0.0, 0.0]
     result = figures(model, write(tmp_path / "closed.params", values))
     assert result["height_long_mv"] < 0 and result["width_long_ui"] == 0
     assert result["height_long_shortmode_mv"] > 700
