@@ -23,6 +23,8 @@ TAIL = 1.2e-9
 MAX_LAG = 4.5 * UI + 10e-12
 # group delay of the long channel at 5 GHz, from the channel bench's AC run
 CHANNEL_DELAY = 323e-12
+# gate_en rises this long ahead of bit 0's strobe edge at the gate, as the logic expects
+GATE_LEAD = 4.5 * UI
 
 
 def choose_vref(levels, mean):
@@ -138,9 +140,17 @@ def main():
         raise BenchError("the bench DRAM did not send the PRBS7 it was given")
     first_bit = timing["first_bit_s"]
     stop = timing["postamble_end_s"] + TAIL
-    # gate_en rises in the middle of the static preamble as it reaches the DQS receiver
-    static = 2 * PREAMBLE_CYCLES - 2 * timing["preamble_toggles"]
-    gate_open = timing["preamble_start_s"] + static / 2 * UI + CHANNEL_DELAY
+    # gate_en rises where the read logic expects it: half a UI into the low phase before the
+    # third toggling cycle as the strobe gate sees it, a strobe latency after the DRAM (the
+    # model's, DRAM edge to the receiver output's 50% point); the first toggling cycles after
+    # the idle line are too short to clock the samplers cleanly at ss (strobe first pulse note)
+    pulse = figures(tool(MODEL, "pulse", "--params", params_file, "--channel", "long"))
+    if "latency_ps" not in pulse:
+        raise BenchError("galena-model pulse printed no latency_ps")
+    flight = pulse["latency_ps"] * 1e-12
+    gate_open = first_bit - GATE_LEAD + flight
+    if not timing["preamble_start_s"] + CHANNEL_DELAY < gate_open < first_bit + flight:
+        raise BenchError(f"gate_en at {gate_open:.3e} s falls outside the read preamble")
 
     # the wire sequence: idle zeros around the bursts, so that the alignment sees what was sent
     lead = round((first_bit - timing["preamble_start_s"]) / UI)

@@ -300,19 +300,39 @@ LOOP_FIT_STRIDE = 8
 LOOP_FIT_LIMIT = 0.05
 
 
-def buffer_statics(sweep):
-    u = sweep["v(xrx.chp)"] - sweep["v(xrx.chn)"]
-    z = sweep["v(xrx.s3p)"] - sweep["v(xrx.s3n)"]
-    e = sweep["v(xrx.x3p)"] - sweep["v(xrx.x3n)"]
-    w = sweep["v(outp)"] - sweep["v(outn)"]
+# the receiver's two loop stages: the second Cherry-Hooper stage, whose feedback is one
+# resistor and so has no switched branch in either mode, and the buffer
+LOOP_STAGES = {
+    "second": {"label": "second Cherry-Hooper stage", "input": ("xrx.y1p", "xrx.y1n"),
+               "tas": ("xrx.sa2", "xrx.sb2"), "loop": ("xrx.x2p", "xrx.x2n"), "output": ("xrx.chp", "xrx.chn"),
+               "names": ("rx_ch2_tas_tanh", "rx_ch2_dc", "rx_ch2_tanh", "rx_ch2_loop"), "switched": False},
+    "buffer": {"label": "buffer loop", "input": ("xrx.chp", "xrx.chn"), "tas": ("xrx.s3p", "xrx.s3n"),
+               "loop": ("xrx.x3p", "xrx.x3n"), "output": ("outp", "outn"),
+               "names": ("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop"), "switched": True},
+}
+
+
+def node_difference(vectors, pair):
+    return vectors[f"v({pair[0]})"] - vectors[f"v({pair[1]})"]
+
+
+def loop_statics(stage, sweep):
+    u = node_difference(sweep, stage["input"])
+    z = node_difference(sweep, stage["tas"])
+    e = node_difference(sweep, stage["loop"])
+    w = node_difference(sweep, stage["output"])
+    tas_name, dc_name, pair_name, _ = stage["names"]
     (a, gx), *_ = np.linalg.lstsq(np.column_stack([z, -e]), (e + w) / 2, rcond=None)
     spread = float(np.sqrt(np.mean(((e + w) / 2 - a * z + gx * e) ** 2)) / np.max(np.abs((e + w) / 2)))
-    log(f"buffer loop at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
-    if not (a > 0) or spread > FIT_LIMIT:
-        raise BenchError(f"buffer loop at DC: a {a:.4g} with {spread * 100:.2f}% residual")
-    return {"rx_tas_tanh": checked_fit("rx_tas_tanh", u, z),
-            "rx_loop_dc": (float(a), float(gx)),
-            "rx_loop_tanh": checked_fit("rx_loop_tanh", e, w)}
+    log(f"{stage['label']} at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
+    if not (a > 0) or gx < 0 or spread > FIT_LIMIT:
+        raise BenchError(f"{stage['label']} at DC: a {a:.4g}, gx {gx:.4g} with {spread * 100:.2f}% residual")
+    return {tas_name: checked_fit(tas_name, u, z), dc_name: (float(a), float(gx)),
+            pair_name: checked_fit(pair_name, e, w)}
+
+
+def buffer_statics(sweep):
+    return loop_statics(LOOP_STAGES["buffer"], sweep)
 
 
 def loop_response(mode, constants, a, gx, tas_gain, loop_gain, freq):
@@ -373,21 +393,28 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
     return np.exp(logs), math.sqrt(cost / len(error))
 
 
-def buffer_dynamics(mode, vectors, values):
+def loop_dynamics(stage, mode, vectors, values):
+    """The stage's time constants in a mode; a stage with no switched branch takes the short form."""
+    form = mode if stage["switched"] else "short"
     freq = np.real(vectors["frequency"])
-    u = vectors["v(xrx.chp)"] - vectors["v(xrx.chn)"]
-    e = (vectors["v(xrx.x3p)"] - vectors["v(xrx.x3n)"]) / u
-    w = (vectors["v(outp)"] - vectors["v(outn)"]) / u
+    u = node_difference(vectors, stage["input"])
+    e = node_difference(vectors, stage["loop"]) / u
+    w = node_difference(vectors, stage["output"]) / u
     kept = np.nonzero(freq <= LOOP_FIT_TOP)[0][::LOOP_FIT_STRIDE]
-    a, gx = values["rx_loop_dc"]
-    tas_gain, loop_gain = values["rx_tas_tanh"][1], values["rx_loop_tanh"][1]
-    constants, rms = fit_loop(mode, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
-    named = ", ".join(f"{name} {value:.4g}" for name, value in zip(LOOP_NAMES[mode], constants))
-    log(f"buffer loop, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
+    tas_name, dc_name, pair_name, _ = stage["names"]
+    a, gx = values[dc_name]
+    tas_gain, loop_gain = values[tas_name][1], values[pair_name][1]
+    constants, rms = fit_loop(form, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
+    named = ", ".join(f"{name} {value:.4g}" for name, value in zip(LOOP_NAMES[form], constants))
+    log(f"{stage['label']}, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
     if rms > LOOP_FIT_LIMIT or not np.all(np.isfinite(constants)):
-        raise BenchError(f"buffer loop, {mode} mode: fit residual {rms * 100:.2f}% of the DC gain, "
+        raise BenchError(f"{stage['label']}, {mode} mode: fit residual {rms * 100:.2f}% of the DC gain, "
                          f"over {LOOP_FIT_LIMIT * 100:.0f}%")
     return constants
+
+
+def buffer_dynamics(mode, vectors, values):
+    return loop_dynamics(LOOP_STAGES["buffer"], mode, vectors, values)
 
 
 # parameter file
@@ -398,9 +425,10 @@ ENTRIES = [
     ("freq_hz", "N"),
     *[(f"channel_{kind}_{z}", "2N") for kind in ("long", "short") for z in ("z11", "z12", "z21", "z22")],
     ("pad_z", "2N"),
-    ("rx_ch_long", "2N"), ("rx_ch_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
-    ("rx_ch_tanh", 3), ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3),
-    ("rx_loop_long", 6), ("rx_loop_short", 4),
+    ("rx_ch1_long", "2N"), ("rx_ch1_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
+    ("rx_ch1_tanh", 3), ("rx_ch2_tas_tanh", 3), ("rx_ch2_dc", 2), ("rx_ch2_tanh", 3),
+    ("rx_ch2_loop_long", 4), ("rx_ch2_loop_short", 4),
+    ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3), ("rx_loop_long", 6), ("rx_loop_short", 4),
     ("rx_noise_v", 1),
     ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
     ("quarter_s", 8), ("quarter_fall_s", 8), ("deskew_code", "M"), ("deskew_s", "M"), ("deskew_fall_s", "M"),
@@ -630,8 +658,9 @@ def receiver(corner, vref_code, vref_level, division):
     """
     sweep_from = (vref_level - SWEEP_SPAN - 0.05) / division
     sweep_to = (vref_level + SWEEP_SPAN + 0.05) / division
-    probes = ("v(pad) v(vref) v(xrx.chp) v(xrx.chn) v(xrx.s3p) v(xrx.s3n) v(xrx.x3p) v(xrx.x3n) "
-              "v(outp) v(outn)")
+    probes = " ".join(f"v({node})" for node in ("pad", "vref", "xrx.y1p", "xrx.y1n", "xrx.sa2", "xrx.sb2",
+                                                   "xrx.x2p", "xrx.x2n", "xrx.chp", "xrx.chn", "xrx.s3p",
+                                                   "xrx.s3n", "xrx.x3p", "xrx.x3n", "outp", "outn"))
     noise_points = round((NOISE_BAND[1] - NOISE_BAND[0]) / STEP_HZ) + 1
     folder = corner.folder
     body = receiver_netlist(vref_code, vref_level / division) + f"""
@@ -695,7 +724,7 @@ echo receiver_run_complete
             log(f"pad impedance {abs(values['pad_z'][3]):.2f} ohm at 100 MHz, "
                 f"{abs(values['pad_z'][199]):.2f} ohm at 5 GHz")
         differential = vectors["v(pad)"] - vectors["v(vref)"]
-        values[f"rx_ch_{mode}"] = (vectors["v(xrx.chp)"] - vectors["v(xrx.chn)"]) / differential
+        values[f"rx_ch1_{mode}"] = (vectors["v(xrx.y1p)"] - vectors["v(xrx.y1n)"]) / differential
         values[f"rx_out_{mode}"] = (vectors["v(outp)"] - vectors["v(outn)"]) / differential
         out = values[f"rx_out_{mode}"]
         log(f"receiver {mode} mode: DC gain {20 * np.log10(abs(out[0])):.2f} dB, "
@@ -707,12 +736,15 @@ echo receiver_run_complete
     if v.min() > -SWEEP_SPAN or v.max() < SWEEP_SPAN:
         raise BenchError(f"receiver DC sweep covers {v.min() * 1e3:.0f} to {v.max() * 1e3:.0f} mV only")
     # the pad stays between ground and its high level, so only that span of v is fitted
-    u = sweep["v(xrx.chp)"] - sweep["v(xrx.chn)"]
-    values["rx_ch_tanh"] = checked_fit("rx_ch_tanh", v, u, FIT_SPAN)
-    reached = np.abs(v - values["rx_ch_tanh"][2]) <= FIT_SPAN
-    values.update(buffer_statics({name: vector[reached] for name, vector in sweep.items()}))
+    y1 = sweep["v(xrx.y1p)"] - sweep["v(xrx.y1n)"]
+    values["rx_ch1_tanh"] = checked_fit("rx_ch1_tanh", v, y1, FIT_SPAN)
+    reached = np.abs(v - values["rx_ch1_tanh"][2]) <= FIT_SPAN
+    for stage in LOOP_STAGES.values():
+        values.update(loop_statics(stage, {name: vector[reached] for name, vector in sweep.items()}))
     for mode in ("long", "short"):
-        values[f"rx_loop_{mode}"] = buffer_dynamics(mode, read_raw(folder / f"rx_ac_{mode}.raw"), values)
+        vectors = read_raw(folder / f"rx_ac_{mode}.raw")
+        for stage in LOOP_STAGES.values():
+            values[f"{stage['names'][3]}_{mode}"] = loop_dynamics(stage, mode, vectors, values)
 
     spectrum = np.real(read_raw(folder / "rx_noise.raw")["onoise_spectrum"])
     if len(spectrum) != noise_points:

@@ -302,12 +302,14 @@ plan, so each is kept here with its failing case like a review finding.
        about 120 mV from balance, and the next transition starts late. The model had a linear
        buffer response and a tanh after it, with no such memory.
      - serious
-     - The model runs the buffer as its loop: transadmittance, loop input node, the T network
-       with its switched capacitor, and the pair and output node, with static parts from the
-       receiver's DC sweep and time constants fitted to its AC runs, x3 and s3 now probed
-       (model buffer loop note).
-     - Lane at every corner (transistors against model): agree_height and agree_width,
-       figures in the datasheet.
+     - The model runs the buffer and the second Cherry-Hooper stage as their loops:
+       transadmittance, loop input node, the feedback network (with the buffer's switched
+       capacitor), the pair with its gate-drain coupling and the output node, with static parts
+       from the receiver's DC sweep and time constants fitted to its AC runs, the inner nodes now
+       probed (model buffer loop note, five models run).
+     - Lane at every corner (transistors against model): width within 2.7% everywhere, height
+       within 5% at tt and ff and 20.9% at ss, which stays open in signoff/pending as
+       agree_height.
    * - TL2
      - Logic case train_long_short (long channel read in short mode). Both receivers took the
        byte's mode, and an unpeaked strobe after a long idle toggles about a baseline that is
@@ -346,8 +348,10 @@ plan, so each is kept here with its failing case like a review finding.
        edges alike, so the duty trim did not see the lines' loss.
      - serious
      - bench/strobe_delays.sp measures both edges, and the model gives falling crossings their
-       own quarter and deskew delays, so the trim settles lower (DQS VREF 33 at ss). The lines'
-       loss of short pulses and the receiver's slow recovery from idle are not changed and stand
-       in signoff/pending as strobe_first_pulse (strobe first pulse note).
+       own quarter and deskew delays, so the trim settles lower (DQS VREF 33 at ss). The lane
+       raises gate_en where the read logic expects it, before the third toggling cycle, so the
+       first two short cycles stay outside the gate. The lines' loss of short pulses and the
+       receiver's slow recovery from idle are not changed and stand in signoff/pending as
+       strobe_first_pulse (strobe first pulse note).
      - Lane at ss (transistors), prbs rows; the strobe path's nodes saved in a 5.6 ns rerun of
        the lane deck at DQS VREF 36, 33 and 31.

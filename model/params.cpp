@@ -30,9 +30,11 @@ const std::map<std::string, Count>& layout()
         {"channel_long_z21", Count::pairs}, {"channel_long_z22", Count::pairs},
         {"channel_short_z11", Count::pairs}, {"channel_short_z12", Count::pairs},
         {"channel_short_z21", Count::pairs}, {"channel_short_z22", Count::pairs},
-        {"pad_z", Count::pairs}, {"rx_ch_long", Count::pairs}, {"rx_ch_short", Count::pairs},
+        {"pad_z", Count::pairs}, {"rx_ch1_long", Count::pairs}, {"rx_ch1_short", Count::pairs},
         {"rx_out_long", Count::pairs}, {"rx_out_short", Count::pairs},
-        {"rx_ch_tanh", Count::three}, {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
+        {"rx_ch1_tanh", Count::three}, {"rx_ch2_tas_tanh", Count::three}, {"rx_ch2_dc", Count::two},
+        {"rx_ch2_tanh", Count::three}, {"rx_ch2_loop_long", Count::four}, {"rx_ch2_loop_short", Count::four},
+        {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
         {"rx_loop_tanh", Count::three}, {"rx_loop_long", Count::six}, {"rx_loop_short", Count::four},
         {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
         {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"quarter_fall_s", Count::eight},
@@ -147,6 +149,35 @@ public:
         return out;
     }
 
+    // time constants must be positive and couplings (the last two) at least 0; rho sits in
+    // the third place of a switched stage's constants
+    Loop loop(const std::string& key, bool switched)
+    {
+        auto values = numbers(key);
+        for (size_t k = 0; k < values.size(); ++k)
+            if (!(values[k] > 0) && !(k + 2 >= values.size() && values[k] == 0))
+                fail(key, "needs positive time constants and couplings of at least 0");
+        if (switched)
+            return Loop{values[0], values[1], values[2], values[3], values[4], values[5], true};
+        return Loop{values[0], 0.0, 0.0, values[1], values[2], values[3], false};
+    }
+
+    LoopStage loop_stage(const std::string& tas, const std::string& dc, const std::string& pair,
+                         const std::string& long_key, const std::string& short_key, bool switched)
+    {
+        LoopStage out;
+        out.tas = tanh(tas);
+        out.pair = tanh(pair);
+        auto values = numbers(dc);
+        out.a = values[0];
+        out.gx = values[1];
+        if (!(out.a > 0) || out.gx < 0)
+            fail(dc, "needs a positive a and a gx of at least 0");
+        out.loop_long = loop(long_key, switched);
+        out.loop_short = loop(short_key, false);
+        return out;
+    }
+
     [[noreturn]] void fail(int line, const std::string& message)
     {
         throw std::runtime_error(name_ + ":" + std::to_string(line) + ": " + message);
@@ -225,28 +256,14 @@ Params parse_params(const std::string& text, const std::string& source_name)
     p.channel_long = z("channel_long");
     p.channel_short = z("channel_short");
     p.pad_z = reader.spectrum("pad_z");
-    p.rx_ch_long = reader.spectrum("rx_ch_long");
-    p.rx_ch_short = reader.spectrum("rx_ch_short");
+    p.rx_ch1_long = reader.spectrum("rx_ch1_long");
+    p.rx_ch1_short = reader.spectrum("rx_ch1_short");
     p.rx_out_long = reader.spectrum("rx_out_long");
     p.rx_out_short = reader.spectrum("rx_out_short");
-    p.rx_ch_tanh = reader.tanh("rx_ch_tanh");
-    p.rx_tas_tanh = reader.tanh("rx_tas_tanh");
-    p.rx_loop_tanh = reader.tanh("rx_loop_tanh");
-    auto dc = reader.numbers("rx_loop_dc");
-    p.rx_loop_a = dc[0];
-    p.rx_loop_gx = dc[1];
-    if (!(p.rx_loop_a > 0) || p.rx_loop_gx < 0)
-        reader.fail("rx_loop_dc", "needs a positive a and a gx of at least 0");
-    auto long_loop = reader.numbers("rx_loop_long");
-    p.rx_loop_long = Loop{long_loop[0], long_loop[1], long_loop[2], long_loop[3], long_loop[4], long_loop[5], true};
-    auto short_loop = reader.numbers("rx_loop_short");
-    p.rx_loop_short = Loop{short_loop[0], 0.0, 0.0, short_loop[1], short_loop[2], short_loop[3], false};
-    for (size_t k = 0; k < long_loop.size(); ++k)
-        if (!(long_loop[k] > 0) && !(k >= 4 && long_loop[k] == 0))
-            reader.fail("rx_loop_long", "needs positive time constants and rho, and couplings of at least 0");
-    for (size_t k = 0; k < short_loop.size(); ++k)
-        if (!(short_loop[k] > 0) && !(k >= 2 && short_loop[k] == 0))
-            reader.fail("rx_loop_short", "needs positive time constants, and couplings of at least 0");
+    p.rx_ch1_tanh = reader.tanh("rx_ch1_tanh");
+    p.rx_ch2 = reader.loop_stage("rx_ch2_tas_tanh", "rx_ch2_dc", "rx_ch2_tanh", "rx_ch2_loop_long", "rx_ch2_loop_short",
+                                 false);
+    p.rx_buffer = reader.loop_stage("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop_long", "rx_loop_short", true);
 
     p.rx_noise_v = reader.number("rx_noise_v");
     if (p.rx_noise_v < 0)

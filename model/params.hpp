@@ -22,9 +22,11 @@
 // | channel_long_z11, _z12, _z21, _z22 | 2N each | Z-parameters of the long channel's DQ line, port 1 at the DRAM, port 2 at the pad, neighbours terminated |
 // | channel_short_z11, _z12, _z21, _z22 | 2N each | the same for the short channel |
 // | pad_z | 2N | impedance into the DQ pad, termination at code 8, receiver attached |
-// | rx_ch_long, rx_ch_short | 2N each | (chp - chn) / (inp - inn) of the receiver in each mode |
+// | rx_ch1_long, rx_ch1_short | 2N each | (y1p - y1n) / (inp - inn), the first Cherry-Hooper stage in each mode |
 // | rx_out_long, rx_out_short | 2N each | (outp - outn) / (inp - inn) in each mode |
-// | rx_ch_tanh | 3 | A, g, offset: chp - chn = A tanh(g (v - offset) / A), v = inp - inn |
+// | rx_ch1_tanh | 3 | A, g, offset: y1p - y1n = A tanh(g (v - offset) / A), v = inp - inn |
+// | rx_ch2_tas_tanh, rx_ch2_dc, rx_ch2_tanh | 3, 2, 3 | the second Cherry-Hooper stage as a loop (see path.hpp), from y1 to u = chp - chn: its transadmittance (sa2 - sb2), a and gx, and its pair (x2p - x2n to u) |
+// | rx_ch2_loop_long, rx_ch2_loop_short | 4 each | tau_x, tau_o, tau_g, tau_h of that loop, which has no switched branch |
 // | rx_tas_tanh | 3 | A, g, offset: the buffer's transadmittance output z = Z(u), u = chp - chn |
 // | rx_loop_dc | 2 | a, gx: the buffer loop's input node at DC, (e + w) / 2 = a z - gx e |
 // | rx_loop_tanh | 3 | A, g, offset: the loop's pair and output node at DC, w = F(e) |
@@ -57,10 +59,18 @@ struct Tanh {
     double operator()(double x) const;
 };
 
-// The buffer loop of the receiver, in its own normalised node voltages (see path.hpp).
+// The time constants of one of the receiver's loop stages, in its own normalised node
+// voltages (see path.hpp).
 struct Loop {
     double tau_x = 0, tau_q = 0, rho = 0, tau_o = 0, tau_g = 0, tau_h = 0;
     bool switched = false;   // long mode: the feedback zero's capacitor branch is connected
+};
+
+// A transadmittance stage into a transimpedance loop: static parts and both modes' constants.
+struct LoopStage {
+    Tanh tas, pair;
+    double a = 0, gx = 0;
+    Loop loop_long, loop_short;
 };
 
 struct ZParameters {
@@ -75,10 +85,9 @@ struct Params {
     std::vector<double> freq;
     ZParameters channel_long, channel_short;
     Spectrum pad_z;
-    Spectrum rx_ch_long, rx_ch_short, rx_out_long, rx_out_short;
-    Tanh rx_ch_tanh, rx_tas_tanh, rx_loop_tanh;
-    double rx_loop_a = 0, rx_loop_gx = 0;
-    Loop rx_loop_long, rx_loop_short;
+    Spectrum rx_ch1_long, rx_ch1_short, rx_out_long, rx_out_short;
+    Tanh rx_ch1_tanh;
+    LoopStage rx_ch2, rx_buffer;
     double rx_noise_v = 0;
     double sampler_offset_v = 0, sampler_delay_s = 0, sampler_aperture_s = 0;
     std::vector<double> quarter_s, quarter_fall_s;

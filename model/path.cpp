@@ -42,11 +42,11 @@ std::vector<Transition> transitions(const std::vector<int>& levels, double ui, d
     return out;
 }
 
-LoopRun run_loop(const Params& p, const Loop& loop, const Trace& u)
+LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u)
 {
-    const Tanh& tas = p.rx_tas_tanh;
-    const Tanh& pair = p.rx_loop_tanh;
-    const double a = p.rx_loop_a, gx = p.rx_loop_gx;
+    const Tanh& tas = stage.tas;
+    const Tanh& pair = stage.pair;
+    const double a = stage.a, gx = stage.gx;
     LoopRun out;
     out.e.start = out.w.start = u.start;
     out.e.step = out.w.step = u.step;
@@ -135,22 +135,23 @@ Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
 {
     grid_ = grid_for(params_, largest_step);
     const bool long_mode = mode == Mode::Long;
-    const Spectrum& ch = long_mode ? params_.rx_ch_long : params_.rx_ch_short;
+    const Spectrum& ch = long_mode ? params_.rx_ch1_long : params_.rx_ch1_short;
     const Spectrum& out = long_mode ? params_.rx_out_long : params_.rx_out_short;
     const std::string suffix = long_mode ? "_long" : "_short";
-    loop_ = long_mode ? params_.rx_loop_long : params_.rx_loop_short;
+    loop_ = long_mode ? params_.rx_buffer.loop_long : params_.rx_buffer.loop_short;
+    second_loop_ = long_mode ? params_.rx_ch2.loop_long : params_.rx_ch2.loop_short;
 
     // channel and termination
     Spectrum pad = pad_transfer(params_, channel == Channel::Long ? params_.channel_long : params_.channel_short);
 
-    // Cherry-Hooper stages; the buffer's measured response sets only the latency, because
-    // the buffer itself runs as its loop
-    Spectrum stages = normalised(with_dc(ch), "rx_ch" + suffix);
+    // the first Cherry-Hooper stage; the whole receiver's measured response sets only the
+    // latency, because the second stage and the buffer run as their loops
+    Spectrum stages = normalised(with_dc(ch), "rx_ch1" + suffix);
     double floor = 1e-9 * std::abs(with_dc(ch).front());
     Spectrum ratio(ch.size());
     for (size_t k = 0; k < ch.size(); ++k)
         ratio[k] = std::abs(ch[k]) > floor ? out[k] / ch[k] : 0.0;
-    Spectrum buffer = normalised(with_dc(ratio), "rx_out" + suffix + " / rx_ch" + suffix);
+    Spectrum buffer = normalised(with_dc(ratio), "rx_out" + suffix + " / rx_ch1" + suffix);
 
     Spectrum first(pad.size()), whole(pad.size());
     for (size_t k = 0; k < pad.size(); ++k) {
@@ -217,20 +218,20 @@ Trace Path::linear(const std::vector<Transition>& edges, double from, double to)
 
 Trace Path::stages(const Trace& linear, double bias) const
 {
-    Trace out = linear;
-    for (double& v : out.value)
-        v = params_.rx_ch_tanh(v + bias);
-    return out;
+    Trace first = linear;
+    for (double& v : first.value)
+        v = params_.rx_ch1_tanh(v + bias);
+    return run_loop(params_.rx_ch2, second_loop_, first).w;
 }
 
 Trace Path::loop_input(const Trace& linear, double bias) const
 {
-    return run_loop(params_, loop_, stages(linear, bias)).e;
+    return run_loop(params_.rx_buffer, loop_, stages(linear, bias)).e;
 }
 
 Trace Path::receive(const Trace& linear, double bias) const
 {
-    return run_loop(params_, loop_, stages(linear, bias)).w;
+    return run_loop(params_.rx_buffer, loop_, stages(linear, bias)).w;
 }
 
 Trace Path::output(const std::vector<Transition>& edges, double bias, double from, double to) const

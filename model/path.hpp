@@ -20,22 +20,23 @@ struct Transition {
 std::vector<Transition> transitions(const std::vector<int>& levels, double ui, double swing,
                                     double rise_shift = 0.0, double fall_shift = 0.0);
 
-// The receiver's buffer loop, with u = chp - chn, z = s3p - s3n, e = x3p - x3n, w = outp - outn,
-// m the feedback network's middle node and q its switched capacitor, every voltage
-// differential and every time constant relative to the feedback network's resistance:
+// One of the receiver's loop stages (the second Cherry-Hooper stage, the buffer): input u, its
+// transadmittance output z, the loop input node e and the output w, m the feedback network's
+// middle node and q its switched capacitor, every voltage differential and every time
+// constant relative to the feedback network's resistance:
 //
 //   z = Z(u)
 //   (tau_x + tau_g) de/dt + tau_g dw/dt = a z + (m - e) - gx e
 //   tau_h de/dt + (tau_o + tau_h) dw/dt = F(e) - w
-//   m = (e - w + q / rho) / (2 + 1 / rho), or (e - w) / 2 with the branch switched off
+//   m = (e - w + q / rho) / (2 + 1 / rho), or (e - w) / 2 with no switched branch
 //   tau_q dq/dt = (m - q) / rho
 //
-// tau_g and tau_h are the pair's gate-drain coupling of the loop input and the output. It
-// starts at its DC point for the first input value. Returns e and w on u's time axis.
+// tau_g and tau_h are the pair's gate-drain coupling of the loop input and the output. The
+// stage starts at its DC point for the first input value. Returns e and w on u's time axis.
 struct LoopRun {
     Trace e, w;
 };
-LoopRun run_loop(const Params& params, const Loop& loop, const Trace& u);
+LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u);
 
 // one line from the DRAM through the channel to the pad, and the receiver behind it
 class Path {
@@ -45,7 +46,7 @@ public:
     const Params& params() const { return params_; }
     double step() const { return grid_.step(); }
     // the buffer loop's pair and output node at DC, out = F(e)
-    const Tanh& loop_tanh() const { return params_.rx_loop_tanh; }
+    const Tanh& loop_tanh() const { return params_.rx_buffer.pair; }
 
     double pad_delay() const { return pad_delay_; }
     double latency() const { return latency_; }
@@ -66,7 +67,7 @@ public:
     // the buffer loop's input node e, which the output follows through F
     Trace loop_input(const Trace& linear, double bias) const;
 
-    // the Cherry-Hooper output
+    // the Cherry-Hooper output: the first stage's tanh, then the second stage's loop
     Trace stages(const Trace& linear, double bias) const;
 
     // pad response to one UI at the DRAM's swing
@@ -78,7 +79,7 @@ private:
 
     Params params_;
     Grid grid_;
-    Loop loop_;
+    Loop loop_, second_loop_;
     Trace pad_edge_;
     Trace first_edge_;
     double pad_delay_ = 0.0, latency_ = 0.0;

@@ -505,6 +505,7 @@ module seq (
                 step_timer <= step_timer + 24'd1;
             if (busy && step_timer[23:4] >= {4'd0, step_limit}) begin
                 flags[F_STEP_TIMEOUT] <= 1'b1;
+                field <= FIELD_NONE;
                 state <= S_FINISH;
             end else
             case (state)
@@ -577,6 +578,7 @@ module seq (
                 S_EVAL:
                     if (step == 3'd2 && got_none != '0) begin
                         flags[F_DESKEW_TIMEOUT] <= 1'b1;
+                        field <= FIELD_NONE;
                         state <= S_FINISH;
                     end else if (step == 3'd1 && quarter_sweep < quarter_last) begin
                         quarter_sweep <= quarter_sweep + 3'd1;
@@ -678,6 +680,7 @@ module seq (
                                     if (any_both[b])
                                         slip[b] <= first_both[b][3:0];
                                 flags[F_ALIGN_FAIL] <= 1'b1;
+                                field <= FIELD_NONE;
                                 state <= S_FINISH;
                             end
                         end
@@ -691,6 +694,9 @@ module seq (
                                     flags[F_RECENTRE_NOWIN] <= 1'b1;
                                 else
                                     unresolved[6] <= 1'b1;
+                            // the swept code leaves the outputs now, so that they hold the kept
+                            // codes by the edge that raises done
+                            field <= FIELD_NONE;
                             state <= S_FINISH;
                         end
                     endcase

@@ -21,9 +21,11 @@ def lane_values(**changes):
     values["quarter_s"] = [40e-12 + 25e-12 * q for q in range(8)]
     values["quarter_fall_s"] = [40e-12 + 25e-12 * q for q in range(8)]
     values["sampler_delay_s"] = 10e-12
-    # a buffer loop fast enough that its crossings lag by under 0.01 ps
+    # loops fast enough that their crossings lag by under 0.02 ps
     values["rx_loop_long"] = [0.05e-12, 0.05e-12, 1.0, 0.05e-12, 0.0, 0.0]
     values["rx_loop_short"] = [0.05e-12, 0.05e-12, 0.0, 0.0]
+    values["rx_ch2_loop_long"] = [0.05e-12, 0.05e-12, 0.0, 0.0]
+    values["rx_ch2_loop_short"] = [0.05e-12, 0.05e-12, 0.0, 0.0]
     values.update(changes)
     return values
 

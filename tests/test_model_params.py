@@ -48,11 +48,17 @@ def realistic(df=25e6, points=4000):
                        ("short", lossy_line(freq, 10, rdc=0.08, rac=1.48, tan_delta=0.015))):
         for key, response in line.items():
             values[f"channel_{name}_{key}"] = response
-    values["rx_ch_long"] = poles(freq, 1.5, 25e9, 40e9)
-    values["rx_ch_short"] = poles(freq, 1.5, 25e9, 40e9)
-    values["rx_out_long"] = values["rx_ch_long"] * peaking(freq, 3.0, 1.8e9, 7e9, 14e9)
-    values["rx_out_short"] = values["rx_ch_short"] * poles(freq, 3.0, 12e9, 30e9)
+    values["rx_ch1_long"] = poles(freq, 0.34, 25e9, 40e9)
+    values["rx_ch1_short"] = poles(freq, 0.34, 25e9, 40e9)
+    values["rx_out_long"] = values["rx_ch1_long"] * peaking(freq, 13.0, 1.8e9, 7e9, 14e9)
+    values["rx_out_short"] = values["rx_ch1_short"] * poles(freq, 13.0, 12e9, 30e9)
     # a buffer loop as the model bench fits it from the receiver at ss
+    values["rx_ch1_tanh"] = [0.1154, 0.341, 0.0]
+    values["rx_ch2_tas_tanh"] = [0.2077, 0.553, 0.0]
+    values["rx_ch2_dc"] = [4.27, 0.897]
+    values["rx_ch2_tanh"] = [0.3788, 6.431, 0.0]
+    values["rx_ch2_loop_long"] = [26.9e-12, 19.9e-12, 3.63e-12, 1.63e-12]
+    values["rx_ch2_loop_short"] = [26.9e-12, 19.9e-12, 3.63e-12, 1.63e-12]
     values["rx_tas_tanh"] = [0.0899, 0.4146, 0.0]
     values["rx_loop_dc"] = [5.87, 0.256]
     values["rx_loop_tanh"] = [0.4068, 6.234, 0.0]
@@ -70,7 +76,7 @@ def flat(df=1e9, points=100, channel_ohm=2.0, pad_ohm=40.0):
         for key, response in series_resistance(freq, channel_ohm).items():
             values[f"channel_{name}_{key}"] = response
     values["pad_z"] = pad_ohm * np.ones_like(freq, dtype=complex)
-    for name in ("rx_ch_long", "rx_ch_short"):
+    for name in ("rx_ch1_long", "rx_ch1_short"):
         values[name] = 1.5 * np.ones_like(freq, dtype=complex)
     for name in ("rx_out_long", "rx_out_short"):
         values[name] = 4.5 * np.ones_like(freq, dtype=complex)
@@ -83,7 +89,13 @@ def base(freq):
         "dram_source_ohm": 40.0, "dram_pad_f": 200e-15, "dram_swing_v": 0.5, "dram_edge_s": 20e-12,
         "freq_hz": freq,
         "pad_z": 40 / (1 + 1j * 2 * np.pi * freq * 40 * 200e-15),
-        "rx_ch_tanh": [0.4, 1.5, 0.0],
+        "rx_ch1_tanh": [0.4, 1.5, 0.0],
+        # a second stage that settles within a few ps, like the buffer below
+        "rx_ch2_tas_tanh": [0.3, 0.5, 0.0],
+        "rx_ch2_dc": [4.0, 0.5],
+        "rx_ch2_tanh": [0.4, 6.0, 0.0],
+        "rx_ch2_loop_long": [1e-12, 1e-12, 0.0, 0.0],
+        "rx_ch2_loop_short": [1e-12, 1e-12, 0.0, 0.0],
         "rx_tas_tanh": [0.1, 0.5, 0.0],
         "rx_loop_dc": [6.0, 0.25],
         "rx_loop_tanh": [0.45, 6.0, 0.0],
@@ -229,7 +241,9 @@ def replace(name, new):
     (replace("deskew_s", "deskew_s 0 1e-11 2e-11 3e-11"), ["deskew_s", "4 values"]),
     (replace("freq_hz", "freq_hz " + " ".join(f"{k * 1e9:g}" for k in [1, 2, 3, 5] + list(range(5, 101)))),
      ["freq_hz", "linear"]),
-    (replace("rx_ch_tanh", "rx_ch_tanh 0 1.5 0"), ["rx_ch_tanh", "positive"]),
+    (replace("rx_ch1_tanh", "rx_ch1_tanh 0 1.5 0"), ["rx_ch1_tanh", "positive"]),
+    (replace("rx_ch2_dc", "rx_ch2_dc 4 -0.5"), ["rx_ch2_dc", "gx"]),
+    (replace("rx_ch2_loop_short", "rx_ch2_loop_short 1e-12 0 0 0"), ["rx_ch2_loop_short", "positive"]),
     (replace("rx_loop_tanh", "rx_loop_tanh 0.45 -6 0"), ["rx_loop_tanh", "positive"]),
     (replace("rx_loop_dc", "rx_loop_dc -6 0.25"), ["rx_loop_dc", "positive"]),
     (replace("rx_loop_dc", "rx_loop_dc 6 -0.25"), ["rx_loop_dc", "gx"]),
@@ -259,10 +273,10 @@ def test_comments_and_blank_lines_are_skipped(model, tmp_path):
 
 def test_negative_receiver_gain_fails(model, tmp_path):
     values = flat()
-    values["rx_ch_long"] = -values["rx_ch_long"]
+    values["rx_ch1_long"] = -values["rx_ch1_long"]
     expect_failure(model("eye", "--params", write(tmp_path / "neg.params", values), "--channel", "long",
                          "--mode", "long", "--vref-code", 30, "--bits", "0" * 10 + "01" * 20, "--first-bit", 10),
-                   "rx_ch_long", "not positive")
+                   "rx_ch1_long", "not positive")
 
 
 @pytest.mark.parametrize("arguments, words", [

@@ -14,6 +14,7 @@ WIRE = [0] * 10 + reference(127) + [0] * 12
 
 
 CH = [0.4, 1.5, 0.0]
+SECOND = {"tas": [0.3, 0.5, 0.0], "loop_dc": [4.0, 0.5], "pair": [0.4, 6.0, 0.0]}
 TAS = [0.1, 0.5, 0.0]
 LOOP_DC = [6.0, 0.25]
 PAIR = [0.45, 6.0, 0.0]
@@ -24,11 +25,10 @@ def tanh_fit(x, parameters):
     return amplitude * math.tanh(gain * (x - offset) / amplitude)
 
 
-def loop_point(v, ch=CH, tas=TAS, loop_dc=LOOP_DC, pair=PAIR):
-    """The buffer loop's input node and output at DC for the pad-referred input v:
-    (e + F(e)) / 2 + gx e = a Z(u), solved by bisection."""
+def loop_balance(z_input, tas, loop_dc, pair):
+    """A loop stage at DC: (e + F(e)) / 2 + gx e = a Z(input), solved by bisection; returns e, F(e)."""
     a, gx = loop_dc
-    z = tanh_fit(tanh_fit(v, ch), tas)
+    z = tanh_fit(z_input, tas)
     low, high = -10.0, 10.0
     for _ in range(200):
         middle = (low + high) / 2
@@ -38,6 +38,13 @@ def loop_point(v, ch=CH, tas=TAS, loop_dc=LOOP_DC, pair=PAIR):
             high = middle
     e = (low + high) / 2
     return e, tanh_fit(e, pair)
+
+
+def loop_point(v, ch=CH, tas=TAS, loop_dc=LOOP_DC, pair=PAIR):
+    """The buffer loop's input node and output at DC for the pad-referred input v, through the
+    first stage's tanh and the second stage's loop."""
+    _, u = loop_balance(tanh_fit(v, ch), **SECOND)
+    return loop_balance(u, tas, loop_dc, pair)
 
 
 def level(v, **stages):
@@ -67,7 +74,7 @@ def centred(**changes):
     {"ch": [0.2, 2.5, -0.03], "tas": [0.15, 0.3, 0.01], "loop_dc": [3.0, 0.0], "pair": [0.3, 9.0, 0.05]},
 ])
 def test_flat_receiver_gives_its_loop_levels(model, tmp_path, stages):
-    names = {"ch": "rx_ch_tanh", "tas": "rx_tas_tanh", "loop_dc": "rx_loop_dc", "pair": "rx_loop_tanh"}
+    names = {"ch": "rx_ch1_tanh", "tas": "rx_tas_tanh", "loop_dc": "rx_loop_dc", "pair": "rx_loop_tanh"}
     path = write(tmp_path / "rx.params", centred(**{names[key]: value for key, value in stages.items()}))
     csv = tmp_path / "out.csv"
     figures = eye(model, path, csv=csv)
@@ -111,7 +118,7 @@ def test_first_stage_gain_is_the_tanh_not_the_response(model, tmp_path):
     # the responses are normalised to DC, and the buffer's own measured response sets only
     # the latency, so neither gain may scale the output
     values = centred()
-    for name in ("rx_ch_long", "rx_out_long"):
+    for name in ("rx_ch1_long", "rx_out_long"):
         values[name] = 10 * values[name]
     path = write(tmp_path / "rx.params", values)
     expected = level(HIGH - MIDDLE) - level(-MIDDLE)

@@ -26,7 +26,7 @@ The bench DRAM stands for the memory. Its DQ and DQS drivers have a 40 ohm sourc
 | data | edge-aligned with DQ, rising at bit 0, BL16 (eight strobe cycles a burst) | one bit a UI |
 | postamble | one more strobe cycle | low |
 
-Reads up to two controller clocks apart keep DQS toggling between their bursts. After an idle period the long channel leaves the first toggling cycles short or too small to cross VREF at ss, so only the last two are counted on. The read logic expects gate_en to rise half a UI into the low phase before the third toggling cycle, as the strobe gate sees it, and frames each burst on the two preamble cycles after it. The read latency must place it there, because the logic has no read-gate training (signoff/pending). The transistor lane raises gate_en in the static part, and its bit recovery does not depend on the count.
+Reads up to two controller clocks apart keep DQS toggling between their bursts. After an idle period the long channel leaves the first toggling cycles short or too small to cross VREF at ss, so only the last two are counted on. The read logic expects gate_en to rise half a UI into the low phase before the third toggling cycle, as the strobe gate sees it, and frames each burst on the two preamble cycles after it. The read latency must place it there, because the logic has no read-gate training (signoff/pending). The transistor lane raises gate_en at the same place, a strobe latency of the model after the DRAM, so that the first two toggling cycles, which reach clk short or not at all at ss, stay outside the gate.
 
 ## Lane on transistors
 
@@ -36,39 +36,41 @@ The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one b
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 | at least 127 |
-| eye height at the DQ receiver output (mV, differential, transistors) | 647.0 | 376.5 | 755.2 | at least 100 at ss |
-| eye width at the DQ receiver output (UI, transistors) | 0.654 | 0.713 | 0.615 | at least 0.6 at ss |
-| eye height, same run in the model (mV) | 670.9 | 449.3 | 763.2 | |
-| eye width, same run in the model (UI) | 0.587 | 0.690 | 0.535 | |
-| model against transistors, height (%) | 3.7 | 19.3 | 1.1 | at most 20 |
-| model against transistors, width (%) | 10.3 | 3.3 | 12.9 | at most 20 |
+| eye height at the DQ receiver output (mV, differential, transistors) | 668.1 | 378.3 | 784.3 | at least 100 at ss |
+| eye width at the DQ receiver output (UI, transistors) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss |
+| eye height, same run in the model (mV) | 701.7 | 457.6 | 766.4 | |
+| eye width, same run in the model (UI) | 0.670 | 0.729 | 0.627 | |
+| model against transistors, height (%) | 5.0 | 20.9 | 2.3 | at most 20 |
+| model against transistors, width (%) | 2.7 | 2.3 | 2.2 | at most 20 |
 | energy per bit (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
-| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 24, 28, 5, 22 | 30, 33, 4, 29 | 19, 22, 4, 23 | |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 25, 28, 5, 20 | 31, 33, 4, 28 | 20, 22, 4, 20 | |
 | codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 1, 32 | 23, 4, 23 | |
-| strobe lag of the trained codes (ps) | 346.4 | 446.7 | 250.4 | at most 450 |
-| training time at 625 MHz (us) | 108.5 | 89.7 | 142.0 | |
+| strobe lag of the trained codes (ps) | 343.4 | 444.6 | 247.1 | at most 450 |
+| training time at 625 MHz (us) | 115.8 | 89.6 | 149.4 | |
 
-Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 4.5 CPU minutes (3.7 of them in the strobe delay runs, which go in three parts side by side) and 2 minutes of wall time, the training 17 s and the lane transient 7.2 minutes, 9.5 minutes in all, on a machine shared with the other two lane runs.
+Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
 
-The model agrees with the transistors within 20% on both figures at every corner. The closest is the height at ss (19.3%), where the model's lone one after the idle preamble still comes out about 0.05 V higher than the transistors' (model buffer loop note). The trained DQ VREF lies 4 to 5 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line.
+The model agrees with the transistors within 20% on width at every corner and on height at tt and ff. At ss its height is 20.9% high (signoff/pending). The model's lone one after the idle preamble comes out about 0.04 V above the transistors' there, and the two neighbours' crosstalk, which the lane carries and the model leaves out, takes 1.5% off the transistor eye (the same lane deck with the neighbours held low gave 384.2 mV). The trained DQ VREF lies 3 to 4 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line.
+
+The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png, and the training at ss in training_trace_ss.png (code against dwell, pass and fail for each bit and phase). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 
 ## Link model
 
-The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters, the pad impedance with the termination at code 8 and the receiver attached, the receiver's Cherry-Hooper response in both modes with a tanh fit of its DC transfer, the buffer as its feedback loop (static transfers from the DC sweep, time constants fitted to the AC runs), its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
+The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response in both modes with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops (static transfers from the DC sweep, time constants and gate-drain coupling fitted to the AC runs), its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| long channel, long mode: eye height (mV) / width (UI) | 685.4 / 0.628 | 453.6 / 0.721 | 776.4 / 0.573 | at least 100 / 0.6 |
-| short channel, short mode: eye height (mV) / width (UI) | 903.8 / 0.862 | 649.0 / 0.886 | 985.8 / 0.862 | stretch, at least 100 / 0.6 |
-| long channel read in short mode: eye height (mV) | 211.4 | 108.0 | 245.3 | stretch, printed |
-| short channel read in long mode: eye height (mV) | 987.5 | 778.0 | 1068.3 | stretch, printed |
-| timing margin at 1e-12 (UI) | -0.200 | -0.245 | -0.146 | stretch, at least 0.2 |
+| long channel, long mode: eye height (mV) / width (UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 |
+| short channel, short mode: eye height (mV) / width (UI) | 928.9 / 0.904 | 653.8 / 0.905 | 1023.8 / 0.910 | stretch, at least 100 / 0.6 |
+| long channel read in short mode: eye height (mV) | 182.0 | 95.1 | 224.4 | stretch, printed |
+| short channel read in long mode: eye height (mV) | 969.6 | 773.0 | 1048.1 | stretch, printed |
+| timing margin at 1e-12 (UI) | -0.179 | -0.245 | -0.070 | stretch, at least 0.2 |
 | assumed random jitter (ps rms) | 1 | 1 | 1 | |
 | receiver output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 | |
 | sampler aperture (ps) | 10.0 | 14.5 | 7.0 | |
 
-Figures from `signoff sim signoff/galena.toml model --corner CORNER` (the runs behind the committed snapshots in bench/logic/snapshot/). The margin is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The noise is referred to the input of the buffer loop's pair, so that the pair's limiting compresses it. The receiver's noise (about 8 mV rms at the pad) closes the margin at every corner (doc/notes/rx-noise.md): the bathtub reaches 1e-12 only at ff, and only for 0.024 UI. The row is a stretch row. The bathtub at ss is plotted in bathtub_ss.png.
+Figures from `signoff sim signoff/galena.toml model --corner CORNER` (the runs behind the committed snapshots in bench/logic/snapshot/). The margin is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The noise is referred to the input of the buffer loop's pair, so that the pair's limiting compresses it. The receiver's noise (about 8 mV rms at the pad) closes the margin at every corner (doc/notes/rx-noise.md): the bathtub reaches 1e-12 for 0.021 UI at tt and 0.100 UI at ff, and not at ss. The row is a stretch row. The bathtub at ss is plotted in bathtub_ss.png.
 
 ## Training logic
 
@@ -80,7 +82,7 @@ The read logic (rtl/, doc/notes/logic-design.md) trains sixteen bits at x16: str
 | failed checks | 0 | 0 |
 | outputs unknown after reset (Icarus) | 0 of 521 | 0 |
 
-Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots (model). Every case passes: training on both channels in both modes, strobe absent (ends in the deskew time-out flag), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes, data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. The cases take about 3.5 CPU minutes.
+Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots (model). Every case passes: training on both channels in both modes, strobe absent (ends in the deskew time-out flag), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes, data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. The cases take about 6 CPU minutes.
 
 ## Blocks on their own benches (schematic)
 

@@ -168,26 +168,28 @@ bench/logic/reset_tb.sv holds reset for four clocks, releases it, runs eight clo
 
 ## Results
 
-Model results, not transistors. The last run was `galena-logic cases --snapshots bench/logic/snapshot` on the final RTL and the committed snapshots (written by `make snapshot` from the model bench with the buffer loop and the strobe path's separate rise and fall delays). It took 170 s of CPU for all fifteen cases, and `signoff sim signoff/galena.toml logic` on the same RTL and a snapshot of the run before gave failures 0, cases 15 and unknown_after_reset 0.
+Model results, not transistors. The last run was `galena-logic cases --snapshots bench/logic/snapshot` on the final RTL and the committed snapshots (written by `make snapshot` from the model bench with both loop stages and the strobe path's separate rise and fall delays). It took 370 s of CPU for all fifteen cases; `signoff sim signoff/galena.toml logic` on an earlier snapshot of this session gave failures 0, cases 15 and unknown_after_reset 0, and CI runs it on these.
 
 | Case | Corner | Checks | Failed | Cycles |
 |---|---|---|---|---|
-| train_long_long | tt | 242 | 0 | 68,499 |
+| train_long_long | tt | 242 | 0 | 73,107 |
 | single_read | tt | 16 | 0 | 102 |
 | close_reads | tt | 16 | 0 | 166 |
 | prbs_checker | tt | 33 | 0 | 203 |
-| train_short_short | tt | 242 | 0 | 56,339 |
-| train_long_short | tt | 242 | 0 | 59,219 |
-| train_short_long | tt | 242 | 0 | 61,011 |
+| train_short_short | tt | 242 | 0 | 54,035 |
+| train_long_short | tt | 242 | 0 | 59,155 |
+| train_short_long | tt | 242 | 0 | 56,339 |
 | strobe_absent | tt | 3 | 0 | 11,013 |
-| vref_out_of_range | tt | 2 | 0 | 89,029 |
-| dq_absent | tt | 3 | 0 | 89,158 |
-| strobe_offset | tt | 50 | 0 | 67,912 |
-| duty_trim | tt | 7 | 0 | 67,782 |
-| data_late | tt | 50 | 0 | 72,520 |
-| ss_isolated_late | ss | 18 | 0 | 56,172 |
+| vref_out_of_range | tt | 2 | 0 | 88,965 |
+| dq_absent | tt | 3 | 0 | 89,094 |
+| strobe_offset | tt | 50 | 0 | 72,520 |
+| duty_trim | tt | 7 | 0 | 56,134 |
+| data_late | tt | 50 | 0 | 77,128 |
+| ss_isolated_late | ss | 18 | 0 | 56,108 |
 | registers | tt | 130 | 0 | 168 |
 
 The reset test gives unknown_after_reset = 0 of 521 output bits.
+
+When the sequencer reached done, the code outputs still held the last swept VREF for a cycle or two, because the swept field left them only in the finishing state; a bench that read them at once saw code 63 (the lane at ss did, and its eye failed). Every path to the finishing state now clears the swept field first, so the outputs hold the kept codes by the edge that raises done.
 
 train_long_short failed in three ways before it passed. With the strobe receiver in the byte's mode, the unpeaked strobe after an idle line toggled about a rising baseline, its first gated cycles carried a quarter UI of duty error, and training ended with align_fail. With the strobe receiver tied to long mode, training passed, but isolated reads failed at VREF two codes above the trained one on up to 13 bits, because VREF had been centred on read trains only; step 6 removed that. In between, the buffer-loop model moved the strobe's first gated sampler edge after idle about 0.3 UI later at the same codes, and with the bench's old gate timing, which opened the gate 4 UI ahead of bit 0 on the DRAM's time axis and so on the first toggling cycle's edge at the gate, every training case misframed; the bench now times the gate from the strobe's flight.

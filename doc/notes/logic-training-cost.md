@@ -10,4 +10,4 @@ Step 1 now reads every VREF code at each quarter setting in turn, in place of a 
 
 ## Since then
 
-The model keeps the whole receiver output of a sequence again: the buffer loop is integrated once over the sequence (one substep of the 0.61 ps step at tt and ss, two at ff), and the strobe's crossings are kept per sequence. Step 6 reads isolated bursts whose data carry on from read to read, so each of its reads makes sixteen new waveforms, and it was the largest cost of a training (59 s of 60 at tt while the loop ran four substeps a step). With one substep a training on the long channel in long mode takes 18.7 s of CPU at tt (`galena-logic train`, committed snapshot), and `galena-logic cases` on the committed snapshots took 197 s of CPU for all fifteen cases.
+The model keeps the whole receiver output of a sequence again: both loop stages are integrated once over the sequence, and the strobe's crossings are kept per sequence. Step 6 reads isolated bursts whose data carry on from read to read, so each of its reads makes sixteen new waveforms, and it was the largest cost of a training (59 s of 60 at tt while the loop ran four substeps a step). With one substep a training on the long channel in long mode took 18.7 s of CPU at tt (`galena-logic train`), and `galena-logic cases` took 197 s of CPU for all fifteen cases. The second Cherry-Hooper stage's loop and the coupling terms doubled that: the last `galena-logic cases` on the committed snapshots took 370 s of CPU.

@@ -18,24 +18,28 @@ The buffer is modelled by its nodes (the link model's notes give the equations):
 
 Run on the ss input above, the loop's x3 followed the transistors' within a few millivolts through the whole burst, and its output put the lone one at 0.21 V against 0.16 V.
 
+## Attempts
+
+Each attempt below is a model rerun on the same blocks, then `make snapshot`, the logic bench and the lane bench at every corner with codes trained on that model (transistors against model, height and width error in %).
+
+| Model | tt | ss | ff | Result |
+|---|---|---|---|---|
+| buffer as a response and a tanh (the first trained lanes) | 15.7 / 27.0 | 49.3 / 15.2 | 13.3 / 28.0 | three misses |
+| buffer loop, AC fit weighting e three times w | 6.3 / 3.5 | 20.7 / 0.2 | 7.9 / 6.0 | height at ss |
+| buffer loop, e and w weighted alike | 3.7 / 10.3 | 19.3 / 3.3 | 1.1 / 12.9 | every agreement row met, but the model's own eye width at ff fell to 0.573 UI against the specification's 0.6 (model bench, CI run of 8c61fec) |
+| buffer loop with the pair's gate-drain coupling (tau_g, tau_h) | 7.0 / 3.5 | not run (a logic fault gave VREF 63) | 0.8 / 3.2 | the AC fit's residual fell from 4 to 10% to 0.5 to 2% of the DC gain |
+| the same, and the second Cherry-Hooper stage as its loop | 5.0 / 2.7 | 20.9 / 2.3 | 2.3 / 2.2 | kept; height at ss open |
+
+The weight of three on e had no reason behind it, and the coupling came from the output node's response: x3 to out is a clean 19 ps pole in short mode, while the fit without coupling put tau_o at 6 to 12 ps. The second stage went from 3.8 mV to 1.6 mV of error in the lone one's 15 mV peak at the Cherry-Hooper output (receiver alone at ss, VREF code 30). The first stage did not fit the loop form (its regression gave a negative gx) and stays a response and a tanh; it is within 10% of linear over the pad's span.
+
 ## Results
 
-First, `galena-model eye` on the old lane runs' wire and VREF code, with parameters refitted from the same corner's receiver deck (model against transistors), e and w weighted three to one in the AC fit:
-
-| | tt | ss |
-|---|---|---|
-| eye height, model / transistors (mV) | 707.0 / 668.3 | 462.6 / 394.9 |
-| eye width, model / transistors (UI) | 0.633 / 0.656 | 0.711 / 0.708 |
-| height / width error (%) | 5.8 / 3.5 | 17.1 / 0.5 |
-
-The weight of three on e had no reason behind it. With both nodes weighted alike the AC fit's residual fell from 8 to 15% to 3 to 6% of the DC gain, and the lone one at ss from 0.196 to 0.187 V against the transistors' 0.174 V (the rerun receiver above).
-
-The lane bench at every corner, with codes trained on the final model (`signoff sim signoff/galena.toml lane`, transistors against model):
+The lane bench at every corner, with codes trained on the kept model (`signoff sim signoff/galena.toml lane`, transistors against model):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| eye height, transistors / model (mV) | 647.0 / 670.9 | 376.5 / 449.3 | 755.2 / 763.2 |
-| eye width, transistors / model (UI) | 0.654 / 0.587 | 0.713 / 0.690 | 0.615 / 0.535 |
-| height / width error (%) | 3.7 / 10.3 | 19.3 / 3.3 | 1.1 / 12.9 |
+| eye height, transistors / model (mV) | 668.1 / 701.7 | 378.3 / 457.6 | 784.3 / 766.4 |
+| eye width, transistors / model (UI) | 0.653 / 0.670 | 0.712 / 0.729 | 0.614 / 0.627 |
+| height / width error (%) | 5.0 / 2.7 | 20.9 / 2.3 | 2.3 / 2.2 |
 
-The height at ss is the nearest to the specification's 20%. The model's lone one after the idle preamble is still about 0.05 V high there, and the static tanh of the pair puts its flat levels about 10 mV beyond the transistors'. The model is now narrower than the transistors at tt and ff.
+The height at ss misses the specification's 20% by 0.9 and stays in signoff/pending. The eye there is set by the lone one after the idle preamble (bit 6), which reaches 0.245 V in the model and 0.203 V on transistors. Of that, the lane's two neighbours take 4 mV: the same lane deck with the neighbours held low gave 0.207 V and an eye of 384.2 mV, and its pad then matched the model's within 0.24 mV rms (3.7 mV with the neighbours). The rest is the receiver: run alone at VREF code 30 on the lane's pad waveform, the transistors' lone one was 0.228 V and the model's loops, driven by the transistors' own Cherry-Hooper output, gave 0.247 V. The loops' time constants are fitted at balance, while this bit starts from a long limited run. A model of the neighbours' crosstalk (about 1.5% of the height) and of the stages' behaviour away from balance would be the next steps.

@@ -22,24 +22,24 @@ The receiver is followed in circuit order. VREF and the offset are DC terms and 
 | Step | Equation |
 |---|---|
 | input | v = pad + dq_offset - dac_v[code] |
-| Cherry-Hooper response | x = v filtered by G1 = rx_ch / rx_ch(0) |
-| Cherry-Hooper limiting | u = A1 tanh(g1 (x - offset1) / A1), from rx_ch_tanh |
-| buffer transadmittance | z = Z(u), from rx_tas_tanh |
-| buffer loop | e, m, q and out from the loop equations below |
+| first Cherry-Hooper stage, response | x = v filtered by G1 = rx_ch1 / rx_ch1(0) |
+| first Cherry-Hooper stage, limiting | y1 = A1 tanh(g1 (x - offset1) / A1), from rx_ch1_tanh |
+| second Cherry-Hooper stage | u = chp - chn from the loop equations below with the rx_ch2 parameters, input y1 |
+| buffer | out from the loop equations below with the buffer's parameters, input u |
 
-The channel and G1 are applied together to each edge response, so the first tanh sees a sum of edge responses and needs no convolution. Both responses must have a positive DC value.
+The channel and G1 are applied together to each edge response, so the first tanh sees a sum of edge responses and needs no convolution. The first stage stays within 10% of linear over the pad's span and its response is flat within 2% up to 10 GHz at ss, so a response and a tanh describe it.
 
-The buffer is a transadmittance stage feeding a transimpedance loop whose pair limits inside its own feedback. While the output is limited the loop is open and its input node (x3 in the netlist) swings far from its balance point, so the next transition starts late and a lone bit after a run comes out small. A linear buffer response followed by a tanh misses this, so the buffer is modelled by its nodes. With z the transadmittance output (s3p - s3n), e the loop input (x3p - x3n), m the middle node of the feedback T network, q its switched capacitor and w = out, every voltage differential and every time constant relative to the T network's resistance,
+The second stage and the buffer are each a transadmittance stage feeding a transimpedance loop whose pair limits inside its own feedback. While the output is limited the loop is open and its input node (x2 or x3 in the netlist) swings far from its balance point, so the next transition starts late and a lone bit after a run comes out small. A linear response followed by a tanh misses this, so both are modelled by their nodes. With z the transadmittance output (sa2 - sb2, s3p - s3n), e the loop input (x2p - x2n, x3p - x3n), m the middle node of the feedback network, q the buffer's switched capacitor and w the stage's output, every voltage differential and every time constant relative to the feedback network's resistance,
 
-    tau_x de/dt = a z + (m - e) - gx e
-    m = (e - w + q / rho) / (2 + 1 / rho)        long mode
-    m = (e - w) / 2                              short mode
-    tau_q dq/dt = (m - q) / rho                  long mode
-    tau_o dw/dt = F(e) - w
+    (tau_x + tau_g) de/dt + tau_g dw/dt = a z + (m - e) - gx e
+    tau_h de/dt + (tau_o + tau_h) dw/dt = F(e) - w
+    m = (e - w + q / rho) / (2 + 1 / rho)        buffer, long mode
+    m = (e - w) / 2                              buffer in short mode, and the second stage
+    tau_q dq/dt = (m - q) / rho                  buffer, long mode
 
-Z and F are tanh fits (rx_tas_tanh, rx_loop_tanh) of the long-mode DC sweep, over the span of the input that the pad reaches. At DC q = m, so (e + w) / 2 = a z - gx e, and a and gx (rx_loop_dc) are its least-squares fit over the same sweep. The time constants (rx_loop_long, rx_loop_short) are fitted to the AC runs' e / u and w / u up to 20 GHz, both weighted alike, by damped Gauss-Newton on their logarithms. The mode selects its time constants, and the switched branch exists in long mode only.
+with z = Z(input). tau_g and tau_h carry the pair's gate-drain capacitance, which couples the loop input to the output. The second stage's feedback is one resistor, which has the same form as the buffer's T network with its branch switched off. Z and F are tanh fits (rx_ch2_tas_tanh and rx_ch2_tanh, rx_tas_tanh and rx_loop_tanh) of the long-mode DC sweep, over the span of the input that the pad reaches. At DC q = m, so (e + w) / 2 = a z - gx e, and a and gx (rx_ch2_dc, rx_loop_dc) are its least-squares fit over the same sweep. The time constants (rx_ch2_loop_long and _short, rx_loop_long and _short) are fitted to the AC runs' e / input and w / input up to 20 GHz, both weighted alike, by damped Gauss-Newton on their logarithms. The mode selects the time constants, and the switched branch exists in the buffer's long mode only.
 
-The loop starts at its DC point for the first input value and is integrated on the model's step, in substeps of at most 0.2 over its fastest rate, by the midpoint rule for e and q. With the fitted constants that is one substep of the 0.61 ps step at tt and ss and two at ff, and four substeps of 0.15 ps changed the ss eye height by 0.04 mV. The output node is integrated exactly over each substep, because tau_o can be shorter than a substep. rx_out_long and rx_out_short still set the path's latency (below) and nothing else.
+Each loop starts at its DC point for the first input value and is integrated on the model's step, by the midpoint rule in substeps of at most 0.2 over its fastest rate (the larger eigenvalue of its e and w equations at balance, or the switched branch). rx_out_long and rx_out_short set the path's latency (below) and nothing else.
 
 The DQ receiver takes the lane's mode. The DQS receiver's mode pin is tied to long in the lane, so the model's strobe always runs in long mode. Unpeaked, a strobe after a long idle on the long channel toggles about a baseline that is still rising, and its first cycles carry a duty error of a quarter UI (see the logic notes).
 
@@ -76,7 +76,7 @@ with s_k = +1 for a one and -1 for a zero, and w_m Gaussian weights of the rando
 
     margin = bathtub width - sampler_aperture_s - 4 ps (duty error after trim) - 6 ps (deskew quantisation and training error)
 
-The noise is taken ahead of the loop's pair. rx_noise_v is a small-signal figure, and most of it is noise of the earlier stages amplified by the buffer, which the buffer stops amplifying where it limits. The sampler decides on the sign of out - V_th, and F maps both one to one back onto the pair's input, so the levels y_k are the output taken back through F (which keeps the output node's lag) and
+The noise is taken ahead of the buffer's pair. rx_noise_v is a small-signal figure, and most of it is noise of the earlier stages amplified by the buffer, which the buffer stops amplifying where it limits. The sampler decides on the sign of out - V_th, and F maps both one to one back onto the pair's input, so the levels y_k are the output taken back through F (which keeps the output node's lag) and
 
     y_k = offset_F + (A_F / g_F) atanh(out_k / A_F),   y_th = offset_F + (A_F / g_F) atanh(V_th / A_F),   sigma = rx_noise_v / g_F
 
@@ -103,7 +103,7 @@ The eye window of `eye` runs from wire bit K over N UIs, by default to the last 
 These are left out of the model, and each is a reason for it to differ from the transistor lane:
 
 - The neighbours of the DQ line are terminated and idle, so there is no crosstalk. The DQS line uses the DQ line's Z-parameters, not those of the single line.
-- The Cherry-Hooper stages are a small-signal response taken at the pad mean and a tanh. The buffer loop's time constants are small-signal too, fitted at its balance point, and its nonlinearity is only the two static tanh fits, so a capacitance or bias that moves with the signal is not modelled.
+- The first Cherry-Hooper stage is a small-signal response taken at the pad mean and a tanh. The loops' time constants are small-signal too, fitted at their balance points, and their nonlinearity is only their static tanh fits, so a capacitance or bias that moves with the signal is not modelled.
 - The bench DRAM's edges are ideal linear ramps with no jitter.
 - The strobe path from the DQS receiver output to clk is a fixed delay for each setting and edge, with no dependence on the strobe's slope or pattern. On transistors at ss a high phase under about 85 ps loses far more than the steady 10 ps in the quarter and deskew lines (55 and 74 ps pulses vanish and 83 ps leaves 16 ps), which the model does not show.
 
@@ -113,21 +113,21 @@ The figures below are from the model bench (`signoff sim signoff/galena.toml mod
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, long channel, long mode (mV) | 685.4 | 453.6 | 776.4 |
-| eye width, long channel, long mode (UI) | 0.628 | 0.721 | 0.573 |
-| DQ VREF code | 26 | 32 | 20 |
-| eye height, short channel, short mode (mV) | 903.8 | 649.0 | 985.8 |
-| eye width, short channel, short mode (UI) | 0.862 | 0.886 | 0.862 |
-| eye height, long channel, short mode (mV) | 211.4 | 108.0 | 245.3 |
-| eye height, short channel, long mode (mV) | 987.5 | 778.0 | 1068.3 |
+| eye height, long channel, long mode (mV) | 704.8 | 458.4 | 769.2 |
+| eye width, long channel, long mode (UI) | 0.702 | 0.756 | 0.654 |
+| DQ VREF code | 26 | 32 | 21 |
+| eye height, short channel, short mode (mV) | 928.9 | 653.8 | 1023.8 |
+| eye width, short channel, short mode (UI) | 0.904 | 0.905 | 0.910 |
+| eye height, long channel, short mode (mV) | 182.0 | 95.1 | 224.4 |
+| eye height, short channel, long mode (mV) | 969.6 | 773.0 | 1048.1 |
 | rx_noise_v at the output (mV rms) | 67.2 | 50.4 | 69.6 |
 | sampler aperture (ps) | 10.0 | 14.5 | 7.0 |
-| bathtub width at 1e-12 (UI) | 0 | 0 | 0.024 |
-| lowest BER | 2.1e-12 | 3.6e-9 | 7.0e-13 |
-| margin at 1e-12, 1 ps rms jitter (UI) | -0.200 | -0.245 | -0.146 |
+| bathtub width at 1e-12 (UI) | 0.021 | 0 | 0.100 |
+| lowest BER | 8.2e-13 | 2.8e-9 | 1.0e-14 |
+| margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 |
 | margin with the noise at the output (UI) | -0.200 | -0.245 | -0.170 |
 
-The margin is set by the noise (receiver noise note). With the buffer loop the eyes are narrower than with the buffer as a filter and a tanh (0.826, 0.893 and 0.856 UI before), as the transistor lane's are, and the bathtub reaches 1e-12 only at ff.
+The margin is set by the noise (receiver noise note). The buffer-loop models put the long eye at 0.63 to 0.76 UI, against 0.83 to 0.89 UI with the buffer as a filter and a tanh, and the transistor lane agrees with the narrower figure (lane bench, datasheet).
 
 ## Tests
 

@@ -16,4 +16,6 @@ The model did not see this. Its strobe path was one delay for both edges, so the
 
 bench/strobe_delays.sp now measures the falling edge as well, and the model gives falling crossings their own quarter and deskew delays (quarter_fall_s, deskew_fall_s). At ss the path shortens a 100 ps high phase by 4.5 ps at q = 4 and deskew code 0, and by up to 3 ps more at the higher deskew codes, and training on the new snapshot gives DQS VREF 33 at ss, 28 at tt and 22 at ff.
 
-This moves the trim, not the cause. High phases under about 85 ps still shrink steeply in the lines at ss, and the first pulse after an idle line is the shortest, so it stays open in signoff/pending as strobe_first_pulse. A line whose stages keep a 50 ps pulse at ss, or a receiver that recovers faster from its idle overdrive, would close it.
+The next lane at ss (DQ VREF 31, DQS VREF 33, deskew 28) again counted one error, this time on an idle bit ahead of bit 0: the second preamble pulse reached clk as 20 ps and clocked the even sampler into a wrong decision. The lane raised gate_en in the static part of the preamble, so every toggling cycle passed the gate, while the read logic expects the gate to open before the third toggling cycle and frames each burst on the last two. The lane now raises gate_en where the logic expects it (a strobe latency of the model after the DRAM, half a UI into the low phase before the third cycle), and the first two cycles stay outside the gate. The lane at ss with the same codes then read all 128 bits with no error (signoff sim of the lane bench).
+
+This moves the trim and the gate, not the cause. High phases under about 85 ps still shrink steeply in the lines at ss, and the first pulse after an idle line is the shortest, so it stays open in signoff/pending as strobe_first_pulse. A line whose stages keep a 50 ps pulse at ss, or a receiver that recovers faster from its idle overdrive, would close it.
