@@ -152,9 +152,14 @@ def main():
     if not timing["preamble_start_s"] + CHANNEL_DELAY < gate_open < first_bit + flight:
         raise BenchError(f"gate_en at {gate_open:.3e} s falls outside the read preamble")
 
-    # the wire sequence: idle zeros around the bursts, so that the alignment sees what was sent
+    # the wire sequences: idle zeros around the bursts, so that the alignment sees what was sent;
+    # the neighbours send their own patterns over the same UIs
     lead = round((first_bit - timing["preamble_start_s"]) / UI)
     wire = "0" * lead + data + "0" * round(TAIL / UI)
+    neighbours = ",".join("0" * lead + timing["neighbour_bits"][name] + "0" * round(TAIL / UI)
+                          for name in ("n1", "n2"))
+    if len(neighbours) != 2 * len(wire) + 1:
+        raise BenchError("the bench DRAM's neighbour patterns do not match the DQ burst")
 
     body = f"""
 .include {ROOT}/bench/lane_top.sp
@@ -231,10 +236,10 @@ echo lane_end $&last
         if name not in results:
             raise BenchError(f"the measurements gave no {name}")
 
-    # the model's eye for the same wire sequence, window and VREF code
+    # the model's eye for the same wire sequences, window and VREF code
     model = figures(tool(MODEL, "eye", "--params", params_file, "--channel", "long", "--mode", "long",
                          "--vref-code", vref_code, "--bits", wire, "--first-bit", lead, "--count", len(data),
-                         "--csv", folder / "model_eye.csv"))
+                         "--neighbours", neighbours, "--csv", folder / "model_eye.csv"))
     for name in ("eye_height_mv", "eye_width_ui"):
         if name not in model:
             raise BenchError(f"galena-model eye printed no {name}")

@@ -424,6 +424,7 @@ ENTRIES = [
     ("dram_source_ohm", 1), ("dram_pad_f", 1), ("dram_swing_v", 1), ("dram_edge_s", 1),
     ("freq_hz", "N"),
     *[(f"channel_{kind}_{z}", "2N") for kind in ("long", "short") for z in ("z11", "z12", "z21", "z22")],
+    *[(f"fext_{kind}_{neighbour}", "2N") for kind in ("long", "short") for neighbour in ("n1", "n2")],
     ("pad_z", "2N"),
     ("rx_ch1_long", "2N"), ("rx_ch1_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
     ("rx_ch1_tanh", 3), ("rx_ch2_tas_tanh", 3), ("rx_ch2_dc", 2), ("rx_ch2_tanh", 3),
@@ -619,6 +620,57 @@ echo channel_run_complete
         for key, response in z.items():
             values[f"channel_{kind}_{key}"] = response
         log(f"channel {kind}: |z21| at 5 GHz {abs(z21[199]):.2f} ohm, port 2 against port 1 {mismatch:.1e}")
+    return values
+
+
+def channel_fext(corner):
+    """Far-end crosstalk of each neighbour at the DQ pad: V(pad) over the neighbour DRAM's
+    open-circuit voltage, with every DRAM end a 40 ohm source and its pad, the neighbours' far
+    ends in 40 ohm, and the DQ pad in the termination at code 8 at the pad mean."""
+    parts = []
+    for kind in ("long", "short"):
+        parts.append(f"""* {kind} channel
+V{kind}n1 {kind}_src1 0 dc 0 ac 1
+V{kind}n2 {kind}_src2 0 dc 0 ac 0
+V{kind}dq {kind}_srcq 0 dc {DRAM_SWING / 2}
+R{kind}n1 {kind}_src1 {kind}_n1a {DRAM_SOURCE}
+R{kind}n2 {kind}_src2 {kind}_n2a {DRAM_SOURCE}
+R{kind}dq {kind}_srcq {kind}_near {DRAM_SOURCE}
+C{kind}n1 {kind}_n1a 0 {DRAM_PAD}
+C{kind}n2 {kind}_n2a 0 {DRAM_PAD}
+C{kind}dq {kind}_near 0 {DRAM_PAD}
+x{kind} {kind}_n1a {kind}_near {kind}_n2a {kind}_n1b {kind}_pad {kind}_n2b 0 channel_{kind}
+R{kind}_n1b {kind}_n1b 0 {DRAM_SOURCE}
+R{kind}_n2b {kind}_n2b 0 {DRAM_SOURCE}
+xterm{kind} {kind}_pad {code_pins("t", 4)} vdd 0 term""")
+    probes = "v(long_pad) v(short_pad)"
+    body = f"""
+.include {corner.folder}/channels.sp
+Vsupply vdd 0 {{vdd}}
+{code_sources("t", TERM_CODE, 4)}
+{chr(10).join(parts)}
+.options klu
+.control
+set filetype=ascii
+{ac_sweep()}
+write {corner.folder}/channel_fext_n1.raw {probes}
+alter @vlongn1[acmag] = 0
+alter @vshortn1[acmag] = 0
+alter @vlongn2[acmag] = 1
+alter @vshortn2[acmag] = 1
+{ac_sweep()}
+write {corner.folder}/channel_fext_n2.raw {probes}
+echo channel_run_complete
+.endc"""
+    corner.ngspice(corner.deck("channel_fext", "far-end crosstalk at the DQ pad", body), "channel_run_complete")
+    values = {}
+    for neighbour in ("n1", "n2"):
+        vectors = read_raw(corner.folder / f"channel_fext_{neighbour}.raw")
+        check_grid(vectors, f"channel_fext_{neighbour}.raw")
+        for kind in ("long", "short"):
+            values[f"fext_{kind}_{neighbour}"] = vectors[f"v({kind}_pad)"]
+            log(f"crosstalk from {neighbour} on the {kind} channel: {20 * np.log10(abs(vectors[f'v({kind}_pad)'][199])):.1f} dB "
+                f"at 5 GHz")
     return values
 
 
@@ -1010,6 +1062,7 @@ def other_block_runs(corner):
     log(f"pad mean {mean * 1e3:.2f} mV, VREF code {vref_code} at {vref_level * 1e3:.2f} mV")
 
     values.update(channel_z(corner))
+    values.update(channel_fext(corner))
     responses, common_mode = receiver(corner, vref_code, vref_level, 2 * mean / DRAM_SWING)
     values.update(responses)
     log(f"receiver output common mode {common_mode * 1e3:.1f} mV")

@@ -306,10 +306,10 @@ plan, so each is kept here with its failing case like a review finding.
        transadmittance, loop input node, the feedback network (with the buffer's switched
        capacitor), the pair with its gate-drain coupling and the output node, with static parts
        from the receiver's DC sweep and time constants fitted to its AC runs, the inner nodes now
-       probed (model buffer loop note, five models run).
-     - Lane at every corner (transistors against model): width within 2.7% everywhere, height
-       within 5% at tt and ff and 20.9% at ss, which stays open in signoff/pending as
-       agree_height.
+       probed, and the lane's neighbour patterns as far-end crosstalk at the pad (model buffer
+       loop note, six models run).
+     - Lane at every corner (transistors against model): agree_height and agree_width, at
+       most 19.2% (height at ss) and 1.4% (width).
    * - TL2
      - Logic case train_long_short (long channel read in short mode). Both receivers took the
        byte's mode, and an unpeaked strobe after a long idle toggles about a baseline that is

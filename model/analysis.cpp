@@ -22,7 +22,8 @@ double error_probability(double v, double threshold, bool one, double noise)
 
 }
 
-WireRun::WireRun(const Path& path, const std::vector<int>& wire, long first, long count)
+WireRun::WireRun(const Path& path, const std::vector<int>& wire, long first, long count,
+                 const std::vector<std::vector<int>>& neighbours)
     : path_(path), wire_(wire)
 {
     const double ui = path.params().ui;
@@ -36,7 +37,14 @@ WireRun::WireRun(const Path& path, const std::vector<int>& wire, long first, lon
     // the eye code looks up to a UI before and two after the window
     double start = std::min(-ui, from_ - 2 * ui);
     double end = std::max(static_cast<double>(wire.size()) * ui + path.tail(), to_ + 3 * ui);
-    linear_ = path.linear(transitions(wire_, ui, path.params().dram_swing_v), start, end);
+    Path::Neighbours coupled;
+    for (const auto& neighbour : neighbours) {
+        if (neighbour.size() != wire.size())
+            throw std::invalid_argument("a neighbour wire of " + std::to_string(neighbour.size())
+                                        + " bits beside " + std::to_string(wire.size()) + " bits sent");
+        coupled.push_back(transitions(neighbour, ui, path.params().dram_swing_v));
+    }
+    linear_ = path.linear(transitions(wire_, ui, path.params().dram_swing_v), start, end, coupled);
 }
 
 WireEye WireRun::at_code(int vref_code) const

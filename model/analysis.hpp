@@ -19,7 +19,9 @@ struct WireEye {
 // path's latency after the bit leaves the DRAM, and the eye code finds the phase.
 class WireRun {
 public:
-    WireRun(const Path& path, const std::vector<int>& wire, long first, long count);
+    // neighbours: up to two neighbour wires of the same length as wire, whose crosstalk is added
+    WireRun(const Path& path, const std::vector<int>& wire, long first, long count,
+            const std::vector<std::vector<int>>& neighbours = {});
 
     WireEye at_code(int vref_code) const;
 

@@ -178,6 +178,28 @@ void write_output(const std::string& path, const Trace& output, double from, dou
     csv.close();
 }
 
+// --neighbours N1,N2: up to two neighbour wires, each as long as the wire sent
+std::vector<std::vector<int>> neighbour_wires(const Options& options, size_t length)
+{
+    std::vector<std::vector<int>> out;
+    if (!options.has("neighbours"))
+        return out;
+    std::string text = options.text("neighbours");
+    size_t begin = 0;
+    while (true) {
+        size_t comma = text.find(',', begin);
+        out.push_back(galena::parse_bits(text.substr(begin, comma - begin), "--neighbours"));
+        if (out.back().size() != length)
+            throw UsageError("--neighbours: each neighbour needs " + std::to_string(length) + " bits");
+        if (comma == std::string::npos)
+            break;
+        begin = comma + 1;
+    }
+    if (out.size() > 2)
+        throw UsageError("--neighbours takes at most two wires");
+    return out;
+}
+
 int run_figures(int argc, char** argv)
 {
     Options options(argc, argv, {"params", "rj-ps", "bathtub-csv"});
@@ -269,7 +291,8 @@ int run_figures(int argc, char** argv)
 
 int run_eye(int argc, char** argv)
 {
-    Options options(argc, argv, {"params", "channel", "mode", "vref-code", "bits", "first-bit", "count", "csv"});
+    Options options(argc, argv, {"params", "channel", "mode", "vref-code", "bits", "first-bit", "count", "csv",
+                                 "neighbours"});
     Channel channel = options.channel();
     Mode mode = options.mode();
     int code = static_cast<int>(options.whole("vref-code", 0, 63));
@@ -290,7 +313,7 @@ int run_eye(int argc, char** argv)
     Params params = read_params(options.text("params"));
 
     Path path(params, channel, mode);
-    WireRun run(path, wire, first, count);
+    WireRun run(path, wire, first, count, neighbour_wires(options, wire.size()));
     WireEye result = run.at_code(code);
     std::fprintf(stderr, "eye: %s channel, %s mode, VREF code %d (%.1f mV), %ld UIs from wire bit %ld, "
                          "first UI is sent bit %ld, best phase %.1f ps, sign agreement %.1f%%%s\n",
@@ -378,7 +401,7 @@ int run_read(int argc, char** argv)
 
 int run_trace(int argc, char** argv)
 {
-    Options options(argc, argv, {"params", "channel", "mode", "vref-code", "bits", "csv"});
+    Options options(argc, argv, {"params", "channel", "mode", "vref-code", "bits", "csv", "neighbours"});
     Channel channel = options.channel();
     Mode mode = options.mode();
     int code = static_cast<int>(options.whole("vref-code", 0, 63));
@@ -390,9 +413,12 @@ int run_trace(int argc, char** argv)
     const double ui = params.ui;
     const double from = -ui, to = static_cast<double>(wire.size()) * ui + path.tail();
     auto edges = transitions(wire, ui, params.dram_swing_v);
+    Path::Neighbours neighbours;
+    for (const auto& neighbour : neighbour_wires(options, wire.size()))
+        neighbours.push_back(transitions(neighbour, ui, params.dram_swing_v));
     const double bias = -params.dac_v[code];
-    Trace pad = path.pad(edges, from, to);
-    Trace linear = path.linear(edges, from, to);
+    Trace pad = path.pad(edges, from, to, neighbours);
+    Trace linear = path.linear(edges, from, to, neighbours);
     Trace stages = path.stages(linear, bias);
     Trace loop = path.loop_input(linear, bias);
     Trace out = path.receive(linear, bias);
@@ -418,9 +444,10 @@ void usage()
                  "usage: galena-model figures --params FILE [--rj-ps PS] [--bathtub-csv OUT]\n"
                  "       galena-model eye --params FILE --channel long|short --mode long|short --vref-code N\n"
                  "                        --bits 0101... --first-bit K [--count N] [--csv OUT]\n"
+                 "                        [--neighbours 0101...,0101...]\n"
                  "       galena-model pulse --params FILE --channel long|short [--mode long|short] [--csv OUT]\n"
                  "       galena-model trace --params FILE --channel long|short --mode long|short --vref-code N\n"
-                 "                          --bits 0101... --csv OUT\n"
+                 "                          --bits 0101... --csv OUT [--neighbours 0101...,0101...]\n"
                  "       galena-model read --params FILE --channel long|short --mode long|short --dq 0101...\n"
                  "                         --dqs 0101... --gate-open S --gate-close S --dq-vref N --dqs-vref N\n"
                  "                         --quarter Q --deskew D [--dq-skew S] [--dq-offset V]\n"

@@ -163,6 +163,16 @@ Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
     pad_edge_ = edge_response(pad, grid_, edge);
     first_edge_ = edge_response(first, grid_, edge);
 
+    // each neighbour's crosstalk at the pad, and through the first stage's response
+    for (int n = 0; n < 2; ++n) {
+        Spectrum fext = with_dc(channel == Channel::Long ? params_.fext_long[n] : params_.fext_short[n]);
+        Spectrum fext_first(fext.size());
+        for (size_t k = 0; k < fext.size(); ++k)
+            fext_first[k] = fext[k] * stages[k];
+        crosstalk_pad_edge_[n] = edge_response(fext, grid_, edge);
+        crosstalk_first_edge_[n] = edge_response(fext_first, grid_, edge);
+    }
+
     Trace linear = edge_response(whole, grid_, edge);
     pad_delay_ = crossing_time(pad_edge_, 0.5 * pad_edge_.value.back());
     latency_ = crossing_time(linear, 0.5 * linear.value.back());
@@ -204,16 +214,31 @@ Trace Path::superpose(const Trace& edge, const std::vector<Transition>& edges, d
     return out;
 }
 
-Trace Path::pad(const std::vector<Transition>& edges, double from, double to) const
+Trace Path::pad(const std::vector<Transition>& edges, double from, double to, const Neighbours& neighbours) const
 {
     size_t count = static_cast<size_t>(std::ceil((to - from) / step())) + 1;
-    return superpose(pad_edge_, edges, 0.0, from, count);
+    Trace out = superpose(pad_edge_, edges, 0.0, from, count);
+    add_crosstalk(out, crosstalk_pad_edge_, neighbours);
+    return out;
 }
 
-Trace Path::linear(const std::vector<Transition>& edges, double from, double to) const
+void Path::add_crosstalk(Trace& out, const Trace (&edge)[2], const Neighbours& neighbours) const
+{
+    if (neighbours.size() > 2)
+        throw std::invalid_argument("at most two neighbour lines");
+    for (size_t n = 0; n < neighbours.size(); ++n) {
+        Trace coupled = superpose(edge[n], neighbours[n], 0.0, out.start, out.value.size());
+        for (size_t k = 0; k < out.value.size(); ++k)
+            out.value[k] += coupled.value[k];
+    }
+}
+
+Trace Path::linear(const std::vector<Transition>& edges, double from, double to, const Neighbours& neighbours) const
 {
     size_t count = static_cast<size_t>(std::ceil((to - from) / step())) + 1;
-    return superpose(first_edge_, edges, 0.0, from, count);
+    Trace out = superpose(first_edge_, edges, 0.0, from, count);
+    add_crosstalk(out, crosstalk_first_edge_, neighbours);
+    return out;
 }
 
 Trace Path::stages(const Trace& linear, double bias) const

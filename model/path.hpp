@@ -53,7 +53,11 @@ public:
     // after the last edge the waveforms are kept this long; later creep moves no crossing
     double tail() const { return latency_ + 20 * params_.ui; }
 
-    Trace pad(const std::vector<Transition>& edges, double from, double to) const;
+    // neighbours: the level changes of up to two neighbour lines (n1, n2), whose far-end
+    // crosstalk is added at the pad
+    using Neighbours = std::vector<std::vector<Transition>>;
+
+    Trace pad(const std::vector<Transition>& edges, double from, double to, const Neighbours& neighbours = {}) const;
 
     // receiver output (outp - outn) for v = pad + bias, where bias is the pad-referred
     // offset less VREF
@@ -61,7 +65,8 @@ public:
 
     // the same in two steps: the linear part ahead of the first tanh, which does not depend
     // on the bias, and the rest of the receiver from it
-    Trace linear(const std::vector<Transition>& edges, double from, double to) const;
+    Trace linear(const std::vector<Transition>& edges, double from, double to,
+                 const Neighbours& neighbours = {}) const;
     Trace receive(const Trace& linear, double bias) const;
 
     // the buffer loop's input node e, which the output follows through F
@@ -76,12 +81,15 @@ public:
 private:
     Trace superpose(const Trace& edge, const std::vector<Transition>& edges, double bias, double from,
                     size_t count) const;
+    void add_crosstalk(Trace& out, const Trace (&edge)[2], const Neighbours& neighbours) const;
 
     Params params_;
     Grid grid_;
     Loop loop_, second_loop_;
     Trace pad_edge_;
     Trace first_edge_;
+    Trace crosstalk_pad_edge_[2];
+    Trace crosstalk_first_edge_[2];
     double pad_delay_ = 0.0, latency_ = 0.0;
 };
 

@@ -277,3 +277,56 @@ def test_closed_eye_still_gives_every_figure(model, tmp_path):
     assert result["height_long_shortmode_mv"] > 700
     assert result["bathtub_width_ui"] == 0
     assert result["margin_ui"] == pytest.approx(-0.15, abs=1e-6)
+
+
+# neighbours' crosstalk
+
+def pad_trace(model, tmp_path, values, bits, neighbours=None):
+    path = write(tmp_path / "xt.params", values)
+    csv = tmp_path / "xt.csv"
+    arguments = ["trace", "--params", path, "--channel", "long", "--mode", "long", "--vref-code", 30,
+                 "--bits", bits, "--csv", csv]
+    if neighbours is not None:
+        arguments += ["--neighbours", neighbours]
+    result = model(*arguments)
+    assert result.status == 0, result.stderr
+    rows = np.loadtxt(csv, delimiter=",", skiprows=1)
+    return rows[:, 0], rows[:, 1]
+
+
+@pytest.mark.parametrize("first, second", [(0.1, -0.03), (-0.03, 0.1)])
+def test_neighbours_add_their_crosstalk_at_the_pad(model, tmp_path, first, second):
+    # flat crosstalk of each neighbour, in both orders: a quiet DQ line shows each neighbour's
+    # open-circuit swing (0.5 V) times its own coupling while that neighbour is high
+    values = centred()
+    ones = np.ones_like(values["freq_hz"], dtype=complex)
+    values["fext_long_n1"] = first * ones
+    values["fext_long_n2"] = second * ones
+    bits = "0" * 40
+    n1 = "0" * 10 + "1" * 20 + "0" * 10
+    n2 = "0" * 20 + "1" * 20
+    time, pad = pad_trace(model, tmp_path, values, bits, f"{n1},{n2}")
+    for ui, expected in ((5, 0.0), (15, 0.5 * first), (25, 0.5 * (first + second)), (35, 0.5 * second)):
+        assert np.interp((ui + 0.5) * UI, time, pad) == pytest.approx(expected, abs=2e-3)
+
+
+def test_no_neighbours_means_no_crosstalk(model, tmp_path):
+    values = centred()
+    values["fext_long_n1"] = 0.2 * np.ones_like(values["freq_hz"], dtype=complex)
+    bits = "0" * 10 + "1" * 10 + "0" * 20
+    time, alone = pad_trace(model, tmp_path, values, bits)
+    _, quiet = pad_trace(model, tmp_path, values, bits, f"{'0' * 40},{'0' * 40}")
+    assert np.allclose(alone, quiet)
+    assert np.interp(15.5 * UI, time, alone) == pytest.approx(HIGH, abs=2e-3)
+
+
+@pytest.mark.parametrize("neighbours, words", [
+    ("0101", ["--neighbours", "40 bits"]),
+    (",".join(["0" * 40] * 3), ["--neighbours", "at most two"]),
+    ("0" * 39 + "x", ["--neighbours"]),
+])
+def test_bad_neighbours_fail(model, tmp_path, neighbours, words):
+    path = write(tmp_path / "xt.params", centred())
+    result = model("trace", "--params", path, "--channel", "long", "--mode", "long", "--vref-code", 30,
+                   "--bits", "0" * 40, "--csv", tmp_path / "xt.csv", "--neighbours", neighbours)
+    expect_failure(result, *words)

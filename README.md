@@ -29,7 +29,7 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | bits compared in the run | 128 | 128 | 128 | at least 127 | bench lane, transistors |
 | eye height at the DQ receiver output (mV, differential) | 668.1 | 378.3 | 784.3 | at least 100 at ss | bench lane, transistors |
 | eye width at the DQ receiver output (UI) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss | bench lane, transistors |
-| model against transistors, eye height / width (%) | 5.0 / 2.7 | 20.9 / 2.3 | 2.3 / 2.2 | at most 20 | bench lane, model and transistors |
+| model against transistors, eye height / width (%) | 2.9 / 1.4 | 19.2 / 0.8 | 6.0 / 1.2 | at most 20 | bench lane, model and transistors |
 | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt | bench lane, transistors |
 | eye height / width, long channel, long mode (mV / UI) | 705 / 0.702 | 458 / 0.756 | 769 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model |
@@ -44,7 +44,7 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The model's eye height at ss (20.9% above the transistors'), the receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the offset bench, the short-channel lane, the doubled wire loads and the OpenROAD flow are not built. Each stands in signoff/pending with its reason.
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the offset bench, the short-channel lane, the doubled wire loads and the OpenROAD flow are not built. Each stands in signoff/pending with its reason.
 
 ## Use
 

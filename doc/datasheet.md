@@ -38,10 +38,10 @@ The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one b
 | bits compared | 128 | 128 | 128 | at least 127 |
 | eye height at the DQ receiver output (mV, differential, transistors) | 668.1 | 378.3 | 784.3 | at least 100 at ss |
 | eye width at the DQ receiver output (UI, transistors) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss |
-| eye height, same run in the model (mV) | 701.7 | 457.6 | 766.4 | |
-| eye width, same run in the model (UI) | 0.670 | 0.729 | 0.627 | |
-| model against transistors, height (%) | 5.0 | 20.9 | 2.3 | at most 20 |
-| model against transistors, width (%) | 2.7 | 2.3 | 2.2 | at most 20 |
+| eye height, same run in the model (mV) | 687.2 | 451.0 | 736.8 | |
+| eye width, same run in the model (UI) | 0.662 | 0.718 | 0.621 | |
+| model against transistors, height (%) | 2.9 | 19.2 | 6.0 | at most 20 |
+| model against transistors, width (%) | 1.4 | 0.8 | 1.2 | at most 20 |
 | energy per bit (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
 | trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 25, 28, 5, 20 | 31, 33, 4, 28 | 20, 22, 4, 20 | |
@@ -51,13 +51,13 @@ The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one b
 
 Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
 
-The model agrees with the transistors within 20% on width at every corner and on height at tt and ff. At ss its height is 20.9% high (signoff/pending). The model's lone one after the idle preamble comes out about 0.04 V above the transistors' there, and the two neighbours' crosstalk, which the lane carries and the model leaves out, takes 1.5% off the transistor eye (the same lane deck with the neighbours held low gave 384.2 mV). The trained DQ VREF lies 3 to 4 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line.
+The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.2%), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (model buffer loop note). The trained DQ VREF lies 3 to 4 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line.
 
 The eyes at tt and ss are plotted in lane_eye_tt.png and lane_eye_ss.png, and the training at ss in training_trace_ss.png (code against dwell, pass and fail for each bit and phase). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 
 ## Link model
 
-The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response in both modes with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops (static transfers from the DC sweep, time constants and gate-drain coupling fitted to the AC runs), its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
+The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters and each neighbour's far-end crosstalk at the DQ pad, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response in both modes with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops (static transfers from the DC sweep, time constants and gate-drain coupling fitted to the AC runs), its output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (doc/notes/model-link.md, doc/notes/model-block-runs.md). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|

@@ -11,9 +11,10 @@ Every run uses the blocks as they stand in spice/, one ngspice process at a time
 | DAC levels | bench/vref_dac_levels.sp | 64 operating points | dac_v |
 | pad level | pad_level.sp | operating point, DRAM at 0.5 V through the long channel into term at code 8 | pad_mean_v (half the pad's high level) |
 | channels | channel_z.sp | AC, 1 A into the DQ line at one port, the other port open | channel_long_z*, channel_short_z* |
-| receiver | receiver.sp | operating point, AC in both modes, noise, DC sweeps | pad_z, rx_ch_*, rx_out_*, rx_*_tanh*, rx_noise_v |
+| crosstalk | channel_fext.sp | AC, 1 V behind 40 ohm at one neighbour's DRAM end, every other DRAM end 40 ohm and 200 fF to ground, the neighbours' far ends in 40 ohm, the DQ pad in term at code 8 at the pad mean | fext_long_n1, _n2, fext_short_n1, _n2 |
+| receiver | receiver.sp | operating point, AC in both modes, noise, DC sweep (long mode), with every stage's inner nodes probed | pad_z, rx_ch1_*, rx_ch2_*, rx_out_*, rx_tas_tanh, rx_loop_*, rx_noise_v |
 | sampler | sampler_trip.sp, sampler_coarse.sp, sampler_fine.sp | transient | sampler_offset_v, sampler_delay_s, sampler_aperture_s |
-| strobe delays | bench/strobe_delays.sp | transient at 13 settings | quarter_s, deskew_code, deskew_s |
+| strobe delays | bench/strobe_delays.sp | transient at 13 settings, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |
 
 Every response is on the linear grid of 4000 points from 25 MHz to 100 GHz.
 

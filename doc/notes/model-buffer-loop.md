@@ -28,7 +28,8 @@ Each attempt below is a model rerun on the same blocks, then `make snapshot`, th
 | buffer loop, AC fit weighting e three times w | 6.3 / 3.5 | 20.7 / 0.2 | 7.9 / 6.0 | height at ss |
 | buffer loop, e and w weighted alike | 3.7 / 10.3 | 19.3 / 3.3 | 1.1 / 12.9 | every agreement row met, but the model's own eye width at ff fell to 0.573 UI against the specification's 0.6 (model bench, CI run of 8c61fec) |
 | buffer loop with the pair's gate-drain coupling (tau_g, tau_h) | 7.0 / 3.5 | not run (a logic fault gave VREF 63) | 0.8 / 3.2 | the AC fit's residual fell from 4 to 10% to 0.5 to 2% of the DC gain |
-| the same, and the second Cherry-Hooper stage as its loop | 5.0 / 2.7 | 20.9 / 2.3 | 2.3 / 2.2 | kept; height at ss open |
+| the same, and the second Cherry-Hooper stage as its loop | 5.0 / 2.7 | 20.9 / 2.3 | 2.3 / 2.2 | height at ss |
+| the same, with the lane's neighbour patterns as far-end crosstalk at the pad | 2.9 / 1.4 | 19.2 / 0.8 | 6.0 / 1.2 | kept; every agreement row met |
 
 The weight of three on e had no reason behind it, and the coupling came from the output node's response: x3 to out is a clean 19 ps pole in short mode, while the fit without coupling put tau_o at 6 to 12 ps. The second stage went from 3.8 mV to 1.6 mV of error in the lone one's 15 mV peak at the Cherry-Hooper output (receiver alone at ss, VREF code 30). The first stage did not fit the loop form (its regression gave a negative gx) and stays a response and a tanh; it is within 10% of linear over the pad's span.
 
@@ -38,8 +39,8 @@ The lane bench at every corner, with codes trained on the kept model (`signoff s
 
 | | tt | ss | ff |
 |---|---|---|---|
-| eye height, transistors / model (mV) | 668.1 / 701.7 | 378.3 / 457.6 | 784.3 / 766.4 |
-| eye width, transistors / model (UI) | 0.653 / 0.670 | 0.712 / 0.729 | 0.614 / 0.627 |
-| height / width error (%) | 5.0 / 2.7 | 20.9 / 2.3 | 2.3 / 2.2 |
+| eye height, transistors / model (mV) | 668.1 / 687.2 | 378.3 / 451.0 | 784.3 / 736.8 |
+| eye width, transistors / model (UI) | 0.653 / 0.662 | 0.712 / 0.718 | 0.614 / 0.621 |
+| height / width error (%) | 2.9 / 1.4 | 19.2 / 0.8 | 6.0 / 1.2 |
 
-The height at ss misses the specification's 20% by 0.9 and stays in signoff/pending. The eye there is set by the lone one after the idle preamble (bit 6), which reaches 0.245 V in the model and 0.203 V on transistors. Of that, the lane's two neighbours take 4 mV: the same lane deck with the neighbours held low gave 0.207 V and an eye of 384.2 mV, and its pad then matched the model's within 0.24 mV rms (3.7 mV with the neighbours). The rest is the receiver: run alone at VREF code 30 on the lane's pad waveform, the transistors' lone one was 0.228 V and the model's loops, driven by the transistors' own Cherry-Hooper output, gave 0.247 V. The loops' time constants are fitted at balance, while this bit starts from a long limited run. A model of the neighbours' crosstalk (about 1.5% of the height) and of the stages' behaviour away from balance would be the next steps.
+The height at ss is 0.8 inside the specification's 20%. The eye there is set by the lone one after the idle preamble (bit 6), which reaches 0.245 V in the model without the neighbours and 0.203 V on transistors. The neighbours take 4 mV of it on transistors: the same lane deck with the neighbours held low gave 0.207 V and an eye of 384.2 mV, and its pad then matched the model's within 0.24 mV rms (3.7 mV with the neighbours), so the crosstalk block run and the neighbours' patterns were added to the model's eye (the link model's notes). The rest is the receiver: run alone at VREF code 30 on the lane's pad waveform, the transistors' lone one was 0.228 V and the model's loops, driven by the transistors' own Cherry-Hooper output, gave 0.247 V. The loops' time constants are fitted at balance, while this bit starts from a long limited run, and the first stage stays a response and a tanh.

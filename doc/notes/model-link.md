@@ -13,6 +13,8 @@ The file has no DC point, so H(0) is extrapolated from the two lowest points wit
 
 The response to a source step that ramps linearly over dram_edge_s, centred on t = 0, is the running integral of the inverse transform of H(f) sinc(f t_edge). The pad waveform of a wire sequence is the sum of these edge responses, shifted to each level change and scaled by its step (plus or minus dram_swing_v). The wire is at 0 V before UI 0 and after its last UI, and each ramp is centred on its UI boundary, as the bench DRAM drives it. The pulse response (`galena-model pulse`) is the difference of two edge responses one UI apart.
 
+The neighbours' far-end crosstalk is added at the pad in the same way: each neighbour's wire sequence gives level changes, and each change adds the edge response of fext_long_n1 (or n2, or the short channel's) scaled by its step. The crosstalk runs through the receiver like the DQ line's own signal. Only `eye` and `trace` take neighbour sequences (--neighbours); training, `figures` and `read` run with quiet neighbours. The DQ pad of the crosstalk run is loaded by the termination alone, not by the receiver's input as in pad_z.
+
 The inverse transforms run over one period of 1/df (40 ns for a 25 MHz grid) on a power-of-two count of points, with a step of at most 1 ps (0.61 ps for a 25 MHz grid), and every waveform of the model is on that step. Every response is rolled off by a raised cosine over the top 30% of the grid, because a response cut off square at the top frequency rings over the whole period.
 
 ## Receiver
@@ -91,8 +93,8 @@ Every figure is printed as `name = number` on stdout, and messages go to stderr.
 | Subcommand | Options | Figures |
 |---|---|---|
 | figures | `--params FILE [--rj-ps 1.0] [--bathtub-csv OUT]` | height_long_mv, width_long_ui, vref_code_long, and the same for short (short channel, short mode), long_shortmode and short_longmode; bathtub_width_ui, margin_ui, margin_output_noise_ui, lowest_ber_log10, rj_ps, noise_mv, aperture_ps, duty_budget_ps, deskew_budget_ps |
-| eye | `--params FILE --channel long\|short --mode long\|short --vref-code N --bits WIRE --first-bit K [--count N] [--csv OUT]` | eye_height_mv, eye_width_ui |
-| trace | `--params FILE --channel --mode --vref-code N --bits WIRE --csv OUT` | points, latency_ps; the CSV holds time, pad, stages (u), loop_input (e) and out for the whole sequence |
+| eye | `--params FILE --channel long\|short --mode long\|short --vref-code N --bits WIRE --first-bit K [--count N] [--csv OUT] [--neighbours N1,N2]` | eye_height_mv, eye_width_ui; each neighbour wire is as long as WIRE |
+| trace | `--params FILE --channel --mode --vref-code N --bits WIRE --csv OUT [--neighbours N1,N2]` | points, latency_ps; the CSV holds time, pad, stages (u), loop_input (e) and out for the whole sequence |
 | pulse | `--params FILE --channel long\|short [--mode long\|short] [--csv OUT]` | pulse_peak_mv, pulse_peak_ps, pad_delay_ps, pad_high_mv, latency_ps (DRAM edge to the 50% point of the receiver output's linear edge response, long mode by default) |
 | read | `--params FILE --channel --mode --dq WIRE --dqs WIRE --gate-open S --gate-close S --dq-vref N --dqs-vref N --quarter Q --deskew D [--dq-skew S] [--dq-offset V] [--dqs-offset V] [--duty-error S]` | samples, then sampleK_time_ps, sampleK_rising, sampleK_bit |
 
@@ -102,7 +104,7 @@ The eye window of `eye` runs from wire bit K over N UIs, by default to the last 
 
 These are left out of the model, and each is a reason for it to differ from the transistor lane:
 
-- The neighbours of the DQ line are terminated and idle, so there is no crosstalk. The DQS line uses the DQ line's Z-parameters, not those of the single line.
+- Training, `figures` and `read` run with the neighbours of the DQ line quiet. The DQS line uses the DQ line's Z-parameters, not those of the single line.
 - The first Cherry-Hooper stage is a small-signal response taken at the pad mean and a tanh. The loops' time constants are small-signal too, fitted at their balance points, and their nonlinearity is only their static tanh fits, so a capacitance or bias that moves with the signal is not modelled.
 - The bench DRAM's edges are ideal linear ramps with no jitter.
 - The strobe path from the DQS receiver output to clk is a fixed delay for each setting and edge, with no dependence on the strobe's slope or pattern. On transistors at ss a high phase under about 85 ps loses far more than the steady 10 ps in the quarter and deskew lines (55 and 74 ps pulses vanish and 83 ps leaves 16 ps), which the model does not show.
