@@ -424,7 +424,7 @@ ENTRIES = [
     ("dram_source_ohm", 1), ("dram_pad_f", 1), ("dram_swing_v", 1), ("dram_edge_s", 1),
     ("freq_hz", "N"),
     *[(f"channel_{kind}_{z}", "2N") for kind in ("long", "short") for z in ("z11", "z12", "z21", "z22")],
-    *[(f"fext_{kind}_{neighbour}", "2N") for kind in ("long", "short") for neighbour in ("n1", "n2")],
+    ("fext_long", "2N"), ("fext_short", "2N"),
     ("pad_z", "2N"),
     ("rx_ch1_long", "2N"), ("rx_ch1_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
     ("rx_ch1_tanh", 3), ("rx_ch2_tas_tanh", 3), ("rx_ch2_dc", 2), ("rx_ch2_tanh", 3),
@@ -624,9 +624,13 @@ echo channel_run_complete
 
 
 def channel_fext(corner):
-    """Far-end crosstalk of each neighbour at the DQ pad: V(pad) over the neighbour DRAM's
+    """Far-end crosstalk of a neighbour at the DQ pad: V(pad) over the neighbour DRAM's
     open-circuit voltage, with every DRAM end a 40 ohm source and its pad, the neighbours' far
-    ends in 40 ohm, and the DQ pad in the termination at code 8 at the pad mean."""
+    ends in 40 ohm, and the DQ pad in the termination at code 8 at the pad mean.
+
+    n1 is driven over the whole grid. The ladders are symmetric about the DQ line, so n2 is
+    driven only on every hundredth point to confirm that it couples alike; this halves the run
+    and keeps one spectrum for both."""
     parts = []
     for kind in ("long", "short"):
         parts.append(f"""* {kind} channel
@@ -658,19 +662,27 @@ alter @vlongn1[acmag] = 0
 alter @vshortn1[acmag] = 0
 alter @vlongn2[acmag] = 1
 alter @vshortn2[acmag] = 1
-{ac_sweep()}
+ac lin {POINTS // CHECK_STRIDE} {STEP_HZ * CHECK_STRIDE:.10g} {STEP_HZ * POINTS:.10g}
 write {corner.folder}/channel_fext_n2.raw {probes}
 echo channel_run_complete
 .endc"""
     corner.ngspice(corner.deck("channel_fext", "far-end crosstalk at the DQ pad", body), "channel_run_complete")
+    vectors = read_raw(corner.folder / "channel_fext_n1.raw")
+    check_grid(vectors, "channel_fext_n1.raw")
+    other = read_raw(corner.folder / "channel_fext_n2.raw")
+    picked = np.arange(CHECK_STRIDE - 1, POINTS, CHECK_STRIDE)
+    if len(other["frequency"]) != len(picked) or \
+            np.max(np.abs(np.real(other["frequency"]) / grid()[picked] - 1)) > 1e-9:
+        raise BenchError("channel_fext_n2.raw is not on every hundredth point of the grid")
     values = {}
-    for neighbour in ("n1", "n2"):
-        vectors = read_raw(corner.folder / f"channel_fext_{neighbour}.raw")
-        check_grid(vectors, f"channel_fext_{neighbour}.raw")
-        for kind in ("long", "short"):
-            values[f"fext_{kind}_{neighbour}"] = vectors[f"v({kind}_pad)"]
-            log(f"crosstalk from {neighbour} on the {kind} channel: {20 * np.log10(abs(vectors[f'v({kind}_pad)'][199])):.1f} dB "
-                f"at 5 GHz")
+    for kind in ("long", "short"):
+        fext = vectors[f"v({kind}_pad)"]
+        mismatch = np.max(np.abs(other[f"v({kind}_pad)"] - fext[picked]) / np.abs(fext[picked]))
+        if mismatch > 1e-5:
+            raise BenchError(f"the {kind} channel's neighbours do not couple alike (difference {mismatch:.1e})")
+        values[f"fext_{kind}"] = fext
+        log(f"crosstalk of a neighbour on the {kind} channel: {20 * np.log10(abs(fext[199])):.1f} dB at 5 GHz, "
+            f"n2 against n1 {mismatch:.1e}")
     return values
 
 

@@ -30,8 +30,7 @@ const std::map<std::string, Count>& layout()
         {"channel_long_z21", Count::pairs}, {"channel_long_z22", Count::pairs},
         {"channel_short_z11", Count::pairs}, {"channel_short_z12", Count::pairs},
         {"channel_short_z21", Count::pairs}, {"channel_short_z22", Count::pairs},
-        {"fext_long_n1", Count::pairs}, {"fext_long_n2", Count::pairs},
-        {"fext_short_n1", Count::pairs}, {"fext_short_n2", Count::pairs},
+        {"fext_long", Count::pairs}, {"fext_short", Count::pairs},
         {"pad_z", Count::pairs}, {"rx_ch1_long", Count::pairs}, {"rx_ch1_short", Count::pairs},
         {"rx_out_long", Count::pairs}, {"rx_out_short", Count::pairs},
         {"rx_ch1_tanh", Count::three}, {"rx_ch2_tas_tanh", Count::three}, {"rx_ch2_dc", Count::two},
@@ -257,10 +256,8 @@ Params parse_params(const std::string& text, const std::string& source_name)
     };
     p.channel_long = z("channel_long");
     p.channel_short = z("channel_short");
-    p.fext_long[0] = reader.spectrum("fext_long_n1");
-    p.fext_long[1] = reader.spectrum("fext_long_n2");
-    p.fext_short[0] = reader.spectrum("fext_short_n1");
-    p.fext_short[1] = reader.spectrum("fext_short_n2");
+    p.fext_long = reader.spectrum("fext_long");
+    p.fext_short = reader.spectrum("fext_short");
     p.pad_z = reader.spectrum("pad_z");
     p.rx_ch1_long = reader.spectrum("rx_ch1_long");
     p.rx_ch1_short = reader.spectrum("rx_ch1_short");

@@ -21,7 +21,7 @@
 // | freq_hz | N | frequency grid, df to N df |
 // | channel_long_z11, _z12, _z21, _z22 | 2N each | Z-parameters of the long channel's DQ line, port 1 at the DRAM, port 2 at the pad, neighbours terminated |
 // | channel_short_z11, _z12, _z21, _z22 | 2N each | the same for the short channel |
-// | fext_long_n1, fext_long_n2, fext_short_n1, fext_short_n2 | 2N each | V(DQ pad) over a neighbour DRAM's open-circuit voltage, every DRAM end a 40 ohm source with its pad, the neighbours' far ends in 40 ohm, the DQ pad in the termination at code 8 |
+// | fext_long, fext_short | 2N each | V(DQ pad) over a neighbour DRAM's open-circuit voltage, every DRAM end a 40 ohm source with its pad, the neighbours' far ends in 40 ohm, the DQ pad in the termination at code 8; both neighbours couple alike |
 // | pad_z | 2N | impedance into the DQ pad, termination at code 8, receiver attached |
 // | rx_ch1_long, rx_ch1_short | 2N each | (y1p - y1n) / (inp - inn), the first Cherry-Hooper stage in each mode |
 // | rx_out_long, rx_out_short | 2N each | (outp - outn) / (inp - inn) in each mode |
@@ -85,7 +85,7 @@ struct Params {
     double dram_source_ohm = 0, dram_pad_f = 0, dram_swing_v = 0, dram_edge_s = 0;
     std::vector<double> freq;
     ZParameters channel_long, channel_short;
-    Spectrum fext_long[2], fext_short[2];
+    Spectrum fext_long, fext_short;
     Spectrum pad_z;
     Spectrum rx_ch1_long, rx_ch1_short, rx_out_long, rx_out_short;
     Tanh rx_ch1_tanh;

@@ -163,15 +163,14 @@ Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
     pad_edge_ = edge_response(pad, grid_, edge);
     first_edge_ = edge_response(first, grid_, edge);
 
-    // each neighbour's crosstalk at the pad, and through the first stage's response
-    for (int n = 0; n < 2; ++n) {
-        Spectrum fext = with_dc(channel == Channel::Long ? params_.fext_long[n] : params_.fext_short[n]);
-        Spectrum fext_first(fext.size());
-        for (size_t k = 0; k < fext.size(); ++k)
-            fext_first[k] = fext[k] * stages[k];
-        crosstalk_pad_edge_[n] = edge_response(fext, grid_, edge);
-        crosstalk_first_edge_[n] = edge_response(fext_first, grid_, edge);
-    }
+    // a neighbour's crosstalk at the pad, and through the first stage's response; both
+    // neighbours couple alike
+    Spectrum fext = with_dc(channel == Channel::Long ? params_.fext_long : params_.fext_short);
+    Spectrum fext_first(fext.size());
+    for (size_t k = 0; k < fext.size(); ++k)
+        fext_first[k] = fext[k] * stages[k];
+    crosstalk_pad_edge_ = edge_response(fext, grid_, edge);
+    crosstalk_first_edge_ = edge_response(fext_first, grid_, edge);
 
     Trace linear = edge_response(whole, grid_, edge);
     pad_delay_ = crossing_time(pad_edge_, 0.5 * pad_edge_.value.back());
@@ -222,12 +221,12 @@ Trace Path::pad(const std::vector<Transition>& edges, double from, double to, co
     return out;
 }
 
-void Path::add_crosstalk(Trace& out, const Trace (&edge)[2], const Neighbours& neighbours) const
+void Path::add_crosstalk(Trace& out, const Trace& edge, const Neighbours& neighbours) const
 {
     if (neighbours.size() > 2)
         throw std::invalid_argument("at most two neighbour lines");
     for (size_t n = 0; n < neighbours.size(); ++n) {
-        Trace coupled = superpose(edge[n], neighbours[n], 0.0, out.start, out.value.size());
+        Trace coupled = superpose(edge, neighbours[n], 0.0, out.start, out.value.size());
         for (size_t k = 0; k < out.value.size(); ++k)
             out.value[k] += coupled.value[k];
     }

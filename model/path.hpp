@@ -81,15 +81,15 @@ public:
 private:
     Trace superpose(const Trace& edge, const std::vector<Transition>& edges, double bias, double from,
                     size_t count) const;
-    void add_crosstalk(Trace& out, const Trace (&edge)[2], const Neighbours& neighbours) const;
+    void add_crosstalk(Trace& out, const Trace& edge, const Neighbours& neighbours) const;
 
     Params params_;
     Grid grid_;
     Loop loop_, second_loop_;
     Trace pad_edge_;
     Trace first_edge_;
-    Trace crosstalk_pad_edge_[2];
-    Trace crosstalk_first_edge_[2];
+    Trace crosstalk_pad_edge_;
+    Trace crosstalk_first_edge_;
     double pad_delay_ = 0.0, latency_ = 0.0;
 };
 

@@ -199,8 +199,7 @@ def sample_values(points=4):
     for kind in ("long", "short"):
         for z in ("z11", "z12", "z21", "z22"):
             values[f"channel_{kind}_{z}"] = response
-        for neighbour in ("n1", "n2"):
-            values[f"fext_{kind}_{neighbour}"] = 0.01 * response
+        values[f"fext_{kind}"] = 0.01 * response
     return values
 
 

@@ -89,7 +89,8 @@ def base(freq):
         "dram_source_ohm": 40.0, "dram_pad_f": 200e-15, "dram_swing_v": 0.5, "dram_edge_s": 20e-12,
         "freq_hz": freq,
         "pad_z": 40 / (1 + 1j * 2 * np.pi * freq * 40 * 200e-15),
-        **{f"fext_{kind}_{n}": np.zeros_like(freq, dtype=complex) for kind in ("long", "short") for n in ("n1", "n2")},
+        "fext_long": np.zeros_like(freq, dtype=complex),
+        "fext_short": np.zeros_like(freq, dtype=complex),
         "rx_ch1_tanh": [0.4, 1.5, 0.0],
         # a second stage that settles within a few ps, like the buffer below
         "rx_ch2_tas_tanh": [0.3, 0.5, 0.0],

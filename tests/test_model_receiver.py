@@ -294,25 +294,23 @@ def pad_trace(model, tmp_path, values, bits, neighbours=None):
     return rows[:, 0], rows[:, 1]
 
 
-@pytest.mark.parametrize("first, second", [(0.1, -0.03), (-0.03, 0.1)])
-def test_neighbours_add_their_crosstalk_at_the_pad(model, tmp_path, first, second):
-    # flat crosstalk of each neighbour, in both orders: a quiet DQ line shows each neighbour's
-    # open-circuit swing (0.5 V) times its own coupling while that neighbour is high
+@pytest.mark.parametrize("coupling", [0.1, -0.03])
+def test_neighbours_add_their_crosstalk_at_the_pad(model, tmp_path, coupling):
+    # flat crosstalk of either sign: a quiet DQ line shows the coupling times the open-circuit
+    # swing (0.5 V) of each neighbour that is high, and both neighbours add
     values = centred()
-    ones = np.ones_like(values["freq_hz"], dtype=complex)
-    values["fext_long_n1"] = first * ones
-    values["fext_long_n2"] = second * ones
+    values["fext_long"] = coupling * np.ones_like(values["freq_hz"], dtype=complex)
     bits = "0" * 40
     n1 = "0" * 10 + "1" * 20 + "0" * 10
     n2 = "0" * 20 + "1" * 20
     time, pad = pad_trace(model, tmp_path, values, bits, f"{n1},{n2}")
-    for ui, expected in ((5, 0.0), (15, 0.5 * first), (25, 0.5 * (first + second)), (35, 0.5 * second)):
-        assert np.interp((ui + 0.5) * UI, time, pad) == pytest.approx(expected, abs=2e-3)
+    for ui, highs in ((5, 0), (15, 1), (25, 2), (35, 1)):
+        assert np.interp((ui + 0.5) * UI, time, pad) == pytest.approx(0.5 * coupling * highs, abs=2e-3)
 
 
 def test_no_neighbours_means_no_crosstalk(model, tmp_path):
     values = centred()
-    values["fext_long_n1"] = 0.2 * np.ones_like(values["freq_hz"], dtype=complex)
+    values["fext_long"] = 0.2 * np.ones_like(values["freq_hz"], dtype=complex)
     bits = "0" * 10 + "1" * 10 + "0" * 20
     time, alone = pad_trace(model, tmp_path, values, bits)
     _, quiet = pad_trace(model, tmp_path, values, bits, f"{'0' * 40},{'0' * 40}")

@@ -76,7 +76,7 @@ One dwell is run at every sweep point. The sequencer waits for quiet, lets the c
 
 Steps 0 to 4 read trains, so every burst but the first follows data. A burst after an idle line starts from the termination's low level, and on the long channel read in short mode its first bits sit lower than any bit of a train. The VREF that step 4 centres on trains then leaves isolated reads about 6 mV of margin on one side only. Step 6 reads every burst after an idle line of its own (its own gate period, with the found slip), so that the kept VREF is the centre of the window that isolated reads leave. The DRAM's pattern carries on across reads that close, so the checkers see one PRBS stream.
 
-A window is a run of passing sweep points. A run that begins at the first point of its sweep or is still passing at the last is unresolved, and no centre is taken from it. A step whose window is unresolved keeps its default (VREF 32, DQS VREF 32, quarter setting 3, deskew 32, slip 0) and sets its bit in UNRESOLVED, which is not a failure. A step in which nothing passes keeps its default and sets its no-window flag. Training continues after a no-window flag, so a VREF out of range ends with the no-window flags of steps 1, 2 and 4 set (step 5 then fails to align and training ends there). A step-2 dwell in which some bit receives no word sets deskew_timeout and ends training at once, so a missing strobe ends there.
+A window is a run of passing sweep points. A run that begins at the first point of its sweep or is still passing at the last is unresolved, and no centre is taken from it. A step whose window is unresolved keeps its default (VREF 32, DQS VREF 32, quarter setting 3, deskew 32, slip 0) and sets its bit in UNRESOLVED, which is not a failure. A step in which nothing passes keeps its default and sets its no-window flag. Training continues after a no-window flag, so a VREF out of range ends with the no-window flags of steps 1, 2 and 4 set. A step-2 dwell in which some bit receives no word sets deskew_timeout and ends training at once, so a missing strobe ends there.
 
 ### Timing windows from several quarter settings
 
@@ -141,7 +141,7 @@ build/bin/galena-logic wraps the Verilated top in an event loop on a ps time axi
 
 At every gate period the bench builds one Burst for each bit from the DRAM's wire sequences and the gate times, and passes it to galena::model::Link::read with that bit's codes (from the logic's code outputs) and its Impairment. One Link per channel and mode serves all sixteen bits. Bit 0 is the model's own lane and carries no impairment. Bits 1 to 15 carry skews drawn uniformly from -10 to 10 ps and offsets from -5 to 5 mV (splitmix64, seed 0x5eed0016). The gated sampler edges and decisions go through the demux slot rule: a slot is written 50 ps after its sampling edge, div4 moves 40 ps after the falling edge of clk, and the divider is reset 20 ps after the gate closes. The demux outputs are applied in time order and the model is evaluated at every div4 edge.
 
-`galena-logic train --params FILE --channel long|short --mode long|short [--trace CSV]` trains the sixteen bits at that corner and prints bit 0's codes and the training time. The trace has one row for every bit and dwell with the swept field and code, the quarter setting and DQS VREF in force, and the pass of each phase (for step 0 the byte's word arrival).
+The makefile deletes Verilator's own binary before each build, because Verilator's make does not see the model library and kept its old link after a change to model/ (the first strobe-mode test ran the old library that way). `galena-logic train --params FILE --channel long|short --mode long|short [--trace CSV]` trains the sixteen bits at that corner and prints bit 0's codes and the training time. The trace has one row for every bit and dwell with the swept field and code, the quarter setting and DQS VREF in force, and the pass of each phase (for step 0 the byte's word arrival).
 
 bench/logic_bench.py runs `galena-logic cases` on the snapshots in bench/logic/snapshot/ (or --snapshots DIR, or the folder in GALENA_LOGIC_SNAPSHOTS) and the Icarus reset test, and prints failures, cases and unknown_after_reset. It fails on a missing binary or snapshot, a crash or a line it cannot read.
 

@@ -11,7 +11,7 @@ Every run uses the blocks as they stand in spice/, one ngspice process at a time
 | DAC levels | bench/vref_dac_levels.sp | 64 operating points | dac_v |
 | pad level | pad_level.sp | operating point, DRAM at 0.5 V through the long channel into term at code 8 | pad_mean_v (half the pad's high level) |
 | channels | channel_z.sp | AC, 1 A into the DQ line at one port, the other port open | channel_long_z*, channel_short_z* |
-| crosstalk | channel_fext.sp | AC, 1 V behind 40 ohm at one neighbour's DRAM end, every other DRAM end 40 ohm and 200 fF to ground, the neighbours' far ends in 40 ohm, the DQ pad in term at code 8 at the pad mean | fext_long_n1, _n2, fext_short_n1, _n2 |
+| crosstalk | channel_fext.sp | AC, 1 V behind 40 ohm at n1's DRAM end (n2's on every hundredth point, to confirm that it couples alike), every other DRAM end 40 ohm and 200 fF to ground, the neighbours' far ends in 40 ohm, the DQ pad in term at code 8 at the pad mean | fext_long, fext_short |
 | receiver | receiver.sp | operating point, AC in both modes, noise, DC sweep (long mode), with every stage's inner nodes probed | pad_z, rx_ch1_*, rx_ch2_*, rx_out_*, rx_tas_tanh, rx_loop_*, rx_noise_v |
 | sampler | sampler_trip.sp, sampler_coarse.sp, sampler_fine.sp | transient | sampler_offset_v, sampler_delay_s, sampler_aperture_s |
 | strobe delays | bench/strobe_delays.sp | transient at 13 settings, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |

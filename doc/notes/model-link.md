@@ -13,7 +13,7 @@ The file has no DC point, so H(0) is extrapolated from the two lowest points wit
 
 The response to a source step that ramps linearly over dram_edge_s, centred on t = 0, is the running integral of the inverse transform of H(f) sinc(f t_edge). The pad waveform of a wire sequence is the sum of these edge responses, shifted to each level change and scaled by its step (plus or minus dram_swing_v). The wire is at 0 V before UI 0 and after its last UI, and each ramp is centred on its UI boundary, as the bench DRAM drives it. The pulse response (`galena-model pulse`) is the difference of two edge responses one UI apart.
 
-The neighbours' far-end crosstalk is added at the pad in the same way: each neighbour's wire sequence gives level changes, and each change adds the edge response of fext_long_n1 (or n2, or the short channel's) scaled by its step. The crosstalk runs through the receiver like the DQ line's own signal. Only `eye` and `trace` take neighbour sequences (--neighbours); training, `figures` and `read` run with quiet neighbours. The DQ pad of the crosstalk run is loaded by the termination alone, not by the receiver's input as in pad_z.
+The neighbours' far-end crosstalk is added at the pad in the same way: each neighbour's wire sequence gives level changes, and each change adds the edge response of fext_long (or fext_short) scaled by its step. The ladders are symmetric about the DQ line, so both neighbours take the same spectrum; the block run drives n2 on every hundredth point of the grid and fails if it couples differently. The crosstalk runs through the receiver like the DQ line's own signal. Only `eye` and `trace` take neighbour sequences (--neighbours); training, `figures` and `read` run with quiet neighbours. The DQ pad of the crosstalk run is loaded by the termination alone, not by the receiver's input as in pad_z.
 
 The inverse transforms run over one period of 1/df (40 ns for a 25 MHz grid) on a power-of-two count of points, with a step of at most 1 ps (0.61 ps for a 25 MHz grid), and every waveform of the model is on that step. Every response is rolled off by a raised cosine over the top 30% of the grid, because a response cut off square at the top frequency rings over the whole period.
 
