@@ -92,14 +92,33 @@ class Corner:
         self.netlist = environment("SIGNOFF_NETLIST")
         self.folder = Path(environment("SIGNOFF_DIR"))
         self.cpu = {}
+        # the doubled-wire runs scale every local net's wire load from here
+        self.wire_scale = float(os.environ.get("GALENA_WIRE_SCALE", "1"))
+        if self.wire_scale <= 0:
+            raise BenchError(f"GALENA_WIRE_SCALE must be positive, not {self.wire_scale}")
         pdk = environment("PDK_ROOT")
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\n"
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
-    def deck(self, name, title, body):
+    def header_for(self, wire_scale):
+        """The corner's header, or a copy of it with the wire load scaled."""
+        if wire_scale == 1:
+            return self.header
+        text = Path(self.header).read_text()
+        pattern = re.compile(r"^(\.param\s+cwire\s*=\s*)([-+0-9.eE]+)\s*$", re.MULTILINE | re.IGNORECASE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise BenchError(f"{self.header} sets cwire {len(found)} times, not once")
+        scaled = pattern.sub(lambda match: f"{match.group(1)}{float(match.group(2)) * wire_scale:.6g}", text)
+        path = self.folder / f"header_wires_{wire_scale:g}x.spice"
+        path.write_text(scaled)
+        return str(path)
+
+    def deck(self, name, title, body, wire_scale=None):
+        header = self.header_for(self.wire_scale if wire_scale is None else wire_scale)
         path = self.folder / f"{name}.sp"
-        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        path.write_text(f"{title}\n.include {header}\n.include {self.netlist}\n{body}\n.end\n")
         return path
 
     def ngspice(self, deck, sentinel):
