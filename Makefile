@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/galena.toml
 
-.PHONY: all tables lane channel test check clean plots chains snapshot crossed
+.PHONY: all tables lane lane-wires channel test check clean plots chains snapshot crossed
 
 .DEFAULT_GOAL := all
 
@@ -16,6 +16,10 @@ tables:
 
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
+
+# the lane at ss with twice the corner's wire load on every local net, outside CI
+lane-wires: all
+	GALENA_WIRE_SCALE=2 signoff sim $(CONFIG) lane --corner ss --out build/lane-wires
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import re
 import subprocess
@@ -21,8 +22,9 @@ TAIL = 1.2e-9
 # the last two of the read preamble's toggling cycles give bit 0 an edge up to 4.5 UI before it;
 # the first ones can be too small after a long idle to pass the strobe gate
 MAX_LAG = 4.5 * UI + 10e-12
-# group delay of the long channel at 5 GHz, from the channel bench's AC run
-CHANNEL_DELAY = 323e-12
+# group delay of the DQ line at 5 GHz, v(far) over v(src) in the AC run of
+# `signoff sim signoff/galena.toml channel --corner tt` (323.2 ps long, 74.4 ps short)
+CHANNEL_DELAY = {"long": 323e-12, "short": 74e-12}
 # gate_en rises this long ahead of bit 0's strobe edge at the gate, as the logic expects
 GATE_LEAD = 4.5 * UI
 
@@ -67,6 +69,56 @@ def choose_timing(delays):
     return best[1], best[2], best[3]
 
 
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description="whole lane on transistors against the model")
+    parser.add_argument("--channel", choices=sorted(CHANNEL_DELAY), default="long")
+    return parser.parse_args(argv)
+
+
+def lane_setup(channel):
+    """Channel subcircuits, DQ receiver mode and its pin's rail for one channel."""
+    if channel not in CHANNEL_DELAY:
+        raise BenchError(f"no lane is set up for the {channel} channel")
+    mode = channel
+    return {
+        "channel": channel,
+        "mode": mode,
+        "coupled": f"channel_{channel}",
+        "single": f"channel_{channel}_single",
+        "mode_rail": "vdd_byte" if mode == "long" else "0",
+        "delay": CHANNEL_DELAY[channel],
+    }
+
+
+def gate_window(timing, flight):
+    """Low phase before the third toggling preamble cycle, as the strobe gate sees it."""
+    missing = [name for name in ("first_bit_s", "ui_s", "preamble_toggles") if name not in timing]
+    if missing:
+        raise BenchError(f"the bench DRAM's timing has no {', '.join(missing)}")
+    try:
+        first, ui = float(timing["first_bit_s"]), float(timing["ui_s"])
+        toggles = int(timing["preamble_toggles"])
+    except (TypeError, ValueError):
+        raise BenchError("the bench DRAM's timing has an unreadable preamble entry") from None
+    if toggles < 3 or not ui > 0:
+        raise BenchError(f"the bench DRAM's preamble ({toggles} toggling cycles of {ui} s) has no third cycle")
+
+    # toggling cycle k (from 1) rises 2 (toggles - k + 1) UIs ahead of bit 0 and falls one UI later
+    third_rise = first - 2 * (toggles - 2) * ui
+    return third_rise - ui + flight, third_rise + flight
+
+
+def check_gate(gate_open, timing, flight, channel_delay):
+    # a strobe latency under the channel's own delay can only come from the wrong channel
+    if not flight > channel_delay:
+        raise BenchError(f"strobe latency {flight * 1e12:.1f} ps is shorter than the channel's "
+                         f"{channel_delay * 1e12:.1f} ps")
+    low_from, low_to = gate_window(timing, flight)
+    if not low_from < gate_open < low_to:
+        raise BenchError(f"gate_en at {gate_open:.4e} s falls outside the low phase before the third "
+                         f"toggling cycle ({low_from:.4e} to {low_to:.4e} s at the gate)")
+
+
 def code_sources(prefix, value, width, rail):
     bits = format(value, f"0{width}b")
     lines = []
@@ -91,7 +143,9 @@ def meas(*arguments):
     return tool(MEAS, *arguments)
 
 
-def main():
+def main(argv=None):
+    setup = lane_setup(arguments(argv).channel)
+    channel, mode = setup["channel"], setup["mode"]
     corner = Corner()
     folder = corner.folder
 
@@ -109,9 +163,9 @@ def main():
     block_quarter, block_deskew, _ = choose_timing(delays)
 
     # training on the model, with the lane's own bit carrying no seeded impairment
-    trained = figures(tool(LOGIC, "train", "--params", params_file, "--channel", "long",
-                           "--mode", "long", "--trace", folder / "training.csv"))
-    for name in ("vref_code", "dqs_vref_code", "quarter_code", "deskew_code"):
+    trained = figures(tool(LOGIC, "train", "--params", params_file, "--channel", channel,
+                           "--mode", mode, "--trace", folder / "training.csv"))
+    for name in ("vref_code", "dqs_vref_code", "quarter_code", "deskew_code", "training_us"):
         if name not in trained:
             raise BenchError(f"galena-logic train printed no {name}")
     vref_code = int(trained["vref_code"])
@@ -144,13 +198,12 @@ def main():
     # third toggling cycle as the strobe gate sees it, a strobe latency after the DRAM (the
     # model's, DRAM edge to the receiver output's 50% point); the first toggling cycles after
     # the idle line are too short to clock the samplers cleanly at ss (strobe first pulse note)
-    pulse = figures(tool(MODEL, "pulse", "--params", params_file, "--channel", "long"))
+    pulse = figures(tool(MODEL, "pulse", "--params", params_file, "--channel", channel))
     if "latency_ps" not in pulse:
         raise BenchError("galena-model pulse printed no latency_ps")
     flight = pulse["latency_ps"] * 1e-12
     gate_open = first_bit - GATE_LEAD + flight
-    if not timing["preamble_start_s"] + CHANNEL_DELAY < gate_open < first_bit + flight:
-        raise BenchError(f"gate_en at {gate_open:.3e} s falls outside the read preamble")
+    check_gate(gate_open, timing, flight, setup["delay"])
 
     # the wire sequences: idle zeros around the bursts, so that the alignment sees what was sent;
     # the neighbours send their own patterns over the same UIs
@@ -173,8 +226,8 @@ Vsense_dq term_dq_vss 0 0
 Vsense_dqs term_dqs_vss 0 0
 
 * channels; the neighbours end in their own terminations
-xchannel dram_n1 dram_dq dram_n2 far_n1 pad_dq far_n2 0 channel_long
-xstrobe dram_dqs pad_dqs 0 channel_long_single
+xchannel dram_n1 dram_dq dram_n2 far_n1 pad_dq far_n2 0 {setup["coupled"]}
+xstrobe dram_dqs pad_dqs 0 {setup["single"]}
 Rfar_n1 far_n1 0 40
 Rfar_n2 far_n2 0 40
 
@@ -184,7 +237,7 @@ Rfar_n2 far_n2 0 40
 {code_sources("q", quarter_code, 3, "vdd_byte")}
 {code_sources("d", deskew_code, 6, "vdd_bit")}
 {code_sources("t", TERM_CODE, 4, "vdd_bit")}
-Rlong long vdd_byte 100
+Rlong long {setup["mode_rail"]} 100
 Vgate gate_source 0 PWL(0 0 {gate_open} 0 {gate_open + 20e-12} {{vdd}})
 Rgate gate_source gate_en 200
 
@@ -204,15 +257,15 @@ write {folder}/lane.raw v(pad_dq) v(pad_dqs) v(rxp) v(rxn) v(clk) v(clkb) v(div2
 let last = time[length(time) - 1]
 echo lane_end $&last
 .endc"""
-    deck = corner.deck("lane", f"galena lane, long channel, {corner.name}", body)
+    deck = corner.deck("lane", f"galena lane, {channel} channel, {mode} mode, {corner.name}", body)
     text = corner.ngspice(deck, "lane_end")
     reached = float(re.search(r"lane_end\s+([-+0-9.eE]+)", text).group(1))
     if reached < stop * 0.999:
         raise BenchError(f"lane transient stopped at {reached:.3e} s of {stop:.3e} s")
 
     raw = folder / "lane.raw"
-    window_from = first_bit + CHANNEL_DELAY
-    window_to = first_bit + len(data) * UI + CHANNEL_DELAY
+    window_from = first_bit + setup["delay"]
+    window_to = first_bit + len(data) * UI + setup["delay"]
     results = {}
     results.update(figures(meas("bits", "--raw", raw, "--clk", "clk", "--div2", "div2", "--div4", "div4",
                                 "--even", "e0,e1,e2,e3", "--odd", "o0,o1,o2,o3",
@@ -237,7 +290,7 @@ echo lane_end $&last
             raise BenchError(f"the measurements gave no {name}")
 
     # the model's eye for the same wire sequences, window and VREF code
-    model = figures(tool(MODEL, "eye", "--params", params_file, "--channel", "long", "--mode", "long",
+    model = figures(tool(MODEL, "eye", "--params", params_file, "--channel", channel, "--mode", mode,
                          "--vref-code", vref_code, "--bits", wire, "--first-bit", lead, "--count", len(data),
                          "--neighbours", neighbours, "--csv", folder / "model_eye.csv"))
     for name in ("eye_height_mv", "eye_width_ui"):
@@ -263,9 +316,9 @@ echo lane_end $&last
     print(f"block_vref_code = {block_vref}")
     print(f"block_quarter_code = {block_quarter}")
     print(f"block_deskew_code = {block_deskew}")
-    if "training_us" in trained:
-        print(f"training_us = {trained['training_us']:.3f}")
+    print(f"training_us = {trained['training_us']:.3f}")
     print(f"pad_mean_mv = {mean * 1e3:.2f}")
+    print(f"wire_scale = {corner.wire_scale:g}")
 
 
 # slot written at each strobe edge against (div4, div2) held through it; the count is binary.

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import dram  # noqa: E402
 import lane  # noqa: E402
 
 UI = 100e-12
@@ -52,3 +53,73 @@ def test_vref_nearest_in_both_orders():
 def test_figures_ignore_other_lines():
     text = "tq0 = 1.35e-10\nwarning: x = y\nlevel3 = 4.0e-02 V\n  td16 = -2e-12\n"
     assert lane.figures(text) == {"tq0": 1.35e-10, "td16": -2e-12}
+
+
+def preamble_timing():
+    _, timing = dram.build(2.6e-9, 8, 7, bits=[0] * 128)
+    return timing
+
+
+def test_short_lane_setup():
+    setup = lane.lane_setup("short")
+    assert setup["coupled"] == "channel_short"
+    assert setup["single"] == "channel_short_single"
+    assert setup["mode"] == "short"
+    assert setup["mode_rail"] == "0"
+    assert setup["delay"] == pytest.approx(74e-12)
+    assert lane.lane_setup("long")["mode_rail"] == "vdd_byte"
+
+
+def test_channel_option():
+    assert lane.arguments([]).channel == "long"
+    assert lane.arguments(["--channel", "short"]).channel == "short"
+    with pytest.raises(SystemExit):
+        lane.arguments(["--channel", "medium"])
+    with pytest.raises(lane.BenchError):
+        lane.lane_setup("medium")
+
+
+def test_gate_window_is_the_low_phase_before_the_third_cycle():
+    # bit 0 at 4.0 ns; the second toggling cycle falls 5 UIs ahead of it and the third rises 4 UIs ahead
+    timing = preamble_timing()
+    assert timing["first_bit_s"] == pytest.approx(4.0e-9)
+    low_from, low_to = lane.gate_window(timing, 120e-12)
+    assert low_from == pytest.approx(3.5e-9 + 120e-12)
+    assert low_to == pytest.approx(3.6e-9 + 120e-12)
+
+
+@pytest.mark.parametrize("channel, flight", [("long", 395e-12), ("short", 123e-12)])
+def test_lane_gate_passes_its_own_check(channel, flight):
+    timing = preamble_timing()
+    gate_open = timing["first_bit_s"] - lane.GATE_LEAD + flight
+    lane.check_gate(gate_open, timing, flight, lane.CHANNEL_DELAY[channel])
+
+
+def test_gate_in_the_third_cycle_fails():
+    timing = preamble_timing()
+    flight = 123e-12
+    with pytest.raises(lane.BenchError):
+        lane.check_gate(timing["first_bit_s"] - 3.5 * UI + flight, timing, flight, lane.CHANNEL_DELAY["short"])
+    with pytest.raises(lane.BenchError):
+        lane.check_gate(timing["first_bit_s"] - 5.5 * UI + flight, timing, flight, lane.CHANNEL_DELAY["short"])
+
+
+def test_latency_shorter_than_the_channel_fails():
+    # a short channel's latency checked against the long channel's delay
+    timing = preamble_timing()
+    flight = 123e-12
+    with pytest.raises(lane.BenchError):
+        lane.check_gate(timing["first_bit_s"] - lane.GATE_LEAD + flight, timing, flight, lane.CHANNEL_DELAY["long"])
+
+
+@pytest.mark.parametrize("change", [{"preamble_toggles": None}, {"first_bit_s": None}, {"preamble_toggles": 2},
+                                    {"ui_s": 0.0}, {"preamble_toggles": "four"}])
+def test_garbled_preamble_timing_fails(change):
+    timing = preamble_timing()
+    for name, value in change.items():
+        if value is None:
+            del timing[name]
+        else:
+            timing[name] = value
+    with pytest.raises(lane.BenchError):
+        lane.gate_window(timing, 123e-12)
