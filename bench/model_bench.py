@@ -106,7 +106,7 @@ class Corner:
         if wire_scale == 1:
             return self.header
         text = Path(self.header).read_text()
-        pattern = re.compile(r"^(\.param\s+cwire\s*=\s*)([-+0-9.eE]+)\s*$", re.MULTILINE | re.IGNORECASE)
+        pattern = re.compile(r"^(\.param\s+cwire\s*=\s*)([-+0-9.eE]+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
         found = pattern.findall(text)
         if len(found) != 1:
             raise BenchError(f"{self.header} sets cwire {len(found)} times, not once")
