@@ -46,7 +46,15 @@ Each attempt was a copy of the receiver, judged first by the same one-device-at-
 | 4 | 3 with resistor sinks (2.1 kohm) in place of the second TAS sinks | 32.2 / 43.5 / 27.5 | DC gain 11.58 dB at ss, 125 C |
 | 5 | 3 without the series tails, so the pair's sources keep their capacitance | 38.9 / 46.6 / 36.3 | compression up to 1.19 dB |
 
-Attempt 3 also went through the offset bench (20 seeds, the receiver of attempt 3 in a copy of the project): the worst residual is 6.6 mV at tt, 25 C, 5.3 mV at ss, -40 C and 24.7 mV at ss, 125 C, where two seeds (-107 and -125 mV before training) still lie beyond the DAC's span. It is the best figure reached, and its short-mode peaking misses that row, so the receiver as built was kept.
+Attempt 3 also went through the offset bench, with its receiver in a copy of the project (20 seeds, schematic). Its worst residuals:
+
+| Corner | 25 C or own | -40 C | 125 C |
+|---|---|---|---|
+| tt | 6.6 | 7.3 | 32.4 |
+| ss | | 5.3 | 22.7 |
+| ff | | 71.2 | 63.4 |
+
+The receiver's offset before training falls to a sigma of 38 to 66 mV, but 1 to 4 seeds still lie beyond the DAC's span at tt, 125 C, at ss, 125 C and at both ends at ff. The one-device-at-a-time runs predicted 31 mV at ff, -40 C against the seeds' 52 mV, so the offset there is far from linear in the shifts. The cause of that was not looked into. The worst residual over every corner, 71.2 mV, is the best figure reached. Attempt 3 also misses the short-mode peaking row, so the receiver as built was kept.
 
 ## What would close it
 
