@@ -12,8 +12,9 @@ strobe path delays for the lane's code choice
 
 Vsupply vdd 0 {vdd}
 
-* DQS at the receiver output: low, then toggling at 5 GHz from 0.4 ns
-Vdqs dqs 0 pulse(-1 1 0.39n 20p 20p 80p 200p)
+* DQS at the receiver output: low, four cycles at 5 GHz from 0.4 ns, then low again
+Vdqs dqs 0 pwl(0 -1 0.39n -1 0.41n 1 0.49n 1 0.51n -1 0.59n -1 0.61n 1 0.69n 1 0.71n -1
++ 0.79n -1 0.81n 1 0.89n 1 0.91n -1 0.99n -1 1.01n 1 1.09n 1 1.11n -1)
 Bp source_p 0 v={cm + swing*v(dqs)}
 Bn source_n 0 v={cm - swing*v(dqs)}
 Rp source_p inp {40*res_scale}
@@ -88,6 +89,7 @@ Cw_div4 div4 0 {cwire*cap_scale}
 .control
 set num_threads=1
 let problems = 0
+let period = 200e-12
 let tq = vector(8)
 let td = vector(5)
 let tqf = vector(8)
@@ -127,15 +129,43 @@ while setting < end_setting
   let bit = code - 2*floor(code/2)
   alterparam d0 = $&bit
   reset
-  tran 1p 1.5n 0 1p uic
+
+  * the last clk fall comes at 1.64 ns with doubled wire loads at ss, q = 7
+  tran 1p 1.7n 0 1p uic
   let supply = v(vdd)[0]
   let half = supply/2
-  let delay = -1
 
-  * the third input cycle, so that the chain has settled and clk is not yet one cycle behind
-  meas tran delay trig v(difference) val=0 rise=3 targ v(clk) val=$&half rise=3 td=0.3n
-  let falling = -1
-  meas tran falling trig v(difference) val=0 fall=3 targ v(clk) val=$&half fall=3 td=0.3n
+  * early pulses can vanish in the lines, so every delay is taken from the last input edge to
+  * the last clk edge
+  let input_rise = -1
+  let input_fall = -1
+  meas tran input_rise when v(difference)=0 rise=last
+  meas tran input_fall when v(difference)=0 fall=last
+  if (input_rise le 0) | (input_fall le 0)
+    let problems = problems + 1
+    echo "no last input edge at q $&q, code $&code"
+  end
+
+  * stage groups, each shorter than one strobe period, so that a step outside 0 to 200 ps
+  * shows last edges of two different pulses
+  let rise_from = input_rise
+  let fall_from = input_fall
+  foreach node gated xquarter.stage4 xquarter.stage8 xquarter.stage12 quarter xdeskew.stage4 clk
+    let rise_to = -1
+    let fall_to = -1
+    meas tran rise_to when v($node)=$&half rise=last
+    meas tran fall_to when v($node)=$&half fall=last
+    let rise_step = rise_to - rise_from
+    let fall_step = fall_to - fall_from
+    if (rise_step le 0) | (rise_step ge period) | (fall_step le 0) | (fall_step ge period)
+      let problems = problems + 1
+      echo "last edges at $node do not follow the last input pulse at q $&q, code $&code"
+    end
+    let rise_from = rise_to
+    let fall_from = fall_to
+  end
+  let delay = rise_from - input_rise
+  let falling = fall_from - input_fall
   if delay le 0
     let problems = problems + 1
     echo "no delay measured at q $&q, code $&code"
