@@ -14,7 +14,7 @@ The same run compared only 127 of the 128 data bits: the received run started at
 
 ## Cost of the strobe delay run
 
-The lane's code choice first used bench/strobe_tb.sp, which also sweeps gate_en edges for runt pulses, and took 6 of the run's 15 CPU minutes at tt. bench/strobe_delays.sp measures only the thirteen delays that the choice needs, in 1.5 ns transients, and takes about 1.7 minutes.
+The lane's code choice first used bench/strobe_tb.sp, which also sweeps gate_en edges for runt pulses, and took 6 of the run's 15 CPU minutes at tt. bench/strobe_delays.sp measures only the thirteen delays that the choice needs, in 1.5 ns transients (1.7 ns since the last-edge measurement), and took about 1.7 minutes then.
 
 ## First preamble pulses lost at ss
 

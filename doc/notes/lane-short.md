@@ -51,15 +51,17 @@ The transistor eye's window starts a group delay after bit 0, ahead of the recei
 
 ## Doubled wire loads
 
-`make lane-wires` runs the long lane at ss with GALENA_WIRE_SCALE=2, so every deck of the run, the block runs included, reads header_wires_2x.spice with cwire = 3e-16 in place of the corner's header. The run stopped in the block runs: bench/strobe_delays.sp printed no falling delay at quarter code 0 and deskew code 63 (problems = 1), so no parameters, training or lane followed.
+`make lane-wires` runs the long lane at ss with GALENA_WIRE_SCALE=2, so every deck of the run, the block runs included, reads header_wires_2x.spice with cwire = 3e-16 in place of the corner's header. Its first run stopped in the block runs. With doubled wires the first strobe pulse after the gate opens died in the deskew line at code 63 (100 ps wide out of the quarter line, 76 ps at stage 5, 43 ps at stage 6, no clk pulse), and bench/strobe_delays.sp, which then paired the third input edge with the third clk edge, measured a delay one strobe cycle late (644 ps against about 444 ps). The deck now measures from the last input edges to the last clk edges of a four-cycle train and checks each stage group on the way (strobe first pulse note), and the run completes.
 
-The deck's deskew codes 48 and 63 were rerun at both wire loads with the deskew line's stage outputs written. With doubled wires the first strobe pulse after the gate opens leaves the quarter line 100 ps wide, shrinks to 76 ps at stage 5 and 43 ps at stage 6 of the deskew line, and gives no clk pulse. The later pulses reach stage 6 as 81 to 89 ps, and stage 6 swings no higher than 0.53 V at code 63. The bench measures the third clk edge after the gate opens, so with one pulse lost its rising delay came out one strobe cycle late (644 ps against about 444 ps), and the third falling edge lies past the end of the 1.5 ns transient. With the corner's own wire load the same pulse reaches clk as 82 ps. The settled delays at the other codes grew with the wire load.
-
-| Strobe path delay at ss, rising (ps, schematic) | 1x wires | 2x wires |
+| Figure at ss (transistors, model where named) | 1x wires (lane) | 2x wires (make lane-wires) |
 |---|---|---|
-| q = 0, deskew 0 | 253.4 | 301.7 |
-| q = 7, deskew 0 | 493.2 | 554.8 |
-| deskew 48, q = 0 | 351.6 | 411.6 |
-| deskew 63, q = 0 | 378.6 | 644.0 (one cycle late) |
+| PRBS7 errors / bits compared | 0 / 128 | 0 / 128 |
+| eye height / width at the DQ receiver output | 378.3 mV / 0.712 UI | 399.0 mV / 0.720 UI |
+| eye in the model, same run | 451.0 mV / 0.718 UI | 450.5 mV / 0.718 UI |
+| model against transistors, height / width (%) | 19.2 / 0.8 | 12.9 / 0.2 |
+| trained DQ VREF, DQS VREF, quarter-UI, deskew | 31, 33, 4, 28 | 31, 33, 2, 32 |
+| strobe lag of the trained codes (ps) | 444.6 | 441.5 |
+| energy per bit (pJ) | 0.271 | 0.274 |
+| strobe path delay, q = 0 / q = 7 / deskew 63, rising (ps, block run) | 253.4 / 493.2 / 378.6 | 301.7 / 554.5 / 444.0 |
 
-The 1x column is from the block runs of lane_short at ss and the 2x column from those of `make lane-wires`. The bench and the line are unchanged, so the doubled-wire lane has no figures yet. The lost pulse is the first-pulse loss of the strobe lines at ss made worse by the wire load.
+The doubled load slows the strobe path by 48 to 65 ps, and training takes it up with two quarter-UI codes less and four deskew codes more, for a lag within 3 ps of the 1x lane's. The DQ VREF codes do not move. The transistor eye opens by 20.7 mV. Comparing the two raw files, the pad waveforms agree to 0.03 mV and the difference at the receiver output is not a gain change but lies mostly in the 10 ps after each clk edge, where the samplers kick back, and clk itself comes 6 ps earlier on average. The cause was not pursued further.

@@ -46,7 +46,7 @@ delay_deskew on bench/deskew.sp, all 64 codes, run by `signoff sim signoff/galen
 
 The specification's rows (largest step at most 6 ps at ss, monotonic range at least 50 ps at ff) hold at both temperatures, and the line is monotonic over all 64 codes at all four. The largest step is the 47 to 48 step on the falling clk edge at ss, 125 C, where code4's load slows the edges that code5 has already slowed. The range covers half the largest quarter-UI step plus 10 ps either way at every corner run (table below). At tt, 25 C a scratch run of 14 codes (0 to 4, 7, 8, 15, 16, 31, 32, 47, 48, 63) gave 65.3 ps at code 0, a range of 92.2 ps and no step above 2.3 ps.
 
-bench/strobe_delays.sp runs the whole path: strobe_gate fed through 40 ohm at 0.45 V common mode and 300 mV peak-to-peak differential, delay_quarter, delay_deskew and the clock loads above. It prints the delay from the input crossing to the third rising edge of clk, for q = 0 to 7 at deskew code 0 (tq0 to tq7) and for deskew codes 0, 16, 32, 48 and 63 at q = 0 (td0 to td63). The runs were plain ngspice on copies under /tmp/strobe/ with each corner's models, supply, temperature and scales, at the corner's own temperature.
+bench/strobe_delays.sp runs the whole path: strobe_gate fed through 40 ohm at 0.45 V common mode and 300 mV peak-to-peak differential, delay_quarter, delay_deskew and the clock loads above. It prints the delay from the input crossing to the matching rising edge of clk (now the last edges of a four-cycle train, strobe first pulse note), for q = 0 to 7 at deskew code 0 (tq0 to tq7) and for deskew codes 0, 16, 32, 48 and 63 at q = 0 (td0 to td63). The runs were plain ngspice on copies under /tmp/strobe/ with each corner's models, supply, temperature and scales, at the corner's own temperature.
 
 | Corner | tq0 | tq1 | tq2 | tq3 | tq4 | tq5 | tq6 | tq7 |
 |---|---|---|---|---|---|---|---|---|
