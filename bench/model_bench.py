@@ -314,6 +314,12 @@ def checked_fit(name, x, y, span=None):
 LOOP_NAMES = {"long": ("tau_x", "tau_q", "rho", "tau_o", "tau_g", "tau_h"),
               "short": ("tau_x", "tau_o", "tau_g", "tau_h")}
 LOOP_START = {"tau_x": 50e-12, "tau_q": 150e-12, "rho": 0.2, "tau_o": 10e-12, "tau_g": 5e-12, "tau_h": 2e-12}
+# a long-mode fit that leaves its residual or this range is done again with the zero branch's
+# series ratio held where the branch is either a plain capacitor or cut off, and every time
+# constant within reach of the model's time step, so that a response with no zero to find cannot
+# run to a singular or infinitely stiff network
+LOOP_RHO_RANGE = (1e-3, 1e4)
+LOOP_TAU_RANGE = (1e-14, 1e-8)
 LOOP_FIT_TOP = 20e9
 LOOP_FIT_STRIDE = 8
 LOOP_FIT_LIMIT = 0.05
@@ -375,16 +381,22 @@ def loop_response(mode, constants, a, gx, tas_gain, loop_gain, freq):
     return solution[:, 0], solution[:, 2]
 
 
-def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, iterations=100):
+def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, iterations=100, start=None,
+             bounded=False):
     """Time constants by damped Gauss-Newton on their logarithms, e and w weighted alike."""
     scale = abs(w_measured[0])
+    low = np.full(len(LOOP_NAMES[mode]), -np.inf)
+    high = np.full(len(LOOP_NAMES[mode]), np.inf)
+    if bounded:
+        ranges = [LOOP_RHO_RANGE if name == "rho" else LOOP_TAU_RANGE for name in LOOP_NAMES[mode]]
+        low, high = np.log(np.array(ranges)).T
 
     def residual(logs):
-        e, w = loop_response(mode, np.exp(logs), a, gx, tas_gain, loop_gain, freq)
+        e, w = loop_response(mode, np.exp(np.clip(logs, low, high)), a, gx, tas_gain, loop_gain, freq)
         error = np.concatenate([(w - w_measured) / scale, (e - e_measured) / scale])
         return np.concatenate([error.real, error.imag])
 
-    logs = np.log([LOOP_START[name] for name in LOOP_NAMES[mode]])
+    logs = np.log([(start or LOOP_START)[name] for name in LOOP_NAMES[mode]])
     error = residual(logs)
     cost = float(error @ error)
     damping = 1e-2
@@ -409,7 +421,7 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
             damping *= 4
         if not improved:
             break
-    return np.exp(logs), math.sqrt(cost / len(error))
+    return np.exp(np.clip(logs, low, high)), math.sqrt(cost / len(error))
 
 
 def loop_dynamics(stage, mode, vectors, values):
@@ -423,7 +435,18 @@ def loop_dynamics(stage, mode, vectors, values):
     tas_name, dc_name, pair_name, _ = stage["names"]
     a, gx = values[dc_name]
     tas_gain, loop_gain = values[tas_name][1], values[pair_name][1]
-    constants, rms = fit_loop(form, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
+    fit = (form, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
+    constants, rms = fit_loop(*fit)
+    rho = dict(zip(LOOP_NAMES[form], constants)).get("rho", 1.0)
+    if form == "long" and (rms > LOOP_FIT_LIMIT or not LOOP_RHO_RANGE[0] <= rho <= LOOP_RHO_RANGE[1]):
+        # a response with no zero to find: fit again within bounds, from the usual start and from
+        # the short form with the branch cut off, and keep the closer
+        short, _ = fit_loop("short", *fit[1:])
+        cut = dict(zip(LOOP_NAMES["short"], short), tau_q=LOOP_START["tau_q"], rho=LOOP_RHO_RANGE[1] / 10)
+        tries = [fit_loop(*fit, bounded=True), fit_loop(*fit, start=cut, bounded=True)]
+        log(f"{stage['label']}, {mode} mode: rho {rho:.3g} with {rms * 100:.2f}% unbounded, "
+            f"{tries[0][1] * 100:.2f}% and {tries[1][1] * 100:.2f}% within bounds")
+        constants, rms = min(tries, key=lambda item: item[1])
     named = ", ".join(f"{name} {value:.4g}" for name, value in zip(LOOP_NAMES[form], constants))
     log(f"{stage['label']}, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
     if rms > LOOP_FIT_LIMIT or not np.all(np.isfinite(constants)):

@@ -136,6 +136,18 @@ def test_loop_fit_recovers_known_time_constants(mode):
     assert constants == pytest.approx(LOOP[mode], rel=1e-3)
 
 
+def test_long_mode_fit_of_a_loop_with_no_zero_stays_in_range():
+    freq = 25e6 * np.arange(1, 801)
+    e, w = model_bench.loop_response("short", LOOP["short"], 5.9, 0.26, 0.41, 6.2, freq)
+    constants, rms = model_bench.fit_loop("long", freq, e, w, 5.9, 0.26, 0.41, 6.2, bounded=True)
+    rho = constants[model_bench.LOOP_NAMES["long"].index("rho")]
+    low, high = model_bench.LOOP_RHO_RANGE
+    assert low <= rho <= high
+    assert rms < 0.02
+    e_fit, w_fit = model_bench.loop_response("long", constants, 5.9, 0.26, 0.41, 6.2, np.array([0.0, 5e9]))
+    assert np.all(np.isfinite(e_fit)) and np.all(np.isfinite(w_fit))
+
+
 def test_loop_response_at_dc_is_the_static_balance():
     # (e + w) / 2 = a z - gx e with w = F' e and z = Z' u, for u = 1
     e, w = model_bench.loop_response("long", LOOP["long"], 5.9, 0.26, 0.41, 6.2, [1.0])

@@ -104,6 +104,64 @@ Figures from `signoff sim signoff/galena.toml logic` on the committed snapshots 
 
 The receiver and deskew rows come from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner and both temperature ends. The strobe path delays and the sampler figures come from plain ngspice runs of the named decks at each corner's own temperature (strobe delay chain note and sampler note). The receiver draws 2.48 mA at tt (1.74 mW) with its own bias. The long-mode peak misses its 4 GHz floor by 0.01 GHz at ss, 125 C (signoff/pending). The return loss and DAC rows are from the first revision's runs. term has not changed since, and vref_dac only by the junction areas of its switches, which do not move its DC levels.
 
+## Short channel on transistors
+
+The short-channel lane (bench lane_short, bench/lane.py with `--channel short`) runs the same flow on the short channel (3.27 dB at 5 GHz). DQ and its neighbours go over channel_short and DQS over channel_short_single. The DQ receiver is in short mode and the codes are trained on the model in short mode. The DQS receiver stays in long mode, as lane_top ties it in every lane.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 (stretch) |
+| bits compared | 128 | 128 | 128 | |
+| eye height / width at the DQ receiver output (mV / UI, transistors) | 868.5 / 0.880 | 618.2 / 0.880 | 979.0 / 0.885 | |
+| eye height / width, same run in the model (mV / UI) | 924.5 / 0.899 | 648.3 / 0.900 | 1019.8 / 0.905 | |
+| model against transistors, height / width (%) | 6.5 / 2.1 | 4.9 / 2.3 | 4.2 / 2.4 | |
+| energy per bit (pJ) | 0.277 | 0.285 | 0.287 | |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 29, 28, 4, 31 | 32, 32, 3, 39 | 23, 24, 3, 31 | |
+| training time at 625 MHz (us, model) | 85.3 | 85.3 | 133.7 | |
+
+Figures from `signoff sim signoff/galena.toml lane_short --corner CORNER` (transistors, and the model where named). One run takes 13.4 CPU minutes at tt. The gate opens before the third toggling preamble cycle on this channel too, and on every corner the first clk pulse inside the gate is the third cycle's, 93 to 97 ps high (short-channel lane note).
+
+## Offset and mismatch (schematic)
+
+Mismatch is a seeded threshold shift (DELVTRAND) on every transistor of the DQ receiver, its bias block and both samplers, 105 devices. Its sigma is A_VT over the root of the gate area, with A_VT = 1.2 mV um, a fin 70.5 nm wide (2 hfin + tfin) and L = 21 nm, so one fin has 31.2 mV and a device of n fins 31.2 mV over the root of n. Seeds 1 to 20 draw the shifts in netlist order. For each seed the offset bench (bench offset, bench/offset.py) holds the pad at the DRAM's mean level through 40 ohm with the termination at code 8, steps VREF around the receiver's zero at 0.5 mV a strobe cycle with both samplers clocked, and finds where each sampler's decision flips. The DQ's VREF code is trained to the DAC level nearest the middle of the two flips, with the DAC's own levels at the corner, and the residual of each sampler is referred to the pad. A known-answer run moves the receiver's zero by exactly the 10 mV given to its pad-side input device.
+
+| Corner, temperature | Worst residual (mV) | Mean (mV) | Sigma (mV) | Receiver offset before training, sigma (mV) | Seeds beyond the DAC's span |
+|---|---|---|---|---|---|
+| tt, 25 C | 73.7 | -2.8 | 21.0 | 79.2 | 4 |
+| tt, -40 C | 67.4 | -4.2 | 21.7 | 80.5 | 4 |
+| tt, 125 C | 82.5 | -1.0 | 22.5 | 80.3 | 5 |
+| ss, -40 C | 86.7 | -7.3 | 26.3 | 81.4 | 4 |
+| ss, 125 C | 81.1 | -4.3 | 21.0 | 74.2 | 4 |
+| ff, -40 C | 48.5 | 1.5 | 19.0 | 79.7 | 7 |
+| ff, 125 C | 72.9 | 1.8 | 21.4 | 81.5 | 5 |
+
+Figures from `signoff sim signoff/galena.toml offset --corner CORNER` at each corner, which runs the bench at the corner's own temperature and at -40 and 125 C. Mean and sigma are over the 40 sampler residuals of a run. The limit is 12 mV at every corner and temperature end, and the row is not met. Wherever training reaches the flip the residual is under 2.4 mV, and half the difference between the two samplers has a sigma of 1.9 to 4.0 mV at the pad. The receiver's own offset has a sigma of about 80 mV at the pad, mostly from its weak-inversion current sources behind a first stage with a DC gain of 0.44, so 4 to 7 seeds of 20 put the flip beyond the DAC's 40 to 210 mV and training stops at an end code. Five receiver changes were tried, and the best reaches 71.2 mV (receiver offset note). Each seed takes about 10 CPU seconds, a run about 3.5 CPU minutes.
+
+## Doubled wire loads
+
+No analog block is drawn, so the estimated wire load of every local net stands in for the layout. The doubled-wire bench (bench rx_wires, bench/rx_wires.py) drives the DQ path from the bench DRAM over the long channel into the termination, the DQ receiver in long mode and both clocked samplers, 144 bits of PRBS7, once with the corner's wire load and once with cwire doubled to 0.3 fF on every local net of every block in the path.
+
+| Figure (schematic) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| eye height at 1x / 2x wire load (mV) | 648.1 / 660.5 | 397.1 / 403.9 | 749.1 / 759.7 | at least 100 at 2x, ss (stretch) |
+| eye width at 1x / 2x wire load (UI) | 0.663 / 0.670 | 0.694 / 0.698 | 0.619 / 0.624 | at least 0.6 at 2x, ss (stretch) |
+| change from 1x to 2x, height (mV) / width (UI) | +12.3 / +0.007 | +6.8 / +0.005 | +10.7 / +0.005 | |
+
+Figures from `signoff sim signoff/galena.toml rx_wires --corner CORNER`. Doubling the wire loads leaves the eye at the receiver output as it is within 2% on height and 1% on width, and slightly more open at every corner.
+
+The whole lane was also run at ss with every wire load doubled, the block runs and the training included (`make lane-wires`, outside CI, transistors).
+
+| Figure at ss | 1x (lane) | 2x (make lane-wires) |
+|---|---|---|
+| PRBS7 errors / bits compared | 0 / 128 | 0 / 128 |
+| eye height / width at the DQ receiver output (transistors) | 378.3 mV / 0.712 UI | 399.0 mV / 0.720 UI |
+| model against transistors, height / width (%) | 19.2 / 0.8 | 12.9 / 0.2 |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 31, 33, 4, 28 | 31, 33, 2, 32 |
+| strobe lag of the trained codes (ps) | 444.6 | 441.5 |
+| strobe path delay at q = 0, deskew 0 (ps, block run) | 253.4 | 301.7 |
+
+The doubled load slows the strobe path by 48 to 65 ps over the quarter-UI and deskew settings. Training takes that up with two quarter-UI codes less and four deskew codes more, and the DQ and DQS VREF codes do not move.
+
 ## Devices
 
 The blocks are sized from the gm/ID and FO4 tables in tables/ (doc/tables.md). The ss devices are slower at 125 C than at -40 C: the FO4 delay of an lvt inverter at ss is 5.89 ps at -40 C and 7.16 ps at 125 C, with no temperature inversion at 0.665 V. Below the zero-temperature-coefficient point (VGS near 0.45 V for nmos_lvt) the current at a fixed VGS rises with temperature, so biases held at a fixed VGS are weakest at ss and -40 C, which no lane corner covers and the block benches reach.
@@ -121,4 +179,4 @@ The loss and crosstalk are plotted in channel_loss.png. The channels are the pro
 
 ## Not yet measured
 
-The offset bench, the short-channel lane, the doubled wire loads, the OpenROAD flow and the planted faults are not built yet, so their rows have no figure. signoff/pending lists each with its reason, with the rows that are measured and unmet.
+The OpenROAD flow and the logic and layout faults are not built yet, so their rows have no figure. signoff/pending lists each with its reason, with the rows that are measured and unmet.
