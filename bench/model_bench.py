@@ -392,7 +392,11 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
         low, high = np.log(np.array(ranges)).T
 
     def residual(logs):
-        e, w = loop_response(mode, np.exp(np.clip(logs, low, high)), a, gx, tas_gain, loop_gain, freq)
+        try:
+            e, w = loop_response(mode, np.exp(np.clip(logs, low, high)), a, gx, tas_gain, loop_gain, freq)
+        except np.linalg.LinAlgError:
+            # a singular network is a step to refuse, like one that overflows
+            return np.full(4 * len(freq), np.inf)
         error = np.concatenate([(w - w_measured) / scale, (e - e_measured) / scale])
         return np.concatenate([error.real, error.imag])
 
@@ -409,8 +413,12 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
         normal = jacobian.T @ jacobian
         improved = False
         while damping < 1e10:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(len(logs)),
-                                   -jacobian.T @ error)
+            try:
+                step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(len(logs)),
+                                       -jacobian.T @ error)
+            except np.linalg.LinAlgError:
+                damping *= 4
+                continue
             trial_error = residual(logs + step)
             trial_cost = float(trial_error @ trial_error)
             if np.all(np.isfinite(trial_error)) and trial_cost < cost:
