@@ -32,7 +32,7 @@ The fault is judged on the model's eye width on the long channel in long mode (m
 | ss | 0.756 | 0.428 | first fit, series ratio 4.4, 0.66% residual |
 | ff | 0.654 | 0.420 | bounded refit from the short form, 2.02% residual |
 
-The fault figures are from `signoff sim signoff/galena.toml model --corner C` in a copy of the project with the patch applied (model, on block runs of the patched schematic). They match the long channel read in short mode on the clean receiver (0.422, 0.371 and 0.419 UI).
+The fault figures are from `signoff sim signoff/galena.toml model --corner C` in a copy of the project with the patch applied (model, on block runs of the patched schematic). For comparison, the long channel read in short mode on the clean receiver gives 0.422, 0.371 and 0.419 UI.
 
 Two other wrong controls were tried on rx_ac at tt. With the gate on `nbias` (about 0.30 V) or `pbias` the switch is partly on in both modes, and short mode peaks by 4.9 to 8.7 dB, so neither leaves the zero open.
 
