@@ -355,3 +355,49 @@ plan, so each is kept here with its failing case like a review finding.
        strobe_first_pulse (strobe first pulse note).
      - Lane at ss (transistors), prbs rows; the strobe path's nodes saved in a 5.6 ns rerun of
        the lane deck at DQS VREF 36, 33 and 31.
+
+Changes with the offset bench, the short lane and the doubled wires
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OF1
+     - Offset bench, 20 seeds at every corner and temperature end. The receiver's own offset
+       has a sigma of about 80 mV at the pad, mostly from the weak-inversion current sources of
+       both Cherry-Hooper stages behind a first stage with a DC gain of 0.44, so 4 to 7 seeds
+       put the samplers' flips beyond the VREF DAC's 40 to 210 mV. Training stops at an end
+       code, and the worst residual is 67 to 87 mV against 12.
+     - critical
+     - Not fixed. Five receiver changes (less first-stage degeneration, current sources as
+       series pairs, both, resistor sinks, pairs on the sinks only) each missed a receiver row;
+       the best reaches 71.2 mV. A per-bit offset trim in the receiver, trained ahead of VREF,
+       is the way out and needs its own review (receiver offset note).
+     - Bench offset at every corner, -40 and 125 C (schematic). The row stands in
+       signoff/pending with its best figure.
+   * - SD1
+     - Lane at ss with every wire load doubled. The first strobe pulse after the gate opens died
+       in the deskew line at code 63, and bench/strobe_delays.sp, which paired the third input
+       edge with the third clk edge, gave a delay one strobe cycle late (644 against 444 ps).
+     - serious
+     - The deck drives four strobe cycles and measures from the last input edges to the last clk
+       edges, and checks that every stage group between them takes 0 to 200 ps. At 1x the
+       delays move by at most 0.23 ps and the model's figures and codes do not change.
+     - Model bench block runs at every corner; `make lane-wires` (0 errors in 128 bits at ss,
+       transistors).
+   * - MF1
+     - Planted fault long_zero_control. With the zero switch never closing, the buffer loop's
+       long-mode fit ran its zero branch to a series ratio of 1.5e-11 (tt) or into a singular
+       network (ff), so the model bench stopped at ff and gave no figure.
+     - moderate
+     - A long-mode fit whose residual or series ratio leaves its range is done again within
+       bounds, from the usual start and from the short-mode constants with the branch cut off.
+       The clean receiver's fits stay in range, so its parameters are unchanged.
+     - Fault long_zero_control on model_width at every corner (0.42 to 0.43 UI against 0.6,
+       model); test of a long-mode fit on a response with no zero.

@@ -31,6 +31,10 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | eye width at the DQ receiver output (UI) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss | bench lane, transistors |
 | model against transistors, eye height / width (%) | 2.9 / 1.4 | 19.2 / 0.8 | 6.0 / 1.2 | at most 20 | bench lane, model and transistors |
 | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt | bench lane, transistors |
+| PRBS7 errors, short channel, short mode | 0 | 0 | 0 | 0 (stretch) | bench lane_short, transistors |
+| eye height at the DQ receiver output, short channel (mV) | 868.5 | 618.2 | 979.0 | | bench lane_short, transistors |
+| eye height / width with every wire load doubled (mV / UI) | 660.5 / 0.670 | 403.9 / 0.698 | 759.7 / 0.624 | at least 100 / 0.6 at ss (stretch) | bench rx_wires, schematic |
+| worst offset at the pad after VREF training, 20 seeds, -40 / 125 C (mV) | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic |
 | eye height / width, long channel, long mode (mV / UI) | 705 / 0.702 | 458 / 0.756 | 769 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model |
 | logic cases run / failed checks / unknown after reset | 15 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model |
@@ -44,7 +48,7 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the offset bench, the short-channel lane, the doubled wire loads and the OpenROAD flow are not built. Each stands in signoff/pending with its reason.
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (doc/notes/rx-offset.md). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the OpenROAD flow and the logic and layout faults are not built. Each stands in signoff/pending with its reason. Two circuit faults are planted as patches in tests/faults/ and caught by the rows that they move (doc/notes/circuit-faults.md).
 
 ## Use
 
@@ -53,6 +57,7 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 | `make` | builds the measurement tool (build/bin/galena-meas), the link model (build/bin/galena-model and its library) and the logic's Verilator bench and Icarus reset test (build/bin/galena-logic) |
 | `make tables` | sweeps the device tables in tables/ |
 | `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement |
+| `make lane-wires` | runs the transistor lane at ss with every wire load doubled, block runs and training included (outside CI) |
 | `make check` | runs the tests, then `signoff run signoff/galena.toml`, and prints signoff/pending |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
