@@ -27,9 +27,9 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 | bench lane, transistors |
 | bits compared in the run | 128 | 128 | 128 | at least 127 | bench lane, transistors |
-| eye height at the DQ receiver output (mV, differential) | 668.1 | 378.3 | 784.3 | at least 100 at ss | bench lane, transistors |
+| eye height at the DQ receiver output (mV, differential) | 668.1 | 378.3 | 773.4 | at least 100 at ss | bench lane, transistors |
 | eye width at the DQ receiver output (UI) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss | bench lane, transistors |
-| model against transistors, eye height / width (%) | 2.9 / 1.4 | 19.2 / 0.8 | 6.0 / 1.2 | at most 20 | bench lane, model and transistors |
+| model against transistors, eye height / width (%) | 2.9 / 1.4 | 19.2 / 0.8 | 5.5 / 0.8 | at most 20 | bench lane, model and transistors |
 | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt | bench lane, transistors |
 | PRBS7 errors, short channel, short mode | 0 | 0 | 0 | 0 (stretch) | bench lane_short, transistors |
 | eye height at the DQ receiver output, short channel (mV) | 868.5 | 618.2 | 979.0 | | bench lane_short, transistors |

@@ -36,20 +36,20 @@ The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one b
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 | at least 127 |
-| eye height at the DQ receiver output (mV, differential, transistors) | 668.1 | 378.3 | 784.3 | at least 100 at ss |
+| eye height at the DQ receiver output (mV, differential, transistors) | 668.1 | 378.3 | 773.4 | at least 100 at ss |
 | eye width at the DQ receiver output (UI, transistors) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss |
-| eye height, same run in the model (mV) | 687.2 | 451.0 | 736.8 | |
-| eye width, same run in the model (UI) | 0.662 | 0.718 | 0.621 | |
-| model against transistors, height (%) | 2.9 | 19.2 | 6.0 | at most 20 |
-| model against transistors, width (%) | 1.4 | 0.8 | 1.2 | at most 20 |
+| eye height, same run in the model (mV) | 687.2 | 451.0 | 730.6 | |
+| eye width, same run in the model (UI) | 0.662 | 0.718 | 0.619 | |
+| model against transistors, height (%) | 2.9 | 19.2 | 5.5 | at most 20 |
+| model against transistors, width (%) | 1.4 | 0.8 | 0.8 | at most 20 |
 | energy per bit (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 | |
-| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 25, 28, 5, 20 | 31, 33, 4, 28 | 20, 22, 4, 20 | |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 25, 28, 5, 20 | 31, 33, 4, 28 | 19, 22, 4, 20 | |
 | codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 1, 32 | 23, 4, 23 | |
 | strobe lag of the trained codes (ps) | 343.4 | 444.6 | 247.1 | at most 450 |
 | training time at 625 MHz (us) | 115.8 | 89.6 | 149.4 | |
 
-Figures from `signoff sim signoff/galena.toml lane --corner CORNER` at each corner on this revision (transistors, and the model where named). The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
+Figures from the lane bench of `signoff run` at each corner on this revision (transistors, and the model where named). At ff the trained DQ VREF is one code lower than before the strobe delays were measured on the last edges (a change of at most 0.23 ps in the block runs' delays), which moved the eye height there from 784.3 to 773.4 mV. The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
 
 The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.2%), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (model buffer loop note). The trained DQ VREF lies 3 to 4 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line.
 
