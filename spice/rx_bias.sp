@@ -1,10 +1,10 @@
 .subckt rx_bias nbias pbias vdd vss
 
-* beta multiplier, core in weak inversion so gm times Rgm holds over temperature
+* beta multiplier, gm times Rgm holds over temperature
 Nmirror1 nc pbias vdd vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ 40 uA at tt, 2.5 uA per fin like every pbias device in rx
 Nmirror2 pbias pbias vdd vdd pmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ matches Nmirror1
-Ncore nc nc vss vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ weak inversion, gm/id near 20 at tt
-Nwide pbias nc ns vss nmos_lvt nfin=128 adej=1.869e-13 pdej=7.808e-06 asej=1.869e-13 psej=7.808e-06 $ eight times Ncore
+Ncore nc nc vss vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ moderate inversion, gm/id near 20 at tt
+Nwide pbias nc ns vss nmos_lvt nfin=128 adej=1.869e-13 pdej=7.808e-06 asej=1.869e-13 psej=7.808e-06 $ eight times Ncore, so in weak inversion
 Rgm ns vss {2100*res_scale}
 
 * nbias at the density of the receivers' nmos tails

@@ -21,7 +21,7 @@ the long one.
 
 ## Results
 
-The lane figures come from `signoff sim signoff/galena.toml lane` at each corner: block runs that give the link model its parameters, x16 training on the model with the read logic in Verilator, then the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worst is given. The datasheet (doc/datasheet.md) has every figure with its run.
+The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -35,9 +35,9 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | eye height at the DQ receiver output, short channel (mV) | 868.5 | 618.2 | 979.0 | | bench lane_short, transistors |
 | eye height / width with every wire load doubled (mV / UI) | 660.5 / 0.670 | 403.9 / 0.698 | 759.7 / 0.624 | at least 100 / 0.6 at ss (stretch) | bench rx_wires, schematic |
 | worst offset at the pad after VREF training, 20 seeds, -40 / 125 C (mV) | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic |
-| eye height / width, long channel, long mode (mV / UI) | 705 / 0.702 | 458 / 0.756 | 769 / 0.654 | at least 100 / 0.6 | bench model, model |
-| timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model |
-| logic cases run / failed checks / unknown after reset | 15 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model |
+| eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
+| timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
+| logic cases run / failed checks / unknown after reset | 15 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
@@ -48,7 +48,7 @@ The lane figures come from `signoff sim signoff/galena.toml lane` at each corner
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (doc/notes/rx-offset.md). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the OpenROAD flow and the logic and layout faults are not built. Each stands in signoff/pending with its reason. Two circuit faults are planted as patches in tests/faults/ and caught by the rows that they move (doc/notes/circuit-faults.md).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the OpenROAD flow and the logic and layout faults are not built. Each stands in signoff/pending with its reason. Two circuit faults are planted as patches in tests/faults/ and caught by the rows that they move (design note Circuit faults).
 
 ## Use
 

@@ -27,7 +27,7 @@ The boost is bounded by one plus the buffer's loop gain. Above the zero the open
 
 ## Bias
 
-`rx_bias` is a beta multiplier whose core (Ncore 16 fins, Nwide 128 fins, 2.1 kohm) runs in weak inversion. There gm approaches ln 8 / Rgm for the core device at any temperature, and the core's gm times Rgm stays within 1.56 to 1.75 at tt 25 C, ss and ff at -40 and 125 C (operating points of the schematic). The PMOS diode sets pbias at about 40 uA at tt, and a third PMOS copy feeds a 16-fin NMOS diode for nbias, so every receiver device on either line runs at about 2.5 uA per fin. A 200 kohm pull-up and a 2-fin lvt sense device on nbias hold an injector on until nbias is near its final value. nbias and pbias carry 10 fF of decoupling each. One `rx_bias` feeds both receivers of a byte.
+`rx_bias` is a beta multiplier whose core (Ncore 16 fins, Nwide 128 fins, 2.1 kohm) runs in moderate inversion: Ncore's gm/ID is 19.5 /V at tt 25 C and 14 to 25 /V over the corners and temperature ends, and the eight times wider Nwide sits in weak inversion (operating points of the schematic). Ncore's gm holds within 0.5% from -40 to 125 C at tt, and the core's gm times Rgm stays within 1.56 to 1.75 at tt 25 C, ss and ff at -40 and 125 C (operating points of the schematic). The PMOS diode sets pbias at about 40 uA at tt, and a third PMOS copy feeds a 16-fin NMOS diode for nbias, so every receiver device on either line runs at about 2.5 uA per fin. A 200 kohm pull-up and a 2-fin lvt sense device on nbias hold an injector on until nbias is near its final value. nbias and pbias carry 10 fF of decoupling each. One `rx_bias` feeds both receivers of a byte.
 
 ## Ports and levels
 
