@@ -53,11 +53,14 @@ module galena_logic (
     logic [19:0]  trim_residual;
     logic [139:0] trim_table;
 
-    logic [255:0] errors_even, errors_odd, ones_even, ones_odd;
-    logic [127:0] compared, received, mismatches;
+    logic [127:0] errors_even, errors_odd, received;
+    logic [15:0]  ones_even, ones_odd;
+    logic [15:0]  pass_even, pass_odd;
+    logic         calibrating;
+    logic [7:0]   enough_words;
 
     logic [15:0] ready;
-    logic [15:0] fifo_data [0:15];
+    logic [19:0] fifo_data [0:15];
     logic        tag [0:15];
     logic [3:0]  tag_write;
     logic [3:0]  tag_read [0:15];
@@ -82,12 +85,12 @@ module galena_logic (
         .vref_override, .deskew_override, .slip_override, .dqs_override, .quarter_override,
         .busy, .done, .step, .flags, .unresolved, .trim_residual, .trim_table,
         .vref_kept, .deskew_kept, .slip_kept, .dqs_kept, .quarter_kept,
-        .errors_even, .errors_odd, .ones_even, .ones_odd, .compared, .received, .mismatches);
+        .calibrating, .errors_even, .errors_odd, .ones_even, .ones_odd, .received);
 
     seq sequencer (
         .clk(clk_ctl), .rst(reset), .start,
-        .dwell_reads, .min_words, .dwell_timeout, .step_limit, .quarter_max, .trim_span, .trim_step,
-        .trim_limit, .quiet, .errors_even, .errors_odd, .ones_even, .ones_odd, .compared, .received, .mismatches,
+        .dwell_reads, .dwell_timeout, .step_limit, .quarter_max, .trim_span, .trim_step,
+        .trim_limit, .quiet, .lane_pass_even(pass_even), .lane_pass_odd(pass_odd), .received,
         .busy, .done, .step, .flags, .unresolved,
         .read(seq_read), .calibrate(seq_calibrate), .check_enable, .check_clear, .flush(seq_flush),
         .vref_out(vref_seq), .deskew_out(deskew_seq), .slip_out(slip_seq), .dqs_out(dqs_seq),
@@ -111,7 +114,7 @@ module galena_logic (
     assign gate_en = {gate, gate};
 
     // codes move only while no read is in flight and the gate is closed
-    always_ff @(posedge clk_ctl or posedge reset)
+    always_ff @(posedge clk_ctl)
         if (reset) begin
             for (int b = 0; b < 16; b++) begin
                 vref_code[b * 6 +: 6] <= 6'd32;
@@ -130,8 +133,12 @@ module galena_logic (
 
     assign flush = seq_flush | host_flush;
 
+    // a dwell needs MIN_WORDS compared words after the warm-up words
+    assign calibrating = busy & seq_calibrate;
+    assign enough_words = {3'd0, min_words} + (calibrating ? 8'd1 : 8'd2);
+
     // which slots carried a read, in the order their words arrive
-    always_ff @(posedge clk_ctl or posedge reset)
+    always_ff @(posedge clk_ctl)
         if (reset) begin
             tag_write <= '0;
             for (int k = 0; k < 16; k++)
@@ -146,20 +153,31 @@ module galena_logic (
     genvar g;
     generate
         for (g = 0; g < 16; g++) begin : lane
-            logic [15:0] word;
-            logic        put, take;
+            logic [15:0] word, slipped;
+            logic [3:0]  upper;
+            logic        put, take, wanted;
 
             rd_deser deserialiser (
                 .div4(div4[g]), .rst(reset), .rearm, .even(even[g * 4 +: 4]), .odd(odd[g * 4 +: 4]),
-                .slip(slip_code[g * 4 +: 4]), .word, .put);
+                .slip(slip_code[g * 4 +: 4]), .word, .upper, .put);
 
-            rd_fifo fifo (
-                .wclk(div4[g]), .wrst(reset), .put, .wdata(word), .clk(clk_ctl), .rst(reset),
+            rd_fifo #(.WIDTH(20)) fifo (
+                .wclk(div4[g]), .wrst(reset), .put, .wdata({upper, word}), .clk(clk_ctl), .rst(reset),
                 .take, .flush, .rdata(fifo_data[g]), .ready(ready[g]));
 
             assign take = ready[g] & ~flush;
+            assign wanted = tag[tag_read[g]];
 
-            always_ff @(posedge clk_ctl or posedge reset)
+            // slots 2 and 3 of the previous group into word bits 8 to 15 by the slip
+            always_comb
+                for (int k = 0; k < 16; k++) begin : place
+                    logic [4:0] position;
+                    position = 5'd15 + 5'(slip_code[g * 4 +: 3]) - 5'(k);
+                    slipped[k] = (position >= 5'd4 && position < 5'd8) ? fifo_data[g][16 + 32'(position[1:0])]
+                                                                      : fifo_data[g][k];
+                end
+
+            always_ff @(posedge clk_ctl)
                 if (reset) begin
                     tag_read[g] <= '0;
                     read_valid[g] <= 1'b0;
@@ -169,20 +187,20 @@ module galena_logic (
                     read_valid[g] <= 1'b0;
                 end else if (take) begin
                     tag_read[g] <= tag_read[g] + 4'd1;
-                    read_valid[g] <= tag[tag_read[g]];
-                    read_data[g * 16 +: 16] <= fifo_data[g];
+                    read_valid[g] <= wanted;
+                    if (wanted)
+                        read_data[g * 16 +: 16] <= slipped;
                 end else
                     read_valid[g] <= 1'b0;
 
             prbs_check phase_check (
                 .clk(clk_ctl), .rst(reset), .clear(check_clear | host_clear),
-                .enable(check_enable | (check & ~busy)), .calibrate(busy & seq_calibrate),
-                .pattern(cal_pattern), .odd_first(slip_code[g * 4]),
-                .valid(read_valid[g]), .word(read_data[g * 16 +: 16]),
-                .errors_even(errors_even[g * 16 +: 16]), .errors_odd(errors_odd[g * 16 +: 16]),
-                .ones_even(ones_even[g * 16 +: 16]), .ones_odd(ones_odd[g * 16 +: 16]),
-                .compared(compared[g * 8 +: 8]), .received(received[g * 8 +: 8]),
-                .mismatches(mismatches[g * 8 +: 8]));
+                .enable(check_enable | (check & ~busy)), .calibrate(calibrating),
+                .pattern(cal_pattern), .odd_first(slip_code[g * 4]), .enough_words,
+                .valid(take & wanted), .word(slipped), .last(read_data[g * 16 +: 16]),
+                .errors_even(errors_even[g * 8 +: 8]), .errors_odd(errors_odd[g * 8 +: 8]),
+                .ones_even(ones_even[g]), .ones_odd(ones_odd[g]),
+                .received(received[g * 8 +: 8]), .pass_even(pass_even[g]), .pass_odd(pass_odd[g]));
         end
     endgenerate
 

@@ -16,7 +16,7 @@ module prbs_gen (
         end
     end
 
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge clk)
         if (rst)
             state <= 7'h7f;
         else if (advance)
@@ -32,100 +32,102 @@ module prbs_check (
     input  logic        calibrate,
     input  logic [15:0] pattern,
     input  logic        odd_first,
+    input  logic [7:0]  enough_words,
     input  logic        valid,
     input  logic [15:0] word,
-    output logic [15:0] errors_even,
-    output logic [15:0] errors_odd,
-    output logic [15:0] ones_even,
-    output logic [15:0] ones_odd,
-    output logic [7:0]  compared,
+    input  logic [15:0] last,
+    output logic [7:0]  errors_even,
+    output logic [7:0]  errors_odd,
+    output logic        ones_even,
+    output logic        ones_odd,
     output logic [7:0]  received,
-    output logic [7:0]  mismatches
+    output logic        pass_even,
+    output logic        pass_odd
 );
 
-    logic [6:0] history_even, history_odd;
-    logic [6:0] next_even, next_odd;
-    logic [7:0] stream_even, stream_odd;
-    logic [3:0] new_errors_even, new_errors_odd, new_ones_even, new_ones_odd;
-    logic [1:0] warm;
-    logic       counting;
+    logic [31:0] stream;
+    logic [15:0] wrong;
+    logic [3:0]  wrong_first, wrong_second, new_errors_even, new_errors_odd;
+    logic        ones_first, ones_second, counting, enough;
+    logic        word_valid, word_mismatch, word_ones_even, word_ones_odd;
+    logic [3:0]  word_errors_even, word_errors_odd;
 
-    function automatic logic [15:0] add_saturated(input logic [15:0] count, input logic [3:0] more);
-        logic [16:0] sum;
-        sum = {1'b0, count} + {13'd0, more};
-        return sum[16] ? 16'hffff : sum[15:0];
+    function automatic logic [7:0] errors_added(input logic [7:0] count, input logic [3:0] more);
+        logic [8:0] sum;
+        sum = {1'b0, count} + {5'd0, more};
+        return sum[8] ? 8'hff : sum[7:0];
     endfunction
 
-    // the sampler phases: word[k] comes from the even sampler when k + slip is even
-    always_comb
-        for (int k = 0; k < 8; k++) begin
-            stream_even[k] = word[2 * k + (odd_first ? 1 : 0)];
-            stream_odd[k] = word[2 * k + (odd_first ? 0 : 1)];
-        end
+    // Each sampler phase alone is PRBS7 again, so in the interleaved stream a bit must equal
+    // the bits 14 and 12 positions earlier added. The history is the last read word, which
+    // the first words after every clear refill. Word bit k comes from the even sampler when
+    // k + slip is even, so the counts of even and odd positions swap with the slip.
+    assign stream = {word, last};
 
-    // each phase alone is PRBS7 again, so each has its own self-synchronising checker
     always_comb begin
-        next_even = history_even;
-        next_odd = history_odd;
-        new_errors_even = '0;
-        new_errors_odd = '0;
-        new_ones_even = '0;
-        new_ones_odd = '0;
-        for (int k = 0; k < 8; k++) begin
-            new_errors_even = new_errors_even + {3'd0, (next_even[6] ^ next_even[5]) != stream_even[k]};
-            new_errors_odd = new_errors_odd + {3'd0, (next_odd[6] ^ next_odd[5]) != stream_odd[k]};
-            new_ones_even = new_ones_even + {3'd0, stream_even[k]};
-            new_ones_odd = new_ones_odd + {3'd0, stream_odd[k]};
-            next_even = {next_even[5:0], stream_even[k]};
-            next_odd = {next_odd[5:0], stream_odd[k]};
+        wrong_first = '0;
+        wrong_second = '0;
+        for (int k = 0; k < 16; k++) begin
+            wrong[k] = stream[16 + k] ^ stream[k + 2] ^ stream[k + 4];
+            if (k % 2 == 0)
+                wrong_first = wrong_first + {3'd0, wrong[k]};
+            else
+                wrong_second = wrong_second + {3'd0, wrong[k]};
         end
+        ones_first = |{word[14], word[12], word[10], word[8], word[6], word[4], word[2], word[0]};
+        ones_second = |{word[15], word[13], word[11], word[9], word[7], word[5], word[3], word[1]};
+        new_errors_even = odd_first ? wrong_second : wrong_first;
+        new_errors_odd = odd_first ? wrong_first : wrong_second;
     end
 
     // the first words after a clear only load the history: two for PRBS, because the first
     // word of a train holds preamble samples, and one for the calibration burst
-    assign counting = calibrate ? (warm >= 2'd1) : (warm >= 2'd2);
+    assign counting = received >= (calibrate ? 8'd1 : 8'd2);
 
-    always_ff @(posedge clk or posedge rst)
-        if (rst) begin
-            history_even <= '0;
-            history_odd <= '0;
+    // what a word adds is registered, and the counts follow one cycle after the read
+    always_ff @(posedge clk) begin
+        word_valid <= valid;
+        word_errors_even <= new_errors_even;
+        word_errors_odd <= new_errors_odd;
+        word_ones_even <= odd_first ? ones_second : ones_first;
+        word_ones_odd <= odd_first ? ones_first : ones_second;
+        word_mismatch <= word != pattern;
+    end
+
+    always_ff @(posedge clk)
+        if (rst || clear) begin
             errors_even <= '0;
             errors_odd <= '0;
-            ones_even <= '0;
-            ones_odd <= '0;
-            compared <= '0;
+            ones_even <= 1'b0;
+            ones_odd <= 1'b0;
             received <= '0;
-            mismatches <= '0;
-            warm <= '0;
-        end else if (clear) begin
-            errors_even <= '0;
-            errors_odd <= '0;
-            ones_even <= '0;
-            ones_odd <= '0;
-            compared <= '0;
-            received <= '0;
-            mismatches <= '0;
-            warm <= '0;
-        end else if (enable && valid) begin
-            history_even <= next_even;
-            history_odd <= next_odd;
+        end else if (enable && word_valid) begin
             if (received != 8'hff)
                 received <= received + 8'd1;
-            if (!counting)
-                warm <= warm + 2'd1;
-            else begin
-                if (compared != 8'hff)
-                    compared <= compared + 8'd1;
-                if (calibrate) begin
-                    if (word != pattern && mismatches != 8'hff)
-                        mismatches <= mismatches + 8'd1;
-                end else begin
-                    errors_even <= add_saturated(errors_even, new_errors_even);
-                    errors_odd <= add_saturated(errors_odd, new_errors_odd);
-                    ones_even <= add_saturated(ones_even, new_ones_even);
-                    ones_odd <= add_saturated(ones_odd, new_ones_odd);
+            if (counting) begin
+                // a calibration dwell counts the words that differ from the pattern as even errors
+                if (calibrate)
+                    errors_even <= errors_added(errors_even, {3'd0, word_mismatch});
+                else begin
+                    errors_even <= errors_added(errors_even, word_errors_even);
+                    errors_odd <= errors_added(errors_odd, word_errors_odd);
+                    ones_even <= ones_even | word_ones_even;
+                    ones_odd <= ones_odd | word_ones_odd;
                 end
             end
+        end
+
+    // Dwell pass: enough words and no error. A stream that keeps the recurrence is PRBS7 or
+    // all zeros, so a single one in the phase rules out an undriven or stuck line.
+    assign enough = received >= enough_words;
+
+    always_comb
+        if (calibrate) begin
+            pass_even = enough && errors_even == '0;
+            pass_odd = pass_even;
+        end else begin
+            pass_even = enough && errors_even == '0 && ones_even;
+            pass_odd = enough && errors_odd == '0 && ones_odd;
         end
 
 endmodule

@@ -39,13 +39,12 @@ module regs (
     input  logic [63:0]  slip_kept,
     input  logic [11:0]  dqs_kept,
     input  logic [5:0]   quarter_kept,
-    input  logic [255:0] errors_even,
-    input  logic [255:0] errors_odd,
-    input  logic [255:0] ones_even,
-    input  logic [255:0] ones_odd,
-    input  logic [127:0] compared,
-    input  logic [127:0] received,
-    input  logic [127:0] mismatches
+    input  logic [127:0] errors_even,
+    input  logic [127:0] errors_odd,
+    input  logic [15:0]  ones_even,
+    input  logic [15:0]  ones_odd,
+    input  logic         calibrating,
+    input  logic [127:0] received
 );
 
     localparam logic [7:0] A_CONTROL = 8'h00,
@@ -56,6 +55,7 @@ module regs (
 
     logic [15:0] bit_override [0:15];
     logic [8:0]  byte_override [0:1];
+    logic [7:0]  words, warm;
 
     always_comb
         for (int b = 0; b < 16; b++) begin
@@ -68,7 +68,7 @@ module regs (
     assign quarter_override = {byte_override[1][8:6], byte_override[0][8:6]};
 
     // write
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge clk)
         if (rst) begin
             start <= 1'b0;
             flush <= 1'b0;
@@ -120,6 +120,10 @@ module regs (
                 endcase
         end
 
+    // words compared: all received but the warm-up ones
+    assign words = received[address[3:0] * 8 +: 8];
+    assign warm = calibrating ? 8'd1 : 8'd2;
+
     // read
     always_comb begin
         read_data = '0;
@@ -155,12 +159,10 @@ module regs (
                     4'h3: read_data = {7'd0, byte_override[1]};
                     default: read_data = '0;
                 endcase
-            4'h4, 4'h5: read_data = address[0] ? errors_odd[address[4:1] * 16 +: 16]
-                                               : errors_even[address[4:1] * 16 +: 16];
-            4'h6, 4'h7: read_data = address[0] ? ones_odd[address[4:1] * 16 +: 16]
-                                               : ones_even[address[4:1] * 16 +: 16];
-            4'h8: read_data = {received[address[3:0] * 8 +: 8], compared[address[3:0] * 8 +: 8]};
-            4'h9: read_data = {8'd0, mismatches[address[3:0] * 8 +: 8]};
+            4'h4, 4'h5: read_data = {8'd0, address[0] ? errors_odd[address[4:1] * 8 +: 8]
+                                                      : errors_even[address[4:1] * 8 +: 8]};
+            4'h6, 4'h7: read_data = {15'd0, address[0] ? ones_odd[address[4:1]] : ones_even[address[4:1]]};
+            4'h8: read_data = {words, (words >= warm) ? words - warm : 8'd0};
             4'ha: read_data = (address[3:0] < 4'he) ? {6'd0, trim_table[address[3:0] * 10 +: 10]} : '0;
             default: read_data = '0;
         endcase

@@ -17,7 +17,7 @@ module rl_gate (
     logic [31:0] window;
 
     // the DRAM and this block both take the command on the edge after it is driven
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge clk)
         if (rst)
             history <= '0;
         else
@@ -35,7 +35,7 @@ module rl_gate (
             gate_en <= seen[rl] | seen[rl + 6'd1];
 
     // a slot is every open cycle but the postamble one, data when a read was sent into it
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge clk)
         if (rst) begin
             slot <= 1'b0;
             slot_data <= 1'b0;
@@ -57,7 +57,7 @@ module rl_gate (
     // no read in flight and the gate closed, so codes may change
     assign window = (32'd2 << rl) - 32'd1;
 
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge clk)
         if (rst)
             quiet <= 1'b1;
         else

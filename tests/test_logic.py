@@ -140,6 +140,18 @@ def test_training_trace(logic_binary, tmp_path):
     assert abs(float(figures["training_us"]) * 625 - last) < 200
 
 
+def test_step_timeout_ends_training(logic_binary):
+    if not SNAPSHOT.is_file():
+        pytest.fail(f"{SNAPSHOT} is missing; run make snapshot")
+    done = subprocess.run([str(logic_binary), "cases", "--snapshots", str(SNAPSHOT.parent), "--case", "step_timeout"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    cases, failed_checks = logic_bench.parse_cases(done.stdout.splitlines())
+    assert [case["name"] for case in cases] == ["step_timeout"]
+    assert cases[0]["failed"] == 0, failed_checks
+    assert cases[0]["cycles"] <= cases[0]["bound"] <= 600
+
+
 def test_bench_fails_on_a_missing_snapshot(logic_binary, tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "logic_bench.py"), "--snapshots", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)

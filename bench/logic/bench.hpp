@@ -33,8 +33,7 @@ constexpr int control = 0x00, status = 0x01, flags = 0x02, unresolved = 0x03, la
               dwell_reads = 0x05, min_words = 0x06, dwell_timeout = 0x07, step_limit = 0x08,
               quarter_max = 0x09, trim_span = 0x0a, trim_limit = 0x0b, cal_pattern = 0x0c,
               trim_residual = 0x0d, trim_step = 0x0f, code = 0x10, code_override = 0x20, byte_code = 0x30,
-              byte_override = 0x32, errors = 0x40, ones = 0x60, words = 0x80, mismatches = 0x90,
-              trim_table = 0xa0;
+              byte_override = 0x32, errors = 0x40, ones = 0x60, words = 0x80, trim_table = 0xa0;
 constexpr int start = 1, override_codes = 2, check = 4, flush = 8, clear = 16;
 }
 

@@ -15,6 +15,7 @@ using model::Mode;
 
 constexpr long training_bound = 200000;
 constexpr long absent_bound = 60000;
+constexpr long timeout_bound = 300;
 
 class Case {
 public:
@@ -367,6 +368,76 @@ std::vector<Outcome> run_cases(const std::string& snapshots, const std::vector<s
         test.check(over == bool(value & (1 << 5)), std::string("trim_residual flag ")
                                                        + ((value & (1 << 5)) ? "set" : "clear") + " against limit "
                                                        + std::to_string(limit));
+        outcomes.push_back(test.finish());
+    }
+
+    if (wanted("duty_trim_large")) {
+        auto setting = scenario(snapshots, "tt", Channel::Long, Mode::Long);
+        setting.duty_error_s = 8e-12;
+        Bench bench(setting);
+        Case test("duty_trim_large", "tt", training_bound, bench);
+        program_trim_limit(bench);
+        int limit = bench.read(reg::trim_limit);
+
+        // step 0's DQS VREF stays in BYTE_CODE through steps 1 and 2
+        long start = bench.cycles();
+        std::array<int, 2> centred = {-1, -1};
+        bench.write(reg::control, reg::start);
+        bench.cycle(4);
+        bool done = false;
+        while (bench.cycles() - start <= training_bound) {
+            int status = bench.read(reg::status);
+            int step = (status >> 4) & 7;
+            if ((step == 1 || step == 2) && centred[0] < 0)
+                for (int byte = 0; byte < 2; ++byte)
+                    centred[byte] = bench.read(reg::byte_code + byte) & 63;
+            if (status & 2) {
+                done = true;
+                break;
+            }
+            bench.cycle(64);
+        }
+        test.check(done, "training did not end");
+        test.check(centred[0] >= 0, "step 0's DQS VREF was not seen during steps 1 and 2");
+        int value = flags(bench);
+        test.check(value == 0, "flags: " + flag_list(value) + ", none expected (trim_residual limit "
+                                   + std::to_string(limit) + ")");
+        for (int byte = 0; byte < 2; ++byte) {
+            int kept = bench.read(reg::byte_code + byte) & 63;
+            int residual = bench.read(reg::trim_residual + byte);
+            std::string where = "byte " + std::to_string(byte);
+            test.check(kept != centred[byte], where + ": kept DQS VREF " + std::to_string(kept)
+                                                  + ", step 0's " + std::to_string(centred[byte])
+                                                  + ", a trimmed code expected");
+            test.check(residual <= limit, where + ": kept residual " + std::to_string(residual) + " against limit "
+                                              + std::to_string(limit));
+        }
+        if (done)
+            check_reads(test, bench, 0, "after training");
+        outcomes.push_back(test.finish());
+    }
+
+    if (wanted("step_timeout")) {
+        auto setting = scenario(snapshots, "tt", Channel::Long, Mode::Long);
+        setting.strobe_absent = true;
+        Bench bench(setting);
+        Case test("step_timeout", "tt", 2 * timeout_bound, bench);
+        // STEP_LIMIT 1 ends the first step after 16 cycles, and 0 at once
+        for (int limit : {1, 0}) {
+            bench.write(reg::step_limit, limit);
+            long start = bench.cycles();
+            bool done = train(bench, timeout_bound);
+            long taken = bench.cycles() - start;
+            int value = flags(bench);
+            std::string where = "STEP_LIMIT " + std::to_string(limit);
+            test.check(done && taken <= timeout_bound, where + ": training ended after " + std::to_string(taken)
+                                                           + " cycles, bound " + std::to_string(timeout_bound));
+            test.check(value & (1 << 8), where + ": flags " + flag_list(value) + ", step_timeout expected");
+            int status = bench.read(reg::status);
+            test.check((status & 3) == 2, where + ": status busy " + std::to_string(status & 1) + ", done "
+                                               + std::to_string((status >> 1) & 1) + ", done alone expected");
+            test.check(!(status & 4), where + ": training reported a pass");
+        }
         outcomes.push_back(test.finish());
     }
 

@@ -5,7 +5,7 @@ LOGIC_MODEL ?= build/lib/libgalena-model.a
 LOGIC_TARGETS := build/bin/galena-logic build/logic/reset_tb.vvp
 
 LOGIC_VERILATOR_FLAGS := --cc --exe --build -j 2 -O3 --no-timing --top-module galena_logic \
-	-Wall -Wno-fatal -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY -Wno-UNUSEDSIGNAL
+	-Wall -Wno-fatal -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY -Wno-UNUSEDSIGNAL -Wno-SYNCASYNCNET
 
 build/bin/galena-logic: $(LOGIC_RTL) $(LOGIC_SOURCES) $(LOGIC_HEADERS) $(LOGIC_MODEL)
 	@mkdir -p build/logic/verilated build/bin

@@ -1,0 +1,23 @@
+# Logic size and the half-cycle slot path
+
+## Seen
+
+The logic mapped to 84,459 ASAP7 cells with 11,266 flops on the count in the logic design notes, and the design review of the landed training (finding RM5) timed the slot's upper half from a rising-edge div4 flop through the bit-slip multiplexer into the FIFO on the falling edge, a 400 ps path that missed by 136 ps at SS with ideal clocks. The flow's run time grows with the cell count.
+
+## Cause
+
+The sequencer kept 50 run trackers for every sweep point's window (both phases, each phase, and the bytes), 48 copies of the timing-centre arithmetic and 64 run trackers for step 1, one for every bit and quarter setting. Every flop had an asynchronous reset, which ASAP7 offers only as DFFASRHQNx1, and the FIFOs held eight words with full flags. The 31-position slip multiplexer sat between the rising-edge slot flops and the falling-edge FIFO write.
+
+## Fix
+
+The trackers are eight edge slots a bit in a ring that turns on every cycle, with one update unit and two copies of the centre arithmetic, and step 1 keeps the first and last passing VREF code of every bit and quarter setting. The FIFOs hold four entries without a full flag, the checker uses the last read word as its history and keeps error counts of eight bits and a flag for ones, and only the flops that need it keep an asynchronous reset. A slip of 8 or more is taken one falling edge earlier, so the history holds 15 positions, and slots 2 and 3 go to the FIFO unslipped and are placed on the clk_ctl side. The count is now 25,330 cells with 5,339 flops, and on a buffered mapping the worst setup slack at SS is 517 ps on clk_ctl and 225 ps on div4 (logic design notes, Synthesis and timing).
+
+## Met on the way
+
+The first shared tracker wrote its slots through a variable part-select, for which Yosys built a shifter on every write: 667 generic cells a bit. Constant slot indices brought it to 325.
+
+A ring that turned only during scans needed a hold multiplexer on every one of its 1104 flops, about 3300 cells. A ring that turns on every cycle needs none on its value bits, and the count fell from 27,397 to 25,710 cells.
+
+With the slip multiplexer moved ahead of the rising-edge flops, the static select between those flops and the others still mapped to four or five gates ahead of the FIFO's write enable, and the buffered mapping left 129 to 157 ps of slack on div4 against the 200 ps margin. Slots 2 and 3 now reach the FIFO through its write enable alone (225 ps).
+
+The trim candidate code, a product of the candidate and TRIM_STEP, and the scan arithmetic from the ring to the residual sums left 177 ps on clk_ctl. The candidate code is registered and every scanned bit's results are registered before they are used (487 ps). Taking the checker's history from read_data then put the error count on the FIFO's read path, and clk_ctl fell to 400 ps. What each word adds is now registered, and the counts follow one cycle after the read as they did before (517 ps).
