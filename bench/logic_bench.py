@@ -7,12 +7,23 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "bin" / "galena-logic"
 RESET_TB = ROOT / "build" / "logic" / "reset_tb.vvp"
 SNAPSHOTS = ROOT / "bench" / "logic" / "snapshot"
 CORNERS = ("tt", "ss")
+
+# cases run in these groups side by side; the read cases carry on from the first training's bench
+CASE_GROUPS = (
+    ("train_long_long", "single_read", "close_reads", "prbs_checker"),
+    ("train_short_short",), ("train_long_short",), ("train_short_long",),
+    ("vref_out_of_range",), ("dq_absent",), ("strobe_offset",), ("duty_trim",), ("duty_trim_large",),
+    ("data_late",), ("ss_isolated_late",),
+    ("strobe_absent", "step_timeout", "registers"),
+)
+WORKERS = 4
 
 CASE_LINE = re.compile(r"case (\w+) corner=(\w+) cycles=(\d+) bound=(\d+) checks=(\d+) failed=(\d+)$")
 CHECK_LINE = re.compile(r"failed check: (\w+): (.+)$")
@@ -97,7 +108,19 @@ def main(argv=None):
             if not (snapshots / f"{corner}.params").is_file():
                 raise BenchError(f"snapshot {snapshots / (corner + '.params')} is missing; run make snapshot")
 
-        cases, failed_checks = parse_cases(run([binary, "cases", "--snapshots", snapshots.resolve()]))
+        def group_lines(group):
+            command = [binary, "cases", "--snapshots", snapshots.resolve()]
+            for name in group:
+                command += ["--case", name]
+            return run(command)
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            outputs = list(pool.map(group_lines, CASE_GROUPS))
+        cases, failed_checks = parse_cases([line for lines in outputs for line in lines])
+        expected = [name for group in CASE_GROUPS for name in group]
+        ran = [case["name"] for case in cases]
+        if sorted(ran) != sorted(expected):
+            raise BenchError(f"cases run {sorted(ran)} differ from those asked for {sorted(expected)}")
         reset = parse_reset(run(["vvp", "-n", reset_tb]))
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)

@@ -1,4 +1,5 @@
 import csv
+import re
 import os
 import subprocess
 import sys
@@ -188,15 +189,45 @@ def test_bench_fails_on_a_crash(logic_binary, tmp_path):
     assert done.returncode != 0
 
 
+CASE_ECHO = """while [ $# -gt 0 ]; do
+  if [ "$1" = "--case" ]; then
+    if [ "$2" = "duty_trim" ]; then
+      echo "case $2 corner=tt cycles=1 bound=2 checks=3 failed=2"
+      echo "failed check: $2: one"
+      echo "failed check: $2: two"
+    elif [ "$2" != "SKIPPED" ]; then
+      echo "case $2 corner=ss cycles=1 bound=2 checks=1 failed=0"
+    fi
+    shift
+  fi
+  shift
+done
+"""
+
+
 def test_bench_counts_failed_checks(logic_binary, tmp_path):
-    script = fake_binary(tmp_path, "echo 'case a corner=tt cycles=1 bound=2 checks=3 failed=2'\n"
-                                   "echo 'failed check: a: one'\necho 'failed check: a: two'\n"
-                                   "echo 'case b corner=ss cycles=1 bound=2 checks=1 failed=0'\n")
+    script = fake_binary(tmp_path, CASE_ECHO)
     done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert figures == {"failures": "2", "cases": "2", "unknown_after_reset": "0"}
-    assert "failed case: a" in done.stdout and "failed case: b" not in done.stdout
+    count = sum(len(group) for group in logic_bench.CASE_GROUPS)
+    assert figures == {"failures": "2", "cases": str(count), "unknown_after_reset": "0"}
+    assert "failed case: duty_trim\n" in done.stdout and "failed case: registers" not in done.stdout
+
+
+def test_bench_fails_on_a_case_that_did_not_run(logic_binary, tmp_path):
+    script = fake_binary(tmp_path, CASE_ECHO.replace('"$2" != "SKIPPED"', '"$2" != "data_late"'))
+    done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
+    assert done.returncode != 0
+    assert "differ" in done.stderr and "failures =" not in done.stdout
+
+
+def test_case_groups_hold_every_case_once():
+    source = (ROOT / "bench" / "logic" / "cases.cpp").read_text()
+    names = set(re.findall(r'wanted\("(\w+)"\)', source)) | set(re.findall(r'\{"(train_\w+)"', source))
+    listed = [name for group in logic_bench.CASE_GROUPS for name in group]
+    assert len(listed) == len(set(listed))
+    assert set(listed) == names
 
 
 def test_reset_parse_needs_its_figures():
