@@ -200,7 +200,7 @@ bench/logic/reset_tb.sv holds reset for four clocks, releases it, runs eight clo
 
 ## Results
 
-Model results, not transistors. The last run was `signoff sim signoff/galena.toml logic --corner tt --out build/logic/final2` on the final RTL and the committed snapshots (written by `make snapshot` from the model bench with both loop stages and the strobe path's separate rise and fall delays). It gave failures 0, cases 17 and unknown_after_reset 0 in 12 min 37 s of wall time (742 s of CPU, on a shared machine). Before the changes in the logic size notes `python3 bench/logic_bench.py` ran fifteen cases in 10 min 15 s (612 s of CPU). On the new logic the same command took 11 min 43 s (701 s), of which the two cases added since take 70 s, so the fifteen earlier cases took about 630 s.
+Model results, not transistors. The last run was `signoff sim signoff/galena.toml logic --corner tt --out build/logic/final2` on the final RTL and the committed snapshots (written by `make snapshot` from the model bench with both loop stages and the strobe path's separate rise and fall delays). It gave failures 0, cases 17 and unknown_after_reset 0 in 12 min 37 s of wall time (742 s of CPU, on a shared machine). Before the changes in the logic size notes `python3 bench/logic_bench.py` ran fifteen cases in 10 min 15 s (612 s of CPU). On the new logic the same command took 11 min 43 s (701 s), of which the two cases added since take 70 s, so the fifteen earlier cases took about 630 s. The bench now runs its cases in twelve groups, four at a time (the read cases stay with the long-channel training whose bench they use), and `python3 bench/logic_bench.py` gave the same figures in 3 min 46 s of wall time (671 s of CPU, on a shared machine).
 
 | Case | Corner | Checks | Failed | Cycles |
 |---|---|---|---|---|
