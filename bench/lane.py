@@ -28,6 +28,24 @@ CHANNEL_DELAY = {"long": 323e-12, "short": 74e-12}
 # gate_en rises this long ahead of bit 0's strobe edge at the gate, as the logic expects
 GATE_LEAD = 4.5 * UI
 
+# energy split: each block's supply branch in lane_top and its rail; one eighth of the byte rail's
+# blocks counts against the DQ. The quarter-UI line has no branch of its own and takes what
+# vdd_byte gives beyond the others.
+STROBE_SHARE = 0.125
+SHARE = {"bit": 1, "byte": STROBE_SHARE}
+BRANCHES = [("term", "term_dq", "bit"), ("rx", "rx_dq", "bit"), ("dac", "dac_dq", "bit"),
+            ("deskew", "deskew", "bit"), ("samplers", "samplers", "bit"), ("demux", "demux", "bit"),
+            ("strobe_term", "term_dqs", "byte"), ("strobe_rx", "rx_dqs", "byte"), ("strobe_bias", "bias", "byte"),
+            ("strobe_gate", "gate", "byte"), ("strobe_dac", "dac_dqs", "byte")]
+BLOCKS = [block for block, _, _ in BRANCHES] + ["strobe_quarter", "controls"]
+SAVED = " ".join(
+    [f"v({node})" for node in ("pad_dq", "pad_dqs", "rxp", "rxn", "clk", "clkb", "div2", "div4", "gate_en",
+                               "e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3")]
+    + [f"i({source})" for source in ("vbit", "vbyte", "vsense_dq", "vsense_dqs", "vcontrols_bit", "vcontrols_byte")]
+    + [f"i(v.xlane.vsup_{branch})" for _, branch, _ in BRANCHES])
+# the split and the total come from the same currents, so they agree far below the printed digits
+SPLIT_TOLERANCE_PJ = 1e-5
+
 
 def choose_vref(levels, mean):
     return min(range(64), key=lambda code: abs(levels[f"level{code}"] - mean))
@@ -85,7 +103,7 @@ def lane_setup(channel):
         "mode": mode,
         "coupled": f"channel_{channel}",
         "single": f"channel_{channel}_single",
-        "mode_rail": "vdd_byte" if mode == "long" else "0",
+        "mode_rail": "controls_byte" if mode == "long" else "0",
         "delay": CHANNEL_DELAY[channel],
     }
 
@@ -127,6 +145,35 @@ def code_sources(prefix, value, width, rail):
         target = rail if bit == "1" else "0"
         lines.append(f"R{prefix}{index} {prefix}{index} {target} 100")
     return "\n".join(lines)
+
+
+def split_terms(vdd):
+    """galena-meas energy terms of the split, each with its block's name."""
+    arguments = ["--term", "pad_dq:i(vsense_dq):1:term",
+                 "--term", f"pad_dqs:i(vsense_dqs):{STROBE_SHARE}:strobe_term"]
+    for block, branch, rail in BRANCHES:
+        arguments += ["--supply", f"{vdd}:i(v.xlane.vsup_{branch}):{SHARE[rail]}:{block}"]
+    arguments += ["--supply", f"{vdd}:i(vcontrols_bit):1:controls",
+                  "--supply", f"{vdd}:i(vcontrols_byte):{STROBE_SHARE}:controls"]
+
+    # the quarter-UI line: vdd_byte less every other branch that hangs on it
+    arguments += ["--supply", f"{vdd}:i(vbyte):{STROBE_SHARE}:strobe_quarter"]
+    others = [f"v.xlane.vsup_{branch}" for _, branch, rail in BRANCHES if rail == "byte"] + ["vcontrols_byte"]
+    for source in others:
+        arguments += ["--supply", f"{vdd}:i({source}):{-STROBE_SHARE}:strobe_quarter"]
+    return arguments
+
+
+def energy_split(values, total):
+    """Each block's energy per bit, checked against the total that the supplies give."""
+    split = {name: value for name, value in values.items() if name.startswith("energy_") and name != "energy_pj"}
+    expected = [f"energy_{block}_pj" for block in BLOCKS]
+    missing = [name for name in expected if name not in split]
+    if missing:
+        raise BenchError(f"the energy split printed no {', '.join(missing)}")
+    if abs(sum(split.values()) - total) > SPLIT_TOLERANCE_PJ:
+        raise BenchError(f"the energy split adds up to {sum(split.values()):.6f} pJ, not the supplies' {total:.6f} pJ")
+    return {name: split[name] for name in expected}
 
 
 def tool(binary, *arguments):
@@ -231,12 +278,14 @@ xstrobe dram_dqs pad_dqs 0 {setup["single"]}
 Rfar_n1 far_n1 0 40
 Rfar_n2 far_n2 0 40
 
-* static codes and controls from the logic's supply
-{code_sources("vr_dq", vref_code, 6, "vdd_bit")}
-{code_sources("vr_dqs", dqs_vref_code, 6, "vdd_byte")}
-{code_sources("q", quarter_code, 3, "vdd_byte")}
-{code_sources("d", deskew_code, 6, "vdd_bit")}
-{code_sources("t", TERM_CODE, 4, "vdd_bit")}
+* static codes and controls from the logic's supply, through their own branches
+Vcontrols_bit controls_bit vdd_bit 0
+Vcontrols_byte controls_byte vdd_byte 0
+{code_sources("vr_dq", vref_code, 6, "controls_bit")}
+{code_sources("vr_dqs", dqs_vref_code, 6, "controls_byte")}
+{code_sources("q", quarter_code, 3, "controls_byte")}
+{code_sources("d", deskew_code, 6, "controls_bit")}
+{code_sources("t", TERM_CODE, 4, "controls_bit")}
 Rlong long {setup["mode_rail"]} 100
 Vgate gate_source 0 PWL(0 0 {gate_open} 0 {gate_open + 20e-12} {{vdd}})
 Rgate gate_source gate_en 200
@@ -249,11 +298,13 @@ xlane pad_dq pad_dqs long gate_en
 
 * the quarter line's MOS gate loads leave internal nodes with no DC path at ss, -40 C
 .options klu rshunt=1e12
+* only the written vectors are kept, not every node and branch of the channels
+.save {SAVED}
 .tran 1p {stop} 0 1p
 .control
 set filetype=binary
 run
-write {folder}/lane.raw v(pad_dq) v(pad_dqs) v(rxp) v(rxn) v(clk) v(clkb) v(div2) v(div4) v(gate_en) v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3) i(vbit) i(vbyte) i(vsense_dq) i(vsense_dqs)
+write {folder}/lane.raw {SAVED}
 let last = time[length(time) - 1]
 echo lane_end $&last
 .endc"""
@@ -262,6 +313,7 @@ echo lane_end $&last
     reached = float(re.search(r"lane_end\s+([-+0-9.eE]+)", text).group(1))
     if reached < stop * 0.999:
         raise BenchError(f"lane transient stopped at {reached:.3e} s of {stop:.3e} s")
+    log(f"cpu seconds: lane transient {corner.cpu['lane']:.1f}")
 
     raw = folder / "lane.raw"
     window_from = first_bit + setup["delay"]
@@ -280,9 +332,12 @@ echo lane_end $&last
     results.update(figures(meas("energy", "--raw", raw, "--from", window_from, "--to", window_to,
                                 "--bitrate", 1 / UI,
                                 "--supply", f"{corner.vdd}:i(vbit):1",
-                                "--supply", f"{corner.vdd}:i(vbyte):0.125",
+                                "--supply", f"{corner.vdd}:i(vbyte):{STROBE_SHARE}",
                                 "--term", "pad_dq:i(vsense_dq):1",
-                                "--term", "pad_dqs:i(vsense_dqs):0.125")))
+                                "--term", f"pad_dqs:i(vsense_dqs):{STROBE_SHARE}")))
+    split = energy_split(figures(meas("energy", "--raw", raw, "--from", window_from, "--to", window_to,
+                                      "--bitrate", 1 / UI, *split_terms(corner.vdd))),
+                         results["energy_pj"])
     meas("dump", "--raw", raw, "--vectors", "rxp,rxn", "--from", window_from, "--to", window_to,
          "--step", 1e-12, "--out", folder / "lane_eye.csv")
     for name in ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj"):
@@ -304,6 +359,9 @@ echo lane_end $&last
     print(f"eye_height_mv = {results['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {results['eye_width_ui']:.3f}")
     print(f"energy_pj = {results['energy_pj']:.4f}")
+    for name, value in split.items():
+        # leakage through the code pins can leave a few aJ of either sign, printed as zero
+        print(f"{name} = {round(value, 5) + 0.0:.5f}")
     print(f"model_height_mv = {model['eye_height_mv']:.2f}")
     print(f"model_width_ui = {model['eye_width_ui']:.3f}")
     print(f"height_error_pct = {height_error:.2f}")

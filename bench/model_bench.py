@@ -1034,16 +1034,17 @@ def block_versions():
     return ", ".join(versions)
 
 
-# the thirteen settings of bench/strobe_delays.sp (q 0 to 7, then deskew codes 0, 16, 32, 48
-# and 63), in parts that run side by side, and the figures that each part measures
+# the twelve settings of bench/strobe_delays.sp (q 0 to 7, then deskew codes 16, 32, 48 and 63),
+# in parts that run side by side, and the figures that each part measures; deskew code 0 is the
+# setting q = 0
 STROBE_PARTS = [(0, 4, [f"tq{edge}{q}" for edge in ("", "f") for q in range(4)]),
                 (4, 8, [f"tq{edge}{q}" for edge in ("", "f") for q in range(4, 8)]),
-                (8, 13, [f"td{edge}{code}" for edge in ("", "f") for code in (0, 16, 32, 48, 63)])]
+                (8, 12, [f"td{edge}{code}" for edge in ("", "f") for code in (16, 32, 48, 63)])]
 
 
 def strobe_delays(corner):
     source = (ROOT / "bench" / "strobe_delays.sp").read_text()
-    bounds = "let first_setting = 0\nlet end_setting = 13\n"
+    bounds = "let first_setting = 0\nlet end_setting = 12\n"
     if source.count(bounds) != 1:
         raise BenchError("bench/strobe_delays.sp no longer sets its setting bounds as the bench expects")
 
@@ -1063,6 +1064,7 @@ def strobe_delays(corner):
     with ThreadPoolExecutor(max_workers=len(STROBE_PARTS)) as pool:
         for result in [pool.submit(part, *item) for item in STROBE_PARTS]:
             printed.update(result.result())
+    printed["td0"], printed["tdf0"] = printed["tq0"], printed["tqf0"]
     codes = sorted(int(name[2:]) for name in printed if re.fullmatch(r"td\d+", name))
     if codes[0] != 0 or codes[-1] != 63:
         raise BenchError("strobe delays do not span deskew codes 0 to 63")

@@ -269,10 +269,14 @@ def gains(text, name):
     return found["vref_gain"] / found["pad_gain"]
 
 
-def staircase(corner, name, shifts, zero, levels, centre):
-    """The vref-to-pad ratio at the zero, and both samplers' flips on one staircase around centre."""
+def staircase(corner, name, shifts, zero, levels, centre, with_ratio=True):
+    """The vref-to-pad ratio at the zero, and both samplers' flips on one staircase around centre.
+
+    The ratio is measured once a seed, so the staircases run again around a flip outside the first
+    leave its operating points out (with_ratio=False) and return None for it.
+    """
     stair, stop, cycles = stair_source(levels)
-    body = deck_body(corner, shifts, stair) + gain_control(zero)
+    body = deck_body(corner, shifts, stair) + (gain_control(zero) if with_ratio else "")
     body += f"""alter @vbase[dc] = {centre:.7f}
 set filetype=ascii
 tran 1p {stop:.5e} 0 2p
@@ -283,7 +287,7 @@ echo tran_end $&last
     text = corner.ngspice(corner.deck(name, f"offset run {name} at {corner.name}", body), "tran_end")
     if value(text, "tran_end") < stop * 0.999:
         raise BenchError(f"{name}: the transient stopped short")
-    ratio = gains(text, name)
+    ratio = gains(text, name) if with_ratio else None
 
     wave = read_raw(corner.folder / f"{name}.raw")
     time = np.real(wave["time"])
@@ -319,10 +323,11 @@ def measure_seed(corner, name, shifts, levels_v):
     for index, trip in enumerate(trips):
         if trip is not None:
             continue
-        _, wide = staircase(corner, f"{name}_wide", shifts, zero, stair_levels(WIDE_HALF, WIDE_STEP), zero)
+        _, wide = staircase(corner, f"{name}_wide", shifts, zero, stair_levels(WIDE_HALF, WIDE_STEP), zero,
+                            with_ratio=False)
         if wide[index] is None:
             raise BenchError(f"{name}: no flip within {WIDE_HALF * 1e3:.0f} mV of the receiver's zero")
-        _, again = staircase(corner, f"{name}_again", shifts, zero, fine, wide[index])
+        _, again = staircase(corner, f"{name}_again", shifts, zero, fine, wide[index], with_ratio=False)
         if again[index] is None:
             raise BenchError(f"{name}: the flip moved between the wide and the fine staircase")
         trips[index] = again[index]
@@ -378,6 +383,13 @@ def main():
                   "before_even_v,before_odd_v,after_even_v,after_odd_v,flips\n")
         for row, how in zip(rows, found):
             out.write(",".join(f"{item:.6g}" for item in row) + f",{how}\n")
+
+    kinds = {}
+    for name, seconds in corner.cpu.items():
+        kind = re.sub(r"^seed\d+", "seed", name)
+        kinds[kind] = kinds.get(kind, 0.0) + seconds
+    log("cpu seconds: " + ", ".join(f"{kind} {seconds:.1f}" for kind, seconds in kinds.items())
+        + f", total {sum(corner.cpu.values()):.1f}")
 
     after = table[:, 11:13].ravel()
     before = table[:, 9:11].ravel()

@@ -91,23 +91,24 @@ set num_threads=1
 let problems = 0
 let period = 200e-12
 let tq = vector(8)
-let td = vector(5)
+let td = vector(4)
 let tqf = vector(8)
-let tdf = vector(5)
+let tdf = vector(4)
 
-* q over 0..7 at deskew code 0, then deskew codes 0, 16, 32, 48 and 63 at q = 0; a bench may
-* run a part of the settings by changing the two bounds
+* q over 0..7 at deskew code 0, then deskew codes 16, 32, 48 and 63 at q = 0; deskew code 0 at
+* q = 0 is the first setting, so it is not run again. A bench may run a part of the settings by
+* changing the two bounds
 let first_setting = 0
-let end_setting = 13
+let end_setting = 12
 let setting = first_setting
 while setting < end_setting
   let q = setting
   let code = 0
   if setting > 7
     let q = 0
-    let code = 16*(setting - 8)
+    let code = 16*(setting - 7)
   end
-  if setting = 12
+  if setting = 11
     let code = 63
   end
   let bit = floor(q/4)
@@ -193,11 +194,11 @@ let tq4 = tq[4]
 let tq5 = tq[5]
 let tq6 = tq[6]
 let tq7 = tq[7]
-let td0 = td[0]
-let td16 = td[1]
-let td32 = td[2]
-let td48 = td[3]
-let td63 = td[4]
+let td0 = tq[0]
+let td16 = td[0]
+let td32 = td[1]
+let td48 = td[2]
+let td63 = td[3]
 let tqf0 = tqf[0]
 let tqf1 = tqf[1]
 let tqf2 = tqf[2]
@@ -206,11 +207,11 @@ let tqf4 = tqf[4]
 let tqf5 = tqf[5]
 let tqf6 = tqf[6]
 let tqf7 = tqf[7]
-let tdf0 = tdf[0]
-let tdf16 = tdf[1]
-let tdf32 = tdf[2]
-let tdf48 = tdf[3]
-let tdf63 = tdf[4]
+let tdf0 = tqf[0]
+let tdf16 = tdf[0]
+let tdf32 = tdf[1]
+let tdf48 = tdf[2]
+let tdf63 = tdf[3]
 print tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7
 print td0 td16 td32 td48 td63
 print tqf0 tqf1 tqf2 tqf3 tqf4 tqf5 tqf6 tqf7

@@ -23,6 +23,10 @@ rbit0 b0 c0 1k
 cload vref 0 3f
 xdac c5 c4 c3 c2 c1 c0 vref vdd 0 vref_dac
 
+* the plain Newton start never converges on the switch tree, so every code goes straight to gmin
+* stepping; this halves the run and moves no level by more than 0.2 uV
+.options noopiter
+
 .control
 set num_threads=1
 op

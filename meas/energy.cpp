@@ -2,6 +2,7 @@
 
 #include "wave.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <stdexcept>
@@ -10,7 +11,7 @@ namespace galena {
 
 namespace {
 
-std::vector<std::string> split3(const std::string& text, const std::string& what)
+std::vector<std::string> split_fields(const std::string& text, const std::string& what)
 {
     std::vector<std::string> fields;
     size_t begin = 0;
@@ -21,8 +22,17 @@ std::vector<std::string> split3(const std::string& text, const std::string& what
             break;
         begin = colon + 1;
     }
-    if (fields.size() != 3 || fields[0].empty() || fields[1].empty() || fields[2].empty())
-        throw std::runtime_error(what + " '" + text + "' needs three fields separated by ':'");
+    if (fields.size() < 3 || fields.size() > 4 || fields[0].empty() || fields[1].empty() || fields[2].empty())
+        throw std::runtime_error(what + " '" + text + "' needs three fields separated by ':', and a block name after them if any");
+    if (fields.size() == 4) {
+        const std::string& block = fields[3];
+        bool word = !block.empty();
+        for (char c : block)
+            word = word && ((c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_');
+        if (!word)
+            throw std::runtime_error(what + " '" + text + "': block name '" + block
+                                     + "' must be lower-case letters, digits and _");
+    }
     return fields;
 }
 
@@ -39,23 +49,27 @@ double number(const std::string& text, const std::string& what)
 
 PowerTerm parse_supply(const std::string& text)
 {
-    auto fields = split3(text, "--supply");
+    auto fields = split_fields(text, "--supply");
     PowerTerm term;
     term.supply = true;
     term.volts = number(fields[0], "--supply volts");
     term.current = fields[1];
     term.weight = number(fields[2], "--supply weight");
+    if (fields.size() == 4)
+        term.block = fields[3];
     return term;
 }
 
 PowerTerm parse_term(const std::string& text)
 {
-    auto fields = split3(text, "--term");
+    auto fields = split_fields(text, "--term");
     PowerTerm term;
     term.supply = false;
     term.voltage = fields[0];
     term.current = fields[1];
     term.weight = number(fields[2], "--term weight");
+    if (fields.size() == 4)
+        term.block = fields[3];
     return term;
 }
 
@@ -63,6 +77,10 @@ PowerResult mean_power(const RawFile& raw, const std::vector<PowerTerm>& terms, 
 {
     if (terms.empty())
         throw std::runtime_error("energy: no supply or termination given");
+    size_t named = std::count_if(terms.begin(), terms.end(), [](const PowerTerm& term) { return !term.block.empty(); });
+    if (named != 0 && named != terms.size())
+        throw std::runtime_error("energy: " + std::to_string(terms.size() - named) + " of " + std::to_string(terms.size())
+                                 + " terms name no block, so the split would not add up to the total");
     const auto& time = raw.vec("time");
     check_time_grid(time, raw.path);
 
@@ -78,6 +96,14 @@ PowerResult mean_power(const RawFile& raw, const std::vector<PowerTerm>& terms, 
         }
         result.parts.push_back(part);
         result.power += term.weight * part;
+        if (term.block.empty())
+            continue;
+        auto block = std::find_if(result.blocks.begin(), result.blocks.end(),
+                                  [&](const auto& entry) { return entry.first == term.block; });
+        if (block == result.blocks.end())
+            result.blocks.emplace_back(term.block, term.weight * part);
+        else
+            block->second += term.weight * part;
     }
     return result;
 }

@@ -226,8 +226,11 @@ int run_energy(int argc, char** argv)
 
     PowerResult result = mean_power(raw, terms, from, to);
     for (size_t k = 0; k < terms.size(); ++k)
-        std::fprintf(stderr, "energy: %s %s: %.6g mW, weight %g\n", terms[k].supply ? "supply" : "term",
-                     terms[k].current.c_str(), result.parts[k] * 1e3, terms[k].weight);
+        std::fprintf(stderr, "energy: %s %s: %.6g mW, weight %g%s%s\n", terms[k].supply ? "supply" : "term",
+                     terms[k].current.c_str(), result.parts[k] * 1e3, terms[k].weight,
+                     terms[k].block.empty() ? "" : ", block ", terms[k].block.c_str());
+    for (const auto& [block, power] : result.blocks)
+        figure(("energy_" + block + "_pj").c_str(), power / bitrate * 1e12);
     figure("energy_pj", result.power / bitrate * 1e12);
     figure("power_mw", result.power * 1e3);
     return 0;
@@ -316,7 +319,8 @@ void usage()
                  "       galena-meas bits --raw F --clk NODE --div2 NODE --div4 NODE --even Q0,Q1,Q2,Q3\n"
                  "                        --odd Q0,Q1,Q2,Q3 --slot-map MAP --sent 0101... [--read-delay S]\n"
                  "                        [--state-delay S] [--vdd V] [--from S]\n"
-                 "       galena-meas energy --raw F --from S --to S --bitrate HZ [--supply V:I:W ...] [--term V:I:W ...]\n"
+                 "       galena-meas energy --raw F --from S --to S --bitrate HZ [--supply V:I:W[:BLOCK] ...]\n"
+                 "                          [--term V:I:W[:BLOCK] ...]\n"
                  "       galena-meas probe --raw F --vector NAME --at X\n"
                  "       galena-meas dump --raw F --vectors A,B,... --from S --to S --step S --out FILE.csv\n"
 #ifdef GALENA_CHANNEL

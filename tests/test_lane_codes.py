@@ -67,7 +67,7 @@ def test_short_lane_setup():
     assert setup["mode"] == "short"
     assert setup["mode_rail"] == "0"
     assert setup["delay"] == pytest.approx(74e-12)
-    assert lane.lane_setup("long")["mode_rail"] == "vdd_byte"
+    assert lane.lane_setup("long")["mode_rail"] == "controls_byte"
 
 
 def test_channel_option():
@@ -123,3 +123,49 @@ def test_garbled_preamble_timing_fails(change):
             timing[name] = value
     with pytest.raises(lane.BenchError):
         lane.gate_window(timing, 123e-12)
+
+
+def split_figures(total):
+    blocks = lane.BLOCKS
+    share = total / len(blocks)
+    values = {f"energy_{block}_pj": share for block in blocks}
+    values.update({"energy_pj": total, "power_mw": total * 10})
+    return values
+
+
+def test_energy_split_adds_up_to_the_total():
+    split = lane.energy_split(split_figures(0.26), 0.26)
+    assert len(split) == len(lane.BRANCHES) + 2
+    assert sum(split.values()) == pytest.approx(0.26, abs=1e-12)
+    assert "energy_pj" not in split and "power_mw" not in split
+
+
+def test_energy_split_with_a_block_missing_or_off_the_total_fails():
+    values = split_figures(0.26)
+    del values["energy_strobe_gate_pj"]
+    with pytest.raises(lane.BenchError, match="strobe_gate"):
+        lane.energy_split(values, 0.26)
+    with pytest.raises(lane.BenchError, match="adds up"):
+        lane.energy_split(split_figures(0.26), 0.2601)
+
+
+def test_energy_split_names_every_branch_of_lane_top():
+    deck = (Path(__file__).resolve().parent.parent / "bench" / "lane_top.sp").read_text().lower()
+    lines = [line.split() for line in deck.splitlines() if line.startswith("vsup_")]
+    assert {line[0] for line in lines} == {f"vsup_{branch}" for _, branch, _ in lane.BRANCHES}
+    rails = {line[0]: line[2] for line in lines}
+    for _, branch, rail in lane.BRANCHES:
+        assert rails[f"vsup_{branch}"] == f"vdd_{rail}"
+        assert f"i(v.xlane.vsup_{branch})" in lane.SAVED
+        assert f"i(v.xlane.vsup_{branch})" in " ".join(lane.split_terms(0.7))
+
+
+def test_quarter_line_takes_the_byte_rail_less_its_other_branches():
+    terms = lane.split_terms(0.7)
+    quarter = [terms[k + 1] for k in range(0, len(terms), 2) if terms[k + 1].endswith(":strobe_quarter")]
+    byte = [branch for _, branch, rail in lane.BRANCHES if rail == "byte"]
+    assert "0.7:i(vbyte):0.125:strobe_quarter" in quarter
+    assert "0.7:i(vcontrols_byte):-0.125:strobe_quarter" in quarter
+    assert len(quarter) == len(byte) + 2
+    for branch in byte:
+        assert f"0.7:i(v.xlane.vsup_{branch}):-0.125:strobe_quarter" in quarter

@@ -101,3 +101,28 @@ def test_bad_inputs(meas, tmp_path):
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(path.read_bytes()[:-5])
     expect_failure(energy(meas, garbled, ("supply", "0.7:i(vdd):1")), "truncated")
+
+
+def test_split_by_block(meas, tmp_path):
+    # 1.4 mW in a, 0.7 mW plus 0.5 mW at a quarter in b: the blocks add up to the total
+    time = np.linspace(0, 4e-9, 41)
+    path = rawfile.write(tmp_path / "blocks.raw", {"time": time, "i(va)": np.full(time.size, -2e-3),
+                                                   "i(vb)": np.full(time.size, -1e-3),
+                                                   "i(vc)": np.full(time.size, -1e-3)})
+    figures = energy(meas, path, ("supply", "0.7:i(va):1:a"), ("supply", "0.7:i(vb):1:b"),
+                     ("supply", "0.5:i(vc):0.25:b")).figures()
+    assert figures["energy_a_pj"] == pytest.approx(0.14, rel=1e-9)
+    assert figures["energy_b_pj"] == pytest.approx(0.07 + 0.0125, rel=1e-9)
+    assert figures["energy_pj"] == pytest.approx(figures["energy_a_pj"] + figures["energy_b_pj"], rel=1e-9)
+    assert list(figures) == ["energy_a_pj", "energy_b_pj", "energy_pj", "power_mw"]
+
+
+def test_split_needs_every_term_named(meas, tmp_path):
+    path = constant_supply(tmp_path)
+    expect_failure(energy(meas, path, ("supply", "0.7:i(vdd):1:core"), ("supply", "0.7:i(vddq):1")),
+                   "1 of 2 terms name no block")
+    expect_failure(energy(meas, path, ("supply", "0.7:i(vdd):1:core"), ("supply", "0.7:i(vx):1:io")),
+                   "no vector 'i(vx)'")
+    expect_failure(energy(meas, path, ("supply", "0.7:i(vdd):1:Core")), "block name")
+    expect_failure(energy(meas, path, ("term", "pad:i(vdd):1:")), "block name")
+    expect_failure(energy(meas, path, ("supply", "0.7:i(vdd):1:a:b")), "three fields")
