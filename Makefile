@@ -27,7 +27,8 @@ channel: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the tests run on one core beside sign-off, and both results are printed whatever either gives
+# the tests run on one core beside sign-off, and both results are printed whatever either gives;
+# the flow is not run here yet, so the flow bench fails for want of a routed database
 check: all
 	@mkdir -p build
 	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
@@ -68,3 +69,13 @@ snapshot: all
 # each block's shortest bench at the crossed corners, outside CI
 crossed:
 	$(PYTHON) bench/crossed.py --out build/crossed
+
+# the logic through the stock OpenROAD flow; it reruns only when the RTL or the flow's own files change
+FLOW_CORES ?= $(shell nproc)
+FLOW_DONE := build/flow/wall_time.txt
+
+.PHONY: flow
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): $(wildcard rtl/*) $(filter-out %/__pycache__,$(wildcard flow/*))
+	NUM_CORES=$(FLOW_CORES) bash flow/flow.sh

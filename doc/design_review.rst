@@ -401,3 +401,71 @@ Changes with the offset bench, the short lane and the doubled wires
        The clean receiver's fits stay in range, so its parameters are unchanged.
      - Fault long_zero_control on model_width at every corner (0.42 to 0.43 UI against 0.6,
        model); test of a long-mode fit on a response with no zero.
+
+Review of the landed training, offset and wire-load work
+--------------------------------------------------------
+
+The landed netlists, benches, model, logic and notes were read, the logic was synthesised and
+timed on a wire-free mapping at SS, and two logic cases were rerun with deliberate mutations in
+scratch copies. The receiver's findings (RM1, RM2, RM6, RM7 and the model's part of RM8) belong
+to the receiver's redesign and stand in signoff/pending until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RM8
+     - Written reasons that no longer matched the circuit: the termination switch's drain was
+       given as 16 fF, the strobe gate's pair drains as near 0.4 V and the bias core as in weak
+       inversion.
+     - minor
+     - The reasons beside the devices now give what the operating points show: 33 fF of drain
+       capacitance at the pad mean (32 fF at 0.25 V), pair drains at 0.34 V at tt (0.31 to
+       0.38 V over the corners and temperature ends) and a core in moderate inversion (gm/ID
+       19.5 /V at tt, 14 to 25 /V over the corners), with the wide device in weak inversion.
+       The model's notes are brought to the code with the receiver's redesign.
+     - Operating points of term, rx with rx_bias and strobe_gate, and rx_bias alone at tt, ss
+       and ff at both temperature ends (schematic); term_rl and rx_ac at tt unchanged.
+   * - RM3
+     - Strobe absent with the step limit at 1. The step time-out branch ran ahead of the state
+       case on every busy cycle whose timer was over the limit and set the state to finish, and
+       nothing cleared the timer, so the finish state, the only one that lowers busy and raises
+       done, never ran. Done rose at cycle 16,777,218 when the 24-bit timer wrapped, and with
+       the limit at 0 training never ended.
+     - serious
+     - The time-out branch leaves the finishing state alone, so busy falls and done rises on
+       the next cycle. The timer is 20 bits, and a limit of 0 times out on the first cycle, so
+       training ends at once with the step time-out flag alone (logic step time-out note).
+     - Logic case step_timeout: strobe absent with the limit at 1 and then 0, each within a
+       300-cycle bound, done and the step time-out flag required (8 checks, 0 failed, 76
+       cycles, Verilator); a pytest of the same.
+   * - RM4
+     - Duty-trim logic case with the trim step's DQS VREF frozen at step 0's code. Its checks
+       held by construction or accepted either outcome, and its 3.5 ps duty error lay under the
+       4 ps flag limit, so the case passed with a trim that did nothing.
+     - serious
+     - A second case, duty_trim_large, injects 8 ps of duty error and requires no flag, a kept
+       DQS VREF other than step 0's in each byte (read while steps 1 and 2 run), the residual
+       within the limit and clean reads after training. duty_trim is kept as it was.
+     - Logic case duty_trim_large (55 checks, 0 failed; both bytes trimmed from code 29 to 31).
+       On the frozen-trim mutation, run once in a scratch copy, it fails 5 checks (both bytes
+       kept 29, residuals 77 and 85 against 43) while duty_trim still passes (logic trim case
+       note).
+   * - RM5
+     - Flow at SS. The logic mapped to 84,459 ASAP7 cells with 11,266 flops (50 run trackers a
+       sweep point, 48 copies of the centre arithmetic, 64 step-1 trackers, eight-word FIFOs),
+       and the slot's upper half ran from a rising-edge div4 flop through the 31-position slip
+       multiplexer into the FIFO on the falling edge, 136 ps short at SS with ideal clocks.
+     - serious
+     - Eight edge slots a bit in a ring with one shared update unit, first and last passing
+       codes kept in place of run tables, four-entry FIFOs, a smaller checker, asynchronous
+       reset only where needed. Slots 2 and 3 reach the FIFO unslipped and the slip is applied
+       on the clk_ctl side. 25,330 cells with 5,339 flops (logic size note).
+     - Yosys count and OpenSTA on the mapped logic at SS with ideal clocks (517 ps of setup
+       slack on clk_ctl, 225 ps on div4); the flow's slack and violation rows (flow note); all
+       17 logic cases pass.

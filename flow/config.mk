@@ -1,0 +1,30 @@
+export PLATFORM = asap7
+export DESIGN_NAME = galena_logic
+export DESIGN_NICKNAME = galena_logic
+
+export FLOW_SOURCES ?= $(sort $(wildcard rtl/*.sv))
+export VERILOG_FILES = $(FLOW_SOURCES)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = flow/galena_logic.sdc
+
+# SDC_FILE is unset by the time the post-CTS hook runs
+export GALENA_SDC = flow/galena_logic.sdc
+export POST_CTS_TCL = flow/post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+
+# synthesis at the slow corner, repair at both
+export CORNER = WC
+export DFF_LIB_FILE = $(WC_NLDM_DFF_LIB_FILE)
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 20
+
+# floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+export SKIP_LAST_GASP = 1

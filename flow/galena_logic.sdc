@@ -1,0 +1,48 @@
+# times in ps, loads in fF
+
+source /opt/signoff/sdc.tcl
+
+# clocks
+create_clock -name clk_ctl -period 1600 [get_ports clk_ctl]
+for {set bit 0} {$bit < 16} {incr bit} {
+    create_clock -name div4_$bit -period 800 [get_ports "div4\[$bit\]"]
+}
+
+# every crossing goes through the read FIFOs' Gray pointers and two-flop synchronisers, and the
+# strobe domains of different bits never exchange data
+set_clock_groups -asynchronous -group clk_ctl \
+    -group div4_0 -group div4_1 -group div4_2 -group div4_3 \
+    -group div4_4 -group div4_5 -group div4_6 -group div4_7 \
+    -group div4_8 -group div4_9 -group div4_10 -group div4_11 \
+    -group div4_12 -group div4_13 -group div4_14 -group div4_15
+
+set_clock_uncertainty -setup 20 [get_clocks clk_ctl]
+set_clock_uncertainty -hold 10 [get_clocks clk_ctl]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# controller side
+set ctl_inputs [get_ports {host_read host_calibrate reg_address[*] reg_write_data[*] reg_write}]
+set ctl_outputs [get_ports {reg_read_data[*] gate_en[*] read_command read_calibrate vref_code[*]
+    deskew_code[*] dqs_vref_code[*] quarter_code[*] read_data[*] read_valid[*] prbs_word[*]
+    train_busy train_done train_pass}]
+
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $ctl_inputs
+set_load 2 [all_outputs]
+
+# the controller's flops sit beside the block on the same clock and take 20% of the period on
+# either side, counted from the block's mean clock arrival; the register bus's combinational read
+# gets the other 60%
+set outside [at_mean_arrival clk_ctl]
+set_input_delay {*}$outside -max 320 $ctl_inputs
+set_input_delay {*}$outside -min 0 $ctl_inputs
+set_output_delay {*}$outside -max 320 $ctl_outputs
+set_output_delay {*}$outside -min 0 $ctl_outputs
+
+# rst is asserted asynchronously and released through the two-flop reset synchroniser
+set_false_path -from [get_ports rst]
+
+# demux outputs against their own div4, from transistor runs of the demux and divider
+source flow/demux_io.sdc
