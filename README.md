@@ -37,7 +37,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | worst offset at the pad after VREF training, 20 seeds, -40 / 125 C (mV) | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic |
 | eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
-| logic cases run / failed checks / unknown after reset | 15 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus |
+| logic cases run / failed checks / unknown after reset | 17 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
@@ -48,7 +48,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the OpenROAD flow and the logic and layout faults are not built. Each stands in signoff/pending with its reason. Two circuit faults are planted as patches in tests/faults/ and caught by the rows that they move (design note Circuit faults).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the logic (25,330 cells after synthesis) has not yet routed clean in the OpenROAD flow, so CI does not run the flow and its rows and the layout fault wait. Each stands in signoff/pending with its reason. Two circuit faults and a logic fault are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults and Read logic).
 
 ## Use
 
@@ -59,6 +59,7 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 | `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement |
 | `make lane-wires` | runs the transistor lane at ss with every wire load doubled, block runs and training included (outside CI) |
 | `make check` | runs the tests, then `signoff run signoff/galena.toml`, and prints signoff/pending |
+| `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh, outside CI for now) |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
 | `make plots` | redraws the eyes, the bathtub and the training trace from the runs that `make check` left |
@@ -67,7 +68,8 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under
 `$PDK_ROOT/asap7`, g++ and make, Verilator 5 and Icarus Verilog 13, Python 3 with numpy, matplotlib
-and pytest (`.ci/run` installs the Python packages into `.venv`), and `signoff`, the sign-off
+and pytest (`.ci/run` installs the Python packages into `.venv`), Yosys with read_slang, OpenROAD
+and the OpenROAD flow scripts under `$FLOW_HOME` for `make flow`, and `signoff`, the sign-off
 command. `signoff run` judges every
 row of the specification at every corner and ends in one verdict line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
@@ -82,6 +84,7 @@ reason, which is where the rows not yet met stand.
 | meas/ | the measurement code in C++ (waveform reader, eye, bit recovery, energy, channel figures) |
 | model/ | the link model in C++: channel and termination, receiver stages in circuit order, strobe path, statistical eye |
 | rtl/ | the read logic in SystemVerilog: rd_deser, rd_fifo, prbs, rl_gate, the training sequencer and the registers |
+| flow/ | the OpenROAD flow's script, design configuration and SDC, with the demux outputs' input delays generated from transistor runs |
 | tables/ | gm/ID and FO4 tables swept from the kit, with their generator |
 | tests/ | pytest tests, with tests/cases/ for inputs the project writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -173,7 +173,7 @@ Every register is 16 bits. Pulse fields read as 0. Reset values are given for th
 | 0x05 | DWELL_READS | rw | 10 | 4:0 |
 | 0x06 | MIN_WORDS | rw | 8 | 4:0 |
 | 0x07 | DWELL_TIMEOUT | rw | 40 | 7:0, cycles after the last read of a dwell |
-| 0x08 | STEP_LIMIT | rw | 0x4000 | 15:0, units of 16 cycles |
+| 0x08 | STEP_LIMIT | rw | 0x4000 | 15:0, units of 16 cycles; 0 ends training on its first cycle with step_timeout |
 | 0x09 | QUARTER_MAX | rw | 7 | 2:0 |
 | 0x0a | TRIM_SPAN | rw | 2 | 1:0, candidates either side |
 | 0x0b | TRIM_LIMIT | rw | 48 | 9:0, sixteenths of a deskew code |
@@ -184,10 +184,9 @@ Every register is 16 bits. Pulse fields read as 0. Reset values are given for th
 | 0x20 + b | OVERRIDE | rw | 0x0820 | the same fields, used while CONTROL.override is set |
 | 0x30 + B | BYTE_CODE | ro | | trained codes of byte B: 8:6 quarter setting, 5:0 DQS VREF |
 | 0x32 + B | BYTE_OVERRIDE | rw | 0x0e0 | the same fields, used while CONTROL.override is set |
-| 0x40 + 2b + p | ERRORS | ro | | errors of bit b in phase p (0 even, 1 odd) |
-| 0x60 + 2b + p | ONES | ro | | ones of bit b in phase p |
-| 0x80 + b | WORDS | ro | | 15:8 words received, 7:0 words compared |
-| 0x90 + b | MISMATCHES | ro | | 7:0, calibration words that differed |
+| 0x40 + 2b + p | ERRORS | ro | | 7:0, errors of bit b in phase p (0 even, 1 odd), saturating; in a calibration dwell the even count holds the words that differed from CAL_PATTERN |
+| 0x60 + 2b + p | ONES | ro | | 0, set when a one was seen from bit b in phase p |
+| 0x80 + b | WORDS | ro | | 15:8 words received, 7:0 words compared (received less the warm-up words: two, or one in a calibration dwell) |
 | 0xa0 + 7B + k | TRIM_TABLE | ro | | 9:0, residual of fine candidate k of byte B, 0x3ff when unresolved |
 
 Every other address reads 0.
@@ -230,7 +229,7 @@ Every row of the specification and every row the project adds is listed below wi
 | channel_pulse | transient pulse against the inverse FFT of S21, worse channel (% of peak) | 0.077 | | | at most 5 | bench channel | met |
 | channel_fext | far-end crosstalk from each neighbour at 5 GHz, long channel (dB) | -30.1 | | | at least -35 | bench channel | met |
 | logic_failures | failed checks, Verilator cases and Icarus reset test | 0 | | | 0 | bench logic, model | met |
-| logic_cases | logic cases run | 15 | | | at least 8 | bench logic, model | met |
+| logic_cases | logic cases run | 17 | | | at least 8 | bench logic, model | met |
 | logic_reset | outputs unknown after reset (of 521) | 0 | | | 0 | bench logic, Icarus | met |
 | flow_violations | routing and DRC violations after the OpenROAD flow | | | | 0 | flow | not met |
 | flow_setup | worst setup slack, slow and fast corners (ns) | | | | at least 0 | flow | not met |
@@ -252,7 +251,7 @@ Every figure comes from the benches of signoff/galena.toml on this revision. The
 | offset | 86.7 mV at ss, -40 C as built, and 71.2 mV with the third of five receiver changes, which was tried in a copy and not kept because it breaks the short-mode peaking row | the receiver's own offset before training has a sigma of 74 to 81 mV at the pad, so 4 to 7 seeds of 20 put the flip beyond the DAC's 40 to 210 mV and training stops at an end code (design note Receiver offset beyond the VREF range) |
 | rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.62 to 1.66 between ss, 125 C and ff, -40 C against the window's ratio of 1.625 |
 | margin | -0.070 UI at ff, -0.245 UI at ss | the receiver's noise (about 8 mV rms at the pad at tt), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
-| flow rows | none | the logic's OpenROAD flow script is not built |
+| flow rows | none | the flow script and its bench are built, but CI does not run the flow yet because it has not routed clean; see Logic size and timing |
 
 ### Other open items
 
@@ -325,7 +324,19 @@ The strobe lag must stay within 450 ps (4.5 UI), so that bit 0 keeps a strobe ed
 
 ![x16 training on the model at ss, long channel, long mode: code against dwell, pass and fail for each phase](training_trace_ss.png)
 
-The logic bench (bench logic) runs fifteen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes, data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. The cases take about 6 CPU minutes.
+The logic bench (bench logic) runs seventeen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in twelve groups, four at a time, in about 11 CPU minutes (3.8 minutes of wall time on a shared machine).
+
+## Logic size and timing
+
+| Figure | Value | Source |
+|---|---|---|
+| cells after mapping to ASAP7 (slow corner) | 25,330 | Yosys (read_slang, synth, dfflibmap, abc with the SS RVT libraries), logic size note |
+| flops | 5,339 | the same run |
+| worst setup slack, clk_ctl at 1.6 ns, ideal clocks, no wires, SS | 517 ps | OpenSTA on a buffered mapping of the same RTL (27,695 cells) |
+| worst setup slack, div4 at 0.8 ns, same run | 225 ps | the same run |
+| clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to clk_ctl | flow/galena_logic.sdc |
+
+The logic is not yet routed. `make flow` runs the stock OpenROAD flow on it (flow note), but its first whole run was still in detailed routing after 30 minutes on four shared cores, so the routed slack and violations at the slow and fast corners with a 5% derate are not measured yet and the flow rows stand in signoff/pending.
 
 ## Link model
 
@@ -441,11 +452,12 @@ The blocks are sized from the gm/ID and FO4 tables in tables/ (document Device t
 
 ## Planted faults
 
-Two circuit faults are kept as patches in tests/faults/. The faults check of `signoff run` applies each to its own copy of the project and reruns the row it names there, which must fail.
+Three faults are kept as patches in tests/faults/, two in circuits and one in the logic. The faults check of `signoff run` applies each to its own copy of the project, rebuilds what the patch touches and reruns the row it names there, which must fail.
 
 | Fault | Slip | Row | Figure with the fault |
 |---|---|---|---|
 | long_zero_control | the buffer's zero switch driven from the first stage's common-mode reference instead of the mode pin | model_width | 0.420 to 0.428 UI at the three corners |
 | deskew_wrong_bit | the code1 and code2 loads of the deskew line swapped in its generator | deskew_range | 4.4 and 5.3 ps at ff, -40 and 125 C |
+| deskew_timeout | the dwell time-out counter held at zero while any bit lacks words, so it never expires | logic_failures | 110 failed checks, strobe_absent among them on its cycle bound (hand run in a scratch copy, 2 min 45 s) |
 
-The figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The planted faults of a deskew time-out counter that never expires and of a damaged routed database are not built yet.
+The circuit faults' figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The fourth fault, a routed database damaged after the flow (a register moved onto another, tests/faults/routed_db.patch), is built but not yet judged, because CI does not run the flow yet.
