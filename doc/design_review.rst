@@ -407,8 +407,9 @@ Review of the landed training, offset and wire-load work
 
 The landed netlists, benches, model, logic and notes were read, the logic was synthesised and
 timed on a wire-free mapping at SS, and two logic cases were rerun with deliberate mutations in
-scratch copies. The receiver's findings (RM1, RM2, RM6, RM7 and the model's part of RM8) belong
-to the receiver's redesign and stand in signoff/pending until it lands.
+scratch copies. The receiver's findings (RM1, RM2, RM6, RM7 and the model's part of RM8) are
+taken up with the receiver's redesign, and the rows that they touch (offset, rx_noise) stand in
+signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -419,18 +420,6 @@ to the receiver's redesign and stand in signoff/pending until it lands.
      - Severity
      - Fix
      - Covered by
-   * - RM8
-     - Written reasons that no longer matched the circuit: the termination switch's drain was
-       given as 16 fF, the strobe gate's pair drains as near 0.4 V and the bias core as in weak
-       inversion.
-     - minor
-     - The reasons beside the devices now give what the operating points show: 33 fF of drain
-       capacitance at the pad mean (32 fF at 0.25 V), pair drains at 0.34 V at tt (0.31 to
-       0.38 V over the corners and temperature ends) and a core in moderate inversion (gm/ID
-       19.5 /V at tt, 14 to 25 /V over the corners), with the wide device in weak inversion.
-       The model's notes are brought to the code with the receiver's redesign.
-     - Operating points of term, rx with rx_bias and strobe_gate, and rx_bias alone at tt, ss
-       and ff at both temperature ends (schematic); term_rl and rx_ac at tt unchanged.
    * - RM3
      - Strobe absent with the step limit at 1. The step time-out branch ran ahead of the state
        case on every busy cycle whose timer was over the limit and set the state to finish, and
@@ -467,5 +456,18 @@ to the receiver's redesign and stand in signoff/pending until it lands.
        reset only where needed. Slots 2 and 3 reach the FIFO unslipped and the slip is applied
        on the clk_ctl side. 25,330 cells with 5,339 flops (logic size note).
      - Yosys count and OpenSTA on the mapped logic at SS with ideal clocks (517 ps of setup
-       slack on clk_ctl, 225 ps on div4); the flow's slack and violation rows (flow note); all
-       17 logic cases pass.
+       slack on clk_ctl, 225 ps on div4); all 17 logic cases pass. The flow's slack and
+       violation rows cover it once the flow routes clean, and stand in signoff/pending until
+       then (flow note).
+   * - RM8
+     - Written reasons that no longer matched the circuit: the termination switch's drain was
+       given as 16 fF, the strobe gate's pair drains as near 0.4 V and the bias core as in weak
+       inversion.
+     - minor
+     - The reasons beside the devices now give what the operating points show: 33 fF of drain
+       capacitance at the pad mean (32 fF at 0.25 V), pair drains at 0.34 V at tt (0.31 to
+       0.38 V over the corners and temperature ends) and a core in moderate inversion (gm/ID
+       19.5 /V at tt, 14 to 25 /V over the corners), with the wide device in weak inversion.
+       The model's notes are brought to the code with the receiver's redesign.
+     - Operating points of term, rx with rx_bias and strobe_gate, and rx_bias alone at tt, ss
+       and ff at both temperature ends (schematic); term_rl and rx_ac at tt unchanged.
