@@ -6,7 +6,7 @@
 
 * supply branches, one a block, each drawn like a supply for the energy split. The quarter-UI
 * line stays on vdd_byte itself: with a branch in series with its supply the lane at ss crawls
-* through the supply ramp in steps of a few fs, so its share is what vdd_byte gives beyond the rest
+* through the supply ramp in steps under 0.1 ps, so its share is what vdd_byte gives beyond the rest
 Vsup_term_dq vdd_term_dq vdd_bit 0
 Vsup_dac_dq vdd_dac_dq vdd_bit 0
 Vsup_rx_dq vdd_rx_dq vdd_bit 0

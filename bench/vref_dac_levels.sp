@@ -23,8 +23,8 @@ rbit0 b0 c0 1k
 cload vref 0 3f
 xdac c5 c4 c3 c2 c1 c0 vref vdd 0 vref_dac
 
-* the plain Newton start never converges on the switch tree, so every code goes straight to gmin
-* stepping; this halves the run and moves no level by more than 0.2 uV
+* the plain Newton start fails on every code at tt, ss and ff, so every code goes straight to gmin
+* stepping; this halves the run and moves no printed level by more than one unit of its sixth digit
 .options noopiter
 
 .control

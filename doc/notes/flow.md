@@ -83,9 +83,36 @@ Timing runs in one openroad session for each corner, the slow one with the platf
 
 tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault's build step runs with `openroad -python` in the copy. It moves the first register by instance name onto the site of the second, as a hand ECO that went to the wrong cell, and writes the database back. The routing, the flow's reports and the GDS are left as they were, and the flow is not run again. The fault is judged on flow_violations.
 
+## Results
+
+The logic as committed with the sequencer on shared edge trackers was taken through the flow twice with `make flow FLOW_CORES=4`, on a machine that other work shared (load average 15 to 21 on 8 cores during the second run). Neither run reached a routed database. The first was stopped during detailed routing because the RTL had changed under it. The second was stopped in the detailed router's second iteration (3,662 violations at 70% of it, 6,995 after the first), after 52.5 minutes of detailed routing, to free the machine for a CI run. No figure of the flow bench exists for the real logic yet, and none of the rows flow_* is met.
+
+| Stage (second run) | Wall time |
+|---|---|
+| synthesis (1_1, 1_2, 1_synth) | 2 min 24 s |
+| floorplan (2_1 to 2_4) | 1 min 27 s |
+| placement (3_1 to 3_5) | 6 min 32 s |
+| clock tree and repair (4_1) | 2 min 24 s |
+| global routing with pin access and repair (5_1) | 10 min 25 s |
+| detailed routing, pin access and first iteration (6,995 markers left) | about 35 min |
+| detailed routing, second iteration to 70% when it was ended | 17 min |
+
+Synthesis maps the logic to 29,622 cells (4,246 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1. The die is 107.0 um square with a core of 10,560 um2 at 40% utilisation, 42% after the clock tree and the hold buffers.
+
+After the clock tree the post-CTS repair found no setup violation and inserted 84 hold buffers. Timed on the globally routed database (5_1_grt.odb, parasitics estimated from the global routes, one corner loaded at a time, 5% derate early and late, the SDC read with the tree built), the logic gives:
+
+| Corner | Worst setup slack | Path | Worst hold slack | Path |
+|---|---|---|---|---|
+| slow | -2.0 ps | reg_address[1] to reg_read_data[6] (clk_ctl) | 16.2 ps | not listed |
+| fast | 300.5 ps | not listed | 3.2 ps | host_calibrate to read_calibrate (clk_ctl) |
+
+The slow corner's setup miss is the register read through the half-adder chain described below, with the 20% budget. These figures come from an openroad session on the intermediate database and not from the flow bench, and the path reports listed one path for each path group only.
+
+The flow bench itself was run through signoff on the stand-in top (rd_deser and rd_fifo of the earlier RTL for four bits with galena_logic's ports, 8,717 cells, 1,078 registers after the flow, a flow of 25 minutes on 4 cores), built with the constraints of that time (a 30% controller-side budget and placeholder demux delays of 80 to 200 ps), with `signoff sim signoff/galena.toml flow --corner tt --out build/flow-bench/standin` in a scratch project: violations 0, setup -0.0289 ns, hold 0.0108 ns, derate 5%, periods 1.6 and 0.8 ns. The same bench on a copy of that database with the planted fault applied gave violations 14 (7 DRC markers found at every tiling, 5 open nets, 2 placement violations), with the same slack. With no routed database it exits 1 and names the missing file, so every flow row is reported unmeasured.
+
 ## Problems met
 
-**The router's checker reports false markers on a fresh read.** On a stand-in top (rd_deser and rd_fifo for four bits, with galena_logic's ports; 8,717 cells after placement) the router ended with 0 violations, but drt::check_drc on the routed database found 67 markers (end-of-line keep-out, metal and corner spacing, one minimum width), and 5 on the platform's own gcd design. Most lie in 2 to 8 nm gaps between two via enclosures of one net that a wire segment of the same net fills, near the edges of the router's tiles (7 squares of the global routing grid). Run again with the grid reset to tiles of 17, 21.3 and 13.1 um, the checker found 0, 4 and 9 markers on the stand-in, none of them at the same place. A true violation shows at every tile size, so the bench keeps only the markers that all three tilings find. On the stand-in with one register moved onto another (the planted fault), all 7 markers of the first tiling were found by the other two.
+**The router's checker reports false markers on a fresh read.** On a stand-in top (rd_deser and rd_fifo for four bits, with galena_logic's ports; 8,717 cells after placement) the router ended with 0 violations, but drt::check_drc on the routed database found 67 markers (end-of-line keep-out, metal and corner spacing, one minimum width), and 5 on the platform's own gcd design. Most lie in 2 to 8 nm gaps between two via enclosures of one net that a wire segment of the same net fills, near the edges of the router's tiles (7 squares of the global routing grid). Run again with the grid reset to tiles of 17, 21.3 and 13.1 um, the checker found 0, 4 and 9 markers on the stand-in. A true violation shows at every tile size, so the bench keeps only the markers that all three tilings find. On the stand-in with one register moved onto another (the planted fault), all 7 markers of the first tiling were found by the other two.
 
 **extract_parasitics drops the wires' patches.** With the rule check run after extraction in the same session, the first tiling found 47,010 markers. The check now runs before extraction.
 
@@ -96,3 +123,7 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 **The last edge of a run.** At tt, 125 C an output edge 4.5 ps before the end of the transient had not reached 90%, and the waveform reader stopped. Edges in the last 50 ps of a run are left out.
 
 **A half-cycle path in the stand-in.** With the earlier rd_deser, slots 2 and 3 were taken on div4's rising edge and went through the slip multiplexer into the FIFO's falling-edge write, a 400 ps path that missed by 15 ps at the slow corner with the derate. The current rd_deser sends these slots to the FIFO unslipped.
+
+**The register read at a 30% port budget.** With 480 ps on either side of the block, the register bus's combinational read missed at the slow corner after the clock tree: reg_address[1] (input, clk_ctl) to reg_read_data[2] (output, clk_ctl) arrived at 1562.8 ps against 1395.8 ps required, a slack of -167 ps with placement parasitics and no derate, and repair_timing left it at -168 ps against its 20 ps margin. 773 ps of the path is logic, including a chain of six half adders that comes from the part-selects in regs.sv whose index is the address multiplied by 6 or 10 (`vref_kept[address[3:0] * 6 +: 6]`, `trim_table[address[3:0] * 10 +: 10]`). The controller-side budget is now 20% on either side (960 ps for the read). The adder chain is still in the path, and a read multiplexer that selects on the address bits alone would remove it.
+
+**Detailed routing time.** The stock flow runs pin access twice, in global routing and again in detailed routing, about 7.5 minutes each on 4 threads for this design, and the detailed router's first iteration alone took 20 minutes in the first run and about 27 in the second, which shared the machine, leaving 6,763 and 6,995 markers to repair.
