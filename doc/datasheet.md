@@ -338,6 +338,28 @@ The logic bench (bench logic) runs seventeen cases on the model in Verilator: tr
 
 The logic is not yet routed. `make flow` runs the stock OpenROAD flow on it (flow note), but its first whole run was still in detailed routing after 30 minutes on four shared cores, so the routed slack and violations at the slow and fast corners with a 5% derate are not measured yet and the flow rows stand in signoff/pending.
 
+## Energy per bit by block
+
+Each block of the lane top has its own supply branch, so the lane's energy per bit splits by block over the same window as the total. The strobe path's blocks are charged one eighth, as in the total. The quarter-UI line stays on the byte supply itself and is given as that supply's energy beyond its other blocks.
+
+| Block (pJ/bit, transistors) | tt | ss | ff |
+|---|---|---|---|
+| DQ termination | 0.0461 | 0.0461 | 0.0453 |
+| DQ receiver | 0.1656 | 0.1748 | 0.1708 |
+| DQ DAC | 0.0011 | 0.0009 | 0.0014 |
+| deskew and clock drivers | 0.0072 | 0.0071 | 0.0085 |
+| samplers | 0.0093 | 0.0083 | 0.0109 |
+| divider and demux | 0.0045 | 0.0041 | 0.0052 |
+| one eighth of the strobe termination | 0.0049 | 0.0049 | 0.0049 |
+| one eighth of the strobe receiver | 0.0209 | 0.0221 | 0.0214 |
+| one eighth of the bias | 0.0011 | 0.0012 | 0.0011 |
+| one eighth of the strobe gate | 0.0009 | 0.0007 | 0.0012 |
+| one eighth of the quarter-UI line | 0.0015 | 0.0011 | 0.0016 |
+| one eighth of the strobe DAC | 0.0001 | 0.0001 | 0.0002 |
+| total | 0.2632 | 0.2713 | 0.2726 |
+
+Figures from `signoff sim signoff/galena.toml lane --corner CORNER` with the supply branches, in a copy of the project at this revision's benches, rounded to four places from the printed figures (energy_term_pj and the others). The totals equal those of the lane runs before the branches were added at tt and ss (0.2632 and 0.2713 pJ). The receivers draw 71% of the total, and the whole lane stays under a quarter of the 1.2 pJ/bit row.
+
 ## Link model
 
 The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters and each neighbour's far-end crosstalk at the DQ pad, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops, the receiver's output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (design notes Link model and Block runs for the link model). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
