@@ -1,0 +1,135 @@
+# CI cost
+
+CI runs `make all` and then `make check`, which starts `python3 -m pytest -q tests` on one core and `signoff run signoff/galena.toml` beside it. Its last run took 34.5 minutes of wall time and 216 CPU minutes on 8 cores: 26 minutes in the spec check and 7.5 minutes in the faults check after it. This note gives how signoff schedules the benches, where the CPU time goes, what was cut and what was left as it is.
+
+## Scheduling
+
+signoff runs its checks side by side, and the faults check after all of them. The spec check lists every bench run that its rows need, one for each bench and set of conditions, in the order of the rows (the locked rows first, then those of signoff/galena.toml). It gives the list to a pool of as many threads as the machine has cores, and each run holds one of as many core tokens for its whole life, whatever it starts inside it. At most eight runs therefore go at once on 8 cores. A run of lane, lane_short or model holds one token and starts four ngspice processes during its block runs (three parts of the strobe delays, and the other block runs in turn).
+
+A row with `at` temperatures and a row at the corner's own temperature are different points even where the temperatures are equal, so the offset bench runs at nine points, with ss at 125 C and ff at -40 C run twice. The queue starts with lane at tt, ss and ff, lane_short at tt, ss and ff and model at tt and ss. Model at ff, term_rl (6 points), rx_ac (6), offset (9), deskew (4), rx_wires at ss, channel, logic and the crossed deskew point follow as workers free up.
+
+The faults check plants each fault in a copy of the project and runs `signoff run --only =spec -j 4` there, both faults side by side. long_zero_control reruns the model bench at tt, ss and ff at once, and deskew_wrong_bit rebuilds the delay chains and reruns deskew at ff at -40 and 125 C.
+
+For the first minutes of the spec check the six lanes and two model runs do their block runs, 32 ngspice processes on 8 cores. The check as a whole is close to CPU-bound (about 190 CPU minutes on 8 cores, 24 minutes at best), so the longest single bench does not set its length. A processor-sharing model of the queue, with the CPU times below, gives 28.8 minutes for the spec check (26 in CI) with the lanes done after about 20 minutes. The runs queued behind the lanes end the check: offset, deskew, rx_wires and logic, each one process. A CPU minute cut anywhere in the spec check therefore saves about an eighth of a minute of wall time, until the single-process logic run (about 6 CPU minutes) and the deskew runs at the back of the queue set the end. The model was a scratch script and is not kept in the project.
+
+## Where the CPU time goes
+
+The runs behind this note were made with `signoff sim` on a copy of the project while other work shared the machine, which made them about 1.6 times slower than CI (the lane's block runs at tt took 649 CPU seconds here against 6.8 minutes in CI). CPU seconds are ngspice's own, from the benches' `cpu seconds` lines or from /proc. The CI estimates below divide by 1.6 where CI gave no figure, and their sum (about 227 CPU minutes) is within the estimates' error of the 216 measured.
+
+| Term | Runs in one CI run | CPU minutes each (CI) | CPU minutes in all |
+|---|---|---|---|
+| block runs of lane, lane_short and model | 9, and 3 in the faults check | about 7, 5.5 of them in the strobe delays | about 84 |
+| lane transient of lane and lane_short | 6 | 8.7 at tt, about 9.5 at ss | about 55 |
+| offset | 9 | 3.5 | about 32 |
+| deskew | 5, and 2 in the faults check | about 5 | about 35 |
+| rx_wires | 1 | 4.6 to 6.7 | about 6 |
+| logic | 1 | about 6 | about 6 |
+| training on the model in lane and lane_short | 6 | 0.6 | about 4 |
+| pytest | 1 | about 4 | about 4 |
+| term_rl, rx_ac, channel and `galena-model figures` | 19 | under 0.2 | about 2 |
+
+Phases of one lane run, wall time from the run folders.
+
+| Phase | tt | ss |
+|---|---|---|
+| block runs | 649 CPU s, 3.3 min (strobe delays 502 CPU s in parts of 4, 4 and 5 settings) | 590 CPU s, 3.5 min (strobe delays 459) |
+| training on the model | 63 s | 64 s |
+| lane transient | about 840 CPU s, 14.0 min | about 900 CPU s, 14.2 min |
+| measurements and the model's eye | under 1 s | under 1 s |
+
+The lane transient runs 18.2 ns at a maximum step of 1 ps. At tt the first 3.9 ns (the supply ramp, the settling and the static preamble) took 139 CPU seconds and the rest about 55 CPU seconds for each simulated nanosecond. The supply currents and the DQ receiver's output settle by about 3.1 ns (i(vbit) is -2.3505 mA at 3.1 ns and -2.3511 mA at 3.5 ns), and the toggling preamble reaches the DQS pad at 3.55 ns. The last clk edge comes at 17.63 ns, and the bit that it samples is read 250 ps later, 0.32 ns before the end of the run. Every part of the run is read by a measurement or spent settling.
+
+One strobe delay setting (q = 0 at tt, run alone) took 4.0 CPU seconds to 0.21 ns (the start from zero with the supply up), 23.0 seconds to 1.1 ns (the four strobe cycles), 26.0 to 1.3 ns and 25.8 to 1.7 ns. The time after the last clk edge costs nothing that can be told from the load, and nearly all of the cost is in the edges themselves.
+
+An offset point at tt, 25 C spent 28 CPU seconds on the DAC levels, 3 on the known-answer sweeps, 27 on the 20 sweeps, 227 on the fine staircases, 28 on the wide staircases and the fine ones after them, and 6 on the gains of the seeds beyond the DAC's span. A fine staircase deck spends about 3 CPU seconds up to 0.3 ns, its operating points among them, and about 12 in the rest of its transient. One deskew point (ff, 125 C) took 9.4 minutes of wall time.
+
+`python3 -m pytest -q tests` took 6.2 minutes of wall time here. The slow tests are in tests/test_model_receiver.py (twelve of about 20 s, each a whole `galena-model figures` run on parameters of its own) and tests/test_logic.py (the training trace, 68 s). They test different things, so none was cut. The bench and measurement tests (test_lane_codes, test_model_bench, test_offset, test_rx_wires and test_meas_*) take about 6 s together.
+
+## Cuts
+
+| Cut | Saving | Effect on the figures |
+|---|---|---|
+| The strobe delay deck ran deskew code 0 at q = 0 twice, as its first and its ninth setting. The ninth is dropped and td0 is tq0. | one setting of 13 in every block run, about 5 CPU minutes in one CI run; the deskew part runs four settings like the others, not five | the block-run delays are the same to the last digit |
+| `.options noopiter` in bench/vref_dac_levels.sp. The plain Newton start fails on every code at tt, ss and ff, and gmin stepping follows. | 26.3 to 13.2 CPU seconds at tt, about 3 CPU minutes over the 22 runs in one CI run (12 block runs, 9 offset points and rx_wires) | levels move by at most 1 uV, one unit of the sixth printed digit |
+| The offset bench's wide staircase and the fine one after it leave out the gains, whose ratio was thrown away. | about 1 CPU second a deck, about 1 CPU minute in one CI run | the staircase transients are the same to the last digit |
+| The lane transient keeps only the vectors that it writes (`.save`). | memory from 1.32 GB to 45 MB a lane run; no CPU time that could be told from the load | none |
+
+The cuts save about 9 CPU minutes of the 216, about a minute of wall time by the model of the queue (28.8 to 28.0 minutes for the spec check). The lane transients, the largest single term, have no idle span to cut.
+
+## Figures before and after
+
+Before is a run of the committed benches on the same copy of the project where one was made, and the datasheet (the last CI) elsewhere. After is `signoff sim signoff/galena.toml BENCH --corner CORNER` with the cuts, on a copy of the project at the revision before the cuts with only the changed benches and measurement code put in, so that work in progress elsewhere in the tree could not move the training.
+
+Lane (bench lane, transistors, and the model where named).
+
+| Figure | tt before | tt after | ss before | ss after | ff before (datasheet) | ff after |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0, 128 | 0, 128 | 0, 128 | 0, 128 | 0, 128 | 0, 128 |
+| eye height (mV) | 668.08 | 668.08 | 378.34 | 378.34 | 773.4 | 773.40 |
+| eye width (UI) | 0.653 | 0.653 | 0.712 | 0.712 | 0.614 | 0.614 |
+| energy (pJ) | 0.2632 | 0.2632 | 0.2713 | 0.2713 | 0.273 | 0.2726 |
+| model eye height (mV) | 687.22 | 687.22 | 451.01 | 451.01 | 730.6 | 730.64 |
+| model eye width (UI) | 0.662 | 0.662 | 0.718 | 0.718 | 0.619 | 0.619 |
+| model against transistors, height (%) | 2.87 | 2.87 | 19.21 | 19.21 | 5.5 | 5.53 |
+| model against transistors, width (%) | 1.41 | 1.41 | 0.76 | 0.76 | 0.8 | 0.82 |
+| trained DQ VREF, DQS VREF, quarter-UI and deskew codes | 25, 28, 5, 20 | 25, 28, 5, 20 | 31, 33, 4, 28 | 31, 33, 4, 28 | 19, 22, 4, 20 | 19, 22, 4, 20 |
+| strobe lag (ps) | 343.4 | 343.4 | 444.6 | 444.6 | 247.1 | 247.1 |
+
+A tt run with a supply branch on every block, the quarter-UI line's included, moved the DQ receiver output by at most 80 uV anywhere in the run, and the eye by 0.0003 mV and 0.000004 UI, below the printed digits. That is the run-to-run noise of an equivalent netlist here.
+
+Short lane (bench lane_short), before from the datasheet.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0, 128 | 0, 128 | 0, 128 | 0, 128 | 0, 128 | 0, 128 |
+| eye height (mV) / width (UI) | 868.5 / 0.880 | 868.49 / 0.880 | 618.2 / 0.880 | 618.21 / 0.880 | 979.0 / 0.885 | 979.00 / 0.885 |
+| model eye height (mV) / width (UI) | 924.5 / 0.899 | 924.49 / 0.899 | 648.3 / 0.900 | 648.33 / 0.900 | 1019.8 / 0.905 | 1019.80 / 0.905 |
+| model against transistors, height / width (%) | 6.45 / 2.09 | 6.45 / 2.09 | 4.87 / 2.26 | 4.87 / 2.26 | 4.16 / 2.35 | 4.16 / 2.35 |
+| energy (pJ) | 0.277 | 0.2771 | 0.285 | 0.2849 | 0.287 | 0.2869 |
+| trained codes | 29, 28, 4, 31 | 29, 28, 4, 31 | 32, 32, 3, 39 | 32, 32, 3, 39 | 23, 24, 3, 31 | 23, 24, 3, 31 |
+
+Model (bench model). At tt all 20 printed figures of a run of the committed bench are the same after, to every printed digit.
+
+| Figure | tt before and after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|
+| long channel, long mode: height (mV) / width (UI) | 704.822 / 0.701941 | 458.4 / 0.756 | 458.36 / 0.75614 | 769.2 / 0.654 | 769.16 / 0.65441 |
+| short channel, short mode: height (mV) / width (UI) | 928.917 / 0.90351 | 653.8 / 0.905 | 653.82 / 0.90525 | 1023.8 / 0.910 | 1023.8 / 0.90975 |
+| height, long channel in short mode / short channel in long mode (mV) | 181.951 / 969.607 | 95.1 / 773.0 | 95.081 / 773.02 | 224.4 / 1048.1 | 224.41 / 1048.1 |
+| margin at 1e-12 (UI) | -0.178953 | -0.245 | -0.24495 | -0.070 | -0.069723 |
+| receiver noise (mV) / sampler aperture (ps) | 67.2039 / 9.99905 | 50.4 / 14.5 | 50.403 / 14.495 | 69.6 / 7.0 | 69.579 / 6.993 |
+
+The block-run parameters are the same to the last digit except dac_v, where 5 levels at tt, 1 at ss and 4 at ff moved by 1 uV. The committed snapshots in bench/logic/snapshot/ were not regenerated.
+
+Offset (bench offset, schematic). At tt every printed figure of a run of the committed bench at 25, -40 and 125 C is the same after, and the residuals of single seeds in offset_seeds.csv differ by at most 0.2 uV (seeds 8, 9, 13 and 18). Every point prints seeds = 20, avt_mv_um = 1.2 and check_shift_mv = 10 (9.999 at tt, 125 C, before and after).
+
+| Point | Worst residual (mV) | Mean (mV) | Sigma (mV) | Untrained sigma (mV) | Seeds beyond the span | Before (datasheet) |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 73.66 | -2.754 | 21.011 | 79.211 | 4 | the same (run) |
+| tt, -40 C | 67.426 | -4.246 | 21.721 | 80.518 | 4 | the same (run) |
+| tt, 125 C | 82.462 | -0.958 | 22.458 | 80.275 | 5 | the same (run) |
+| ss, -40 C | 86.743 | -7.312 | 26.307 | 81.399 | 4 | 86.7, -7.3, 26.3, 81.4, 4 |
+| ss, 125 C | 81.111 | -4.34 | 21.006 | 74.207 | 4 | 81.1, -4.3, 21.0, 74.2, 4 |
+| ff, -40 C | 48.519 | 1.47 | 18.972 | 79.69 | 7 | 48.5, 1.5, 19.0, 79.7, 7 |
+| ff, 125 C | 72.942 | 1.814 | 21.425 | 81.457 | 5 | 72.9, 1.8, 21.4, 81.5, 5 |
+
+Doubled wires (bench rx_wires, schematic), before from the datasheet.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| eye height at 1x / 2x (mV) | 648.1 / 660.5 | 648.14 / 660.48 | 397.1 / 403.9 | 397.13 / 403.91 | 749.1 / 759.7 | 749.07 / 759.73 |
+| eye width at 1x / 2x (UI) | 0.663 / 0.670 | 0.663 / 0.670 | 0.694 / 0.698 | 0.694 / 0.698 | 0.619 / 0.624 | 0.619 / 0.624 |
+| VREF code | | 29 | | 35 | | 23 |
+
+## Tried and not kept
+
+A supply branch in series with the quarter-UI line's supply, for the energy split, made the lane at ss crawl through the supply ramp: near 0.8 ns the time step fell below 0.1 ps, and the transient had reached 0.84 ns after 410 CPU seconds (the run without it passes 1.2 ns in about 60). Runs to 1.2 ns with one group of branches at a time showed that this branch alone does it, alone or shared with the strobe gate, while a branch in its ground return does not. The quarter-UI line stays on vdd_byte, and its share is what vdd_byte gives beyond the other branches there. The tt run with that branch in place passed and gave the same figures.
+
+Ending each strobe delay setting at its last clk edge, with ngspice breakpoints (`stop when time > T` and `resume` every 20 ps from 1.2 ns), took 313 CPU seconds for one setting against 30, and moved tqf0 from 182.817 to 182.692 ps. It was dropped. Stops of 1.6 ns for the two parts that end before 1.55 ns even with doubled wires at ss would save only the span after the last edge, which costs nothing measurable.
+
+KLU in the strobe delay decks gave the same delays and was not faster (37.8 against 29.5 CPU seconds for one setting, on a loaded machine).
+
+Taking the pad level from the first point of each offset sweep in place of its own operating point gave the same figures and saves 0.01 s a sweep, so it was not made.
+
+Starting the lane's bench DRAM earlier or ending the run sooner would cut at most 0.4 ns of settling margin at tt (less at ss) or 0.15 ns after the last read at ss. The settling costs about 36 CPU seconds a nanosecond, and the span after the last read much less.
+
+More parallel parts in the block runs (four strobe parts, or the channel runs beside the receiver runs) would shorten a lone bench, but not the spec check, whose block runs share fully loaded cores.
