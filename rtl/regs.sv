@@ -57,6 +57,26 @@ module regs (
     logic [8:0]  byte_override [0:1];
     logic [7:0]  words, warm;
 
+    // per-bit read words as arrays, so that a read selects on the address bits alone
+    logic [15:0] bit_kept [0:15];
+    logic [7:0]  bit_errors [0:31];
+    logic        bit_ones [0:31];
+    logic [7:0]  bit_received [0:15];
+    logic [9:0]  trim_entry [0:15];
+
+    always_comb begin
+        for (int b = 0; b < 16; b++) begin
+            bit_kept[b] = {slip_kept[b * 4 +: 4], deskew_kept[b * 6 +: 6], vref_kept[b * 6 +: 6]};
+            bit_errors[2 * b] = errors_even[b * 8 +: 8];
+            bit_errors[2 * b + 1] = errors_odd[b * 8 +: 8];
+            bit_ones[2 * b] = ones_even[b];
+            bit_ones[2 * b + 1] = ones_odd[b];
+            bit_received[b] = received[b * 8 +: 8];
+        end
+        for (int e = 0; e < 16; e++)
+            trim_entry[e] = (e < 14) ? trim_table[e * 10 +: 10] : 10'd0;
+    end
+
     always_comb
         for (int b = 0; b < 16; b++) begin
             vref_override[b * 6 +: 6] = bit_override[b][5:0];
@@ -121,7 +141,7 @@ module regs (
         end
 
     // words compared: all received but the warm-up ones
-    assign words = received[address[3:0] * 8 +: 8];
+    assign words = bit_received[address[3:0]];
     assign warm = calibrating ? 8'd1 : 8'd2;
 
     // read
@@ -148,8 +168,7 @@ module regs (
                     4'hf: read_data = {12'd0, trim_step};
                     default: read_data = '0;
                 endcase
-            4'h1: read_data = {slip_kept[address[3:0] * 4 +: 4], deskew_kept[address[3:0] * 6 +: 6],
-                               vref_kept[address[3:0] * 6 +: 6]};
+            4'h1: read_data = bit_kept[address[3:0]];
             4'h2: read_data = bit_override[address[3:0]];
             4'h3:
                 case (address[3:0])
@@ -159,11 +178,10 @@ module regs (
                     4'h3: read_data = {7'd0, byte_override[1]};
                     default: read_data = '0;
                 endcase
-            4'h4, 4'h5: read_data = {8'd0, address[0] ? errors_odd[address[4:1] * 8 +: 8]
-                                                      : errors_even[address[4:1] * 8 +: 8]};
-            4'h6, 4'h7: read_data = {15'd0, address[0] ? ones_odd[address[4:1]] : ones_even[address[4:1]]};
+            4'h4, 4'h5: read_data = {8'd0, bit_errors[address[4:0]]};
+            4'h6, 4'h7: read_data = {15'd0, bit_ones[address[4:0]]};
             4'h8: read_data = {words, (words >= warm) ? words - warm : 8'd0};
-            4'ha: read_data = (address[3:0] < 4'he) ? {6'd0, trim_table[address[3:0] * 10 +: 10]} : '0;
+            4'ha: read_data = {6'd0, trim_entry[address[3:0]]};
             default: read_data = '0;
         endcase
     end
