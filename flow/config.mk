@@ -21,10 +21,13 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 
-# floorplan
-export CORE_UTILIZATION = 40
+# floorplan: one and two free sites beside every cell, so that the router's pin access sees
+# no neighbours (it took 22 CPU minutes in global routing with abutted cells, 1 with these)
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export SKIP_LAST_GASP = 1

@@ -1,6 +1,6 @@
 # CI cost
 
-CI runs `make all` and then `make check`, which starts `python3 -m pytest -q tests` on one core and `signoff run signoff/galena.toml` beside it. Its last run took 34.5 minutes of wall time and 216 CPU minutes on 8 cores: 26 minutes in the spec check and 7.5 minutes in the faults check after it. This note gives how signoff schedules the benches, where the CPU time goes, what was cut and what was left as it is.
+CI runs `make all` and then `make check`, which starts `python3 -m pytest -q tests` on one core and `signoff run signoff/galena.toml` beside it. Its last run took 34.5 minutes of wall time and 216 CPU minutes on 8 cores: 26 minutes in the spec check and 7.5 minutes in the faults check after it.
 
 ## Scheduling
 
@@ -10,25 +10,27 @@ A row with `at` temperatures and a row at the corner's own temperature are diffe
 
 The faults check plants each fault in a copy of the project and runs `signoff run --only =spec -j 4` there, both faults side by side. long_zero_control reruns the model bench at tt, ss and ff at once, and deskew_wrong_bit rebuilds the delay chains and reruns deskew at ff at -40 and 125 C.
 
-For the first minutes of the spec check the six lanes and two model runs do their block runs, 32 ngspice processes on 8 cores. The check as a whole is close to CPU-bound (about 190 CPU minutes on 8 cores, 24 minutes at best), so the longest single bench does not set its length. A processor-sharing model of the queue, with the CPU times below, gives 28.8 minutes for the spec check (26 in CI) with the lanes done after about 20 minutes. The runs queued behind the lanes end the check: offset, deskew, rx_wires and logic, each one process. A CPU minute cut anywhere in the spec check therefore saves about an eighth of a minute of wall time, until the single-process logic run (about 6 CPU minutes) and the deskew runs at the back of the queue set the end. The model was a scratch script and is not kept in the project.
+For the first minutes of the spec check the six lanes and two model runs do their block runs, 32 ngspice processes on 8 cores. The check as a whole is close to CPU-bound (about 200 CPU minutes on 8 cores, 25 minutes at best), so the longest single bench does not set its length. A processor-sharing model of the queue, with the CPU times below, gives 29 minutes for the spec check (26 in CI), with the lanes done after about 20 minutes and the deskew runs, queued behind them, ending the check. A CPU minute cut anywhere in the spec check saves about an eighth of a minute of wall time, until the single-process deskew runs (about 6 CPU minutes each) set the end. The model was a scratch script and is not kept in the project.
+
+A whole `signoff run` on this machine, at a later revision that holds the cuts below and with other work on the machine during its first minutes, bears this out. Its spec check took 39.3 minutes. The lanes ended 23 to 27 minutes in, and the five deskew runs started 25 to 29 minutes in, took 10 minutes each and ended the check. In its faults check (10.8 minutes) the model reruns of long_zero_control ended after 6.2 minutes and the deskew reruns of deskew_wrong_bit after 10.7.
 
 ## Where the CPU time goes
 
-The runs behind this note were made with `signoff sim` on a copy of the project while other work shared the machine, which made them about 1.6 times slower than CI (the lane's block runs at tt took 649 CPU seconds here against 6.8 minutes in CI). CPU seconds are ngspice's own, from the benches' `cpu seconds` lines or from /proc. The CI estimates below divide by 1.6 where CI gave no figure, and their sum (about 227 CPU minutes) is within the estimates' error of the 216 measured.
+The runs behind this note were made with `signoff sim` on a copy of the project while other work shared the machine, which made them about 1.6 times slower than CI (the lane's block runs at tt took 649 CPU seconds here against 6.8 minutes in CI). CPU seconds are ngspice's own, from the benches' `cpu seconds` lines or from /proc. The CI estimates below divide by 1.6 where CI gave no figure, and their sum (about 235 CPU minutes) is within the estimates' error of the 216 measured.
 
 | Term | Runs in one CI run | CPU minutes each (CI) | CPU minutes in all |
 |---|---|---|---|
 | block runs of lane, lane_short and model | 9, and 3 in the faults check | about 7, 5.5 of them in the strobe delays | about 84 |
 | lane transient of lane and lane_short | 6 | 8.7 at tt, about 9.5 at ss | about 55 |
 | offset | 9 | 3.5 | about 32 |
-| deskew | 5, and 2 in the faults check | about 5 | about 35 |
+| deskew | 5, and 2 in the faults check | about 6 | about 42 |
 | rx_wires | 1 | 4.6 to 6.7 | about 6 |
 | logic | 1 | about 6 | about 6 |
 | training on the model in lane and lane_short | 6 | 0.6 | about 4 |
 | pytest | 1 | about 4 | about 4 |
 | term_rl, rx_ac, channel and `galena-model figures` | 19 | under 0.2 | about 2 |
 
-Phases of one lane run, wall time from the run folders.
+Phases of one lane run of the committed bench, before the cuts, with wall times from the run folder.
 
 | Phase | tt | ss |
 |---|---|---|
@@ -41,7 +43,7 @@ The lane transient runs 18.2 ns at a maximum step of 1 ps. At tt the first 3.9 n
 
 One strobe delay setting (q = 0 at tt, run alone) took 4.0 CPU seconds to 0.21 ns (the start from zero with the supply up), 23.0 seconds to 1.1 ns (the four strobe cycles), 26.0 to 1.3 ns and 25.8 to 1.7 ns. The time after the last clk edge costs nothing that can be told from the load, and nearly all of the cost is in the edges themselves.
 
-An offset point at tt, 25 C spent 28 CPU seconds on the DAC levels, 3 on the known-answer sweeps, 27 on the 20 sweeps, 227 on the fine staircases, 28 on the wide staircases and the fine ones after them, and 6 on the gains of the seeds beyond the DAC's span. A fine staircase deck spends about 3 CPU seconds up to 0.3 ns, its operating points among them, and about 12 in the rest of its transient. One deskew point (ff, 125 C) took 9.4 minutes of wall time.
+An offset point at tt, 25 C spent 28 CPU seconds on the DAC levels, 3 on the known-answer sweeps, 27 on the 20 sweeps, 227 on the fine staircases, 28 on the wide staircases and the fine ones after them, and 6 on the gains of the seeds beyond the DAC's span. A fine staircase deck spends about 3 CPU seconds up to 0.3 ns, its operating points among them, and about 12 in the rest of its transient. A deskew point takes about 10 minutes here (9.4 minutes of wall time at ff, 125 C in a run of its own), one ngspice process for its 64 codes.
 
 `python3 -m pytest -q tests` took 6.2 minutes of wall time here. The slow tests are in tests/test_model_receiver.py (twelve of about 20 s, each a whole `galena-model figures` run on parameters of its own) and tests/test_logic.py (the training trace, 68 s). They test different things, so none was cut. The bench and measurement tests (test_lane_codes, test_model_bench, test_offset, test_rx_wires and test_meas_*) take about 6 s together.
 
@@ -54,7 +56,7 @@ An offset point at tt, 25 C spent 28 CPU seconds on the DAC levels, 3 on the kno
 | The offset bench's wide staircase and the fine one after it leave out the gains, whose ratio was thrown away. | about 1 CPU second a deck, about 1 CPU minute in one CI run | the staircase transients are the same to the last digit |
 | The lane transient keeps only the vectors that it writes (`.save`). | memory from 1.32 GB to 45 MB a lane run; no CPU time that could be told from the load | none |
 
-The cuts save about 9 CPU minutes of the 216, about a minute of wall time by the model of the queue (28.8 to 28.0 minutes for the spec check). The lane transients, the largest single term, have no idle span to cut.
+The cuts save about 9 CPU minutes of the 216, under a minute of wall time by the model of the queue (29.0 to 28.3 minutes for the spec check), because the deskew runs at the back of the queue keep their length. The lane transients, the largest single term, have no idle span to cut.
 
 ## Figures before and after
 

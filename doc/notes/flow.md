@@ -26,8 +26,9 @@ The read logic (galena_logic, rtl/*.sv) is placed and routed by the stock OpenRO
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in the post-CTS hook instead |
 | POST_CTS_TCL | flow/post_cts.tcl | sets `::clock_tree_built`, reads the SDC again, runs repair_timing_helper and detailed_placement |
 | GALENA_SDC | flow/galena_logic.sdc | SDC_FILE is unset when the post-CTS hook runs |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40%, 1, 2 um | square die, room for the clock tree and the repair buffers |
-| PLACE_DENSITY | 0.55 | |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 30%, 1, 2 um | square die, room for the clock tree, the repair buffers and the padding below |
+| PLACE_DENSITY | 0.40 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 2, 1 | a free site on each side of every cell, so that the router's pin access finds no neighbour (see Problems met) |
 | SKIP_LAST_GASP | 1 | |
 
 The SDC is read again after the clock tree because the controller-side port budgets count from the mean clock arrival at the registers (at_mean_arrival of /opt/signoff/sdc.tcl), which is known only once the tree is built.
