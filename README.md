@@ -48,7 +48,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the logic (25,330 cells after synthesis) has not yet routed clean in the OpenROAD flow, so CI does not run the flow and its rows and the layout fault wait. Each stands in signoff/pending with its reason. Two circuit faults and a logic fault are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults and Read logic).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the logic (29,742 cells in the flow's synthesis) routes clean in the OpenROAD flow outside CI (0 violations, 12 ps of setup and 3.2 ps of hold slack with a 5% derate), but the flow takes 46 minutes on eight cores, so CI does not run it yet and its rows and the layout fault wait. Each stands in signoff/pending with its reason. Two circuit faults and a logic fault are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults and Read logic).
 
 ## Use
 

@@ -86,30 +86,50 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
-The logic as committed with the sequencer on shared edge trackers was taken through the flow twice with `make flow FLOW_CORES=4`, on a machine that other work shared (load average 15 to 21 on 8 cores during the second run). Neither run reached a routed database. The first was stopped during detailed routing because the RTL had changed under it. The second was stopped in the detailed router's second iteration (3,662 violations at 70% of it, 6,995 after the first), after 52.5 minutes of detailed routing, to free the machine for a CI run. No figure of the flow bench exists for the real logic yet, and none of the rows flow_* is met.
+The figures below come from one whole run of `make flow` (FLOW_CORES 8) on the RTL and flow files of commit b2ec178, on a machine with no other work, and from `signoff sim signoff/galena.toml flow --corner tt` on the database that it left. They are routed-database figures from the stock flow, not CI figures: CI does not run the flow yet (see CI time below).
 
-| Stage (second run) | Wall time |
+| Stage | Wall time |
 |---|---|
-| synthesis (1_1, 1_2, 1_synth) | 2 min 24 s |
-| floorplan (2_1 to 2_4) | 1 min 27 s |
-| placement (3_1 to 3_5) | 6 min 32 s |
-| clock tree and repair (4_1) | 2 min 24 s |
-| global routing with pin access and repair (5_1) | 10 min 25 s |
-| detailed routing, pin access and first iteration (6,995 markers left) | about 35 min |
-| detailed routing, second iteration to 70% when it was ended | 17 min |
+| synthesis (1_1, 1_2, 1_synth) | 2 min 16 s |
+| floorplan (2_1 to 2_4) | 1 min 26 s |
+| placement (3_1 to 3_5) | 6 min 4 s |
+| clock tree and post-CTS repair (4_1) | 2 min 3 s |
+| global routing with pin access and repair (5_1) | 2 min 52 s |
+| detailed routing (5_2) | 26 min 42 s |
+| fill (5_3, 6_1) | 20 s |
+| final report and GDS (6_report, 6_1_merge) | 3 min 29 s |
+| whole flow (build/flow/wall_time.txt) | 45 min 59 s (2,759 s) |
 
-Synthesis maps the logic to 29,622 cells (4,246 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1. The die is 107.0 um square with a core of 10,560 um2 at 40% utilisation, 42% after the clock tree and the hold buffers.
+Synthesis maps the logic to 29,742 cells (4,250 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1. The die is 123.0 um square with a core of 14,133 um2, 32% used after the clock tree and the repair buffers. The post-CTS repair inserted 80 hold buffers and global routing's repair 16 more. Global routing ended with no overflow on any layer (12.1% of the routing resources used). The detailed router took five iterations: 6,048 violations after the first (10 min 20 s), 447 after the second (12 min 4 s), 169 after the third (2 min 26 s), 1 after the fourth and 0 after the fifth; the routed design has 156,847 um of wire.
 
-After the clock tree the post-CTS repair found no setup violation and inserted 84 hold buffers. Timed on the globally routed database (5_1_grt.odb, parasitics estimated from the global routes, one corner loaded at a time, 5% derate early and late, the SDC read with the tree built), the logic gives:
+The flow bench on that database (run folder /tmp/fbench of this session, not kept; its figures are in the table) gave:
 
-| Corner | Worst setup slack | Path | Worst hold slack | Path |
-|---|---|---|---|---|
-| slow | -2.0 ps | reg_address[1] to reg_read_data[6] (clk_ctl) | 16.2 ps | not listed |
-| fast | 300.5 ps | not listed | 3.2 ps | host_calibrate to read_calibrate (clk_ctl) |
+| Figure | Value |
+|---|---|
+| violations | 0 |
+| drc_markers (found at all three tilings) | 0 (40 at one tiling only) |
+| unrouted_nets, open_nets, placement_violations, antenna_nets | 0, 0, 0, 0 |
+| flow_route_drc (the router's own count) | 0 |
+| setup_slack_ns | 0.012 (slow corner; 0.2932 at the fast corner) |
+| hold_slack_ns | 0.0032 (fast corner; 0.0266 at the slow corner) |
+| derate_pct | 5 |
+| ctl_period_ns, rd_period_ns | 1.6, 0.8 |
+| unconstrained endpoints (check_setup) | 0 at each corner |
+| registers | 5,339 |
 
-The slow corner's setup miss is the register read through the half-adder chain described below, with the 20% budget. These figures come from an openroad session on the intermediate database and not from the flow bench, and the path reports listed one path for each path group only.
+The worst setup path is the register bus's combinational read, reg_address[0] to reg_read_data[3] at the slow corner (12.0 ps), and the worst hold path is reg_write_data[12] into the override register bit_override[0][12] at the fast corner (3.2 ps). The strobe-domain paths keep 293 ps of setup slack at the fast corner and more at the slow one. All six flow rows are met on this database. The bench took about 20 minutes of wall time on four threads, with the fault run below beside it for its last twelve minutes.
 
-The flow bench itself was run through signoff on the stand-in top (rd_deser and rd_fifo of the earlier RTL for four bits with galena_logic's ports, 8,717 cells, 1,078 registers after the flow, a flow of 25 minutes on 4 cores), built with the constraints of that time (a 30% controller-side budget and placeholder demux delays of 80 to 200 ps), with `signoff sim signoff/galena.toml flow --corner tt --out build/flow-bench/standin` in a scratch project: violations 0, setup -0.0289 ns, hold 0.0108 ns, derate 5%, periods 1.6 and 0.8 ns. The same bench on a copy of that database with the planted fault applied gave violations 14 (7 DRC markers found at every tiling, 5 open nets, 2 placement violations), with the same slack. With no routed database it exits 1 and names the missing file, so every flow row is reported unmeasured.
+### The planted fault
+
+tests/faults/routed_db.patch was applied to a scratch copy of the project with a copy of build/flow, the fault's build step (`openroad -python -no_init -exit tests/faults/routed_db_eco.py`) moved register _49815_ onto _49816_ at (96.498, 30.780) um, and the flow bench was run there the same way. It gave violations 19 (12 DRC markers that every tiling found, 52 at one tiling only, 5 open nets and 2 placement violations), so flow_violations missed, and the same slack as the undamaged database. The fault is caught. It is not a [[fault]] entry in signoff/galena.toml yet, because a fault's copy needs the routed database, which only a CI run of the flow would make.
+
+### CI time
+
+The flow is not yet run by `make check`. On this machine the flow takes 46 minutes on eight cores and its bench about 15 to 20 more, and the faults check would run the bench again on the damaged copy. The last clean-clone CI run without them took 52 minutes here (3,116 s) and 59 minutes (3,554 s) where CI landed. With the flow, its bench and the fault, CI would take about 115 to 130 minutes against its limit of 120, so the flow rows, the flow item and the routed-database fault stay in signoff/pending with the figures above. Detailed routing is 58% of the flow. Its first two iterations alone take 22 minutes, which is the cost of routing some 30,800 nets under ASAP7's end-of-line rules, and no setting tried here shortened them (see Problems met). Bringing the flow into CI needs a smaller routing problem: fewer cells and nets in the sixteen bit slices (about 14,000 of the 29,742 cells), or each bit slice routed once as a block and placed sixteen times.
+
+### Earlier runs
+
+The two runs before this one, on 4 cores of a machine shared with other work, at 40% utilisation and a placement density of 0.55 with abutted cells, never reached a routed database. The second was stopped in the detailed router's second iteration with 3,662 violations left at 70% of it, after 52.5 minutes of detailed routing. Its globally routed database gave -2.0 ps of setup slack at the slow corner on the register read, from the half-adder chain that regs.sv then had (Problems met).
 
 ## Problems met
 
@@ -125,6 +145,6 @@ The flow bench itself was run through signoff on the stand-in top (rd_deser and 
 
 **A half-cycle path in the stand-in.** With the earlier rd_deser, slots 2 and 3 were taken on div4's rising edge and went through the slip multiplexer into the FIFO's falling-edge write, a 400 ps path that missed by 15 ps at the slow corner with the derate. The current rd_deser sends these slots to the FIFO unslipped.
 
-**The register read at a 30% port budget.** With 480 ps on either side of the block, the register bus's combinational read missed at the slow corner after the clock tree: reg_address[1] (input, clk_ctl) to reg_read_data[2] (output, clk_ctl) arrived at 1562.8 ps against 1395.8 ps required, a slack of -167 ps with placement parasitics and no derate, and repair_timing left it at -168 ps against its 20 ps margin. 773 ps of the path is logic, including a chain of six half adders that comes from the part-selects in regs.sv whose index is the address multiplied by 6 or 10 (`vref_kept[address[3:0] * 6 +: 6]`, `trim_table[address[3:0] * 10 +: 10]`). The controller-side budget is now 20% on either side (960 ps for the read). The adder chain is still in the path, and a read multiplexer that selects on the address bits alone would remove it.
+**The register read at a 30% port budget.** With 480 ps on either side of the block, the register bus's combinational read missed at the slow corner after the clock tree: reg_address[1] (input, clk_ctl) to reg_read_data[2] (output, clk_ctl) arrived at 1562.8 ps against 1395.8 ps required, a slack of -167 ps with placement parasitics and no derate, and repair_timing left it at -168 ps against its 20 ps margin. 773 ps of the path was logic, including a chain of six half adders from the part-selects in regs.sv whose index was the address multiplied by 6 or 10 (`vref_kept[address[3:0] * 6 +: 6]`, `trim_table[address[3:0] * 10 +: 10]`). The controller-side budget is now 20% on either side (960 ps for the read), and regs.sv now gathers each bit's read words into arrays that the address bits select, with no multiplication. The read keeps 12 ps at the slow corner with the derate on the routed database (Results). The logic bench passed its 17 cases after the change (failures 0, `signoff sim signoff/galena.toml logic --corner tt`).
 
-**Detailed routing time.** The stock flow runs pin access twice, in global routing and again in detailed routing, about 7.5 minutes each on 4 threads for this design, and the detailed router's first iteration alone took 20 minutes in the first run and about 27 in the second, which shared the machine, leaving 6,763 and 6,995 markers to repair.
+**Detailed routing time and the router's pin access.** With abutted cells (40% utilisation, density 0.55) the router's pin access took 28.6 CPU minutes (3 min 36 s on eight threads) in global routing and again in detailed routing, and the first detailed-routing iteration took 70 CPU minutes (9 min 26 s) and left 7,046 violations, mostly end-of-line keep-out, end-of-line and spacing markers on M2 (2,757, 441 and 116) with 1,460 regions to recheck. The second iteration was slower still. Three variants were then run from the same synthesis, each on four threads beside the others: 30% utilisation at a density of 0.40 alone (pin access 22.4 CPU minutes, so utilisation does not buy it), the same with a free site on each side of every cell in detailed placement and two in global placement (pin access 52 CPU seconds, 6,048 violations after the first iteration), and the first with the global router's resource cut raised on M2 and M3 to push wires upwards (stopped in pin access to free the machine). The padding is kept. The pin access was slow because the router checks every row of abutting cells together for access points that do not clash, and 19,351 such groups of 247 cell patterns had to be solved; with a free site between cells each group is one cell. The padding does not shorten the first detailed-routing iteration (76.5 CPU minutes, 10 min 20 s on eight threads), but the second one ends with 447 violations instead of several thousand, and the router is done after five iterations.
