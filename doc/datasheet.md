@@ -314,13 +314,13 @@ The codes are trained on the model by the read logic in Verilator and then drive
 | long channel: DQ VREF, DQS VREF, quarter-UI and deskew codes | 25, 28, 5, 20 | 31, 33, 4, 28 | 19, 22, 4, 20 |
 | long channel: codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 1, 32 | 23, 4, 23 |
 | long channel: strobe lag of the trained codes (ps) | 343.4 | 444.6 | 247.1 |
-| long channel: training time (us) | 166.5 | 128.8 | 149.4 before the logic's repair |
+| long channel: training time (us) | 166.5 | 128.8 | 214.8 |
 | short channel: DQ VREF, DQS VREF, quarter-UI and deskew codes | 29, 28, 4, 31 | 32, 32, 3, 39 | 23, 24, 3, 31 |
 | short channel: codes from the block runs alone (DQ VREF, quarter-UI, deskew) | 29, 1, 29 | 35, 1, 32 | 23, 4, 23 |
 | short channel: strobe lag of the trained codes (ps) | 334.7 | 433.2 | 237.0 |
 | short channel: training time (us) | 122.9 | 122.9 | 192.6 |
 
-The training times at tt and ss on the long channel and at every corner on the short one are from the clean-clone CI run of the repaired logic, whose codes equal those before it; the long channel's figure at ff is from the logic before its repair, whose sequencer spent fewer cycles a dwell. The strobe lag must stay within 450 ps (4.5 UI), so that bit 0 keeps a strobe edge from the preamble. The trained DQ VREF on the long channel lies 4 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line. A full training takes about 1360 dwells.
+The training times are from clean-clone CI runs of the repaired logic, whose codes equal those before it: the long channel's at ff from the run of this revision (lane at ff, DQS VREF 22, quarter 4, deskew 20 again), the others from the run before it. The strobe lag must stay within 450 ps (4.5 UI), so that bit 0 keeps a strobe edge from the preamble. The trained DQ VREF on the long channel lies 4 codes below the block runs' choice (the code nearest the pad mean), because the last training step centres VREF on isolated reads, whose first bits follow an idle line. A full training takes about 1360 dwells.
 
 ![x16 training on the model at ss, long channel, long mode: code against dwell, pass and fail for each phase](training_trace_ss.png)
 
