@@ -125,7 +125,7 @@ tests/faults/routed_db.patch was applied to a scratch copy of the project with a
 
 ### CI time
 
-The flow is not yet run by `make check`. On this machine the flow takes 46 minutes on eight cores and its bench about 15 to 20 more, and the faults check would run the bench again on the damaged copy. The last clean-clone CI run without them took 52 minutes here (3,116 s) and 59 minutes (3,554 s) where CI landed. With the flow, its bench and the fault, CI would take about 115 to 130 minutes against its limit of 120, so the flow rows, the flow item and the routed-database fault stay in signoff/pending with the figures above. Detailed routing is 58% of the flow. Its first two iterations alone take 22 minutes, which is the cost of routing some 30,800 nets under ASAP7's end-of-line rules, and no setting tried here shortened them (see Problems met). Bringing the flow into CI needs a smaller routing problem: fewer cells and nets in the sixteen bit slices (about 14,000 of the 29,742 cells), or each bit slice routed once as a block and placed sixteen times.
+The flow is not yet run by `make check`. On this machine the flow takes 46 minutes on eight cores and its bench about 15 to 20 more, and the faults check would run the bench again on the damaged copy. Clean-clone CI runs without them took 52 and 68 minutes here (3,116 s in the last session, 4,067 s on this revision) and 59 minutes (3,554 s) where CI landed. With the flow, its bench and the fault, CI would take about 115 to 135 minutes against its limit of 120, so the flow rows, the flow item and the routed-database fault stay in signoff/pending with the figures above. Detailed routing is 58% of the flow. Its first two iterations alone take 22 minutes, which is the cost of routing some 30,800 nets under ASAP7's end-of-line rules, and no setting tried here shortened them (see Problems met). Bringing the flow into CI needs a smaller routing problem: fewer cells and nets in the sixteen bit slices (about 14,000 of the 29,742 cells), or each bit slice routed once as a block and placed sixteen times.
 
 ### Earlier runs
 
