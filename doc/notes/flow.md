@@ -147,4 +147,6 @@ The two runs before this one, on 4 cores of a machine shared with other work, at
 
 **The register read at a 30% port budget.** With 480 ps on either side of the block, the register bus's combinational read missed at the slow corner after the clock tree: reg_address[1] (input, clk_ctl) to reg_read_data[2] (output, clk_ctl) arrived at 1562.8 ps against 1395.8 ps required, a slack of -167 ps with placement parasitics and no derate, and repair_timing left it at -168 ps against its 20 ps margin. 773 ps of the path was logic, including a chain of six half adders from the part-selects in regs.sv whose index was the address multiplied by 6 or 10 (`vref_kept[address[3:0] * 6 +: 6]`, `trim_table[address[3:0] * 10 +: 10]`). The controller-side budget is now 20% on either side (960 ps for the read), and regs.sv now gathers each bit's read words into arrays that the address bits select, with no multiplication. The read keeps 12 ps at the slow corner with the derate on the routed database (Results). The logic bench passed its 17 cases after the change (failures 0, `signoff sim signoff/galena.toml logic --corner tt`).
 
-**Detailed routing time and the router's pin access.** With abutted cells (40% utilisation, density 0.55) the router's pin access took 28.6 CPU minutes (3 min 36 s on eight threads) in global routing and again in detailed routing, and the first detailed-routing iteration took 70 CPU minutes (9 min 26 s) and left 7,046 violations, mostly end-of-line keep-out, end-of-line and spacing markers on M2 (2,757, 441 and 116) with 1,460 regions to recheck. The second iteration was slower still. Three variants were then run from the same synthesis, each on four threads beside the others: 30% utilisation at a density of 0.40 alone (pin access 22.4 CPU minutes, so utilisation does not buy it), the same with a free site on each side of every cell in detailed placement and two in global placement (pin access 52 CPU seconds, 6,048 violations after the first iteration), and the first with the global router's resource cut raised on M2 and M3 to push wires upwards (stopped in pin access to free the machine). The padding is kept. The pin access was slow because the router checks every row of abutting cells together for access points that do not clash, and 19,351 such groups of 247 cell patterns had to be solved; with a free site between cells each group is one cell. The padding does not shorten the first detailed-routing iteration (76.5 CPU minutes, 10 min 20 s on eight threads), but the second one ends with 447 violations instead of several thousand, and the router is done after five iterations.
+**Detailed routing time and the router's pin access.** With abutted cells (40% utilisation, density 0.55) the router's pin access took 28.6 CPU minutes (3 min 36 s on eight threads) in global routing and again in detailed routing, and the first detailed-routing iteration took 70 CPU minutes (9 min 26 s) and left 7,046 violations, mostly end-of-line keep-out, end-of-line and spacing markers on M2 (2,757, 441 and 116) with 1,460 regions to recheck. The second iteration was slower still. Three variants were then run from the same synthesis, each on four threads beside the others: 30% utilisation at a density of 0.40 alone (pin access 22.4 CPU minutes, so utilisation does not buy it), the same with a free site on each side of every cell in detailed placement and two in global placement (pin access 52 CPU seconds, 6,048 violations after the first iteration), and the first with the global router's resource cut raised on M2 and M3 to push wires upwards (stopped in pin access to free the machine; it had started from the first variant's clock-tree database, and the flow sets the cut at the floorplan, so it would not have applied). The padding is kept. The pin access was slow because the router checks every row of abutting cells together for access points that do not clash, and 19,351 such groups of 247 cell patterns had to be solved; with a free site between cells each group is one cell. The padding does not shorten the first detailed-routing iteration (76.5 CPU minutes, 10 min 20 s on eight threads), but the second one ends with 447 violations instead of several thousand, and the router is done after five iterations.
+
+After the CI run of this revision, the padded flow was started again from the same synthesis with the global router's resource cut raised to 0.55 on M2 and 0.45 on M3 (0.25 on M4 to M7, as the platform gives every layer), set at the floorplan through FASTROUTE_TCL, on eight cores of an otherwise idle machine. The global routes moved upwards: M2 demand fell from 124,135 to 91,452 and M4 demand rose from 17,018 to 48,156. The detailed router's first iteration left 5,184 violations (against 6,048) in 10 min 3 s, and the second left 290 (against 447) in 10 min 33 s (against 12 min 4 s). The run was stopped there, in its third iteration, for the end of the session. The two iterations together took 1.8 minutes less, 8% of them, which does not bring the flow into CI. The setting is not taken up, because the flow has not been run to the end with it and its bench has not judged it.
