@@ -100,7 +100,7 @@ The figures below come from one whole run of `make flow` (FLOW_CORES 8) on the R
 | final report and GDS (6_report, 6_1_merge) | 3 min 29 s |
 | whole flow (build/flow/wall_time.txt) | 45 min 59 s (2,759 s) |
 
-Synthesis maps the logic to 29,742 cells (4,250 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1. The die is 123.0 um square with a core of 14,133 um2, 32% used after the clock tree and the repair buffers. The post-CTS repair inserted 80 hold buffers and global routing's repair 16 more. Global routing ended with no overflow on any layer (12.1% of the routing resources used). The detailed router took five iterations: 6,048 violations after the first (10 min 20 s), 447 after the second (12 min 4 s), 169 after the third (2 min 26 s), 1 after the fourth and 0 after the fifth; the routed design has 156,847 um of wire.
+Synthesis maps the logic to 29,742 cells (4,250 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1. The die is 123.0 um square with a core of 14,133 um2, 32% used after the clock tree and the repair buffers. The post-CTS repair inserted 80 hold buffers and global routing's repair 16 more. Both repairs reported endpoints short of their 20 ps setup margin that they could not mend (10 after the clock tree, 13 after global routing, with estimated parasitics and no derate); the bench's worst setup slack on the routed database is 12.0 ps, inside that margin but positive with the derate. Global routing ended with no overflow on any layer (12.1% of the routing resources used). The detailed router took five iterations: 6,048 violations after the first (10 min 20 s), 447 after the second (12 min 4 s), 169 after the third (2 min 26 s), 1 after the fourth and 0 after the fifth; the routed design has 156,847 um of wire.
 
 The flow bench on that database (run folder /tmp/fbench of this session, not kept; its figures are in the table) gave:
 
@@ -147,6 +147,6 @@ The two runs before this one, on 4 cores of a machine shared with other work, at
 
 **The register read at a 30% port budget.** With 480 ps on either side of the block, the register bus's combinational read missed at the slow corner after the clock tree: reg_address[1] (input, clk_ctl) to reg_read_data[2] (output, clk_ctl) arrived at 1562.8 ps against 1395.8 ps required, a slack of -167 ps with placement parasitics and no derate, and repair_timing left it at -168 ps against its 20 ps margin. 773 ps of the path was logic, including a chain of six half adders from the part-selects in regs.sv whose index was the address multiplied by 6 or 10 (`vref_kept[address[3:0] * 6 +: 6]`, `trim_table[address[3:0] * 10 +: 10]`). The controller-side budget is now 20% on either side (960 ps for the read), and regs.sv now gathers each bit's read words into arrays that the address bits select, with no multiplication. The read keeps 12 ps at the slow corner with the derate on the routed database (Results). The logic bench passed its 17 cases after the change (failures 0, `signoff sim signoff/galena.toml logic --corner tt`).
 
-**Detailed routing time and the router's pin access.** With abutted cells (40% utilisation, density 0.55) the router's pin access took 28.6 CPU minutes (3 min 36 s on eight threads) in global routing and again in detailed routing, and the first detailed-routing iteration took 70 CPU minutes (9 min 26 s) and left 7,046 violations, mostly end-of-line keep-out, end-of-line and spacing markers on M2 (2,757, 441 and 116) with 1,460 regions to recheck. The second iteration was slower still. Three variants were then run from the same synthesis, each on four threads beside the others: 30% utilisation at a density of 0.40 alone (pin access 22.4 CPU minutes, so utilisation does not buy it), the same with a free site on each side of every cell in detailed placement and two in global placement (pin access 52 CPU seconds, 6,048 violations after the first iteration), and the first with the global router's resource cut raised on M2 and M3 to push wires upwards (stopped in pin access to free the machine; it had started from the first variant's clock-tree database, and the flow sets the cut at the floorplan, so it would not have applied). The padding is kept. The pin access was slow because the router checks every row of abutting cells together for access points that do not clash, and 19,351 such groups of 247 cell patterns had to be solved; with a free site between cells each group is one cell. The padding does not shorten the first detailed-routing iteration (76.5 CPU minutes, 10 min 20 s on eight threads), but the second one ends with 447 violations instead of several thousand, and the router is done after five iterations.
+**Detailed routing time and the router's pin access.** With abutted cells (40% utilisation, density 0.55) the router's pin access took 28.6 CPU minutes (3 min 36 s on eight threads) in global routing and again in detailed routing, and the first detailed-routing iteration took 70 CPU minutes (9 min 26 s) and left 7,046 violations, mostly end-of-line keep-out, end-of-line and spacing markers on M2 (2,757, 441 and 116) with 1,460 regions to recheck. The second iteration was slower still. Three variants were then run from the same synthesis, each on four threads beside the others: 30% utilisation at a density of 0.40 alone (pin access 22.4 CPU minutes, so utilisation does not buy it), the same with a free site on each side of every cell in detailed placement and two in global placement (pin access 52 CPU seconds, 6,048 violations after the first iteration), and the first with the global router's resource cut raised on M2 and M3 to push wires upwards (stopped in pin access to free the machine; it had started from the first variant's clock-tree database, and the flow sets the cut at the floorplan, so it would not have applied). The padding is kept. The router's log shows where the time went: after its 247 cell patterns it solves groups of neighbouring cells together for access points that do not clash, 19,351 groups with abutted cells, and that stage took nearly all of the 28.6 CPU minutes. With the padding it formed 29,765 groups, about one a cell of the 29,742, and the whole pin access took 52 CPU seconds. That the groups of abutted cells are what cost the time is read from these counts and times, not from the router's code. The padding does not shorten the first detailed-routing iteration (76.5 CPU minutes, 10 min 20 s on eight threads), but the second one ends with 447 violations instead of several thousand, and the router is done after five iterations.
 
 After the CI run of this revision, the padded flow was started again from the same synthesis with the global router's resource cut raised to 0.55 on M2 and 0.45 on M3 (0.25 on M4 to M7, as the platform gives every layer), set at the floorplan through FASTROUTE_TCL, on eight cores of an otherwise idle machine. The global routes moved upwards: M2 demand fell from 124,135 to 91,452 and M4 demand rose from 17,018 to 48,156. The detailed router's first iteration left 5,184 violations (against 6,048) in 10 min 3 s, and the second left 290 (against 447) in 10 min 33 s (against 12 min 4 s). The run was stopped there, in its third iteration, for the end of the session. The two iterations together took 1.8 minutes less, 8% of them, which does not bring the flow into CI. The setting is not taken up, because the flow has not been run to the end with it and its bench has not judged it.
