@@ -12,7 +12,7 @@ The faults check plants each fault in a copy of the project and runs `signoff ru
 
 For the first minutes of the spec check the six lanes and two model runs do their block runs, 32 ngspice processes on 8 cores. The check as a whole is close to CPU-bound (about 200 CPU minutes on 8 cores, 25 minutes at best), so the longest single bench does not set its length. A processor-sharing model of the queue, with the CPU times below, gives 29 minutes for the spec check (26 in CI), with the lanes done after about 20 minutes and the deskew runs, queued behind them, ending the check. A CPU minute cut anywhere in the spec check saves about an eighth of a minute of wall time, until the single-process deskew runs (about 6 CPU minutes each) set the end. The model was a scratch script and is not kept in the project.
 
-A whole `signoff run` on this machine, at a later revision that holds the cuts below and with other work on the machine during its first minutes, bears this out. Its spec check took 39.3 minutes. The lanes ended 23 to 27 minutes in, and the five deskew runs started 25 to 29 minutes in, took 10 minutes each and ended the check. In its faults check (10.8 minutes) the model reruns of long_zero_control ended after 6.2 minutes and the deskew reruns of deskew_wrong_bit after 10.7.
+A whole `signoff run` on this machine, at a later revision that holds the cuts below and with other work on the machine during its first minutes, bears this out. Its spec check took 39.3 minutes. The lanes ended 23 to 27 minutes in, and the five deskew runs started 25 to 29 minutes in, took 10 minutes each and ended the check. In its faults check (10.8 minutes) the model reruns of long_zero_control ended after 6.2 minutes and the deskew reruns of deskew_wrong_bit after 10.7. The clean-clone run of commit 47d33ce, on a machine with no other work, took longer: 51.6 minutes in the spec check, 13.9 in the faults check and 67.8 in all (4,067 s). Its benches and time-outs are those of the run before it, and the cause of the longer spec check was not found; its bench-by-bench times were not read.
 
 ## Where the CPU time goes
 
