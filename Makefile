@@ -27,14 +27,17 @@ channel: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the tests run on one core beside sign-off, and both results are printed whatever either gives;
-# the flow is not run here yet, so the flow bench fails for want of a routed database
+# The flow runs first, beside the tests on one core, because the flow bench in sign-off reads
+# its routed database; its log goes to build/flow.log, whose end is printed if it fails. A failed
+# flow leaves no database, so the flow bench fails too and sign-off still judges the rest.
 check: all
 	@mkdir -p build
 	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	status=0; \
+	$(MAKE) --no-print-directory flow > build/flow.log 2>&1 || { status=1; tail -n 40 build/flow.log; }; \
 	signoff run signoff/galena.toml || status=1; \
 	wait $$tests || status=1; \
+	echo "--- flow"; cat $(FLOW_DONE) 2>/dev/null || echo "the flow left no wall time"; \
 	echo "--- pytest"; cat build/pytest.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -456,11 +456,12 @@ signoff/pending until then.
        reset only where needed. Slots 2 and 3 reach the FIFO unslipped and the slip is applied
        on the clk_ctl side. 25,330 cells with 5,339 flops (logic size note).
      - Yosys count and OpenSTA on the mapped logic at SS with ideal clocks (517 ps of setup
-       slack on clk_ctl, 225 ps on div4); all 17 logic cases pass. One whole run of the stock
-       flow outside CI routed it clean: 0 violations, 12 ps of setup slack at the slow corner
-       and 3.2 ps of hold slack at the fast corner with a 5% derate, the slot's upper half
-       included (bench flow, flow note). The flow rows stand in signoff/pending until CI can
-       carry the flow's 46 minutes.
+       slack on clk_ctl, 225 ps on div4); all 17 logic cases pass. The stock flow, now run by
+       every CI run before sign-off (`make flow` in `make check`), routes it clean at 45%
+       utilisation in about 37 minutes on eight cores: in the run behind the flow note, 0
+       violations, 4.7 ps of setup slack at the slow corner and 4.4 ps of hold slack at the
+       fast corner with a 5% derate, the slot's upper half included (bench flow). Not met: the
+       12,000-cell aim; the flow's synthesis gives 29,742 cells.
    * - RM8
      - Written reasons that no longer matched the circuit: the termination switch's drain was
        given as 16 fF, the strobe gate's pair drains as near 0.4 V and the bias core as in weak

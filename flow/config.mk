@@ -21,13 +21,16 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 
-# floorplan: one and two free sites beside every cell, so that the router's pin access sees
-# no neighbours (it took 22 CPU minutes in global routing with abutted cells, 1 with these)
-export CORE_UTILIZATION = 30
+# floorplan: a free site on each side of every cell, so that the router's pin access sees no
+# neighbours (it took 22 to 29 CPU minutes in global routing with abutted cells, 1 with these);
+# 45% leaves the padding room and keeps the die, and with it the router's work, small
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.40
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# global routing ends with no overflow on any layer, so placement spreads for wire length alone
+export GPL_ROUTABILITY_DRIVEN = 0
 
 export SKIP_LAST_GASP = 1

@@ -38,6 +38,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
 | logic cases run / failed checks / unknown after reset | 17 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus |
+| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 4.7 / 4.4 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
@@ -48,7 +49,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, the logic has no read-gate training, and the logic (29,742 cells in the flow's synthesis) routes clean in the OpenROAD flow outside CI (0 violations, 12 ps of setup and 3.2 ps of hold slack with a 5% derate), but the flow takes 46 minutes on eight cores, so CI does not run it yet and its rows and the layout fault wait. Each stands in signoff/pending with its reason. Two circuit faults and a logic fault are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults and Read logic).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (29,742 cells in the flow's synthesis) goes through the stock OpenROAD flow in every CI run, in about 37 minutes on eight cores, and routes clean at 625 MHz and 1.25 GHz (0 violations, 4.7 ps of setup and 4.4 ps of hold slack with a 5% derate in the run behind the flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use
 
@@ -58,8 +59,8 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 | `make tables` | sweeps the device tables in tables/ |
 | `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement |
 | `make lane-wires` | runs the transistor lane at ss with every wire load doubled, block runs and training included (outside CI) |
-| `make check` | runs the tests, then `signoff run signoff/galena.toml`, and prints signoff/pending |
-| `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh, outside CI for now) |
+| `make check` | runs `make flow` beside the tests, then `signoff run signoff/galena.toml`, and prints signoff/pending |
+| `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh) |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
 | `make plots` | redraws the eyes, the bathtub and the training trace from the runs that `make check` left |

@@ -231,12 +231,12 @@ Every row of the specification and every row the project adds is listed below wi
 | logic_failures | failed checks, Verilator cases and Icarus reset test | 0 | | | 0 | bench logic, model | met |
 | logic_cases | logic cases run | 17 | | | at least 8 | bench logic, model | met |
 | logic_reset | outputs unknown after reset (of 521) | 0 | | | 0 | bench logic, Icarus | met |
-| flow_violations | routing and DRC violations after the OpenROAD flow | 0 | | | 0 | bench flow on the routed database of `make flow`, outside CI (flow note) | met outside CI; pending |
-| flow_setup | worst setup slack, slow and fast corners (ns) | 0.012 | | | at least 0 | bench flow on the routed database of `make flow`, outside CI (flow note) | met outside CI; pending |
-| flow_hold | worst hold slack, slow and fast corners (ns) | 0.0032 | | | at least 0 | bench flow on the routed database of `make flow`, outside CI (flow note) | met outside CI; pending |
-| flow_derate | timing derate applied, early and late (%) | 5 | | | at least 5 | bench flow on the routed database of `make flow`, outside CI (flow note) | met outside CI; pending |
-| flow_ctl_period | controller clock period timed (ns) | 1.6 | | | at most 1.6 | bench flow on the routed database of `make flow`, outside CI (flow note) | met outside CI; pending |
-| flow_rd_period | strobe-domain clock period timed (ns) | 0.8 | | | at most 0.8 | bench flow on the routed database of `make flow`, outside CI (flow note) | met outside CI; pending |
+| flow_violations | routing and DRC violations after the OpenROAD flow | 0 | | | 0 | bench flow on the routed database of `make flow` (flow note, Results) | met |
+| flow_setup | worst setup slack, slow and fast corners (ns) | 0.0047 | | | at least 0 | bench flow on the routed database of `make flow` (flow note, Results) | met |
+| flow_hold | worst hold slack, slow and fast corners (ns) | 0.0044 | | | at least 0 | bench flow on the routed database of `make flow` (flow note, Results) | met |
+| flow_derate | timing derate applied, early and late (%) | 5 | | | at least 5 | bench flow on the routed database of `make flow` (flow note, Results) | met |
+| flow_ctl_period | controller clock period timed (ns) | 1.6 | | | at most 1.6 | bench flow on the routed database of `make flow` (flow note, Results) | met |
+| flow_rd_period | strobe-domain clock period timed (ns) | 0.8 | | | at most 0.8 | bench flow on the routed database of `make flow` (flow note, Results) | met |
 | rx_dc_gain | receiver DC gain, pad to sampler input (dB), -40 / 125 C | 18.74 / 13.38 | 18.01 / 12.96 | 19.40 / 13.63 | at least 12 | bench rx_ac, schematic | met |
 | rx_ch_compression | Cherry-Hooper compression at 125 mV from VREF (dB), -40 / 125 C | 0.42 / 0.80 | 0.47 / 0.76 | 0.46 / 0.88 | at most 1 | bench rx_ac, schematic | met |
 | rx_peak_frequency | frequency of the long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench rx_ac, schematic | not met |
@@ -251,7 +251,6 @@ Every figure comes from the benches of signoff/galena.toml on this revision. The
 | offset | 86.7 mV at ss, -40 C as built, and 71.2 mV with the third of five receiver changes, which was tried in a copy and not kept because it breaks the short-mode peaking row | the receiver's own offset before training has a sigma of 74 to 81 mV at the pad, so 4 to 7 seeds of 20 put the flip beyond the DAC's 40 to 210 mV and training stops at an end code (design note Receiver offset beyond the VREF range) |
 | rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.62 to 1.66 between ss, 125 C and ff, -40 C against the window's ratio of 1.625 |
 | margin | -0.070 UI at ff, -0.245 UI at ss | the receiver's noise (about 8 mV rms at the pad at tt), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
-| flow rows | all six met on the routed database outside CI: 0 violations, 12 ps setup slack (slow), 3.2 ps hold slack (fast) | CI does not run the flow yet: the flow takes 46 minutes on eight cores and its bench 15 to 20 more, which with the rest of CI would pass its 120-minute limit; see Logic size and timing |
 
 ### Other open items
 
@@ -333,16 +332,16 @@ The logic bench (bench logic) runs seventeen cases on the model in Verilator: tr
 | cells after mapping to ASAP7 (slow corner) | 25,330 | Yosys (read_slang, synth, dfflibmap, abc with the SS RVT libraries), logic design note, counted before the register read's change of this revision |
 | cells after the flow's synthesis | 29,742 (4,250 um2) | `make flow`, synth_stat report |
 | flops | 5,339 (3,733 DFFHQx4, 1,520 DFFLQx4, 86 DFFASRHQNx1) | the same run |
-| die | 123.0 um square, core 14,133 um2 at 32% | the same run |
-| violations on the routed database | 0 (DRC at three tilings, unrouted and open nets, placement, antennas) | bench flow, outside CI |
-| worst setup slack, slow corner, 5% derate | 12.0 ps, reg_address[0] to reg_read_data[3] (the register bus's combinational read) | bench flow, outside CI |
-| worst setup slack, fast corner | 293 ps | bench flow, outside CI |
-| worst hold slack, fast corner, 5% derate | 3.2 ps, reg_write_data[12] into bit_override[0][12] | bench flow, outside CI |
-| worst hold slack, slow corner | 26.6 ps | bench flow, outside CI |
-| flow run time | 2,759 s on eight cores, 58% of it in detailed routing | build/flow/wall_time.txt |
+| die | 101 um square, core 9,411 um2 at 47% | the same run |
+| violations on the routed database | 0 (DRC at three tilings, unrouted and open nets, placement, antennas) | bench flow |
+| worst setup slack, slow corner, 5% derate | 4.7 ps, reg_address[0] to reg_read_data[3] (the register bus's combinational read) | bench flow |
+| worst setup slack, fast corner | 295 ps | bench flow |
+| worst hold slack, fast corner, 5% derate | 4.4 ps, reg_write_data[8] into byte_override[1][8] | bench flow |
+| worst hold slack, slow corner | 21.2 ps | bench flow |
+| flow run time | 2,207 s on eight cores, 61% of it in detailed routing | the flow's own table of stage times |
 | clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to clk_ctl | flow/galena_logic.sdc |
 
-The routed figures come from one whole run of `make flow` on eight cores of an otherwise idle machine and `signoff sim signoff/galena.toml flow --corner tt` on the database that it left (flow note, Results), on the RTL of this revision. They are not CI figures: CI does not run the flow yet, because with it CI would pass its 120-minute limit, so the flow rows stand in signoff/pending with these figures.
+CI runs the flow before sign-off (`make flow` in `make check`), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from one whole run of the flow with the settings of flow/config.mk on eight cores and the flow bench on the database that it left (flow note, Results), on the RTL of this revision; they are not read from a CI log.
 
 ## Energy per bit by block
 
@@ -480,12 +479,13 @@ The blocks are sized from the gm/ID and FO4 tables in tables/ (document Device t
 
 ## Planted faults
 
-Three faults are kept as patches in tests/faults/, two in circuits and one in the logic. The faults check of `signoff run` applies each to its own copy of the project, rebuilds what the patch touches and reruns the row it names there, which must fail.
+Four faults are kept as patches in tests/faults/, two in circuits, one in the logic and one in the routed layout. The faults check of `signoff run` applies each to its own copy of the project, rebuilds what the patch touches and reruns the row it names there, which must fail.
 
 | Fault | Slip | Row | Figure with the fault |
 |---|---|---|---|
 | long_zero_control | the buffer's zero switch driven from the first stage's common-mode reference instead of the mode pin | model_width | 0.420 to 0.428 UI at the three corners |
 | deskew_wrong_bit | the code1 and code2 loads of the deskew line swapped in its generator | deskew_range | 4.4 and 5.3 ps at ff, -40 and 125 C |
 | deskew_timeout | the dwell time-out counter held at zero while any bit lacks words, so it never expires | logic_failures | 110 failed checks, strobe_absent among them on its cycle bound (hand run in a scratch copy, 2 min 45 s) |
+| routed_db | a register of the routed database moved onto another after routing, as a hand ECO gone wrong; the flow is not run again | flow_violations | 16 violations (9 DRC markers at every tiling, 5 open nets, 2 placement violations), faults check of `signoff run --only faults` on the routed database of the flow note |
 
-The circuit faults' figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The fourth fault, a routed database damaged after the flow (a register moved onto another, tests/faults/routed_db.patch), was caught outside CI by bench flow on a copy of the routed database with the fault applied (violations 19 against 0 without it: 12 DRC markers found at every tiling, 5 open nets and 2 placement violations), and is not yet a [[fault]] entry, because CI does not run the flow yet.
+The circuit faults' figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The routed-database fault's figure is from the faults check run on its own, on this machine, with the routed database of the flow note in build/flow; in CI the faults check plants it in a copy that holds the database that CI's own flow left.

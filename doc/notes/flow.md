@@ -26,9 +26,10 @@ The read logic (galena_logic, rtl/*.sv) is placed and routed by the stock OpenRO
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in the post-CTS hook instead |
 | POST_CTS_TCL | flow/post_cts.tcl | sets `::clock_tree_built`, reads the SDC again, runs repair_timing_helper and detailed_placement |
 | GALENA_SDC | flow/galena_logic.sdc | SDC_FILE is unset when the post-CTS hook runs |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 30%, 1, 2 um | square die, room for the clock tree, the repair buffers and the padding below |
-| PLACE_DENSITY | 0.40 | |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 2, 1 | a free site on each side of every cell, so that the router's pin access finds no neighbour (see Problems met) |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 45%, 1, 2 um | square die with room for the clock tree, the repair buffers and the padding below, and no larger, because the detailed router's time grows with the die (see Problems met) |
+| PLACE_DENSITY | 0.65 | above the 0.60 that the padded cells fill at 45% |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site on each side of every cell, so that the router's pin access finds no neighbour (see Problems met) |
+| GPL_ROUTABILITY_DRIVEN | 0 | global routing ends with no overflow on any layer (14% of its resources used), so global placement spreads cells for wire length and timing alone |
 | SKIP_LAST_GASP | 1 | |
 
 The SDC is read again after the clock tree because the controller-side port budgets count from the mean clock arrival at the registers (at_mean_arrival of /opt/signoff/sdc.tcl), which is known only once the tree is built.
@@ -86,50 +87,52 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
-The figures below come from one whole run of `make flow` (FLOW_CORES 8) on the RTL and flow files of commit b2ec178, on a machine with no other work, and from `signoff sim signoff/galena.toml flow --corner tt` on the database that it left. They are routed-database figures from the stock flow, not CI figures: CI does not run the flow yet (see CI time below).
+CI runs the flow: `make check` runs `make flow` before `signoff run`, beside the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with the flow bench of the earlier database running beside it for its first six minutes, and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. They are routed-database figures from the stock flow, not CI figures; CI's own are in its log and in build/signoff.
 
 | Stage | Wall time |
 |---|---|
-| synthesis (1_1, 1_2, 1_synth) | 2 min 16 s |
-| floorplan (2_1 to 2_4) | 1 min 26 s |
-| placement (3_1 to 3_5) | 6 min 4 s |
-| clock tree and post-CTS repair (4_1) | 2 min 3 s |
-| global routing with pin access and repair (5_1) | 2 min 52 s |
-| detailed routing (5_2) | 26 min 42 s |
-| fill (5_3, 6_1) | 20 s |
-| final report and GDS (6_report, 6_1_merge) | 3 min 29 s |
-| whole flow (build/flow/wall_time.txt) | 45 min 59 s (2,759 s) |
+| synthesis (1_1, 1_2, 1_synth) | 1 min 32 s |
+| floorplan (2_1 to 2_4) | 57 s |
+| placement (3_1 to 3_5) | 5 min 8 s |
+| clock tree and post-CTS repair (4_1) | 1 min 24 s |
+| global routing with pin access and repair (5_1) | 2 min 2 s |
+| detailed routing (5_2) | 22 min 33 s |
+| fill (5_3, 6_1) | 18 s |
+| final report and GDS (6_report, 6_1_merge) | 2 min 53 s |
+| whole flow (the flow's own table) | 36 min 47 s (2,207 s); 2,248 s between the two calls' starts and ends |
 
-Synthesis maps the logic to 29,742 cells (4,250 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1. The die is 123.0 um square with a core of 14,133 um2, 32% used after the clock tree and the repair buffers. The post-CTS repair inserted 80 hold buffers and global routing's repair 16 more. Both repairs reported endpoints short of their 20 ps setup margin that they could not mend (10 after the clock tree, 13 after global routing, with estimated parasitics and no derate); the bench's worst setup slack on the routed database is 12.0 ps, inside that margin but positive with the derate. Global routing ended with no overflow on any layer (12.1% of the routing resources used). The detailed router took five iterations: 6,048 violations after the first (10 min 20 s), 447 after the second (12 min 4 s), 169 after the third (2 min 26 s), 1 after the fourth and 0 after the fifth; the routed design has 156,847 um of wire.
+Synthesis maps the logic to 29,742 cells (4,250 um2 at the slow corner), of which 5,339 are flip-flops: 3,733 DFFHQx4, 1,520 DFFLQx4 and 86 DFFASRHQNx1; the synthesised netlist is the same as in the run before (the same checksum in the flow's table). The die is 101 um square with a core of 9,411 um2, 47% used after the clock tree and the repair buffers. The post-CTS repair inserted 116 hold buffers and found no setup violation against its 20 ps margin with estimated parasitics; global routing's repair inserted 22 hold buffers and one more. Global routing ended with no overflow on any layer (14.3% of the routing resources used, 171,524 um). The detailed router took seven iterations: 6,951 violations after the first (6 min 58 s, 51 CPU minutes), 661 after the second (8 min 27 s), 423 after the third (3 min 29 s), then 9, 5, 5 and 0; the routed design has 125,292 um of wire.
 
-The flow bench on that database (run folder /tmp/fbench of this session, not kept; its figures are in the table) gave:
+The flow bench on that database (6 min 58 s of wall time, 13 CPU minutes) gave:
 
 | Figure | Value |
 |---|---|
 | violations | 0 |
-| drc_markers (found at all three tilings) | 0 (40 at one tiling only) |
+| drc_markers (found at all three tilings) | 0 (58 at one tiling only) |
 | unrouted_nets, open_nets, placement_violations, antenna_nets | 0, 0, 0, 0 |
 | flow_route_drc (the router's own count) | 0 |
-| setup_slack_ns | 0.012 (slow corner; 0.2932 at the fast corner) |
-| hold_slack_ns | 0.0032 (fast corner; 0.0266 at the slow corner) |
+| setup_slack_ns | 0.0047 (slow corner; 0.2947 at the fast corner) |
+| hold_slack_ns | 0.0044 (fast corner; 0.0212 at the slow corner) |
 | derate_pct | 5 |
 | ctl_period_ns, rd_period_ns | 1.6, 0.8 |
 | unconstrained endpoints (check_setup) | 0 at each corner |
 | registers | 5,339 |
 
-The worst setup path is the register bus's combinational read, reg_address[0] to reg_read_data[3] at the slow corner (12.0 ps), and the worst hold path is reg_write_data[12] into the override register bit_override[0][12] at the fast corner (3.2 ps). The strobe-domain paths keep 293 ps of setup slack at the fast corner and more at the slow one. All six flow rows are met on this database. The bench took about 20 minutes of wall time on four threads, with the fault run below beside it for its last twelve minutes.
+The worst setup path is still the register bus's combinational read, reg_address[0] to reg_read_data[3] at the slow corner (4.7 ps; the next is the same read into reg_read_data[1] at 13.5 ps), and the worst hold path is reg_write_data[8] into the override register byte_override[1][8] at the fast corner (4.4 ps). The strobe-domain paths keep 295 ps of setup slack at the fast corner and more at the slow one. All six flow rows are met on this database. The setup slack is 7 ps smaller than on the 30% die. The repair after the clock tree reported no setup violation against its 20 ps margin with estimated parasitics (on the 30% die it left 10 endpoints short of it), so the routed read path takes more than the estimate gave; the path was not compared stage by stage between the two dies.
 
 ### The planted fault
 
-tests/faults/routed_db.patch was applied to a scratch copy of the project with a copy of build/flow, the fault's build step (`openroad -python -no_init -exit tests/faults/routed_db_eco.py`) moved register _49815_ onto _49816_ at (96.498, 30.780) um, and the flow bench was run there the same way. It gave violations 19 (12 DRC markers that every tiling found, 52 at one tiling only, 5 open nets and 2 placement violations), so flow_violations missed, and the same slack as the undamaged database. The fault is caught. It is not a [[fault]] entry in signoff/galena.toml yet, because a fault's copy needs the routed database, which only a CI run of the flow would make.
+tests/faults/routed_db.patch was first applied by hand to a scratch copy of the project with a copy of the earlier (30%) build/flow: the fault's build step (`openroad -python -no_init -exit tests/faults/routed_db_eco.py`) moved register _49815_ onto _49816_ at (96.498, 30.780) um, and the flow bench then gave violations 19 (12 DRC markers that every tiling found, 52 at one tiling only, 5 open nets and 2 placement violations) and the same slack as the undamaged database. It is now the [[fault]] entry routed_db of signoff/galena.toml: the faults check copies the project with the routed database that the flow left (`needs`), runs the build step there and expects flow_violations to fail. `signoff run signoff/galena.toml --only faults`, run on this machine with the 45% database of Results in build/flow, caught it: the build step moved _49815_ onto _49816_ at (78.354, 30.240) um, and flow_violations gave 16 (9 DRC markers that every tiling found, 67 at one tiling only, 5 open nets and 2 placement violations) against at most 0.
 
 ### CI time
 
-The flow is not yet run by `make check`. On this machine the flow takes 46 minutes on eight cores and its bench about 15 to 20 more, and the faults check would run the bench again on the damaged copy. Clean-clone CI runs without them took 52 and 68 minutes here (3,116 s in the last session, 4,067 s on this revision) and 59 minutes (3,554 s) where CI landed. With the flow, its bench and the fault, CI would take about 115 to 135 minutes against its limit of 120, so the flow rows, the flow item and the routed-database fault stay in signoff/pending with the figures above. Detailed routing is 58% of the flow. Its first two iterations alone take 22 minutes, which is the cost of routing some 30,800 nets under ASAP7's end-of-line rules, and no setting tried here shortened them (see Problems met). Bringing the flow into CI needs a smaller routing problem: fewer cells and nets in the sixteen bit slices (about 14,000 of the 29,742 cells), or each bit slice routed once as a block and placed sixteen times.
+With the flow in `make check`, a CI run is the flow (about 37 minutes on eight cores, beside the tests on one core) followed by `signoff run`, whose spec check now holds the flow bench (about 7 minutes on four threads, beside the block benches) and whose faults check runs the bench once more on the damaged copy. Clean-clone CI runs without the flow took 44 to 68 minutes on this machine (2,628 s where the last one landed), so a run with it is expected to take about 85 to 110 minutes against the 120-minute limit. The CI cost note gives the measured time of the run made for this revision.
 
 ### Earlier runs
 
-The two runs before this one, on 4 cores of a machine shared with other work, at 40% utilisation and a placement density of 0.55 with abutted cells, never reached a routed database. The second was stopped in the detailed router's second iteration with 3,662 violations left at 70% of it, after 52.5 minutes of detailed routing. Its globally routed database gave -2.0 ps of setup slack at the slow corner on the register read, from the half-adder chain that regs.sv then had (Problems met).
+The run before this one used 30% utilisation, a density of 0.40 and two free sites a side in global placement, on the same synthesis: 2,759 s in all, 26 min 42 s of it in detailed routing (6,048 violations after the first iteration in 10 min 20 s, 447 after the second in 12 min 4 s, then 169, 1 and 0), a 123 um die and 156,847 um of wire. Its bench gave 0 violations, 12.0 ps of setup slack at the slow corner on the same register read and 3.2 ps of hold slack at the fast corner. At 46 minutes the flow did not fit into CI beside the rest.
+
+The two runs before that, on 4 cores of a machine shared with other work, at 40% utilisation and a placement density of 0.55 with abutted cells, never reached a routed database. The second was stopped in the detailed router's second iteration with 3,662 violations left at 70% of it, after 52.5 minutes of detailed routing. Its globally routed database gave -2.0 ps of setup slack at the slow corner on the register read, from the half-adder chain that regs.sv then had (Problems met).
 
 ## Problems met
 
@@ -150,3 +153,5 @@ The two runs before this one, on 4 cores of a machine shared with other work, at
 **Detailed routing time and the router's pin access.** With abutted cells (40% utilisation, density 0.55) the router's pin access took 28.6 CPU minutes (3 min 36 s on eight threads) in global routing and again in detailed routing, and the first detailed-routing iteration took 70 CPU minutes (9 min 26 s) and left 7,046 violations, mostly end-of-line keep-out, end-of-line and spacing markers on M2 (2,757, 441 and 116) with 1,460 regions to recheck. The second iteration was slower still. Three variants were then run from the same synthesis, each on four threads beside the others: 30% utilisation at a density of 0.40 alone (pin access 22.4 CPU minutes, so utilisation does not buy it), the same with a free site on each side of every cell in detailed placement and two in global placement (pin access 52 CPU seconds, 6,048 violations after the first iteration), and the first with the global router's resource cut raised on M2 and M3 to push wires upwards (stopped in pin access to free the machine; it had started from the first variant's clock-tree database, and the flow sets the cut at the floorplan, so it would not have applied). The padding is kept. The router's log shows where the time went: after its 247 cell patterns it solves groups of neighbouring cells together for access points that do not clash, 19,351 groups with abutted cells, and that stage took nearly all of the 28.6 CPU minutes. With the padding it formed 29,765 groups, about one a cell of the 29,742, and the whole pin access took 52 CPU seconds. That the groups of abutted cells are what cost the time is read from these counts and times, not from the router's code. The padding does not shorten the first detailed-routing iteration (76.5 CPU minutes, 10 min 20 s on eight threads), but the second one ends with 447 violations instead of several thousand, and the router is done after five iterations.
 
 After the CI run of this revision, the padded flow was started again from the same synthesis with the global router's resource cut raised to 0.55 on M2 and 0.45 on M3 (0.25 on M4 to M7, as the platform gives every layer), set at the floorplan through FASTROUTE_TCL, on eight cores of an otherwise idle machine. The global routes moved upwards: M2 demand fell from 124,135 to 91,452 and M4 demand rose from 17,018 to 48,156. The detailed router's first iteration left 5,184 violations (against 6,048) in 10 min 3 s, and the second left 290 (against 447) in 10 min 33 s (against 12 min 4 s). The run was stopped there, in its third iteration, for the end of the session. The two iterations together took 1.8 minutes less, 8% of them, which does not bring the flow into CI. The setting is not taken up, because the flow has not been run to the end with it and its bench has not judged it.
+
+**The die's size and the detailed router's time.** On the 30% die (123 um) the detailed router spent 76 CPU minutes in its first iteration and 89 in its second for 30,800 nets, with M2 and M3 at 31% and 23% of their global-routing resources, so the router was not short of tracks, and the cells and nets were spread over a die larger than they need. The padding needs only one free site a side in detailed placement, so the utilisation could rise again without bringing back abutted cells. At 45% (101 um, one site a side in both placements, routability-driven placement off) the first iteration took 51 CPU minutes and the second 63, and although the router needed seven iterations instead of five (6,951, 661, 423, 9, 5, 5, 0), detailed routing took 22 min 33 s against 26 min 42 s and the whole flow 2,207 s against 2,759 s. Pin access stayed at about a minute. The first iteration's CPU time fell by a third with a die a third smaller in area; that it follows the area is read from these two runs, not from the router's code. This is the setting that CI runs.
