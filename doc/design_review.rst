@@ -458,9 +458,10 @@ signoff/pending until then.
      - Yosys count and OpenSTA on the mapped logic at SS with ideal clocks (517 ps of setup
        slack on clk_ctl, 225 ps on div4); all 17 logic cases pass. The stock flow, now run by
        every CI run before sign-off (`make flow` in `make check`), routes it clean at 45%
-       utilisation in about 37 minutes on eight cores: in the run behind the flow note, 0
-       violations, 4.7 ps of setup slack at the slow corner and 4.4 ps of hold slack at the
-       fast corner with a 5% derate, the slot's upper half included (bench flow). Not met: the
+       utilisation in 37 to 47 minutes on eight cores: in the clean-clone CI run of commit
+       460699a, 0 violations, 4.7 ps of setup slack at the slow corner and 4.4 ps of hold
+       slack at the fast corner with a 5% derate, the slot's upper half included (bench flow),
+       and the routed-database fault caught (16 violations). Not met: the
        12,000-cell aim; the flow's synthesis gives 29,742 cells.
    * - RM8
      - Written reasons that no longer matched the circuit: the termination switch's drain was

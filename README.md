@@ -49,7 +49,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (29,742 cells in the flow's synthesis) goes through the stock OpenROAD flow in every CI run, in about 37 minutes on eight cores, and routes clean at 625 MHz and 1.25 GHz (0 violations, 4.7 ps of setup and 4.4 ps of hold slack with a 5% derate in the run behind the flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (29,742 cells in the flow's synthesis) goes through the stock OpenROAD flow in every CI run, in 37 to 47 minutes on eight cores, and routes clean at 625 MHz and 1.25 GHz (0 violations, 4.7 ps of setup and 4.4 ps of hold slack with a 5% derate in the clean-clone CI run of commit 460699a, whose flow took 2,791 s and which took 111.6 minutes in all against CI's limit of 120). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use
 

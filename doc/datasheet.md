@@ -231,12 +231,12 @@ Every row of the specification and every row the project adds is listed below wi
 | logic_failures | failed checks, Verilator cases and Icarus reset test | 0 | | | 0 | bench logic, model | met |
 | logic_cases | logic cases run | 17 | | | at least 8 | bench logic, model | met |
 | logic_reset | outputs unknown after reset (of 521) | 0 | | | 0 | bench logic, Icarus | met |
-| flow_violations | routing and DRC violations after the OpenROAD flow | 0 | | | 0 | bench flow on the routed database of `make flow` (flow note, Results) | met |
-| flow_setup | worst setup slack, slow and fast corners (ns) | 0.0047 | | | at least 0 | bench flow on the routed database of `make flow` (flow note, Results) | met |
-| flow_hold | worst hold slack, slow and fast corners (ns) | 0.0044 | | | at least 0 | bench flow on the routed database of `make flow` (flow note, Results) | met |
-| flow_derate | timing derate applied, early and late (%) | 5 | | | at least 5 | bench flow on the routed database of `make flow` (flow note, Results) | met |
-| flow_ctl_period | controller clock period timed (ns) | 1.6 | | | at most 1.6 | bench flow on the routed database of `make flow` (flow note, Results) | met |
-| flow_rd_period | strobe-domain clock period timed (ns) | 0.8 | | | at most 0.8 | bench flow on the routed database of `make flow` (flow note, Results) | met |
+| flow_violations | routing and DRC violations after the OpenROAD flow | 0 | | | 0 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
+| flow_setup | worst setup slack, slow and fast corners (ns) | 0.0047 | | | at least 0 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
+| flow_hold | worst hold slack, slow and fast corners (ns) | 0.0044 | | | at least 0 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
+| flow_derate | timing derate applied, early and late (%) | 5 | | | at least 5 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
+| flow_ctl_period | controller clock period timed (ns) | 1.6 | | | at most 1.6 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
+| flow_rd_period | strobe-domain clock period timed (ns) | 0.8 | | | at most 0.8 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
 | rx_dc_gain | receiver DC gain, pad to sampler input (dB), -40 / 125 C | 18.74 / 13.38 | 18.01 / 12.96 | 19.40 / 13.63 | at least 12 | bench rx_ac, schematic | met |
 | rx_ch_compression | Cherry-Hooper compression at 125 mV from VREF (dB), -40 / 125 C | 0.42 / 0.80 | 0.47 / 0.76 | 0.46 / 0.88 | at most 1 | bench rx_ac, schematic | met |
 | rx_peak_frequency | frequency of the long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench rx_ac, schematic | not met |
@@ -341,7 +341,7 @@ The logic bench (bench logic) runs seventeen cases on the model in Verilator: tr
 | flow run time | 2,207 s on eight cores, 61% of it in detailed routing | the flow's own table of stage times |
 | clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to clk_ctl | flow/galena_logic.sdc |
 
-CI runs the flow before sign-off (`make flow` in `make check`), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from one whole run of the flow with the settings of flow/config.mk on eight cores and the flow bench on the database that it left (flow note, Results), on the RTL of this revision; they are not read from a CI log.
+CI runs the flow before sign-off (`make flow` in `make check`), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 460699a (flow 2,791 s there) and are the same, to the printed digit, as those of a whole run of the flow outside CI with the same settings and the flow bench on its database (flow note, Results); the run time in the table is that outside run's (2,207 s on an otherwise idle machine).
 
 ## Energy per bit by block
 
@@ -486,6 +486,6 @@ Four faults are kept as patches in tests/faults/, two in circuits, one in the lo
 | long_zero_control | the buffer's zero switch driven from the first stage's common-mode reference instead of the mode pin | model_width | 0.420 to 0.428 UI at the three corners |
 | deskew_wrong_bit | the code1 and code2 loads of the deskew line swapped in its generator | deskew_range | 4.4 and 5.3 ps at ff, -40 and 125 C |
 | deskew_timeout | the dwell time-out counter held at zero while any bit lacks words, so it never expires | logic_failures | 110 failed checks, strobe_absent among them on its cycle bound (hand run in a scratch copy, 2 min 45 s) |
-| routed_db | a register of the routed database moved onto another after routing, as a hand ECO gone wrong; the flow is not run again | flow_violations | 16 violations (9 DRC markers at every tiling, 5 open nets, 2 placement violations), faults check of `signoff run --only faults` on the routed database of the flow note |
+| routed_db | a register of the routed database moved onto another after routing, as a hand ECO gone wrong; the flow is not run again | flow_violations | 16 violations (9 DRC markers at every tiling, 5 open nets, 2 placement violations) |
 
-The circuit faults' figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The routed-database fault's figure is from the faults check run on its own, on this machine, with the routed database of the flow note in build/flow; in CI the faults check plants it in a copy that holds the database that CI's own flow left.
+The circuit faults' figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The faults check of the clean-clone CI run of commit 460699a caught all four (892 s): long_zero_control 0.420 to 0.428 UI, deskew_wrong_bit 4.40 and 5.32 ps, deskew_timeout 110 failed checks and routed_db 16 violations, in the copy that held the database of that run's own flow.

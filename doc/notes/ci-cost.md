@@ -2,6 +2,21 @@
 
 CI runs `make all` and then `make check`, which starts `python3 -m pytest -q tests` on one core and `signoff run signoff/galena.toml` beside it. Its last run took 34.5 minutes of wall time and 216 CPU minutes on 8 cores: 26 minutes in the spec check and 7.5 minutes in the faults check after it.
 
+## The flow in CI
+
+`make check` now runs `make flow` before `signoff run`, with the tests beside it. The clean-clone run of commit 460699a (`bash .ci/run`, CI=true, empty HOME, on this machine with no other work) took 6,696 s, 111.6 minutes, and passed with SIGNOFF OPEN:
+
+| Part | Wall time |
+|---|---|
+| packages, venv, `make clean all` | about 2 minutes |
+| `make flow` (build/flow/wall_time.txt) | 2,791 s: synthesis 105 s, floorplan 69, placement 427, clock tree 117, global routing 175, detailed routing 1,613, fill 20, final report and GDS 211 (the flow's own table) |
+| pytest, beside the flow | 357 s, 345 passed |
+| spec check | 2,916 s, 34 of 36 items passed, the two failures pending; the flow bench ran from about 33 to 46 minutes into it |
+| goals | 0 s |
+| faults check | 892 s, 4 of 4 caught; its copies ended after 3.5 (deskew_timeout), 7.7 (long_zero_control), 12.6 (routed_db) and 14.7 minutes (deskew_wrong_bit) |
+
+The flow took 24% longer than the same flow run outside CI (2,248 s), in every stage; the tests beside it explain part of that for its first minutes, and the rest was not traced. The spec check took 48.6 minutes; the five deskew runs, queued behind the lanes, started 27 to 35 minutes into it, and the last of them ended it. The margin to the 120-minute limit is 8.4 minutes. Clean-clone runs of one revision have taken 44 to 68 minutes here without the flow, so the next cuts are the flow's size (fewer cells in the bit slices) and the block runs that lane, lane_short and model repeat at each corner.
+
 ## Scheduling
 
 signoff runs its checks side by side, and the faults check after all of them. The spec check lists every bench run that its rows need, one for each bench and set of conditions, in the order of the rows (the locked rows first, then those of signoff/galena.toml). It gives the list to a pool of as many threads as the machine has cores, and each run holds one of as many core tokens for its whole life, whatever it starts inside it. At most eight runs therefore go at once on 8 cores. A run of lane, lane_short or model holds one token and starts four ngspice processes during its block runs (three parts of the strobe delays, and the other block runs in turn).

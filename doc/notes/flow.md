@@ -87,7 +87,7 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
-CI runs the flow: `make check` runs `make flow` before `signoff run`, beside the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with the flow bench of the earlier database running beside it for its first six minutes, and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. They are routed-database figures from the stock flow, not CI figures; CI's own are in its log and in build/signoff.
+CI runs the flow: `make check` runs `make flow` before `signoff run`, beside the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with the flow bench of the earlier database running beside it for its first six minutes, and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. A clean-clone CI run of this revision (`bash .ci/run` with CI=true and an empty HOME, commit 460699a, on this machine with no other work) ran the same flow with the settings read from flow/config.mk and gave the same router counts after every iteration (6,951, 661, 423, ...) and the same bench figures to the printed digit: violations 0, 58 markers at one tiling only, setup 0.0047 ns, hold 0.0044 ns. The flow there took 2,791 s (build/flow/wall_time.txt), slower in every stage than the run below, with the tests running beside it for its first six minutes.
 
 | Stage | Wall time |
 |---|---|
@@ -122,11 +122,11 @@ The worst setup path is still the register bus's combinational read, reg_address
 
 ### The planted fault
 
-tests/faults/routed_db.patch was first applied by hand to a scratch copy of the project with a copy of the earlier (30%) build/flow: the fault's build step (`openroad -python -no_init -exit tests/faults/routed_db_eco.py`) moved register _49815_ onto _49816_ at (96.498, 30.780) um, and the flow bench then gave violations 19 (12 DRC markers that every tiling found, 52 at one tiling only, 5 open nets and 2 placement violations) and the same slack as the undamaged database. It is now the [[fault]] entry routed_db of signoff/galena.toml: the faults check copies the project with the routed database that the flow left (`needs`), runs the build step there and expects flow_violations to fail. `signoff run signoff/galena.toml --only faults`, run on this machine with the 45% database of Results in build/flow, caught it: the build step moved _49815_ onto _49816_ at (78.354, 30.240) um, and flow_violations gave 16 (9 DRC markers that every tiling found, 67 at one tiling only, 5 open nets and 2 placement violations) against at most 0.
+tests/faults/routed_db.patch was first applied by hand to a scratch copy of the project with a copy of the earlier (30%) build/flow: the fault's build step (`openroad -python -no_init -exit tests/faults/routed_db_eco.py`) moved register _49815_ onto _49816_ at (96.498, 30.780) um, and the flow bench then gave violations 19 (12 DRC markers that every tiling found, 52 at one tiling only, 5 open nets and 2 placement violations) and the same slack as the undamaged database. It is now the [[fault]] entry routed_db of signoff/galena.toml: the faults check copies the project with the routed database that the flow left (`needs`), runs the build step there and expects flow_violations to fail. `signoff run signoff/galena.toml --only faults`, run on this machine with the 45% database of Results in build/flow, caught it, and so did the faults check of the clean-clone CI run with the database that its own flow left (the same figures): the build step moved _49815_ onto _49816_ at (78.354, 30.240) um, and flow_violations gave 16 (9 DRC markers that every tiling found, 67 at one tiling only, 5 open nets and 2 placement violations) against at most 0.
 
 ### CI time
 
-With the flow in `make check`, a CI run is the flow (about 37 minutes on eight cores, beside the tests on one core) followed by `signoff run`, whose spec check now holds the flow bench (about 7 minutes on four threads, beside the block benches) and whose faults check runs the bench once more on the damaged copy. Clean-clone CI runs without the flow took 44 to 68 minutes on this machine (2,628 s where the last one landed), so a run with it is expected to take about 85 to 110 minutes against the 120-minute limit. The CI cost note gives the measured time of the run made for this revision.
+With the flow in `make check`, a CI run is the flow (beside the tests on one core) followed by `signoff run`, whose spec check holds the flow bench (beside the block benches) and whose faults check runs the bench once more on the damaged copy. The clean-clone run of commit 460699a took 6,696 s (111.6 minutes) against CI's limit of 7,200 s and ended in SIGNOFF OPEN with exit 0: the build about 2 minutes, the flow 2,791 s, the spec check 2,916 s (the flow bench in it from about 33 to 46 minutes in), goals 0 s and the faults check 892 s, whose longest copy was deskew_wrong_bit's (14.7 minutes) and not routed_db's (12.6). The tests took 357 s beside the flow. The margin to the limit is 8.4 minutes, and clean-clone runs of one revision have differed by a third here (CI cost note), so the flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times.
 
 ### Earlier runs
 
