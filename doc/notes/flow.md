@@ -154,4 +154,4 @@ The two runs before that, on 4 cores of a machine shared with other work, at 40%
 
 After the CI run of this revision, the padded flow was started again from the same synthesis with the global router's resource cut raised to 0.55 on M2 and 0.45 on M3 (0.25 on M4 to M7, as the platform gives every layer), set at the floorplan through FASTROUTE_TCL, on eight cores of an otherwise idle machine. The global routes moved upwards: M2 demand fell from 124,135 to 91,452 and M4 demand rose from 17,018 to 48,156. The detailed router's first iteration left 5,184 violations (against 6,048) in 10 min 3 s, and the second left 290 (against 447) in 10 min 33 s (against 12 min 4 s). The run was stopped there, in its third iteration, for the end of the session. The two iterations together took 1.8 minutes less, 8% of them, which does not bring the flow into CI. The setting is not taken up, because the flow has not been run to the end with it and its bench has not judged it.
 
-**The die's size and the detailed router's time.** On the 30% die (123 um) the detailed router spent 76 CPU minutes in its first iteration and 89 in its second for 30,800 nets, with M2 and M3 at 31% and 23% of their global-routing resources, so the router was not short of tracks, and the cells and nets were spread over a die larger than they need. The padding needs only one free site a side in detailed placement, so the utilisation could rise again without bringing back abutted cells. At 45% (101 um, one site a side in both placements, routability-driven placement off) the first iteration took 51 CPU minutes and the second 63, and although the router needed seven iterations instead of five (6,951, 661, 423, 9, 5, 5, 0), detailed routing took 22 min 33 s against 26 min 42 s and the whole flow 2,207 s against 2,759 s. Pin access stayed at about a minute. The first iteration's CPU time fell by a third with a die a third smaller in area; that it follows the area is read from these two runs, not from the router's code. This is the setting that CI runs.
+**The die's size and the detailed router's time.** On the 30% die (123 um) the detailed router spent 76 CPU minutes in its first iteration and 89 in its second for 30,800 nets, with M2 and M3 at 31% and 23% of their global-routing resources, so the router was not short of tracks, and the cells and nets were spread over a die larger than they need. The padding needs only one free site a side in detailed placement, so the utilisation could rise again without bringing back abutted cells. At 45% (101 um, one site a side in both placements, routability-driven placement off) the first iteration took 51 CPU minutes and the second 63, and although the router needed seven iterations instead of five (6,951, 661, 423, 9, 5, 5, 0), detailed routing took 22 min 33 s against 26 min 42 s and the whole flow 2,207 s against 2,759 s. Pin access stayed at about a minute. The first iteration's CPU time fell by a third with a die a third smaller in area; that it follows the area is read from these two runs, not from the router's code. A third run at 55% (density 0.75, the same padding, from the same synthesis) spread the wires less (165,555 um of global routes against 171,524) and made the first iteration slower, 66 CPU minutes and 8 min 56 s, with 5,015 violations left; it was stopped there and not taken up. 45% is the setting that CI runs.
