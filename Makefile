@@ -27,7 +27,7 @@ channel: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The flow runs first, beside the tests on one core, because the flow bench in sign-off reads
+# The flow runs first, beside the tests, because the flow bench in sign-off reads
 # its routed database; its log goes to build/flow.log, whose end is printed if it fails. A failed
 # flow leaves no database, so the flow bench fails too and sign-off still judges the rest.
 check: all

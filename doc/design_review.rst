@@ -373,7 +373,7 @@ Changes with the offset bench, the short lane and the doubled wires
        has a sigma of about 80 mV at the pad, mostly from the weak-inversion current sources of
        both Cherry-Hooper stages behind a first stage with a DC gain of 0.44, so 4 to 7 seeds
        put the samplers' flips beyond the VREF DAC's 40 to 210 mV. Training stops at an end
-       code, and the worst residual is 67 to 87 mV against 12.
+       code, and the worst residual is 48.5 to 86.7 mV against 12.
      - critical
      - Not fixed. Five receiver changes (less first-stage degeneration, current sources as
        series pairs, both, resistor sinks, pairs on the sinks only) each missed a receiver row;
@@ -461,8 +461,9 @@ signoff/pending until then.
        utilisation in 37 to 47 minutes on eight cores: in the clean-clone CI run of commit
        460699a, 0 violations, 4.7 ps of setup slack at the slow corner and 4.4 ps of hold
        slack at the fast corner with a 5% derate, the slot's upper half included (bench flow),
-       and the routed-database fault caught (16 violations). Not met: the
-       12,000-cell aim; the flow's synthesis gives 29,742 cells.
+       and the routed-database fault caught (16 violations). The flow's synthesis gives
+       29,742 cells, under the plan's 30,000 but still about three times the tenth of 98,467
+       that the finding's "ten times what it needs" points to.
    * - RM8
      - Written reasons that no longer matched the circuit: the termination switch's drain was
        given as 16 fF, the strobe gate's pair drains as near 0.4 V and the bias core as in weak

@@ -30,7 +30,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-# global routing ends with no overflow on any layer, so placement spreads for wire length alone
+# global routing ends with no overflow on any layer, so placement spreads for wire length and timing
 export GPL_ROUTABILITY_DRIVEN = 0
 
 export SKIP_LAST_GASP = 1

@@ -38,7 +38,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
 | logic cases run / failed checks / unknown after reset | 17 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus |
-| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 4.7 / 4.4 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
+| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 4.7 / 4.4 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow`, CI run of commit 460699a |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |

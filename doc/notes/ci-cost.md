@@ -8,14 +8,14 @@ CI runs `make all` and then `make check`, which starts `python3 -m pytest -q tes
 
 | Part | Wall time |
 |---|---|
-| packages, venv, `make clean all` | about 2 minutes |
+| packages, venv, `make clean all` | about 1.6 minutes (the flow's first log closed 102 s after the start) |
 | `make flow` (build/flow/wall_time.txt) | 2,791 s: synthesis 105 s, floorplan 69, placement 427, clock tree 117, global routing 175, detailed routing 1,613, fill 20, final report and GDS 211 (the flow's own table) |
 | pytest, beside the flow | 357 s, 345 passed |
 | spec check | 2,916 s, 34 of 36 items passed, the two failures pending; the flow bench ran from about 33 to 46 minutes into it |
 | goals | 0 s |
 | faults check | 892 s, 4 of 4 caught; its copies ended after 3.5 (deskew_timeout), 7.7 (long_zero_control), 12.6 (routed_db) and 14.7 minutes (deskew_wrong_bit) |
 
-The flow took 24% longer than the same flow run outside CI (2,248 s), in every stage; the tests beside it explain part of that for its first minutes, and the rest was not traced. The spec check took 48.6 minutes; the five deskew runs, queued behind the lanes, started 27 to 35 minutes into it, and the last of them ended it. The margin to the 120-minute limit is 8.4 minutes. Clean-clone runs of one revision have taken 44 to 68 minutes here without the flow, so the next cuts are the flow's size (fewer cells in the bit slices) and the block runs that lane, lane_short and model repeat at each corner.
+The flow took 24% longer than the same flow run outside CI (2,248 s), in every stage; the tests ran beside it for its first six minutes, and how much of the difference they or anything else caused was not measured. The spec check took 48.6 minutes; the five deskew runs, queued behind the lanes, started 27 to 35 minutes into it, and the last of them ended it. The margin to the 120-minute limit is 8.4 minutes. Clean-clone runs of one revision have taken 44 to 68 minutes here without the flow, so the next cuts are the flow's size (fewer cells in the bit slices) and the block runs that lane, lane_short and model repeat at each corner.
 
 ## Scheduling
 

@@ -26,8 +26,8 @@ The read logic (galena_logic, rtl/*.sv) is placed and routed by the stock OpenRO
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in the post-CTS hook instead |
 | POST_CTS_TCL | flow/post_cts.tcl | sets `::clock_tree_built`, reads the SDC again, runs repair_timing_helper and detailed_placement |
 | GALENA_SDC | flow/galena_logic.sdc | SDC_FILE is unset when the post-CTS hook runs |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 45%, 1, 2 um | square die with room for the clock tree, the repair buffers and the padding below, and no larger, because the detailed router's time grows with the die (see Problems met) |
-| PLACE_DENSITY | 0.65 | above the 0.60 that the padded cells fill at 45% |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 45%, 1, 2 um | square die with room for the clock tree, the repair buffers and the padding below; detailed routing took 4 minutes longer at 30% and longer in its first iteration at 55% (see Problems met) |
+| PLACE_DENSITY | 0.65 | above the 59.8% that global placement reports for the padded cells at 45% (its utilisation line, GPL-0019) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site on each side of every cell, so that the router's pin access finds no neighbour (see Problems met) |
 | GPL_ROUTABILITY_DRIVEN | 0 | global routing ends with no overflow on any layer (14% of its resources used), so global placement spreads cells for wire length and timing alone |
 | SKIP_LAST_GASP | 1 | |
@@ -87,7 +87,7 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
-CI runs the flow: `make check` runs `make flow` before `signoff run`, beside the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with the flow bench of the earlier database running beside it for its first six minutes, and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. A clean-clone CI run of this revision (`bash .ci/run` with CI=true and an empty HOME, commit 460699a, on this machine with no other work) ran the same flow with the settings read from flow/config.mk and gave the same router counts after every iteration (6,951, 661, 423, ...) and the same bench figures to the printed digit: violations 0, 58 markers at one tiling only, setup 0.0047 ns, hold 0.0044 ns. The flow there took 2,791 s (build/flow/wall_time.txt), slower in every stage than the run below, with the tests running beside it for its first six minutes.
+CI runs the flow: `make check` runs `make flow` before `signoff run`, beside the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with no other heavy work (the bench of the earlier database had ended 15 minutes before it started), and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. A clean-clone CI run of this revision (`bash .ci/run` with CI=true and an empty HOME, commit 460699a, on this machine with no other work) ran the same flow with the settings read from flow/config.mk and gave the same router counts after every iteration (6,951, 661, 423, ...) and the same bench figures to the printed digit: violations 0, 58 markers at one tiling only, setup 0.0047 ns, hold 0.0044 ns. The flow there took 2,791 s (build/flow/wall_time.txt), slower in every stage than the run below, with the tests running beside it for its first six minutes.
 
 | Stage | Wall time |
 |---|---|
@@ -126,7 +126,7 @@ tests/faults/routed_db.patch was first applied by hand to a scratch copy of the 
 
 ### CI time
 
-With the flow in `make check`, a CI run is the flow (beside the tests on one core) followed by `signoff run`, whose spec check holds the flow bench (beside the block benches) and whose faults check runs the bench once more on the damaged copy. The clean-clone run of commit 460699a took 6,696 s (111.6 minutes) against CI's limit of 7,200 s and ended in SIGNOFF OPEN with exit 0: the build about 2 minutes, the flow 2,791 s, the spec check 2,916 s (the flow bench in it from about 33 to 46 minutes in), goals 0 s and the faults check 892 s, whose longest copy was deskew_wrong_bit's (14.7 minutes) and not routed_db's (12.6). The tests took 357 s beside the flow. The margin to the limit is 8.4 minutes, and clean-clone runs of one revision have differed by a third here (CI cost note), so the flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times.
+With the flow in `make check`, a CI run is the flow (beside the tests on one core) followed by `signoff run`, whose spec check holds the flow bench (beside the block benches) and whose faults check runs the bench once more on the damaged copy. The clean-clone run of commit 460699a took 6,696 s (111.6 minutes) against CI's limit of 7,200 s and ended in SIGNOFF OPEN with exit 0: the build about 1.6 minutes, the flow 2,791 s, the spec check 2,916 s (the flow bench in it from about 33 to 46 minutes in), goals 0 s and the faults check 892 s, whose longest copy was deskew_wrong_bit's (14.7 minutes) and not routed_db's (12.6). The tests took 357 s beside the flow. The margin to the limit is 8.4 minutes, and clean-clone runs of one revision have differed by a third here (CI cost note), so the flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times.
 
 ### Earlier runs
 
@@ -154,4 +154,6 @@ The two runs before that, on 4 cores of a machine shared with other work, at 40%
 
 After the CI run of this revision, the padded flow was started again from the same synthesis with the global router's resource cut raised to 0.55 on M2 and 0.45 on M3 (0.25 on M4 to M7, as the platform gives every layer), set at the floorplan through FASTROUTE_TCL, on eight cores of an otherwise idle machine. The global routes moved upwards: M2 demand fell from 124,135 to 91,452 and M4 demand rose from 17,018 to 48,156. The detailed router's first iteration left 5,184 violations (against 6,048) in 10 min 3 s, and the second left 290 (against 447) in 10 min 33 s (against 12 min 4 s). The run was stopped there, in its third iteration, for the end of the session. The two iterations together took 1.8 minutes less, 8% of them, which does not bring the flow into CI. The setting is not taken up, because the flow has not been run to the end with it and its bench has not judged it.
 
-**The die's size and the detailed router's time.** On the 30% die (123 um) the detailed router spent 76 CPU minutes in its first iteration and 89 in its second for 30,800 nets, with M2 and M3 at 31% and 23% of their global-routing resources, so the router was not short of tracks, and the cells and nets were spread over a die larger than they need. The padding needs only one free site a side in detailed placement, so the utilisation could rise again without bringing back abutted cells. At 45% (101 um, one site a side in both placements, routability-driven placement off) the first iteration took 51 CPU minutes and the second 63, and although the router needed seven iterations instead of five (6,951, 661, 423, 9, 5, 5, 0), detailed routing took 22 min 33 s against 26 min 42 s and the whole flow 2,207 s against 2,759 s. Pin access stayed at about a minute. The first iteration's CPU time fell by a third with a die a third smaller in area; that it follows the area is read from these two runs, not from the router's code. A third run at 55% (density 0.75, the same padding, from the same synthesis) spread the wires less (165,555 um of global routes against 171,524) and made the first iteration slower, 66 CPU minutes and 8 min 56 s, with 5,015 violations left; it was stopped there and not taken up. 45% is the setting that CI runs.
+**The die's size and the detailed router's time.** On the 30% die (123 um) the detailed router spent 76 CPU minutes in its first iteration and 89 in its second for 30,800 nets, with M2 and M3 at 31% and 23% of their global-routing resources, so the router was not short of tracks, and the cells and nets were spread over a die larger than they need. The padding needs only one free site a side in detailed placement, so the utilisation could rise again without bringing back abutted cells. At 45% (101 um, one site a side in both placements, routability-driven placement off) the first iteration took 51 CPU minutes and the second 63, and although the router needed seven iterations instead of five (6,951, 661, 423, 9, 5, 5, 0), detailed routing took 22 min 33 s against 26 min 42 s and the whole flow 2,207 s against 2,759 s. Pin access stayed at about a minute. Between these two runs the first iteration's CPU time fell by a third, as the core area did; the 55% run below shows that it does not simply follow the area, and why it moves was not traced in the router. A third run at 55% (density 0.75, the same padding, from the same synthesis) spread the wires less (165,555 um of global routes against 171,524) and made the first iteration slower, 66 CPU minutes and 8 min 56 s, with 5,015 violations left; it was stopped there and not taken up. 45% is the setting that CI runs.
+
+**`make -n check` runs the check.** The check's recipe is one shell line that holds `$(MAKE) flow`, and make runs a line that holds `$(MAKE)` even under -n, so a dry run of `make check` started the tests and `signoff run` for real (the inner make only printed the flow's commands). It was stopped after ten minutes and left build/flow as it was. Read the recipe in the Makefile instead of dry-running it.

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The offset bench (`offset`, bench/offset.py) gives every transistor of the DQ receiver, its bias block and both samplers a seeded threshold shift, finds the VREF level at which each sampler's decision flips with the pad at its mean level, trains the DQ's VREF code to the middle of the two flips and takes the residual referred to the pad. With the receiver as built the worst residual over 20 seeds is 67 to 87 mV at every corner and temperature end, against 12 mV (schematic, `signoff sim signoff/galena.toml offset --corner C` at tt, ss and ff, each at its own temperature and at -40 and 125 C).
+The offset bench (`offset`, bench/offset.py) gives every transistor of the DQ receiver, its bias block and both samplers a seeded threshold shift, finds the VREF level at which each sampler's decision flips with the pad at its mean level, trains the DQ's VREF code to the middle of the two flips and takes the residual referred to the pad. With the receiver as built the worst residual over 20 seeds is 48.5 to 86.7 mV over the corners and temperature ends (48.5 mV at ff, -40 C, 67 mV or more everywhere else), against 12 mV (schematic, `signoff sim signoff/galena.toml offset --corner C` at tt, ss and ff, each at its own temperature and at -40 and 125 C).
 
 The residual is small wherever training can reach the flip: at most 2.4 mV on every seed whose flips lie inside the DAC's span. It is large because the receiver's own offset, before training, has a sigma of 74 to 81 mV at the pad, so 4 to 7 of the 20 seeds put the flip beyond the DAC's 40 to 210 mV, and training stops at code 0 or 63. The samplers add little: half their difference has a sigma of 1.9 to 4.0 mV at the pad.
 
