@@ -27,15 +27,19 @@ channel: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The flow runs first, beside the tests, because the flow bench in sign-off reads
-# its routed database; its log goes to build/flow.log, whose end is printed if it fails. A failed
-# flow leaves no database, so the flow bench fails too and sign-off still judges the rest.
+# The flow starts in the background with sign-off, because it is the longest run and the rest of
+# sign-off does not need it. It holds build/flow.lock until it ends, and the flow bench waits on
+# that lock before it reads the routed database. Its log goes to build/flow.log, whose end is
+# printed if it fails; a failed flow leaves no wall time, so the flow bench fails too.
 check: all
 	@mkdir -p build
 	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	exec 9> build/flow.lock; flock 9; \
+	$(MAKE) --no-print-directory flow > build/flow.log 2>&1 & flow=$$!; \
+	exec 9>&-; \
 	status=0; \
-	$(MAKE) --no-print-directory flow > build/flow.log 2>&1 || { status=1; tail -n 40 build/flow.log; }; \
 	signoff run signoff/galena.toml || status=1; \
+	wait $$flow || { status=1; tail -n 40 build/flow.log; }; \
 	wait $$tests || status=1; \
 	echo "--- flow"; cat $(FLOW_DONE) 2>/dev/null || echo "the flow left no wall time"; \
 	echo "--- pytest"; cat build/pytest.log; \

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import fcntl
 import json
 import os
 import re
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 CONFIG = "flow/config.mk"
@@ -117,6 +119,16 @@ def newest_source(root):
     if name is None:
         raise FlowError(f"no file under {', '.join(SOURCES)}")
     return newest, name
+
+
+def wait_for_flow(work):
+    """Seconds spent waiting on the lock that make check holds while its flow runs beside sign-off."""
+    lock = work.parent / f"{work.name}.lock"
+    start = time.monotonic()
+    if lock.exists():
+        with open(lock) as handle:
+            fcntl.flock(handle, fcntl.LOCK_SH)
+    return time.monotonic() - start
 
 
 def check_fresh(root, odb):
@@ -419,6 +431,7 @@ def wall_time(path):
 
 def bench(root, work, folder):
     odb = work / RESULTS / "6_final.odb"
+    waited = wait_for_flow(work)
     check_fresh(root, odb)
     libraries = library_lists(root, work)
     rules = Path(os.environ["FLOW_HOME"]) / "platforms/asap7/rcx_patterns.rules"
@@ -476,6 +489,7 @@ def bench(root, work, folder):
         f"antenna_nets = {check['antenna_nets']}",
         f"flow_route_drc = {flow_drc}",
         f"flow_wall_s = {flow_seconds}",
+        f"flow_wait_s = {waited:.0f}",
     ]
     for corner in CORNERS:
         lines += [f"setup_slack_{corner}_ns = {timing[corner]['setup_slack'] * 1e9:.4f}",

@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -168,6 +169,23 @@ def test_a_database_older_than_its_sources_fails(tmp_path):
     os.utime(odb, (later + 10, later + 10))
     flow_bench.check_fresh(tmp_path, odb)
 
+
+
+def test_the_bench_waits_for_a_flow_that_holds_the_lock(tmp_path):
+    work = tmp_path / "flow"
+    assert flow_bench.wait_for_flow(work) < 1
+    lock = tmp_path / "flow.lock"
+    lock.touch()
+    holder = subprocess.Popen(["flock", str(lock), "sleep", "2"])
+    try:
+        deadline = time.monotonic() + 10
+        while subprocess.run(["flock", "-n", str(lock), "true"]).returncode == 0:
+            assert time.monotonic() < deadline, "the holder never took the lock"
+            time.sleep(0.05)
+        assert flow_bench.wait_for_flow(work) > 0.5
+    finally:
+        holder.wait()
+    assert flow_bench.wait_for_flow(work) < 1
 
 # wire shapes as (group, layer, box) and pins as [(layer, box)], in database units
 
