@@ -476,3 +476,64 @@ signoff/pending until then.
        The model's notes are brought to the code with the receiver's redesign.
      - Operating points of term, rx with rx_bias and strobe_gate, and rx_bias alone at tt, ss
        and ff at both temperature ends (schematic); term_rl and rx_ac at tt unchanged.
+
+Review of the landed logic and flow
+-----------------------------------
+
+The repaired logic, its SDC, the flow's configuration, the flow bench and the two new faults
+were read, and a clean-clone CI run of commit cfb03c8 was timed. The flow beside sign-off is
+the first part of RC1's fix. The other findings are not yet fixed, and none of them moves a row
+that CI judges today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - The next landing. CI took 7,145 s at the last landing against its limit of 7,200 s,
+       because `make check` ran the flow alone, on 1.8 cores outside detailed routing, before
+       `signoff run` started its benches.
+     - serious
+     - The flow starts in the background with `signoff run` and holds build/flow.lock until it
+       ends. The locked rows put the flow's rows first, so the flow bench is queued first and
+       waits on the lock before it reads the routed database. A `signoff run` on its own judges
+       the database that is there or fails on a missing or stale one, and no fault copy runs
+       the flow. Still to come: the leaner logic of RF3 and the cuts of the repeated block runs,
+       the flow bench and the deskew runs, to bring CI under an hour.
+     - Clean-clone CI run of commit 3401bc5: 4,121 s in all, the flow 3,115 s beside the other
+       benches (every one of which ended 2,507 s in), the flow bench's wait 2,999 s, every
+       figure as before to its printed digit (CI cost note). A pytest holds the bench's wait
+       on a lock held by another process.
+   * - RF1
+     - A slow FIFO hand-off: no clk_ctl/div4 crossing has a bound.
+     - serious
+     - Not yet made.
+     - None yet.
+   * - RF2
+     - A routing that does not converge: the router's own final count is printed but not
+       added to the violations.
+     - serious
+     - Not yet made.
+     - None yet.
+   * - RF3
+     - The flow's cost: 29,742 cells and 5,339 flops where the scope needs about half.
+     - serious
+     - Not yet made.
+     - None yet.
+   * - RF4
+     - The duty-trim case trusts the logic's residual, the repair loads both corners'
+       libraries with arcs missing, and the div4 clocks carry no uncertainty.
+     - minor
+     - Not yet made.
+     - None yet.
+   * - RD1
+     - Stale or unsourced statements around the documents' figures.
+     - minor
+     - The flow's and CI's times in the README, the flow note, the datasheet and the CI cost
+       note now name the run of commit 3401bc5. The rest is not yet made.
+     - None yet.

@@ -49,7 +49,7 @@ The lane figures come from bench lane at each corner. It runs the blocks that gi
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (29,742 cells in the flow's synthesis) goes through the stock OpenROAD flow in every CI run, in 37 to 47 minutes on eight cores, and routes clean at 625 MHz and 1.25 GHz (0 violations, 4.7 ps of setup and 4.4 ps of hold slack with a 5% derate in the clean-clone CI run of commit 460699a, whose flow took 2,791 s and which took 111.6 minutes in all against CI's limit of 120). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (29,742 cells in the flow's synthesis) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 4.7 ps of setup and 4.4 ps of hold slack with a 5% derate). In the clean-clone CI run of commit 3401bc5 the flow took 3,115 s on eight cores and the whole run 4,121 s (68.7 minutes) against CI's limit of 120. Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use
 
@@ -59,7 +59,7 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 | `make tables` | sweeps the device tables in tables/ |
 | `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement |
 | `make lane-wires` | runs the transistor lane at ss with every wire load doubled, block runs and training included (outside CI) |
-| `make check` | runs `make flow` beside the tests, then `signoff run signoff/galena.toml`, and prints signoff/pending |
+| `make check` | runs `make flow`, the tests and `signoff run signoff/galena.toml` side by side (the flow bench waits for the flow) and prints signoff/pending; 67 minutes on eight cores |
 | `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh) |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |

@@ -1,10 +1,44 @@
 # CI cost
 
-CI runs `make all` and then `make check`, which starts `python3 -m pytest -q tests` on one core and `signoff run signoff/galena.toml` beside it. Its last run took 34.5 minutes of wall time and 216 CPU minutes on 8 cores: 26 minutes in the spec check and 7.5 minutes in the faults check after it.
+CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
-## The flow in CI
+## The flow beside sign-off
 
-`make check` now runs `make flow` before `signoff run`, with the tests beside it. The clean-clone run of commit 460699a (`bash .ci/run`, CI=true, empty HOME, on this machine with no other work) took 6,696 s, 111.6 minutes, and passed with SIGNOFF OPEN:
+The clean-clone run of commit 3401bc5 (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 4,121 s, 68.7 minutes, and passed with SIGNOFF OPEN. `make check` took 4,045 s of wall time and 26,210 CPU seconds with its children (25,695 user, 515 system), 437 CPU minutes, which would fill eight cores for 54.6 minutes.
+
+| Part | Wall time |
+|---|---|
+| packages, venv, `make clean all` | 76 s |
+| `make flow`, beside the spec check | 3,115 s (build/flow/wall_time.txt): synthesis 343 s, floorplan 70, placement 360, clock tree 108, global routing 145, detailed routing 1,899 (8,517 CPU s), fill 22, final report and GDS 131 (the flow's own logs) |
+| pytest, beside both | 618 s, 346 passed |
+| spec check | 3,376 s, 34 of 36 items passed, the two failures pending |
+| goals | 0 s |
+| faults check | 552 s, 4 of 4 caught |
+
+Bench runs of the spec check and the faults check, in seconds from the start of `make check` (first and last file written in each run folder).
+
+| Run | Start | End | Length |
+|---|---|---|---|
+| flow (waits 2,999 s for the flow, then 377 s of bench) | 1 | 3,493 | 3,492 |
+| lane tt, ss, ff | 1 | 1,075, 1,062, 1,220 | 1,061 to 1,219 |
+| lane_short tt, ss, ff | 1 | 972, 963, 1,024 | 962 to 1,023 |
+| deskew ss -40 C, ss 125 C | 1, 698 | 698, 1,243 | 697, 545 |
+| deskew ff -40 C, ff 125 C | 964, 972 | 1,947, 1,871 | 983, 899 |
+| offset, six points | 1,024 to 1,370 | 1,370 to 1,951 | 345 to 584 |
+| model tt, ss, ff | 1,435 to 1,729 | 1,729 to 2,016 | 275 to 294 |
+| rx_wires ss | 1,769 | 2,207 | 438 |
+| logic | 1,804 | 2,172 | 369 |
+| term_rl, rx_ac, channel (13 runs) | 1,871 | 2,025 | under 80 each |
+| deskew ff -40 C, capacitors 15% high | 1,949 | 2,507 | 558 |
+| faults: long_zero_control, deskew_wrong_bit, routed_db, deskew_timeout | 3,501 to 3,553 | 3,667 to 4,044 | 114 to 544 |
+
+Every bench run but the flow's ended 2,507 s in. From there until the flow ended at 3,115 s only the detailed router ran, on about 4.5 cores, so the critical path is the flow (3,115 s), the flow bench after it (377 s) and the faults check (552 s, ended by deskew_wrong_bit). The flow took 12% longer than in the run below, where it ran alone, and its detailed router spent 8,517 CPU seconds against 6,619 in the design review's run, where the flow ran alone. Its router counts after every iteration were the same as before (6,951, 661, 423, 9, 5, 5, 0), and the flow bench gave the same figures to the printed digit: violations 0, 58 markers at one tiling only, setup slack 4.7 ps at the slow corner and hold slack 4.4 ps at the fast corner. routed_db gave flow_violations 16 as before.
+
+The run took 2,575 s less than the clean-clone run of commit 460699a below (6,696 s), which may have been on another machine. Further cuts must come from the flow's own length, which sets the critical path, and from the CPU total, which sets the floor of about 55 minutes on eight cores: the logic's size, the flow bench's three rule checks, the block runs that lane, lane_short and model repeat at every corner, and the single-process deskew runs.
+
+## The flow ahead of sign-off
+
+Before commit 3401bc5, `make check` ran `make flow` before `signoff run`, with the tests beside it. The clean-clone run of commit 460699a (`bash .ci/run`, CI=true, empty HOME, on this machine with no other work) took 6,696 s, 111.6 minutes, and passed with SIGNOFF OPEN:
 
 | Part | Wall time |
 |---|---|

@@ -87,7 +87,7 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
-CI runs the flow: `make check` runs `make flow` before `signoff run`, beside the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with no other heavy work (the bench of the earlier database had ended 15 minutes before it started), and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. A clean-clone CI run of this revision (`bash .ci/run` with CI=true and an empty HOME, commit 460699a, on this machine with no other work) ran the same flow with the settings read from flow/config.mk and gave the same router counts after every iteration (6,951, 661, 423, ...) and the same bench figures to the printed digit: violations 0, 58 markers at one tiling only, setup 0.0047 ns, hold 0.0044 ns. The flow there took 2,791 s (build/flow/wall_time.txt), slower in every stage than the run below, with the tests running beside it for its first six minutes.
+CI runs the flow: `make check` runs `make flow` beside `signoff run` and the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with no other heavy work (the bench of the earlier database had ended 15 minutes before it started), and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. A clean-clone CI run of this revision (`bash .ci/run` with CI=true and an empty HOME, commit 460699a, on this machine with no other work) ran the same flow with the settings read from flow/config.mk and gave the same router counts after every iteration (6,951, 661, 423, ...) and the same bench figures to the printed digit: violations 0, 58 markers at one tiling only, setup 0.0047 ns, hold 0.0044 ns. The flow there took 2,791 s (build/flow/wall_time.txt), slower in every stage than the run below, with the tests running beside it for its first six minutes.
 
 | Stage | Wall time |
 |---|---|
@@ -126,7 +126,7 @@ tests/faults/routed_db.patch was first applied by hand to a scratch copy of the 
 
 ### CI time
 
-With the flow in `make check`, a CI run is the flow (beside the tests on one core) followed by `signoff run`, whose spec check holds the flow bench (beside the block benches) and whose faults check runs the bench once more on the damaged copy. The clean-clone run of commit 460699a took 6,696 s (111.6 minutes) against CI's limit of 7,200 s and ended in SIGNOFF OPEN with exit 0: the build about 1.6 minutes, the flow 2,791 s, the spec check 2,916 s (the flow bench in it from about 33 to 46 minutes in), goals 0 s and the faults check 892 s, whose longest copy was deskew_wrong_bit's (14.7 minutes) and not routed_db's (12.6). The tests took 357 s beside the flow. The margin to the limit is 8.4 minutes, and clean-clone runs of one revision have differed by a third here (CI cost note), so the flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times.
+`make check` starts the flow in the background beside `signoff run` and the tests. The flow holds build/flow.lock while it runs, and the flow bench, which the spec check queues first, waits on that lock before it reads the routed database. A `signoff run` on its own finds the lock free and judges the database that is there, or fails because it is missing or older than its sources. The faults check copies the routed database and never runs the flow. In the clean-clone run of commit 3401bc5 (4,121 s in all, 68.7 minutes) the flow took 3,115 s beside the other benches, 1,899 s of it in detailed routing with the same router counts as before, and the flow bench waited 2,999 s and then took 377 s. Every other bench run had ended 2,507 s in, so the flow, its bench and the faults check after them (552 s) set the length of the run (CI cost note). The run before, commit 460699a, ran the flow ahead of `signoff run` and took 6,696 s (111.6 minutes): the flow 2,791 s, the spec check 2,916 s and the faults check 892 s. The flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times.
 
 ### Earlier runs
 
