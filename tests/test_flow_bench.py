@@ -170,7 +170,6 @@ def test_a_database_older_than_its_sources_fails(tmp_path):
     flow_bench.check_fresh(tmp_path, odb)
 
 
-
 def test_the_bench_waits_for_a_flow_that_holds_the_lock(tmp_path):
     work = tmp_path / "flow"
     assert flow_bench.wait_for_flow(work) < 1
