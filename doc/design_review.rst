@@ -506,8 +506,9 @@ that CI judges today.
        the flow. Still to come: the leaner logic of RF3 and the cuts of the repeated block runs,
        the flow bench and the deskew runs, to bring CI under an hour.
      - Clean-clone CI run of commit 3401bc5: 4,121 s in all, the flow 3,115 s beside the other
-       benches (every one of which ended 2,507 s in), the flow bench's wait 2,999 s, every
-       figure as before to its printed digit (CI cost note). A pytest holds the bench's wait
+       benches (every one of which ended 2,507 s in), the flow bench's wait 2,999 s. The 44
+       figures of its report equal those that the README's results table and the datasheet
+       print, to their printed digits (CI cost note). A pytest holds the bench's wait
        on a lock held by another process.
    * - RF1
      - A slow FIFO hand-off: no clk_ctl/div4 crossing has a bound.

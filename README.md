@@ -59,7 +59,7 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 | `make tables` | sweeps the device tables in tables/ |
 | `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement |
 | `make lane-wires` | runs the transistor lane at ss with every wire load doubled, block runs and training included (outside CI) |
-| `make check` | runs `make flow`, the tests and `signoff run signoff/galena.toml` side by side (the flow bench waits for the flow) and prints signoff/pending; 67 minutes on eight cores |
+| `make check` | runs `make flow`, the tests and `signoff run signoff/galena.toml` side by side (the flow bench waits for the flow) and prints signoff/pending; 67 minutes on eight cores in the clean-clone CI run of commit 3401bc5 |
 | `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh) |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |

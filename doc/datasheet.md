@@ -341,7 +341,7 @@ The logic bench (bench logic) runs seventeen cases on the model in Verilator: tr
 | flow run time | 2,207 s on eight cores, 61% of it in detailed routing | the flow's own table of stage times |
 | clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to clk_ctl | flow/galena_logic.sdc |
 
-CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 460699a (flow 2,791 s there), and the clean-clone run of commit 3401bc5 gave the same to the printed digit (flow 3,115 s beside the other benches). They are the same, to the printed digit, as those of a whole run of the flow outside CI with the same settings and the flow bench on its database (flow note, Results); the run time in the table is that outside run's (2,207 s on an otherwise idle machine).
+CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 460699a (flow 2,791 s there), and the clean-clone run of commit 3401bc5 (flow 3,115 s beside the other benches) gave the same bench flow figures, cell count and die to the printed digit; its worst paths' names were not read. They are the same, to the printed digit, as those of a whole run of the flow outside CI with the same settings and the flow bench on its database (flow note, Results); the run time in the table is that outside run's (2,207 s on an otherwise idle machine).
 
 ## Energy per bit by block
 
