@@ -60,7 +60,7 @@ module galena_logic (
     logic [7:0]   enough_words;
 
     logic [15:0] ready;
-    logic [19:0] fifo_data [0:15];
+    logic [15:0] fifo_data [0:15];
     logic        tag [0:15];
     logic [3:0]  tag_write;
     logic [3:0]  tag_read [0:15];
@@ -153,29 +153,19 @@ module galena_logic (
     genvar g;
     generate
         for (g = 0; g < 16; g++) begin : lane
-            logic [15:0] word, slipped;
-            logic [3:0]  upper;
+            logic [15:0] word;
             logic        put, take, wanted;
 
             rd_deser deserialiser (
                 .div4(div4[g]), .rst(reset), .rearm, .even(even[g * 4 +: 4]), .odd(odd[g * 4 +: 4]),
-                .slip(slip_code[g * 4 +: 4]), .word, .upper, .put);
+                .slip(slip_code[g * 4 +: 4]), .word, .put);
 
-            rd_fifo #(.WIDTH(20)) fifo (
-                .wclk(div4[g]), .wrst(reset), .put, .wdata({upper, word}), .clk(clk_ctl), .rst(reset),
+            rd_fifo #(.WIDTH(16)) fifo (
+                .wclk(div4[g]), .wrst(reset), .put, .wdata(word), .clk(clk_ctl), .rst(reset),
                 .take, .flush, .rdata(fifo_data[g]), .ready(ready[g]));
 
             assign take = ready[g] & ~flush;
             assign wanted = tag[tag_read[g]];
-
-            // slots 2 and 3 of the previous group into word bits 8 to 15 by the slip
-            always_comb
-                for (int k = 0; k < 16; k++) begin : place
-                    logic [4:0] position;
-                    position = 5'd15 + 5'(slip_code[g * 4 +: 3]) - 5'(k);
-                    slipped[k] = (position >= 5'd4 && position < 5'd8) ? fifo_data[g][16 + 32'(position[1:0])]
-                                                                      : fifo_data[g][k];
-                end
 
             always_ff @(posedge clk_ctl)
                 if (reset) begin
@@ -189,7 +179,7 @@ module galena_logic (
                     tag_read[g] <= tag_read[g] + 4'd1;
                     read_valid[g] <= wanted;
                     if (wanted)
-                        read_data[g * 16 +: 16] <= slipped;
+                        read_data[g * 16 +: 16] <= fifo_data[g];
                 end else
                     read_valid[g] <= 1'b0;
 
@@ -197,7 +187,7 @@ module galena_logic (
                 .clk(clk_ctl), .rst(reset), .clear(check_clear | host_clear),
                 .enable(check_enable | (check & ~busy)), .calibrate(calibrating),
                 .pattern(cal_pattern), .odd_first(slip_code[g * 4]), .enough_words,
-                .valid(take & wanted), .word(slipped), .last(read_data[g * 16 +: 16]),
+                .valid(take & wanted), .word(fifo_data[g]), .last(read_data[g * 16 +: 16]),
                 .errors_even(errors_even[g * 8 +: 8]), .errors_odd(errors_odd[g * 8 +: 8]),
                 .ones_even(ones_even[g]), .ones_odd(ones_odd[g]),
                 .received(received[g * 8 +: 8]), .pass_even(pass_even[g]), .pass_odd(pass_odd[g]));

@@ -6,13 +6,11 @@ module rd_deser (
     input  logic [3:0]  odd,
     input  logic [3:0]  slip,
     output logic [15:0] word,
-    output logic [3:0]  upper,
     output logic        put
 );
 
-    logic [3:0]  live;
-    logic [14:0] history;
-    logic [22:0] window;
+    logic [3:0]  live, upper, placed;
+    logic [15:0] history;
     logic [2:0]  shift;
     logic [1:0]  count;
     logic        early, clear;
@@ -22,31 +20,36 @@ module rd_deser (
     assign shift = slip[2:0];
     assign early = slip[3];
 
-    // Slots 2 and 3 of the previous group. They go to the FIFO unslipped beside the word, so
-    // that only the FIFO's write enable lies between these rising-edge flops and the falling
-    // edge; the controller side puts them in place.
+    // Slots 2 and 3 of the group are taken on the rising edge already in their word places:
+    // the one for word bit k sits in placed[k mod 4] at every slip, because the slip moves the
+    // four of them together. Between these flops and the falling edge there is then only the
+    // choice of source of each word bit, which is fixed by the slip.
+    assign upper = {even[2], odd[2], even[3], odd[3]};
+
     always_ff @(posedge div4)
-        upper <= {even[2], odd[2], even[3], odd[3]};
+        for (int j = 0; j < 4; j++)
+            placed[j] <= upper[2'd3 - 2'(2'(j) - shift[1:0])];
 
     // position 0 is the newest; slots 0 and 1 are read live on the falling edge
     assign live = {even[0], odd[0], even[1], odd[1]};
 
+    // every falling edge moves each position up by eight
     always_ff @(negedge div4)
-        history <= {history[6:0], upper, live};
+        history <= {history[7:0], placed, live};
 
-    // word bit k is position 15 + shift - k; positions 4 to 7 are left at zero
-    assign window = {history, 8'd0} >> shift;
-
+    // word bit k is position 15 + shift - k; positions 4 to 7 of each edge are slots 2 and 3
     always_comb
         for (int k = 0; k < 16; k++) begin : select
             logic [4:0] position;
             position = 5'd15 + 5'(shift) - 5'(k);
-            if (position < 5'd4)
-                word[k] = live[position[1:0]];
-            else if (position < 5'd8)
-                word[k] = 1'b0;
-            else
-                word[k] = window[15 - k];
+            case ({position[4:3], position[2]})
+                3'b000: word[k] = live[position[1:0]];
+                3'b001: word[k] = placed[k % 4];
+                3'b010: word[k] = history[position[1:0]];
+                3'b011: word[k] = history[4 + k % 4];
+                3'b100: word[k] = history[8 + 32'(position[1:0])];
+                default: word[k] = history[12 + k % 4];
+            endcase
         end
 
     // burst framing: a word on the third falling edge of div4 and every second one after it,

@@ -1,5 +1,5 @@
 module rd_fifo #(
-    parameter int WIDTH = 20
+    parameter int WIDTH = 16
 ) (
     input  logic             wclk,
     input  logic             wrst,
