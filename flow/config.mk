@@ -34,3 +34,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_ROUTABILITY_DRIVEN = 0
 
 export SKIP_LAST_GASP = 1
+
+# area mapping: the clk_ctl paths have slack to spare, and the cell count sets the router's time
+export ABC_AREA = 1

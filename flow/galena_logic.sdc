@@ -8,9 +8,9 @@ for {set bit 0} {$bit < 16} {incr bit} {
     create_clock -name div4_$bit -period 800 [get_ports "div4\[$bit\]"]
 }
 
-# every crossing goes through the read FIFOs' Gray pointers and two-flop synchronisers, and the
-# strobe domains of different bits never exchange data
-set_clock_groups -asynchronous -group clk_ctl \
+# the strobe domains of different bits never exchange data
+set strobe_clocks [get_clocks div4_*]
+set_clock_groups -asynchronous \
     -group div4_0 -group div4_1 -group div4_2 -group div4_3 \
     -group div4_4 -group div4_5 -group div4_6 -group div4_7 \
     -group div4_8 -group div4_9 -group div4_10 -group div4_11 \
@@ -18,6 +18,20 @@ set_clock_groups -asynchronous -group clk_ctl \
 
 set_clock_uncertainty -setup 20 [get_clocks clk_ctl]
 set_clock_uncertainty -hold 10 [get_clocks clk_ctl]
+set_clock_uncertainty -setup 20 $strobe_clocks
+set_clock_uncertainty -hold 10 $strobe_clocks
+
+# Every path from a strobe domain to clk_ctl is a read FIFO's Gray write pointer into its
+# synchroniser or a FIFO word into read_data and the PRBS checker. Both are held to one div4
+# period of wire and logic, so that the pointer's bits reach the synchroniser within one write
+# of each other and a word has settled well before the pointer that announces it is read.
+set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk_ctl]
+set_false_path -hold -from $strobe_clocks -to [get_clocks clk_ctl]
+
+# Every path from clk_ctl into a strobe domain is slip_code, rearm or the reset. They change only
+# while the gate is closed and div4 stands still (the logic bench checks this in every case), so
+# they are not timed.
+set_false_path -from [get_clocks clk_ctl] -to $strobe_clocks
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]

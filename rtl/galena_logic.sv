@@ -26,7 +26,8 @@ module galena_logic (
 );
 
     logic        reset_meta, reset;
-    logic        gate, rearm, quiet, slot, slot_data;
+    logic        gate, quiet, slot, slot_data;
+    logic        rearm /*verilator public_flat_rd*/;
 
     logic        start, override, check, host_flush, host_clear;
     logic [4:0]  read_latency, dwell_reads, min_words;
@@ -47,7 +48,8 @@ module galena_logic (
     logic [15:0]  flags;
     logic [7:0]   unresolved;
     logic [95:0]  vref_seq, deskew_seq, vref_kept, deskew_kept;
-    logic [63:0]  slip_seq, slip_kept, slip_code;
+    logic [63:0]  slip_seq, slip_kept;
+    logic [63:0]  slip_code /*verilator public_flat_rd*/;
     logic [11:0]  dqs_seq, dqs_kept;
     logic [5:0]   quarter_seq, quarter_kept;
     logic [19:0]  trim_residual;

@@ -61,6 +61,9 @@ Bench::Bench(const Scenario& scenario)
     top_->reg_write_data = 0;
     top_->reg_write = 0;
     top_->eval();
+    slip_code_ = top_->rootp->galena_logic__DOT__slip_code;
+    rearm_ = top_->rootp->galena_logic__DOT__rearm;
+    reset_ = top_->rootp->galena_logic__DOT__reset;
     cycle(4);
     top_->rst = 0;
     cycle(4);
@@ -134,6 +137,7 @@ void Bench::rising_edge()
 
     top_->clk_ctl = 1;
     top_->eval();
+    watch_controls();
 
     if (command_seen)
         command(calibrate_seen);
@@ -165,6 +169,33 @@ void Bench::falling_edge()
 {
     top_->clk_ctl = 0;
     top_->eval();
+    watch_controls();
+}
+
+// slip_code, rearm and the reset reach the strobe domains untimed, so they may move only while
+// every div4 stands still, with no edge of a burst still on its way, and the slip only with the
+// gate closed
+void Bench::watch_controls()
+{
+    auto* root = top_->rootp;
+    std::uint64_t slip_code = root->galena_logic__DOT__slip_code;
+    bool rearm = root->galena_logic__DOT__rearm;
+    bool reset = root->galena_logic__DOT__reset;
+    if (slip_code == slip_code_ && rearm == rearm_ && reset == reset_)
+        return;
+
+    bool still = divider_ == 0;
+    for (const auto& queue : events_)
+        for (const SlotEvent& event : queue)
+            if (event.kind == SlotEvent::Divider)
+                still = false;
+    bool gate_closed = !gate_ && !(top_->gate_en & 1u);
+    if (!still || (slip_code != slip_code_ && !gate_closed))
+        ++controls_moved_in_burst_;
+
+    slip_code_ = slip_code;
+    rearm_ = rearm;
+    reset_ = reset;
 }
 
 // apply the strobe-domain events up to and including end_ps, one evaluation per divider change

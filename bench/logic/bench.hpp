@@ -59,6 +59,7 @@ public:
     void flip_in_next_read(int bit, int position);
 
     long cycles() const { return cycle_count_; }
+    long controls_moved_in_burst() const { return controls_moved_in_burst_; }
     BitCodes codes(int bit);
     void trace_to(std::FILE* file) { trace_ = file; }
     double deskew_lsb_ps();
@@ -90,6 +91,7 @@ private:
     std::vector<const Read*> period_reads(double close_ps) const;
     double predicted_close(double open_ps) const;
     void trace_dwell();
+    void watch_controls();
 
     Scenario scenario_;
     std::unique_ptr<Vgalena_logic> top_;
@@ -111,6 +113,9 @@ private:
     std::uint16_t divider_ = 0;
     std::FILE* trace_ = nullptr;
     long dwell_count_ = 0;
+    std::uint64_t slip_code_ = 0;
+    bool rearm_ = false, reset_ = false;
+    long controls_moved_in_burst_ = 0;
 };
 
 }

@@ -20,7 +20,7 @@ constexpr long timeout_bound = 300;
 class Case {
 public:
     Case(std::string name, std::string corner, long bound, Bench& bench)
-        : bench_(bench), start_(bench.cycles())
+        : bench_(bench), start_(bench.cycles()), controls_moved_(bench.controls_moved_in_burst())
     {
         outcome_.name = std::move(name);
         outcome_.corner = std::move(corner);
@@ -40,6 +40,8 @@ public:
     Outcome finish()
     {
         outcome_.cycles = bench_.cycles() - start_;
+        long moved = bench_.controls_moved_in_burst() - controls_moved_;
+        check(moved == 0, std::to_string(moved) + " changes of slip_code, rearm or the reset while a div4 was moving");
         if (outcome_.cycles > outcome_.bound) {
             ++outcome_.checks;
             outcome_.failed.push_back("cycle bound " + std::to_string(outcome_.bound) + " exceeded");
@@ -50,6 +52,7 @@ public:
 private:
     Bench& bench_;
     long start_;
+    long controls_moved_;
     Outcome outcome_;
 };
 
