@@ -22,10 +22,12 @@ set_clock_uncertainty -setup 20 $strobe_clocks
 set_clock_uncertainty -hold 10 $strobe_clocks
 
 # Every path from a strobe domain to clk_ctl is a read FIFO's Gray write pointer into its
-# synchroniser or a FIFO word into read_data and the PRBS checker. Both are held to one div4
-# period of wire and logic, so that the pointer's bits reach the synchroniser within one write
-# of each other and a word has settled well before the pointer that announces it is read.
-set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk_ctl]
+# synchroniser or a FIFO word into read_data and the PRBS checker. The pointer is held to one
+# div4 period, so that its bits reach the synchroniser within one write of each other. A word is
+# first taken on the third clk_ctl edge after its pointer arrives, so one clk_ctl period for the
+# word keeps two periods in hand.
+set_max_delay 1600 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk_ctl]
+set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to [get_cells *wgray_r1*]
 set_false_path -hold -from $strobe_clocks -to [get_clocks clk_ctl]
 
 # Every path from clk_ctl into a strobe domain is slip_code, rearm or the reset. They change only
