@@ -100,6 +100,14 @@ puts "instances [llength [get_cells *]]"
 puts "setup_slack [format %.6e [sta::worst_slack_cmd max]]"
 puts "hold_slack [format %.6e [sta::worst_slack_cmd min]]"
 
+# the clk_ctl side of the read FIFOs: Gray pointers and words under their max_delay bounds
+set crossing [find_timing_paths -from [get_clocks div4_*] -to [get_clocks clk_ctl] -path_delay max]
+if {{[llength $crossing] == 1}} {{
+    puts "crossing_slack [format %.6e [get_property [lindex $crossing 0] slack]]"
+}}
+report_checks -from [get_clocks div4_*] -to [get_clocks clk_ctl] -path_delay max -group_path_count 4 \
+    -format full_clock_expanded > {folder}/crossing_{corner}.rpt
+
 report_checks -path_delay max -group_path_count 10 -format full_clock_expanded > {folder}/setup_{corner}.rpt
 report_checks -path_delay min -group_path_count 10 -format full_clock_expanded > {folder}/hold_{corner}.rpt
 check_setup -verbose -unconstrained_endpoints -no_clock > {folder}/check_setup_{corner}.rpt
@@ -264,12 +272,12 @@ def parse_corner(text):
     for name, period, sources in re.findall(r"(?m)^clock (\S+) (\S+) ?(.*)$", text):
         clocks[name] = (float(period), sources.split())
     found = {"clocks": clocks}
-    for key in ("setup_slack", "hold_slack", "registers", "instances"):
+    for key in ("setup_slack", "hold_slack", "crossing_slack", "registers", "instances"):
         match = re.search(rf"(?m)^{key} (\S+)$", text)
         if not match:
             raise FlowError(f"the timing session printed no {key}")
         found[key] = float(match[1])
-    for key in ("setup_slack", "hold_slack"):
+    for key in ("setup_slack", "hold_slack", "crossing_slack"):
         if abs(found[key]) > 1e-6:
             raise FlowError(f"{key} is {found[key]:g} s, so no path was timed")
     return found
@@ -429,6 +437,18 @@ def wall_time(path):
     return int(match[1])
 
 
+def synth_cells(path):
+    """Cells in the flow's synthesis report."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read the synthesis report {path}: {error}") from None
+    match = re.search(r"(?m)^\s*(\d+)\s+\S+\s+cells$", text)
+    if not match:
+        raise FlowError(f"{path} gives no cell count")
+    return int(match[1])
+
+
 def bench(root, work, folder):
     odb = work / RESULTS / "6_final.odb"
     waited = wait_for_flow(work)
@@ -436,6 +456,7 @@ def bench(root, work, folder):
     libraries = library_lists(root, work)
     rules = Path(os.environ["FLOW_HOME"]) / "platforms/asap7/rcx_patterns.rules"
     flow_drc = count_drc(work / REPORTS / "5_route_drc.rpt")
+    cells = synth_cells(work / REPORTS / "synth_stat.txt")
     flow_seconds = wall_time(work / "wall_time.txt")
     stale = ["placement.rpt", "antenna.rpt", "routed.spef", *(f"drc_{tile}.rpt" for tile in TILES_UM)]
     for name in stale:
@@ -473,11 +494,14 @@ def bench(root, work, folder):
         raise FlowError(f"the corners read different clock periods: {periods}")
     control, strobe = periods[0]
 
-    violations = drc + unrouted + opened + placement + check["antenna_nets"]
+    # the router's own final count stands beside the bench's re-check, whose markers must repeat
+    # at every tiling
+    violations = flow_drc + drc + unrouted + opened + placement + check["antenna_nets"]
     lines = [
         f"violations = {violations}",
         f"setup_slack_ns = {min(timing[corner]['setup_slack'] for corner in CORNERS) * 1e9:.4f}",
         f"hold_slack_ns = {min(timing[corner]['hold_slack'] for corner in CORNERS) * 1e9:.4f}",
+        f"crossing_slack_ns = {min(timing[corner]['crossing_slack'] for corner in CORNERS) * 1e9:.4f}",
         f"derate_pct = {DERATE * 100:g}",
         f"ctl_period_ns = {control * 1e9:.4f}",
         f"rd_period_ns = {strobe * 1e9:.4f}",
@@ -495,7 +519,8 @@ def bench(root, work, folder):
         lines += [f"setup_slack_{corner}_ns = {timing[corner]['setup_slack'] * 1e9:.4f}",
                   f"hold_slack_{corner}_ns = {timing[corner]['hold_slack'] * 1e9:.4f}",
                   f"unconstrained_{corner} = {count_unconstrained(folder / f'check_setup_{corner}.rpt')}"]
-    lines += [f"registers = {timing['slow']['registers']:.0f}", f"instances = {timing['slow']['instances']:.0f}"]
+    lines += [f"registers = {timing['slow']['registers']:.0f}", f"instances = {timing['slow']['instances']:.0f}",
+              f"synth_cells = {cells}"]
     return lines
 
 

@@ -97,6 +97,7 @@ clock clk_ctl 1.600000e-09 clk_ctl
 instances 21000
 setup_slack {setup}
 hold_slack {hold}
+crossing_slack 4.494709e-10
 corner_done
 """
 
@@ -110,6 +111,7 @@ def test_corner_figures_and_clock_periods():
     found = flow_bench.parse_corner(corner_log())
     assert found["setup_slack"] == pytest.approx(125e-12)
     assert found["hold_slack"] == pytest.approx(-2e-12)
+    assert found["crossing_slack"] == pytest.approx(449.4709e-12)
     assert flow_bench.clock_periods(found["clocks"]) == (pytest.approx(1.6e-9), pytest.approx(0.8e-9))
 
 
@@ -125,6 +127,8 @@ def test_missing_clocks_or_figures_fail():
         flow_bench.clock_periods(flow_bench.parse_corner(corner_log().replace(" clk_ctl\n", " other\n", 1))["clocks"])
     with pytest.raises(flow_bench.FlowError, match="no hold_slack"):
         flow_bench.parse_corner(corner_log().replace("hold_slack", "hold"))
+    with pytest.raises(flow_bench.FlowError, match="no crossing_slack"):
+        flow_bench.parse_corner(corner_log().replace("crossing_slack 4.494709e-10\n", ""))
     with pytest.raises(flow_bench.FlowError, match="did not finish"):
         flow_bench.parse_corner(corner_log().replace("corner_done", ""))
     with pytest.raises(flow_bench.FlowError, match="no path was timed"):
@@ -152,6 +156,17 @@ def test_wall_time(tmp_path):
         flow_bench.wall_time(record)
     with pytest.raises(flow_bench.FlowError, match="cannot read"):
         flow_bench.wall_time(tmp_path / "absent.txt")
+
+
+def test_synthesis_cells(tmp_path):
+    report = tmp_path / "synth_stat.txt"
+    report.write_text("   Chip area for top module: 3970.2\n\n    27280 3.97E+03 cells\n     4296  375.814   AO21x1_ASAP7_75t_R\n")
+    assert flow_bench.synth_cells(report) == 27280
+    report.write_text("no count here\n")
+    with pytest.raises(flow_bench.FlowError, match="no cell count"):
+        flow_bench.synth_cells(report)
+    with pytest.raises(flow_bench.FlowError, match="cannot read"):
+        flow_bench.synth_cells(tmp_path / "absent.txt")
 
 
 def test_a_database_older_than_its_sources_fails(tmp_path):
