@@ -349,6 +349,23 @@ module seq (
             dqs_now[byte_index] = better[byte_index] ? candidate_code[byte_index] : dqs_best[byte_index];
         end
 
+    // the trim residual of every candidate, kept for the registers; cleared when training starts
+    // and again for the fine pass
+    logic stepping, table_clear, table_write;
+    assign stepping = !(busy && state != S_FINISH && step_timer[19:4] >= step_limit);
+    assign table_write = stepping && state == S_NEXT && step == 3'd3;
+    assign table_clear = (stepping && state == S_IDLE && start)
+                         || (table_write && !(candidate < {trim_span, 1'b0}) && !fine);
+
+    always_ff @(posedge clk)
+        for (int byte_index = 0; byte_index < 2; byte_index++)
+            for (int k = 0; k < 7; k++)
+                if (rst || table_clear)
+                    residual_table[byte_index][k] <= RESIDUAL_NONE;
+                else if (table_write && candidate == 3'(k) && candidate_valid[byte_index]
+                         && residual_valid[byte_index])
+                    residual_table[byte_index][k] <= residual[byte_index];
+
     // outputs
     always_comb begin
         for (int b = 0; b < 16; b++) begin
@@ -439,8 +456,6 @@ module seq (
                 dqs[byte_index] <= DQS_DEFAULT;
                 quarter[byte_index] <= QUARTER_DEFAULT;
                 residual_best[byte_index] <= RESIDUAL_NONE;
-                for (int k = 0; k < 7; k++)
-                    residual_table[byte_index][k] <= RESIDUAL_NONE;
             end
         end else begin
             if (busy)
@@ -473,8 +488,6 @@ module seq (
                             quarter[byte_index] <= QUARTER_DEFAULT;
                             residual_best[byte_index] <= RESIDUAL_NONE;
                             trim_any[byte_index] <= 1'b0;
-                            for (int k = 0; k < 7; k++)
-                                residual_table[byte_index][k] <= RESIDUAL_NONE;
                         end
                         begin_sweep(FIELD_DQS, 3'd0);
                     end
@@ -751,8 +764,6 @@ module seq (
                             for (int byte_index = 0; byte_index < 2; byte_index++) begin
                                 residual_best[byte_index] <= residual_now[byte_index];
                                 dqs_best[byte_index] <= dqs_now[byte_index];
-                                if (candidate_valid[byte_index] && residual_valid[byte_index])
-                                    residual_table[byte_index][candidate] <= residual[byte_index];
                             end
                             if (candidate < {trim_span, 1'b0}) begin
                                 candidate <= candidate + 3'd1;
@@ -765,8 +776,6 @@ module seq (
                                     if (residual_now[byte_index] != RESIDUAL_NONE)
                                         dqs_start[byte_index] <= dqs_now[byte_index];
                                     residual_best[byte_index] <= RESIDUAL_NONE;
-                                    for (int k = 0; k < 7; k++)
-                                        residual_table[byte_index][k] <= RESIDUAL_NONE;
                                 end
                                 begin_timing(2'd0);
                             end else begin
