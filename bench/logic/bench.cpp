@@ -126,6 +126,35 @@ BitCodes Bench::codes(int bit)
     return result;
 }
 
+// High phase minus low phase, halved, of the sampler clock that a steady toggling strobe gives
+// at these codes, taken from the link with this bit's own impairments
+double Bench::sampler_duty_error_ps(int bit, const model::Codes& codes) const
+{
+    const int idle = 8, toggles = 48, skipped = 8;
+    model::Burst burst;
+    burst.dq.assign(idle + toggles + idle, 0);
+    burst.dqs.assign(idle + toggles + idle, 0);
+    for (int k = 0; k < toggles; ++k)
+        burst.dqs[idle + k] = (k % 2 == 0) ? 1 : 0;
+    burst.gate_open_s = 0.0;
+    burst.gate_close_s = (idle + toggles + idle) * link_->ui();
+
+    std::vector<model::Sample> edges = link_->read(burst, codes, impairments[bit]);
+    double sum = 0.0;
+    int pairs = 0;
+    for (std::size_t k = skipped; k + 2 < edges.size() - skipped; ++k) {
+        if (!edges[k].rising || edges[k + 1].rising || !edges[k + 2].rising)
+            continue;
+        double high = edges[k + 1].time_s - edges[k].time_s;
+        double low = edges[k + 2].time_s - edges[k + 1].time_s;
+        sum += (high - low) / 2;
+        ++pairs;
+    }
+    if (pairs < 8)
+        throw std::runtime_error("sampler_duty_error_ps: too few strobe periods passed the gate");
+    return sum / pairs * 1e12;
+}
+
 void Bench::rising_edge()
 {
     run_until(now_ps_);

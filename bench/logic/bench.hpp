@@ -63,6 +63,7 @@ public:
     BitCodes codes(int bit);
     void trace_to(std::FILE* file) { trace_ = file; }
     double deskew_lsb_ps();
+    double sampler_duty_error_ps(int bit, const model::Codes& codes) const;
 
     std::array<std::vector<std::uint16_t>, 16> received;
     std::array<std::vector<std::uint16_t>, 16> sent;

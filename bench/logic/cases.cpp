@@ -405,15 +405,30 @@ std::vector<Outcome> run_cases(const std::string& snapshots, const std::vector<s
         int value = flags(bench);
         test.check(value == 0, "flags: " + flag_list(value) + ", none expected (trim_residual limit "
                                    + std::to_string(limit) + ")");
+        // the duty error left at the samplers, from the bench's own link with the injected error,
+        // against the trim limit in picoseconds
+        const double limit_ps = 4.0;
         for (int byte = 0; byte < 2; ++byte) {
             int kept = bench.read(reg::byte_code + byte) & 63;
-            int residual = bench.read(reg::trim_residual + byte);
             std::string where = "byte " + std::to_string(byte);
             test.check(kept != centred[byte], where + ": kept DQS VREF " + std::to_string(kept)
                                                   + ", step 0's " + std::to_string(centred[byte])
                                                   + ", a trimmed code expected");
-            test.check(residual <= limit, where + ": kept residual " + std::to_string(residual) + " against limit "
-                                              + std::to_string(limit));
+            int bit = 8 * byte;
+            BitCodes codes = bench.codes(bit);
+            model::Codes at{codes.vref, codes.dqs_vref, codes.quarter, codes.deskew};
+            double trimmed = bench.sampler_duty_error_ps(bit, at);
+            char text[160];
+            std::snprintf(text, sizeof text, "%s: duty error at the samplers %.2f ps at the kept codes, limit %.1f ps",
+                          where.c_str(), trimmed, limit_ps);
+            test.check(std::fabs(trimmed) <= limit_ps, text);
+            if (centred[byte] >= 0) {
+                at.dqs_vref = centred[byte];
+                double untrimmed = bench.sampler_duty_error_ps(bit, at);
+                std::snprintf(text, sizeof text, "%s: duty error %.2f ps at step 0's DQS VREF, over %.1f ps expected",
+                              where.c_str(), untrimmed, limit_ps);
+                test.check(std::fabs(untrimmed) > limit_ps, text);
+            }
         }
         if (done)
             check_reads(test, bench, 0, "after training");
