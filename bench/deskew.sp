@@ -79,8 +79,13 @@ let rise = vector(64)
 let fall = vector(64)
 let skew = vector(64)
 let missing = 0
-let code = 0
-while code < 64
+
+* bench/deskew.py runs the codes in parts by changing the two bounds, and takes the
+* figures from the measures and code lines, not from the summary below
+let first_code = 0
+let end_code = 64
+let code = first_code
+while code < end_code
   let b5 = floor(code/32)
   let b4 = floor(code/16) - 2*floor(code/32)
   let b3 = floor(code/8) - 2*floor(code/16)
