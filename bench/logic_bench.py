@@ -13,16 +13,22 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "bin" / "galena-logic"
 RESET_TB = ROOT / "build" / "logic" / "reset_tb.vvp"
 SNAPSHOTS = ROOT / "bench" / "logic" / "snapshot"
-CORNERS = ("tt", "ss")
+CORNERS = ("tt", "ss", "ff")
 
 # cases run in these groups side by side; the read cases carry on from the first training's bench
 CASE_GROUPS = (
     ("train_long_long", "single_read", "close_reads", "prbs_checker"),
     ("train_short_short",), ("train_long_short",), ("train_short_long",),
     ("vref_out_of_range",), ("dq_absent",), ("strobe_offset",), ("duty_trim",), ("duty_trim_large",),
-    ("data_late",), ("ss_isolated_late",),
+    ("data_late",), ("ss_isolated_late",), ("ff_train_long_long",), ("ff_duty_trim_large",),
     ("strobe_absent", "step_timeout", "registers"),
 )
+
+# cases that fail today, each with its pending row; their failed checks are printed and counted
+# apart from the failures
+LISTED_MISSES = {
+    "ff_duty_trim_large": "pending row ff_duty_trim",
+}
 WORKERS = 4
 
 CASE_LINE = re.compile(r"case (\w+) corner=(\w+) cycles=(\d+) bound=(\d+) checks=(\d+) failed=(\d+)$")
@@ -93,7 +99,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     # GALENA_LOGIC_SNAPSHOTS points the bench at parameter files made outside the repository
     parser.add_argument("--snapshots", default=os.environ.get("GALENA_LOGIC_SNAPSHOTS", str(SNAPSHOTS)),
-                        help="folder of tt.params and ss.params")
+                        help="folder of tt.params, ss.params and ff.params")
     parser.add_argument("--binary", default=str(BINARY))
     parser.add_argument("--reset-tb", default=str(RESET_TB))
     args = parser.parse_args(argv)
@@ -130,15 +136,22 @@ def main(argv=None):
         print(f"case {case['name']} at {case['corner']}: {case['checks']} checks, {case['failed']} failed, "
               f"{case['cycles']} of {case['bound']} cycles")
     for case in cases:
-        if case["failed"]:
+        if case["failed"] and case["name"] in LISTED_MISSES:
+            print(f"listed miss: {case['name']} ({LISTED_MISSES[case['name']]})")
+        elif case["failed"]:
             print(f"failed case: {case['name']}")
+        elif case["name"] in LISTED_MISSES:
+            print(f"listed miss passed: {case['name']}")
     for name, what in failed_checks:
-        print(f"failed check in {name}: {what}")
+        kind = "listed miss" if name in LISTED_MISSES else "failed check"
+        print(f"{kind} in {name}: {what}")
     if reset["unknown_after_reset"]:
         print("failed case: reset")
 
-    failures = sum(case["failed"] for case in cases) + (1 if reset["unknown_after_reset"] else 0)
+    failures = (sum(case["failed"] for case in cases if case["name"] not in LISTED_MISSES)
+                + (1 if reset["unknown_after_reset"] else 0))
     print(f"failures = {failures}")
+    print(f"listed_misses = {sum(case['failed'] for case in cases if case['name'] in LISTED_MISSES)}")
     print(f"cases = {len(cases)}")
     print(f"unknown_after_reset = {reset['unknown_after_reset']}")
     return 0

@@ -165,7 +165,7 @@ def fake_binary(tmp_path, body):
     script = tmp_path / "fake-logic"
     script.write_text("#!/bin/sh\n" + body)
     script.chmod(0o755)
-    for corner in ("tt", "ss"):
+    for corner in ("tt", "ss", "ff"):
         (tmp_path / f"{corner}.params").write_text("corner tt\n")
     return script
 
@@ -195,6 +195,9 @@ CASE_ECHO = """while [ $# -gt 0 ]; do
       echo "case $2 corner=tt cycles=1 bound=2 checks=3 failed=2"
       echo "failed check: $2: one"
       echo "failed check: $2: two"
+    elif [ "$2" = "ff_duty_trim_large" ]; then
+      echo "case $2 corner=ff cycles=1 bound=2 checks=3 failed=1"
+      echo "failed check: $2: three"
     elif [ "$2" != "SKIPPED" ]; then
       echo "case $2 corner=ss cycles=1 bound=2 checks=1 failed=0"
     fi
@@ -211,8 +214,10 @@ def test_bench_counts_failed_checks(logic_binary, tmp_path):
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     count = sum(len(group) for group in logic_bench.CASE_GROUPS)
-    assert figures == {"failures": "2", "cases": str(count), "unknown_after_reset": "0"}
+    assert figures == {"failures": "2", "listed_misses": "1", "cases": str(count), "unknown_after_reset": "0"}
     assert "failed case: duty_trim\n" in done.stdout and "failed case: registers" not in done.stdout
+    assert "listed miss: ff_duty_trim_large" in done.stdout
+    assert "listed miss in ff_duty_trim_large: three" in done.stdout
 
 
 def test_bench_fails_on_a_case_that_did_not_run(logic_binary, tmp_path):
@@ -224,7 +229,8 @@ def test_bench_fails_on_a_case_that_did_not_run(logic_binary, tmp_path):
 
 def test_case_groups_hold_every_case_once():
     source = (ROOT / "bench" / "logic" / "cases.cpp").read_text()
-    names = set(re.findall(r'wanted\("(\w+)"\)', source)) | set(re.findall(r'\{"(train_\w+)"', source))
+    names = (set(re.findall(r'wanted\("(\w+)"\)', source)) | set(re.findall(r'\{"(train_\w+)"', source))
+             | set(re.findall(r'duty_trim_large\("(\w+)"', source)))
     listed = [name for group in logic_bench.CASE_GROUPS for name in group]
     assert len(listed) == len(set(listed))
     assert set(listed) == names

@@ -374,11 +374,13 @@ std::vector<Outcome> run_cases(const std::string& snapshots, const std::vector<s
         outcomes.push_back(test.finish());
     }
 
-    if (wanted("duty_trim_large")) {
-        auto setting = scenario(snapshots, "tt", Channel::Long, Mode::Long);
+    // an 8 ps duty error, against the trim limit; at ff a centred bit passes at nearly every
+    // deskew code, so the step 3 sweep must still find the edges
+    auto duty_trim_large = [&](const std::string& name, const std::string& corner) {
+        auto setting = scenario(snapshots, corner, Channel::Long, Mode::Long);
         setting.duty_error_s = 8e-12;
         Bench bench(setting);
-        Case test("duty_trim_large", "tt", training_bound, bench);
+        Case test(name, corner, training_bound, bench);
         program_trim_limit(bench);
         int limit = bench.read(reg::trim_limit);
 
@@ -432,7 +434,17 @@ std::vector<Outcome> run_cases(const std::string& snapshots, const std::vector<s
         }
         if (done)
             check_reads(test, bench, 0, "after training");
-        outcomes.push_back(test.finish());
+        return test.finish();
+    };
+    if (wanted("duty_trim_large"))
+        outcomes.push_back(duty_trim_large("duty_trim_large", "tt"));
+    if (wanted("ff_duty_trim_large"))
+        outcomes.push_back(duty_trim_large("ff_duty_trim_large", "ff"));
+
+    // steps 2 and 3 where the deskew range is narrower than the eye
+    if (wanted("ff_train_long_long")) {
+        Bench bench(scenario(snapshots, "ff", Channel::Long, Mode::Long));
+        outcomes.push_back(training_case("ff_train_long_long", "ff", bench, true));
     }
 
     if (wanted("step_timeout")) {
