@@ -167,6 +167,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report_at_exit()
     try:
         main()
     except (BenchError, subprocess.SubprocessError, OSError, ValueError) as error:

@@ -552,4 +552,6 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report_at_exit()
     sys.exit(main(sys.argv[1:]))

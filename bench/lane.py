@@ -386,6 +386,8 @@ SLOT_MAP = "even:00=0,01=1,10=2,11=3;odd:00=0,01=1,10=2,11=3"
 STATE_DELAY = -5e-12
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report_at_exit()
     try:
         main()
     except (BenchError, subprocess.CalledProcessError, OSError, KeyError, ValueError) as error:

@@ -158,4 +158,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report_at_exit()
     sys.exit(main())

@@ -298,6 +298,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report_at_exit()
     try:
         main()
     except (BenchError, subprocess.CalledProcessError, OSError, KeyError, ValueError) as error:
