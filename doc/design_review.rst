@@ -27,15 +27,21 @@ First review
      - serious
      - Training starts with strobe centring: the DQS VREF code is swept both ways to where words
        stop arriving and the midpoint is kept.
-     - Logic case with a 40 mV strobe offset and the lane at the fast corner. The logic is not
-       built yet. The lane runs at ff in CI with codes from its own block runs.
+     - Logic case strobe_offset (model, tt, 40 mV on the strobe): training ends with no flag
+       and the reads after it give every word without error. ff_train_long_long trains the long
+       channel at ff (model, ff snapshot) without the added offset, and the lane runs at ff in CI
+       with codes trained on the model. No case puts the 40 mV offset at the fast corner.
    * - DR2
      - One DQS VREF code moves the even-odd difference by 3.4 to 3.8 ps, wider than the old
        stop band of one deskew step, and the trim had no bound, so it could oscillate.
      - serious
      - A bounded sweep of a few codes keeps the code with the smallest difference and raises a
        flag above 4 ps.
-     - Logic case whose offset falls between codes. Not built yet.
+     - Logic case duty_trim (model, tt, 3.5 ps of duty error, between codes): the kept residual
+       is the smallest of the fine table, at least three codes resolve, and trim_residual is
+       set exactly when the residual exceeds TRIM_LIMIT. duty_trim_large (8 ps) requires a
+       trimmed DQS VREF, no flag and at most 4 ps left at the samplers. At ff the same case
+       fails with no flag raised (ff_duty_trim_large, a listed miss, pending row ff_duty_trim).
    * - DR3
      - At the fast corner a quarter-UI step is about 17 ps, so four settings leave a 50 ps gap,
        and the fixed strobe delay spreads by about 54 ps over corners.
@@ -50,8 +56,9 @@ First review
      - serious
      - A word-alignment step with the DRAM's read-calibration burst sets a bit slip of 0 to 15
        in rd_deser.
-     - Logic case with data one UI late (not built yet). The lane's bit recovery already finds
-       and prints the offset of the received run (first_bit).
+     - Logic case data_late (model, tt, DQ 100 ps late): training ends with no flag, and the
+       reads after it give every word in order and equal to those sent. The lane's bit recovery
+       finds and prints the offset of the received run (first_bit).
    * - DR5
      - A BL16 burst is two periods of the word clock, so the last group of four bits is never
        retimed once the gate closes.
@@ -67,20 +74,26 @@ First review
      - serious
      - Separate checkers on the even and odd streams of each bit, which works because every
        second bit of PRBS7 is PRBS7 again.
-     - Logic case with a known duty error. Not built yet.
+     - Logic case prbs_checker (model, tt): a bit flipped in the even stream counts three even
+       errors and no odd one, and likewise for the odd stream. duty_trim and duty_trim_large
+       (3.5 and 8 ps of duty error) trim on the two phases' windows.
    * - DR7
      - The all-zero sequence satisfies the PRBS7 recurrence, so DAC codes above the pad's high
        level and an undriven DQ pass.
      - serious
      - A dwell also fails when its words hold too small a share of ones.
-     - Logic cases with DQ absent and on the long channel at the fast corner. Not built yet.
+     - Logic case dq_absent (model, tt, DQ held low): training ends with vref_no_window, and
+       the reads after it give no error and no ones, so only the ones count fails them.
+       vref_out_of_range (DQ 300 mV off) ends with the no-window flags of steps 1, 2 and 4, and
+       ff_train_long_long trains the long channel at ff with no flag (model, ff snapshot).
    * - DR8
      - Codes trained on sixteen seeded model bits carry skews and offsets that the one-bit
        transistor lane does not have.
      - serious
      - The model bit whose codes go to the lane carries exactly the lane's own impairments.
-     - The lane prints how far its codes sit from its own eye centre once the model exists.
-       Until then the lane takes codes from its own block runs.
+     - The lane takes every code from training on the model, where its own bit carries no
+       seeded impairment, and prints them beside the block-run codes. It does not print how far
+       its codes sit from its own eye centre.
    * - DR9
      - A pad-to-sampler gain of 4 carried by the Cherry-Hooper stages clips them at about 37 mV
        at the pad, so the long-mode zero acts on a clipped signal and the model credits an eye
@@ -88,8 +101,10 @@ First review
      - serious
      - The Cherry-Hooper stages stay linear with a gain near 1.5, and the output buffer carries
        a gain near 3 with the zero and the limiting.
-     - bench/rx_ac.sp (peaking in both modes and DC gain). The offset bench and the agreement
-       rows are not built yet.
+     - bench/rx_ac.sp (peaking in both modes and DC gain). The agreement rows agree_height and
+       agree_width hold the model to the transistor lane within 20% at every corner (the
+       largest error is 19.2%, on height at ss, TL1). Bench offset (schematic) misses its row
+       on the receiver's own offset (OF1) and stands in signoff/pending as offset.
    * - DR10
      - ``open`` reaches the divider 70 to 290 ps ahead of its delayed clock, so for some codes
        the reset is released inside the flops' recovery window.
@@ -101,14 +116,22 @@ First review
        out.
      - minor
      - A budget line for the residual threshold and the bounded trim. The margin left is 27 ps.
-     - The model's margin row. Not built yet.
+     - The model's margin row (margin, a stretch row, model estimate) takes the sampler
+       aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training
+       error off the bathtub width, with the sampler offset as the decision threshold. It gives
+       -0.179, -0.245 and -0.070 UI at tt, ss and ff against 0.2 (bench model) and stands in
+       signoff/pending as rx_noise.
    * - DR12
      - A time-out counter that never expires would hang the strobe-absent case until the
        bench's own limit, and a fault in the routed block would rerun the flow.
      - minor
      - Each logic case has its own cycle bound, and the layout fault damages the routed
        database that make builds.
-     - The faults check. Not built yet.
+     - The faults check of sign-off, with every [[fault]] entry caught in the clean-clone CI
+       run of commit 3401bc5. deskew_timeout, a dwell time-out that never expires, fails
+       logic_failures through the cases' own cycle bounds. routed_db moves a register onto
+       another in the routed database that the flow left and fails flow_violations without a
+       second flow run.
 
 Second review
 -------------
@@ -133,10 +156,14 @@ Second review
        and a FIFO write by the postamble edge. Training is restricted to delays that the
        preamble covers.
      - Seen at typical in the first lane run, whose codes put the strobe 350 ps behind the data:
-       bit 0 had no strobe edge and only 127 bits were compared. The lane's code choice now keeps
-       the lag within two and a half UIs, and a goal in signoff/galena.toml holds all 128 bits.
-       Single-read logic cases are not built yet, and the framing rule stands in the pending
-       rows of the logic.
+       bit 0 had no strobe edge and only 127 bits were compared. The read preamble now toggles
+       for four cycles and the lag is bounded at 4.5 UI (RL4), so the last two toggling cycles
+       give bit 0 its edge. Training put the lag at 444.6 ps in the lane at ss, 5.4 ps inside
+       (transistors, codes trained on the model), and a goal in signoff/galena.toml holds all
+       128 bits. Logic cases single_read (tt) and ss_isolated_late (ss, DQ 15 ps late) each
+       require one isolated read to give all sixteen bits on every bit (model). The last word
+       of a burst is written on the divider reset's div4 edge after the postamble rather than
+       by the postamble edge (pending row demux_postamble_q0).
    * - RV2
      - Fast corner. A 50 ps deskew range inside a 70 ps usable eye finds only one eye edge, so
        step 2 keeps a point 14 ps off centre, and a centred bit whose even and odd edges are
@@ -145,8 +172,12 @@ Second review
      - The sweep must find both eye edges, by sweeping quarter-UI and deskew codes together or
        by a deskew range wider than the eye. A window that touches the end of a sweep is
        unresolved and never taken as centred.
-     - Logic cases for steps 2 and 3 at the fast corner's delays. Not built yet. The rule
-       stands in the sequencer's pending row.
+     - Logic case ff_train_long_long (x16 training on the model with the ff block-run
+       snapshot) passes: training ends with no flag, and every bit reads without error with its
+       codes moved by 3 deskew or 2 VREF codes either way. ff_duty_trim_large (8 ps of duty
+       error injected at ff) fails: the kept DQS VREF codes leave -4.41 and -4.66 ps of duty
+       error at the samplers against the 4 ps trim limit, and the logic raises no flag. It is a
+       listed miss of the logic bench and stands in signoff/pending as ff_duty_trim.
    * - RV3
      - Each demux output changes in the strobe cycle that sampled its bit, so the eight outputs
        belong to one group for only about 100 ps of each 800 ps word period. A capture on one
@@ -156,8 +187,12 @@ Second review
        must capture slots 0-1 and 2-3 on opposite div4 edges, and the flow must constrain its
        inputs with each demux output's earliest and latest change against div4, measured at
        every corner.
-     - The lane bench's bit recovery, with the slot rule of demux4. rd_deser and the flow are
-       not built yet, and the rule stands in their pending rows.
+     - The lane bench's bit recovery, with the slot rule of demux4. rd_deser takes slots 2 and
+       3 on the rising edge of div4 and reads slots 0 and 1 on the falling edge.
+       flow/demux_io.sdc gives each demux output's earliest and latest change after its div4
+       edge, from bench demux_timing at every corner and temperature end (schematic), and the
+       flow bench's rows flow_setup and flow_hold time those inputs at the flow's slow and fast
+       corners.
    * - RV4
      - Two reads issued two controller clocks apart leave DQS quiet for 1.2 ns, but gate_en
        cannot be low for less than 1.6 ns. Dropping it cuts off a postamble or preamble, and
@@ -166,8 +201,11 @@ Second review
      - serious
      - Each burst's framing ends from a count of strobe cycles and is re-armed while DQS is low,
        independently of gate_en's clock grid.
-     - Logic cases with gaps of one and two clocks. Not built yet. The rule stands in the
-       pending rows of rl_gate and strobe_div framing.
+     - Logic case close_reads (model, tt, after train_long_long): reads one clock apart and
+       then two clocks apart give four words on every bit, equal to those sent. rl_gate merges
+       the gate windows of reads two clocks apart or closer and re-arms the framing half a
+       cycle after the gate closes, and every logic case checks that slip_code, rearm and the
+       reset move only while div4 stands still.
 
 Review of the first landed lane
 -------------------------------
@@ -212,8 +250,8 @@ column shows the fix.
        (ff, 125 C), peaking_short 0.86 dB worst (ss, -40 C), and rx_peak_frequency from 3.99
        GHz (ss, 125 C) to 6.47 GHz (ff, -40 C). The row misses its 4 GHz floor by 0.01 GHz at
        ss, 125 C and stands in signoff/pending. The T network's R and C both follow the 15%
-       passive spread, so the peak moves by a ratio of 1.62 to 1.66 between ss, 125 C and ff,
-       -40 C against the window's 1.625.
+       passive spread, so the peak moves by a ratio of 1.622 (6.47 GHz at ff, -40 C over 3.99
+       GHz at ss, 125 C) against the window's 1.625 (6.5 over 4 GHz).
    * - RL3
      - 16-fin sampler input pairs gave about 14 mV sigma at the sampler input, so with a
        receiver gain of 2 at ss, 125 C the worst of 20 seeds after VREF training came near
@@ -223,8 +261,10 @@ column shows the fix.
        is now at least 12 dB at every corner and temperature end.
      - bench/sampler_offset.sp over 20 fixed seeds (schematic): 5.70 mV sigma at tt, 5.99 mV
        at ss, 125 C, 5.63 mV at ss, -40 C and 5.56 mV at ff, -40 C at the sampler input, about
-       2.3 mV at the pad by the plan's budget. The project's offset bench (receiver and both
-       samplers, VREF trained per seed) is not built yet and stands in signoff/pending.
+       2.3 mV at the pad by the plan's budget. Bench offset (receiver and both samplers, VREF
+       trained per seed, 20 seeds at every corner and both temperature ends, schematic) gives
+       48.5 to 86.7 mV against 12 in the CI run of commit 460699a, set by the receiver's own
+       offset (OF1), and stands in signoff/pending as offset.
    * - RL4
      - ss, an isolated BL16 read with DQ 15 ps late. The fixed strobe delay left only the
        250 ps centre reachable with one toggling preamble cycle, with 10 ps to spare.
@@ -318,8 +358,10 @@ plan, so each is kept here with its failing case like a review finding.
      - serious
      - The DQS receiver's mode pin is tied to long in lane_top, so the strobe always peaks; the
        DQ receiver keeps the byte's mode. The model's strobe runs in long mode likewise.
-     - Logic cases train_long_short and train_short_short (model). The short channel with
-       the strobe in long mode is not yet run on transistors (the short lane is not built).
+     - Logic cases train_long_short and train_short_short (model). Bench lane_short runs the
+       short channel on transistors with the DQ receiver in short mode and the strobe in long
+       mode, and reads all 128 bits without error at every corner (row short_errors, a stretch
+       row).
    * - TL3
      - Logic bench. The bench DRAM sent bit 0 400 ps after the gate opened on the DRAM's own
        time axis, so at the strobe gate, with about 4 UI of flight, the gate opened on the edge
@@ -405,9 +447,9 @@ Changes with the offset bench, the short lane and the doubled wires
 Review of the landed training, offset and wire-load work
 --------------------------------------------------------
 
-The landed netlists, benches, model, logic and notes were read, the logic was synthesised and
-timed on a wire-free mapping at SS, and two logic cases were rerun with deliberate mutations in
-scratch copies. The receiver's findings (RM1, RM2, RM6, RM7 and the model's part of RM8) are
+The landed netlists, benches, model, logic and notes were read, the model was rebuilt and run
+at tt, the logic was synthesised and timed on a wire-free mapping at SS, and two logic cases were
+rerun with deliberate mutations in scratch copies. The receiver's findings (RM1, RM2, RM6, RM7 and the model's part of RM8) are
 taken up with the receiver's redesign, and the rows that they touch (offset, rx_noise) stand in
 signoff/pending until then.
 
@@ -420,6 +462,25 @@ signoff/pending until then.
      - Severity
      - Fix
      - Covered by
+   * - RM1
+     - Every corner. The receiver's own offset has a sigma of 74 to 81 mV at the pad (bench
+       offset, schematic), so 4 to 7 seeds of 20 put the samplers' flips beyond the VREF DAC's
+       reach, and its noise referred to the pad (about 8 mV rms at tt, bench model) closes the
+       statistical eye at 1e-12. Both come from current sources in weak inversion on one side
+       of a signal node, behind a first stage with a DC gain of 0.44 from the pad. The plan
+       gave the receiver no offset or noise budget.
+     - serious
+     - Not yet made; taken up with the receiver's redesign.
+     - Pending rows offset and rx_noise.
+   * - RM2
+     - tt. The statistical eye refers the receiver's output noise to the buffer pair's input
+       through the gain of a tanh fitted over the pair's whole DC sweep (8.75) and maps the
+       levels back through that tanh, while the noise is a small-signal figure at balance,
+       where the measured slope is 10.3. The referred noise comes out 7.7 mV rms in place of
+       6.5 mV, and the margin about 0.11 UI low (model).
+     - serious
+     - Not yet made; taken up with the receiver's redesign.
+     - Pending row rx_noise, which holds the model's margin.
    * - RM3
      - Strobe absent with the step limit at 1. The step time-out branch ran ahead of the state
        case on every busy cycle whose timer was over the limit and set the state to finish, and
@@ -464,6 +525,23 @@ signoff/pending until then.
        and the routed-database fault caught (16 violations). The flow's synthesis gives
        29,742 cells, under the plan's 30,000 but still about three times the tenth of 98,467
        that the finding's "ten times what it needs" points to.
+   * - RM6
+     - ss. Several model structures were each run against the long lanes, and the one kept
+       passes the ss height row at 19.2% against 20 (model buffer loop note), so that row shows
+       the choice of model rather than independent agreement. The transistor eye window starts
+       a group delay after bit 0 and the model's at bit 0, so the two eyes cover bits -1 to 126
+       and 0 to 127.
+     - minor
+     - Not yet made; taken up with the receiver's redesign.
+     - None yet.
+   * - RM7
+     - tt. term_rl leaves the receiver's input pair off the pad (0.08 dB of return loss,
+       schematic), and strobe_delays drives the strobe gate from ideal sources at 75 mV a side
+       around 0.45 V, where the receiver delivers about 500 mV a side around 0.40 V (about 3 ps
+       of the fixed delay, schematic).
+     - minor
+     - Not yet made; taken up with the receiver's redesign.
+     - None yet. The fixed delay stands in signoff/pending as strobe_fixed_delay.
    * - RM8
      - Written reasons that no longer matched the circuit: the termination switch's drain was
        given as 16 fF, the strobe gate's pair drains as near 0.4 V and the bias core as in weak

@@ -249,7 +249,7 @@ Every figure comes from the benches of signoff/galena.toml on this revision. The
 | Row | Best figure | Reason |
 |---|---|---|
 | offset | 86.7 mV at ss, -40 C as built, and 71.2 mV with the third of five receiver changes, which was tried in a copy and not kept because it breaks the short-mode peaking row | the receiver's own offset before training has a sigma of 74 to 81 mV at the pad, so 4 to 7 seeds of 20 put the flip beyond the DAC's 40 to 210 mV and training stops at an end code (design note Receiver offset beyond the VREF range) |
-| rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.62 to 1.66 between ss, 125 C and ff, -40 C against the window's ratio of 1.625 |
+| rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.622 between ss, 125 C and ff, -40 C (6.47 over 3.99 GHz) against the window's 1.625 (6.5 over 4 GHz) |
 | margin | -0.070 UI at ff, -0.245 UI at ss | the receiver's noise (about 8 mV rms at the pad at tt), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
 
 ### Other open items

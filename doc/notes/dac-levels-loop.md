@@ -6,7 +6,7 @@ The first bench/vref_dac_levels.sp at the typical corner printed level 0 and the
 
 ## Cause
 
-Each `op` opens a new plot, and `let` vectors stay in the plot where they were made, as in term-bench-plots.md.
+Each `op` opens a new plot, and `let` vectors stay in the plot where they were made, as with `ac` in the return-loss bench (design note Return-loss bench read the wrong sweep).
 
 ## Fix
 

@@ -10,7 +10,7 @@ The first run at ff (q 1, deskew 26) gave 29 errors with the divider state read 
 
 ## Bit 0 with no strobe edge
 
-The same run compared only 127 of the 128 data bits: the received run started at data bit 1. The code choice had put the sampling point about 350 ps after the data transitions (q 7). The preamble gives two strobe edges ahead of bit 0, so a lag beyond two and a half UIs leaves bit 0 with no edge at all. This is the isolated-read case of the second design review seen at typical. The code choice now keeps the lag within two and a half UIs, and the next run (q 3, deskew 32, lag about 250 ps) compared all 128 bits with no error.
+The same run compared only 127 of the 128 data bits: the received run started at data bit 1. The code choice had put the sampling point about 350 ps after the data transitions (q 7). The preamble then gave two strobe edges ahead of bit 0, so a lag beyond two and a half UIs left bit 0 with no edge at all. This is the isolated-read case of the second design review seen at typical. The code choice was then held to a lag within two and a half UIs, and the next run (q 3, deskew 32, lag about 250 ps) compared all 128 bits with no error. That bound belonged to the preamble of the time. The read preamble now toggles for four cycles, and the lag is bounded at 4.5 UI (see First preamble pulses lost at ss, below).
 
 ## Cost of the strobe delay run
 

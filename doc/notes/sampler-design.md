@@ -24,7 +24,7 @@ The input pair and the regenerative NMOS pair are sized for offset, and everythi
 | Nbuf* | lvt | 2 | output inverters, equal loads on outm and outp during reset |
 | SR latch | lvt | 4 P, 2 N | NOR gates, q drives the demux |
 
-The inverters between the latch and the SR latch are explained in sampler-sr-latch-load.md, and the offset that led to the present pair in sampler-offset-budget.md.
+The inverters between the latch and the SR latch are explained in the design note Sampler: SR latch loading the StrongARM outputs, and the offset that led to the present pair in the design note Sampler: offset of the 16-fin input pair.
 
 ## Offset
 

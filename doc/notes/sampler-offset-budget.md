@@ -12,4 +12,4 @@ A 64-fin pair alone gives 5.5 mV, so 64 fins leave nothing for the latch. The fi
 
 ## Fix
 
-The input devices are 80 fins and the regenerative NMOS 24 fins, with the tail doubled to 40 fins. The PMOS loads were cut to 8 fins because a shift on them moves the trip point by under 0.04 of itself. The offsets reached are given in sampler-design.md with the runs behind them. The receiver must deliver its gain of at least 4 for the budget to close.
+The input devices are 80 fins and the regenerative NMOS 24 fins, with the tail doubled to 40 fins. The PMOS loads were cut to 8 fins because a shift on them moves the trip point by under 0.04 of itself. The offsets reached are given with the runs behind them in the design note Sampler, section Offset. The receiver must deliver its gain of at least 4 for the budget to close.
