@@ -20,7 +20,7 @@ DERATE = 0.05
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 STROBE_CLOCKS = 16
 MINUTES = 30
-# two sessions run at once, two threads each
+# up to seven sessions run at once, two threads each
 THREADS = 2
 
 
@@ -63,12 +63,16 @@ if {{[catch {{check_placement -verbose -report_file_name {folder}/placement.rpt}
 puts "antenna_nets [check_antennas -report_file {folder}/antenna.rpt]"
 
 {drc}
+puts "check_done"
+"""
 
-# extraction drops the wires' patches, so it comes after the rule check
+# extraction drops the wires' patches, so it has a session of its own
+EXTRACT_SCRIPT = """\
+read_db {odb}
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file {rules}
 write_spef {folder}/routed.spef
-puts "check_done"
+puts "extract_done"
 """
 
 CORNER_SCRIPT = """\
@@ -103,7 +107,7 @@ puts "hold_slack [format %.6e [sta::worst_slack_cmd min]]"
 # the clk_ctl side of the read FIFOs: Gray pointers and words under their max_delay bounds
 set crossing [find_timing_paths -from [get_clocks div4_*] -to [get_clocks clk_ctl] -path_delay max]
 if {{[llength $crossing] == 1}} {{
-    puts "crossing_slack [format %.6e [get_property [lindex $crossing 0] slack]]"
+    puts "crossing_slack [format %.6e [[lindex $crossing 0] slack]]"
 }}
 report_checks -from [get_clocks div4_*] -to [get_clocks clk_ctl] -path_delay max -group_path_count 4 \
     -format full_clock_expanded > {folder}/crossing_{corner}.rpt
@@ -462,32 +466,38 @@ def bench(root, work, folder):
     for name in stale:
         (folder / name).unlink(missing_ok=True)
 
+    # every session reads the database on its own, so they all run side by side, and the
+    # timing sessions start once the extraction is written
     first, *others = TILES_UM
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    timing = {}
+    with concurrent.futures.ThreadPoolExecutor(7) as pool:
         drc_first = DRC_SCRIPT.format(tiles=first, folder=folder)
         # a failed placement check ends in DPL-0033, which the script catches and reports
-        checked = pool.submit(run_openroad, [], CHECK_SCRIPT.format(odb=odb, folder=folder, rules=rules, drc=drc_first),
+        checked = pool.submit(run_openroad, [], CHECK_SCRIPT.format(odb=odb, folder=folder, drc=drc_first),
                               folder, "check", ("DPL-0033",))
+        rechecked = {tile: pool.submit(run_openroad, [], f"read_db {odb}\n"
+                                       + DRC_SCRIPT.format(tiles=tile, folder=folder), folder, f"drc_{tile}")
+                     for tile in others}
         joined_nets = pool.submit(run_openroad, ["-python", str(Path(__file__).resolve()), "--connectivity", str(odb)],
                                   None, folder, "connectivity")
-        check = parse_check(checked.result(), [first])
-        unrouted, opened = parse_connectivity(joined_nets.result())
-
-    runs = [read_drc(folder / f"drc_{first}.rpt")]
-    if runs[0]:
-        script = f"read_db {odb}\n" + DRC_SCRIPT.format(tiles=" ".join(map(str, others)), folder=folder)
-        drc_done(run_openroad([], script, folder, "drc"), others)
-        runs += [read_drc(folder / f"drc_{tile}.rpt") for tile in others]
-    drc = len(lasting_markers(runs))
-    placement = count_placement(folder / "placement.rpt", check["placement_failed"])
-
-    timing = {}
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        extracted = pool.submit(run_openroad, [], EXTRACT_SCRIPT.format(odb=odb, folder=folder, rules=rules),
+                                folder, "extract")
+        if not re.search(r"(?m)^extract_done$", extracted.result()):
+            raise FlowError("the extraction session did not finish")
         sessions = {corner: pool.submit(run_openroad, [], CORNER_SCRIPT.format(
             odb=odb, folder=folder, corner=corner, libs=" ".join(libraries[corner]), sdc=root / SDC,
             early=1 - DERATE, late=1 + DERATE), folder, f"timing_{corner}") for corner in CORNERS}
+
+        check = parse_check(checked.result(), [first])
+        for tile, session in rechecked.items():
+            drc_done(session.result(), [tile])
+        unrouted, opened = parse_connectivity(joined_nets.result())
         for corner, session in sessions.items():
             timing[corner] = parse_corner(session.result())
+
+    runs = [read_drc(folder / f"drc_{tile}.rpt") for tile in TILES_UM]
+    drc = len(lasting_markers(runs))
+    placement = count_placement(folder / "placement.rpt", check["placement_failed"])
 
     periods = [clock_periods(timing[corner]["clocks"]) for corner in CORNERS]
     if periods[0] != periods[1]:
