@@ -33,7 +33,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # global routing ends with no overflow on any layer, so placement spreads for wire length and timing
 export GPL_ROUTABILITY_DRIVEN = 0
 
+# M2 and M3 held back in global routing, so that its guides leave the detailed router room there
+export FASTROUTE_TCL = flow/fastroute.tcl
+
 export SKIP_LAST_GASP = 1
 
-# area mapping: the clk_ctl paths have slack to spare, and the cell count sets the router's time
-export ABC_AREA = 1
+# the flow bench reads the routed database and the router's own report, not the stage metrics
+export SKIP_REPORT_METRICS = 1
