@@ -41,7 +41,17 @@ The SDC is read again after the clock tree because the controller-side port budg
 | clk_ctl | clk_ctl | 1600 ps | controller clock, 625 MHz |
 | div4_0 to div4_15 | div4[0] to div4[15] | 800 ps | each bit's divide-by-4 of its deskewed strobe |
 
-clk_ctl and the sixteen div4 clocks are asynchronous to each other (set_clock_groups -asynchronous, one group each). Every crossing goes through the read FIFOs' Gray pointers and two-flop synchronisers, and the bits' strobe domains exchange no data. clk_ctl has 20 ps of setup and 10 ps of hold uncertainty.
+The sixteen div4 clocks are asynchronous to each other (set_clock_groups -asynchronous, one group each), because the bits' strobe domains exchange no data. Every clock has 20 ps of setup and 10 ps of hold uncertainty.
+
+The crossings between clk_ctl and the div4 clocks are timed by bounds rather than left to the clock groups:
+
+| Crossing | Paths | Constraint | Reason |
+|---|---|---|---|
+| div4 to clk_ctl | a read FIFO's Gray write pointer into its first synchroniser flop | set_max_delay 800 -ignore_clock_latency, no hold check | the pointer's bits reach the synchroniser within one write of each other |
+| div4 to clk_ctl | a FIFO word through the read multiplexer into read_data and the PRBS checker's registers | set_max_delay 1600 -ignore_clock_latency, no hold check | a word is first taken on the third clk_ctl edge after its pointer arrives, so one clk_ctl period keeps two in hand |
+| clk_ctl to div4 | slip_code, rearm and the reset | false path | they change only while the gate is closed and div4 stands still |
+
+Every path from a strobe domain to clk_ctl is a pointer or a word, and every path the other way is one of the three quasi-static controls, so the constraints are written per clock pair, with the pointer bound taking the synchroniser flops as its endpoints. The logic bench checks the controls in every case: a change of slip_code, rearm or the reset while any div4 is moving or an edge of a burst is still on its way, or of slip_code while the gate is open, fails the case. The flow bench prints the worst slack of the two bounds as crossing_slack_ns.
 
 The controller-side ports (host_*, reg_*, the codes to the analog blocks, gate_en, read_command, read_calibrate, read_data, read_valid, prbs_word, train_*) are on clk_ctl. The controller's flops are taken to sit beside the block on the same clock: inputs arrive 320 ps (20% of the period) after the block's mean clock arrival and outputs are required 320 ps before it, with -min 0 on both. The register bus's combinational read (reg_address to reg_read_data) therefore has 960 ps. Inputs are driven by BUFx2_ASAP7_75t_R and every output carries 2 fF. rst is a false path: it is asserted asynchronously and released through the two-flop reset synchroniser.
 

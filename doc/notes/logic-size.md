@@ -21,3 +21,15 @@ A ring that turned only during scans needed a hold multiplexer on every one of i
 With the slip multiplexer moved ahead of the rising-edge flops, the static select between those flops and the others still mapped to four or five gates ahead of the FIFO's write enable, and the buffered mapping left 129 to 157 ps of slack on div4 against the 200 ps margin. Slots 2 and 3 now reach the FIFO through its write enable alone (225 ps).
 
 The trim candidate code, a product of the candidate and TRIM_STEP, and the scan arithmetic from the ring to the residual sums left 177 ps on clk_ctl. The candidate code is registered and every scanned bit's results are registered before they are used (487 ps). Taking the checker's history from read_data then put the error count on the FIFO's read path, and clk_ctl fell to 400 ps. What each word adds is now registered, and the counts follow one cycle after the read as they did before (517 ps).
+
+## Second pass
+
+The design review of the landed flow (finding RF3) asked for at most 18,000 cells in the flow's synthesis, because the detailed router's time follows the logic's size. This pass brought the flow's synthesis from 29,742 to 28,777 cells and the flops from 5,339 to 5,083. The row logic_cells holds the count and stands in signoff/pending.
+
+| Change | Effect |
+|---|---|
+| Slots 2 and 3 are taken on the rising edge already in their word places (placed[k mod 4] holds the bit for word bit k at every slip), and the FIFO words are 16 bits | 256 FIFO flops and the controller side's slip selection gone; the half-cycle path from those flops to the FIFO keeps 107 to 125 ps of setup slack at the slow corner with the derate (flow bench) |
+| The trim residual table is written in a block of its own, through a clear and a write enable | 449 cells fewer in a Yosys count of the sequencer alone, 121 in the flow's synthesis |
+| ABC's area script in place of the speed script | 27,159 cells, but the netlist of larger cells took the detailed router 171 CPU minutes against 127 for the speed script's (with M2 and M3 held back in global routing in the second run), so it was not kept |
+
+Tried and not kept, each on a Yosys count with ABC's area script: the kept codes written in a block of their own like the table (348 cells more in the sequencer), the checker's popcounts as an adder tree (the same count) and the calibration compare folded into the checker's recurrence gates (17 cells more a checker). The bulk is left where the first pass put it: the tracker ring (1,104 flops), the trained codes held three times (the sequencer's, the quiet-gated outputs and the override registers) and the sixteen PRBS checkers of 38 flops each, each about 430 cells.
