@@ -142,7 +142,7 @@ double Bench::sampler_duty_error_ps(int bit, const model::Codes& codes) const
     std::vector<model::Sample> edges = link_->read(burst, codes, impairments[bit]);
     double sum = 0.0;
     int pairs = 0;
-    for (std::size_t k = skipped; k + 2 < edges.size() - skipped; ++k) {
+    for (std::size_t k = skipped; k + 2 + skipped < edges.size(); ++k) {
         if (!edges[k].rising || edges[k + 1].rising || !edges[k + 2].rising)
             continue;
         double high = edges[k + 1].time_s - edges[k].time_s;
@@ -150,8 +150,9 @@ double Bench::sampler_duty_error_ps(int bit, const model::Codes& codes) const
         sum += (high - low) / 2;
         ++pairs;
     }
+    // a strobe that hardly toggles at these codes gives no figure, which fails the case's check
     if (pairs < 8)
-        throw std::runtime_error("sampler_duty_error_ps: too few strobe periods passed the gate");
+        return std::numeric_limits<double>::quiet_NaN();
     return sum / pairs * 1e12;
 }
 
