@@ -40,3 +40,8 @@ export SKIP_LAST_GASP = 1
 
 # the flow bench reads the routed database and the router's own report, not the stage metrics
 export SKIP_REPORT_METRICS = 1
+
+# no IR-drop analysis in the final report: nothing reads it, and it took a minute of the flow's
+# last stage, on the longest path through CI
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
