@@ -591,28 +591,59 @@ that CI judges today.
    * - RF1
      - A slow FIFO hand-off: no clk_ctl/div4 crossing has a bound.
      - serious
-     - Not yet made.
-     - None yet.
+     - The clock groups now hold only the sixteen div4 clocks. From each div4 to clk_ctl every
+       path is a Gray pointer or a FIFO word: set_max_delay -ignore_clock_latency of 800 ps on
+       the pointers into their synchronisers, 1600 ps on the words, and no hold check. From
+       clk_ctl into the div4 domains every path is slip_code, rearm or the reset, a false path
+       with its written reason (they move only while the gate is closed). Every logic case now
+       fails if one of the three changes while a div4 moves or a burst's edge is on its way, or
+       the slip while the gate is open.
+     - Flow bench crossing_slack_ns, the worst slack under the two bounds: 533.6 ps at the
+       slow corner (CI run below). The logic bench's check passes in all 19 cases, and with the
+       code outputs updated while the gate is open, in a scratch build, train_long_long
+       failed it 18 times.
    * - RF2
      - A routing that does not converge: the router's own final count is printed but not
        added to the violations.
      - serious
-     - Not yet made.
-     - None yet.
+     - violations is now the sum of the router's own final count (flow_route_drc) and the
+       bench's re-check, which still keeps only the markers that all three tilings find.
+     - Row flow_violations (0 in the CI run below, with 36 markers at one tiling only); fault
+       routed_db. A pytest reads the synthesis count and the crossing slack.
    * - RF3
      - The flow's cost: 29,742 cells and 5,339 flops where the scope needs about half.
      - serious
-     - Not yet made.
-     - None yet.
+     - First pass only: slots 2 and 3 are taken on the rising edge already in their word places,
+       so the FIFO words are 16 bits and the controller side has no slip selection, and the trim
+       table has enables of its own. 28,777 cells and 5,083 flops in the flow's synthesis. The
+       tracker ring, the codes held three times and the sixteen checkers are unchanged (logic
+       size note). The flow itself was made cheaper: M2 and M3 held back in global routing and
+       no stage metrics or IR-drop report; ABC's area script gave 27,280 cells but routed slower
+       and was not kept (logic flow note).
+     - Row logic_cells (at most 18,000), open at 28,777 in signoff/pending. The flow alone took
+       1,698 s and its detailed router 127 CPU minutes on this machine with no other work,
+       against 2,207 s for the logic before this pass.
    * - RF4
      - The duty-trim case trusts the logic's residual, the repair loads both corners'
        libraries with arcs missing, and the div4 clocks carry no uncertainty.
      - minor
-     - Not yet made.
-     - None yet.
+     - duty_trim_large judges the duty error left at the samplers, measured from the bench's own
+       link with the injected error, and requires more than 4 ps at step 0's code. The div4
+       clocks carry 20 ps of setup and 10 ps of hold uncertainty. The missing arcs were reported
+       with both corners loaded and with the FF library alone: the FF library adds an
+       unconditional XOR, XNOR and half-adder arc beside the conditional ones, only that arc is
+       dropped, and the conditional arcs keep their FF delays, so the fast corner's hold repair
+       is not affected (logic flow note).
+     - duty_trim_large: 0.70 and 0.71 ps at the kept codes, 6.59 and 6.60 ps at step 0's (tt,
+       model). Its copy at ff, ff_duty_trim_large, fails with 4.41 and 4.66 ps left and is a
+       listed miss (pending row ff_duty_trim). The same delays of an XOR2x2 in both sessions
+       (41.18, 49.73, 40.92 and 44.84 ps).
    * - RD1
      - Stale or unsourced statements around the documents' figures.
      - minor
-     - The flow's and CI's times in the README, the flow note, the datasheet and the CI cost
-       note now name the run of commit 3401bc5. The rest is not yet made.
-     - None yet.
+     - The earlier reviews' cells that said "not built yet" now name what covers each finding,
+       RM1, RM2, RM6 and RM7 have rows, RV2's fast-corner cases are built (ff_train_long_long
+       and ff_duty_trim_large), the lag bound reads 4.5 UI, the peak ratio 1.622, citations
+       name titles, and the README's results table, its commands' times, the flow note and the
+       datasheet name the CI run below.
+     - Read against the CI run below.

@@ -2,6 +2,96 @@
 
 CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
+## Leaner flow and split deskew
+
+The clean-clone run of commit 860ef12 (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 4,181 s, 69.7 minutes, and passed with SIGNOFF OPEN. `make check` took 4,087 s of wall time and 30,620 CPU seconds with its children (30,099 user, 521 system), which would fill eight cores for 63.8 minutes, four for 128 minutes and two for 255. The hour is not reached.
+
+| Part | Wall time |
+|---|---|
+| packages, venv, `make clean all` | 94 s |
+| `make flow`, beside the spec check | 3,416 s (build/flow/wall_time.txt) |
+| pytest, beside both | 840 s, 357 passed |
+| spec check | 3,565 s, 34 of 37 items passed, the three failures pending (offset, rx_peak_frequency, logic_cells) |
+| faults check | 521 s, 4 of 4 caught |
+
+Against the run of commit 3401bc5 below, this one carries the deskew sweep in four processes a point, a flow bench whose sessions run side by side, a smaller logic (28,777 cells against 29,742), a flow without stage metrics or IR-drop report and with M2 and M3 held back in global routing, two more logic cases at ff and the control-change check in every case. The flow alone, on the machine with no other work, took 1,698 s against 2,207 s before, but beside the benches it took 3,416 s, 11% longer than the 3,115 s of the run below: its synthesis and placement ran on less than a core for long stretches (Yosys took 349 s of wall time for 100 CPU s), and the detailed router spent 8,844 CPU s against 7,878 in the run before this one (commit 309e87b, same flow, 3,162 s beside the benches, 3,894 s in all) and 7,627 alone. The CPU total rose by 4,410 s, so the run was no shorter.
+
+Bench runs of both checks, in seconds from the start of `make check` (the run folders' first and last files), with the CPU time that each bench printed for itself and its children (doc/ci_cost.py, generated from this run's build folder). Deck benches run one ngspice process each and print no CPU time.
+
+| Check | Bench | Point | Start (s) | End (s) | Wall (s) | CPU (s) |
+|---|---|---|---|---|---|---|
+| spec | flow | tt | 1 | 3566 | 3565 | 925 |
+| spec | deskew | ss_temp_-40 | 1 | 479 | 477 | 570 |
+| spec | lane_short | tt | 1 | 1695 | 1694 | 1246 |
+| spec | lane | ff | 1 | 2081 | 2079 | 1443 |
+| spec | lane_short | ss | 1 | 1578 | 1576 | 1171 |
+| spec | lane_short | ff | 1 | 1699 | 1698 | 1271 |
+| spec | lane | tt | 1 | 1922 | 1921 | 1378 |
+| spec | lane | ss | 1 | 1817 | 1816 | 1300 |
+| spec | deskew | ss_temp_125 | 479 | 702 | 223 | 504 |
+| spec | deskew | ff_temp_-40 | 702 | 913 | 211 | 548 |
+| spec | deskew | ff_temp_125 | 913 | 1162 | 249 | 640 |
+| spec | offset | tt_temp_-40 | 1162 | 1771 | 609 | 370 |
+| spec | offset | tt_temp_125 | 1578 | 2112 | 534 | 282 |
+| spec | offset | ss_temp_-40 | 1695 | 2422 | 727 | 330 |
+| spec | offset | ss_temp_125 | 1699 | 2307 | 607 | 291 |
+| spec | offset | ff_temp_-40 | 1772 | 2397 | 626 | 276 |
+| spec | offset | ff_temp_125 | 1818 | 2510 | 693 | 284 |
+| spec | model | tt | 1923 | 2255 | 333 | 479 |
+| spec | model | ss | 2081 | 2476 | 395 | 503 |
+| spec | model | ff | 2112 | 2526 | 414 | 533 |
+| spec | rx_wires | ss | 2255 | 2864 | 608 | 524 |
+| spec | logic | tt | 2307 | 2878 | 571 | 883 |
+| spec | term_rl | tt_temp_-40 | 2397 | 2398 | 0 | one ngspice run |
+| spec | term_rl | tt_temp_125 | 2398 | 2398 | 0 | one ngspice run |
+| spec | term_rl | ss_temp_-40 | 2398 | 2398 | 0 | one ngspice run |
+| spec | term_rl | ss_temp_125 | 2398 | 2398 | 0 | one ngspice run |
+| spec | term_rl | ff_temp_-40 | 2398 | 2398 | 0 | one ngspice run |
+| spec | term_rl | ff_temp_125 | 2398 | 2398 | 0 | one ngspice run |
+| spec | rx_ac | tt_temp_-40 | 2398 | 2445 | 47 | one ngspice run |
+| spec | rx_ac | tt_temp_125 | 2422 | 2459 | 37 | one ngspice run |
+| spec | rx_ac | ss_temp_-40 | 2445 | 2489 | 44 | one ngspice run |
+| spec | rx_ac | ss_temp_125 | 2459 | 2487 | 28 | one ngspice run |
+| spec | rx_ac | ff_temp_-40 | 2476 | 2518 | 42 | one ngspice run |
+| spec | rx_ac | ff_temp_125 | 2487 | 2516 | 29 | one ngspice run |
+| spec | channel | tt | 2489 | 2614 | 125 | 55 |
+| spec | deskew | ff_cap_scale_1.15_temp_-40 | 2511 | 2828 | 317 | 587 |
+| deskew_wrong_bit | deskew | ff_temp_-40 | 3574 | 3982 | 408 | 572 |
+| deskew_wrong_bit | deskew | ff_temp_125 | 3574 | 3985 | 411 | 565 |
+| long_zero_control | model | tt | 3574 | 3945 | 371 | 463 |
+| long_zero_control | model | ss | 3574 | 3971 | 397 | 459 |
+| routed_db | flow | tt | 3582 | 3997 | 415 | 942 |
+| deskew_timeout | logic | tt | 3674 | 3891 | 216 | 157 |
+| long_zero_control | model | ff | 3945 | 4087 | 142 | 441 |
+
+The flow's stages in this run (its logs):
+
+| Flow stage | Wall (s) | CPU (s) |
+|---|---|---|
+| 1_1_yosys_canonicalize | 15 | 4 |
+| 1_2_yosys | 349 | 100 |
+| 1_synth | 36 | 10 |
+| 2_1_floorplan | 34 | 16 |
+| 2_2_floorplan_macro | 12 | 7 |
+| 2_3_floorplan_tapcell | 12 | 8 |
+| 2_4_floorplan_pdn | 11 | 8 |
+| 3_1_place_gp_skip_io | 69 | 114 |
+| 3_2_place_iop | 11 | 7 |
+| 3_3_place_gp | 285 | 409 |
+| 3_4_place_resized | 41 | 37 |
+| 3_5_place_dp | 39 | 29 |
+| 4_1_cts | 83 | 81 |
+| 5_1_grt | 145 | 226 |
+| 5_2_route | 2117 | 8844 |
+| 5_3_fillcell | 12 | 12 |
+| 6_1_fill | 12 | 12 |
+| 6_1_merge | 11 | 11 |
+| 6_report | 71 | 89 |
+
+Every bench run but the flow bench had ended 2,878 s in. The detailed router then ran alone until the flow ended at 3,416 s, the flow bench took 150 s after it, and the faults check 521 s, ended by long_zero_control's model run at ff, which started when its tt run ended. The critical path is therefore the flow, its bench and the faults check, as before.
+
+The CPU total sets the floor: 30,620 CPU s is 63.8 minutes of eight cores, so no order of the same runs fits the hour. The largest terms are the detailed router (8,844 CPU s), the six lane runs (7,809 CPU s, of which each run's block runs at its corner take about 400 to 500), the seven deskew sweeps (3,986), the offset bench (1,833), the model bench and its fault (2,878), and the flow bench and its fault (1,867). The way to 60 and then 30 minutes lies in these terms: the logic at the size of finding RF3 for the router, block runs that are not repeated by lane, lane_short and model at each corner, and faults aimed at shorter runs. None of them was made in this revision.
+
 ## The flow beside sign-off
 
 The clean-clone run of commit 3401bc5 (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 4,121 s, 68.7 minutes, and passed with SIGNOFF OPEN. `make check` took 4,045 s of wall time and 26,210 CPU seconds with its children (25,695 user, 515 system), 437 CPU minutes, which would fill eight cores for 54.6 minutes.

@@ -30,7 +30,11 @@ The read logic (galena_logic, rtl/*.sv) is placed and routed by the stock OpenRO
 | PLACE_DENSITY | 0.65 | above the 59.8% that global placement reports for the padded cells at 45% (its utilisation line, GPL-0019) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site on each side of every cell, so that the router's pin access finds no neighbour (see Problems met) |
 | GPL_ROUTABILITY_DRIVEN | 0 | global routing ends with no overflow on any layer (14% of its resources used), so global placement spreads cells for wire length and timing alone |
+| FASTROUTE_TCL | flow/fastroute.tcl | global routing's resource cut at 0.55 on M2 and 0.45 on M3 (the platform's 0.25 elsewhere), so that its guides leave the detailed router room there |
 | SKIP_LAST_GASP | 1 | |
+| SKIP_REPORT_METRICS | 1 | the flow bench reads the routed database and the router's report, not the stage metrics, which took 2 to 6 minutes of the flow's serial stages |
+
+Synthesis uses the flow's default ABC script (the speed script). The area script gave 5.6% fewer cells, but its netlist of larger cells routed slower (Problems met).
 
 The SDC is read again after the clock tree because the controller-side port budgets count from the mean clock arrival at the registers (at_mean_arrival of /opt/signoff/sdc.tcl), which is known only once the tree is built.
 
@@ -77,7 +81,7 @@ The figures are ps after the named div4 edge, from the runs under build/flow/dem
 
 bench/flow_bench.py is the command bench `flow` (no corners, rows at tt). It reads the routed database that `make flow` left, build/flow/results/asap7/galena_logic/base/6_final.odb, and runs nothing of the flow again. A database older than any file in rtl/ or flow/, a missing database, report or wall-time record, a session that does not finish, an unparsed line or an openroad error fails the bench with no figures.
 
-Violations are read off the database itself, in openroad sessions of two threads each:
+Violations are read off the database itself, in openroad sessions of two threads each that run side by side: the placement, antenna and first rule checks, one session for each of the other two tilings, the extraction and the connectivity check. The two timing sessions start once the extraction is written.
 
 | Figure | Check |
 |---|---|
@@ -87,9 +91,9 @@ Violations are read off the database itself, in openroad sessions of two threads
 | placement_violations | check_placement -verbose (overlaps, sites, rows, padding) |
 | antenna_nets | check_antennas |
 
-violations is their sum. flow_route_drc, the router's own final count (reports/.../5_route_drc.rpt), is printed beside it and is not part of it.
+violations is their sum with flow_route_drc, the router's own final count (reports/.../5_route_drc.rpt), so that a route that ended with violations fails the row even where a marker escapes the bench's own check. synth_cells is the cell count of the flow's synthesis (reports/.../synth_stat.txt), held by the row logic_cells.
 
-Timing runs in one openroad session for each corner, the slow one with the platform's WC list and the fast one with its BC list, as flow/config.mk names them (read back through the flow's Makefile). Each session reads the database, its corner's Liberty and the parasitics that OpenRCX extracted from the database with the platform's rules, sets a derate of 0.95 early and 1.05 late on cell and net delays, sets `::clock_tree_built` and reads flow/galena_logic.sdc with every clock propagated. setup_slack_ns and hold_slack_ns are the worst over both corners and every path group (recovery and removal included). ctl_period_ns is the period of the clock on the clk_ctl port and rd_period_ns the longest period of the clocks on the div4 ports, as the loaded SDC defines them. The bench fails unless exactly one clock sits on clk_ctl and one on each of the sixteen div4 ports. The path reports of both corners (setup_CORNER.rpt, hold_CORNER.rpt) and check_setup's list of unconstrained endpoints stay in the run folder.
+Timing runs in one openroad session for each corner, the slow one with the platform's WC list and the fast one with its BC list, as flow/config.mk names them (read back through the flow's Makefile). Each session reads the database, its corner's Liberty and the parasitics that OpenRCX extracted from the database with the platform's rules, sets a derate of 0.95 early and 1.05 late on cell and net delays, sets `::clock_tree_built` and reads flow/galena_logic.sdc with every clock propagated. setup_slack_ns and hold_slack_ns are the worst over both corners and every path group (recovery and removal included). ctl_period_ns is the period of the clock on the clk_ctl port and rd_period_ns the longest period of the clocks on the div4 ports, as the loaded SDC defines them. crossing_slack_ns is the worst slack of the paths from the div4 clocks to clk_ctl under their max_delay bounds (Constraints), over both corners, and crossing_CORNER.rpt keeps the worst four. The bench fails unless exactly one clock sits on clk_ctl and one on each of the sixteen div4 ports. The path reports of both corners (setup_CORNER.rpt, hold_CORNER.rpt) and check_setup's list of unconstrained endpoints stay in the run folder.
 
 ## Fault: damaged routed database
 
@@ -167,3 +171,9 @@ After the CI run of this revision, the padded flow was started again from the sa
 **The die's size and the detailed router's time.** On the 30% die (123 um) the detailed router spent 76 CPU minutes in its first iteration and 89 in its second for 30,800 nets, with M2 and M3 at 31% and 23% of their global-routing resources, so the router was not short of tracks, and the cells and nets were spread over a die larger than they need. The padding needs only one free site a side in detailed placement, so the utilisation could rise again without bringing back abutted cells. At 45% (101 um, one site a side in both placements, routability-driven placement off) the first iteration took 51 CPU minutes and the second 63, and although the router needed seven iterations instead of five (6,951, 661, 423, 9, 5, 5, 0), detailed routing took 22 min 33 s against 26 min 42 s and the whole flow 2,207 s against 2,759 s. Pin access stayed at about a minute. Between these two runs the first iteration's CPU time fell by a third, as the core area did; the 55% run below shows that it does not simply follow the area, and why it moves was not traced in the router. A third run at 55% (density 0.75, the same padding, from the same synthesis) spread the wires less (165,555 um of global routes against 171,524) and made the first iteration slower, 66 CPU minutes and 8 min 56 s, with 5,015 violations left; it was stopped there and not taken up. 45% is the setting that CI runs.
 
 **`make -n check` runs the check.** The check's recipe is one shell line that holds `$(MAKE) flow`, and make runs a line that holds `$(MAKE)` even under -n, so a dry run of `make check` started the tests and `signoff run` for real (the inner make only printed the flow's commands). It was stopped after ten minutes and left build/flow as it was. Read the recipe in the Makefile instead of dry-running it.
+
+**The area script's netlist routed slower.** With ABC's area script the flow's synthesis gave 27,280 cells against 28,777 for the speed script on the same RTL, with more AO32, AO221 and OA211 cells and fewer two-input ones. A whole flow of it on this machine (with other work beside it for part of the run) took 2,819 s, and its detailed router 171 CPU minutes (56, 73, 32 and 10 in its first four iterations, 5,815, 679, 313 and 2 violations). The speed script's netlist, with M2 and M3 held back in global routing, took 1,698 s alone on the machine and 127 CPU minutes in the router (48, 58, 16 and 5; 5,536, 457, 145, 1 and 0 violations). The two runs differ in two settings and in the machine's load, so the share of each was not measured; the speed script is kept. Both databases gave 0 violations on the flow bench.
+
+**The fast corner's XOR arcs in timing repair.** With both corners loaded, OpenSTA warns (STA-1111) that the FF library's XOR2, XNOR2 and HAxp5 cells have a timing group that the SS library lacks. The FF library gives each of these inputs an unconditional non-unate arc beside the conditional positive- and negative-unate ones, and the SS library only the conditional ones, so the unconditional arc is dropped and the conditional arcs keep the FF data. Reported on the routed database of commit 3401bc5 with both corners loaded and with the FF library alone, an XOR2x2's conditional arcs from A to Y have the same fast-corner delays (41.18, 49.73, 40.92 and 44.84 ps), and only the FF-alone session has the unconditional arc (44.84 to 49.82 ps). The dropped arc's delays are the larger ones, which count for setup, where the fast corner keeps about 240 ps of slack, and not for hold, so the fast corner's hold repair is not affected. The flow bench loads one corner at a time and times every arc.
+
+**The stage metrics took minutes.** Every stage of the flow ends by writing its metrics (report_metrics), which times both corners and reports power. In the area script's run, with the metrics, the floorplan took 98 s, placement 8 min 11 s and the clock tree 2 min 2 s; in the speed script's run without them (SKIP_REPORT_METRICS) the same stages took 32 s, 3 min 44 s and 38 s. Of placement, the timing-driven global placement itself took 204 and 129 s, so most of the difference outside it is the metrics.

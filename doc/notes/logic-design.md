@@ -173,7 +173,7 @@ At every gate period the bench builds one Burst for each bit from the DRAM's wir
 
 The makefile deletes Verilator's own binary before each build, because Verilator's make does not see the model library and kept its old link after a change to model/ (the first strobe-mode test ran the old library that way). `galena-logic train --params FILE --channel long|short --mode long|short [--trace CSV]` trains the sixteen bits at that corner and prints bit 0's codes and the training time. The trace has one row for every bit and dwell with the swept field and code, the quarter setting and DQS VREF in force, and the pass of each phase (for step 0 the byte's word arrival). It is taken in the sequencer's evaluation state (state 6), the one cycle in which a dwell's pass results are first read.
 
-bench/logic_bench.py runs `galena-logic cases` on the snapshots in bench/logic/snapshot/ (or --snapshots DIR, or the folder in GALENA_LOGIC_SNAPSHOTS) and the Icarus reset test, and prints failures, cases and unknown_after_reset. It fails on a missing binary or snapshot, a crash or a line it cannot read.
+bench/logic_bench.py runs `galena-logic cases` on the snapshots in bench/logic/snapshot/ (or --snapshots DIR, or the folder in GALENA_LOGIC_SNAPSHOTS) and the Icarus reset test, and prints failures, listed_misses, cases and unknown_after_reset. It fails on a missing binary or snapshot, a crash or a line it cannot read. A case named in LISTED_MISSES fails today and has a pending row; its failed checks are printed as listed misses and counted in listed_misses, not in failures.
 
 | Case | Corner | Bound (cycles) | Pass when |
 |---|---|---|---|
@@ -186,13 +186,15 @@ bench/logic_bench.py runs `galena-logic cases` on the snapshots in bench/logic/s
 | dq_absent | tt, DQ held low | 200,000 | training ends with vref_no_window, and reads then give no error and no ones |
 | strobe_offset | tt, DQS offset 40 mV | 200,000 | as a training case, without the margin check |
 | duty_trim | tt, duty error 3.5 ps | 200,000 | the kept residual is the smallest of the fine table, at least three codes resolved, trim_residual set exactly when it exceeds TRIM_LIMIT, no other flag |
-| duty_trim_large | tt, duty error 8 ps | 200,000 | training ends with no flag (trim_residual clear), each byte keeps a DQS VREF other than the one step 0 found (read from BYTE_CODE while step 1 or 2 runs) and a residual within TRIM_LIMIT, and 12 PRBS reads after training give no error and every word as sent |
+| duty_trim_large | tt, duty error 8 ps | 200,000 | training ends with no flag, each byte keeps a DQS VREF other than the one step 0 found (read from BYTE_CODE while step 1 or 2 runs), the duty error left at the samplers, measured on the bench's own link at the kept codes, is within 4 ps and at step 0's code over 4 ps, and 12 PRBS reads after training give no error and every word as sent |
+| ff_duty_trim_large | ff, duty error 8 ps | 200,000 | as duty_trim_large; a listed miss (pending row ff_duty_trim) |
+| ff_train_long_long | ff | 200,000 | as train_long_long, where the deskew range is narrower than the eye |
 | step_timeout | tt, strobe absent | 600 | with STEP_LIMIT 1 and then 0, each training ends within 300 cycles with step_timeout, done alone in STATUS and no pass |
 | data_late | tt, DQ 100 ps late | 200,000 | as a training case, without the margin check; the words come back in order |
 | ss_isolated_late | ss, DQ 15 ps late | 200,000 | training ends with no flag and an isolated read gives all sixteen bits on every bit |
 | registers | tt | 3,000 | every writable register reads back four patterns, and override codes reach the code outputs |
 
-A case that runs past its bound fails by name, so a sequencer that hangs is caught without waiting for the bench's time limit.
+A case that runs past its bound fails by name, so a sequencer that hangs is caught without waiting for the bench's time limit. Every case also fails if slip_code, rearm or the reset changes while a div4 moves or an edge of a burst is still queued, or slip_code while the gate is open, because these reach the strobe domains untimed (logic flow note, Constraints).
 
 ## Reset test
 
@@ -227,6 +229,8 @@ The trace of train_long_long (`galena-logic train --params bench/logic/snapshot/
 With tests/faults/deskew_timeout.patch applied to a copy of the project and `make build/bin/galena-logic build/logic/reset_tb.vvp`, `python3 bench/logic_bench.py` exited 0 after 2 min 45 s and printed failures 110, cases 17 and unknown_after_reset 0. strobe_absent failed on its cycle bound, and so did every other long-channel training, whose strobe centring meets dwells with missing words (train_long_long, train_long_short, vref_out_of_range, dq_absent, strobe_offset, both duty-trim cases, data_late and ss_isolated_late), together with the three read cases that run on train_long_long's untrained logic. train_short_short, train_short_long, step_timeout and registers passed.
 
 The reset test gives unknown_after_reset = 0 of 521 output bits.
+
+This session's logic (16-bit FIFO words with the slip taken on the rising edge, the trim table's own enables) and bench (the control-change check in every case, the duty error measured at the samplers, the two ff cases) gave, with `python3 bench/logic_bench.py` on this machine: failures 0, listed_misses 2, cases 19 and unknown_after_reset 0, in 4 min 52 s of wall time (895 s of CPU). Each of the seventeen earlier cases ran the same number of cycles as in the table above and one check more, the control-change check (duty_trim_large three more, with its residual checks replaced by the four duty-error checks). ff_train_long_long passed 243 checks in 134,995 cycles, and ff_duty_trim_large failed 2 of 58 in 134,408 cycles (the duty error left at the samplers, -4.41 and -4.66 ps against 4). With the deskew_timeout fault applied to a copy, the bench printed failures 112 and listed_misses 5.
 
 When the sequencer reached done, the code outputs still held the last swept VREF for a cycle or two, because the swept field left them only in the finishing state; a bench that read them at once saw code 63 (the lane at ss did, and its eye failed). Every path to the finishing state now clears the swept field first, so the outputs hold the kept codes by the edge that raises done.
 

@@ -27,3 +27,13 @@ failed check: duty_trim_large: byte 1: kept residual 85 against limit 43
 ```
 
 The old case still passes on the frozen trim and the new one fails on it.
+
+## The residual from the bench's own link
+
+The design review of the landed logic and flow (finding RF4) found that duty_trim_large still took the kept residual from the logic itself, so a residual path stuck at zero could pass while the reads stay clean. The case now measures what the trim leaves on its own: for each byte it gives the link of that byte's first bit, with the injected duty error, a steady toggling strobe at the kept codes and averages half the difference of the high and low phases of the sampler clock over a 24-period burst, its first and last four periods left out (Bench::sampler_duty_error_ps). The duty error left must be within 4 ps, the limit that the case programs into TRIM_LIMIT, and at step 0's DQS VREF it must be over 4 ps, so the case shows that the trim moved it. The residual register is no longer judged. At tt the bench measured 0.70 and 0.71 ps at the kept codes and 6.59 and 6.60 ps at step 0's (a debug print of one run, `galena-logic cases --case duty_trim_large`, model).
+
+The same case at ff, ff_duty_trim_large, fails: the kept codes leave -4.41 and -4.66 ps at the samplers, while the logic's residual stays within its limit and raises no flag. It stays in the logic bench as a listed miss, with the pending row ff_duty_trim, and the cause has not been traced.
+
+## A crash under the planted time-out fault
+
+The first CI run with these cases stopped the logic bench with a segmentation fault in the faults check (deskew_timeout), so the fault gave no figure and was not caught. With the dwell time-out gone, training stalls in strobe centring, and the codes at the case's end pass too few strobe edges for the measurement. The loop over the edges subtracted the skipped edges from the edge count as an unsigned number, which wrapped below zero, and read past the end. The loop bound is now written without the subtraction, and fewer than eight periods give no figure, which fails the check. On a copy with the fault applied the bench then printed failures 112 with the stalled cases failing on their bounds and on this check.
