@@ -559,9 +559,9 @@ Review of the landed logic and flow
 -----------------------------------
 
 The repaired logic, its SDC, the flow's configuration, the flow bench and the two new faults
-were read, and a clean-clone CI run of commit cfb03c8 was timed. The flow beside sign-off is
-the first part of RC1's fix. The other findings are not yet fixed, and none of them moves a row
-that CI judges today.
+were read, and a clean-clone CI run of commit cfb03c8 was timed. RF1, RF2, RF4 and RD1 are fixed.
+RC1 and RF3 are not: CI still takes more than an hour, and the logic is still over its cell
+row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -581,13 +581,18 @@ that CI judges today.
        ends. The locked rows put the flow's rows first, so the flow bench is queued first and
        waits on the lock before it reads the routed database. A `signoff run` on its own judges
        the database that is there or fails on a missing or stale one, and no fault copy runs
-       the flow. Still to come: the leaner logic of RF3 and the cuts of the repeated block runs,
-       the flow bench and the deskew runs, to bring CI under an hour.
+       the flow. Then the deskew sweep runs in four processes a point, the flow bench's sessions
+       run side by side, and the flow skips its stage metrics and IR-drop report. Not reached:
+       the hour. The CPU total (30,620 s, 63.8 minutes of eight cores) is over it, and the
+       leaner logic of RF3 and block runs that are not repeated are still to come.
      - Clean-clone CI run of commit 3401bc5: 4,121 s in all, the flow 3,115 s beside the other
        benches (every one of which ended 2,507 s in), the flow bench's wait 2,999 s. The 44
        figures of its report equal those that the README's results table and the datasheet
        print, to their printed digits (CI cost note). A pytest holds the bench's wait
-       on a lock held by another process.
+       on a lock held by another process. The CI run below: 4,181 s, the flow 3,416 s, every
+       other bench run ended 2,878 s in, the faults check 521 s; every figure of the lane,
+       model, offset, deskew, wire, block and channel rows equal to the run of commit 3401bc5
+       (CI cost note).
    * - RF1
      - A slow FIFO hand-off: no clk_ctl/div4 crossing has a bound.
      - serious

@@ -323,25 +323,26 @@ The training times are from clean-clone CI runs of the repaired logic, whose cod
 
 ![x16 training on the model at ss, long channel, long mode: code against dwell, pass and fail for each phase](training_trace_ss.png)
 
-The logic bench (bench logic) runs seventeen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, the registers and the PRBS checker. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in twelve groups, four at a time, in about 11 CPU minutes (3.8 minutes of wall time on a shared machine).
+The logic bench (bench logic) runs nineteen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, training and the 8 ps duty error at ff, the registers and the PRBS checker. The 8 ps duty-error cases judge the duty error left at the samplers on the bench's own link. At ff the trim leaves 4.41 and 4.66 ps against 4, so ff_duty_trim_large is a listed miss with its pending row (ff_duty_trim). Every case also fails if slip_code, rearm or the reset move while a div4 is moving. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in fourteen groups, four at a time, in 883 CPU s (9.5 minutes of wall time inside the CI run of commit 860ef12).
 
 ## Logic size and timing
 
 | Figure | Value | Source |
 |---|---|---|
 | cells after mapping to ASAP7 (slow corner) | 25,330 | Yosys (read_slang, synth, dfflibmap, abc with the SS RVT libraries), logic design note, counted before the register read's change of this revision |
-| cells after the flow's synthesis | 29,742 (4,250 um2) | `make flow`, synth_stat report |
-| flops | 5,339 (3,733 DFFHQx4, 1,520 DFFLQx4, 86 DFFASRHQNx1) | the same run |
-| die | 101 um square, core 9,411 um2 at 47% | the same run |
+| cells after the flow's synthesis | 28,777 (4,095 um2), against the project's row of at most 18,000 (pending) | `make flow`, synth_stat report, bench flow |
+| flops | 5,083 (3,733 DFFHQx4, 1,264 DFFLQx4, 86 DFFASRHQNx1) | the same run |
+| die | 99.4 um square | the same run |
 | violations on the routed database | 0 (DRC at three tilings, unrouted and open nets, placement, antennas) | bench flow |
-| worst setup slack, slow corner, 5% derate | 4.7 ps, reg_address[0] to reg_read_data[3] (the register bus's combinational read) | bench flow |
-| worst setup slack, fast corner | 295 ps | bench flow |
-| worst hold slack, fast corner, 5% derate | 4.4 ps, reg_write_data[8] into byte_override[1][8] | bench flow |
-| worst hold slack, slow corner | 21.2 ps | bench flow |
-| flow run time | 2,207 s on eight cores, 61% of it in detailed routing | the flow's own table of stage times |
-| clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to clk_ctl | flow/galena_logic.sdc |
+| worst setup slack, slow corner, 5% derate | 10.5 ps, reg_address[0] to reg_read_data[7] (the register bus's combinational read) | bench flow |
+| worst setup slack, fast corner | 241.5 ps | bench flow |
+| worst slack of the clock-crossing bounds (Gray pointers 800 ps, FIFO words 1600 ps) | 533.6 ps | bench flow |
+| worst hold slack, fast corner, 5% derate | 4.5 ps, reg_write_data[5] into byte_override[1][5] | bench flow |
+| worst hold slack, slow corner | 24.4 ps | bench flow |
+| flow run time | 1,698 s on eight cores alone (62% of it in detailed routing, 127 CPU minutes), 3,416 s beside the benches in CI | the flow's own logs, a run outside CI and the CI run |
+| clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to each other, bounded crossings to clk_ctl | flow/galena_logic.sdc |
 
-CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 460699a (flow 2,791 s there), and the clean-clone run of commit 3401bc5 (flow 3,115 s beside the other benches) gave the same bench flow figures, cell count and die to the printed digit; its worst paths' names were not read. They are the same, to the printed digit, as those of a whole run of the flow outside CI with the same settings and the flow bench on its database (flow note, Results); the run time in the table is that outside run's (2,207 s on an otherwise idle machine).
+CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 860ef12, and a whole run of the same flow outside CI (without the IR-drop skip, which changes no database) gave the same bench flow figures to the printed digit (flow note). The 25,330 cells of the first row were counted on the logic before this revision's changes.
 
 ## Energy per bit by block
 

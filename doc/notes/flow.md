@@ -101,6 +101,10 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
+This revision's flow, with the settings above, in the clean-clone CI run of commit 860ef12: synthesis gives 28,777 cells (4,095 um2 at the slow corner) with 5,083 flops (3,733 DFFHQx4, 1,264 DFFLQx4 and 86 DFFASRHQNx1), the die is 99.4 um square, and the detailed router ends after five iterations (5,536, 457, 145, 1 and 0 violations; 8,844 CPU s beside the benches). The flow bench gives violations 0 (36 markers at one tiling only, the router's own count 0), 10.5 ps of setup slack at the slow corner on the register read (reg_address[0] to reg_read_data[7]) and 241.5 ps at the fast corner, 4.5 ps of hold slack at the fast corner (reg_write_data[5] into byte_override[1][5]) and 24.4 ps at the slow one, and 533.6 ps on the crossing bounds. The half-cycle path from the rising-edge slot flops into the FIFO keeps 107 to 125 ps of setup slack at the slow corner. A whole run of the same flow outside CI, alone on the machine and without the IR-drop skip, took 1,698 s and gave the same router counts and bench figures. In the faults check, routed_db moved _48363_ onto _48364_ and gave flow_violations 13 (8 markers that every tiling found, 3 open nets and 2 placement violations).
+
+The rest of this section describes the run of the revision before, on the logic of 29,742 cells.
+
 CI runs the flow: `make check` runs `make flow` beside `signoff run` and the tests, so every CI run routes the logic again and the flow bench judges that database. The figures below come from one whole run of the flow with the settings above (utilisation 45%, density 0.65, one free site each side), on the RTL of this revision, eight cores, on a machine with no other heavy work (the bench of the earlier database had ended 15 minutes before it started), and from the flow bench on the database that it left (`python3 bench/flow_bench.py --work` on that run's folder, /tmp/fx1 and /tmp/fb2 of this session, not kept). The flow was run as two calls of the flow's Makefile, up to `route` and then `finish`, with the settings given on the command line as they now stand in flow/config.mk. A clean-clone CI run of this revision (`bash .ci/run` with CI=true and an empty HOME, commit 460699a, on this machine with no other work) ran the same flow with the settings read from flow/config.mk and gave the same router counts after every iteration (6,951, 661, 423, ...) and the same bench figures to the printed digit: violations 0, 58 markers at one tiling only, setup 0.0047 ns, hold 0.0044 ns. The flow there took 2,791 s (build/flow/wall_time.txt), slower in every stage than the run below, with the tests running beside it for its first six minutes.
 
 | Stage | Wall time |
@@ -140,7 +144,7 @@ tests/faults/routed_db.patch was first applied by hand to a scratch copy of the 
 
 ### CI time
 
-`make check` starts the flow in the background beside `signoff run` and the tests. The flow holds build/flow.lock while it runs, and the flow bench, which the spec check queues first, waits on that lock before it reads the routed database. A `signoff run` on its own finds the lock free and judges the database that is there, or fails because it is missing or older than its sources. The faults check copies the routed database and never runs the flow. In the clean-clone run of commit 3401bc5 (4,121 s in all, 68.7 minutes) the flow took 3,115 s beside the other benches, 1,899 s of it in detailed routing with the same router counts as before, and the flow bench waited 2,999 s and then took 377 s. Every other bench run had ended 2,507 s in, so the flow, its bench and the faults check after them (552 s) set the length of the run (CI cost note). The run before, commit 460699a, ran the flow ahead of `signoff run` and took 6,696 s (111.6 minutes): the flow 2,791 s, the spec check 2,916 s and the faults check 892 s. The flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times.
+`make check` starts the flow in the background beside `signoff run` and the tests. The flow holds build/flow.lock while it runs, and the flow bench, which the spec check queues first, waits on that lock before it reads the routed database. A `signoff run` on its own finds the lock free and judges the database that is there, or fails because it is missing or older than its sources. The faults check copies the routed database and never runs the flow. In the clean-clone run of commit 3401bc5 (4,121 s in all, 68.7 minutes) the flow took 3,115 s beside the other benches, 1,899 s of it in detailed routing with the same router counts as before, and the flow bench waited 2,999 s and then took 377 s. Every other bench run had ended 2,507 s in, so the flow, its bench and the faults check after them (552 s) set the length of the run (CI cost note). The run before, commit 460699a, ran the flow ahead of `signoff run` and took 6,696 s (111.6 minutes): the flow 2,791 s, the spec check 2,916 s and the faults check 892 s. The flow's size is still the term to cut: fewer cells and nets in the sixteen bit slices, or each bit slice routed once as a block and placed sixteen times. In the clean-clone run of commit 860ef12 (4,181 s in all) the flow took 3,416 s beside the benches, 11% more than there, although alone it took 1,698 s against 2,207 s: beside the benches its serial stages ran on less than a core for long stretches, and its detailed router spent 8,844 CPU s. Every other bench run had ended 2,878 s in (CI cost note).
 
 ### Earlier runs
 
