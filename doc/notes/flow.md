@@ -101,7 +101,7 @@ tests/faults/routed_db.patch adds tests/faults/routed_db_eco.py, which the fault
 
 ## Results
 
-This revision's flow, with the settings above, in the clean-clone CI run of commit 860ef12: synthesis gives 28,777 cells (4,095 um2 at the slow corner) with 5,083 flops (3,733 DFFHQx4, 1,264 DFFLQx4 and 86 DFFASRHQNx1), the die is 99.4 um square, and the detailed router ends after five iterations (5,536, 457, 145, 1 and 0 violations; 8,844 CPU s beside the benches). The flow bench gives violations 0 (36 markers at one tiling only, the router's own count 0), 10.5 ps of setup slack at the slow corner on the register read (reg_address[0] to reg_read_data[7]) and 241.5 ps at the fast corner, 4.5 ps of hold slack at the fast corner (reg_write_data[5] into byte_override[1][5]) and 24.4 ps at the slow one, and 533.6 ps on the crossing bounds. The half-cycle path from the rising-edge slot flops into the FIFO keeps 107 to 125 ps of setup slack at the slow corner. A whole run of the same flow outside CI, alone on the machine and without the IR-drop skip, took 1,698 s and gave the same router counts and bench figures. In the faults check, routed_db moved _48363_ onto _48364_ and gave flow_violations 13 (8 markers that every tiling found, 3 open nets and 2 placement violations).
+This revision's flow, with the settings above, in the clean-clone CI run of commit 860ef12: synthesis gives 28,777 cells (4,095 um2 at the slow corner) with 5,083 flops (3,733 DFFHQx4, 1,264 DFFLQx4 and 86 DFFASRHQNx1), the die is 99.4 um square, and the detailed router ends after five iterations (5,536, 457, 145, 1 and 0 violations; 8,844 CPU s beside the benches). The flow bench gives violations 0 (36 markers at one tiling only, the router's own count 0), 10.5 ps of setup slack at the slow corner on the register read (reg_address[0] to reg_read_data[7]) and 241.5 ps at the fast corner, 4.5 ps of hold slack at the fast corner (reg_write_data[5] into byte_override[1][5]) and 24.4 ps at the slow one, and 533.6 ps on the crossing bounds. The half-cycle paths from the rising-edge slot flops into the FIFO keep 96.6 to 125.1 ps of setup slack at the slow corner (the 159 of them in the report). A whole run of the same flow outside CI, alone on the machine and without the IR-drop skip, took 1,698 s and gave the same router counts and bench figures. In the faults check, routed_db moved _48363_ onto _48364_ and gave flow_violations 13 (8 markers that every tiling found, 3 open nets and 2 placement violations).
 
 The rest of this section describes the run of the revision before, on the logic of 29,742 cells.
 

@@ -28,7 +28,7 @@ The design review of the landed flow (finding RF3) asked for at most 18,000 cell
 
 | Change | Effect |
 |---|---|
-| Slots 2 and 3 are taken on the rising edge already in their word places (placed[k mod 4] holds the bit for word bit k at every slip), and the FIFO words are 16 bits | 256 FIFO flops and the controller side's slip selection gone; the half-cycle path from those flops to the FIFO keeps 107 to 125 ps of setup slack at the slow corner with the derate (flow bench) |
+| Slots 2 and 3 are taken on the rising edge already in their word places (placed[k mod 4] holds the bit for word bit k at every slip), and the FIFO words are 16 bits | 256 FIFO flops and the controller side's slip selection gone; the half-cycle paths from those flops to the FIFO keep 96.6 to 125.1 ps of setup slack at the slow corner with the derate (flow bench, CI run of commit 860ef12) |
 | The trim residual table is written in a block of its own, through a clear and a write enable | 449 cells fewer in a Yosys count of the sequencer alone, 121 in the flow's synthesis |
 | ABC's area script in place of the speed script | 27,159 cells, but the netlist of larger cells took the detailed router 171 CPU minutes against 127 for the speed script's (with M2 and M3 held back in global routing in the second run), so it was not kept |
 
