@@ -115,17 +115,11 @@ module galena_logic (
 
     assign gate_en = {gate, gate};
 
-    // codes move only while no read is in flight and the gate is closed
+    // Codes move only while no read is in flight and the gate is closed. They need no reset of
+    // their own: the sequencer, the override flag and quiet are reset on the first edge of
+    // reset, and the synchroniser holds reset for a second edge, which loads the defaults.
     always_ff @(posedge clk_ctl)
-        if (reset) begin
-            for (int b = 0; b < 16; b++) begin
-                vref_code[b * 6 +: 6] <= 6'd32;
-                deskew_code[b * 6 +: 6] <= 6'd32;
-                slip_code[b * 4 +: 4] <= 4'd0;
-            end
-            dqs_vref_code <= {6'd32, 6'd32};
-            quarter_code <= {3'd3, 3'd3};
-        end else if (quiet) begin
+        if (quiet) begin
             vref_code <= override ? vref_override : vref_seq;
             deskew_code <= override ? deskew_override : deskew_seq;
             slip_code <= override ? slip_override : slip_seq;

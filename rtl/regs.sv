@@ -140,48 +140,85 @@ module regs (
                 endcase
         end
 
+
+    // read: the low address bits decoded once, every region an and-or of its entries
+    logic [15:0] entry;
+    logic [15:0] config_word, kept_word, override_word, byte_word, trim_word;
+    logic [7:0]  errors_even_word, errors_odd_word, received_word;
+    logic        ones_even_word, ones_odd_word;
+
+    always_comb begin
+        logic [15:0] config_entry [0:15];
+        config_entry[0] = {13'd0, check, override, 1'b0};
+        config_entry[1] = {9'd0, step, 1'b0, done && flags == '0, done, busy};
+        config_entry[2] = flags;
+        config_entry[3] = {8'd0, unresolved};
+        config_entry[4] = {11'd0, read_latency};
+        config_entry[5] = {11'd0, dwell_reads};
+        config_entry[6] = {11'd0, min_words};
+        config_entry[7] = {8'd0, dwell_timeout};
+        config_entry[8] = step_limit;
+        config_entry[9] = {13'd0, quarter_max};
+        config_entry[10] = {14'd0, trim_span};
+        config_entry[11] = {6'd0, trim_limit};
+        config_entry[12] = cal_pattern;
+        config_entry[13] = {6'd0, trim_residual[9:0]};
+        config_entry[14] = {6'd0, trim_residual[19:10]};
+        config_entry[15] = {12'd0, trim_step};
+
+        entry = 16'd1 << address[3:0];
+        config_word = '0;
+        kept_word = '0;
+        override_word = '0;
+        trim_word = '0;
+        errors_even_word = '0;
+        errors_odd_word = '0;
+        received_word = '0;
+        ones_even_word = 1'b0;
+        ones_odd_word = 1'b0;
+        for (int k = 0; k < 16; k++) begin
+            config_word |= {16{entry[k]}} & config_entry[k];
+            kept_word |= {16{entry[k]}} & bit_kept[k];
+            override_word |= {16{entry[k]}} & bit_override[k];
+            trim_word |= {16{entry[k]}} & {6'd0, trim_entry[k]};
+            received_word |= {8{entry[k]}} & bit_received[k];
+        end
+        // errors and ones: address bit 4 picks the upper sixteen of the 32 entries
+        for (int k = 0; k < 8; k++) begin
+            errors_even_word |= {8{entry[2 * k]}} & bit_errors[2 * k + 16 * 32'(address[4])];
+            errors_odd_word |= {8{entry[2 * k + 1]}} & bit_errors[2 * k + 1 + 16 * 32'(address[4])];
+            ones_even_word |= entry[2 * k] & bit_ones[2 * k + 16 * 32'(address[4])];
+            ones_odd_word |= entry[2 * k + 1] & bit_ones[2 * k + 1 + 16 * 32'(address[4])];
+        end
+        case (address[1:0])
+            2'd0: byte_word = {7'd0, quarter_kept[2:0], dqs_kept[5:0]};
+            2'd1: byte_word = {7'd0, quarter_kept[5:3], dqs_kept[11:6]};
+            2'd2: byte_word = {7'd0, byte_override[0]};
+            default: byte_word = {7'd0, byte_override[1]};
+        endcase
+        if (address[3:2] != 2'd0)
+            byte_word = '0;
+    end
+
     // words compared: all received but the warm-up ones
-    assign words = bit_received[address[3:0]];
+    assign words = received_word;
     assign warm = calibrating ? 8'd1 : 8'd2;
 
-    // read
     always_comb begin
+        logic [7:0] error_word;
+        logic       ones_word;
+        error_word = errors_even_word | errors_odd_word;
+        ones_word = ones_even_word | ones_odd_word;
         read_data = '0;
         case (address[7:4])
-            4'h0:
-                case (address[3:0])
-                    4'h0: read_data = {13'd0, check, override, 1'b0};
-                    4'h1: read_data = {9'd0, step, 1'b0, done && flags == '0, done, busy};
-                    4'h2: read_data = flags;
-                    4'h3: read_data = {8'd0, unresolved};
-                    4'h4: read_data = {11'd0, read_latency};
-                    4'h5: read_data = {11'd0, dwell_reads};
-                    4'h6: read_data = {11'd0, min_words};
-                    4'h7: read_data = {8'd0, dwell_timeout};
-                    4'h8: read_data = step_limit;
-                    4'h9: read_data = {13'd0, quarter_max};
-                    4'ha: read_data = {14'd0, trim_span};
-                    4'hb: read_data = {6'd0, trim_limit};
-                    4'hc: read_data = cal_pattern;
-                    4'hd: read_data = {6'd0, trim_residual[9:0]};
-                    4'he: read_data = {6'd0, trim_residual[19:10]};
-                    4'hf: read_data = {12'd0, trim_step};
-                    default: read_data = '0;
-                endcase
-            4'h1: read_data = bit_kept[address[3:0]];
-            4'h2: read_data = bit_override[address[3:0]];
-            4'h3:
-                case (address[3:0])
-                    4'h0: read_data = {7'd0, quarter_kept[2:0], dqs_kept[5:0]};
-                    4'h1: read_data = {7'd0, quarter_kept[5:3], dqs_kept[11:6]};
-                    4'h2: read_data = {7'd0, byte_override[0]};
-                    4'h3: read_data = {7'd0, byte_override[1]};
-                    default: read_data = '0;
-                endcase
-            4'h4, 4'h5: read_data = {8'd0, bit_errors[address[4:0]]};
-            4'h6, 4'h7: read_data = {15'd0, bit_ones[address[4:0]]};
+            4'h0: read_data = config_word;
+            4'h1: read_data = kept_word;
+            4'h2: read_data = override_word;
+            4'h3: read_data = byte_word;
+            4'h4, 4'h5: read_data = {8'd0, error_word};
+            4'h6, 4'h7: read_data = {15'd0, ones_word};
             4'h8: read_data = {words, (words >= warm) ? words - warm : 8'd0};
-            4'ha: read_data = {6'd0, trim_entry[address[3:0]]};
+            4'ha: read_data = trim_word;
             default: read_data = '0;
         endcase
     end

@@ -229,9 +229,15 @@ module seq (
             window_pair = 2'(quarter_pick[head_byte] - QUARTER_FIRST);
         else
             window_pair = scan[5:4];
-        first = track_value[0][{window_pair, 1'b0} * 6 +: 6];
-        last = track_value[0][{window_pair, 1'b1} * 6 +: 6];
-        any = track_hit[0][{window_pair, 1'b0}];
+        first = '0;
+        last = '0;
+        any = 1'b0;
+        for (int p = 0; p < 4; p++)
+            if (window_pair == 2'(p)) begin
+                first = track_value[0][2 * p * 6 +: 6];
+                last = track_value[0][(2 * p + 1) * 6 +: 6];
+                any = track_hit[0][2 * p];
+            end
         both_ends = {1'b0, first} + {1'b0, last};
         middle = both_ends[6:1];
         width = ((last - first) >> 1) + 6'd1;
