@@ -9,8 +9,9 @@ module rd_deser (
     output logic        put
 );
 
-    logic [3:0]  live, upper, placed;
+    logic [3:0]  live, upper, placed, pick;
     logic [15:0] history;
+    logic [7:0]  option [0:15];
     logic [2:0]  shift;
     logic [1:0]  count;
     logic        early, clear;
@@ -37,20 +38,30 @@ module rd_deser (
     always_ff @(negedge div4)
         history <= {history[7:0], placed, live};
 
-    // word bit k is position 15 + shift - k; positions 4 to 7 of each edge are slots 2 and 3
+    // word bit k is position 15 + s - k at slip s; positions 4 to 7 of each edge are slots 2 and 3
     always_comb
-        for (int k = 0; k < 16; k++) begin : select
-            logic [4:0] position;
-            position = 5'd15 + 5'(shift) - 5'(k);
-            case ({position[4:3], position[2]})
-                3'b000: word[k] = live[position[1:0]];
-                3'b001: word[k] = placed[k % 4];
-                3'b010: word[k] = history[position[1:0]];
-                3'b011: word[k] = history[4 + k % 4];
-                3'b100: word[k] = history[8 + 32'(position[1:0])];
-                default: word[k] = history[12 + k % 4];
-            endcase
-        end
+        for (int k = 0; k < 16; k++)
+            for (int s = 0; s < 8; s++) begin : source
+                logic [4:0] position;
+                position = 5'(15 + s - k);
+                case (position[4:2])
+                    3'd0: option[k][s] = live[position[1:0]];
+                    3'd1: option[k][s] = placed[k % 4];
+                    3'd2: option[k][s] = history[{2'd0, position[1:0]}];
+                    3'd3: option[k][s] = history[4 + k % 4];
+                    3'd4: option[k][s] = history[{2'd2, position[1:0]}];
+                    default: option[k][s] = history[12 + k % 4];
+                endcase
+            end
+
+    // slip bits 1 and 0 choose one of four sources in an AND-OR, bit 2 then chooses the half
+    always_comb
+        for (int s = 0; s < 4; s++)
+            pick[s] = shift[1:0] == 2'(s);
+
+    always_comb
+        for (int k = 0; k < 16; k++)
+            word[k] = (|(option[k][7:4] & pick) & shift[2]) | (|(option[k][3:0] & pick) & !shift[2]);
 
     // burst framing: a word on the third falling edge of div4 and every second one after it,
     // or on the second and every second one after it for an early slip. The last one of a

@@ -21,8 +21,11 @@ module rd_fifo #(
     // into the strobe domain.
     logic [WIDTH-1:0] mem [0:3];
     logic [2:0]  wgray, wbin, wbin_next;
-    logic [2:0]  wgray_r1, wgray_r2, wbin_r;
-    logic [2:0]  rbin;
+    logic [1:0]  wentry;
+    logic [3:0]  write, keep;
+    logic [2:0]  wgray_r1, wgray_r2;
+    logic [2:0]  rgray, rgray_next, rbin_next;
+    logic [3:0]  choose;
 
     function automatic logic [2:0] to_gray(input logic [2:0] value);
         return value ^ (value >> 1);
@@ -34,35 +37,63 @@ module rd_fifo #(
 
     // write side, on the falling edge of div4
     assign wbin = from_gray(wgray);
-    assign wbin_next = wbin + 3'd1;
+    assign wbin_next = put ? wbin + 3'd1 : wbin;
 
+    // wentry repeats the low bits of the pointer. The write enables are decoded from wgray
+    // and the hold enables from wentry, so that ABC sees two independent signals and maps
+    // every word bit to a single AO22 instead of a gate pair.
     always_ff @(negedge wclk or posedge wrst)
-        if (wrst)
+        if (wrst) begin
             wgray <= '0;
-        else if (put)
-            wgray <= to_gray(wbin_next);
-
-    always_ff @(negedge wclk)
-        if (put)
-            mem[wbin[1:0]] <= wdata;
-
-    // read side
-    always_ff @(posedge clk)
-        if (rst) begin
-            wgray_r1 <= '0;
-            wgray_r2 <= '0;
-            rbin <= '0;
+            wentry <= '0;
         end else begin
-            wgray_r1 <= wgray;
-            wgray_r2 <= wgray_r1;
-            if (flush)
-                rbin <= wbin_r;
-            else if (take && ready)
-                rbin <= rbin + 3'd1;
+            wgray <= to_gray(wbin_next);
+            wentry <= wbin_next[1:0];
         end
 
-    assign wbin_r = from_gray(wgray_r2);
-    assign ready = (rbin != wbin_r);
-    assign rdata = mem[rbin[1:0]];
+    always_comb
+        for (int i = 0; i < 4; i++) begin
+            write[i] = put && wbin[1:0] == 2'(i);
+            keep[i] = !put || wentry != 2'(i);
+        end
+
+    always_ff @(negedge wclk)
+        for (int i = 0; i < 4; i++)
+            mem[i] <= (wdata & {WIDTH{write[i]}}) | (mem[i] & {WIDTH{keep[i]}});
+
+    // The synchroniser has no reset. wgray is held at zero while the reset is asserted, and
+    // the reset lasts at least two clk_ctl edges, so both stages are zero when it is released.
+    always_ff @(posedge clk) begin
+        wgray_r1 <= wgray;
+        wgray_r2 <= wgray_r1;
+    end
+
+    // read side; take is only asserted while ready
+    assign ready = rgray != wgray_r2;
+
+    always_comb
+        if (rst)
+            rgray_next = '0;
+        else if (flush)
+            rgray_next = wgray_r2;
+        else if (take)
+            rgray_next = to_gray(from_gray(rgray) + 3'd1);
+        else
+            rgray_next = rgray;
+
+    assign rbin_next = from_gray(rgray_next);
+
+    // the entry to read, one-hot
+    always_ff @(posedge clk) begin
+        rgray <= rgray_next;
+        for (int i = 0; i < 4; i++)
+            choose[i] <= rbin_next[1:0] == 2'(i);
+    end
+
+    always_comb begin
+        rdata = '0;
+        for (int i = 0; i < 4; i++)
+            rdata = rdata | (mem[i] & {WIDTH{choose[i]}});
+    end
 
 endmodule
