@@ -58,9 +58,8 @@ module prbs_check (
         return {(a & b) | (c & (a | b)), a ^ b ^ c};
     endfunction
 
-    // The eight wrong bits of a phase are counted in four full adders, two on each side of the
-    // register. The eighth bit is not counted but goes to the accumulator as a carry in, so
-    // a count is {bit 7 as carry, three-bit sum of bits 0 to 6}.
+    // The wrong bits of a phase are counted in full adders, two ahead of the register and two
+    // after it. Bit 7 is left out of the sum and goes to the count as its carry in.
     function automatic logic [5:0] count_start(input logic [7:0] bits);
         return {bits[7], bits[6], full_add(bits[0], bits[1], bits[2]), full_add(bits[3], bits[4], bits[5])};
     endfunction
@@ -72,10 +71,10 @@ module prbs_check (
         return {part[5], twos, ones[0]};
     endfunction
 
-    function automatic logic [7:0] errors_added(input logic [7:0] count, input logic [3:0] more);
+    function automatic logic [7:0] count_added(input logic [7:0] count, input logic [3:0] more);
         logic [8:0] sum;
         sum = {1'b0, count} + {6'd0, more[2:0]} + {8'd0, more[3]};
-        return sum[7:0] | {8{sum[8]}};
+        return sum[8] ? 8'hff : sum[7:0];
     endfunction
 
     // Each sampler phase alone is PRBS7 again, so in the interleaved stream a bit must equal
@@ -134,18 +133,24 @@ module prbs_check (
             ones_odd <= 1'b0;
             received <= '0;
         end else begin
-            received <= errors_added(received, {accept, 3'd0});
-            errors_even <= errors_added(errors_even, add_even);
-            errors_odd <= errors_added(errors_odd, add_odd);
+            received <= count_added(received, {accept, 3'd0});
+            errors_even <= count_added(errors_even, add_even);
+            errors_odd <= count_added(errors_odd, add_odd);
             if (add && !calibrate) begin
                 ones_even <= ones_even | (word_even_first ? word_ones_first : word_ones_second);
                 ones_odd <= ones_odd | (word_even_first ? word_ones_second : word_ones_first);
             end
         end
 
+    // received >= enough_words, as a carry chain from bit 0
+    always_comb begin
+        enough = 1'b1;
+        for (int i = 0; i < 8; i++)
+            enough = (received[i] && !enough_words[i]) || (enough && (received[i] || !enough_words[i]));
+    end
+
     // Dwell pass: enough words and no error. A stream that keeps the recurrence is PRBS7 or
     // all zeros, so a single one in the phase rules out an undriven or stuck line.
-    assign enough = received >= enough_words;
     assign pass_even = enough && errors_even == '0 && (calibrate || ones_even);
     assign pass_odd = enough && (calibrate ? errors_even == '0 : errors_odd == '0 && ones_odd);
 

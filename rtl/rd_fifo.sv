@@ -40,8 +40,8 @@ module rd_fifo #(
     assign wbin_next = put ? wbin + 3'd1 : wbin;
 
     // wentry repeats the low bits of the pointer. The write enables are decoded from wgray
-    // and the hold enables from wentry, so that ABC sees two independent signals and maps
-    // every word bit to a single AO22 instead of a gate pair.
+    // and the hold enables from wentry, so that synthesis sees two independent signals and
+    // maps every word bit to one AO22 instead of two gates.
     always_ff @(negedge wclk or posedge wrst)
         if (wrst) begin
             wgray <= '0;
@@ -61,16 +61,17 @@ module rd_fifo #(
         for (int i = 0; i < 4; i++)
             mem[i] <= (wdata & {WIDTH{write[i]}}) | (mem[i] & {WIDTH{keep[i]}});
 
-    // The synchroniser has no reset. wgray is held at zero while the reset is asserted, and
-    // the reset lasts at least two clk_ctl edges, so both stages are zero when it is released.
+    // The synchroniser has no reset. The write reset holds wgray at zero for at least two
+    // clk_ctl edges of every reset, so both stages are zero when it is released.
     always_ff @(posedge clk) begin
         wgray_r1 <= wgray;
         wgray_r2 <= wgray_r1;
     end
 
-    // read side; take is only asserted while ready
+    // read side
     assign ready = rgray != wgray_r2;
 
+    // take is asserted only while ready, so the read pointer never passes the write pointer
     always_comb
         if (rst)
             rgray_next = '0;
@@ -83,7 +84,7 @@ module rd_fifo #(
 
     assign rbin_next = from_gray(rgray_next);
 
-    // the entry to read, one-hot
+    // one-hot read select, registered beside the pointer
     always_ff @(posedge clk) begin
         rgray <= rgray_next;
         for (int i = 0; i < 4; i++)
