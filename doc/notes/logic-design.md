@@ -6,8 +6,8 @@ The read logic takes the sixteen DQ bits of an x16 interface from their demux ou
 
 | Module | Clock | Function |
 |---|---|---|
-| rd_deser | div4 of its bit, both edges | the eight demux outputs to a slipped 16-bit word and the four unslipped slots taken on the rising edge, burst framing |
-| rd_fifo | div4 falling edge to clk_ctl | asynchronous FIFO, 4 entries of 20 bits, Gray write pointer with a two-flop synchroniser |
+| rd_deser | div4 of its bit, both edges | the eight demux outputs to a slipped 16-bit word, with slots 2 and 3 taken on the rising edge already in their word places, burst framing |
+| rd_fifo | div4 falling edge to clk_ctl | asynchronous FIFO, 4 entries of 16 bits, Gray write pointer with a two-flop synchroniser |
 | rl_gate | clk_ctl | gate_en from the read latency, read slots, the framing re-arm, the quiet signal for code changes |
 | prbs_gen, prbs_check | clk_ctl | PRBS7 generator, and per bit a self-synchronising checker with error counts and a ones flag for each phase, a word count and the dwell pass |
 | seq, seq_track, seq_centre | clk_ctl | training sequencer, steps 0 to 6, its window tracker update unit and its timing centre arithmetic |
@@ -44,7 +44,7 @@ The framing count is cleared by rearm from rl_gate. rearm rises half a clk_ctl c
 
 A word is the sixteen positions that end slip positions before the newest one. With the gate opening four and a half UIs ahead of bit 0's strobe edge at the gate, in the low phase before the third of the four toggling preamble cycles, the first rising strobe edge it passes is 4 UI before bit 0, so a strobe lag of L UI from a DQS edge to its sampler clock puts bit 0 at position 4 - floor(L) of the burst, and the slip for aligned data is floor(L). A lag of up to 4.5 UI keeps bit 0 on the first preamble edge. During steps 0 to 4 the slip is held at 4, so every word of a read train but the first holds only data. Step 6 runs at the slip that step 5 found.
 
-Every falling edge brings eight positions, so a slip of 8 or more is taken one falling edge earlier with 8 less: the word is then written on the second falling edge after the gate opens and on every second one after it. The history therefore holds 15 positions, and with the eight of the newest group every slip from 0 to 15 is deliverable for an isolated read. Slots 2 and 3 (positions 4 to 7) come from rising-edge flops and leave half a div4 cycle for the falling edge that writes the FIFO. They go into the FIFO unslipped, beside the word, and the word's bits that they fill are left at zero. On the clk_ctl side the slip, which is static, puts them in place. Only the FIFO's write enable lies between the rising-edge flops and the falling edge.
+Every falling edge brings eight positions, so a slip of 8 or more is taken one falling edge earlier with 8 less: the word is then written on the second falling edge after the gate opens and on every second one after it. The history therefore holds 15 positions, and with the eight of the newest group every slip from 0 to 15 is deliverable for an isolated read. Slots 2 and 3 (positions 4 to 7) come from rising-edge flops and leave half a div4 cycle for the falling edge that writes the FIFO. The slip moves the four of them together, so they are taken already in their word places: the flop for word bit k holds bit k mod 4 of the group at every slip. Between these flops and the falling edge there is only the static choice of source of each word bit and the FIFO's write gate.
 
 Word bit k comes from the even sampler when k + slip is even. The checkers split the phases by this rule, so their even and odd counts always belong to clk and clkb.
 

@@ -33,3 +33,20 @@ The design review of the landed flow (finding RF3) asked for at most 18,000 cell
 | ABC's area script in place of the speed script | 27,159 cells, but the netlist of larger cells took the detailed router 171 CPU minutes against 127 for the speed script's (with M2 and M3 held back in global routing in the second run), so it was not kept |
 
 Tried and not kept, each on a Yosys count with ABC's area script: the kept codes written in a block of their own like the table (348 cells more in the sequencer), the checker's popcounts as an adder tree (the same count) and the calibration compare folded into the checker's recurrence gates (17 cells more a checker). The bulk is left where the first pass put it: the tracker ring (1,104 flops), the trained codes held three times (the sequencer's, the quiet-gated outputs and the override registers) and the sixteen PRBS checkers of 38 flops each, each about 430 cells.
+
+## Third pass
+
+Yosys and ABC map the same function to very different cell counts depending on how the RTL states its selections, so this pass rewrote the widest ones in the form that maps to one or two cells a bit. Ports and cycle behaviour are unchanged, and every logic case gives the same checks and figures as before. The flow's synthesis went from 28,777 to 24,032 cells, with 5,275 flops (192 more, for the FIFO's one-hot read selects and write-entry copies and the checker's split counts).
+
+| Change | Cells saved |
+|---|---|
+| Register reads: the low four address bits decoded once, and each region's entries combined as an and-or on that decode, ahead of the region case | 968 in a count of regs alone (3,541 to 2,573) |
+| FIFO: the write entry repeated in a second register, so that the write and hold enables are independent and every stored bit maps to one AO22; reads through four one-hot select flops; the read pointer kept in Gray code; no reset on the synchroniser, whose input the write reset holds at zero for the two edges of every reset | 130 a lane (384 to 254) |
+| Checker: each phase's count split into full adders either side of its register, the phase swap after the register, the counts added without an enable | 39 a lane |
+| Deserialiser: the slip select as one of four sources on slip bits 1 and 0, then the half on bit 2 | 12 a lane |
+| Code outputs: no reset of their own, because the sequencer, the override flag and quiet are reset on the first edge of reset and the reset synchroniser holds reset for a second edge, which loads the defaults | about 500 in a flat count |
+| The head bit's window pair chosen by a case on the pair instead of a variable part-select | about 100 in a count of seq alone |
+
+The deserialiser was checked against the old one by a Yosys SAT proof, the FIFO over 300,000 clk_ctl edges with unrelated clocks and a reset part-way through, and the checker over 400,000 random cycles, in scratch benches outside the project.
+
+Tried and not kept: the odd-phase timing centre shared with the even one over three scan rounds (38 cells fewer in a count of seq alone, because the odd centre with its phase fixed is already small), and the tracker ring cleared at its head during a whole turn instead of at every position (133 cells fewer, at the cost of 16 cycles at every sweep). The ring, the codes held three times and the sequencer's arithmetic are where the rest of the way to 18,000 lies.
