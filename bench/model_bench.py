@@ -74,6 +74,8 @@ def strip_own_setup(deck_text):
 
 
 def check_log(text, name, sentinel):
+    # a transient ended by the deck's own stop condition is reported as a pause
+    text = text.replace("doAnalyses: pause requested", "")
     for bad in FAILURES:
         if bad in text:
             raise BenchError(f"ngspice reported '{bad}' on {name}")
@@ -638,6 +640,7 @@ Rleak{kind}b {kind}_far 0 1e12""")
 * the DQ line has no DC path of its own, so each port leaks 1 Tohm to ground
 {chr(10).join(parts)}
 .options klu
+.save {probes}
 .control
 set filetype=ascii
 {ac_sweep()}
@@ -704,6 +707,7 @@ Vsupply vdd 0 {{vdd}}
 {code_sources("t", TERM_CODE, 4)}
 {chr(10).join(parts)}
 .options klu
+.save {probes}
 .control
 set filetype=ascii
 {ac_sweep()}
@@ -778,6 +782,7 @@ def receiver(corner, vref_code, vref_level, division):
     noise_points = round((NOISE_BAND[1] - NOISE_BAND[0]) / STEP_HZ) + 1
     folder = corner.folder
     body = receiver_netlist(vref_code, vref_level / division) + f"""
+.options keepopinfo
 .control
 set filetype=ascii
 
@@ -791,15 +796,16 @@ while pass < 3
   let pass = pass + 1
 end
 alter vdram dc = $&level
-op
+
+* the operating point is read from the one that the AC run keeps, to avoid solving it twice
+{ac_sweep()}
+write {folder}/rx_ac_long.raw {probes}
+setplot previous
 let input_dc = v(pad) - v(vref)
 let output_cm = (v(outp) + v(outn))/2
 echo receiver_input_dc = $&input_dc
 echo receiver_output_cm = $&output_cm
 echo receiver_pad_dc = $&level
-
-{ac_sweep()}
-write {folder}/rx_ac_long.raw {probes}
 
 * output noise without KLU, long mode
 noise v(outp,outn) vdram lin {noise_points} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}

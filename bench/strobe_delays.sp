@@ -129,52 +129,90 @@ while setting < end_setting
   alterparam d1 = $&bit
   let bit = code - 2*floor(code/2)
   alterparam d0 = $&bit
-  reset
 
-  * the last clk fall comes at 1.64 ns with doubled wire loads at ss, q = 7
-  tran 1p 1.7n 0 1p uic
-  let supply = v(vdd)[0]
-  let half = supply/2
-
-  * early pulses can vanish in the lines, so every delay is taken from the last input edge to
-  * the last clk edge
-  let input_rise = -1
-  let input_fall = -1
-  meas tran input_rise when v(difference)=0 rise=last
-  meas tran input_fall when v(difference)=0 fall=last
-  if (input_rise le 0) | (input_fall le 0)
-    let problems = problems + 1
-    echo "no last input edge at q $&q, code $&code"
-  end
-
-  * stage groups, each shorter than one strobe period, so that a step outside 0 to 200 ps
-  * shows last edges of two different pulses
-  let rise_from = input_rise
-  let fall_from = input_fall
-  foreach node gated xquarter.stage4 xquarter.stage8 xquarter.stage12 quarter xdeskew.stage4 clk
-    let rise_to = -1
-    let fall_to = -1
-    meas tran rise_to when v($node)=$&half rise=last
-    meas tran fall_to when v($node)=$&half fall=last
-    let rise_step = rise_to - rise_from
-    let fall_step = fall_to - fall_from
-    if (rise_step le 0) | (rise_step ge period) | (fall_step le 0) | (fall_step ge period)
-      let problems = problems + 1
-      echo "last edges at $node do not follow the last input pulse at q $&q, code $&code"
+  * a run ends at the first point after the divider has started where the input is low and every
+  * even stage is below 50 mV. That is just after the last clk fall, as long as a pulse is wider
+  * than two stages and the path is longer than a low phase. A stop on time or a resume would
+  * move the edges (a time stop sets a breakpoint), so a run that stopped short of its last edges
+  * is run again from zero to the end
+  let attempt = 0
+  while attempt < 2
+    reset
+    if attempt = 0
+      stop when v(xdiv.run) gt 0.5 when v(difference) lt -0.1 when v(gated) lt 0.05
+      + when v(xquarter.stage2) lt 0.05 when v(xquarter.stage4) lt 0.05 when v(xquarter.stage6) lt 0.05
+      + when v(xquarter.stage8) lt 0.05 when v(xquarter.stage10) lt 0.05 when v(xquarter.stage12) lt 0.05
+      + when v(xquarter.stage14) lt 0.05 when v(quarter) lt 0.05
+      + when v(xdeskew.stage2) lt 0.05 when v(xdeskew.stage4) lt 0.05 when v(xdeskew.stage6) lt 0.05
+      + when v(xdeskew.restore2) lt 0.05 when v(clk) lt 0.05
     end
-    let rise_from = rise_to
-    let fall_from = fall_to
+
+    * the last clk fall comes at 1.64 ns with doubled wire loads at ss, q = 7
+    tran 1p 1.7n 0 1p uic
+    delete all
+    let supply = v(vdd)[0]
+    let half = supply/2
+    let stopped = 0
+    if time[length(time) - 1] lt 1.69n
+      let stopped = 1
+    end
+    let missed = 0
+
+    * early pulses can vanish in the lines, so every delay is taken from the last input edge to
+    * the last clk edge
+    let input_rise = -1
+    let input_fall = -1
+    meas tran input_rise when v(difference)=0 rise=last
+    meas tran input_fall when v(difference)=0 fall=last
+    if (input_rise le 0) | (input_fall le 0)
+      let missed = missed + 1
+      if stopped = 0
+        echo "no last input edge at q $&q, code $&code"
+      end
+    end
+
+    * stage groups, each shorter than one strobe period, so that a step outside 0 to 200 ps
+    * shows last edges of two different pulses
+    let rise_from = input_rise
+    let fall_from = input_fall
+    foreach node gated xquarter.stage4 xquarter.stage8 xquarter.stage12 quarter xdeskew.stage4 clk
+      let rise_to = -1
+      let fall_to = -1
+      meas tran rise_to when v($node)=$&half rise=last
+      meas tran fall_to when v($node)=$&half fall=last
+      let rise_step = rise_to - rise_from
+      let fall_step = fall_to - fall_from
+      if (rise_step le 0) | (rise_step ge period) | (fall_step le 0) | (fall_step ge period)
+        let missed = missed + 1
+        if stopped = 0
+          echo "last edges at $node do not follow the last input pulse at q $&q, code $&code"
+        end
+      end
+      let rise_from = rise_to
+      let fall_from = fall_to
+    end
+    let delay = rise_from - input_rise
+    let falling = fall_from - input_fall
+    if delay le 0
+      let missed = missed + 1
+      if stopped = 0
+        echo "no delay measured at q $&q, code $&code"
+      end
+    end
+    if falling le 0
+      let missed = missed + 1
+      if stopped = 0
+        echo "no falling delay measured at q $&q, code $&code"
+      end
+    end
+    if (missed = 0) | (stopped = 0)
+      break
+    end
+    echo "run again to 1.7 ns at q $&q, code $&code: an edge came after the stop"
+    destroy all
+    let attempt = attempt + 1
   end
-  let delay = rise_from - input_rise
-  let falling = fall_from - input_fall
-  if delay le 0
-    let problems = problems + 1
-    echo "no delay measured at q $&q, code $&code"
-  end
-  if falling le 0
-    let problems = problems + 1
-    echo "no falling delay measured at q $&q, code $&code"
-  end
+  let problems = problems + missed
   if setting < 8
     let tq[q] = delay
     let tqf[q] = falling

@@ -29,11 +29,6 @@ xdac c5 c4 c3 c2 c1 c0 vref vdd 0 vref_dac
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-let idd = -i(vsupply)*1e6
-set supply = "$&supply"
-echo supply current $&idd uA at code 0
 
 * every op makes a new plot, so the loop state is kept in variables
 set code = 0
@@ -58,6 +53,10 @@ while $code < 64
   let level = v(vref)
   echo level$code = $&level
   if $code = 0
+    let supply = v(vdd)
+    let idd = -i(vsupply)*1e6
+    set supply = "$&supply"
+    echo supply current $&idd uA at code 0
     let span_low_mv = level*1000
     print span_low_mv
   else

@@ -77,10 +77,17 @@ def test_a_complete_log_passes():
     model_bench.check_log("No. of Data Rows : 4000\nrun_complete\n", "deck.sp", "run_complete")
 
 
+def test_a_transient_ended_by_its_stop_condition_passes():
+    text = ("1 : condition met: stop  when v(clk) < 0.05\ndoAnalyses: pause requested\n\n"
+            "tran simulation interrupted\nrun_complete\n")
+    model_bench.check_log(text, "deck.sp", "run_complete")
+
+
 @pytest.mark.parametrize("text", [
     "No. of Data Rows : 4000\n",
     "Error: no such vector v(pad)\nrun_complete\n",
     "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\nrun_complete\n",
+    "doAnalyses: pause requested\ndoAnalyses: TRAN:  Timestep too small\nrun_complete\n",
     "",
 ])
 def test_a_failed_or_truncated_log_raises(text):

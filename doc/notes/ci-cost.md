@@ -180,11 +180,33 @@ Phases of one lane run of the committed bench, before the cuts, with wall times 
 
 The lane transient runs 18.2 ns at a maximum step of 1 ps. At tt the first 3.9 ns (the supply ramp, the settling and the static preamble) took 139 CPU seconds and the rest about 55 CPU seconds for each simulated nanosecond. The supply currents and the DQ receiver's output settle by about 3.1 ns (i(vbit) is -2.3505 mA at 3.1 ns and -2.3511 mA at 3.5 ns), and the toggling preamble reaches the DQS pad at 3.55 ns. The last clk edge comes at 17.63 ns, and the bit that it samples is read 250 ps later, 0.32 ns before the end of the run. Every part of the run is read by a measurement or spent settling.
 
-One strobe delay setting (q = 0 at tt, run alone) took 4.0 CPU seconds to 0.21 ns (the start from zero with the supply up), 23.0 seconds to 1.1 ns (the four strobe cycles), 26.0 to 1.3 ns and 25.8 to 1.7 ns. The time after the last clk edge costs nothing that can be told from the load, and nearly all of the cost is in the edges themselves.
+One strobe delay setting (q = 0 at tt, run alone) took 4.0 CPU seconds to 0.21 ns (the start from zero with the supply up), 23.0 seconds to 1.1 ns (the four strobe cycles), 26.0 to 1.3 ns and 25.8 to 1.7 ns. These CPU times could not tell the spans apart on the loaded machine, but the Newton iterations can, because the load of the BSIM-CMG models is about 90% of the CPU time and each iteration loads every device once. The setting takes 4,077 iterations to 1.3 ns and 4,950 to 1.7 ns, so the quiet span after its last clk edge (1.28 ns) costs about 18% of it (Shorter block runs).
 
 An offset point at tt, 25 C spent 28 CPU seconds on the DAC levels, 3 on the known-answer sweeps, 27 on the 20 sweeps, 227 on the fine staircases, 28 on the wide staircases and the fine ones after them, and 6 on the gains of the seeds beyond the DAC's span. A fine staircase deck spends about 3 CPU seconds up to 0.3 ns, its operating points among them, and about 12 in the rest of its transient. A deskew point takes about 10 minutes here (9.4 minutes of wall time at ff, 125 C in a run of its own), one ngspice process for its 64 codes.
 
 `python3 -m pytest -q tests` took 6.2 minutes of wall time here. The slow tests are in tests/test_model_receiver.py (twelve of about 20 s, each a whole `galena-model figures` run on parameters of its own) and tests/test_logic.py (the training trace, 68 s). They test different things, so none was cut. The bench and measurement tests (test_lane_codes, test_model_bench, test_offset, test_rx_wires and test_meas_*) take about 6 s together.
+
+## Shorter block runs
+
+The block runs that lane, lane_short and model repeat at every corner were cut by about 13% at tt without moving a figure. Every value of the parameter file and every printed figure of `signoff sim signoff/galena.toml model` are the same before and after at tt, ss and ff, and so are the raw files of the channel, receiver and sampler runs, apart from their date lines. The strobe delays are also the same at ss with doubled wires (the three parts of bench/strobe_delays.sp run by hand with that header).
+
+| Cut | Run | Before | After |
+|---|---|---|---|
+| Each strobe delay setting ends just after its last clk fall, not at 1.7 ns | strobe_delays_0, _4 and _8 | 60,523 Newton iterations, 396 and 370 CPU s | 51,607 iterations, 337 and 321 CPU s |
+| The channels' AC runs keep only their probes (`.save`) | channel_z | 26.9 CPU s, 526 MB | 21.4 CPU s, 30 MB |
+| | channel_fext | 27.7 CPU s, 530 MB | 23.3 CPU s, 30 MB |
+| The receiver's operating point is read from the one that its long-mode AC run keeps (`.options keepopinfo`), not solved once more ahead of it | receiver | 8 operating points, 20.0 CPU s | 7, 17.9 CPU s |
+| Code 0's operating point also gives the supply current in bench/vref_dac_levels.sp | vref_dac_levels | 65 operating points | 64 |
+
+The CPU times are at tt, from the decks of one block run before and after, run side by side in pairs on the loaded machine: the mean of three pairs for the channel and receiver runs, and two pairs of all three strobe parts. The bench's own `cpu seconds` lines move by 15% or more with the load. Two runs before and two after, on a lighter load, gave 485.6 and 498.2 CPU s for the block runs before and 357.6 (without the receiver cut) and 352.0 after, of which the strobe parts took 383.3 and 392.8 before and 274.1 and 271.9 after. The one operating point of 65 that the DAC levels save is below the noise (15.7 against 16.0 CPU s), and it is saved again in each offset point and in rx_wires. At about 65 CPU s for each of the 12 block runs, one CI run saves about 13 CPU minutes.
+
+### The stop in the strobe delay deck
+
+A setting's transient stops at the first time point where strobe_div has started (xdiv.run above 0.5 V), the input is low and every even node of the path is below 50 mV: gated, the even stages of the quarter-UI line, quarter, the even stages of the deskew line, xdeskew.restore2 and clk. From the first clk edge on, a pulse is always in the path, because a pulse is wider than two stages and the path from the input to clk (138 to 555 ps over the corners and wire loads) is longer than a low phase (100 ps). The stop therefore comes after the last pulse has left clk, 8 ps after the last clk fall at tt. The span saved is the 590 ps from the last input edge to 1.7 ns less the setting's delay, so it is largest at ff and smallest at ss, where q = 7 ends at 1.60 ns.
+
+The stop names no time and the run is never resumed. A stop on time sets a breakpoint there, which moved tqf0 at tt from 182.817 to 182.813 ps with a stop at 1.12 ns. A pause at a point count (`stop after 1000`) with a resume kept every time point, but v(clk) differed by up to 62 nV from the pause on, which moves the seventh printed digit of any delay that lies close to a rounding step.
+
+A stop before the last clk edge would leave some stage group with last edges of two different pulses, which the deck already counts. Such a setting is run again from zero to 1.7 ns without the stop, and only that run's problems count. No setting was run again at tt, ss or ff, or at ss with doubled wires. ngspice logs a stopped transient as "doAnalyses: pause requested", and the bench does not take that line for a failure.
 
 ## Cuts
 
@@ -265,9 +287,13 @@ Doubled wires (bench rx_wires, schematic), before from the datasheet.
 
 A supply branch in series with the quarter-UI line's supply, for the energy split, made the lane at ss crawl through the supply ramp: near 0.8 ns the time step fell below 0.1 ps, and the transient had reached 0.84 ns after 410 CPU seconds (the run without it passes 1.2 ns in about 60). Runs to 1.2 ns with one group of branches at a time showed that this branch alone does it, alone or shared with the strobe gate, while a branch in its ground return does not. The quarter-UI line stays on vdd_byte, and its share is what vdd_byte gives beyond the other branches there. The tt run with that branch in place passed and gave the same figures.
 
-Ending each strobe delay setting at its last clk edge, with ngspice breakpoints (`stop when time > T` and `resume` every 20 ps from 1.2 ns), took 313 CPU seconds for one setting against 30, and moved tqf0 from 182.817 to 182.692 ps. It was dropped. Stops of 1.6 ns for the two parts that end before 1.55 ns even with doubled wires at ss would save only the span after the last edge, which costs nothing measurable.
+Ending each strobe delay setting at its last clk edge, with ngspice breakpoints (`stop when time > T` and `resume` every 20 ps from 1.2 ns), took 313 CPU seconds for one setting against 30, and moved tqf0 from 182.817 to 182.692 ps. It was dropped. A time condition sets a breakpoint, and the resume changes the node voltages, so each of them moves the edges on its own (Shorter block runs). The settings now end on a stop condition that names no time and are never resumed.
 
 KLU in the strobe delay decks gave the same delays and was not faster (37.8 against 29.5 CPU seconds for one setting, on a loaded machine).
+
+Setting the strobe delay codes with `alter` on their sources, in place of `alterparam` and `reset`, gave the same delays but saved nothing (2.1 CPU s for four settings of 2 ps either way).
+
+Keeping only the written vectors in the receiver run (`.save`, where onoise_total must be named or the noise run keeps no total) gave the same raw files and took memory from 119 to 20 MB, but its CPU time in four pairs side by side (15.4 to 18.0 s against 13.8 to 22.1 s) was within the noise, so it was not kept. The strobe delay decks were not given a `.save` either, because the stop reads sixteen vectors and one pair of runs showed no saving.
 
 Taking the pad level from the first point of each offset sweep in place of its own operating point gave the same figures and saves 0.01 s a sweep, so it was not made.
 

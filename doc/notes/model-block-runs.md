@@ -14,17 +14,17 @@ Every run uses the blocks as they stand in spice/, one ngspice process at a time
 | crosstalk | channel_fext.sp | AC, 1 V behind 40 ohm at n1's DRAM end (n2's on every hundredth point, to confirm that it couples alike), every other DRAM end 40 ohm and 200 fF to ground, the neighbours' far ends in 40 ohm, the DQ pad in term at code 8 at the pad mean | fext_long, fext_short |
 | receiver | receiver.sp | operating point, AC in both modes, noise, DC sweep (long mode), with every stage's inner nodes probed | pad_z, rx_ch1_*, rx_ch2_*, rx_out_*, rx_tas_tanh, rx_loop_*, rx_noise_v |
 | sampler | sampler_trip.sp, sampler_coarse.sp, sampler_fine.sp | transient | sampler_offset_v, sampler_delay_s, sampler_aperture_s |
-| strobe delays | bench/strobe_delays.sp | transient at 13 settings, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |
+| strobe delays | bench/strobe_delays.sp | transient at 12 settings, each ended just after its last clk fall, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |
 
 Every response is on the linear grid of 4000 points from 25 MHz to 100 GHz.
 
 ### Channels
 
-channel.py writes the coupled ladders. Both neighbours are terminated in 40 ohm at both ends, and each DQ port leaks 1 Tohm to ground, because the DQ line has no DC path of its own. Only port 1 (the DRAM end) is driven over the whole grid, and Z22 and Z12 are taken from Z11 and Z21. The ladders are built symmetric end to end and are reciprocal, and a drive at port 2 on every hundredth grid point confirms this to 1e-5 in every run, or the bench fails. A full drive of both ports agreed to 5e-11, and the shortcut halves the run.
+channel.py writes the coupled ladders. Both neighbours are terminated in 40 ohm at both ends, and each DQ port leaks 1 Tohm to ground, because the DQ line has no DC path of its own. Only port 1 (the DRAM end) is driven over the whole grid, and Z22 and Z12 are taken from Z11 and Z21. The ladders are built symmetric end to end and are reciprocal, and a drive at port 2 on every hundredth grid point confirms this to 1e-5 in every run, or the bench fails. A full drive of both ports agreed to 5e-11, and the shortcut halves the run. Both channel runs keep only their probes, which takes each from about 530 MB to 30 MB.
 
 ### Receiver
 
-The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. Both samplers load the outputs as lane_top wires them, with their clocks held low through 100 ohm and 1.5 fF on each q. Responses are formed from the probed nodes, (chp - chn) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
+The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. That check and the output common mode read the operating point that the long-mode AC run keeps (`.options keepopinfo`). Both samplers load the outputs as lane_top wires them, with their clocks held low through 100 ohm and 1.5 fF on each q. Responses are formed from the probed nodes, (chp - chn) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
 
 pad_z comes from the same long-mode AC run. With 1 V of AC behind the DRAM's 40 ohm, the pad takes (1 - v(pad)) / 40, so pad_z = 40 v(pad) / (1 - v(pad)). It includes the pad capacitance, the termination at code 8 and the receiver's input at the pad mean. A separate run with 1 A into the pad (held at the DAC level through a 1 H inductor) agreed with it to 2e-6 at tt.
 
@@ -40,7 +40,7 @@ For the timing, the differential input sits at -(1 - s) 20 mV before a 2 ps step
 
 ### Strobe delays and DAC levels
 
-The two standalone decks run as the lane bench runs them: their own models, cells and corner parameters are dropped, and the printed figures are read. deskew_code lists every td figure that the deck prints.
+The two standalone decks run as the lane bench runs them: their own models, cells and corner parameters are dropped, and the printed figures are read. A strobe delay setting stops on its own condition once the last pulse has left clk, and a setting that stopped short of its last edges is run again to 1.7 ns (CI cost note, Shorter block runs). deskew_code lists every td figure that the deck prints.
 
 ## Snapshot for the logic bench
 
