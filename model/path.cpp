@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstring>
 #include <stdexcept>
+#include <utility>
 
 namespace galena::model {
 
@@ -10,6 +12,11 @@ namespace {
 
 // the model's time step; the eye code interpolates between points
 const double largest_step = 1e-12;
+
+bool same_bits(double a, double b)
+{
+    return std::memcmp(&a, &b, sizeof a) == 0;
+}
 
 double crossing_time(const Trace& edge, double level)
 {
@@ -42,23 +49,41 @@ std::vector<Transition> transitions(const std::vector<int>& levels, double ui, d
     return out;
 }
 
-LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u)
+LoopStepper::LoopStepper(const LoopStage& stage, const Loop& loop, double step) : stage_(stage), loop_(loop)
 {
-    const Tanh& tas = stage.tas;
-    const Tanh& pair = stage.pair;
-    const double a = stage.a, gx = stage.gx;
-    LoopRun out;
-    out.e.start = out.w.start = u.start;
-    out.e.step = out.w.step = u.step;
-    if (u.value.empty())
-        return out;
+    // the two coupled derivatives come from a 2 x 2 system; substeps are kept short against
+    // the fastest rate of the loop, for the midpoint rule
+    const double gx = stage.gx;
+    left_ = loop.tau_x + loop.tau_g;
+    right_ = loop.tau_o + loop.tau_h;
+    det_ = left_ * right_ - loop.tau_g * loop.tau_h;
+    if (!(det_ > 0))
+        throw std::runtime_error("buffer loop: its time constants leave no solution for the derivatives");
+    // fastest rate: the larger eigenvalue of the (e, w) system at its balance point, or the
+    // switched branch
+    const double share = loop.switched ? 1 / (2 + 1 / loop.rho) : 0.5;
+    const double input_e = share - 1 - gx, input_w = -share, output_e = stage.pair.gain, output_w = -1;
+    const double jee = (right_ * input_e - loop.tau_g * output_e) / det_;
+    const double jew = (right_ * input_w - loop.tau_g * output_w) / det_;
+    const double jwe = (left_ * output_e - loop.tau_h * input_e) / det_;
+    const double jww = (left_ * output_w - loop.tau_h * input_w) / det_;
+    const double trace = jee + jww, product = jee * jww - jew * jwe;
+    const double discriminant = trace * trace / 4 - product;
+    double rate = discriminant >= 0 ? std::fabs(trace) / 2 + std::sqrt(discriminant) : std::sqrt(std::fabs(product));
+    if (loop.switched)
+        rate = std::max(rate, 1 / (loop.rho * loop.tau_q));
+    substeps_ = static_cast<int>(std::max(1.0, std::ceil(step * rate / 0.2)));
+    if (substeps_ > 100000)
+        throw std::runtime_error("buffer loop: a time constant is too short for the model's step");
+    h_ = step / substeps_;
+}
 
-    auto middle = [&](double e, double w, double q) {
-        return loop.switched ? (e - w + q / loop.rho) / (2 + 1 / loop.rho) : (e - w) / 2;
-    };
-
+LoopStepper::State LoopStepper::settle(double u) const
+{
     // DC point: (e + F(e)) / 2 + gx e = a z rises with e, so bisection finds it
-    const double z0 = tas(u.value.front());
+    const Tanh& pair = stage_.pair;
+    const double a = stage_.a, gx = stage_.gx;
+    const double z0 = stage_.tas(u);
     auto balance = [&](double e) { return (e + pair(e)) / 2 + gx * e - a * z0; };
     double low = -1.0, high = 1.0;
     while (balance(low) > 0 && low > -1e6)
@@ -69,34 +94,26 @@ LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u)
         double mid = 0.5 * (low + high);
         (balance(mid) < 0 ? low : high) = mid;
     }
-    double e = 0.5 * (low + high);
-    double w = pair(e);
-    double q = (e - w) / 2;
+    State state;
+    state.e = 0.5 * (low + high);
+    state.w = pair(state.e);
+    state.q = (state.e - state.w) / 2;
+    state.z = z0;
+    return state;
+}
 
-    // the two coupled derivatives come from a 2 x 2 system; substeps are kept short against
-    // the fastest rate of the loop, for the midpoint rule
-    const double left = loop.tau_x + loop.tau_g, right = loop.tau_o + loop.tau_h;
-    const double det = left * right - loop.tau_g * loop.tau_h;
-    if (!(det > 0))
-        throw std::runtime_error("buffer loop: its time constants leave no solution for the derivatives");
-    // fastest rate: the larger eigenvalue of the (e, w) system at its balance point, or the
-    // switched branch
-    const double share = loop.switched ? 1 / (2 + 1 / loop.rho) : 0.5;
-    const double input_e = share - 1 - gx, input_w = -share, output_e = pair.gain, output_w = -1;
-    const double jee = (right * input_e - loop.tau_g * output_e) / det;
-    const double jew = (right * input_w - loop.tau_g * output_w) / det;
-    const double jwe = (left * output_e - loop.tau_h * input_e) / det;
-    const double jww = (left * output_w - loop.tau_h * input_w) / det;
-    const double trace = jee + jww, product = jee * jww - jew * jwe;
-    const double discriminant = trace * trace / 4 - product;
-    double rate = discriminant >= 0 ? std::fabs(trace) / 2 + std::sqrt(discriminant) : std::sqrt(std::fabs(product));
-    if (loop.switched)
-        rate = std::max(rate, 1 / (loop.rho * loop.tau_q));
-    const int substeps = static_cast<int>(std::max(1.0, std::ceil(u.step * rate / 0.2)));
-    if (substeps > 100000)
-        throw std::runtime_error("buffer loop: a time constant is too short for the model's step");
-    const double h = u.step / substeps;
+void LoopStepper::run(State& state, const double* u, std::size_t count, double* w_out, double* e_out) const
+{
+    const Tanh& tas = stage_.tas;
+    const Tanh& pair = stage_.pair;
+    const double a = stage_.a, gx = stage_.gx;
+    const Loop& loop = loop_;
+    const double left = left_, right = right_, det = det_, h = h_;
+    const int substeps = substeps_;
 
+    auto middle = [&](double e, double w, double q) {
+        return loop.switched ? (e - w + q / loop.rho) / (2 + 1 / loop.rho) : (e - w) / 2;
+    };
     auto rates = [&](double e_now, double w_now, double q_now, double z, double& de, double& dw, double& dq) {
         double m = middle(e_now, w_now, q_now);
         double input = a * z + (m - e_now) - gx * e_now;
@@ -106,29 +123,80 @@ LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u)
         dq = loop.switched ? (m - q_now) / (loop.rho * loop.tau_q) : 0.0;
     };
 
+    // a point that leaves the state as it was, bit for bit, does so again for the same input,
+    // so flat stretches are copied rather than stepped
+    double e = state.e, w = state.w, q = state.q, z_before = state.z;
+    bool still = false;
+    for (std::size_t n = 0; n < count; ++n) {
+        if (!(still && same_bits(u[n], u[n - 1]))) {
+            const double e_was = e, w_was = w, q_was = q, z_was = z_before;
+            double z_after = tas(u[n]);
+            for (int k = 0; k < substeps; ++k) {
+                double z_start = z_before + (z_after - z_before) * k / substeps;
+                double z_mid = z_before + (z_after - z_before) * (k + 0.5) / substeps;
+                double de, dw, dq;
+                rates(e, w, q, z_start, de, dw, dq);
+                double e_half = e + 0.5 * h * de, w_half = w + 0.5 * h * dw, q_half = q + 0.5 * h * dq;
+                rates(e_half, w_half, q_half, z_mid, de, dw, dq);
+                e += h * de;
+                w += h * dw;
+                q += h * dq;
+            }
+            z_before = z_after;
+            still = same_bits(e, e_was) && same_bits(w, w_was) && same_bits(q, q_was) && same_bits(z_before, z_was);
+        }
+        w_out[n] = w;
+        if (e_out)
+            e_out[n] = e;
+    }
+    state.e = e;
+    state.w = w;
+    state.q = q;
+    state.z = z_before;
+}
+
+LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u)
+{
+    LoopRun out;
+    out.e.start = out.w.start = u.start;
+    out.e.step = out.w.step = u.step;
+    if (u.value.empty())
+        return out;
+
+    LoopStepper stepper(stage, loop, u.step);
+    LoopStepper::State state = stepper.settle(u.value.front());
     out.e.value.resize(u.value.size());
     out.w.value.resize(u.value.size());
-    out.e.value[0] = e;
-    out.w.value[0] = w;
-    double z_before = z0;
-    for (size_t n = 1; n < u.value.size(); ++n) {
-        double z_after = tas(u.value[n]);
-        for (int k = 0; k < substeps; ++k) {
-            double z_start = z_before + (z_after - z_before) * k / substeps;
-            double z_mid = z_before + (z_after - z_before) * (k + 0.5) / substeps;
-            double de, dw, dq;
-            rates(e, w, q, z_start, de, dw, dq);
-            double e_half = e + 0.5 * h * de, w_half = w + 0.5 * h * dw, q_half = q + 0.5 * h * dq;
-            rates(e_half, w_half, q_half, z_mid, de, dw, dq);
-            e += h * de;
-            w += h * dw;
-            q += h * dq;
-        }
-        z_before = z_after;
-        out.e.value[n] = e;
-        out.w.value[n] = w;
-    }
+    out.e.value[0] = state.e;
+    out.w.value[0] = state.w;
+    stepper.run(state, u.value.data() + 1, u.value.size() - 1, out.w.value.data() + 1, out.e.value.data() + 1);
     return out;
+}
+
+ReceiverStepper::ReceiverStepper(const Tanh& first, double bias, LoopStepper second, LoopStepper buffer)
+    : first_(first), bias_(bias), second_(std::move(second)), buffer_(std::move(buffer))
+{
+}
+
+ReceiverStepper::State ReceiverStepper::settle(double linear) const
+{
+    State state;
+    state.second = second_.settle(first_(linear + bias_));
+    state.buffer = buffer_.settle(state.second.w);
+    return state;
+}
+
+void ReceiverStepper::run(State& state, const double* linear, std::size_t count, double* out) const
+{
+    constexpr std::size_t block = 256;
+    double first[block], second[block];
+    for (std::size_t from = 0; from < count; from += block) {
+        std::size_t size = std::min(block, count - from);
+        for (std::size_t n = 0; n < size; ++n)
+            first[n] = first_(linear[from + n] + bias_);
+        second_.run(state.second, first, size, second);
+        buffer_.run(state.buffer, second, size, out + from);
+    }
 }
 
 Path::Path(const Params& params, Channel channel, Mode mode) : params_(params)
@@ -256,6 +324,12 @@ Trace Path::loop_input(const Trace& linear, double bias) const
 Trace Path::receive(const Trace& linear, double bias) const
 {
     return run_loop(params_.rx_buffer, loop_, stages(linear, bias)).w;
+}
+
+ReceiverStepper Path::receiver(double bias, double step) const
+{
+    return ReceiverStepper(params_.rx_ch1_tanh, bias, LoopStepper(params_.rx_ch2, second_loop_, step),
+                           LoopStepper(params_.rx_buffer, loop_, step));
 }
 
 Trace Path::output(const std::vector<Transition>& edges, double bias, double from, double to) const

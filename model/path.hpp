@@ -38,6 +38,47 @@ struct LoopRun {
 };
 LoopRun run_loop(const LoopStage& stage, const Loop& loop, const Trace& u);
 
+// run_loop in stretches, so that a run can stop and carry on from a kept state
+class LoopStepper {
+public:
+    // z is the transadmittance output at the last point run
+    struct State {
+        double e = 0.0, w = 0.0, q = 0.0, z = 0.0;
+    };
+
+    LoopStepper(const LoopStage& stage, const Loop& loop, double step);
+
+    // the DC point for the first input
+    State settle(double u) const;
+    // the points u[0] to u[count - 1] after the state; e may be null
+    void run(State& state, const double* u, std::size_t count, double* w, double* e = nullptr) const;
+
+private:
+    LoopStage stage_;
+    Loop loop_;
+    double left_ = 0.0, right_ = 0.0, det_ = 0.0, h_ = 0.0;
+    int substeps_ = 1;
+};
+
+// Path::receive in stretches, with the state of both loops
+class ReceiverStepper {
+public:
+    struct State {
+        LoopStepper::State second, buffer;
+    };
+
+    ReceiverStepper(const Tanh& first, double bias, LoopStepper second, LoopStepper buffer);
+
+    // the output at the first point is state.buffer.w
+    State settle(double linear) const;
+    void run(State& state, const double* linear, std::size_t count, double* out) const;
+
+private:
+    Tanh first_;
+    double bias_;
+    LoopStepper second_, buffer_;
+};
+
 // one line from the DRAM through the channel to the pad, and the receiver behind it
 class Path {
 public:
@@ -68,6 +109,8 @@ public:
     Trace linear(const std::vector<Transition>& edges, double from, double to,
                  const Neighbours& neighbours = {}) const;
     Trace receive(const Trace& linear, double bias) const;
+    // the same in stretches, for a linear part of this step
+    ReceiverStepper receiver(double bias, double step) const;
 
     // the buffer loop's input node e, which the output follows through F
     Trace loop_input(const Trace& linear, double bias) const;

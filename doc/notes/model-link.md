@@ -60,7 +60,9 @@ where deskew(code) is interpolated linearly between the measured codes. A fallin
 | dqs_offset_v | added at the DQS pad |
 | duty_error_s | each rising DQS edge at the DRAM moves earlier and each falling edge later by half of it |
 
-`Link::read` adds no noise or jitter. Each waveform runs from one UI before UI 0 until the receiver's latency plus 20 UI after the last UI, and holds its end values outside. Waveforms are kept for repeated requests, keyed by the wire sequence, the VREF code and the impairments that change them, so a sweep of the quarter or deskew code costs about 10 us a read after the first. For the DQ receiver only its Cherry-Hooper output is kept, and the buffer's convolution is taken at the points of each sampler's aperture alone, which puts a read of a new 200 UI burst with 170 samples at about 5 ms on a 25 MHz grid (tt parameters). Whole waveforms (the strobe, the eyes) go through the buffer by overlap-save in blocks of four times its taps, two blocks to a transform.
+`Link::read` adds no noise or jitter. Each waveform runs from one UI before UI 0 until the receiver's latency plus 20 UI after the last UI, and holds its end values outside. The strobe's crossings are kept for repeated requests, keyed by the wire sequence, the DQS VREF code and the impairments that change them.
+
+The DQ receiver output is integrated only as far as the request's last sampler aperture reaches, and the run is kept with its wire sequence and its bias (dq_offset less the VREF level). A later request with the same sequence and bias carries that run on where it stopped. The output at a point depends on the linear waveform up to that point alone, so a request whose linear waveform starts like that of a kept run at the same bias takes the points before the first one that differs, and its loops carry on from the state kept at or before that point (one every 128 points). The last 1024 runs are kept, because the later training steps come back to runs made up to a thousand runs earlier. A loop step that leaves its loop's state unchanged to the bit is not repeated while its input stays the same, which passes over the flat lead-in of a sequence. The output is the same to the bit as that of one integration over the whole sequence, and a sweep of the quarter or deskew code integrates little beyond its first dwell.
 
 ## Eye
 
