@@ -183,7 +183,8 @@ def run_openroad(arguments, script_text, folder, name, expected=()):
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", *arguments],
-                              capture_output=True, text=True, timeout=MINUTES * 60)
+                              capture_output=True, text=True, timeout=MINUTES * 60,
+                              env={**os.environ, "OMP_WAIT_POLICY": os.environ.get("OMP_WAIT_POLICY", "PASSIVE")})
     except subprocess.TimeoutExpired:
         raise FlowError(f"openroad {name} ran over {MINUTES} minutes") from None
     log.write_text(done.stdout + done.stderr)

@@ -7,6 +7,10 @@ cd "$(dirname "$0")/.."
 export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
 
+# The flow shares the machine with sign-off's benches, so OpenROAD's idle worker threads sleep
+# instead of spinning on a core that a bench could use. The routing does not depend on it.
+export OMP_WAIT_POLICY=${OMP_WAIT_POLICY:-PASSIVE}
+
 work=${FLOW_WORK:-build/flow}
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/wall_time.txt"
 mkdir -p "$work"
