@@ -467,10 +467,13 @@ def bench(root, work, folder):
     for name in stale:
         (folder / name).unlink(missing_ok=True)
 
-    # every session reads the database on its own, so they all run side by side, and the
-    # timing sessions start once the extraction is written
+    # Every session reads the database on its own, so they all run side by side, and the
+    # timing sessions start once the extraction is written. A database with shorted wires can
+    # stop the extraction; its violations are still counted and printed, and the slack figures
+    # are left out, so that their rows fail for want of a value.
     first, *others = TILES_UM
     timing = {}
+    no_timing = None
     with concurrent.futures.ThreadPoolExecutor(7) as pool:
         drc_first = DRC_SCRIPT.format(tiles=first, folder=folder)
         # a failed placement check ends in DPL-0033, which the script catches and reports
@@ -483,39 +486,39 @@ def bench(root, work, folder):
                                   None, folder, "connectivity")
         extracted = pool.submit(run_openroad, [], EXTRACT_SCRIPT.format(odb=odb, folder=folder, rules=rules),
                                 folder, "extract")
-        if not re.search(r"(?m)^extract_done$", extracted.result()):
-            raise FlowError("the extraction session did not finish")
-        sessions = {corner: pool.submit(run_openroad, [], CORNER_SCRIPT.format(
-            odb=odb, folder=folder, corner=corner, libs=" ".join(libraries[corner]), sdc=root / SDC,
-            early=1 - DERATE, late=1 + DERATE), folder, f"timing_{corner}") for corner in CORNERS}
+        sessions = {}
+        try:
+            if not re.search(r"(?m)^extract_done$", extracted.result()):
+                raise FlowError("the extraction session did not finish")
+            sessions = {corner: pool.submit(run_openroad, [], CORNER_SCRIPT.format(
+                odb=odb, folder=folder, corner=corner, libs=" ".join(libraries[corner]), sdc=root / SDC,
+                early=1 - DERATE, late=1 + DERATE), folder, f"timing_{corner}") for corner in CORNERS}
+        except FlowError as error:
+            no_timing = error
 
         check = parse_check(checked.result(), [first])
         for tile, session in rechecked.items():
             drc_done(session.result(), [tile])
         unrouted, opened = parse_connectivity(joined_nets.result())
         for corner, session in sessions.items():
-            timing[corner] = parse_corner(session.result())
+            try:
+                timing[corner] = parse_corner(session.result())
+            except FlowError as error:
+                no_timing = no_timing or error
 
     runs = [read_drc(folder / f"drc_{tile}.rpt") for tile in TILES_UM]
     drc = len(lasting_markers(runs))
     placement = count_placement(folder / "placement.rpt", check["placement_failed"])
 
-    periods = [clock_periods(timing[corner]["clocks"]) for corner in CORNERS]
-    if periods[0] != periods[1]:
-        raise FlowError(f"the corners read different clock periods: {periods}")
-    control, strobe = periods[0]
-
     # the router's own final count stands beside the bench's re-check, whose markers must repeat
     # at every tiling
     violations = flow_drc + drc + unrouted + opened + placement + check["antenna_nets"]
-    lines = [
-        f"violations = {violations}",
-        f"setup_slack_ns = {min(timing[corner]['setup_slack'] for corner in CORNERS) * 1e9:.4f}",
-        f"hold_slack_ns = {min(timing[corner]['hold_slack'] for corner in CORNERS) * 1e9:.4f}",
-        f"crossing_slack_ns = {min(timing[corner]['crossing_slack'] for corner in CORNERS) * 1e9:.4f}",
-        f"derate_pct = {DERATE * 100:g}",
-        f"ctl_period_ns = {control * 1e9:.4f}",
-        f"rd_period_ns = {strobe * 1e9:.4f}",
+    lines = [f"violations = {violations}"]
+    if no_timing is None:
+        lines += timing_lines(timing)
+    else:
+        print(f"flow_bench: no timing figures, because {no_timing}", file=sys.stderr)
+    lines += [
         f"drc_markers = {drc}",
         f"drc_markers_one_tiling = {len(runs[0])}",
         f"unrouted_nets = {unrouted}",
@@ -526,13 +529,29 @@ def bench(root, work, folder):
         f"flow_wall_s = {flow_seconds}",
         f"flow_wait_s = {waited:.0f}",
     ]
-    for corner in CORNERS:
-        lines += [f"setup_slack_{corner}_ns = {timing[corner]['setup_slack'] * 1e9:.4f}",
-                  f"hold_slack_{corner}_ns = {timing[corner]['hold_slack'] * 1e9:.4f}",
-                  f"unconstrained_{corner} = {count_unconstrained(folder / f'check_setup_{corner}.rpt')}"]
-    lines += [f"registers = {timing['slow']['registers']:.0f}", f"instances = {timing['slow']['instances']:.0f}",
-              f"synth_cells = {cells}"]
+    if no_timing is None:
+        for corner in CORNERS:
+            lines += [f"setup_slack_{corner}_ns = {timing[corner]['setup_slack'] * 1e9:.4f}",
+                      f"hold_slack_{corner}_ns = {timing[corner]['hold_slack'] * 1e9:.4f}",
+                      f"unconstrained_{corner} = {count_unconstrained(folder / f'check_setup_{corner}.rpt')}"]
+        lines += [f"registers = {timing['slow']['registers']:.0f}", f"instances = {timing['slow']['instances']:.0f}"]
+    lines += [f"synth_cells = {cells}"]
     return lines
+
+
+def timing_lines(timing):
+    periods = [clock_periods(timing[corner]["clocks"]) for corner in CORNERS]
+    if periods[0] != periods[1]:
+        raise FlowError(f"the corners read different clock periods: {periods}")
+    control, strobe = periods[0]
+    return [
+        f"setup_slack_ns = {min(timing[corner]['setup_slack'] for corner in CORNERS) * 1e9:.4f}",
+        f"hold_slack_ns = {min(timing[corner]['hold_slack'] for corner in CORNERS) * 1e9:.4f}",
+        f"crossing_slack_ns = {min(timing[corner]['crossing_slack'] for corner in CORNERS) * 1e9:.4f}",
+        f"derate_pct = {DERATE * 100:g}",
+        f"ctl_period_ns = {control * 1e9:.4f}",
+        f"rd_period_ns = {strobe * 1e9:.4f}",
+    ]
 
 
 def main(arguments):

@@ -561,7 +561,8 @@ Review of the landed logic and flow
 The repaired logic, its SDC, the flow's configuration, the flow bench and the two new faults
 were read, and a clean-clone CI run of commit cfb03c8 was timed. RF1, RF2, RF4 and RD1 are fixed.
 RC1 and RF3 are not: CI still takes more than an hour, and the logic is still over its cell
-row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNOFF OPEN).
+row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNOFF OPEN), and
+"the later CI run" that of commit 19827d8 (4,399 s).
 
 .. list-table::
    :header-rows: 1
@@ -583,8 +584,12 @@ row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNO
        the database that is there or fails on a missing or stale one, and no fault copy runs
        the flow. Then the deskew sweep runs in four processes a point, the flow bench's sessions
        run side by side, and the flow skips its stage metrics and IR-drop report. Not reached:
-       the hour. The CPU total (30,620 s, 63.8 minutes of eight cores) is over it, and the
-       leaner logic of RF3 and block runs that are not repeated are still to come.
+       the hour. The CPU total (30,620 s, 63.8 minutes of eight cores) is over it. A second
+       pass cut the benches: the strobe delay settings stop after their last clk edge and the
+       channel runs keep only their probes (about 65 CPU s of each of the 12 block runs), and
+       the link model integrates the DQ receiver only as far as the samplers look (the logic
+       bench from 930 to 388 CPU s). The smaller logic of RF3 did not make the detailed router
+       cheaper, so the later CI run took longer.
      - Clean-clone CI run of commit 3401bc5: 4,121 s in all, the flow 3,115 s beside the other
        benches (every one of which ended 2,507 s in), the flow bench's wait 2,999 s. The 44
        figures of its report equal those that the README's results table and the datasheet
@@ -592,7 +597,10 @@ row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNO
        on a lock held by another process. The CI run below: 4,181 s, the flow 3,416 s, every
        other bench run ended 2,878 s in, the faults check 521 s; every figure of the lane,
        model, offset, deskew, wire, block and channel rows equal to the run of commit 3401bc5
-       (CI cost note).
+       (CI cost note). The later CI run: 4,399 s, the flow 3,619 s with 10,542 CPU s in
+       detailed routing, the CPU total 31,948 s; 113 of its 116 row figures equal to the CI run
+       below, the other three being the flow's setup and hold slack and the cell count. Its
+       faults check missed routed_db (RF2 row).
    * - RF1
      - A slow FIFO hand-off: no clk_ctl/div4 crossing has a bound.
      - serious
@@ -614,20 +622,32 @@ row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNO
      - violations is now the sum of the router's own final count (flow_route_drc) and the
        bench's re-check, which still keeps only the markers that all three tilings find.
      - Row flow_violations (0 in the CI run below, with 36 markers at one tiling only); fault
-       routed_db. A pytest reads the synthesis count and the crossing slack.
+       routed_db. A pytest reads the synthesis count and the crossing slack. In the later CI
+       run the damaged database stopped the bench's parasitic extraction (ODB-0391, a wire
+       shorted to another pin), so the bench gave no figure and routed_db was not caught. The
+       bench now prints the violations when the extraction or a timing session fails, and leaves
+       out the slack figures, whose rows then fail for want of a value. The faults check of
+       that run's project, run again with the fixed bench, is in the CI cost note.
    * - RF3
      - The flow's cost: 29,742 cells and 5,339 flops where the scope needs about half.
      - serious
-     - First pass only: slots 2 and 3 are taken on the rising edge already in their word places,
+     - Not met. First pass: slots 2 and 3 are taken on the rising edge already in their word places,
        so the FIFO words are 16 bits and the controller side has no slip selection, and the trim
        table has enables of its own. 28,777 cells and 5,083 flops in the flow's synthesis. The
        tracker ring, the codes held three times and the sixteen checkers are unchanged (logic
        size note). The flow itself was made cheaper: M2 and M3 held back in global routing and
        no stage metrics or IR-drop report; ABC's area script gave 27,280 cells but routed slower
-       and was not kept (logic flow note).
-     - Row logic_cells (at most 18,000), open at 28,777 in signoff/pending. The flow alone took
-       1,698 s and its detailed router 127 CPU minutes on this machine with no other work,
-       against 2,207 s for the logic before this pass.
+       and was not kept (logic flow note). Second pass: the register reads, the FIFO, the checker
+       and the deserialiser rewritten in forms that map to one or two cells a bit, and the code
+       outputs without a reset of their own, with the same ports and cycles (logic size note,
+       Third pass). 24,032 cells and 5,275 flops.
+     - Row logic_cells (at most 18,000), open at 24,032 in signoff/pending (the later CI run).
+       The flow alone took 1,698 s and its detailed router 127 CPU minutes on this machine with
+       no other work, against 2,207 s for the logic before the first pass. After the second
+       pass the router took 181 CPU minutes in a run nearly alone and 176 in the later CI run,
+       because more violations were left after its first iteration (logic flow note, The
+       smaller logic did not route faster). The logic bench's 19 cases give the same checks and
+       figures after both passes.
    * - RF4
      - The duty-trim case trusts the logic's residual, the repair loads both corners'
        libraries with arcs missing, and the div4 clocks carry no uncertainty.

@@ -231,3 +231,34 @@ def test_a_moved_pin_is_open():
               (3, "M1", (500, 40, 518, 58)), (3, "M2", (495, 40, 523, 58))]
     moved = [("M1", (900, 0, 918, 100))]
     assert not flow_bench.joined(shapes, [PIN_A, moved])
+
+
+def test_violations_are_counted_when_the_extraction_fails(tmp_path, monkeypatch):
+    bench = flow_bench
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(bench, "wait_for_flow", lambda work: 0.0)
+    monkeypatch.setattr(bench, "check_fresh", lambda root, odb: None)
+    monkeypatch.setattr(bench, "library_lists", lambda root, work: {corner: [] for corner in bench.CORNERS})
+    monkeypatch.setattr(bench, "count_drc", lambda path: 0)
+    monkeypatch.setattr(bench, "synth_cells", lambda path: 24032)
+    monkeypatch.setattr(bench, "wall_time", lambda path: 100)
+    timed = []
+
+    def openroad(arguments, script, folder, name, expected=()):
+        if name == "extract":
+            raise bench.FlowError("openroad extract exited with 1")
+        if name.startswith("timing"):
+            timed.append(name)
+        return ""
+
+    monkeypatch.setattr(bench, "run_openroad", openroad)
+    monkeypatch.setattr(bench, "parse_check", lambda text, tiles: {"placement_failed": True, "antenna_nets": 0})
+    monkeypatch.setattr(bench, "drc_done", lambda text, tiles: None)
+    monkeypatch.setattr(bench, "parse_connectivity", lambda text: (0, 3))
+    monkeypatch.setattr(bench, "read_drc", lambda path: [])
+    monkeypatch.setattr(bench, "count_placement", lambda path, failed: 2)
+    lines = bench.bench(tmp_path, tmp_path, tmp_path)
+    assert "violations = 5" in lines
+    assert "synth_cells = 24032" in lines
+    assert not timed
+    assert not [line for line in lines if "slack" in line or "period" in line or "registers" in line]

@@ -21,7 +21,7 @@ the long one.
 
 ## Results
 
-The figures below are those of the clean-clone CI run of commit 860ef12 (`make check`, which writes every row's figure to build/signoff/galena/spec/table.md and values.csv). The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
+The figures below are those of the clean-clone CI run of commit 19827d8 (`make check`, which writes every row's figure to build/signoff/galena/spec/table.md and values.csv). The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -38,8 +38,8 @@ The figures below are those of the clean-clone CI run of commit 860ef12 (`make c
 | eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
 | logic cases run / failed checks / unknown after reset | 19 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus; ff_duty_trim_large is a listed miss (2 checks) |
-| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 10.5 / 4.5 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
-| logic cells in the flow's synthesis | 28,777 | | | at most 18,000 (project row) | bench flow |
+| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 12.2 / 0.1 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
+| logic cells in the flow's synthesis | 24,032 | | | at most 18,000 (project row) | bench flow |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
@@ -50,7 +50,7 @@ The figures below are those of the clean-clone CI run of commit 860ef12 (`make c
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (28,777 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 10.5 ps of setup and 4.5 ps of hold slack with a 5% derate, 533.6 ps on the bounded clock crossings). In the clean-clone CI run of commit 860ef12 the flow took 3,416 s on eight cores and the whole run 4,181 s (69.7 minutes) against CI's limit of 120 and the aim of 60. Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (24,032 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 12.2 ps of setup and 0.1 ps of hold slack with a 5% derate, 598.1 ps on the bounded clock crossings). In the clean-clone CI run of commit 19827d8 the flow took 3,619 s on eight cores and the whole run 4,399 s (73.3 minutes) against CI's limit of 120 and the aim of 60. That run's faults check missed routed_db, because the flow bench stopped at the damaged database's extraction; the bench now counts the violations without the extraction (logic flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use
 
@@ -58,9 +58,9 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 |---|---|
 | `make` | builds the measurement tool (build/bin/galena-meas), the link model (build/bin/galena-model and its library) and the logic's Verilator bench and Icarus reset test (build/bin/galena-logic) |
 | `make tables` | sweeps the device tables in tables/ |
-| `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement; 32 minutes inside the CI run of commit 860ef12, beside the other benches (1,378 CPU s) |
+| `make lane` | runs the transistor lane at typical: block runs, training on the model, the lane, the agreement; 32 minutes inside the CI run of commit 860ef12, beside the other benches (1,378 CPU s, and 1,369 in the run of commit 19827d8) |
 | `make lane-wires` | runs the transistor lane at ss with every wire load doubled, block runs and training included (outside CI) |
-| `make check` | runs `make flow`, the tests and `signoff run signoff/galena.toml` side by side (the flow bench waits for the flow) and prints signoff/pending; 68 minutes on eight cores in the clean-clone CI run of commit 860ef12 |
+| `make check` | runs `make flow`, the tests and `signoff run signoff/galena.toml` side by side (the flow bench waits for the flow) and prints signoff/pending; 71 minutes on eight cores in the clean-clone CI run of commit 19827d8 |
 | `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh); 28 minutes alone on eight cores, in a run outside CI |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |

@@ -330,19 +330,19 @@ The logic bench (bench logic) runs nineteen cases on the model in Verilator: tra
 | Figure | Value | Source |
 |---|---|---|
 | cells after mapping to ASAP7 (slow corner) | 25,330 | Yosys (read_slang, synth, dfflibmap, abc with the SS RVT libraries), logic design note, counted before the register read's change of this revision |
-| cells after the flow's synthesis | 28,777 (4,095 um2), against the project's row of at most 18,000 (pending) | `make flow`, synth_stat report, bench flow |
-| flops | 5,083 (3,733 DFFHQx4, 1,264 DFFLQx4, 86 DFFASRHQNx1) | the same run |
-| die | 99.4 um square | the same run |
+| cells after the flow's synthesis | 24,032 (3,809 um2), against the project's row of at most 18,000 (pending) | `make flow`, synth_stat report, bench flow |
+| flops | 5,275 (3,893 DFFHQx4, 1,264 DFFLQx4, 118 DFFASRHQNx1) | the same run |
+| die | 96.0 um square | the same run |
 | violations on the routed database | 0 (DRC at three tilings, unrouted and open nets, placement, antennas) | bench flow |
-| worst setup slack, slow corner, 5% derate | 10.5 ps, reg_address[0] to reg_read_data[7] (the register bus's combinational read) | bench flow |
-| worst setup slack, fast corner | 241.5 ps | bench flow |
-| worst slack of the clock-crossing bounds (Gray pointers 800 ps, FIFO words 1600 ps) | 533.6 ps | bench flow |
-| worst hold slack, fast corner, 5% derate | 4.5 ps, reg_write_data[5] into byte_override[1][5] | bench flow |
-| worst hold slack, slow corner | 24.4 ps | bench flow |
-| flow run time | 1,698 s on eight cores alone (62% of it in detailed routing, 127 CPU minutes), 3,416 s beside the benches in CI | the flow's own logs, a run outside CI and the CI run |
+| worst setup slack, slow corner, 5% derate | 12.2 ps, reg_address[0] to reg_read_data[1] (the register bus's combinational read) | bench flow |
+| worst setup slack, fast corner | 229.0 ps | bench flow |
+| worst slack of the clock-crossing bounds (Gray pointers 800 ps, FIFO words 1600 ps) | 598.1 ps | bench flow |
+| worst hold slack, fast corner, 5% derate | 0.1 ps, reg_write_data[7] into bit_override[6][7] | bench flow |
+| worst hold slack, slow corner | 15.3 ps | bench flow |
+| flow run time | 2,676 s on eight cores nearly alone (detailed routing 181 CPU minutes), 3,619 s beside the benches in CI (detailed routing 176 CPU minutes) | the flow's own logs, a run outside CI and the CI run |
 | clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to each other, bounded crossings to clk_ctl | flow/galena_logic.sdc |
 
-CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 860ef12, and a whole run of the same flow outside CI (without the IR-drop skip, which changes no database) gave the same bench flow figures to the printed digit (flow note). The 25,330 cells of the first row were counted on the logic before this revision's changes.
+CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 19827d8, and a whole run of the same RTL and flow settings outside CI (commit 4b0f3fe) gave the same router counts and bench flow figures to the printed digit (flow note). The 25,330 cells of the first row were counted on the logic before the last two revisions' changes.
 
 ## Energy per bit by block
 

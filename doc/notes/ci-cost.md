@@ -2,6 +2,72 @@
 
 CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
+## Smaller logic and shorter bench runs
+
+The clean-clone run of commit 19827d8 (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 4,399 s, 73.3 minutes, and ended with SIGNOFF FAIL: its faults check missed routed_db (below). `make check` took 4,282 s of wall time and 31,948 CPU seconds with its children (31,434 user, 514 system), which would fill eight cores for 66.6 minutes, four for 133 minutes and two for 266. The hour is not reached, and the run took 218 s longer than the run of commit 860ef12 below.
+
+| Part | Wall time |
+|---|---|
+| packages, venv, `make clean all` | 117 s |
+| `make flow`, beside the spec check | 3,619 s (build/flow/wall_time.txt), detailed routing 2,396 s and 10,542 CPU s |
+| pytest, beside both | 598 s, 359 passed |
+| spec check | 3,785 s, 34 of 37 items passed, the three failures pending (offset, rx_peak_frequency, logic_cells) |
+| faults check | 496 s, 3 of 4 caught |
+
+This revision carries the logic of the second pass of finding RF3 (24,032 cells against 28,777), block runs whose strobe delay settings stop after their last clk edge and whose channel runs keep only their probes (Shorter block runs), a link model that integrates the DQ receiver only as far as the samplers look (the logic bench took 410 CPU s against 883), and OpenROAD's worker threads waiting passively. 113 of the 116 row figures of values.csv are the same as in the run of commit 860ef12, and the other three are the flow's setup slack (12.2 ps against 10.5), hold slack (0.1 ps against 4.5) and the cell count.
+
+The detailed router took 10,542 CPU s against 8,844, and the flow's stages 11,389 against 10,024, because more violations were left after the router's first iteration (5,789, 585, 388, 4, 2, 2 and 0, against 5,536, 457, 145, 1 and 0; logic flow note, The smaller logic did not route faster). Every bench run but the flow bench had ended when the router reached its third iteration, 52 minutes in, so the router, the flow bench and the faults check set the run's length as before. The benches' own CPU times rose beside the router where nothing in them changed: the five deskew points of the spec check took 3,396 CPU s against 2,849, and the six lane runs 8,037 against 7,809 although each of their block runs is about 65 CPU s shorter. The same work therefore costs up to a fifth more CPU time on a loaded machine, and CPU totals of two runs compare only to that accuracy.
+
+The run folders of this run were copied before the faults check was run again (below), and the copy did not keep the files' times, so the table gives each bench run's CPU time as the bench printed it, without its start and end.
+
+| Check | Bench | Point | CPU (s) |
+|---|---|---|---|
+| spec | flow | tt | 1004 |
+| spec | lane | tt | 1369 |
+| spec | lane | ss | 1357 |
+| spec | lane | ff | 1484 |
+| spec | lane_short | ss | 1248 |
+| spec | lane_short | tt | 1265 |
+| spec | lane_short | ff | 1314 |
+| spec | deskew | ss_temp_-40 | 657 |
+| spec | deskew | ss_temp_125 | 728 |
+| spec | deskew | ff_temp_-40 | 711 |
+| spec | deskew | ff_temp_125 | 658 |
+| spec | deskew | ff_cap_scale_1.15_temp_-40 | 642 |
+| spec | offset | tt_temp_-40 | 337 |
+| spec | offset | tt_temp_125 | 261 |
+| spec | offset | ss_temp_-40 | 328 |
+| spec | offset | ss_temp_125 | 298 |
+| spec | offset | ff_temp_-40 | 278 |
+| spec | offset | ff_temp_125 | 272 |
+| spec | model | tt | 423 |
+| spec | model | ss | 463 |
+| spec | model | ff | 476 |
+| spec | rx_wires | ss | 578 |
+| spec | logic | tt | 410 |
+| spec | term_rl | tt_temp_-40 | one ngspice run |
+| spec | term_rl | tt_temp_125 | one ngspice run |
+| spec | term_rl | ss_temp_-40 | one ngspice run |
+| spec | term_rl | ss_temp_125 | one ngspice run |
+| spec | term_rl | ff_temp_-40 | one ngspice run |
+| spec | term_rl | ff_temp_125 | one ngspice run |
+| spec | rx_ac | tt_temp_-40 | one ngspice run |
+| spec | rx_ac | tt_temp_125 | one ngspice run |
+| spec | rx_ac | ss_temp_-40 | one ngspice run |
+| spec | rx_ac | ss_temp_125 | one ngspice run |
+| spec | rx_ac | ff_temp_-40 | one ngspice run |
+| spec | rx_ac | ff_temp_125 | one ngspice run |
+| spec | channel | tt | 44 |
+| deskew_wrong_bit | deskew | ff_temp_125 | 611 |
+| deskew_wrong_bit | deskew | ff_temp_-40 | 625 |
+| deskew_timeout | logic | tt | 107 |
+| routed_db | flow | tt | 891 |
+| long_zero_control | model | ss | 456 |
+| long_zero_control | model | tt | 458 |
+| long_zero_control | model | ff | 332 |
+
+The routed_db fault moved _38284_ onto _38285_, and the moved register's pin shorted a wire of net1708. The flow bench's parasitic extraction stopped on it (ODB-0391, order_wires failed), the bench exited with no figure, and the faults check found no value of flow_violations, so the fault counted as missed. The bench now counts the violations without the extraction: when the extraction or a timing session fails, it prints the violation figures, leaves out the slack and period figures, whose rows then fail for want of a value, and says why on its error output.
+
 ## Leaner flow and split deskew
 
 The clean-clone run of commit 860ef12 (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 4,181 s, 69.7 minutes, and passed with SIGNOFF OPEN. `make check` took 4,087 s of wall time and 30,620 CPU seconds with its children (30,099 user, 521 system), which would fill eight cores for 63.8 minutes, four for 128 minutes and two for 255. The hour is not reached.
