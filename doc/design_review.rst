@@ -626,8 +626,11 @@ row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNO
        run the damaged database stopped the bench's parasitic extraction (ODB-0391, a wire
        shorted to another pin), so the bench gave no figure and routed_db was not caught. The
        bench now prints the violations when the extraction or a timing session fails, and leaves
-       out the slack figures, whose rows then fail for want of a value. The faults check of
-       that run's project, run again with the fixed bench, is in the CI cost note.
+       out the slack figures, whose rows then fail for want of a value. On a copy of that run's
+       project with the fault's patch and build step applied by hand, the fixed bench gave
+       violations 13 (7 markers at every tiling, 4 open nets, 2 placement violations) and no
+       slack figure. A pytest drives the bench with a failing extraction. The faults check
+       itself was not run again in whole (CI cost note).
    * - RF3
      - The flow's cost: 29,742 cells and 5,339 flops where the scope needs about half.
      - serious

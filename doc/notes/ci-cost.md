@@ -66,7 +66,7 @@ The run folders of this run were copied before the faults check was run again (b
 | long_zero_control | model | tt | 458 |
 | long_zero_control | model | ff | 332 |
 
-The routed_db fault moved _38284_ onto _38285_, and the moved register's pin shorted a wire of net1708. The flow bench's parasitic extraction stopped on it (ODB-0391, order_wires failed), the bench exited with no figure, and the faults check found no value of flow_violations, so the fault counted as missed. The bench now counts the violations without the extraction: when the extraction or a timing session fails, it prints the violation figures, leaves out the slack and period figures, whose rows then fail for want of a value, and says why on its error output.
+The routed_db fault moved _38284_ onto _38285_, and the moved register's pin shorted a wire of net1708. The flow bench's parasitic extraction stopped on it (ODB-0391, order_wires failed), the bench exited with no figure, and the faults check found no value of flow_violations, so the fault counted as missed. The bench now counts the violations without the extraction: when the extraction or a timing session fails, it prints the violation figures, leaves out the slack and period figures, whose rows then fail for want of a value, and says why on its error output. On a copy of the run's project with the fault's patch applied and its build step run by hand (it moved _38284_ onto _38285_ again), the fixed bench gave violations 13 (7 markers that every tiling found, 46 at the first tiling, 4 open nets and 2 placement violations) in 149 s and 846 CPU s, and no slack figure, so flow_violations fails as the fault expects. `signoff run --only faults` on the run's project was started to show the same through the faults check, but it first runs a clean spec check of its own, whose flow bench ran beside the fault's; the two benches' rule checks filled the machine's memory, one openroad session was killed, and the run was stopped. The faults check has therefore not been run again in whole with the fixed bench.
 
 ## Leaner flow and split deskew
 
