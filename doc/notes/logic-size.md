@@ -49,6 +49,6 @@ Yosys and ABC map the same function to very different cell counts depending on h
 
 The deserialiser was checked against the old one by a Yosys SAT proof, the FIFO over 300,000 clk_ctl edges with unrelated clocks and a reset part-way through, and the checker over 400,000 random cycles, in scratch benches outside the project.
 
-Tried and not kept: the odd-phase timing centre shared with the even one over three scan rounds (38 cells fewer in a count of seq alone, because the odd centre with its phase fixed is already small), and the tracker ring cleared at its head during a whole turn instead of at every position (133 cells fewer, at the cost of 16 cycles at every sweep). The ring, the codes held three times and the sequencer's arithmetic are where the rest of the way to 18,000 lies.
+Tried and not kept: the odd-phase timing centre shared with the even one over three scan rounds (38 cells fewer in a count of seq alone, because the odd centre with its phase fixed is already small), and the tracker ring cleared at its head during a whole turn instead of at every position (133 cells fewer in a flat count, at the cost of 16 cycles at every sweep). The ring, the codes held three times and the sequencer's arithmetic are where the rest of the way to 18,000 lies.
 
 The detailed router did not get cheaper with this pass: its first iteration took as long as before and more violations were left for the iterations after it (logic flow note, The smaller logic did not route faster). The premise of finding RF3, that the router's time follows the logic's size, holds only loosely here, so the cell row stands for the logic's scope and the router's cost needs its own cause.
