@@ -36,7 +36,7 @@ Tried and not kept, each on a Yosys count with ABC's area script: the kept codes
 
 ## Third pass
 
-Yosys and ABC map the same function to very different cell counts depending on how the RTL states its selections, so this pass rewrote the widest ones in the form that maps to one or two cells a bit. Ports and cycle behaviour are unchanged, and every logic case gives the same checks and figures as before. The flow's synthesis went from 28,777 to 24,032 cells, with 5,275 flops (192 more, for the FIFO's one-hot read selects and write-entry copies and the checker's split counts).
+Yosys and ABC map the same function to very different cell counts depending on how the RTL states its selections, so this pass rewrote the widest ones in the form that maps to one or two cells a bit. Ports and cycle behaviour are unchanged, and every logic case gives the same checks and figures as before. The savings in the table were counted with Yosys on this machine, outside the project, with the flow's ABC speed script and the slow-corner libraries: a lane's modules with the hierarchy kept, regs and seq each synthesised alone, and the whole logic flattened with the flow's own synthesis steps (a flat count). These counts move by tens of cells with unrelated changes, because the mapping shifts; the flow's figures are those of its own synthesis. The flow's synthesis went from 28,777 to 24,032 cells, with 5,275 flops (192 more, for the FIFO's one-hot read selects and write-entry copies and the checker's split counts).
 
 | Change | Cells saved |
 |---|---|
