@@ -24,11 +24,12 @@ CASE_GROUPS = (
     ("strobe_absent", "step_timeout", "registers"),
 )
 
-# cases that fail today, each with its pending row; their failed checks are printed and counted
-# apart from the failures
-LISTED_MISSES = {
-    "ff_duty_trim_large": "pending row ff_duty_trim",
-}
+# checks that fail today, each under its pending row: the case, a pattern of the check's text, and
+# the row; every other failed check of the same case is a failure, and so is a listed check that
+# passes, so that its row is taken off the pending list
+LISTED_MISSES = (
+    ("ff_duty_trim_large", re.compile(r"byte \d: duty error at the samplers "), "pending row ff_duty_trim"),
+)
 WORKERS = 4
 
 CASE_LINE = re.compile(r"case (\w+) corner=(\w+) cycles=(\d+) bound=(\d+) checks=(\d+) failed=(\d+)$")
@@ -74,7 +75,40 @@ def parse_cases(lines):
     for name, _ in failed_checks:
         if name not in {case["name"] for case in cases}:
             raise BenchError(f"failed check for unknown case '{name}'")
+    for case in cases:
+        printed = sum(name == case["name"] for name, _ in failed_checks)
+        if printed != case["failed"]:
+            raise BenchError(f"case {case['name']} counts {case['failed']} failed checks and prints {printed}")
     return cases, failed_checks
+
+
+def listed(name, what):
+    for case, pattern, row in LISTED_MISSES:
+        if case == name and pattern.match(what):
+            return row
+    return None
+
+
+def judge(cases, failed_checks):
+    """Failures and listed misses; prints each failed check, and each listed miss that passed."""
+    failures, misses = 0, 0
+    for name, what in failed_checks:
+        row = listed(name, what)
+        if row:
+            misses += 1
+            print(f"listed miss in {name} ({row}): {what}")
+        else:
+            failures += 1
+            print(f"failed check in {name}: {what}")
+    ran = {case["name"] for case in cases}
+    for case, pattern, row in LISTED_MISSES:
+        if case in ran and not any(name == case and pattern.match(what) for name, what in failed_checks):
+            failures += 1
+            print(f"failed check in {case}: listed miss '{pattern.pattern}' ({row}) passed; take it off the list")
+    for case in cases:
+        if case["failed"]:
+            print(f"failed case: {case['name']}")
+    return failures, misses
 
 
 def parse_reset(lines):
@@ -135,23 +169,12 @@ def main(argv=None):
     for case in cases:
         print(f"case {case['name']} at {case['corner']}: {case['checks']} checks, {case['failed']} failed, "
               f"{case['cycles']} of {case['bound']} cycles")
-    for case in cases:
-        if case["failed"] and case["name"] in LISTED_MISSES:
-            print(f"listed miss: {case['name']} ({LISTED_MISSES[case['name']]})")
-        elif case["failed"]:
-            print(f"failed case: {case['name']}")
-        elif case["name"] in LISTED_MISSES:
-            print(f"listed miss passed: {case['name']}")
-    for name, what in failed_checks:
-        kind = "listed miss" if name in LISTED_MISSES else "failed check"
-        print(f"{kind} in {name}: {what}")
+    failures, misses = judge(cases, failed_checks)
     if reset["unknown_after_reset"]:
         print("failed case: reset")
-
-    failures = (sum(case["failed"] for case in cases if case["name"] not in LISTED_MISSES)
-                + (1 if reset["unknown_after_reset"] else 0))
+        failures += 1
     print(f"failures = {failures}")
-    print(f"listed_misses = {sum(case['failed'] for case in cases if case['name'] in LISTED_MISSES)}")
+    print(f"listed_misses = {misses}")
     print(f"cases = {len(cases)}")
     print(f"unknown_after_reset = {reset['unknown_after_reset']}")
     return 0

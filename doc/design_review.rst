@@ -675,3 +675,62 @@ row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNO
        name titles, and the README's results table, its commands' times, the flow note and the
        datasheet name the CI run below.
      - Read against the CI run below.
+
+Review of the landings on CI time
+---------------------------------
+
+The landings from commit 3401bc5 to 670516a were read against the SDC, the FIFO, deserialiser
+and gate RTL, the logic bench's checks, the flow bench and the cost cuts, and a clean-clone CI
+run of 670516a was timed. RG1 and RG4 are fixed. RG2, RG3 and RG5 are not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RG1
+     - A change that stops training at ff with the 8 ps duty error passes, because every check
+       of ff_duty_trim_large was counted apart from the failures and no row read the count.
+     - serious
+     - Only the case's two checks of the duty error at the samplers are listed misses. Every
+       other failed check of the case is a failure, a listed check that passes is a failure,
+       and a case whose count of failed checks differs from the checks it prints stops the
+       bench. The listed misses are the figure of the row ff_duty_trim, which stands in
+       signoff/pending.
+     - pytest cases in the logic tests: a fake bench output in which ff_duty_trim_large also
+       fails "training did not end" gives failures = 3 against 2 without it, a listed check
+       that passes adds a failure, and unequal counts stop the bench. The logic bench at tt
+       (``signoff sim``, model): failures 0, listed misses 2, 19 cases.
+   * - RG2
+     - A warm reset shorter than one clk_ctl period can leave a stale write pointer in the
+       unreset synchroniser, and the read pointer then runs eight words ahead of the tags.
+     - moderate
+     - Not fixed yet. The planned fix is an asynchronous reset on both synchroniser stages,
+       which holds for any reset width.
+     - Not built yet: an Icarus case of the FIFO with a delayed write reset.
+   * - RG3
+     - The quasi-static control check cannot fail for rearm or the reset, because rearm falls
+       before the new period's div4 edges are queued and the reset moves only before any case
+       takes its baseline.
+     - moderate
+     - Not fixed yet.
+     - Not built yet.
+   * - RG4
+     - The flow repaired hold with a 20 ps margin on an underated clock tree, while the flow
+       bench applies a 5% derate, which took about 13 ps of the margin back on a port path
+       (0.1 ps left at the fast corner).
+     - moderate
+     - The SDC that the flow and the bench both read sets the 5% derate, so the flow's
+       repairs see the timing that the bench judges.
+     - Flow and flow bench of the same RTL run by hand on this machine (6 cores, nothing else
+       running): hold slack 11.8 ps at fast (was 0.1) and 30.1 ps at slow, setup slack 51.3 ps
+       at slow (was 12.2) and 228.3 ps at fast, crossing bounds 600.2 ps, 0 violations.
+   * - RG5
+     - Small statements and checks around the crossings, the duty check and the model's noise.
+     - minor
+     - Not fixed yet.
+     - Not built yet.

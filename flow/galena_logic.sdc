@@ -16,6 +16,14 @@ set_clock_groups -asynchronous \
     -group div4_8 -group div4_9 -group div4_10 -group div4_11 \
     -group div4_12 -group div4_13 -group div4_14 -group div4_15
 
+# The flow's repairs see the same 5% derate that sign-off's timing applies. Without it the hold
+# repair kept its 20 ps margin on an underated tree, and the derate on the unshared clock branches
+# of a port path took about 13 ps of it back.
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+
 set_clock_uncertainty -setup 20 [get_clocks clk_ctl]
 set_clock_uncertainty -hold 10 [get_clocks clk_ctl]
 set_clock_uncertainty -setup 20 $strobe_clocks

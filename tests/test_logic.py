@@ -196,8 +196,9 @@ CASE_ECHO = """while [ $# -gt 0 ]; do
       echo "failed check: $2: one"
       echo "failed check: $2: two"
     elif [ "$2" = "ff_duty_trim_large" ]; then
-      echo "case $2 corner=ff cycles=1 bound=2 checks=3 failed=1"
-      echo "failed check: $2: three"
+      echo "case $2 corner=ff cycles=1 bound=2 checks=3 failed=2"
+      echo "failed check: $2: byte 0: duty error at the samplers -4.41 ps at the kept codes, limit 4.0 ps"
+      echo "failed check: $2: byte 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"
     elif [ "$2" != "SKIPPED" ]; then
       echo "case $2 corner=ss cycles=1 bound=2 checks=1 failed=0"
     fi
@@ -208,16 +209,61 @@ done
 """
 
 
+def figures_of(done):
+    return dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+
+
 def test_bench_counts_failed_checks(logic_binary, tmp_path):
     script = fake_binary(tmp_path, CASE_ECHO)
     done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     count = sum(len(group) for group in logic_bench.CASE_GROUPS)
-    assert figures == {"failures": "2", "listed_misses": "1", "cases": str(count), "unknown_after_reset": "0"}
+    assert figures_of(done) == {"failures": "2", "listed_misses": "2", "cases": str(count),
+                                "unknown_after_reset": "0"}
     assert "failed case: duty_trim\n" in done.stdout and "failed case: registers" not in done.stdout
-    assert "listed miss: ff_duty_trim_large" in done.stdout
-    assert "listed miss in ff_duty_trim_large: three" in done.stdout
+    assert "listed miss in ff_duty_trim_large (pending row ff_duty_trim): byte 1: duty error" in done.stdout
+
+
+def test_bench_counts_other_checks_of_a_listed_case(logic_binary, tmp_path):
+    # a listed case whose training stops: only its duty-error checks are the listed miss
+    script = fake_binary(tmp_path, CASE_ECHO.replace(
+        'corner=ff cycles=1 bound=2 checks=3 failed=2"',
+        'corner=ff cycles=1 bound=2 checks=3 failed=3"\n      echo "failed check: $2: training did not end"'))
+    done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
+    assert done.returncode == 0, done.stderr
+    assert figures_of(done)["failures"] == "3"
+    assert figures_of(done)["listed_misses"] == "2"
+    assert "failed check in ff_duty_trim_large: training did not end" in done.stdout
+
+
+def test_bench_fails_a_listed_miss_that_passes(logic_binary, tmp_path):
+    script = fake_binary(tmp_path, CASE_ECHO.replace(
+        'corner=ff cycles=1 bound=2 checks=3 failed=2"',
+        'corner=ff cycles=1 bound=2 checks=3 failed=1"').replace(
+        '      echo "failed check: $2: byte 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"\n',
+        ''))
+    done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
+    assert done.returncode == 0, done.stderr
+    assert figures_of(done)["listed_misses"] == "1"
+    assert figures_of(done)["failures"] == "2"
+
+    script = fake_binary(tmp_path, CASE_ECHO.replace(
+        'corner=ff cycles=1 bound=2 checks=3 failed=2"', 'corner=ff cycles=1 bound=2 checks=3 failed=0"').replace(
+        '      echo "failed check: $2: byte 0: duty error at the samplers -4.41 ps at the kept codes, limit 4.0 ps"\n',
+        '').replace(
+        '      echo "failed check: $2: byte 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"\n',
+        ''))
+    done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
+    assert figures_of(done)["listed_misses"] == "0"
+    assert figures_of(done)["failures"] == "3"
+    assert "passed; take it off the list" in done.stdout
+
+
+def test_bench_fails_when_counts_and_checks_differ(logic_binary, tmp_path):
+    script = fake_binary(tmp_path, CASE_ECHO.replace("checks=3 failed=2", "checks=3 failed=1", 1))
+    done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout
 
 
 def test_bench_fails_on_a_case_that_did_not_run(logic_binary, tmp_path):

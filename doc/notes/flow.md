@@ -187,3 +187,16 @@ After the CI run of this revision, the padded flow was started again from the sa
 **The fast corner's XOR arcs in timing repair.** With both corners loaded, OpenSTA warns (STA-1111) that the FF library's XOR2, XNOR2 and HAxp5 cells have a timing group that the SS library lacks. The FF library gives each of these inputs an unconditional non-unate arc beside the conditional positive- and negative-unate ones, and the SS library only the conditional ones, so the unconditional arc is dropped and the conditional arcs keep the FF data. Reported on the routed database of commit 3401bc5 with both corners loaded and with the FF library alone, an XOR2x2's conditional arcs from A to Y have the same fast-corner delays (41.18, 49.73, 40.92 and 44.84 ps), and only the FF-alone session has the unconditional arc (44.84 to 49.82 ps). The dropped arc's delays are the larger ones, which count for setup, where the fast corner keeps about 240 ps of slack, and not for hold, so the fast corner's hold repair is not affected. The flow bench loads one corner at a time and times every arc.
 
 **The stage metrics took minutes.** Every stage of the flow ends by writing its metrics (report_metrics), which times both corners and reports power. In the area script's run, with the metrics, the floorplan took 98 s, placement 8 min 11 s and the clock tree 2 min 2 s; in the speed script's run without them (SKIP_REPORT_METRICS) the same stages took 32 s, 3 min 44 s and 38 s. Of placement, the timing-driven global placement itself took 204 and 129 s, so most of the difference outside it is the metrics.
+
+## Hold repair under the derate
+
+The flow repaired hold with a 20 ps margin, but without the 5% derate that the flow bench
+applies, so the bench found 0.1 ps on a register-bus port path at the fast corner. The early
+and late derate on the two unshared clock branches took about 13 ps of the margin. The SDC now
+sets the derate itself, so every repair in the flow sees it.
+
+A flow run of the same RTL with the derate in the SDC (6 cores, nothing else on the machine)
+took 1,006 s, with 3,845 CPU s of detailed routing and 5,818, 607, 383, 31, 1 and 0 violations
+after each iteration. The flow bench on its database gave hold slack 11.8 ps at fast and
+30.1 ps at slow, setup slack 51.3 ps at slow and 228.3 ps at fast, and 600.2 ps on the crossing
+bounds. The CI run of commit 19827d8 gave 0.1, 15.3, 12.2 and 229.0 ps without it.
