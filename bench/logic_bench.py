@@ -12,6 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "bin" / "galena-logic"
 RESET_TB = ROOT / "build" / "logic" / "reset_tb.vvp"
+FIFO_RESET_TB = ROOT / "build" / "logic" / "fifo_reset_tb.vvp"
+# words written after a short warm reset in the FIFO reset test
+FIFO_WORDS = 4
 SNAPSHOTS = ROOT / "bench" / "logic" / "snapshot"
 CORNERS = ("tt", "ss", "ff")
 
@@ -111,6 +114,22 @@ def judge(cases, failed_checks):
     return failures, misses
 
 
+def parse_figures(lines, names, what):
+    figures = {}
+    for line in lines:
+        line = line.rstrip()
+        if not line or FINISH_LINE.match(line):
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line from {what}: '{line}'")
+        figures[match.group(1)] = int(match.group(2))
+    for name in names:
+        if name not in figures:
+            raise BenchError(f"{what} printed no {name}")
+    return figures
+
+
 def parse_reset(lines):
     figures = {}
     for line in lines:
@@ -136,12 +155,14 @@ def main(argv=None):
                         help="folder of tt.params, ss.params and ff.params")
     parser.add_argument("--binary", default=str(BINARY))
     parser.add_argument("--reset-tb", default=str(RESET_TB))
+    parser.add_argument("--fifo-reset-tb", default=str(FIFO_RESET_TB))
     args = parser.parse_args(argv)
 
     try:
         binary, reset_tb = pathlib.Path(args.binary), pathlib.Path(args.reset_tb)
         snapshots = pathlib.Path(args.snapshots)
-        for path, what in ((binary, "the Verilator bench"), (reset_tb, "the compiled reset test")):
+        for path, what in ((binary, "the Verilator bench"), (reset_tb, "the compiled reset test"),
+                           (pathlib.Path(args.fifo_reset_tb), "the compiled FIFO reset test")):
             if not path.is_file():
                 raise BenchError(f"{what} {path} is missing; run make first")
         for corner in CORNERS:
@@ -162,6 +183,8 @@ def main(argv=None):
         if sorted(ran) != sorted(expected):
             raise BenchError(f"cases run {sorted(ran)} differ from those asked for {sorted(expected)}")
         reset = parse_reset(run(["vvp", "-n", reset_tb]))
+        fifo = parse_figures(run(["vvp", "-n", args.fifo_reset_tb]), ("fifo_words_taken", "fifo_words_wrong"),
+                             "the FIFO reset test")
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -172,6 +195,10 @@ def main(argv=None):
     failures, misses = judge(cases, failed_checks)
     if reset["unknown_after_reset"]:
         print("failed case: reset")
+        failures += 1
+    if fifo["fifo_words_taken"] != FIFO_WORDS or fifo["fifo_words_wrong"]:
+        print(f"failed case: fifo_reset ({fifo['fifo_words_taken']} words taken of {FIFO_WORDS}, "
+              f"{fifo['fifo_words_wrong']} wrong)")
         failures += 1
     print(f"failures = {failures}")
     print(f"listed_misses = {misses}")

@@ -681,7 +681,7 @@ Review of the landings on CI time
 
 The landings from commit 3401bc5 to 670516a were read against the SDC, the FIFO, deserialiser
 and gate RTL, the logic bench's checks, the flow bench and the cost cuts, and a clean-clone CI
-run of 670516a was timed. RG1 and RG4 are fixed. RG2, RG3 and RG5 are not yet.
+run of 670516a was timed. RG1 to RG4 are fixed. RG5 is not yet.
 
 .. list-table::
    :header-rows: 1
@@ -709,16 +709,24 @@ run of 670516a was timed. RG1 and RG4 are fixed. RG2, RG3 and RG5 are not yet.
      - A warm reset shorter than one clk_ctl period can leave a stale write pointer in the
        unreset synchroniser, and the read pointer then runs eight words ahead of the tags.
      - moderate
-     - Not fixed yet. The planned fix is an asynchronous reset on both synchroniser stages,
-       which holds for any reset width.
-     - Not built yet: an Icarus case of the FIFO with a delayed write reset.
+     - Both synchroniser stages take the same asynchronous reset as the write pointer, which
+       holds for any reset width and any delay of the reset tree under a clk_ctl period.
+     - Icarus FIFO reset test, run by the logic bench (its failure counts in logic.failures):
+       three words read, a 200 ps reset 300 ps ahead of a clk_ctl edge with the write reset
+       300 ps late, then four words. With the fix 4 words are taken and none is wrong; the
+       unreset synchroniser of commit 701a394 takes 10 words, all wrong.
    * - RG3
      - The quasi-static control check cannot fail for rearm or the reset, because rearm falls
        before the new period's div4 edges are queued and the reset moves only before any case
        takes its baseline.
      - moderate
-     - Not fixed yet.
-     - Not built yet.
+     - The bench now checks rearm and the end of a reset against the first div4 edge of the
+       new gate period once that period's edges are queued, and requires a lead of 200 ps
+       (the cases show about 650 ps). A reset during a burst has no case, so the SDC says that
+       the reset is checked only at its end, with no read in flight.
+     - A scratch build whose rearm falls one clk_ctl edge after the gate opens (rearm taken
+       from its flop alone) failed single_read with one control change while a div4 was
+       moving; the restored build passes it. The logic bench at tt (model): failures 0.
    * - RG4
      - The flow repaired hold with a 20 ps margin on an underated clock tree, while the flow
        bench applies a 5% derate, which took about 13 ps of the margin back on a port path

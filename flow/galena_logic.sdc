@@ -39,8 +39,10 @@ set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to [get_cells *wgr
 set_false_path -hold -from $strobe_clocks -to [get_clocks clk_ctl]
 
 # Every path from clk_ctl into a strobe domain is slip_code, rearm or the reset. They change only
-# while the gate is closed and div4 stands still (the logic bench checks this in every case), so
-# they are not timed.
+# while the gate is closed and div4 stands still, so they are not timed. The logic bench checks
+# the slip against the gate, and rearm and the reset's end against the first div4 edge of the
+# next gate period, in every case. No case resets the logic during a burst, so a reset must be
+# asserted and released with no read in flight.
 set_false_path -from [get_clocks clk_ctl] -to $strobe_clocks
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

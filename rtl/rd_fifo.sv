@@ -61,12 +61,17 @@ module rd_fifo #(
         for (int i = 0; i < 4; i++)
             mem[i] <= (wdata & {WIDTH{write[i]}}) | (mem[i] & {WIDTH{keep[i]}});
 
-    // The synchroniser has no reset. The write reset holds wgray at zero for at least two
-    // clk_ctl edges of every reset, so both stages are zero when it is released.
-    always_ff @(posedge clk) begin
-        wgray_r1 <= wgray;
-        wgray_r2 <= wgray_r1;
-    end
+    // Both stages are reset with wgray. Without it a reset shorter than a clk_ctl period,
+    // whose clear reaches wgray after the next edge, left a stale pointer in the synchroniser
+    // and eight spurious takes.
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            wgray_r1 <= '0;
+            wgray_r2 <= '0;
+        end else begin
+            wgray_r1 <= wgray;
+            wgray_r2 <= wgray_r1;
+        end
 
     // read side
     assign ready = rgray != wgray_r2;

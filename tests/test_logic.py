@@ -289,3 +289,19 @@ def test_reset_parse_needs_its_figures():
         logic_bench.parse_reset(["unknown_after_reset = 0", "outputs_checked = 5", "noise"])
     assert logic_bench.parse_reset(["outputs_checked = 5", "unknown_after_reset = 2",
                                     "x.sv:1: $finish called at 10 (1ps)"])["unknown_after_reset"] == 2
+
+
+def test_fifo_takes_each_word_once_after_a_short_reset(logic_binary):
+    done = subprocess.run(["vvp", "-n", str(ROOT / "build" / "logic" / "fifo_reset_tb.vvp")],
+                          capture_output=True, text=True)
+    figures = logic_bench.parse_figures(done.stdout.splitlines(), ("fifo_words_taken", "fifo_words_wrong"), "test")
+    assert figures == {"fifo_words_taken": logic_bench.FIFO_WORDS, "fifo_words_wrong": 0}
+
+
+def test_bench_fails_without_the_fifo_reset_test(logic_binary, tmp_path):
+    script = fake_binary(tmp_path, CASE_ECHO)
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "logic_bench.py"), "--snapshots", str(tmp_path),
+                           "--binary", str(script), "--fifo-reset-tb", str(tmp_path / "missing.vvp")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "FIFO reset test" in done.stderr

@@ -167,7 +167,7 @@ void Bench::rising_edge()
 
     top_->clk_ctl = 1;
     top_->eval();
-    watch_controls();
+    watch_controls(now_ps_);
 
     if (command_seen)
         command(calibrate_seen);
@@ -182,6 +182,7 @@ void Bench::rising_edge()
         period_->open_ps = now_ps_;
         period_->predicted_close_ps = predicted_close(now_ps_);
         compute_period();
+        check_control_lead();
     } else if (!gate && gate_ && period_) {
         period_->closed = true;
         period_->close_ps = now_ps_;
@@ -199,13 +200,29 @@ void Bench::falling_edge()
 {
     top_->clk_ctl = 0;
     top_->eval();
-    watch_controls();
+    watch_controls(now_ps_ + clock_ps / 2);
 }
 
 // slip_code, rearm and the reset reach the strobe domains untimed, so they may move only while
 // every div4 stands still, with no edge of a burst still on its way, and the slip only with the
 // gate closed
-void Bench::watch_controls()
+// rearm falls, and a reset ends, in the evaluation that opens the gate, before the period's
+// div4 edges are queued, so the lead to the first of them is checked once they are
+void Bench::check_control_lead()
+{
+    double first = std::numeric_limits<double>::infinity();
+    for (const auto& queue : events_)
+        for (const SlotEvent& event : queue)
+            if (event.kind == SlotEvent::Divider) {
+                first = std::min(first, event.time_ps);
+                break;
+            }
+    if (first - control_moved_ps_ < control_lead_ps)
+        ++controls_moved_in_burst_;
+    least_control_lead_ps_ = std::min(least_control_lead_ps_, first - control_moved_ps_);
+}
+
+void Bench::watch_controls(double at_ps)
 {
     auto* root = top_->rootp;
     std::uint64_t slip_code = root->galena_logic__DOT__slip_code;
@@ -222,6 +239,8 @@ void Bench::watch_controls()
     bool gate_closed = !gate_ && !(top_->gate_en & 1u);
     if (!still || (slip_code != slip_code_ && !gate_closed))
         ++controls_moved_in_burst_;
+    if (rearm != rearm_ || reset != reset_)
+        control_moved_ps_ = at_ps;
 
     slip_code_ = slip_code;
     rearm_ = rearm;

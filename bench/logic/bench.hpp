@@ -7,6 +7,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <deque>
+#include <limits>
 #include <memory>
 #include <string>
 #include <vector>
@@ -60,6 +61,7 @@ public:
 
     long cycles() const { return cycle_count_; }
     long controls_moved_in_burst() const { return controls_moved_in_burst_; }
+    double least_control_lead_ps() const { return least_control_lead_ps_; }
     BitCodes codes(int bit);
     void trace_to(std::FILE* file) { trace_ = file; }
     double deskew_lsb_ps();
@@ -92,7 +94,8 @@ private:
     std::vector<const Read*> period_reads(double close_ps) const;
     double predicted_close(double open_ps) const;
     void trace_dwell();
-    void watch_controls();
+    void watch_controls(double at_ps);
+    void check_control_lead();
 
     Scenario scenario_;
     std::unique_ptr<Vgalena_logic> top_;
@@ -117,6 +120,8 @@ private:
     std::uint64_t slip_code_ = 0;
     bool rearm_ = false, reset_ = false;
     long controls_moved_in_burst_ = 0;
+    double control_moved_ps_ = -1e12;
+    double least_control_lead_ps_ = std::numeric_limits<double>::infinity();
 };
 
 }

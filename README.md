@@ -37,7 +37,7 @@ The figures below are those of the clean-clone CI run of commit 19827d8 (`make c
 | worst offset at the pad after VREF training, 20 seeds, -40 / 125 C (mV) | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic |
 | eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
-| logic cases run / failed checks / unknown after reset | 19 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus; ff_duty_trim_large is a listed miss (2 checks) |
+| logic cases run / failed checks / unknown after reset | 19 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus; two checks of ff_duty_trim_large are listed misses, under the row ff_duty_trim |
 | routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 12.2 / 0.1 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
 | logic cells in the flow's synthesis | 24,032 | | | at most 18,000 (project row) | bench flow |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |

@@ -143,7 +143,7 @@ The read logic (rtl/, top galena_logic) takes the sixteen DQ bits of an x16 inte
 | Port | Direction | Width | Use |
 |---|---|---|---|
 | clk_ctl | in | 1 | controller clock, 625 MHz |
-| rst | in | 1 | reset, asserted at once and released on clk_ctl |
+| rst | in | 1 | reset, asserted at once and released on clk_ctl, of any width; it must be asserted and released with no read in flight |
 | div4 | in | 16 | each bit's div4 |
 | even, odd | in | 64 each | demux outputs, bit b's q[j] at 4b + j |
 | host_read, host_calibrate | in | 1 each | a read from the controller while no training runs, and whether it asks for the calibration burst |
@@ -323,7 +323,7 @@ The training times are from clean-clone CI runs of the repaired logic, whose cod
 
 ![x16 training on the model at ss, long channel, long mode: code against dwell, pass and fail for each phase](training_trace_ss.png)
 
-The logic bench (bench logic) runs nineteen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, training and the 8 ps duty error at ff, the registers and the PRBS checker. The 8 ps duty-error cases judge the duty error left at the samplers on the bench's own link. At ff the trim leaves 4.41 and 4.66 ps against 4, so ff_duty_trim_large is a listed miss with its pending row (ff_duty_trim). Every case also fails if slip_code, rearm or the reset move while a div4 is moving. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in fourteen groups, four at a time, in 883 CPU s (9.5 minutes of wall time inside the CI run of commit 860ef12).
+The logic bench (bench logic) runs nineteen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, training and the 8 ps duty error at ff, the registers and the PRBS checker. The 8 ps duty-error cases judge the duty error left at the samplers on the bench's own link. At ff the trim leaves 4.41 and 4.66 ps against 4, so these two checks of ff_duty_trim_large are listed misses, counted by the row ff_duty_trim, which stands in signoff/pending. Every other check of that case counts as a failure, and a listed check that passes fails the bench until it is taken off the list. An Icarus test of the read FIFO gives it a 200 ps warm reset with the write reset 300 ps late, and requires the four words written after it to be read once each and unchanged. Every case also fails if slip_code, rearm or the reset move while a div4 is moving, or if rearm falls or a reset ends less than 200 ps ahead of the first div4 edge of the next gate period. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in fourteen groups, four at a time, in 883 CPU s (9.5 minutes of wall time inside the CI run of commit 860ef12).
 
 ## Logic size and timing
 
