@@ -663,7 +663,7 @@ row. "The CI run below" is the clean-clone run of commit 860ef12 (4,181 s, SIGNO
        dropped, and the conditional arcs keep their FF delays, so the fast corner's hold repair
        is not affected (logic flow note).
      - duty_trim_large: 0.70 and 0.71 ps at the kept codes, 6.59 and 6.60 ps at step 0's (tt,
-       model). Its copy at ff, ff_duty_trim_large, fails with 4.41 and 4.66 ps left and is a
+       model). Its copy at ff, ff_duty_trim_large, fails with -4.41 and -4.66 ps left and is a
        listed miss (pending row ff_duty_trim). The same delays of an XOR2x2 in both sessions
        (41.18, 49.73, 40.92 and 44.84 ps).
    * - RD1
@@ -681,7 +681,7 @@ Review of the landings on CI time
 
 The landings from commit 3401bc5 to 670516a were read against the SDC, the FIFO, deserialiser
 and gate RTL, the logic bench's checks, the flow bench and the cost cuts, and a clean-clone CI
-run of 670516a was timed. RG1 to RG4 are fixed. RG5 is not yet.
+run of 670516a was timed. RG1 to RG4 are fixed, and RG5 in part.
 
 .. list-table::
    :header-rows: 1
@@ -740,5 +740,10 @@ run of 670516a was timed. RG1 to RG4 are fixed. RG5 is not yet.
    * - RG5
      - Small statements and checks around the crossings, the duty check and the model's noise.
      - minor
-     - Not fixed yet.
-     - Not built yet.
+     - The SDC says that a FIFO word's bound keeps one clk_ctl period in hand, the RF4 row gives
+       the ff residuals with their sign, and the link
+       model refuses a receiver noise that is not positive, which a noise run that failed
+       silently would give. Not done yet: a row on the crossing slack (a pattern that matched
+       no cell would drop the 800 ps bound unseen), the duty check on every bit rather than
+       bits 0 and 8.
+     - A case of the model's parameter tests: rx_noise_v 0 fails with its name.

@@ -33,7 +33,7 @@ set_clock_uncertainty -hold 10 $strobe_clocks
 # synchroniser or a FIFO word into read_data and the PRBS checker. The pointer is held to one
 # div4 period, so that its bits reach the synchroniser within one write of each other. A word is
 # first taken on the third clk_ctl edge after its pointer arrives, so one clk_ctl period for the
-# word keeps two periods in hand.
+# word keeps one period in hand.
 set_max_delay 1600 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk_ctl]
 set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to [get_cells *wgray_r1*]
 set_false_path -hold -from $strobe_clocks -to [get_clocks clk_ctl]

@@ -269,8 +269,9 @@ Params parse_params(const std::string& text, const std::string& source_name)
     p.rx_buffer = reader.loop_stage("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop_long", "rx_loop_short", true);
 
     p.rx_noise_v = reader.number("rx_noise_v");
-    if (p.rx_noise_v < 0)
-        reader.fail("rx_noise_v", "must not be negative");
+    // a noise run that failed silently gives zero, which would credit the statistical eye
+    if (!(p.rx_noise_v > 0))
+        reader.fail("rx_noise_v", "must be positive");
     p.sampler_offset_v = reader.number("sampler_offset_v");
     p.sampler_delay_s = reader.number("sampler_delay_s");
     p.sampler_aperture_s = reader.number("sampler_aperture_s");

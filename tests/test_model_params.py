@@ -253,6 +253,7 @@ def replace(name, new):
     (replace("rx_loop_long", "rx_loop_long 1e-12 1e-12 1 1e-12 -1e-12 0"), ["rx_loop_long", "at least 0"]),
     (replace("rx_loop_short", "rx_loop_short 1e-12 1e-12 0"), ["rx_loop_short", "expected 4"]),
     (replace("rx_loop_short", "rx_loop_short 0 1e-12 0 0"), ["rx_loop_short", "positive"]),
+    (replace("rx_noise_v", "rx_noise_v 0"), ["rx_noise_v", "positive"]),
 ])
 def test_bad_file_fails(model, tmp_path, change, words):
     expect_failure(model("pulse", "--params", garble(tmp_path, change), "--channel", "long"), *words)
