@@ -131,18 +131,7 @@ def parse_figures(lines, names, what):
 
 
 def parse_reset(lines):
-    figures = {}
-    for line in lines:
-        line = line.rstrip()
-        if not line or FINISH_LINE.match(line):
-            continue
-        match = FIGURE_LINE.match(line)
-        if not match:
-            raise BenchError(f"unparsed line from the reset test: '{line}'")
-        figures[match.group(1)] = int(match.group(2))
-    for name in ("outputs_checked", "unknown_after_reset"):
-        if name not in figures:
-            raise BenchError(f"the reset test printed no {name}")
+    figures = parse_figures(lines, ("outputs_checked", "unknown_after_reset"), "the reset test")
     if figures["outputs_checked"] < 1:
         raise BenchError("the reset test checked no output")
     return figures

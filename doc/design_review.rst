@@ -721,7 +721,7 @@ run of 670516a was timed. RG1 to RG4 are fixed, and RG5 in part.
        takes its baseline.
      - moderate
      - The bench now checks rearm and the end of a reset against the first div4 edge of the
-       new gate period once that period's edges are queued, and requires a lead of 200 ps
+       new gate period once that period's edges are queued, and requires 200 ps between them
        (the cases show about 650 ps). A reset during a burst has no case, so the SDC says that
        the reset is checked only at its end, with no read in flight.
      - A scratch build whose rearm falls one clk_ctl edge after the gate opens (rearm taken

@@ -182,7 +182,7 @@ void Bench::rising_edge()
         period_->open_ps = now_ps_;
         period_->predicted_close_ps = predicted_close(now_ps_);
         compute_period();
-        check_control_lead();
+        check_control_margin();
     } else if (!gate && gate_ && period_) {
         period_->closed = true;
         period_->close_ps = now_ps_;
@@ -207,8 +207,8 @@ void Bench::falling_edge()
 // every div4 stands still, with no edge of a burst still on its way, and the slip only with the
 // gate closed
 // rearm falls, and a reset ends, in the evaluation that opens the gate, before the period's
-// div4 edges are queued, so the lead to the first of them is checked once they are
-void Bench::check_control_lead()
+// div4 edges are queued, so the time to the first of them is checked once they are
+void Bench::check_control_margin()
 {
     double first = std::numeric_limits<double>::infinity();
     for (const auto& queue : events_)
@@ -217,9 +217,8 @@ void Bench::check_control_lead()
                 first = std::min(first, event.time_ps);
                 break;
             }
-    if (first - control_moved_ps_ < control_lead_ps)
+    if (first - control_moved_ps_ < control_margin_ps)
         ++controls_moved_in_burst_;
-    least_control_lead_ps_ = std::min(least_control_lead_ps_, first - control_moved_ps_);
 }
 
 void Bench::watch_controls(double at_ps)

@@ -61,7 +61,6 @@ public:
 
     long cycles() const { return cycle_count_; }
     long controls_moved_in_burst() const { return controls_moved_in_burst_; }
-    double least_control_lead_ps() const { return least_control_lead_ps_; }
     BitCodes codes(int bit);
     void trace_to(std::FILE* file) { trace_ = file; }
     double deskew_lsb_ps();
@@ -95,7 +94,7 @@ private:
     double predicted_close(double open_ps) const;
     void trace_dwell();
     void watch_controls(double at_ps);
-    void check_control_lead();
+    void check_control_margin();
 
     Scenario scenario_;
     std::unique_ptr<Vgalena_logic> top_;
@@ -121,7 +120,6 @@ private:
     bool rearm_ = false, reset_ = false;
     long controls_moved_in_burst_ = 0;
     double control_moved_ps_ = -1e12;
-    double least_control_lead_ps_ = std::numeric_limits<double>::infinity();
 };
 
 }

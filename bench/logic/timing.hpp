@@ -16,7 +16,7 @@ constexpr int dram_latency = 12;        // controller clocks from a read command
 constexpr double gate_lead_ps = 450.0;
 // rearm and the reset must settle this long ahead of the first div4 edge of a gate period, for
 // the clk_ctl flop, the rearm gate and its fan-out to the sixteen lanes; the cases show about 650 ps
-constexpr double control_lead_ps = 200.0;
+constexpr double control_margin_ps = 200.0;
 constexpr int preamble_toggles = 4;            // toggling strobe cycles of the read preamble
 constexpr double divider_delay_ps = 40.0;      // clk falling to div4, tt
 constexpr double slot_delay_ps = 50.0;         // sampler and slot latch, edge to q

@@ -15,7 +15,7 @@ words once each.
 
 The bench's control check could not fail for rearm. rearm falls in the evaluation that opens the
 gate, before the new period's div4 edges are queued, so nothing was moving when the check ran.
-The lead from rearm's fall, or a reset's end, to the first div4 edge of the period is now
+The time from rearm's fall, or a reset's end, to the first div4 edge of the period is now
 checked once those edges are queued, against 200 ps. The cases show about 650 ps. A scratch
 build with rearm taken from its flop alone, which falls one clk_ctl edge later, failed
 single_read on this check.
