@@ -203,11 +203,9 @@ void Bench::falling_edge()
     watch_controls(now_ps_ + clock_ps / 2);
 }
 
-// slip_code, rearm and the reset reach the strobe domains untimed, so they may move only while
-// every div4 stands still, with no edge of a burst still on its way, and the slip only with the
-// gate closed
-// rearm falls, and a reset ends, in the evaluation that opens the gate, before the period's
-// div4 edges are queued, so the time to the first of them is checked once they are
+// rearm falls in the evaluation that opens the gate, before the period's div4 edges are
+// queued, so the time from the last change of rearm or the reset to the first of them is
+// checked once they are
 void Bench::check_control_margin()
 {
     double first = std::numeric_limits<double>::infinity();
@@ -221,6 +219,9 @@ void Bench::check_control_margin()
         ++controls_moved_in_burst_;
 }
 
+// slip_code, rearm and the reset reach the strobe domains untimed, so they may move only while
+// every div4 stands still, with no edge of a burst still on its way, and the slip only with the
+// gate closed
 void Bench::watch_controls(double at_ps)
 {
     auto* root = top_->rootp;
