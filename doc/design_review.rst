@@ -734,9 +734,12 @@ run of 670516a was timed. RG1 to RG4 are fixed, and RG5 in part.
      - moderate
      - The SDC that the flow and the bench both read sets the 5% derate, so the flow's
        repairs see the timing that the bench judges.
-     - Flow and flow bench of the same RTL run by hand on this machine (6 cores, nothing else
-       running): hold slack 11.8 ps at fast (was 0.1) and 30.1 ps at slow, setup slack 51.3 ps
-       at slow (was 12.2) and 228.3 ps at fast, crossing bounds 600.2 ps, 0 violations.
+     - Flow and flow bench run by hand on this machine with nothing else running. The RTL of
+       commit 670516a (6 cores): hold slack 11.8 ps at fast (was 0.1) and 30.1 ps at slow,
+       setup slack 51.3 ps at slow (was 12.2) and 228.3 ps at fast, crossing bounds 600.2 ps,
+       0 violations. With RG2's synchroniser reset (7 cores): hold 18.5 ps at fast and
+       27.9 ps at slow, setup 34.9 ps at slow and 229.1 ps at fast, crossing bounds 582.9 ps,
+       0 violations, 24,236 cells.
    * - RG5
      - Small statements and checks around the crossings, the duty check and the model's noise.
      - minor

@@ -200,3 +200,8 @@ took 1,006 s, with 3,845 CPU s of detailed routing and 5,818, 607, 383, 31, 1 an
 after each iteration. The flow bench on its database gave hold slack 11.8 ps at fast and
 30.1 ps at slow, setup slack 51.3 ps at slow and 228.3 ps at fast, and 600.2 ps on the crossing
 bounds. The CI run of commit 19827d8 gave 0.1, 15.3, 12.2 and 229.0 ps without it.
+
+With the read FIFO's synchroniser reset added (24,236 cells), the flow took 998 s on 7 cores
+with 4,106 CPU s of detailed routing (5,877, 662, 385, 6 and 0 violations), and the flow bench
+gave hold slack 18.5 ps at fast and 27.9 ps at slow, setup slack 34.9 ps at slow and 229.1 ps
+at fast, and 582.9 ps on the crossing bounds, with 0 violations.
