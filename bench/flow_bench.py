@@ -109,6 +109,11 @@ set crossing [find_timing_paths -from [get_clocks div4_*] -to [get_clocks clk_ct
 if {{[llength $crossing] == 1}} {{
     puts "crossing_slack [format %.6e [[lindex $crossing 0] slack]]"
 }}
+# the Gray pointers alone, under their 800 ps bound ($pointer_stages is set by the SDC)
+set pointer [find_timing_paths -from [get_clocks div4_*] -to $pointer_stages -path_delay max]
+if {{[llength $pointer] == 1}} {{
+    puts "pointer_slack [format %.6e [[lindex $pointer 0] slack]]"
+}}
 report_checks -from [get_clocks div4_*] -to [get_clocks clk_ctl] -path_delay max -group_path_count 4 \
     -format full_clock_expanded > {folder}/crossing_{corner}.rpt
 
@@ -277,12 +282,12 @@ def parse_corner(text):
     for name, period, sources in re.findall(r"(?m)^clock (\S+) (\S+) ?(.*)$", text):
         clocks[name] = (float(period), sources.split())
     found = {"clocks": clocks}
-    for key in ("setup_slack", "hold_slack", "crossing_slack", "registers", "instances"):
+    for key in ("setup_slack", "hold_slack", "crossing_slack", "pointer_slack", "registers", "instances"):
         match = re.search(rf"(?m)^{key} (\S+)$", text)
         if not match:
             raise FlowError(f"the timing session printed no {key}")
         found[key] = float(match[1])
-    for key in ("setup_slack", "hold_slack", "crossing_slack"):
+    for key in ("setup_slack", "hold_slack", "crossing_slack", "pointer_slack"):
         if abs(found[key]) > 1e-6:
             raise FlowError(f"{key} is {found[key]:g} s, so no path was timed")
     return found
@@ -548,6 +553,7 @@ def timing_lines(timing):
         f"setup_slack_ns = {min(timing[corner]['setup_slack'] for corner in CORNERS) * 1e9:.4f}",
         f"hold_slack_ns = {min(timing[corner]['hold_slack'] for corner in CORNERS) * 1e9:.4f}",
         f"crossing_slack_ns = {min(timing[corner]['crossing_slack'] for corner in CORNERS) * 1e9:.4f}",
+        f"pointer_slack_ns = {min(timing[corner]['pointer_slack'] for corner in CORNERS) * 1e9:.4f}",
         f"derate_pct = {DERATE * 100:g}",
         f"ctl_period_ns = {control * 1e9:.4f}",
         f"rd_period_ns = {strobe * 1e9:.4f}",

@@ -31,7 +31,7 @@ CASE_GROUPS = (
 # the row; every other failed check of the same case is a failure, and so is a listed check that
 # passes, so that its row is taken off the pending list
 LISTED_MISSES = (
-    ("ff_duty_trim_large", re.compile(r"byte \d: duty error at the samplers "), "pending row ff_duty_trim"),
+    ("ff_duty_trim_large", re.compile(r"bit \d+: duty error at the samplers "), "pending row ff_duty_trim"),
 )
 WORKERS = 4
 

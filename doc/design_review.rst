@@ -681,7 +681,7 @@ Review of the landings on CI time
 
 The landings from commit 3401bc5 to 670516a were read against the SDC, the FIFO, deserialiser
 and gate RTL, the logic bench's checks, the flow bench and the cost cuts, and a clean-clone CI
-run of 670516a was timed. RG1 to RG4 are fixed, and RG5 in part.
+run of 670516a was timed. RG1 to RG5 are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -704,7 +704,8 @@ run of 670516a was timed. RG1 to RG4 are fixed, and RG5 in part.
      - pytest cases in the logic tests: a fake bench output in which ff_duty_trim_large also
        fails "training did not end" gives failures = 3 against 2 without it, a listed check
        that passes adds a failure, and unequal counts stop the bench. The logic bench at tt
-       (``signoff sim``, model): failures 0, listed misses 2, 19 cases.
+       (``signoff sim``, model): failures 0, listed misses 2, 19 cases (16 since RG5's duty
+       check reads every bit).
    * - RG2
      - A warm reset shorter than one clk_ctl period can leave a stale write pointer in the
        unreset synchroniser, and the read pointer then runs eight words ahead of the tags.
@@ -744,9 +745,11 @@ run of 670516a was timed. RG1 to RG4 are fixed, and RG5 in part.
      - Small statements and checks around the crossings, the duty check and the model's noise.
      - minor
      - The SDC says that a FIFO word's bound keeps one clk_ctl period in hand, the RF4 row gives
-       the ff residuals with their sign, and the link
-       model refuses a receiver noise that is not positive, which a noise run that failed
-       silently would give. Not done yet: a row on the crossing slack (a pattern that matched
-       no cell would drop the 800 ps bound unseen), the duty check on every bit rather than
-       bits 0 and 8.
+       the ff residuals with their sign, and the link model refuses a receiver noise that is
+       not positive, which a noise run that failed silently would give. The SDC stops the flow
+       and the timing session when *wgray_r1* matches other than the 48 synchroniser flops, the
+       flow bench prints the pointers' own slack under the 800 ps bound beside the crossing
+       slack, and two project rows (flow_crossing, flow_pointer) hold both at zero or more.
+       ff_duty_trim_large checks the duty error at the samplers of every bit, each at its own
+       deskew code, not only bits 0 and 8.
      - A case of the model's parameter tests: rx_noise_v 0 fails with its name.

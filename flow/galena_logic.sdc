@@ -17,7 +17,7 @@ set_clock_groups -asynchronous \
     -group div4_12 -group div4_13 -group div4_14 -group div4_15
 
 # The flow's repairs see the same 5% derate that sign-off's timing applies. Without it the hold
-# repair kept its 20 ps margin on an underated tree, and the derate on the unshared clock branches
+# repair kept its 20 ps margin on a tree timed without it, and the derate on the unshared clock branches
 # of a port path took about 13 ps of it back.
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -early -net_delay 0.95
@@ -35,7 +35,14 @@ set_clock_uncertainty -hold 10 $strobe_clocks
 # first taken on the third clk_ctl edge after its pointer arrives, so one clk_ctl period for the
 # word keeps one period in hand.
 set_max_delay 1600 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk_ctl]
-set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to [get_cells *wgray_r1*]
+# The pointer's bound needs the synchroniser's first stage by name: three bits in each of the
+# sixteen FIFOs. A pattern that matched fewer would leave those pointers under the word's
+# 1600 ps bound unseen, so the SDC stops the flow and the timing session instead.
+set pointer_stages [get_cells -quiet *wgray_r1*]
+if {[llength $pointer_stages] != 48} {
+    error "[llength $pointer_stages] cells match *wgray_r1*, 48 expected: the pointer bound would not apply"
+}
+set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to $pointer_stages
 set_false_path -hold -from $strobe_clocks -to [get_clocks clk_ctl]
 
 # Every path from clk_ctl into a strobe domain is slip_code, rearm or the reset. They change only

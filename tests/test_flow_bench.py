@@ -98,6 +98,7 @@ instances 21000
 setup_slack {setup}
 hold_slack {hold}
 crossing_slack 4.494709e-10
+pointer_slack 5.123400e-11
 corner_done
 """
 
@@ -112,6 +113,7 @@ def test_corner_figures_and_clock_periods():
     assert found["setup_slack"] == pytest.approx(125e-12)
     assert found["hold_slack"] == pytest.approx(-2e-12)
     assert found["crossing_slack"] == pytest.approx(449.4709e-12)
+    assert found["pointer_slack"] == pytest.approx(51.234e-12)
     assert flow_bench.clock_periods(found["clocks"]) == (pytest.approx(1.6e-9), pytest.approx(0.8e-9))
 
 
@@ -129,6 +131,8 @@ def test_missing_clocks_or_figures_fail():
         flow_bench.parse_corner(corner_log().replace("hold_slack", "hold"))
     with pytest.raises(flow_bench.FlowError, match="no crossing_slack"):
         flow_bench.parse_corner(corner_log().replace("crossing_slack 4.494709e-10\n", ""))
+    with pytest.raises(flow_bench.FlowError, match="no pointer_slack"):
+        flow_bench.parse_corner(corner_log().replace("pointer_slack 5.123400e-11\n", ""))
     with pytest.raises(flow_bench.FlowError, match="did not finish"):
         flow_bench.parse_corner(corner_log().replace("corner_done", ""))
     with pytest.raises(flow_bench.FlowError, match="no path was timed"):

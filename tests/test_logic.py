@@ -197,8 +197,8 @@ CASE_ECHO = """while [ $# -gt 0 ]; do
       echo "failed check: $2: two"
     elif [ "$2" = "ff_duty_trim_large" ]; then
       echo "case $2 corner=ff cycles=1 bound=2 checks=3 failed=2"
-      echo "failed check: $2: byte 0: duty error at the samplers -4.41 ps at the kept codes, limit 4.0 ps"
-      echo "failed check: $2: byte 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"
+      echo "failed check: $2: bit 0: duty error at the samplers -4.41 ps at the kept codes, limit 4.0 ps"
+      echo "failed check: $2: bit 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"
     elif [ "$2" != "SKIPPED" ]; then
       echo "case $2 corner=ss cycles=1 bound=2 checks=1 failed=0"
     fi
@@ -221,7 +221,7 @@ def test_bench_counts_failed_checks(logic_binary, tmp_path):
     assert figures_of(done) == {"failures": "2", "listed_misses": "2", "cases": str(count),
                                 "unknown_after_reset": "0"}
     assert "failed case: duty_trim\n" in done.stdout and "failed case: registers" not in done.stdout
-    assert "listed miss in ff_duty_trim_large (pending row ff_duty_trim): byte 1: duty error" in done.stdout
+    assert "listed miss in ff_duty_trim_large (pending row ff_duty_trim): bit 1: duty error" in done.stdout
 
 
 def test_bench_counts_other_checks_of_a_listed_case(logic_binary, tmp_path):
@@ -240,7 +240,7 @@ def test_bench_fails_a_listed_miss_that_passes(logic_binary, tmp_path):
     script = fake_binary(tmp_path, CASE_ECHO.replace(
         'corner=ff cycles=1 bound=2 checks=3 failed=2"',
         'corner=ff cycles=1 bound=2 checks=3 failed=1"').replace(
-        '      echo "failed check: $2: byte 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"\n',
+        '      echo "failed check: $2: bit 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"\n',
         ''))
     done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
     assert done.returncode == 0, done.stderr
@@ -249,9 +249,9 @@ def test_bench_fails_a_listed_miss_that_passes(logic_binary, tmp_path):
 
     script = fake_binary(tmp_path, CASE_ECHO.replace(
         'corner=ff cycles=1 bound=2 checks=3 failed=2"', 'corner=ff cycles=1 bound=2 checks=3 failed=0"').replace(
-        '      echo "failed check: $2: byte 0: duty error at the samplers -4.41 ps at the kept codes, limit 4.0 ps"\n',
+        '      echo "failed check: $2: bit 0: duty error at the samplers -4.41 ps at the kept codes, limit 4.0 ps"\n',
         '').replace(
-        '      echo "failed check: $2: byte 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"\n',
+        '      echo "failed check: $2: bit 1: duty error at the samplers -4.66 ps at the kept codes, limit 4.0 ps"\n',
         ''))
     done = run_bench(tmp_path, script, ROOT / "build" / "logic" / "reset_tb.vvp")
     assert figures_of(done)["listed_misses"] == "0"

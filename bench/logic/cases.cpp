@@ -416,14 +416,20 @@ std::vector<Outcome> run_cases(const std::string& snapshots, const std::vector<s
             test.check(kept != centred[byte], where + ": kept DQS VREF " + std::to_string(kept)
                                                   + ", step 0's " + std::to_string(centred[byte])
                                                   + ", a trimmed code expected");
+            // every bit's sampler clock: its rise and fall delays follow its own deskew code
+            for (int bit = 8 * byte; bit < 8 * byte + 8; ++bit) {
+                BitCodes codes = bench.codes(bit);
+                model::Codes at{codes.vref, codes.dqs_vref, codes.quarter, codes.deskew};
+                double trimmed = bench.sampler_duty_error_ps(bit, at);
+                char text[160];
+                std::snprintf(text, sizeof text, "bit %d: duty error at the samplers %.2f ps at the kept codes, limit %.1f ps",
+                              bit, trimmed, limit_ps);
+                test.check(std::fabs(trimmed) <= limit_ps, text);
+            }
             int bit = 8 * byte;
             BitCodes codes = bench.codes(bit);
             model::Codes at{codes.vref, codes.dqs_vref, codes.quarter, codes.deskew};
-            double trimmed = bench.sampler_duty_error_ps(bit, at);
             char text[160];
-            std::snprintf(text, sizeof text, "%s: duty error at the samplers %.2f ps at the kept codes, limit %.1f ps",
-                          where.c_str(), trimmed, limit_ps);
-            test.check(std::fabs(trimmed) <= limit_ps, text);
             if (centred[byte] >= 0) {
                 at.dqs_vref = centred[byte];
                 double untrimmed = bench.sampler_duty_error_ps(bit, at);

@@ -32,7 +32,7 @@ The old case still passes on the frozen trim and the new one fails on it.
 
 The design review of the landed logic and flow (finding RF4) found that duty_trim_large still took the kept residual from the logic itself, so a residual path stuck at zero could pass while the reads stay clean. The case now measures what the trim leaves on its own: for each byte it gives the link of that byte's first bit, with the injected duty error, a steady toggling strobe at the kept codes and averages half the difference of the high and low phases of the sampler clock over a 24-period burst, its first and last four periods left out (Bench::sampler_duty_error_ps). The duty error left must be within 4 ps, the limit that the case programs into TRIM_LIMIT, and at step 0's DQS VREF it must be over 4 ps, so the case shows that the trim moved it. The residual register is no longer judged. At tt the bench measured 0.70 and 0.71 ps at the kept codes and 6.59 and 6.60 ps at step 0's (a debug print of one run, `galena-logic cases --case duty_trim_large`, model).
 
-The same case at ff, ff_duty_trim_large, fails: the kept codes leave -4.41 and -4.66 ps at the samplers, while the logic's residual stays within its limit and raises no flag. It stays in the logic bench as a listed miss, with the pending row ff_duty_trim, and the cause has not been traced.
+The same case at ff, ff_duty_trim_large, fails: the kept codes leave -4.41 and -4.66 ps at the samplers of bits 0 and 8, and -4.29 to -4.72 ps over the sixteen bits since the case checks every bit (logic bench at tt, model), while the logic's residual stays within its limit and raises no flag. It stays in the logic bench as a listed miss, with the pending row ff_duty_trim, and the cause has not been traced.
 
 ## A crash under the planted time-out fault
 
