@@ -404,6 +404,8 @@ def main():
     print(f"sigma_fin_mv = {sigma_of(1) * 1e3:.2f}")
     print(f"untrained_worst_mv = {np.max(np.abs(before)) * 1e3:.3f}")
     print(f"untrained_sigma_mv = {np.std(before, ddof=1) * 1e3:.3f}")
+    # the receiver's own offset: its output's zero against the pad level, one a seed
+    print(f"rx_offset_sigma_mv = {np.std(table[:, 8] * (table[:, 1] - table[:, 2]), ddof=1) * 1e3:.3f}")
     print(f"sampler_split_sigma_mv = {np.std(split, ddof=1) * 1e3:.3f}")
     print(f"code_min = {int(np.min(table[:, 7]))}")
     print(f"code_max = {int(np.max(table[:, 7]))}")

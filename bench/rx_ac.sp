@@ -219,5 +219,13 @@ if $dclong < dc_short
 end
 echo "peak_short_db = $&peak_short_db"
 echo "dc_gain_db = $&dc_gain_db"
+
+* output noise in long mode over the long-mode DC gain from the pad
+alter vlong dc=$supply
+noise v(outp,outn) vdram dec 20 1e8 2e10
+let rx_noise_out_mv = 1000*onoise_total
+let rx_noise_pad_mv = rx_noise_out_mv/10^($dclong/20)
+echo "rx_noise_out_mv = $&rx_noise_out_mv"
+echo "rx_noise_pad_mv = $&rx_noise_pad_mv"
 .endc
 .end

@@ -35,12 +35,13 @@ set_clock_uncertainty -hold 10 $strobe_clocks
 # first taken on the third clk_ctl edge after its pointer arrives, so one clk_ctl period for the
 # word keeps one period in hand.
 set_max_delay 1600 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk_ctl]
-# The pointer's bound needs the synchroniser's first stage by name: three bits in each of the
-# sixteen FIFOs. A pattern that matched fewer would leave those pointers under the word's
-# 1600 ps bound unseen, so the SDC stops the flow and the timing session instead.
-set pointer_stages [get_cells -quiet *wgray_r1*]
+# The pointer's bound needs the data pins of the synchroniser's first stage by name, three bits
+# in each of the sixteen FIFOs (the flow also names their tie cells after them). A pattern that
+# matched fewer would leave those pointers under the word's 1600 ps bound unseen, so the SDC
+# stops the flow and the timing session instead.
+set pointer_stages [get_pins -quiet *wgray_r1*/D]
 if {[llength $pointer_stages] != 48} {
-    error "[llength $pointer_stages] cells match *wgray_r1*, 48 expected: the pointer bound would not apply"
+    error "[llength $pointer_stages] pins match *wgray_r1*/D, 48 expected: the pointer bound would not apply"
 }
 set_max_delay 800 -ignore_clock_latency -from $strobe_clocks -to $pointer_stages
 set_false_path -hold -from $strobe_clocks -to [get_clocks clk_ctl]
