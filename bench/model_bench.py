@@ -27,6 +27,8 @@ NOISE_BAND = (0.1e9, 20e9)
 SWEEP_SPAN = 0.25
 FIT_SPAN = 0.15
 FIT_LIMIT = 0.05
+TRANSFER_POINTS = 41
+TRANSFER_LEAST = 8
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 # a singular-matrix warning inside gmin stepping is recovered from, so it is not listed
@@ -311,7 +313,9 @@ def checked_fit(name, x, y, span=None):
 #
 # tau_g and tau_h carry the pair's gate-drain capacitance, which couples the loop input to the
 # output. Z and F are tanh fits of the DC sweep and a, gx its linear regression at DC, where
-# q = m and (e + w) / 2 = a z - gx e. The time constants come from the AC runs.
+# q = m and (e + w) / 2 = a z - gx e. The time constants come from the AC runs. The buffer's F is
+# also kept as measured points (rx_loop_transfer), which the statistical eye maps through,
+# because the tanh's gain is a mean over the sweep and not the slope at balance.
 
 LOOP_NAMES = {"long": ("tau_x", "tau_q", "rho", "tau_o", "tau_g", "tau_h"),
               "short": ("tau_x", "tau_o", "tau_g", "tau_h")}
@@ -335,12 +339,42 @@ LOOP_STAGES = {
                "names": ("rx_ch2_tas_tanh", "rx_ch2_dc", "rx_ch2_tanh", "rx_ch2_loop"), "switched": False},
     "buffer": {"label": "buffer loop", "input": ("xrx.chp", "xrx.chn"), "tas": ("xrx.s3p", "xrx.s3n"),
                "loop": ("xrx.x3p", "xrx.x3n"), "output": ("outp", "outn"),
-               "names": ("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop"), "switched": True},
+               "names": ("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop"), "switched": True,
+               "transfer": "rx_loop_transfer"},
 }
 
 
 def node_difference(vectors, pair):
     return vectors[f"v({pair[0]})"] - vectors[f"v({pair[1]})"]
+
+
+def transfer_table(x, y, points=TRANSFER_POINTS):
+    """Measured points of a rising transfer, the nearest to even steps of the output, as x y pairs.
+
+    Even output steps put the points closest together in input where the slope is steepest,
+    around balance.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(y) <= 0):
+        raise BenchError("the transfer does not rise strictly, so it cannot be tabulated")
+    if not (y[0] < 0 < y[-1]):
+        raise BenchError("the transfer's output does not cross 0")
+    targets = np.linspace(y[0], y[-1], points)
+    kept = np.unique(np.argmin(np.abs(y[:, None] - targets[None, :]), axis=0))
+    if len(kept) < TRANSFER_LEAST:
+        raise BenchError(f"the transfer gives {len(kept)} points, fewer than {TRANSFER_LEAST}")
+    return np.column_stack([x[kept], y[kept]]).ravel()
+
+
+def balance_slope(table):
+    """The slope around the output's zero crossing, as the model takes it."""
+    x, y = np.asarray(table[0::2]), np.asarray(table[1::2])
+    high = int(np.searchsorted(y, 0.0, side="right"))
+    low = high - 1 if y[high - 1] != 0 else high - 2
+    return float((y[high] - y[low]) / (x[high] - x[low]))
 
 
 def loop_statics(stage, sweep):
@@ -354,8 +388,15 @@ def loop_statics(stage, sweep):
     log(f"{stage['label']} at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
     if not (a > 0) or gx < 0 or spread > FIT_LIMIT:
         raise BenchError(f"{stage['label']} at DC: a {a:.4g}, gx {gx:.4g} with {spread * 100:.2f}% residual")
-    return {tas_name: checked_fit(tas_name, u, z), dc_name: (float(a), float(gx)),
-            pair_name: checked_fit(pair_name, e, w)}
+    values = {tas_name: checked_fit(tas_name, u, z), dc_name: (float(a), float(gx)),
+              pair_name: checked_fit(pair_name, e, w)}
+    if "transfer" in stage:
+        table = transfer_table(e, w)
+        values[stage["transfer"]] = table
+        mean = (table[-1] - table[1]) / (table[-2] - table[0])
+        log(f"{stage['transfer']}: {len(table) // 2} points, slope {balance_slope(table):.3f} at balance, "
+            f"{mean:.3f} from end to end")
+    return values
 
 
 def buffer_statics(sweep):
@@ -481,7 +522,8 @@ ENTRIES = [
     ("rx_ch1_long", "2N"), ("rx_ch1_short", "2N"), ("rx_out_long", "2N"), ("rx_out_short", "2N"),
     ("rx_ch1_tanh", 3), ("rx_ch2_tas_tanh", 3), ("rx_ch2_dc", 2), ("rx_ch2_tanh", 3),
     ("rx_ch2_loop_long", 4), ("rx_ch2_loop_short", 4),
-    ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3), ("rx_loop_long", 6), ("rx_loop_short", 4),
+    ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3), ("rx_loop_transfer", "pairs"),
+    ("rx_loop_long", 6), ("rx_loop_short", 4),
     ("rx_noise_v", 1),
     ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
     ("quarter_s", 8), ("quarter_fall_s", 8), ("deskew_code", "M"), ("deskew_s", "M"), ("deskew_fall_s", "M"),
@@ -547,13 +589,23 @@ def read_params(path):
         if not np.all(np.isfinite(numbers)):
             raise BenchError(f"{where}: non-finite number")
         found[name] = numbers
-    missing = [name for name in rules if name not in found]
+    # snapshots written before the measured transfer still serve the link, as in the model's reader
+    missing = [name for name in rules if name not in found and name != "rx_loop_transfer"]
     if missing:
         raise BenchError(f"{path}: missing {', '.join(missing)}")
     points = len(found["freq_hz"])
     codes = len(found["deskew_code"])
     for name, rule in ENTRIES:
-        if name == "corner":
+        if name == "corner" or name not in found:
+            continue
+        if rule == "pairs":
+            table = found[name]
+            if len(table) % 2 or len(table) < 2 * TRANSFER_LEAST:
+                raise BenchError(f"{path}: {name} has {len(table)} values, expected input and output pairs "
+                                 f"for at least {TRANSFER_LEAST} points")
+            if np.any(np.diff(table[0::2]) <= 0) or np.any(np.diff(table[1::2]) <= 0) \
+                    or not table[1] < 0 < table[-1]:
+                raise BenchError(f"{path}: {name} must rise strictly and cross 0 at its output")
             continue
         if len(found[name]) != expected_count(rule, points, codes):
             raise BenchError(f"{path}: {name} has {len(found[name])} values, "

@@ -753,3 +753,58 @@ run of 670516a was timed. RG1 to RG5 are fixed.
        ff_duty_trim_large checks the duty error at the samplers of every bit, each at its own
        deskew code, not only bits 0 and 8.
      - A case of the model's parameter tests: rx_noise_v 0 fails with its name.
+
+Review of the landed receiver and model
+---------------------------------------
+
+The findings of the review of the landed training, offset and wire-load work that were left to
+the receiver's redesign are taken up here. Each row below replaces that review's entry for its
+finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RM2
+     - tt. The statistical eye referred the receiver's output noise to the buffer pair's input
+       through the gain of the tanh fitted over the pair's whole DC sweep (8.75) and mapped the
+       levels back through that tanh, while the noise is a small-signal figure at balance,
+       where the measured slope is 10.3. The referred noise came out 7.7 mV rms in place of
+       6.5 mV, and the margin about 0.11 UI low (model).
+     - serious
+     - The model bench keeps the pair's measured DC transfer (x3p - x3n to outp - outn, from
+       the sweep that gives rx_loop_tanh) as rx_loop_transfer, 41 of the sweep's points at
+       even output steps. The statistical eye divides the output noise by the table's slope
+       around its zero crossing and maps the levels and the threshold back by monotone cubic
+       interpolation of the table. The loops still run on the tanh. The reader refuses a
+       table that does not rise strictly, has fewer than 8 points or does not cross 0. A file
+       without it, such as the committed snapshots, still serves the link and the logic bench,
+       and stops the statistical eye (link model note).
+     - pytest test_noise_and_levels_go_through_the_measured_transfer: a table in straight
+       pieces with a slope of 10 at balance, 3.44 from end to end and a tanh gain of 6, with
+       the threshold at 0 and at 0.3 V, gives the slope, the referred noise and the lowest
+       BER worked by hand (the old referral would put the levels 16 and 29 sigma out in place
+       of 7); the reader's cases for the table. The model bench at tt on the blocks of commit
+       e36e354 (schematic, model): slope 10.29 at balance, 6.53 mV rms referred, lowest BER
+       4.4e-17, bathtub 0.129 UI, margin -0.071 UI, where the tanh gave 7.68 mV, 8.2e-13,
+       0.021 UI and -0.179 UI. At ss and ff the margin is -0.245 and -0.047 UI (-0.245 and
+       -0.070 before).
+   * - RM8
+     - The model's part. The block-run table came from an earlier receiver (rx_ch_tanh,
+       rx_out_tanh_long and 85.3 mV of noise at tt), the model's notes described a buffer
+       convolution that the code no longer has, and the noise note called an output spectrum
+       shaped by the long-mode peak flat.
+     - minor
+     - The block-run table is printed from the committed snapshots by doc/model_block_runs.py,
+       which also lists the netlists changed since (term, rx_bias and strobe_gate). The block
+       runs and problem notes describe the second stage and the buffer as the loops that
+       model/path.cpp integrates, and the noise note gives the spectrum as white noise at the
+       input shaped by the long-mode response (0.35 uV per root hertz at 0.1 GHz, 0.89 at
+       5.1 GHz, 20.6 to 21.0 nV behind the first stage over the band, model bench at tt).
+     - The notes read against model/path.cpp and model/link.cpp; the table as the script
+       prints it.

@@ -182,23 +182,23 @@ Bathtub statistical_eye(const Path& path, int vref_code, const StatisticalOption
     // reaches the target, so its width is 0
     WireEye measured = run.at_code(vref_code);
 
-    // the sampler decides on the sign of the output less its threshold; the loop's pair
-    // maps both one to one back onto its input, where the noise is referred, and the output
-    // node's lag is kept because the output itself is mapped back
+    // the sampler decides on the sign of the output less its threshold; the pair's measured DC
+    // transfer maps both one to one back onto its input, where the noise is referred over the
+    // transfer's slope at balance, because the noise is a small-signal figure there. The output
+    // node's lag is kept, because the output itself is mapped back.
     Trace signal = measured.output;
     StatisticalOptions referred = options;
     if (options.noise_at == NoiseAt::limiter) {
-        const Tanh& pair = path.loop_tanh();
-        if (!(std::fabs(options.threshold) < pair.amplitude))
-            throw std::runtime_error("statistical eye: the threshold lies outside the buffer's swing");
-        auto back = [&](double v) {
-            double share = std::clamp(v / pair.amplitude, -1 + 1e-12, 1 - 1e-12);
-            return pair.offset + pair.amplitude / pair.gain * std::atanh(share);
-        };
+        const Transfer& transfer = path.loop_transfer();
+        if (transfer.empty())
+            throw std::runtime_error("statistical eye: the parameters have no rx_loop_transfer, the buffer "
+                                     "pair's measured DC transfer; rerun the model bench");
+        if (!(options.threshold > transfer.output().front() && options.threshold < transfer.output().back()))
+            throw std::runtime_error("statistical eye: the threshold lies outside the buffer's measured swing");
         for (double& v : signal.value)
-            v = back(v);
-        referred.threshold = back(options.threshold);
-        referred.noise = options.noise / pair.gain;
+            v = transfer.input_at(v);
+        referred.threshold = transfer.input_at(options.threshold);
+        referred.noise = options.noise / transfer.slope_at_balance();
     }
 
     // levels from a UI and the jitter's reach either side of the measured eye's centre, on

@@ -53,7 +53,8 @@ struct Bathtub {
 };
 
 // where the Gaussian noise is added: at the receiver output, or at the input of the
-// buffer loop's pair, divided by the pair's small-signal gain, so that limiting compresses it
+// buffer loop's pair, divided by the slope of its measured DC transfer at balance, so that
+// limiting compresses it
 enum class NoiseAt { output, limiter };
 
 struct StatisticalOptions {

@@ -258,22 +258,27 @@ int run_figures(int argc, char** argv)
     Bathtub output_tub = statistical_eye(path, long_code, statistical);
     const double duty = 4e-12, deskew = 6e-12;
     const double budget = params.sampler_aperture_s + duty + deskew;
+    const Transfer& transfer = path.loop_transfer();
+    const double slope = transfer.slope_at_balance();
     std::fprintf(stderr,
                  "figures: statistical eye over one PRBS7 period (%ld bits) at VREF code %d, long channel, long mode, "
                  "threshold %.2f mV, Gaussian jitter %.2f ps rms between data and sampling instant, Gaussian noise "
-                 "%.2f mV rms at the receiver output (small signal), referred to the input of the buffer's tanh "
-                 "(%.2f mV rms there) so that limiting compresses it; margin at 1e-12 is the bathtub width less the "
-                 "sampler aperture (%.2f ps), duty error after trim (4 ps) and deskew quantisation and training error "
-                 "(6 ps); with the noise added at the output instead the bathtub is %.3f UI wide\n",
-                 tub.bits, long_code, params.sampler_offset_v * 1e3, rj * 1e12, params.rx_noise_v * 1e3,
-                 params.rx_noise_v / path.loop_tanh().gain * 1e3, params.sampler_aperture_s * 1e12,
-                 output_tub.width / ui);
+                 "%.2f mV rms at the receiver output (small signal), referred to the input of the buffer's pair over "
+                 "the slope of its measured DC transfer at balance (%.3f, against %.3f from end to end and %.3f for "
+                 "the tanh fit), %.2f mV rms there, so that limiting compresses it; margin at 1e-12 is the bathtub "
+                 "width less the sampler aperture (%.2f ps), duty error after trim (4 ps) and deskew quantisation and "
+                 "training error (6 ps); with the noise added at the output instead the bathtub is %.3f UI wide\n",
+                 tub.bits, long_code, params.sampler_offset_v * 1e3, rj * 1e12, params.rx_noise_v * 1e3, slope,
+                 transfer.mean_slope(), params.rx_buffer.pair.gain, params.rx_noise_v / slope * 1e3,
+                 params.sampler_aperture_s * 1e12, output_tub.width / ui);
     figures.add("bathtub_width_ui", tub.width / ui);
     figures.add("margin_ui", (tub.width - budget) / ui);
     figures.add("margin_output_noise_ui", (output_tub.width - budget) / ui);
     figures.add("lowest_ber_log10", std::log10(std::max(tub.lowest, 1e-300)));
     figures.add("rj_ps", rj * 1e12);
     figures.add("noise_mv", params.rx_noise_v * 1e3);
+    figures.add("balance_slope", slope);
+    figures.add("noise_referred_mv", params.rx_noise_v / slope * 1e3);
     figures.add("aperture_ps", params.sampler_aperture_s * 1e12);
     figures.add("duty_budget_ps", duty * 1e12);
     figures.add("deskew_budget_ps", deskew * 1e12);

@@ -8,6 +8,7 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 namespace galena::model {
 
@@ -16,9 +17,67 @@ double Tanh::operator()(double x) const
     return amplitude * std::tanh(gain * (x - offset) / amplitude);
 }
 
+Transfer::Transfer(std::vector<double> input, std::vector<double> output)
+    : input_(std::move(input)), output_(std::move(output))
+{
+    const size_t count = input_.size();
+    if (count < 2 || output_.size() != count)
+        throw std::invalid_argument("a transfer needs matching inputs and outputs at two points or more");
+    for (size_t k = 1; k < count; ++k)
+        if (!(input_[k] > input_[k - 1]) || !(output_[k] > output_[k - 1]))
+            throw std::invalid_argument("a transfer must rise strictly in input and output");
+    if (!(output_.front() < 0 && output_.back() > 0))
+        throw std::invalid_argument("a transfer's output must cross 0");
+
+    // tangents of the input against the output: weighted harmonic means of the neighbouring
+    // secants inside, which keep the cubic monotonic, and the end secants at the ends
+    std::vector<double> width(count - 1), secant(count - 1);
+    for (size_t k = 0; k + 1 < count; ++k) {
+        width[k] = output_[k + 1] - output_[k];
+        secant[k] = (input_[k + 1] - input_[k]) / width[k];
+    }
+    tangent_.assign(count, 0.0);
+    tangent_.front() = secant.front();
+    tangent_.back() = secant.back();
+    for (size_t k = 1; k + 1 < count; ++k) {
+        double before = 2 * width[k] + width[k - 1], after = width[k] + 2 * width[k - 1];
+        tangent_[k] = (before + after) / (before / secant[k - 1] + after / secant[k]);
+    }
+}
+
+double Transfer::slope_at_balance() const
+{
+    size_t k = std::upper_bound(output_.begin(), output_.end(), 0.0) - output_.begin();
+    size_t low = k - 1, high = k;
+    if (output_[low] == 0)
+        --low;
+    return (output_[high] - output_[low]) / (input_[high] - input_[low]);
+}
+
+double Transfer::mean_slope() const
+{
+    return (output_.back() - output_.front()) / (input_.back() - input_.front());
+}
+
+double Transfer::input_at(double output) const
+{
+    if (output <= output_.front())
+        return input_.front();
+    if (output >= output_.back())
+        return input_.back();
+    size_t k = std::upper_bound(output_.begin(), output_.end(), output) - output_.begin() - 1;
+    const double h = output_[k + 1] - output_[k];
+    const double t = (output - output_[k]) / h;
+    const double t2 = t * t, t3 = t2 * t;
+    return (2 * t3 - 3 * t2 + 1) * input_[k] + (t3 - 2 * t2 + t) * h * tangent_[k]
+           + (-2 * t3 + 3 * t2) * input_[k + 1] + (t3 - t2) * h * tangent_[k + 1];
+}
+
 namespace {
 
-enum class Count { one, two, grid, pairs, three, four, six, eight, codes, sixty_four };
+enum class Count { one, two, grid, pairs, three, four, six, eight, codes, sixty_four, table };
+
+const size_t transfer_points = 8;
 
 const std::map<std::string, Count>& layout()
 {
@@ -36,13 +95,19 @@ const std::map<std::string, Count>& layout()
         {"rx_ch1_tanh", Count::three}, {"rx_ch2_tas_tanh", Count::three}, {"rx_ch2_dc", Count::two},
         {"rx_ch2_tanh", Count::three}, {"rx_ch2_loop_long", Count::four}, {"rx_ch2_loop_short", Count::four},
         {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
-        {"rx_loop_tanh", Count::three}, {"rx_loop_long", Count::six}, {"rx_loop_short", Count::four},
+        {"rx_loop_tanh", Count::three}, {"rx_loop_transfer", Count::table},
+        {"rx_loop_long", Count::six}, {"rx_loop_short", Count::four},
         {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
         {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"quarter_fall_s", Count::eight},
         {"deskew_code", Count::codes}, {"deskew_s", Count::codes}, {"deskew_fall_s", Count::codes},
         {"dac_v", Count::sixty_four}, {"pad_mean_v", Count::one},
     };
     return names;
+}
+
+bool optional(const std::string& name)
+{
+    return name == "rx_loop_transfer";
 }
 
 struct Entry {
@@ -84,12 +149,22 @@ public:
             entries_[key] = entry;
         }
         for (const auto& item : layout())
-            if (!entries_.count(item.first))
+            if (!entries_.count(item.first) && !optional(item.first))
                 throw std::runtime_error(name_ + ": missing entry '" + item.first + "'");
 
         size_t points = entries_["freq_hz"].words.size();
         size_t codes = entries_["deskew_code"].words.size();
         for (const auto& item : layout()) {
+            if (!entries_.count(item.first))
+                continue;
+            const Entry& entry = entries_[item.first];
+            if (item.second == Count::table) {
+                if (entry.words.size() % 2 != 0 || entry.words.size() < 2 * transfer_points)
+                    fail(entry.line, "'" + item.first + "' has " + std::to_string(entry.words.size())
+                                         + " values, expected input and output pairs for at least "
+                                         + std::to_string(transfer_points) + " points");
+                continue;
+            }
             size_t expected = 0;
             switch (item.second) {
             case Count::one: expected = 1; break;
@@ -102,13 +177,15 @@ public:
             case Count::eight: expected = 8; break;
             case Count::codes: expected = codes; break;
             case Count::sixty_four: expected = 64; break;
+            case Count::table: break;
             }
-            const Entry& entry = entries_[item.first];
             if (entry.words.size() != expected)
                 fail(entry.line, "'" + item.first + "' has " + std::to_string(entry.words.size())
                                      + " values, expected " + std::to_string(expected));
         }
     }
+
+    bool has(const std::string& key) const { return entries_.count(key) != 0; }
 
     std::string word(const std::string& key) { return entries_.at(key).words.front(); }
 
@@ -161,6 +238,24 @@ public:
         if (switched)
             return Loop{values[0], values[1], values[2], values[3], values[4], values[5], true};
         return Loop{values[0], 0.0, 0.0, values[1], values[2], values[3], false};
+    }
+
+    // input and output pairs
+    Transfer transfer(const std::string& key)
+    {
+        auto values = numbers(key);
+        std::vector<double> input, output;
+        for (size_t k = 0; k + 1 < values.size(); k += 2) {
+            input.push_back(values[k]);
+            output.push_back(values[k + 1]);
+        }
+        for (size_t k = 1; k < input.size(); ++k)
+            if (!(input[k] > input[k - 1]) || !(output[k] > output[k - 1]))
+                fail(key, "must rise strictly in input and output, point " + std::to_string(k + 1)
+                              + " does not");
+        if (!(output.front() < 0 && output.back() > 0))
+            fail(key, "must have an output that crosses 0");
+        return Transfer(input, output);
     }
 
     LoopStage loop_stage(const std::string& tas, const std::string& dc, const std::string& pair,
@@ -267,6 +362,8 @@ Params parse_params(const std::string& text, const std::string& source_name)
     p.rx_ch2 = reader.loop_stage("rx_ch2_tas_tanh", "rx_ch2_dc", "rx_ch2_tanh", "rx_ch2_loop_long", "rx_ch2_loop_short",
                                  false);
     p.rx_buffer = reader.loop_stage("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop_long", "rx_loop_short", true);
+    if (reader.has("rx_loop_transfer"))
+        p.rx_loop_transfer = reader.transfer("rx_loop_transfer");
 
     p.rx_noise_v = reader.number("rx_noise_v");
     // a noise run that failed silently gives zero, which would credit the statistical eye

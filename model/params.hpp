@@ -31,6 +31,7 @@
 // | rx_tas_tanh | 3 | A, g, offset: the buffer's transadmittance output z = Z(u), u = chp - chn |
 // | rx_loop_dc | 2 | a, gx: the buffer loop's input node at DC, (e + w) / 2 = a z - gx e |
 // | rx_loop_tanh | 3 | A, g, offset: the loop's pair and output node at DC, w = F(e) |
+// | rx_loop_transfer | 2K | e w pairs, K at least 8: the same transfer as measured on the sweep that gives rx_loop_tanh, both rising strictly, w crossing 0 |
 // | rx_loop_long | 6 | tau_x, tau_q, rho, tau_o, tau_g, tau_h: the loop's time constants, switched-capacitor branch and gate-drain coupling in long mode |
 // | rx_loop_short | 4 | tau_x, tau_o, tau_g, tau_h: the same in short mode, with no switched branch |
 // | rx_noise_v | 1 | rms noise at outp - outn, long mode |
@@ -46,7 +47,9 @@
 // | pad_mean_v | 1 | DQ pad mean level, DRAM driving, termination at code 8 |
 //
 // A reader fails, naming the entry, on a missing entry, a duplicate, an unknown name, a
-// wrong count of values, or a number that does not parse or is not finite.
+// wrong count of values, or a number that does not parse or is not finite. rx_loop_transfer
+// alone may be missing, because snapshots written before it still serve the link, which runs
+// the buffer on rx_loop_tanh; the statistical eye fails without it.
 
 namespace galena::model {
 
@@ -58,6 +61,29 @@ struct Tanh {
     double offset = 0.0;
 
     double operator()(double x) const;
+};
+
+// A measured transfer, output against input, both rising strictly, with the output crossing 0
+class Transfer {
+public:
+    Transfer() = default;
+    Transfer(std::vector<double> input, std::vector<double> output);
+
+    bool empty() const { return input_.empty(); }
+    const std::vector<double>& input() const { return input_; }
+    const std::vector<double>& output() const { return output_; }
+
+    // the slope between the two points around the output's zero crossing, or between the
+    // neighbours of a point that lies on it
+    double slope_at_balance() const;
+    // the slope from the first point to the last
+    double mean_slope() const;
+    // the input for an output by monotone cubic interpolation (Fritsch-Carlson), clamped to the
+    // table's ends
+    double input_at(double output) const;
+
+private:
+    std::vector<double> input_, output_, tangent_;
 };
 
 // The time constants of one of the receiver's loop stages, in its own normalised node
@@ -90,6 +116,7 @@ struct Params {
     Spectrum rx_ch1_long, rx_ch1_short, rx_out_long, rx_out_short;
     Tanh rx_ch1_tanh;
     LoopStage rx_ch2, rx_buffer;
+    Transfer rx_loop_transfer;   // empty when the file has none
     double rx_noise_v = 0;
     double sampler_offset_v = 0, sampler_delay_s = 0, sampler_aperture_s = 0;
     std::vector<double> quarter_s, quarter_fall_s;

@@ -86,8 +86,9 @@ public:
 
     const Params& params() const { return params_; }
     double step() const { return grid_.step(); }
-    // the buffer loop's pair and output node at DC, out = F(e)
-    const Tanh& loop_tanh() const { return params_.rx_buffer.pair; }
+    // the buffer loop's pair and output node at DC as measured, which the statistical eye maps
+    // through; the loop itself runs on the tanh fit
+    const Transfer& loop_transfer() const { return params_.rx_loop_transfer; }
 
     double pad_delay() const { return pad_delay_; }
     double latency() const { return latency_; }

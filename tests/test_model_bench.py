@@ -181,6 +181,32 @@ def test_loop_statics_recover_a_and_gx():
     values = model_bench.buffer_statics(sweep)
     assert values["rx_loop_dc"] == pytest.approx((5.9, 0.26), rel=1e-6)
     assert values["rx_loop_tanh"][:2] == pytest.approx((0.41, 6.2), rel=1e-3)
+    table = values["rx_loop_transfer"]
+    assert np.all(np.isin(table[0::2], e)) and np.all(np.isin(table[1::2], w))
+    assert model_bench.balance_slope(table) == pytest.approx(6.2, rel=0.01)
+
+
+def test_transfer_table_keeps_measured_points_closest_at_balance():
+    e = np.linspace(-0.2, 0.2, 401)
+    w = 0.5 * np.tanh(10 * (e - 0.003) / 0.5)
+    table = model_bench.transfer_table(e[::-1], w[::-1])
+    inputs, outputs = table[0::2], table[1::2]
+    assert len(inputs) == model_bench.TRANSFER_POINTS
+    assert np.all(np.isin(inputs, e)) and np.allclose(outputs, 0.5 * np.tanh(10 * (inputs - 0.003) / 0.5))
+    assert inputs[0] == -0.2 and inputs[-1] == 0.2
+    assert np.all(np.diff(inputs) > 0) and np.all(np.diff(outputs) > 0)
+    # even output steps of 25 mV are 2.5 mV apart in input at balance
+    assert model_bench.balance_slope(table) == pytest.approx(10, rel=2e-3)
+    assert (outputs[-1] - outputs[0]) / (inputs[-1] - inputs[0]) < 2.5
+
+
+@pytest.mark.parametrize("w, message", [
+    (np.concatenate([np.linspace(-0.4, 0.1, 30), np.linspace(0.1, 0.4, 31)[1:][::-1]]), "rise strictly"),
+    (np.linspace(0.01, 0.4, 61), "cross 0"),
+])
+def test_transfer_table_refuses_a_sweep_that_cannot_serve(w, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.transfer_table(np.linspace(-0.15, 0.15, len(w)), w)
 
 
 def test_loop_statics_refuse_an_inverted_loop():
@@ -206,6 +232,8 @@ def sample_values(points=4):
         "rx_ch2_tanh": (0.38, 6.4, 0.0), "rx_ch2_loop_long": (27e-12, 20e-12, 3.6e-12, 1.6e-12),
         "rx_ch2_loop_short": (27e-12, 20e-12, 3.6e-12, 1.6e-12), "rx_tas_tanh": (0.09, 0.41, 0.0),
         "rx_loop_dc": (5.9, 0.26), "rx_loop_tanh": (0.41, 6.2, 0.0),
+        "rx_loop_transfer": [-0.1, -0.4, -0.04, -0.3, -0.02, -0.15, -0.01, -0.08, 0.01, 0.08, 0.02, 0.15, 0.04, 0.3,
+                             0.1, 0.4],
         "rx_loop_long": (18e-12, 150e-12, 0.064, 14e-12, 4.2e-12, 2.4e-12),
         "rx_loop_short": (23e-12, 13e-12, 2.7e-12, 3.2e-12),
         "rx_noise_v": 0.01,
@@ -253,6 +281,13 @@ def test_parameter_writer_refuses_a_missing_or_foreign_entry(tmp_path):
         model_bench.write_params(tmp_path / "c.params", values, "test")
 
 
+def test_parameter_reader_takes_a_file_without_the_measured_transfer(tmp_path):
+    path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "test")
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("rx_loop_transfer ")))
+    assert "rx_loop_transfer" not in model_bench.read_params(path)
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("rx_noise_v 0.01\n", ""), "missing rx_noise_v"),
     (lambda text: text + "rx_noise_v 0.02\n", "duplicate"),
@@ -261,6 +296,8 @@ def test_parameter_writer_refuses_a_missing_or_foreign_entry(tmp_path):
     (lambda text: text.replace("rx_noise_v 0.01", "rx_noise_v 0.01 0.02"), "rx_noise_v has 2"),
     (lambda text: text + "rx_gain 3\n", "unknown"),
     (lambda text: text.replace("pad_z 1 0.5", "pad_z 1"), "pad_z has 7"),
+    (lambda text: text.replace("rx_loop_transfer -0.1 -0.4 ", "rx_loop_transfer "), "rx_loop_transfer has 14"),
+    (lambda text: text.replace("-0.02 -0.15", "-0.02 -0.35"), "rx_loop_transfer must rise"),
 ])
 def test_parameter_reader_fails_on_a_bad_entry(tmp_path, edit, message):
     path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "test")

@@ -40,6 +40,17 @@ def peaking(freq, gain, zero, *corners):
     return poles(freq, gain, *corners) * (1 + 1j * freq / zero)
 
 
+def tanh_transfer(parameters, reach=0.6, fine=0.05):
+    """A tanh tabulated as input and output pairs, 0.5 mV apart in input within fine of its offset
+    and 5 mV apart beyond, so that the slope at balance and the saturated levels come back as the
+    tanh's own."""
+    amplitude, gain, offset = parameters
+    near = np.arange(-fine, fine + 1e-9, 0.5e-3)
+    far = np.arange(fine + 5e-3, reach + 1e-9, 5e-3)
+    x = offset + np.concatenate([-far[::-1], near, far])
+    return np.column_stack([x, amplitude * np.tanh(gain * (x - offset) / amplitude)]).ravel()
+
+
 def realistic(df=25e6, points=4000):
     """A lane near the plan's: 10 dB and 3 dB lines, a flat and a peaked receiver."""
     freq = df * np.arange(1, points + 1)
@@ -62,6 +73,7 @@ def realistic(df=25e6, points=4000):
     values["rx_tas_tanh"] = [0.0899, 0.4146, 0.0]
     values["rx_loop_dc"] = [5.87, 0.256]
     values["rx_loop_tanh"] = [0.4068, 6.234, 0.0]
+    values["rx_loop_transfer"] = tanh_transfer(values["rx_loop_tanh"])
     values["rx_loop_long"] = [18.4e-12, 150.7e-12, 0.064, 14.1e-12, 4.23e-12, 2.36e-12]
     values["rx_loop_short"] = [22.8e-12, 13.2e-12, 2.68e-12, 3.21e-12]
     return values
@@ -101,6 +113,7 @@ def base(freq):
         "rx_tas_tanh": [0.1, 0.5, 0.0],
         "rx_loop_dc": [6.0, 0.25],
         "rx_loop_tanh": [0.45, 6.0, 0.0],
+        "rx_loop_transfer": tanh_transfer([0.45, 6.0, 0.0]),
         # a loop that settles within a few ps, so a flat receiver holds its DC levels mid-UI
         "rx_loop_long": [1e-12, 1e-12, 1.0, 1e-12, 0.0, 0.0],
         "rx_loop_short": [1e-12, 1e-12, 0.0, 0.0],
@@ -226,6 +239,10 @@ def replace(name, new):
     return change
 
 
+# eight points of a rising transfer, as input and output pairs
+TABLE = "-0.1 -0.4 -0.04 -0.3 -0.02 -0.15 -0.01 -0.08 0.01 0.08 0.02 0.15 0.04 0.3 0.1 0.4"
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda lines: [l for l in lines if not l.startswith("sampler_delay_s ")], ["missing", "sampler_delay_s"]),
     (lambda lines: lines + ["ui_s 1e-10"], ["duplicate", "ui_s"]),
@@ -254,9 +271,32 @@ def replace(name, new):
     (replace("rx_loop_short", "rx_loop_short 1e-12 1e-12 0"), ["rx_loop_short", "expected 4"]),
     (replace("rx_loop_short", "rx_loop_short 0 1e-12 0 0"), ["rx_loop_short", "positive"]),
     (replace("rx_noise_v", "rx_noise_v 0"), ["rx_noise_v", "positive"]),
+    (replace("rx_loop_transfer", "rx_loop_transfer " + TABLE.replace("-0.02 -0.15", "-0.05 -0.15")),
+     ["rx_loop_transfer", "rise strictly", "point 3"]),
+    (replace("rx_loop_transfer", "rx_loop_transfer " + TABLE.replace("-0.15", "-0.35")),
+     ["rx_loop_transfer", "rise strictly", "point 3"]),
+    (replace("rx_loop_transfer", "rx_loop_transfer " + TABLE.replace("-0.01 -0.08", "-0.01 -0.15")),
+     ["rx_loop_transfer", "rise strictly", "point 4"]),
+    (replace("rx_loop_transfer", "rx_loop_transfer " + " ".join(TABLE.split()[4:])),
+     ["rx_loop_transfer", "12 values", "at least 8 points"]),
+    (replace("rx_loop_transfer", "rx_loop_transfer " + TABLE + " 0.4"), ["rx_loop_transfer", "17 values"]),
+    (replace("rx_loop_transfer", "rx_loop_transfer " + TABLE.replace("-0.01 -0.08", "-0.01 0.01")
+             .replace("-0.02 -0.15", "-0.02 0.005").replace("-0.04 -0.3", "-0.04 0.001")
+             .replace("-0.1 -0.4", "-0.1 0.0005")), ["rx_loop_transfer", "crosses 0"]),
 ])
 def test_bad_file_fails(model, tmp_path, change, words):
     expect_failure(model("pulse", "--params", garble(tmp_path, change), "--channel", "long"), *words)
+
+
+def test_a_transfer_of_eight_points_reads(model, tmp_path):
+    path = garble(tmp_path, replace("rx_loop_transfer", "rx_loop_transfer " + TABLE))
+    assert pulse(model, path)["pad_high_mv"] == pytest.approx(500 * 40 / 82, rel=1e-5)
+
+
+def test_a_file_without_the_measured_transfer_serves_the_link_but_not_the_statistical_eye(model, tmp_path):
+    path = garble(tmp_path, lambda lines: [line for line in lines if not line.startswith("rx_loop_transfer ")])
+    assert pulse(model, path)["pad_high_mv"] == pytest.approx(500 * 40 / 82, rel=1e-5)
+    expect_failure(model("figures", "--params", path), "rx_loop_transfer")
 
 
 def test_unreadable_file_fails(model, tmp_path):

@@ -253,6 +253,44 @@ def test_threshold_is_the_sampler_offset(model, tmp_path):
         assert expected - 0.2 < figures(model, path)["lowest_ber_log10"] < expected + 0.01
 
 
+# a transfer in straight pieces, balanced at an input of -2 mV: slope 10 within 0.1 V of balance
+# at the output, 4 out to 0.3 V and 2.5 beyond, so that its slope at balance is neither its mean
+# slope from end to end (3.44) nor the tanh's gain (6)
+PIECE_OUTPUTS = [0.1, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55]
+PIECE_INPUTS = [0.01, 0.06, 0.08, 0.10, 0.12, 0.14, 0.16]
+BALANCE = -0.002
+
+
+def pieces():
+    outputs = [-w for w in reversed(PIECE_OUTPUTS)] + PIECE_OUTPUTS
+    inputs = [BALANCE - e for e in reversed(PIECE_INPUTS)] + [BALANCE + e for e in PIECE_INPUTS]
+    return np.column_stack([inputs, outputs]).ravel()
+
+
+@pytest.mark.parametrize("threshold, share", [(0.0, 1.0), (0.3, 64 / 127)])
+def test_noise_and_levels_go_through_the_measured_transfer(model, tmp_path, threshold, share):
+    table = pieces()
+    assert (table[-1] - table[1]) / (table[-2] - table[0]) == pytest.approx(1.1 / 0.32)
+    # the one level (0.45 V less 3.5 uV) lies in the piece from 0.4 to 0.45 V, whose neighbours
+    # have its slope, so the monotone cubic is straight there; a threshold of 0.3 V sits on a
+    # point, and only the ones (64 of the 127 bits) then come near it
+    one = level(HIGH - MIDDLE)
+    assert 0.4 < one < 0.45
+    mapped_one = BALANCE + 0.10 + (one - 0.4) / 2.5
+    mapped_threshold = BALANCE + (0.06 if threshold else 0.0)
+    distance = mapped_one - mapped_threshold
+    referred = distance / 7
+    path = write(tmp_path / "pieces.params",
+                 centred(rx_loop_transfer=table, rx_noise_v=10 * referred, sampler_offset_v=threshold))
+    values = figures(model, path)
+    assert values["balance_slope"] == pytest.approx(10, rel=1e-9)
+    assert values["noise_referred_mv"] == pytest.approx(referred * 1e3, rel=1e-9)
+    expected = math.log10(share * 0.5 * math.erfc(7 / math.sqrt(2)))
+    assert values["lowest_ber_log10"] == pytest.approx(expected, abs=0.01)
+    lowest = 10 ** values["lowest_ber_log10"] / share
+    assert inverse_q(lowest) * referred == pytest.approx(distance, rel=1e-3)
+
+
 def test_bathtub_csv(model, tmp_path):
     path = write(tmp_path / "jitter.params", centred())
     csv = tmp_path / "tub.csv"

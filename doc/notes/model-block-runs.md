@@ -24,11 +24,15 @@ channel.py writes the coupled ladders. Both neighbours are terminated in 40 ohm 
 
 ### Receiver
 
-The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. That check and the output common mode read the operating point that the long-mode AC run keeps (`.options keepopinfo`). Both samplers load the outputs as lane_top wires them, with their clocks held low through 100 ohm and 1.5 fF on each q. Responses are formed from the probed nodes, (chp - chn) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
+The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. That check and the output common mode read the operating point that the long-mode AC run keeps (`.options keepopinfo`). Both samplers load the outputs as lane_top wires them, with their clocks held low through 100 ohm and 1.5 fF on each q. Responses are formed from the probed nodes, (y1p - y1n) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
 
 pad_z comes from the same long-mode AC run. With 1 V of AC behind the DRAM's 40 ohm, the pad takes (1 - v(pad)) / 40, so pad_z = 40 v(pad) / (1 - v(pad)). It includes the pad capacitance, the termination at code 8 and the receiver's input at the pad mean. A separate run with 1 A into the pad (held at the DAC level through a 1 H inductor) agreed with it to 2e-6 at tt.
 
-The DC sweep steps the DRAM source so that inp - inn covers at least ±250 mV (the range comes from the pad level run). chp - chn is fitted against inp - inn, and outp - outn against chp - chn in each mode, with A tanh(g (x - offset) / A). The offset is the measured zero crossing of the transfer, because the samplers decide on its sign. With the offset left free, the uneven compression of the first stages at ss pulled it to -9.6 mV while the transfer crossed zero within 0.1 mV. A and g come from damped Gauss-Newton in numpy over ±150 mV about the crossing, which is as far as the pad can move (ground to its high level, plus margin). The buffer is fitted over the points of the same sweep. The bench fails when the rms residual exceeds 5% of the largest fitted output. The noise run (long mode, default solver) covers 0.1 to 20 GHz on the 25 MHz grid, and rx_noise_v is the root of the integrated output spectrum. It includes the DRAM's source resistance, the termination and the DAC, as in the lane.
+The DC sweep steps the DRAM source so that inp - inn covers at least ±250 mV (the range comes from the pad level run). The first stage's y1p - y1n is fitted against inp - inn with A tanh(g (x - offset) / A). The offset is the measured zero crossing of the transfer, because the samplers decide on its sign. With the offset left free, the uneven compression of the first stages at ss pulled it to -9.6 mV while the transfer crossed zero within 0.1 mV. A and g come from damped Gauss-Newton in numpy over ±150 mV about the crossing, which is as far as the pad can move (ground to its high level, plus margin).
+
+The second Cherry-Hooper stage and the buffer are loops (link model note), and their static parts come from the points of the same sweep within that span. For each stage the transadmittance output (sa2 - sb2, s3p - s3n) is fitted against its input as a tanh (rx_ch2_tas_tanh, rx_tas_tanh), the pair's output against the loop input node (x2p - x2n to chp - chn, x3p - x3n to outp - outn) as a tanh (rx_ch2_tanh, rx_loop_tanh), and a and gx (rx_ch2_dc, rx_loop_dc) come from a least-squares fit of (e + w) / 2 = a z - gx e. The buffer's pair is also kept as measured (rx_loop_transfer): of the sweep's points, sorted by x3p - x3n, the 41 nearest to even steps of outp - outn, which puts them closest together in input around balance, where the slope is steepest. In the model bench at tt on the blocks of commit e36e354 (schematic), its slope there is 10.29, against 8.75 for the tanh and 2.56 from end to end of the table. The bench fails when a tanh's rms residual exceeds 5% of the largest fitted output, or when the pair's transfer does not rise strictly or its output does not cross 0. The loops' time constants are fitted to the AC runs of both modes.
+
+The noise run (long mode, default solver) covers 0.1 to 20 GHz on the 25 MHz grid, and rx_noise_v is the root of the integrated output spectrum. It includes the DRAM's source resistance, the termination and the DAC, as in the lane.
 
 ### Sampler
 
@@ -44,35 +48,38 @@ The two standalone decks run as the lane bench runs them: their own models, cell
 
 ## Snapshot for the logic bench
 
-When GALENA_SNAPSHOT names a file, `block_runs` also writes the parameter file there, with a first line saying that `make snapshot` generated it. `make snapshot` runs the bench at tt, ss and ff into bench/logic/snapshot/. The last comment line of every parameter file gives the git blob id of each block netlist that the runs used.
+When GALENA_SNAPSHOT names a file, `block_runs` also writes the parameter file there, with a first line saying that `make snapshot` generated it. `make snapshot` runs the bench at tt, ss and ff into bench/logic/snapshot/. The last comment line of every parameter file gives the git blob id of each block netlist that the runs used. The committed snapshots were written before rx_loop_transfer existed. The link and the logic bench run the buffer on its tanh and read them as they are, while `galena-model figures` on them stops on the missing transfer until `make snapshot` is run again.
 
 ## Results
 
-Block figures at each corner's own temperature, from the schematic runs of the `make snapshot` loop (bench/logic/snapshot/CORNER.params, run folders build/snapshot/CORNER). The blocks changed while these runs were made, and the last comment line of each file names the netlists it used. Gains and peaking are read from rx_out_long and rx_out_short on the grid, so they sit at 25 MHz steps.
+Block figures at each corner's own temperature, read from the committed snapshots (bench/logic/snapshot/CORNER.params, schematic block runs of `make snapshot`) by doc/model_block_runs.py, which prints the table below. The snapshots name their netlists in their last comment line, and the term, rx_bias and strobe_gate netlists in spice/ have changed since they were written, as the script also reports. Gains and peaking are read from rx_out_long and rx_out_short on the grid, so they sit at 25 MHz steps.
 
 | Figure | tt, 25 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
 | pad mean (mV) | 121.7 | 132.4 | 110.6 |
 | VREF code nearest the pad mean (level, mV) | 29 (122.2) | 35 (132.6) | 23 (109.9) |
 | pad impedance at 100 MHz and 5 GHz (ohm) | 40.0, 38.3 | 47.6, 44.1 | 33.5, 32.7 |
-| pad to receiver output, DC gain (dB) | 16.37 | 12.49 | 18.41 |
-| long mode, 5 GHz over DC (dB) | 7.79 | 4.39 | 9.05 |
-| long mode, frequency of the peak (GHz) | 4.10 | 3.10 | 5.25 |
-| short mode, 5 GHz over DC (dB) | 0.62 | 0.11 | 0.58 |
-| rx_ch_tanh, A (mV) and g | 515, 1.37 | 310, 0.99 | 633, 1.65 |
-| rx_out_tanh_long, A (mV) and g | 536, 5.17 | 471, 4.39 | 572, 5.59 |
-| fit residuals, ch, buffer long, buffer short (% of peak) | 0.60, 0.88, 0.88 | 1.97, 0.33, 0.33 | 0.12, 1.25, 1.25 |
-| output noise, 0.1 to 20 GHz (mV rms) | 85.3 | 62.8 | 89.7 |
+| receiver gain at 25 MHz, inp - inn to outp - outn (dB) | 17.24 | 12.95 | 19.40 |
+| long mode, 5 GHz over 25 MHz (dB) | 8.38 | 5.67 | 7.41 |
+| long mode, frequency of the peak (GHz) | 5.12 | 3.98 | 6.50 |
+| short mode, 5 GHz over 25 MHz (dB) | 0.35 | -0.05 | 0.35 |
+| rx_ch1_tanh, A (mV) and g | 194, 0.438 | 123, 0.342 | 230, 0.509 |
+| rx_ch2_tanh, A (mV) and g | 445, 7.46 | 379, 6.43 | 444, 7.33 |
+| rx_tas_tanh, A (mV) and g | 82, 0.458 | 90, 0.415 | 75, 0.495 |
+| rx_loop_dc, a and gx | 5.71, 0.161 | 5.87, 0.256 | 5.67, 0.154 |
+| rx_loop_tanh, A (mV) and g | 497, 8.75 | 407, 6.23 | 537, 10.80 |
+| rx_loop_long, tau_x, tau_q and tau_o (ps), rho | 16.6, 108, 17.0, 0.047 | 18.4, 151, 14.1, 0.064 | 14.5, 73, 19.2, 0.037 |
+| output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 |
 | sampler offset (mV) | 0.00 | 0.00 | 0.00 |
 | sampler delay after the clk crossing (ps) | 8.03 | 10.04 | 5.72 |
-| sampler aperture, 10 to 90% (ps) | 9.50 | 14.00 | 6.99 |
+| sampler aperture, 10 to 90% (ps) | 10.00 | 14.50 | 6.99 |
 | quarter_s at q = 0 and q = 7 (ps) | 183.2, 372.9 | 253.4, 493.2 | 138.3, 295.0 |
-| deskew range, code 0 to 63 (ps) | 93.2 | 124.7 | 68.1 |
+| deskew range, code 0 to 63 (ps) | 93.6 | 125.1 | 68.5 |
 | DAC span (mV) | 37.5 to 221.5 | 35.8 to 210.4 | 39.4 to 232.5 |
 
 The buffer's DC transfer is the same in both modes, because the long-mode zero is a switched capacitor.
 
-Most of the output noise comes from the second transadmittance stage. With the snapshot's tt receiver deck rerun with a noise summary for each device, its current sinks (Nsink2p, Nsink2n) gave 43% of the output noise power, its split tails (Ntail3p, Ntail3n) 20% and its degeneration resistor (Rdeg2) 8%. The figure is small-signal at the balanced operating point, so it overstates the noise at the output when the buffer limits.
+On the receiver of the first repair pass, a noise summary for each device of the tt receiver deck put 43% of the output noise power in the second transadmittance stage's current sinks (Nsink2p, Nsink2n), 20% in its split tails (Ntail3p, Ntail3n) and 8% in its degeneration resistor (Rdeg2). rx_noise_v is small-signal at the balanced operating point, so it overstates the noise at the output when the buffer limits, and the statistical eye refers it to the buffer pair's input over the measured transfer's slope at balance.
 
 ## Cost
 

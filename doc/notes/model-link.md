@@ -66,7 +66,7 @@ The DQ receiver output is integrated only as far as the request's last sampler a
 
 ## Eye
 
-The eye of a wire sequence is measured on the DQ receiver output by `measure_eye`, with a window that starts the path's latency after the first measured bit leaves the DRAM. The latency is the 50% point of the linear chain's edge response (channel, G1 and G2). The eye code finds the phase and the alignment itself.
+The eye of a wire sequence is measured on the DQ receiver output by `measure_eye`, with a window that starts the path's latency after the first measured bit leaves the DRAM. The latency is the 50% point of the linear chain's edge response (channel, G1 and rx_out / rx_ch1 normalised to 1 at DC). The eye code finds the phase and the alignment itself.
 
 The figures send what the lane sends: 10 idle UIs, one PRBS7 period (127 bits) and 12 idle UIs, measured from the first data bit over 127 UIs. The DQ VREF code is the one with the largest eye height over all 64 codes. A tie goes to the lower code, and a code whose eye the eye code can't align is skipped (its stderr line gives the count).
 
@@ -80,11 +80,11 @@ with s_k = +1 for a one and -1 for a zero, and w_m Gaussian weights of the rando
 
     margin = bathtub width - sampler_aperture_s - 4 ps (duty error after trim) - 6 ps (deskew quantisation and training error)
 
-The noise is taken ahead of the buffer's pair. rx_noise_v is a small-signal figure, and most of it is noise of the earlier stages amplified by the buffer, which the buffer stops amplifying where it limits. The sampler decides on the sign of out - V_th, and F maps both one to one back onto the pair's input, so the levels y_k are the output taken back through F (which keeps the output node's lag) and
+The noise is taken ahead of the buffer's pair. rx_noise_v is a small-signal figure at balance, and most of it is noise of the earlier stages amplified by the buffer, which the buffer stops amplifying where it limits. The sampler decides on the sign of out - V_th, and the pair's measured DC transfer T (rx_loop_transfer, x3p - x3n to outp - outn) maps both one to one back onto the pair's input. The levels y_k are the output taken back through T (which keeps the output node's lag), and
 
-    y_k = offset_F + (A_F / g_F) atanh(out_k / A_F),   y_th = offset_F + (A_F / g_F) atanh(V_th / A_F),   sigma = rx_noise_v / g_F
+    y_k = T^-1(out_k),   y_th = T^-1(V_th),   sigma = rx_noise_v / T'(balance)
 
-with V_th = sampler_offset_v. The same bathtub with the noise added at the output (levels out_k, threshold V_th, sigma = rx_noise_v) gives margin_output_noise_ui. It is the bound for noise that arises after the limiting, and it is printed beside margin_ui.
+with V_th = sampler_offset_v. T^-1 is the monotone cubic (Fritsch-Carlson) through the table's points with the output as abscissa, held at the table's end inputs beyond its outputs. T'(balance) is the slope between the two points around the output's zero crossing (between the neighbours of a point that lies on it), which the bench's even output steps place 2 to 3 mV apart in input at tt. The tanh fit rx_loop_tanh is not used here, because its gain is a mean over the whole sweep (8.75 at tt, against 10.29 at balance) and would refer too much noise. The loops themselves still run on the tanh. A threshold outside the table's outputs or a parameter file without the table stops `figures`. The same bathtub with the noise added at the output (levels out_k, threshold V_th, sigma = rx_noise_v) gives margin_output_noise_ui. It is the bound for noise that arises after the limiting, and it is printed beside margin_ui.
 
 The rate is an estimate that holds only for the stated noise and jitter. Both are Gaussian and the jitter is between the data and the sampling instant. rx_noise_v is the long mode's and is used for no other mode.
 
@@ -94,7 +94,7 @@ Every figure is printed as `name = number` on stdout, and messages go to stderr.
 
 | Subcommand | Options | Figures |
 |---|---|---|
-| figures | `--params FILE [--rj-ps 1.0] [--bathtub-csv OUT]` | height_long_mv, width_long_ui, vref_code_long, and the same for short (short channel, short mode), long_shortmode and short_longmode; bathtub_width_ui, margin_ui, margin_output_noise_ui, lowest_ber_log10, rj_ps, noise_mv, aperture_ps, duty_budget_ps, deskew_budget_ps |
+| figures | `--params FILE [--rj-ps 1.0] [--bathtub-csv OUT]` | height_long_mv, width_long_ui, vref_code_long, and the same for short (short channel, short mode), long_shortmode and short_longmode; bathtub_width_ui, margin_ui, margin_output_noise_ui, lowest_ber_log10, rj_ps, noise_mv, balance_slope (T'(balance)), noise_referred_mv (sigma at the pair's input), aperture_ps, duty_budget_ps, deskew_budget_ps |
 | eye | `--params FILE --channel long\|short --mode long\|short --vref-code N --bits WIRE --first-bit K [--count N] [--csv OUT] [--neighbours N1,N2]` | eye_height_mv, eye_width_ui; each neighbour wire is as long as WIRE |
 | trace | `--params FILE --channel --mode --vref-code N --bits WIRE --csv OUT [--neighbours N1,N2]` | points, latency_ps; the CSV holds time, pad, stages (u), loop_input (e) and out for the whole sequence |
 | pulse | `--params FILE --channel long\|short [--mode long\|short] [--csv OUT]` | pulse_peak_mv, pulse_peak_ps, pad_delay_ps, pad_high_mv, latency_ps (DRAM edge to the 50% point of the receiver output's linear edge response, long mode by default) |
@@ -113,7 +113,7 @@ These are left out of the model, and each is a reason for it to differ from the 
 
 ## Results
 
-The figures below are from the model bench (`signoff sim signoff/galena.toml model` at each corner, model on block runs of the schematic), the runs that wrote the committed snapshots with `make snapshot`. The model bench's figures at sign-off supersede them.
+The figures below are from the model bench (`signoff sim signoff/galena.toml model` at each corner, model on block runs of the schematic). The eyes and the first block of statistical figures are from the runs that wrote the committed snapshots with `make snapshot`, when the noise was referred over the tanh's gain. The last block is from the model bench on the blocks of commit e36e354 with the noise referred over the measured transfer's slope at balance, whose eyes equal the snapshot runs' to the printed digit. The model bench's figures at sign-off supersede them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -130,6 +130,11 @@ The figures below are from the model bench (`signoff sim signoff/galena.toml mod
 | lowest BER | 8.2e-13 | 2.8e-9 | 1.0e-14 |
 | margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 |
 | margin with the noise at the output (UI) | -0.200 | -0.245 | -0.170 |
+| slope of the measured transfer at balance (tanh gain) | 10.29 (8.75) | 7.11 (6.23) | 11.77 (10.80) |
+| noise at the pair's input, over that slope (mV rms) | 6.53 | 7.09 | 5.91 |
+| bathtub width at 1e-12, measured slope (UI) | 0.129 | 0 | 0.123 |
+| lowest BER, measured slope | 4.4e-17 | 1.4e-10 | 3.6e-17 |
+| margin at 1e-12, measured slope (UI) | -0.071 | -0.245 | -0.047 |
 
 The margin is set by the noise (receiver noise note). The buffer-loop models put the long eye at 0.63 to 0.76 UI, against 0.83 to 0.89 UI with the buffer as a filter and a tanh, and the transistor lane agrees with the narrower figure (lane bench, datasheet).
 
@@ -137,8 +142,8 @@ The margin is set by the noise (receiver noise note). The buffer-loop models put
 
 | File | Checks |
 |---|---|
-| tests/test_model_params.py | pad level for a series resistance and for a resistive pad, both channels read apart, the DRAM pad capacitance, the long line's delay, and every kind of bad parameter file and option |
+| tests/test_model_params.py | pad level for a series resistance and for a resistive pad, both channels read apart, the DRAM pad capacitance, the long line's delay, and every kind of bad parameter file and option, a measured transfer that does not rise strictly, has fewer than 8 points or an odd count, or does not cross 0 among them; a file without the transfer serves `pulse` and stops `figures` |
 | tests/test_model_link.py | `read` on a flat path: every strobe edge samples its own bit, quarter and deskew delays (interpolated) move the clock exactly, the sampler delay moves the decision, each impairment by its known amount and sign, the gate's opening and closing in either strobe phase, the channel taken in both orders, codes out of range |
-| tests/test_model_receiver.py | tanh levels of a flat receiver with offsets, VREF from the DAC table, each mode's buffer, normalisation of the responses, best VREF code in both orders and on a tie, bathtub width from jitter alone against 64/127 Q(d / rj) = 1e-12, noise floor referred ahead of the buffer's tanh, the output-noise margin, and the sampler threshold of either sign |
+| tests/test_model_receiver.py | tanh levels of a flat receiver with offsets, VREF from the DAC table, each mode's buffer, normalisation of the responses, best VREF code in both orders and on a tie, bathtub width from jitter alone against 64/127 Q(d / rj) = 1e-12, noise floor referred ahead of the buffer's pair through a tabulated tanh, the output-noise margin, the sampler threshold of either sign, and a known answer on a transfer in straight pieces whose slope at balance (10) is neither its mean slope nor the tanh's gain: slope, referred noise and lowest BER as worked by hand with the threshold at 0 and at a table point |
 
 tests/cases/model/flat.params is a flat test case (2 ohm channel, 40 ohm pad, flat receiver) on a 1 GHz grid, written by tests/test_model_params.py. The other test files are generated in the tests.

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The model bench's noise run of the DQ receiver (long mode, 0.1 to 20 GHz, with the DRAM's source, the termination at code 8, the DAC and both samplers attached) gave 85.3, 62.8 and 89.7 mV rms at the receiver output at tt, ss and ff on the receiver of the first repair pass. The statistical eye then closed to a margin of -0.005, -0.24 and -0.17 UI at 1e-12. On the final receiver the model bench gives 67.2, 50.4 and 69.6 mV rms and a margin of -0.017, -0.167 and 0.109 UI at tt, ss and ff. The final receiver was rerun at tt, 25 C in the same deck (a scratch copy of the model bench's receiver deck with the new rx, rx_bias and sampler netlists): 64.3 mV rms at the output and 16.7 mV rms referred to the DRAM's open-circuit source, so about 8 mV rms at the pad. The output density is flat from 0.1 to 10 GHz at about 0.35 to 0.40 uV per root hertz, so it is thermal and not flicker noise.
+The model bench's noise run of the DQ receiver (long mode, 0.1 to 20 GHz, with the DRAM's source, the termination at code 8, the DAC and both samplers attached) gave 85.3, 62.8 and 89.7 mV rms at the receiver output at tt, ss and ff on the receiver of the first repair pass. The statistical eye then closed to a margin of -0.005, -0.24 and -0.17 UI at 1e-12. On the final receiver the model bench gives 67.2, 50.4 and 69.6 mV rms at tt, ss and ff. Referred to the buffer pair's input over the slope of its measured DC transfer at balance (10.29, 7.11 and 11.77), that is 6.53, 7.09 and 5.91 mV rms, and the statistical eye's margin at 1e-12 is -0.071, -0.245 and -0.047 UI (model bench on the blocks of commit e36e354, schematic). The final receiver was rerun at tt, 25 C in the same deck (a scratch copy of the model bench's receiver deck with the new rx, rx_bias and sampler netlists): 64.3 mV rms at the output and 16.7 mV rms referred to the DRAM's open-circuit source, so about 8 mV rms at the pad. The output spectrum is white noise at the receiver's input shaped by the long-mode response. In the model bench's noise run at tt (blocks of commit e36e354, schematic), the output density is 0.35 uV per root hertz at 0.1 GHz, rises with the long-mode peak to 0.89 uV at 5.1 GHz and falls to 0.08 uV at 20 GHz. Divided by |rx_out_long| it stays between 44 and 48 nV per root hertz over the whole band, and divided by the part of the response behind the first stage (|rx_out_long / rx_ch1_long|) between 20.6 and 21.0 nV. The noise is white where it enters, behind the first stage, so it is thermal and not flicker noise.
 
 A single nmos_lvt with a 2 kohm load in the same kit and simulator gives 5.1 nV per root hertz at its gate (150 uA), close to 4kT gamma over gm, so the device noise model reads as expected and the receiver's figure is its own.
 
