@@ -770,6 +770,24 @@ finding.
      - Severity
      - Fix
      - Covered by
+   * - RM1
+     - Every corner. The receiver's offset before training has a sigma of about 80 mV at the
+       pad and its input-referred noise about 8 to 11 mV rms, both from current sources on one
+       side of its signal nodes behind a first stage of gain 0.44 (schematic).
+     - serious
+     - Not fixed. The offset bench prints the receiver's own offset before training
+       (rx_offset_sigma_mv, sigma over the seeds of its zero against the pad level) and
+       rx_ac its output noise from 0.1 to 20 GHz over its DC gain from the pad
+       (rx_noise_pad_mv), under two project rows of at most 15 and 1.5 mV at every corner
+       and temperature end, both in signoff/pending. Three redesigns to the revised plan
+       (one tail with source resistors, resistor sinks, common-mode loops through one
+       device, a first-stage tail held by a resistor reference) brought the noise at the
+       pad to 2.7 to 4.5 mV and the one-device offset to 20 to 30 mV, but each missed the
+       compression, DC gain or peaking rows at some point, and the first stage's gain
+       spread from 1.1 to 2.1 over the points. The receiver as built is kept (receiver
+       offset note, Attempts on the revised plan and What stands in the way).
+     - bench rx_ac at every corner (8.09 to 11.32 mV), bench offset at tt (81.3 and 81.1 mV);
+       the attempts on scratch copies of bench/rx_ac.sp and of the offset bench.
    * - RM2
      - tt. The statistical eye referred the receiver's output noise to the buffer pair's input
        through the gain of the tanh fitted over the pair's whole DC sweep (8.75) and mapped the

@@ -88,6 +88,13 @@ One rx_bias feeds both receivers of a byte.
 
 The DQ receiver drives both samplers and the DQS receiver drives the strobe gate.
 
+| Figure (schematic, bench rx_ac and bench offset) | tt | ss | ff |
+|---|---|---|---|
+| output noise, 0.1 to 20 GHz in long mode, over the DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 |
+| offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | RXOS_TT | RXOS_SS | RXOS_FF |
+
+The kit's resistors are ideal and carry no mismatch, so the offset bench sees none. A 1% mismatch between the two resistors of each matched pair would add 1.1 to 1.8 mV at the pad (root sum over the pairs, almost all from the second stage's feedback pair Rf2p and Rf2n), from operating points that move one resistor at a time by 1% at tt (-40, 25 and 125 C), ss, 125 C and ff, -40 C, outside the benches.
+
 ### strobe_gate
 
 | Port | Direction | Level and use |
@@ -193,7 +200,7 @@ Every other address reads 0.
 
 ## Specification
 
-Every row of the specification and every row the project adds is listed below with its figure at each corner, its limit and the bench that made it. Where a row binds at one corner only, the figures at the other corners are given too. The project's own rows are the last four, and its goal of 128 compared bits sits with prbs_bits.
+Every row of the specification and every row the project adds is listed below with its figure at each corner, its limit and the bench that made it. Where a row binds at one corner only, the figures at the other corners are given too. The project's own rows are the last seven, and its goal of 128 compared bits sits with prbs_bits.
 
 | Row | Figure | tt | ss | ff | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -213,7 +220,7 @@ Every row of the specification and every row the project adds is listed below wi
 | model_short_width | eye width, short channel, short mode (UI) | 0.904 | 0.905 | 0.910 | at least 0.6 (stretch) | bench model, model | met |
 | model_long_in_short_mode | eye height, long channel read in short mode (mV) | 182.0 | 95.1 | 224.4 | printed (stretch) | bench model, model | printed |
 | model_short_in_long_mode | eye height, short channel read in long mode (mV) | 969.6 | 773.0 | 1048.1 | printed (stretch) | bench model, model | printed |
-| margin | timing margin at a bit error rate of 1e-12, long channel (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate | not met |
+| margin | timing margin at a bit error rate of 1e-12, long channel (UI) | -0.071 | -0.245 | -0.047 | at least 0.2 (stretch) | bench model, model estimate | not met |
 | return_loss | return loss, 0.1 to 5 GHz, code 8 (dB), -40 / 125 C | 16.92 / 16.74 | 14.74 / 14.25 | 16.76 / 17.06 | at least 12 | bench term_rl, schematic | met |
 | peaking_short | response at 5 GHz over DC, short mode (dB), -40 / 125 C | 0.58 / -0.08 | 0.86 / -0.03 | 0.36 / -0.11 | -3 to 1 | bench rx_ac, schematic | met |
 | peaking_long | response at 5 GHz over DC, long mode (dB), -40 / 125 C | 9.49 / 6.04 | 9.64 / 5.66 | 7.40 / 5.23 | at least 5 | bench rx_ac, schematic | met |
@@ -241,6 +248,9 @@ Every row of the specification and every row the project adds is listed below wi
 | rx_ch_compression | Cherry-Hooper compression at 125 mV from VREF (dB), -40 / 125 C | 0.42 / 0.80 | 0.47 / 0.76 | 0.46 / 0.88 | at most 1 | bench rx_ac, schematic | met |
 | rx_peak_frequency | frequency of the long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench rx_ac, schematic | not met |
 | deskew_range_high_c | monotonic deskew range, -40 C with every capacitor 15% high (ps) | | | 70.9 | at least 50 | bench deskew, schematic | met |
+| rx_noise_pad | receiver output noise, 0.1 to 20 GHz, over its DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 | at most 1.5 | bench rx_ac, schematic | not met |
+| rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | RXOS_TT | RXOS_SS | RXOS_FF | at most 15 | bench offset, schematic | not met |
+| ff_duty_trim | listed logic checks that fail, duty error at the samplers at ff with 8 ps injected | 16 | | | at most 0 | bench logic, model | not met |
 
 Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
@@ -250,7 +260,10 @@ Every figure comes from the benches of signoff/galena.toml on this revision. The
 |---|---|---|
 | offset | 86.7 mV at ss, -40 C as built, and 71.2 mV with the third of five receiver changes, which was tried in a copy and not kept because it breaks the short-mode peaking row | the receiver's own offset before training has a sigma of 74 to 81 mV at the pad, so 4 to 7 seeds of 20 put the flip beyond the DAC's 40 to 210 mV and training stops at an end code (design note Receiver offset beyond the VREF range) |
 | rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.622 between ss, 125 C and ff, -40 C (6.47 over 3.99 GHz) against the window's 1.625 (6.5 over 4 GHz) |
-| margin | -0.070 UI at ff, -0.245 UI at ss | the receiver's noise (about 8 mV rms at the pad at tt), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
+| margin | -0.047 UI at ff, -0.245 UI at ss | the receiver's noise (8.1 to 11.3 mV rms at the pad), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
+| rx_noise_pad | 7.43 mV rms at ff, -40 C, against 1.5 | as for the margin; three redesigns to the revised plan reached 2.7 to 4.5 mV but missed the compression, DC gain or peaking rows (design note Receiver offset beyond the VREF range, Attempts on the revised plan) |
+| rx_offset_sigma | RXOS_BEST | the receiver's current sources on one side of its signal nodes, behind a first stage of gain 0.34 to 0.51; the best redesign reached 20.0 mV at tt, 125 C and lost its second stage's gain for 6 of 20 seeds at -40 C (same note) |
+| ff_duty_trim | 16 listed checks at ff | the trim leaves -4.29 to -4.72 ps of duty error at the samplers against 4 ps at ff with 8 ps injected, while the logic's own residual raises no flag; the cause is not yet found (logic bench, model) |
 
 ### Other open items
 
@@ -258,7 +271,6 @@ These are not rows of the specification. Each stands in signoff/pending with its
 
 | Item | State |
 |---|---|
-| rx_noise | the receiver's output noise is 67.2, 50.4 and 69.6 mV rms at tt, ss and ff (0.1 to 20 GHz), about 8 mV rms at the pad at tt, which sets the margin row |
 | rx_linearity | the Cherry-Hooper stages' DC gain runs from 1.12 (ss, 125 C) to 2.00 (ff, -40 C) against the plan's gain near 1.5, with at most 0.88 dB of compression at 125 mV |
 | sampler_aperture | the sampler's aperture is 10, 14.5 and 7 ps at tt, ss and ff against the timing budget's 5 ps, and the model's margin subtracts the measured value |
 | dac_step_ff | the VREF DAC's largest step is 3.07 mV at ff against the plan's 3 mV, because a supply-ratiometric string can't hold both the 40 to 210 mV span and a 3 mV step over 0.665 to 0.735 V |
@@ -323,7 +335,7 @@ The training times are from clean-clone CI runs of the repaired logic, whose cod
 
 ![x16 training on the model at ss, long channel, long mode: code against dwell, pass and fail for each phase](training_trace_ss.png)
 
-The logic bench (bench logic) runs nineteen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, training and the 8 ps duty error at ff, the registers and the PRBS checker. The 8 ps duty-error cases judge the duty error left at the samplers on the bench's own link. At ff the trim leaves 4.41 and 4.66 ps against 4, so these two checks of ff_duty_trim_large are listed misses, counted by the row ff_duty_trim, which stands in signoff/pending. Every other check of that case counts as a failure, and a listed check that passes fails the bench until it is taken off the list. An Icarus test of the read FIFO gives it a 200 ps warm reset with the write reset 300 ps late, and requires the four words written after it to be read once each and unchanged. Every case also fails if slip_code, rearm or the reset move while a div4 is moving, or if rearm falls or a reset ends less than 200 ps ahead of the first div4 edge of the next gate period. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in fourteen groups, four at a time, in 883 CPU s (9.5 minutes of wall time inside the CI run of commit 860ef12).
+The logic bench (bench logic) runs nineteen cases on the model in Verilator: training on both channels in both modes, strobe absent (it ends in the deskew time-out flag), the step time-out with STEP_LIMIT at 1 and at 0 (each must end within 300 cycles with step_timeout), VREF out of range, DQ absent, a 40 mV strobe offset, a duty error between codes (3.5 ps) and one well over the flag limit (8 ps, which the trim must take out by moving the DQS VREF from step 0's code), data one UI late, a single BL16 read, reads one and two clocks apart, the isolated read at ss with DQ 15 ps late, training and the 8 ps duty error at ff, the registers and the PRBS checker. The 8 ps duty-error cases judge the duty error left at the samplers on the bench's own link. The case checks every bit at its own deskew code. At ff the trim leaves -4.29 to -4.72 ps over the sixteen bits against 4, so these sixteen checks of ff_duty_trim_large are listed misses, counted by the row ff_duty_trim, which stands in signoff/pending. Every other check of that case counts as a failure, and a listed check that passes fails the bench until it is taken off the list. An Icarus test of the read FIFO gives it a 200 ps warm reset with the write reset 300 ps late, and requires the four words written after it to be read once each and unchanged. Every case also fails if slip_code, rearm or the reset move while a div4 is moving, or if rearm falls or a reset ends less than 200 ps ahead of the first div4 edge of the next gate period. Each training case also reads isolated bursts with its codes moved by 3 deskew codes and by 2 VREF codes either way. Every case has its own cycle bound, and a case that overruns it fails. The bench runs its cases in fourteen groups, four at a time, in 883 CPU s (9.5 minutes of wall time inside the CI run of commit 860ef12).
 
 ## Logic size and timing
 
