@@ -786,7 +786,7 @@ finding.
        compression, DC gain or peaking rows at some point, and the first stage's gain
        spread from 1.1 to 2.1 over the points. The receiver as built is kept (receiver
        offset note, Attempts on the revised plan and What stands in the way).
-     - bench rx_ac at every corner (8.09 to 11.32 mV), bench offset at tt (81.3 and 81.1 mV);
+     - bench rx_ac at every corner (8.09 to 11.32 mV), bench offset at every corner (75.0 to 82.3 mV);
        the attempts on scratch copies of bench/rx_ac.sp and of the offset bench.
    * - RM2
      - tt. The statistical eye referred the receiver's output noise to the buffer pair's input

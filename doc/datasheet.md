@@ -91,7 +91,7 @@ The DQ receiver drives both samplers and the DQS receiver drives the strobe gate
 | Figure (schematic, bench rx_ac and bench offset) | tt | ss | ff |
 |---|---|---|---|
 | output noise, 0.1 to 20 GHz in long mode, over the DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 |
-| offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | RXOS_TT | RXOS_SS | RXOS_FF |
+| offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 81.31 / 81.13 | 82.29 / 75.01 | 80.30 / 82.10 |
 
 The kit's resistors are ideal and carry no mismatch, so the offset bench sees none. A 1% mismatch between the two resistors of each matched pair would add 1.1 to 1.8 mV at the pad (root sum over the pairs, almost all from the second stage's feedback pair Rf2p and Rf2n), from operating points that move one resistor at a time by 1% at tt (-40, 25 and 125 C), ss, 125 C and ff, -40 C, outside the benches.
 
@@ -249,7 +249,7 @@ Every row of the specification and every row the project adds is listed below wi
 | rx_peak_frequency | frequency of the long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench rx_ac, schematic | not met |
 | deskew_range_high_c | monotonic deskew range, -40 C with every capacitor 15% high (ps) | | | 70.9 | at least 50 | bench deskew, schematic | met |
 | rx_noise_pad | receiver output noise, 0.1 to 20 GHz, over its DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 | at most 1.5 | bench rx_ac, schematic | not met |
-| rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | RXOS_TT | RXOS_SS | RXOS_FF | at most 15 | bench offset, schematic | not met |
+| rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 81.31 / 81.13 | 82.29 / 75.01 | 80.30 / 82.10 | at most 15 | bench offset, schematic | not met |
 | ff_duty_trim | listed logic checks that fail, duty error at the samplers at ff with 8 ps injected | 16 | | | at most 0 | bench logic, model | not met |
 
 Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
@@ -262,7 +262,7 @@ Every figure comes from the benches of signoff/galena.toml on this revision. The
 | rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.622 between ss, 125 C and ff, -40 C (6.47 over 3.99 GHz) against the window's 1.625 (6.5 over 4 GHz) |
 | margin | -0.047 UI at ff, -0.245 UI at ss | the receiver's noise (8.1 to 11.3 mV rms at the pad), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
 | rx_noise_pad | 7.43 mV rms at ff, -40 C, against 1.5 | as for the margin; three redesigns to the revised plan reached 2.7 to 4.5 mV but missed the compression, DC gain or peaking rows (design note Receiver offset beyond the VREF range, Attempts on the revised plan) |
-| rx_offset_sigma | RXOS_BEST | the receiver's current sources on one side of its signal nodes, behind a first stage of gain 0.34 to 0.51; the best redesign reached 20.0 mV at tt, 125 C and lost its second stage's gain for 6 of 20 seeds at -40 C (same note) |
+| rx_offset_sigma | 75.0 mV at ss, 125 C, against 15 | the receiver's current sources on one side of its signal nodes, behind a first stage of gain 0.34 to 0.51; the best redesign reached 20.0 mV at tt, 125 C and lost its second stage's gain for 6 of 20 seeds at -40 C (same note) |
 | ff_duty_trim | 16 listed checks at ff | the trim leaves -4.29 to -4.72 ps of duty error at the samplers against 4 ps at ff with 8 ps injected, while the logic's own residual raises no flag; the cause is not yet found (logic bench, model) |
 
 ### Other open items
@@ -401,17 +401,17 @@ Figures from `signoff sim signoff/galena.toml model --corner CORNER`, the runs b
 
 Mismatch is a seeded threshold shift (DELVTRAND) on every transistor of the DQ receiver, its bias block and both samplers, 105 devices. Its sigma is A_VT over the root of the gate area, with A_VT = 1.2 mV um, a fin 70.5 nm wide (2 hfin + tfin) and L = 21 nm, so one fin has 31.2 mV and a device of n fins 31.2 mV over the root of n. Seeds 1 to 20 draw the shifts in netlist order. For each seed the offset bench (bench offset, bench/offset.py) holds the pad at the DRAM's mean level through 40 ohm with the termination at code 8, steps VREF around the receiver's zero at 0.5 mV a strobe cycle with both samplers clocked, and finds where each sampler's decision flips. The DQ's VREF code is trained to the DAC level nearest the middle of the two flips, with the DAC's own levels at the corner, and the residual of each sampler is referred to the pad. A known-answer run moves the receiver's zero by exactly the 10 mV given to its pad-side input device.
 
-| Corner, temperature | Worst residual (mV) | Mean (mV) | Sigma (mV) | Receiver offset before training, sigma (mV) | Seeds beyond the DAC's span |
-|---|---|---|---|---|---|
-| tt, 25 C | 73.7 | -2.8 | 21.0 | 79.2 | 4 |
-| tt, -40 C | 67.4 | -4.2 | 21.7 | 80.5 | 4 |
-| tt, 125 C | 82.5 | -1.0 | 22.5 | 80.3 | 5 |
-| ss, -40 C | 86.7 | -7.3 | 26.3 | 81.4 | 4 |
-| ss, 125 C | 81.1 | -4.3 | 21.0 | 74.2 | 4 |
-| ff, -40 C | 48.5 | 1.5 | 19.0 | 79.7 | 7 |
-| ff, 125 C | 72.9 | 1.8 | 21.4 | 81.5 | 5 |
+| Corner, temperature | Worst residual (mV) | Mean (mV) | Sigma (mV) | Both samplers' flips before training, sigma (mV) | Receiver's own offset before training, sigma (mV) | Seeds beyond the DAC's span |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 73.7 | -2.8 | 21.0 | 79.2 | not run | 4 |
+| tt, -40 C | 67.4 | -4.2 | 21.7 | 80.5 | 81.3 | 4 |
+| tt, 125 C | 82.5 | -1.0 | 22.5 | 80.3 | 81.1 | 5 |
+| ss, -40 C | 86.7 | -7.3 | 26.3 | 81.4 | 82.3 | 4 |
+| ss, 125 C | 81.1 | -4.3 | 21.0 | 74.2 | 75.0 | 4 |
+| ff, -40 C | 48.5 | 1.5 | 19.0 | 79.7 | 80.3 | 7 |
+| ff, 125 C | 72.9 | 1.8 | 21.4 | 81.5 | 82.1 | 5 |
 
-Figures from `signoff sim signoff/galena.toml offset --corner CORNER` at each corner, which runs the bench at the corner's own temperature and at -40 and 125 C, equal to those of the last CI run. Mean and sigma are over the 40 sampler residuals of a run. Wherever training reaches the flip the residual is under 2.4 mV, and half the difference between the two samplers has a sigma of 1.9 to 4.0 mV at the pad. Each seed takes about 10 CPU seconds, a run about 3.5 CPU minutes.
+Figures from `signoff sim signoff/galena.toml offset --corner CORNER` at each corner, which runs the bench at the corner's own temperature and at -40 and 125 C, equal to those of the last CI run. Mean and sigma are over the 40 sampler residuals of a run. The receiver's own offset (rx_offset_sigma_mv, row rx_offset_sigma) is the sigma over the seeds of the VREF level where the receiver's output crosses zero, against the pad level and referred to the pad. It comes from `signoff sim signoff/galena.toml offset --corner CORNER` on this revision (75.0 to 82.3 mV, with the other columns the same as before to their last digit) and is not run at tt, 25 C, which the bench no longer visits. Wherever training reaches the flip the residual is under 2.4 mV, and half the difference between the two samplers has a sigma of 1.9 to 4.0 mV at the pad. Each seed takes about 10 CPU seconds, a run about 3.5 CPU minutes.
 
 The receiver's offset comes mostly from its current sources. Operating points at tt that shift one device at a time by its own sigma give these terms at the pad for each pair, and their root sum of squares over every device is 80.7 mV (90.5 mV at ss, 125 C and 76.4 mV at ff, -40 C).
 
