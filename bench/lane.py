@@ -137,6 +137,18 @@ def check_gate(gate_open, timing, flight, channel_delay):
                          f"toggling cycle ({low_from:.4e} to {low_to:.4e} s at the gate)")
 
 
+def eye_window(first_bit, latency, count, channel_delay):
+    """Span of the transistor eye: count UIs from bit 0 at the DQ receiver output, the model's
+    latency after it leaves the DRAM, where the model's own eye starts."""
+    if not latency > channel_delay:
+        raise BenchError(f"DQ latency {latency * 1e12:.1f} ps is not longer than the channel's "
+                         f"{channel_delay * 1e12:.1f} ps")
+    if count < 1:
+        raise BenchError("the eye window holds no bit")
+    start = first_bit + latency
+    return start, start + count * UI
+
+
 def code_sources(prefix, value, width, rail):
     bits = format(value, f"0{width}b")
     lines = []
@@ -252,6 +264,12 @@ def main(argv=None):
     gate_open = first_bit - GATE_LEAD + flight
     check_gate(gate_open, timing, flight, setup["delay"])
 
+    # the DQ receiver takes the lane's mode, so its latency can differ from the strobe's
+    data_path = figures(tool(MODEL, "pulse", "--params", params_file, "--channel", channel, "--mode", mode))
+    if "latency_ps" not in data_path:
+        raise BenchError("galena-model pulse printed no latency_ps for the DQ path")
+    window_from, window_to = eye_window(first_bit, data_path["latency_ps"] * 1e-12, len(data), setup["delay"])
+
     # the wire sequences: idle zeros around the bursts, so that the alignment sees what was sent;
     # the neighbours send their own patterns over the same UIs
     lead = round((first_bit - timing["preamble_start_s"]) / UI)
@@ -316,8 +334,9 @@ echo lane_end $&last
     log(f"cpu seconds: lane transient {corner.cpu['lane']:.1f}")
 
     raw = folder / "lane.raw"
-    window_from = first_bit + setup["delay"]
-    window_to = first_bit + len(data) * UI + setup["delay"]
+    # the energy counts the burst's bits as they cross the pad, a channel delay after the DRAM
+    energy_from = first_bit + setup["delay"]
+    energy_to = energy_from + len(data) * UI
     results = {}
     results.update(figures(meas("bits", "--raw", raw, "--clk", "clk", "--div2", "div2", "--div4", "div4",
                                 "--even", "e0,e1,e2,e3", "--odd", "o0,o1,o2,o3",
@@ -329,13 +348,13 @@ echo lane_end $&last
     data_bits = max(0, min(first + compared, lead + len(data)) - max(first, lead))
     results.update(figures(meas("eye", "--raw", raw, "--pos", "rxp", "--neg", "rxn", "--ui", UI,
                                 "--from", window_from, "--to", window_to, "--bits", wire)))
-    results.update(figures(meas("energy", "--raw", raw, "--from", window_from, "--to", window_to,
+    results.update(figures(meas("energy", "--raw", raw, "--from", energy_from, "--to", energy_to,
                                 "--bitrate", 1 / UI,
                                 "--supply", f"{corner.vdd}:i(vbit):1",
                                 "--supply", f"{corner.vdd}:i(vbyte):{STROBE_SHARE}",
                                 "--term", "pad_dq:i(vsense_dq):1",
                                 "--term", f"pad_dqs:i(vsense_dqs):{STROBE_SHARE}")))
-    split = energy_split(figures(meas("energy", "--raw", raw, "--from", window_from, "--to", window_to,
+    split = energy_split(figures(meas("energy", "--raw", raw, "--from", energy_from, "--to", energy_to,
                                       "--bitrate", 1 / UI, *split_terms(corner.vdd))),
                          results["energy_pj"])
     meas("dump", "--raw", raw, "--vectors", "rxp,rxn", "--from", window_from, "--to", window_to,

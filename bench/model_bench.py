@@ -1100,11 +1100,13 @@ STROBE_PARTS = [(0, 4, [f"tq{edge}{q}" for edge in ("", "f") for q in range(4)])
                 (8, 12, [f"td{edge}{code}" for edge in ("", "f") for code in (16, 32, 48, 63)])]
 
 
-def strobe_delays(corner):
+def strobe_delays(corner, vref_code):
     source = (ROOT / "bench" / "strobe_delays.sp").read_text()
     bounds = "let first_setting = 0\nlet end_setting = 12\n"
-    if source.count(bounds) != 1:
-        raise BenchError("bench/strobe_delays.sp no longer sets its setting bounds as the bench expects")
+    code_line = ".param dqs_vref=29\n"
+    if source.count(bounds) != 1 or source.count(code_line) != 1:
+        raise BenchError("bench/strobe_delays.sp no longer sets its setting bounds and VREF code as the bench expects")
+    source = source.replace(code_line, f".param dqs_vref={vref_code}\n")
 
     def part(first, end, names):
         text = source.replace(bounds, f"let first_setting = {first}\nlet end_setting = {end}\n")
@@ -1147,12 +1149,14 @@ def block_runs(corner):
         "dram_edge_s": DRAM_EDGE, "freq_hz": grid(),
     }
 
-    # the strobe delays take most of the time and depend on nothing else, so they run beside
+    # the strobe delays take most of the time and need only the VREF code, so they run beside
     # the rest
+    references = reference_runs(corner)
+    values["dac_v"], values["pad_mean_v"] = references["dac_v"], references["pad_mean_v"]
     pool = ThreadPoolExecutor(max_workers=1)
-    delays = pool.submit(strobe_delays, corner)
+    delays = pool.submit(strobe_delays, corner, references["vref_code"])
     try:
-        values.update(other_block_runs(corner))
+        values.update(other_block_runs(corner, references))
         values.update(delays.result())
     finally:
         pool.shutdown(wait=True)
@@ -1173,15 +1177,21 @@ def block_runs(corner):
     return path
 
 
-def other_block_runs(corner):
-    values = {}
+def reference_runs(corner):
+    """DAC levels, pad mean and the VREF code nearest it, which both receiver runs use."""
     levels = block_figures(corner, "vref_dac_levels.sp", [f"level{code}" for code in range(64)])
-    values["dac_v"] = [levels[f"level{code}"] for code in range(64)]
+    dac = [levels[f"level{code}"] for code in range(64)]
     mean = pad_mean(corner)
-    values["pad_mean_v"] = mean
-    vref_code = min(range(64), key=lambda code: abs(values["dac_v"][code] - mean))
-    vref_level = values["dac_v"][vref_code]
-    log(f"pad mean {mean * 1e3:.2f} mV, VREF code {vref_code} at {vref_level * 1e3:.2f} mV")
+    vref_code = min(range(64), key=lambda code: abs(dac[code] - mean))
+    log(f"pad mean {mean * 1e3:.2f} mV, VREF code {vref_code} at {dac[vref_code] * 1e3:.2f} mV")
+    return {"dac_v": dac, "pad_mean_v": mean, "vref_code": vref_code}
+
+
+def other_block_runs(corner, references):
+    values = {}
+    mean = references["pad_mean_v"]
+    vref_code = references["vref_code"]
+    vref_level = references["dac_v"][vref_code]
 
     values.update(channel_z(corner))
     values.update(channel_fext(corner))

@@ -1,5 +1,9 @@
 strobe path delays for the lane's code choice
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/term.sp
+.include ../spice/vref_dac.sp
+.include ../spice/rx_bias.sp
+.include ../spice/rx.sp
 .include ../spice/strobe_gate.sp
 .include ../spice/delay_quarter.sp
 .include ../spice/delay_deskew.sp
@@ -7,22 +11,47 @@ strobe path delays for the lane's code choice
 .include ../spice/strobe_div.sp
 .include ../spice/demux4.sp
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 cwire=1.5e-16
-.param swing=0.075 cm=0.45
 .param q2=0 q1=0 q0=0 d5=0 d4=0 d3=0 d2=0 d1=0 d0=0
+.param dqs_vref=29
 
 Vsupply vdd 0 {vdd}
 
-* DQS at the receiver output: low, four cycles at 5 GHz from 0.4 ns, then low again
-Vdqs dqs 0 pwl(0 -1 0.39n -1 0.41n 1 0.49n 1 0.51n -1 0.59n -1 0.61n 1 0.69n 1 0.71n -1
-+ 0.79n -1 0.81n 1 0.89n 1 0.91n -1 0.99n -1 1.01n 1 1.09n 1 1.11n -1)
-Bp source_p 0 v={cm + swing*v(dqs)}
-Bn source_n 0 v={cm - swing*v(dqs)}
-Rp source_p inp {40*res_scale}
-Rn source_n inn {40*res_scale}
-Edifference difference 0 inp inn 1
+* bench DRAM on the DQS pad through 40 ohm: low, four cycles at 5 GHz from 0.9 ns, then low again
+Vdram dram 0 pwl(0 0 0.89n 0 0.91n 0.5 0.99n 0.5 1.01n 0 1.09n 0 1.11n 0.5 1.19n 0.5 1.21n 0
++ 1.29n 0 1.31n 0.5 1.39n 0.5 1.41n 0 1.49n 0 1.51n 0.5 1.59n 0.5 1.61n 0)
+Rdram dram pad 40
 
-* gate opened during the first low phase, from a logic-sized inverter
-Venable enable_n 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)
+* termination at code 8
+Rt3 vdd t3 1k
+Rt2 0 t2 1k
+Rt1 0 t1 1k
+Rt0 0 t0 1k
+xterm pad t3 t2 t1 t0 vdd 0 term
+
+* DQS VREF from the DAC at code 29, which the model bench replaces with the code nearest its pad mean
+Vv5 b5 0 {vdd*(floor(dqs_vref/32) - 2*floor(dqs_vref/64))}
+Vv4 b4 0 {vdd*(floor(dqs_vref/16) - 2*floor(dqs_vref/32))}
+Vv3 b3 0 {vdd*(floor(dqs_vref/8) - 2*floor(dqs_vref/16))}
+Vv2 b2 0 {vdd*(floor(dqs_vref/4) - 2*floor(dqs_vref/8))}
+Vv1 b1 0 {vdd*(floor(dqs_vref/2) - 2*floor(dqs_vref/4))}
+Vv0 b0 0 {vdd*(dqs_vref - 2*floor(dqs_vref/2))}
+Rv5 b5 v5 1k
+Rv4 b4 v4 1k
+Rv3 b3 v3 1k
+Rv2 b2 v2 1k
+Rv1 b1 v1 1k
+Rv0 b0 v0 1k
+xdac v5 v4 v3 v2 v1 v0 vref vdd 0 vref_dac
+
+* DQS receiver, its mode pin tied high as in the lane
+xbias nbias pbias vdd 0 rx_bias
+xrx pad vref dqs_p dqs_n vdd nbias pbias vdd 0 rx
+Edifference difference 0 dqs_p dqs_n 1
+
+* gate opened from a logic-sized inverter. The receiver starts from zero with everything else and
+* takes about 0.6 ns at ss to settle, so the gate opens at 0.7 ns and the strobe starts at 0.9 ns.
+* A pulse that the gate passes while the receiver comes up leaves clk well ahead of the last edges
+Venable enable_n 0 pwl(0 {vdd} 0.7n {vdd} 0.72n 0)
 Nen gate_en enable_n 0 0 nmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
 Nep gate_en enable_n vdd vdd pmos_lvt nfin=2 adej=2.92e-15 pdej=1.22e-07 asej=2.92e-15 psej=1.22e-07
 Cw_gate_en gate_en 0 {cwire*cap_scale}
@@ -37,7 +66,7 @@ Vd2 d2 0 {vdd*d2}
 Vd1 d1 0 {vdd*d1}
 Vd0 d0 0 {vdd*d0}
 
-xgate inp inn gate_en gated open vdd 0 strobe_gate
+xgate dqs_p dqs_n gate_en gated open vdd 0 strobe_gate
 xquarter gated quarter q2 q1 q0 vdd 0 delay_quarter
 xdeskew quarter clk clkb d5 d4 d3 d2 d1 d0 vdd 0 delay_deskew
 
@@ -53,9 +82,9 @@ xdm_odd odd clkb div2 div4 o3 o2 o1 o0 vdd 0 demux4
 .ic v(even)=0 v(evenb)={vdd} v(odd)=0 v(oddb)={vdd} v(div2)=0 v(div4)=0
 .ic v(e3)=0 v(e2)=0 v(e1)=0 v(e0)=0 v(o3)=0 v(o2)=0 v(o1)=0 v(o0)=0
 
-* DQ receiver output held at a 150 mV differential through 40 ohm
-Vdata_p data_p 0 {cm + 0.075}
-Vdata_n data_n 0 {cm - 0.075}
+* DQ receiver output held at 0.45 V plus and minus 75 mV through 40 ohm
+Vdata_p data_p 0 0.525
+Vdata_n data_n 0 0.375
 Rdata_p data_p rxp {40*res_scale}
 Rdata_n data_n rxn {40*res_scale}
 
@@ -72,6 +101,9 @@ Cdiv2 div2 0 {2e-15*cap_scale}
 Cdiv4 div4 0 {2e-15*cap_scale}
 
 * wire loads
+Cw_vref vref 0 {cwire*cap_scale}
+Cw_dqs_p dqs_p 0 {cwire*cap_scale}
+Cw_dqs_n dqs_n 0 {cwire*cap_scale}
 Cw_rxp rxp 0 {cwire*cap_scale}
 Cw_rxn rxn 0 {cwire*cap_scale}
 Cw_clk clk 0 {cwire*cap_scale}
@@ -147,13 +179,13 @@ while setting < end_setting
       + when v(xdeskew.restore2) lt 0.05 when v(clk) lt 0.05
     end
 
-    * the last clk fall comes at 1.64 ns with doubled wire loads at ss, q = 7
-    tran 1p 1.7n 0 1p uic
+    * the last clk fall comes at 2.21 ns with doubled wire loads at ss, q = 7
+    tran 1p 2.3n 0 1p uic
     delete all
     let supply = v(vdd)[0]
     let half = supply/2
     let stopped = 0
-    if time[length(time) - 1] lt 1.69n
+    if time[length(time) - 1] lt 2.29n
       let stopped = 1
     end
     let missed = 0
@@ -208,7 +240,7 @@ while setting < end_setting
     if (missed = 0) | (stopped = 0)
       break
     end
-    echo "run again to 1.7 ns at q $&q, code $&code: an edge came after the stop"
+    echo "run again to 2.3 ns at q $&q, code $&code: an edge came after the stop"
     destroy all
     let attempt = attempt + 1
   end

@@ -758,8 +758,11 @@ Review of the landed receiver and model
 ---------------------------------------
 
 The findings of the review of the landed training, offset and wire-load work that were left to
-the receiver's redesign are taken up here. Each row below replaces that review's entry for its
-finding.
+the receiver's redesign are taken up here, and each row below replaces that review's entry for
+its finding. The lane bench's comparison of the two eyes, the return-loss and strobe delay
+benches, and the written reasons beside the termination switch and the strobe gate's pair were
+read against the link model and against operating points of the blocks. RM2, RM6, RM7 and RM8
+are fixed, RM1 is not. The lane was rerun at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -826,3 +829,61 @@ finding.
        5.1 GHz, 20.6 to 21.0 nV behind the first stage over the band, model bench at tt).
      - The notes read against model/path.cpp and model/link.cpp; the table as the script
        prints it.
+   * - RM6
+     - Long channel at ss. The model's structure was picked from several, each run against the
+       long lanes, and the kept one meets the ss height row at 19.2% against 20, so that row
+       shows the choice of model more than an independent agreement. The transistor eye's
+       window also opened a channel delay (323 ps) after bit 0 left the DRAM and the model's at
+       its own latency (395 ps at tt), 72 ps later, so the two eyes did not cover the same bits.
+     - minor
+     - The lane bench starts the transistor eye's window at the model's latency for the DQ path
+       in the lane's mode (`galena-model pulse --mode`), so both eyes cover the same 128 UIs.
+       The energy keeps the 128 UIs that start a channel delay after bit 0, as the bits cross the
+       pad. The model notes say that the long lane's agreement rows chose the structure and that
+       the short lane took no part in it (design note Model against transistors: the buffer
+       loop, Which runs chose the model).
+     - Two pytest cases of the lane bench: the window starts at the given latency and spans 128
+       UIs, and a latency under the channel's delay or an empty window fails. Lane at tt
+       (`signoff sim`, transistors and model): 0 errors in 128 bits, eye 657.3 mV and
+       0.653 UI against the model's 687.2 mV and 0.662 UI, agreement 4.6% and 1.3% (668.1 mV,
+       2.9% and 1.4% before, datasheet), energy 0.2634 pJ (0.2632), trained codes 25, 28, 5
+       and 22 (deskew 20 before). The lane at ss and ff and the short lane were not rerun.
+   * - RM7
+     - tt. The return-loss bench left the receiver's input pair off the pad (0.07 dB), and the
+       strobe delay bench drove the strobe gate from ideal sources swinging 75 mV a side around
+       0.45 V, where the DQS receiver swings about 0.26 V a side around 0.40 V (about 3 ps of
+       the fixed delay).
+     - minor
+     - bench/term_rl.sp places the receiver (rx and rx_bias in long mode, both samplers on its
+       outputs with their clocks low) on the pad, with VREF from the DAC at the code nearest
+       the pad mean, which the deck finds from operating points at the DAC's end codes. The
+       mid-bias and idle sweeps are kept, and the idle sweep leaves VREF at the pad mean. In
+       bench/strobe_delays.sp the bench DRAM drives the DQS pad through 40 ohm into the
+       termination at code 8, and the DQS receiver with rx_bias and its VREF DAC feeds the
+       gate. The DAC's code is the one nearest the pad mean, which the model bench now finds
+       ahead of the strobe delays. The delays are still taken from the gate input's crossing,
+       where the model places its strobe crossing. The receiver starts from zero with the rest,
+       so the gate opens at 0.7 ns and the strobe at 0.9 ns, 0.5 ns later than before. The
+       library cells and each deck's includes cover rx, rx_bias and vref_dac.
+     - Row return_loss (`signoff sim`, schematic, -40 / 125 C): 16.85 / 16.67 dB at tt
+       (16.92 / 16.74 before), 14.69 / 14.20 at ss and 16.70 / 16.96 at ff. Model bench at tt,
+       ss and ff (schematic block runs): tq0 180.4, 250.5 and 135.6 ps (183.2, 253.4 and
+       138.3 before), every printed model figure unchanged. The block runs took 528 CPU s at
+       tt against 283, of which the strobe delays 455 against 219, so every block run in CI
+       costs about 4 CPU minutes more. The pending row strobe_fixed_delay carries the new
+       delays. The committed snapshots of the logic bench still hold the delays of the ideal
+       feed and were not regenerated.
+   * - RM8
+     - Written reasons in the termination and the strobe gate checked against the circuit. The
+       16 fF and 0.4 V of the finding had already gone, but the switch's 33 fF held only at
+       the pad mean (32 fF at 0.25 V), and the gate's tail and pair currents were those of the
+       ideal 0.45 V feed.
+     - minor
+     - term.sp gives the drain capacitance with its bias (33 fF at the 0.12 V pad mean).
+       strobe_gate.sp gives the tail as about 51 uA and each side as about 26 uA at tt at the
+       DQS receiver's 0.40 V common mode, and keeps the pair drains near 0.34 V.
+     - Device operating points (schematic, scratch decks). Switch drain capacitance from the
+       BSIM-CMG cdd and from the imaginary part of a 1 GHz AC current, which agree: 33.1 fF
+       at 0.12 V and 32.2 fF at 0.25 V at tt, 32.5 and 31.6 fF at ss, 125 C. The gate fed by
+       the receiver with its pad held on VREF: pair drains 0.343, 0.338 and 0.360 V and tail
+       51.3, 35.9 and 73.7 uA at tt, ss and ff (0.319 V and 63.1 uA at tt from ideal 0.45 V).

@@ -1,8 +1,8 @@
 .subckt strobe_gate inp inn gate_en clk open vdd vss
 
 * true side amplifier
-Nta tail_a vdd vss vss nmos_lvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07 $ gate at vdd, about 55 uA at tt
-Nia mirror_a inp tail_a vss nmos_slvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ about 27 uA a side at tt, small load on the receiver
+Nta tail_a vdd vss vss nmos_lvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07 $ gate at vdd, about 51 uA at tt at the DQS receiver's 0.40 V common mode
+Nia mirror_a inp tail_a vss nmos_slvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ about 26 uA a side at tt, small load on the receiver
 Nja amp_a inn tail_a vss nmos_slvt nfin=4 adej=5.84e-15 pdej=2.44e-07 asej=5.84e-15 psej=2.44e-07 $ matches nia
 Npma mirror_a mirror_a vdd vdd pmos_slvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07 $ diode, holds the pair drains near 0.34 V at tt
 Npoa amp_a mirror_a vdd vdd pmos_slvt nfin=3 adej=4.38e-15 pdej=1.83e-07 asej=4.38e-15 psej=1.83e-07 $ mirrors npma

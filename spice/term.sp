@@ -6,7 +6,7 @@ Cw_pad pad vss {cwire*cap_scale}
 
 * binary legs, switch about 16% of each leg
 R3 pad leg3 {33.7*res_scale}
-N3 leg3 code3 vss vss nmos_slvt nfin=800 adej=1.168e-12 pdej=4.88e-5 asej=1.168e-12 psej=4.88e-5 $ 6.3 ohm at tt, 8.7 at ss 125 C, 33 fF drain when off
+N3 leg3 code3 vss vss nmos_slvt nfin=800 adej=1.168e-12 pdej=4.88e-5 asej=1.168e-12 psej=4.88e-5 $ 6.3 ohm at tt, 8.7 at ss 125 C, 33 fF of drain when off at the 0.12 V pad mean
 Cw_leg3 leg3 vss {cwire*cap_scale}
 
 R2 pad leg2 {67.4*res_scale}

@@ -125,6 +125,20 @@ def test_garbled_preamble_timing_fails(change):
         lane.gate_window(timing, 123e-12)
 
 
+def test_eye_window_starts_at_the_model_latency():
+    # bit 0 leaves the DRAM at 4.0 ns and reaches the DQ receiver output 395 ps later
+    start, end = lane.eye_window(4.0e-9, 395e-12, 128, lane.CHANNEL_DELAY["long"])
+    assert start == pytest.approx(4.395e-9)
+    assert end - start == pytest.approx(128 * UI)
+
+
+def test_eye_window_with_a_latency_under_the_channel_fails():
+    with pytest.raises(lane.BenchError):
+        lane.eye_window(4.0e-9, 300e-12, 128, lane.CHANNEL_DELAY["long"])
+    with pytest.raises(lane.BenchError):
+        lane.eye_window(4.0e-9, 395e-12, 0, lane.CHANNEL_DELAY["long"])
+
+
 def split_figures(total):
     blocks = lane.BLOCKS
     share = total / len(blocks)

@@ -50,6 +50,8 @@ The figures below are those of the clean-clone CI run of commit 19827d8 (`make c
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
+Two bench changes made after that run move figures of this table (design review, Review of the landed receiver and model). The return-loss bench now has the receiver on the pad, which gives 16.67, 14.20 and 16.70 dB at tt, ss and ff (`signoff sim`, schematic). The lane now takes the transistor eye over the same bits as the model's, which at tt gives 657.3 mV, 0.653 UI and 4.6 / 1.3% of agreement (`signoff sim`, transistors and model). The other corners of the lane have not been rerun.
+
 A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (24,032 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 12.2 ps of setup and 0.1 ps of hold slack with a 5% derate, 598.1 ps on the bounded clock crossings). In the clean-clone CI run of commit 19827d8 the flow took 3,619 s on eight cores and the whole run 4,399 s (73.3 minutes) against CI's limit of 120 and the aim of 60. That run's faults check missed routed_db, because the flow bench stopped at the damaged database's extraction; the bench now counts the violations without the extraction (logic flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use

@@ -221,7 +221,7 @@ Every row of the specification and every row the project adds is listed below wi
 | model_long_in_short_mode | eye height, long channel read in short mode (mV) | 182.0 | 95.1 | 224.4 | printed (stretch) | bench model, model | printed |
 | model_short_in_long_mode | eye height, short channel read in long mode (mV) | 969.6 | 773.0 | 1048.1 | printed (stretch) | bench model, model | printed |
 | margin | timing margin at a bit error rate of 1e-12, long channel (UI) | -0.071 | -0.245 | -0.047 | at least 0.2 (stretch) | bench model, model estimate | not met |
-| return_loss | return loss, 0.1 to 5 GHz, code 8 (dB), -40 / 125 C | 16.92 / 16.74 | 14.74 / 14.25 | 16.76 / 17.06 | at least 12 | bench term_rl, schematic | met |
+| return_loss | return loss, 0.1 to 5 GHz, code 8 (dB), -40 / 125 C | 16.85 / 16.67 | 14.69 / 14.20 | 16.70 / 16.96 | at least 12 | bench term_rl, schematic | met |
 | peaking_short | response at 5 GHz over DC, short mode (dB), -40 / 125 C | 0.58 / -0.08 | 0.86 / -0.03 | 0.36 / -0.11 | -3 to 1 | bench rx_ac, schematic | met |
 | peaking_long | response at 5 GHz over DC, long mode (dB), -40 / 125 C | 9.49 / 6.04 | 9.64 / 5.66 | 7.40 / 5.23 | at least 5 | bench rx_ac, schematic | met |
 | offset | worst offset at the pad after VREF training, 20 seeds (mV), -40 / 125 C | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic | not met |
@@ -252,7 +252,7 @@ Every row of the specification and every row the project adds is listed below wi
 | rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 81.31 / 81.13 | 82.29 / 75.01 | 80.30 / 82.10 | at most 15 | bench offset, schematic | not met |
 | ff_duty_trim | listed logic checks that fail, duty error at the samplers at ff with 8 ps injected | 16 | | | at most 0 | bench logic, model | not met |
 
-Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
@@ -275,14 +275,14 @@ These are not rows of the specification. Each stands in signoff/pending with its
 | sampler_aperture | the sampler's aperture is 10, 14.5 and 7 ps at tt, ss and ff against the timing budget's 5 ps, and the model's margin subtracts the measured value |
 | dac_step_ff | the VREF DAC's largest step is 3.07 mV at ff against the plan's 3 mV, because a supply-ratiometric string can't hold both the 40 to 210 mV span and a 3 mV step over 0.665 to 0.735 V |
 | demux_postamble_q0 | after the postamble both demux q0 outputs hold the postamble's idle sample, and rd_deser takes the last word from the held slots on the divider reset's div4 edge |
-| strobe_fixed_delay | the strobe path's fixed delay is 183, 253 and 138 ps at tt, ss and ff against the plan's 90 ps, so the read preamble toggles for four cycles |
+| strobe_fixed_delay | the strobe path's fixed delay is 180, 250 and 136 ps at tt, ss and ff against the plan's 90 ps, so the read preamble toggles for four cycles |
 | crossed_rx_ss_low_rc | with ss devices and R and C 15% low (125 C, 0.665 V) the receiver's DC gain is 10.39 dB against 12 and its long-mode response at 5 GHz 4.35 dB against 5 |
 | gate_training | the logic has no read-gate training, so the read latency must match the round trip within about half a UI |
 | strobe_first_pulse | at ss the quarter and deskew lines shorten a strobe high phase under about 85 ps far more than the steady 10 ps, and the first toggling cycles after an idle line are the shortest (design note First strobe pulses after an idle line) |
 
 ## Lane on transistors
 
-The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after the read preamble. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. The DQ receiver is in long mode, and the DQS receiver's mode pin is tied to long in every lane. The lane bench first runs the block simulations that give the link model its parameters at the corner, trains the sixteen bits of an x16 interface on the model with the read logic in Verilator, and drives the transistor lane with the codes that the logic found for the lane's own bit. That bit carries no seeded skew or offset. The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output from the first data bit, with the idle bits before it in the sent sequence, and the model's eye for exactly the same wire sequence and VREF code is measured with the same code.
+The lane carries eight BL16 bursts (128 bits of PRBS7, one full period and one bit more) after the read preamble. The bench DRAM drives DQ, DQS and two neighbours with their own seeded patterns through the long channel (10.25 dB at 5 GHz) into the pads. The DQ receiver is in long mode, and the DQS receiver's mode pin is tied to long in every lane. The lane bench first runs the block simulations that give the link model its parameters at the corner, trains the sixteen bits of an x16 interface on the model with the read logic in Verilator, and drives the transistor lane with the codes that the logic found for the lane's own bit. That bit carries no seeded skew or offset. The bits are read from the demux outputs, each slot in the middle of its own hold window, and compared in order with the bits sent. The eye is measured at the DQ receiver output over the 128 UIs that start the model's DQ latency after bit 0 leaves the DRAM, with the idle bits before it in the sent sequence, and the model's eye for exactly the same wire sequence, window and VREF code is measured with the same code. The energy is taken over the 128 UIs that start a channel delay after bit 0, as the bits cross the pad.
 
 Errors, eye, agreement and energy are rows of the specification. The same runs give these figures too.
 
@@ -293,6 +293,8 @@ Errors, eye, agreement and energy are rows of the specification. The same runs g
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 |
 
 Figures from bench lane at each corner on this revision (transistors, and the model where named). At ff the trained DQ VREF is one code lower than before the strobe delays were measured on the last edges (a change of at most 0.23 ps in the block runs' delays), which moved the eye height there from 784.3 to 773.4 mV. The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
+
+The eye, agreement and energy figures in these tables, and those of the short channel below, were measured with the transistor eye's window starting a channel delay after bit 0, 72 ps ahead of the model's at tt. With both windows at the model's latency and the strobe delays of the DQS receiver feed, the lane at tt gave 0 errors in 128 bits, an eye of 657.3 mV and 0.653 UI against the model's 687.2 mV and 0.662 UI (4.6% and 1.3%), 0.2634 pJ per bit and trained codes 25, 28, 5 and 22 (`signoff sim signoff/galena.toml lane --corner tt`, design review RM6). The other corners and the short lane have not been rerun with it.
 
 The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.2%), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (design note Model against transistors: the buffer loop). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 
@@ -465,8 +467,8 @@ The receiver, termination and deskew rows are in the specification table. These 
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| strobe path delay, q = 0 to 7 at deskew 0 (ps) | 183 to 373 | 253 to 493 | 138 to 295 | bench/strobe_delays.sp |
-| quarter-UI step (ps) | 25.2 to 29.5 | 31.6 to 37.5 | 20.8 to 24.3 | bench/strobe_delays.sp |
+| strobe path delay, q = 0 to 7 at deskew 0, from the DQS receiver output (ps) | 180 to 370 | 250 to 488 | 136 to 292 | bench/strobe_delays.sp in `signoff sim signoff/galena.toml model` |
+| quarter-UI step (ps) | 25.1 to 29.5 | 31.5 to 37.0 | 20.8 to 24.3 | bench/strobe_delays.sp in `signoff sim signoff/galena.toml model` |
 | sampler clock to q, rising, 5 mV input (ps) | 48 | 69 | 34 | bench/sampler_tb.sp |
 | VREF DAC level at code 0 / 63 (mV) | 37.55 / 221.46 | 35.78 / 210.37 | 39.42 / 232.53 | bench/vref_dac_levels.sp |
 | VREF DAC largest step (mV) | 2.92 | 2.78 | 3.07 | bench/vref_dac_levels.sp |

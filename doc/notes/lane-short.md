@@ -10,9 +10,10 @@ The short-channel lane is the lane bench (bench/lane.py) run with `--channel sho
 | DQS receiver mode pin | vdd_byte (long), in lane_top | vdd_byte (long), in lane_top |
 | training and model eye | `--channel long --mode long` | `--channel short --mode short` |
 | strobe latency for gate_en | `galena-model pulse --channel long` | `galena-model pulse --channel short` |
+| start of the eye window | `galena-model pulse --channel long --mode long` | `galena-model pulse --channel short --mode short` |
 | channel group delay at 5 GHz | 323 ps | 74 ps |
 
-The group delays are v(far) over v(src) of the DQ line in the AC run of `signoff sim signoff/galena.toml channel --corner tt` (323.2 and 74.4 ps, and 323.6 and 74.5 ps for the single lines). The delay places the window of the eye and of the energy a group delay after the DRAM's bit 0. `wire_scale` is printed with the figures and gives the factor on the corner's wire load (1 in these runs).
+The group delays are v(far) over v(src) of the DQ line in the AC run of `signoff sim signoff/galena.toml channel --corner tt` (323.2 and 74.4 ps, and 323.6 and 74.5 ps for the single lines). The delay places the window of the energy a group delay after the DRAM's bit 0, where the bits cross the pad. The eye's window starts the model's DQ latency in the lane's mode after bit 0, where the model's own eye starts (design note Model against transistors: the buffer loop). The short lane's figures below were measured before that change, with the eye's window at the group delay. `wire_scale` is printed with the figures and gives the factor on the corner's wire load (1 in these runs).
 
 ## Gate placement
 

@@ -14,7 +14,7 @@ Every run uses the blocks as they stand in spice/, one ngspice process at a time
 | crosstalk | channel_fext.sp | AC, 1 V behind 40 ohm at n1's DRAM end (n2's on every hundredth point, to confirm that it couples alike), every other DRAM end 40 ohm and 200 fF to ground, the neighbours' far ends in 40 ohm, the DQ pad in term at code 8 at the pad mean | fext_long, fext_short |
 | receiver | receiver.sp | operating point, AC in both modes, noise, DC sweep (long mode), with every stage's inner nodes probed | pad_z, rx_ch1_*, rx_ch2_*, rx_out_*, rx_tas_tanh, rx_loop_*, rx_noise_v |
 | sampler | sampler_trip.sp, sampler_coarse.sp, sampler_fine.sp | transient | sampler_offset_v, sampler_delay_s, sampler_aperture_s |
-| strobe delays | bench/strobe_delays.sp | transient at 12 settings, each ended just after its last clk fall, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |
+| strobe delays | bench/strobe_delays.sp | transient at 12 settings, the strobe gate fed by the DQS receiver from the pad, each ended just after its last clk fall, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |
 
 Every response is on the linear grid of 4000 points from 25 MHz to 100 GHz.
 
@@ -44,7 +44,9 @@ For the timing, the differential input sits at -(1 - s) 20 mV before a 2 ps step
 
 ### Strobe delays and DAC levels
 
-The two standalone decks run as the lane bench runs them: their own models, cells and corner parameters are dropped, and the printed figures are read. A strobe delay setting stops on its own condition once the last pulse has left clk, and a setting that stopped short of its last edges is run again to 1.7 ns (CI cost note, Shorter block runs). deskew_code lists every td figure that the deck prints.
+The two standalone decks run as the lane bench runs them: their own models, cells and corner parameters are dropped, and the printed figures are read. A strobe delay setting stops on its own condition once the last pulse has left clk, and a setting that stopped short of its last edges is run again to 2.3 ns (CI cost note, Shorter block runs). deskew_code lists every td figure that the deck prints.
+
+The strobe delay deck drives the DQS pad from the bench DRAM through 40 ohm into the termination at code 8, and the DQS receiver (rx and rx_bias, long mode) feeds the strobe gate, so that the gate sees the receiver's own swing and common mode. Its VREF comes from the DAC at the code nearest the pad mean, which the DAC levels and pad level runs give, so these two runs come first and the strobe delays start after them. Each delay is taken from the receiver output's differential crossing, where the model's strobe crossing is, to clk. The receiver starts from zero with the rest of the deck and takes about 0.6 ns to settle at ss, so the gate opens at 0.7 ns and the four strobe cycles start at 0.9 ns, 0.5 ns later than with the ideal sources that fed the gate before. The receiver and the later start doubled the deck's cost (the three parts took 148 to 158 CPU s each at tt against 70 to 76 s, on a shared machine).
 
 ## Snapshot for the logic bench
 

@@ -44,3 +44,20 @@ The lane bench at every corner, with codes trained on the kept model (`signoff s
 | height / width error (%) | 2.9 / 1.4 | 19.2 / 0.8 | 6.0 / 1.2 |
 
 The height at ss is 0.8 inside the specification's 20%. The eye there is set by the lone one after the idle preamble (bit 6), which reaches 0.245 V in the model without the neighbours and 0.203 V on transistors. The neighbours take 4 mV of it on transistors: the same lane deck with the neighbours held low gave 0.207 V and an eye of 384.2 mV, and its pad then matched the model's within 0.24 mV rms (3.7 mV with the neighbours), so the crosstalk block run and the neighbours' patterns were added to the model's eye (the link model's notes). The rest is the receiver: run alone at VREF code 30 on the lane's pad waveform, the transistors' lone one was 0.228 V and the model's loops, driven by the transistors' own Cherry-Hooper output, gave 0.247 V. The loops' time constants are fitted at balance, while this bit starts from a long limited run, and the first stage stays a response and a tanh.
+
+## Which runs chose the model
+
+Each model in the attempts table was judged by the agreement rows of the long-channel lane (agree_height and agree_width, bench lane at tt, ss and ff), and the one kept is the last, which met both rows at every corner while the model's own eye rows held too. Those rows therefore show the choice of the model as well as its agreement, and the height at ss (19.2% against 20) most of all. The short-channel lane (bench lane_short) played no part in the choice. Its agreement (6.5 / 2.1, 4.9 / 2.3 and 4.2 / 2.4% at tt, ss and ff, datasheet) is the only agreement figure of the kept model that had no part in choosing it.
+
+## Eye windows
+
+Every lane figure above was measured with the transistor eye's window starting a channel group delay (323 ps) after bit 0 left the DRAM, while the model's eye started at its own latency (395 ps at tt), so the transistor window opened 72 ps, most of a UI, ahead of the model's. The lane bench now starts the transistor eye's window at the model's latency for the DQ path in the lane's mode (`galena-model pulse --mode`), so both eyes cover the same 128 UIs. The energy is still taken over the 128 UIs that start a channel delay after bit 0, when the bits cross the pad.
+
+| Lane at tt (bench lane, transistors and model) | Window a channel delay after bit 0 | Window at the model's latency |
+|---|---|---|
+| eye height, transistors / model (mV) | 668.1 / 687.2 | 657.3 / 687.2 |
+| eye width, transistors / model (UI) | 0.653 / 0.662 | 0.653 / 0.662 |
+| height / width error (%) | 2.9 / 1.4 | 4.6 / 1.3 |
+| trained codes (DQ VREF, DQS VREF, quarter-UI, deskew) | 25, 28, 5, 20 | 25, 28, 5, 22 |
+
+The run at the model's latency also has the strobe delays of the DQS receiver feed (design review RM7), which moved the trained deskew code by two and the energy from 0.2632 to 0.2634 pJ. The eye is taken at the DQ receiver output, ahead of the samplers. The lane at ss and ff and the short lane have not been run with the aligned window.

@@ -66,7 +66,7 @@ The DQ receiver output is integrated only as far as the request's last sampler a
 
 ## Eye
 
-The eye of a wire sequence is measured on the DQ receiver output by `measure_eye`, with a window that starts the path's latency after the first measured bit leaves the DRAM. The latency is the 50% point of the linear chain's edge response (channel, G1 and rx_out / rx_ch1 normalised to 1 at DC). The eye code finds the phase and the alignment itself.
+The eye of a wire sequence is measured on the DQ receiver output by `measure_eye`, with a window that starts the path's latency after the first measured bit leaves the DRAM. The latency is the 50% point of the linear chain's edge response (channel, G1 and rx_out / rx_ch1 normalised to 1 at DC). The eye code finds the phase and the alignment itself. The lane bench starts the transistor eye's window at the same latency, read from `galena-model pulse` in the lane's mode, so both eyes cover the same bits. The model's structure was chosen on the long-channel lane's agreement rows and not on the short lane's (design note Model against transistors: the buffer loop).
 
 The figures send what the lane sends: 10 idle UIs, one PRBS7 period (127 bits) and 12 idle UIs, measured from the first data bit over 127 UIs. The DQ VREF code is the one with the largest eye height over all 64 codes. A tie goes to the lower code, and a code whose eye the eye code can't align is skipped (its stderr line gives the count).
 

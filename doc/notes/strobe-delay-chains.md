@@ -46,7 +46,7 @@ delay_deskew on bench/deskew.sp, all 64 codes, run by `signoff sim signoff/galen
 
 The specification's rows (largest step at most 6 ps at ss, monotonic range at least 50 ps at ff) hold at both temperatures, and the line is monotonic over all 64 codes at all four. The largest step is the 47 to 48 step on the falling clk edge at ss, 125 C, where code4's load slows the edges that code5 has already slowed. The range covers half the largest quarter-UI step plus 10 ps either way at every corner run (table below). At tt, 25 C a scratch run of 14 codes (0 to 4, 7, 8, 15, 16, 31, 32, 47, 48, 63) gave 65.3 ps at code 0, a range of 92.2 ps and no step above 2.3 ps.
 
-bench/strobe_delays.sp runs the whole path: strobe_gate fed through 40 ohm at 0.45 V common mode and 300 mV peak-to-peak differential, delay_quarter, delay_deskew and the clock loads above. It prints the delay from the input crossing to the matching rising edge of clk (now the last edges of a four-cycle train, strobe first pulse note), for q = 0 to 7 at deskew code 0 (tq0 to tq7) and for deskew codes 0, 16, 32, 48 and 63 at q = 0 (td0 to td63). The runs were plain ngspice on copies under /tmp/strobe/ with each corner's models, supply, temperature and scales, at the corner's own temperature.
+bench/strobe_delays.sp runs the whole path: strobe_gate, delay_quarter, delay_deskew and the clock loads above. The tables below were taken with the gate fed through 40 ohm at 0.45 V common mode and 300 mV peak-to-peak differential. The gate is now fed by the DQS receiver from the pad (results after the tables). It prints the delay from the input crossing to the matching rising edge of clk (now the last edges of a four-cycle train, strobe first pulse note), for q = 0 to 7 at deskew code 0 (tq0 to tq7) and for deskew codes 0, 16, 32, 48 and 63 at q = 0 (td0 to td63). The runs were plain ngspice on copies under /tmp/strobe/ with each corner's models, supply, temperature and scales, at the corner's own temperature.
 
 | Corner | tq0 | tq1 | tq2 | tq3 | tq4 | tq5 | tq6 | tq7 |
 |---|---|---|---|---|---|---|---|---|
@@ -62,7 +62,23 @@ bench/strobe_delays.sp runs the whole path: strobe_gate fed through 40 ohm at 0.
 
 All delays are in ps. The quarter-UI steps are 25.2 to 29.5 ps at tt, 31.6 to 37.5 ps at ss and 20.8 to 24.3 ps at ff, so the eight settings span 189.7, 239.8 and 156.7 ps, more than one UI plus the largest step at each corner. Half the largest quarter-UI step plus 10 ps either way needs 49.5 ps of deskew range at tt, 57.5 ps at ss, 125 C and 44.3 ps at ff, -40 C, against 93.2, 124.7 and 68.1 ps.
 
-The fixed part of the path (tq0) is 183, 253 and 138 ps at tt, ss and ff. Before junction areas it was 135, 186 and 104 ps with 8 fF ideal clock loads. The junctions of the switches and inverters on every chain node account for the rise, mostly in the 16-stage quarter line. The deskew retune shortened the deskew's code 0 delay by 1.8 ps at ss, 125 C (91.8 ps before, scratch run of the deskew bench with the same loads), and nothing else in the path changed.
+With the DQS receiver feeding the gate (the bench DRAM through 40 ohm into the pad with the termination at code 8, VREF from the DAC at the code nearest the pad mean), the gate sees about 0.52 V a side around 0.40 V at tt, and the delays measured from the receiver output's crossing come out shorter. The figures are the model bench's block runs (`signoff sim signoff/galena.toml model` at each corner, schematic), rising edges, in ps.
+
+| Corner | tq0 | tq1 | tq2 | tq3 | tq4 | tq5 | tq6 | tq7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 180.4 | 205.5 | 232.1 | 260.3 | 287.2 | 312.4 | 341.9 | 370.1 |
+| ss, 125 C | 250.5 | 282.0 | 315.7 | 350.7 | 384.8 | 416.4 | 453.4 | 488.2 |
+| ff, -40 C | 135.6 | 156.4 | 178.3 | 201.6 | 223.8 | 244.6 | 269.0 | 292.3 |
+
+| Corner | td0 | td16 | td32 | td48 | td63 |
+|---|---|---|---|---|---|
+| tt, 25 C | 180.4 | 202.6 | 226.5 | 251.5 | 273.9 |
+| ss, 125 C | 250.5 | 282.0 | 314.6 | 348.4 | 373.9 |
+| ff, -40 C | 135.6 | 151.8 | 169.3 | 187.6 | 204.0 |
+
+At tt and ff every setting moved by the same amount, 2.8 and 2.7 ps on the rising edge and 2.5 ps on the falling edge. At ss the rising edge moved by 2.9 ps at q = 0 and 5.0 ps at q = 7 and the falling edge by 2.5 and 0.4 ps, because the quarter line there shortens the high phase that the receiver now shapes (strobe first pulse note). The comparison at tt is against a model bench run before the change, and those at ss and ff against the block runs of the committed snapshots, whose tt delays equal that run's.
+
+The fixed part of the path (tq0) was 183, 253 and 138 ps at tt, ss and ff with the ideal feed, and is 180, 250 and 136 ps with the receiver. Before junction areas it was 135, 186 and 104 ps with 8 fF ideal clock loads. The junctions of the switches and inverters on every chain node account for the rise, mostly in the 16-stage quarter line. The deskew retune shortened the deskew's code 0 delay by 1.8 ps at ss, 125 C (91.8 ps before, scratch run of the deskew bench with the same loads), and nothing else in the path changed.
 
 ## Failures met
 

@@ -8,10 +8,22 @@ The gate is a static latch followed by a NOR. The NOR output `clk` is high only 
 
 | Port | Level | Note |
 |---|---|---|
-| inp, inn | 0.45 V common mode, 150 to 300 mV peak-to-peak differential | outp above outn while DQS is high |
+| inp, inn | DQS receiver output, about 0.40 V common mode and 0.13 to 0.65 V a side at tt | outp above outn while DQS is high |
 | gate_en | CMOS | raised in the preamble's static low, dropped after the postamble |
 | clk | CMOS | gated strobe, same polarity as DQS, drives the quarter chain (2-fin input) |
 | open | CMOS | latch state, to the strobe divider |
+
+## Operating point
+
+With the DQS receiver driving the gate and its pad held on VREF, both inputs sit at the receiver's output common mode. The pair drains and tail currents then read as follows (operating points of a scratch deck with the termination, DAC, receiver with its bias and strobe_gate at each corner, schematic, VREF at the code nearest the pad mean).
+
+| Corner | Input common mode (V) | Pair drains (V) | Tail current (uA) |
+|---|---|---|---|
+| tt, 25 C | 0.399 | 0.343 | 51.3 |
+| ss, 125 C | 0.376 | 0.338 | 35.9 |
+| ff, -40 C | 0.420 | 0.360 | 73.7 |
+
+Fed at 0.45 V from ideal sources, as the strobe delay bench fed it before, the pair drains sat at 0.319 V at tt and the tail drew 63.1 uA.
 
 ## Results (schematic)
 

@@ -33,3 +33,16 @@ bench/term_rl.sp, schematic, code 8. The switch resistance and the code-8 resist
 | ff | 125 | 5.94 | 34.45 | 115.7 | 17.20 | 17.06 |
 
 The specification asks for 12 dB from 0.1 to 5 GHz at every corner. The worst point is always 5 GHz.
+
+The table above was taken with the termination alone on the pad. The bench now also places the receiver on the pad, in long mode with both samplers on its outputs and its VREF from the DAC at the code nearest the pad mean, which the deck finds from two operating points at the DAC's end codes (`signoff sim signoff/galena.toml term_rl` at each corner, schematic).
+
+| Corner | Temp (C) | VREF code | Return loss, mid bias (dB) | Return loss, idle (dB) |
+|---|---|---|---|---|
+| tt | -40 | 30 | 16.87 | 16.85 |
+| tt | 125 | 30 | 16.67 | 16.74 |
+| ss | -40 | 35 | 14.71 | 14.69 |
+| ss | 125 | 36 | 14.20 | 14.35 |
+| ff | -40 | 24 | 16.74 | 16.70 |
+| ff | 125 | 25 | 17.14 | 16.96 |
+
+The receiver's input costs 0.05 to 0.10 dB at the worse of the two sweeps.
