@@ -815,20 +815,6 @@ are fixed, RM1 is not. The lane was rerun at tt only.
        4.4e-17, bathtub 0.129 UI, margin -0.071 UI, where the tanh gave 7.68 mV, 8.2e-13,
        0.021 UI and -0.179 UI. At ss and ff the margin is -0.245 and -0.047 UI (-0.245 and
        -0.070 before).
-   * - RM8
-     - The model's part. The block-run table came from an earlier receiver (rx_ch_tanh,
-       rx_out_tanh_long and 85.3 mV of noise at tt), the model's notes described a buffer
-       convolution that the code no longer has, and the noise note called an output spectrum
-       shaped by the long-mode peak flat.
-     - minor
-     - The block-run table is printed from the committed snapshots by doc/model_block_runs.py,
-       which also lists the netlists changed since (term, rx_bias and strobe_gate). The block
-       runs and problem notes describe the second stage and the buffer as the loops that
-       model/path.cpp integrates, and the noise note gives the spectrum as white noise at the
-       input shaped by the long-mode response (0.35 uV per root hertz at 0.1 GHz, 0.89 at
-       5.1 GHz, 20.6 to 21.0 nV behind the first stage over the band, model bench at tt).
-     - The notes read against model/path.cpp and model/link.cpp; the table as the script
-       prints it.
    * - RM6
      - Long channel at ss. The model's structure was picked from several, each run against the
        long lanes, and the kept one meets the ss height row at 19.2% against 20, so that row
@@ -873,6 +859,20 @@ are fixed, RM1 is not. The lane was rerun at tt only.
        costs about 4 CPU minutes more. The pending row strobe_fixed_delay carries the new
        delays. The committed snapshots of the logic bench still hold the delays of the ideal
        feed and were not regenerated.
+   * - RM8
+     - The model's part. The block-run table came from an earlier receiver (rx_ch_tanh,
+       rx_out_tanh_long and 85.3 mV of noise at tt), the model's notes described a buffer
+       convolution that the code no longer has, and the noise note called an output spectrum
+       shaped by the long-mode peak flat.
+     - minor
+     - The block-run table is printed from the committed snapshots by doc/model_block_runs.py,
+       which also lists the netlists changed since (term, rx_bias and strobe_gate). The block
+       runs and problem notes describe the second stage and the buffer as the loops that
+       model/path.cpp integrates, and the noise note gives the spectrum as white noise at the
+       input shaped by the long-mode response (0.35 uV per root hertz at 0.1 GHz, 0.89 at
+       5.1 GHz, 20.6 to 21.0 nV behind the first stage over the band, model bench at tt).
+     - The notes read against model/path.cpp and model/link.cpp; the table as the script
+       prints it.
    * - RM8
      - Written reasons in the termination and the strobe gate checked against the circuit. The
        16 fF and 0.4 V of the finding had already gone, but the switch's 33 fF held only at
