@@ -275,9 +275,23 @@ def parse_check(text, tiles):
     return found
 
 
+def plain_brackets(spef):
+    """Writes the extraction's escaped brackets as plain ones, as the database names its nets.
+
+    The clock tree's buffers and nets are named after the div4[n] ports, and read_spef finds
+    none of the escaped names, so their wires would be timed without parasitics.
+    """
+    text = spef.read_text()
+    spef.write_text(text.replace("\\[", "[").replace("\\]", "]"))
+
+
 def parse_corner(text):
     if not re.search(r"(?m)^corner_done$", text):
         raise FlowError("the timing session did not finish")
+    lost = re.findall(r"(?m)^\[WARNING STA-16(?:48|50)\] .*$", text)
+    if lost:
+        raise FlowError(f"read_spef found {len(lost)} names of the extraction nowhere in the database, "
+                        f"so their wires would be timed without parasitics: {lost[0]}")
     clocks = {}
     for name, period, sources in re.findall(r"(?m)^clock (\S+) (\S+) ?(.*)$", text):
         clocks[name] = (float(period), sources.split())
@@ -495,6 +509,7 @@ def bench(root, work, folder):
         try:
             if not re.search(r"(?m)^extract_done$", extracted.result()):
                 raise FlowError("the extraction session did not finish")
+            plain_brackets(folder / "routed.spef")
             sessions = {corner: pool.submit(run_openroad, [], CORNER_SCRIPT.format(
                 odb=odb, folder=folder, corner=corner, libs=" ".join(libraries[corner]), sdc=root / SDC,
                 early=1 - DERATE, late=1 + DERATE), folder, f"timing_{corner}") for corner in CORNERS}

@@ -740,7 +740,12 @@ run of 670516a was timed. RG1 to RG5 are fixed.
        setup slack 51.3 ps at slow (was 12.2) and 228.3 ps at fast, crossing bounds 600.2 ps,
        0 violations. With RG2's synchroniser reset (7 cores): hold 18.5 ps at fast and
        27.9 ps at slow, setup 34.9 ps at slow and 229.1 ps at fast, crossing bounds 582.9 ps,
-       0 violations, 24,236 cells.
+       0 violations, 24,236 cells. The path of the finding, compared at fast in the bench's view (routed SPEF) and in
+       the flow's global-route view with the same SDC: 75.4 and 76.7 ps. The comparison
+       showed that the bench's SPEF round trip had dropped the parasitics of 144 nets whose
+       names carry brackets (the div4 clock trees among them); the bench now reads every
+       name, and a lost one fails it. With every name read the hold slack at slow is
+       19.1 ps (flow note, Parasitics lost between extraction and timing).
    * - RG5
      - Small statements and checks around the crossings, the duty check and the model's noise.
      - minor
@@ -752,7 +757,13 @@ run of 670516a was timed. RG1 to RG5 are fixed.
        slack, and two project rows (flow_crossing, flow_pointer) hold both at zero or more.
        ff_duty_trim_large checks the duty error at the samplers of every bit, each at its own
        deskew code, not only bits 0 and 8.
-     - A case of the model's parameter tests: rx_noise_v 0 fails with its name.
+     - A case of the model's parameter tests: rx_noise_v 0 fails with its name. The first
+       form of the pattern check, on cells, stopped a flow run at clock tree synthesis with
+       96 matches, because the flow names a tie cell after each flop; on the D pins the
+       placed database gives 48. A flow and flow bench run outside CI (4 cores): crossing
+       and pointer slack 582.8 ps at the worst corner, 0 violations. The logic bench at tt
+       (model): failures 0, listed misses 16, the duty error left at ff at -4.29 to
+       -4.72 ps over the sixteen bits.
 
 Review of the landed receiver and model
 ---------------------------------------

@@ -266,3 +266,19 @@ def test_violations_are_counted_when_the_extraction_fails(tmp_path, monkeypatch)
     assert "synth_cells = 24032" in lines
     assert not timed
     assert not [line for line in lines if "slack" in line or "period" in line or "registers" in line]
+
+
+def test_escaped_brackets_of_the_extraction_become_plain(tmp_path):
+    spef = tmp_path / "routed.spef"
+    spef.write_text("*NAME_MAP\n*1 clkbuf_0_div4\\[3\\]\n*2 lane\\[5\\].fifo.wgray_r1\\[0\\]$_DFF_PP0_\n")
+    flow_bench.plain_brackets(spef)
+    assert spef.read_text() == "*NAME_MAP\n*1 clkbuf_0_div4[3]\n*2 lane[5].fifo.wgray_r1[0]$_DFF_PP0_\n"
+
+
+def test_parasitics_read_for_no_net_fail():
+    lost = "[WARNING STA-1650] routed.spef line 12, net clkbuf_0_div4\\[3\\] not found.\n"
+    with pytest.raises(flow_bench.FlowError, match="without parasitics"):
+        flow_bench.parse_corner(lost + corner_log())
+    lost = "[WARNING STA-1648] routed.spef line 9, instance clkbuf_0_div4\\[3\\]:Y not found.\n"
+    with pytest.raises(flow_bench.FlowError, match="1 names"):
+        flow_bench.parse_corner(lost + corner_log())

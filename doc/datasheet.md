@@ -384,18 +384,21 @@ Figures from `signoff sim signoff/galena.toml lane --corner CORNER` with the sup
 
 The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters and each neighbour's far-end crosstalk at the DQ pad, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops, the receiver's output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (design notes Link model and Block runs for the link model). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
 
-The timing margin is an estimate from the statistical eye of the long channel in long mode. It is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The bathtub assumes Gaussian random jitter between the data and the sampling instant, and the receiver's output noise referred to the input of the buffer's pair, so that the pair's limiting compresses it.
+The timing margin is an estimate from the statistical eye of the long channel in long mode. It is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The bathtub assumes Gaussian random jitter between the data and the sampling instant, and the receiver's output noise referred to the input of the buffer's pair over the slope of the pair's measured DC transfer at balance, with the levels mapped back through that transfer, so that the pair's limiting compresses the noise.
 
 | Figure (model) | tt | ss | ff |
 |---|---|---|---|
 | random jitter (ps rms) | 1 | 1 | 1 |
 | receiver output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 |
 | sampler aperture, 10 to 90% (ps) | 10.0 | 14.5 | 7.0 |
-| bathtub width at 1e-12 (UI) | 0.021 | 0 | 0.100 |
-| lowest bit error rate | 8.2e-13 | 2.8e-9 | 1.0e-14 |
+| buffer pair's measured slope at balance | 10.29 | 7.11 | 11.77 |
+| noise referred to the pair's input over that slope (mV rms) | 6.53 | 7.09 | 5.91 |
+| bathtub width at 1e-12 (UI) | 0.129 | 0 | 0.123 |
+| lowest bit error rate | 4.4e-17 | 1.4e-10 | 3.6e-17 |
+| margin (UI) | -0.071 | -0.245 | -0.047 |
 | margin with the noise added at the output instead (UI) | -0.200 | -0.245 | -0.170 |
 
-Figures from `signoff sim signoff/galena.toml model --corner CORNER`, the runs behind the committed snapshots in bench/logic/snapshot/. The last CI run gave the same margins, noise and apertures. The receiver's noise, about 8 mV rms at the pad at tt, closes the margin at every corner.
+Figures from `signoff sim signoff/galena.toml model --corner CORNER` on this revision, run for each corner as `make snapshot` runs it. The snapshots these runs wrote were not committed, because on them the logic case duty_trim_large fails at tt (pending item snapshot_duty_trim), so bench/logic/snapshot/ still holds the snapshots made before the strobe gate took the DQS receiver's output. The receiver's noise, 8.1 to 11.3 mV rms at the pad, keeps the margin negative at every corner.
 
 ![statistical eye, long channel, long mode, ss (model)](bathtub_ss.png)
 

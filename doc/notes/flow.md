@@ -205,3 +205,11 @@ With the read FIFO's synchroniser reset added (24,236 cells), the flow took 998 
 with 4,106 CPU s of detailed routing (5,877, 662, 385, 6 and 0 violations), and the flow bench
 gave hold slack 18.5 ps at fast and 27.9 ps at slow, setup slack 34.9 ps at slow and 229.1 ps
 at fast, and 582.9 ps on the crossing bounds, with 0 violations.
+
+## Parasitics lost between extraction and timing
+
+The flow bench extracts the routed database in a session of its own, writes a SPEF and reads it back in each corner's timing session. OpenROAD's write_spef escapes the brackets of names such as clkbuf_0_div4[3], which clock tree synthesis takes from the div4[n] ports, and read_spef then finds none of those names in the database. Each corner's session printed 952 warnings (STA-1648 and STA-1650) for 144 nets, and their wires were timed with no parasitics, among them the div4 clock trees. Nothing read the warnings, so the slack figures were taken as complete.
+
+The bench now writes the extraction's escaped brackets as plain ones before the timing sessions start, and a corner whose session prints either warning fails with the first of them. On the routed database of this revision's flow run (outside CI, 4 cores), both sessions then read every name. The hold slack at the slow corner fell from 27.9 to 19.1 ps and the setup slack at the fast corner from 229.1 to 226.3 ps, while the worst setup slack (34.9 ps, slow), the worst hold slack (18.5 ps, fast) and the crossing bounds (582.8 ps against 582.9) stayed where they were.
+
+The path of the hold row's earlier finding, reg_write_data[7] into bit_override[6][7], was compared at the fast corner with the SDC and its derate in both views: 75.4 ps in the bench's view (routed SPEF) and 76.7 ps in the flow's own global-route view (the database after global routing, with estimate_parasitics -global_routing), 1.3 ps apart. The flow's hold buffer on that port (hold2136) was placed by the repair that now sees the derate.
