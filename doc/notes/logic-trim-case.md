@@ -37,3 +37,7 @@ The same case at ff, ff_duty_trim_large, fails: the kept codes leave -4.41 and -
 ## A crash under the planted time-out fault
 
 The first CI run with these cases stopped the logic bench with a segmentation fault in the faults check (deskew_timeout), so the fault gave no figure and was not caught. With the dwell time-out gone, training stalls in strobe centring, and the codes at the case's end pass too few strobe edges for the measurement. The loop over the edges subtracted the skipped edges from the edge count as an unsigned number, which wrapped below zero, and read past the end. The loop bound is now written without the subtraction, and fewer than eight periods give no figure, which fails the check. On a copy with the fault applied the bench then printed failures 112 with the stalled cases failing on their bounds and on this check.
+
+## Byte 1 at tt on the receiver-fed strobe delays
+
+The strobe delay runs now feed the gate from the DQS receiver, and snapshots written by `make snapshot` from them (strobe delays at q = 0 of 180.4 ps rising and 180.3 ps falling at tt, against 183.2 and 182.8 ps before) make duty_trim_large fail at tt. The trim keeps DQS VREF codes that leave -5.64 to -5.33 ps of duty error at the samplers of bits 8 to 15, against the 4 ps limit, while bits 0 to 7 pass (`galena-logic cases --case duty_trim_large` on the written snapshots). ff_duty_trim_large fails as before, at -4.12 to -4.59 ps over the sixteen bits. The cause was not traced. The trim's seven candidates span a fixed number of DQS VREF codes around step 0's code, and a smaller duty change a code with the receiver's steeper edges at the gate would leave the best candidate short of the limit, but that was not measured. The written snapshots were not committed, and the item stands in signoff/pending as snapshot_duty_trim.
