@@ -38,8 +38,8 @@ The figures below are those of the clean-clone CI run of commit 19827d8 (`make c
 | eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
 | timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
 | logic cases run / failed checks / unknown after reset | 19 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus; two checks of ff_duty_trim_large are listed misses, under the row ff_duty_trim |
-| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 12.2 / 0.1 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
-| logic cells in the flow's synthesis | 24,032 | | | at most 18,000 (project row) | bench flow |
+| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 34.9 / 18.5 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow`, run outside CI |
+| logic cells in the flow's synthesis | 24,236 | | | at most 18,000 (project row) | bench flow, run outside CI |
 | return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
 | receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
 | receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
@@ -52,7 +52,7 @@ The figures below are those of the clean-clone CI run of commit 19827d8 (`make c
 
 Two bench changes made after that run move figures of this table (design review, Review of the landed receiver and model). The return-loss bench now has the receiver on the pad, which gives 16.67, 14.20 and 16.70 dB at tt, ss and ff (`signoff sim`, schematic). The lane now takes the transistor eye over the same bits as the model's, which at tt gives 657.3 mV, 0.653 UI and 4.6 / 1.3% of agreement (`signoff sim`, transistors and model). The other corners of the lane have not been rerun.
 
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (24,032 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 12.2 ps of setup and 0.1 ps of hold slack with a 5% derate, 598.1 ps on the bounded clock crossings). In the clean-clone CI run of commit 19827d8 the flow took 3,619 s on eight cores and the whole run 4,399 s (73.3 minutes) against CI's limit of 120 and the aim of 60. That run's faults check missed routed_db, because the flow bench stopped at the damaged database's extraction; the bench now counts the violations without the extraction (logic flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (24,236 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 34.9 ps of setup and 18.5 ps of hold slack with a 5% derate, 582.8 ps on the bounded clock crossings, in a flow run outside CI on this revision). In the clean-clone CI run of commit 19827d8 on this machine the flow took 3,619 s on eight cores and the whole run 4,399 s (73.3 minutes), and CI passed in 2,006 s at the landing of commit 3e5e692 (CI cost note). That run's faults check missed routed_db, because the flow bench stopped at the damaged database's extraction; the bench now counts the violations without the extraction (logic flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use
 

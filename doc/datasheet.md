@@ -200,7 +200,7 @@ Every other address reads 0.
 
 ## Specification
 
-Every row of the specification and every row the project adds is listed below with its figure at each corner, its limit and the bench that made it. Where a row binds at one corner only, the figures at the other corners are given too. The project's own rows are the last seven, and its goal of 128 compared bits sits with prbs_bits.
+Every row of the specification and every row the project adds is listed below with its figure at each corner, its limit and the bench that made it. Where a row binds at one corner only, the figures at the other corners are given too. The project's own rows are the last ten, and its goal of 128 compared bits sits with prbs_bits.
 
 | Row | Figure | tt | ss | ff | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -239,8 +239,8 @@ Every row of the specification and every row the project adds is listed below wi
 | logic_cases | logic cases run | 17 | | | at least 8 | bench logic, model | met |
 | logic_reset | outputs unknown after reset (of 521) | 0 | | | 0 | bench logic, Icarus | met |
 | flow_violations | routing and DRC violations after the OpenROAD flow | 0 | | | 0 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
-| flow_setup | worst setup slack, slow and fast corners (ns) | 0.0047 | | | at least 0 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
-| flow_hold | worst hold slack, slow and fast corners (ns) | 0.0044 | | | at least 0 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
+| flow_setup | worst setup slack, slow and fast corners (ns) | 0.0349 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
+| flow_hold | worst hold slack, slow and fast corners (ns) | 0.0185 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | flow_derate | timing derate applied, early and late (%) | 5 | | | at least 5 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
 | flow_ctl_period | controller clock period timed (ns) | 1.6 | | | at most 1.6 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
 | flow_rd_period | strobe-domain clock period timed (ns) | 0.8 | | | at most 0.8 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
@@ -251,6 +251,9 @@ Every row of the specification and every row the project adds is listed below wi
 | rx_noise_pad | receiver output noise, 0.1 to 20 GHz, over its DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 | at most 1.5 | bench rx_ac, schematic | not met |
 | rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 81.31 / 81.13 | 82.29 / 75.01 | 80.30 / 82.10 | at most 15 | bench offset, schematic | not met |
 | ff_duty_trim | listed logic checks that fail, duty error at the samplers at ff with 8 ps injected | 16 | | | at most 0 | bench logic, model | not met |
+| flow_crossing | worst slack of the strobe-domain to clk_ctl bounds, slow and fast corners (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
+| flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
+| logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
 Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
@@ -263,6 +266,7 @@ Every figure comes from the benches of signoff/galena.toml on this revision. The
 | margin | -0.047 UI at ff, -0.245 UI at ss | the receiver's noise (8.1 to 11.3 mV rms at the pad), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
 | rx_noise_pad | 7.43 mV rms at ff, -40 C, against 1.5 | as for the margin; three redesigns to the revised plan reached 2.7 to 4.5 mV but missed the compression, DC gain or peaking rows (design note Receiver offset beyond the VREF range, Attempts on the revised plan) |
 | rx_offset_sigma | 75.0 mV at ss, 125 C, against 15 | the receiver's current sources on one side of its signal nodes, behind a first stage of gain 0.34 to 0.51; the best redesign reached 20.0 mV at tt, 125 C and lost its second stage's gain for 6 of 20 seeds at -40 C (same note) |
+| logic_cells | 24,236 cells in the flow's synthesis against 18,000 | the passes so far are recorded in the design note Logic size and the half-cycle slot path; the tracker ring, the FIFO words and the per-bit codes still hold most of the flops |
 | ff_duty_trim | 16 listed checks at ff | the trim leaves -4.29 to -4.72 ps of duty error at the samplers against 4 ps at ff with 8 ps injected, while the logic's own residual raises no flag; the cause is not yet found (logic bench, model) |
 
 ### Other open items
@@ -344,19 +348,19 @@ The logic bench (bench logic) runs nineteen cases on the model in Verilator: tra
 | Figure | Value | Source |
 |---|---|---|
 | cells after mapping to ASAP7 (slow corner) | 25,330 | Yosys (read_slang, synth, dfflibmap, abc with the SS RVT libraries), logic design note, counted before the register read's change of this revision |
-| cells after the flow's synthesis | 24,032 (3,809 um2), against the project's row of at most 18,000 (pending) | `make flow`, synth_stat report, bench flow |
+| cells after the flow's synthesis | 24,236, against the project's row of at most 18,000 (pending) | `make flow`, synth_stat report, bench flow |
 | flops | 5,275 (3,893 DFFHQx4, 1,264 DFFLQx4, 118 DFFASRHQNx1) | the same run |
 | die | 96.0 um square | the same run |
 | violations on the routed database | 0 (DRC at three tilings, unrouted and open nets, placement, antennas) | bench flow |
-| worst setup slack, slow corner, 5% derate | 12.2 ps, reg_address[0] to reg_read_data[1] (the register bus's combinational read) | bench flow |
-| worst setup slack, fast corner | 229.0 ps | bench flow |
-| worst slack of the clock-crossing bounds (Gray pointers 800 ps, FIFO words 1600 ps) | 598.1 ps | bench flow |
-| worst hold slack, fast corner, 5% derate | 0.1 ps, reg_write_data[7] into bit_override[6][7] | bench flow |
-| worst hold slack, slow corner | 15.3 ps | bench flow |
-| flow run time | 2,676 s on eight cores nearly alone (detailed routing 181 CPU minutes), 3,619 s beside the benches in CI (detailed routing 176 CPU minutes) | the flow's own logs, a run outside CI and the CI run |
+| worst setup slack, slow corner, 5% derate | 34.9 ps, reg_address[1] to reg_read_data[0] (the register bus's combinational read) | bench flow |
+| worst setup slack, fast corner | 226.3 ps | bench flow |
+| worst slack of the clock-crossing bounds (Gray pointers 800 ps, FIFO words 1600 ps) | 582.8 ps, a Gray pointer (rows flow_crossing and flow_pointer) | bench flow |
+| worst hold slack, fast corner, 5% derate | 18.5 ps, within the tracker ring (track_value[0][212] into track_value[0][164]) | bench flow |
+| worst hold slack, slow corner | 19.1 ps | bench flow |
+| flow run time | 2,935 s on four cores beside other work, 998 s on seven cores with the RTL of the FIFO reset's change | the flow's own logs, runs outside CI |
 | clocks | clk_ctl 625 MHz; div4[0] to div4[15] 1.25 GHz, one a bit, asynchronous to each other, bounded crossings to clk_ctl | flow/galena_logic.sdc |
 
-CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from the clean-clone CI run of commit 19827d8, and a whole run of the same RTL and flow settings outside CI (commit 4b0f3fe) gave the same router counts and bench flow figures to the printed digit (flow note). The 25,330 cells of the first row were counted on the logic before the last two revisions' changes.
+CI runs the flow beside sign-off (`make flow` in `make check`, with the flow bench waiting for it), so every CI run routes the logic again and its flow bench judges that database. The routed figures above come from a flow run outside CI on this revision's RTL and SDC (FLOW_WORK=build/flow NUM_CORES=4 bash flow/flow.sh, then python3 bench/flow_bench.py), with the bench reading every net's parasitics (flow note, Parasitics lost between extraction and timing). The slack figures of the specification table are the same run's. The 25,330 cells of the first row were counted on the logic before the last two revisions' changes.
 
 ## Energy per bit by block
 
