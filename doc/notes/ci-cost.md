@@ -2,6 +2,10 @@
 
 CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
+## Landing of the review's repairs
+
+The submission that ended at commit 3e5e692 (the read FIFO's synchroniser reset, the control-margin check, the derate in the SDC and the logic bench's listed misses) passed CI in 2,006 s at its landing, 33.4 minutes, on the landing machine. Its run folders are not kept here, so this note has no table by bench for it. The revision after it adds cost in two places. The strobe delay deck now feeds the gate from the DQS receiver, with its DAC and the termination, and starts the strobe 0.5 ns later so that the receiver has settled, which took the deck's three parts from 70 to 76 CPU s each to 148 to 158 s at tt and one model bench's block runs from 283 to 528 CPU s. Every lane, short lane and model bench and the faults check's model runs repeat those block runs, 15 in all, so about 3,700 CPU s more. The flow bench reads the parasitics of every net and the logic bench checks the duty error at every bit, which cost little. Nothing was cut against it. The next clean-clone run of that revision gives its figures below this section's heading once it is made.
+
 ## Smaller logic and shorter bench runs
 
 The clean-clone run of commit 19827d8 (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 4,399 s, 73.3 minutes, and ended with SIGNOFF FAIL: its faults check missed routed_db (below). `make check` took 4,282 s of wall time and 31,948 CPU seconds with its children (31,434 user, 514 system), which would fill eight cores for 66.6 minutes, four for 133 minutes and two for 266. The hour is not reached, and the run took 218 s longer than the run of commit 860ef12 below.
