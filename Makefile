@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/galena.toml
 
-.PHONY: all tables lane lane-wires channel test check clean plots chains snapshot crossed
+.PHONY: all tables lane lane-wires channel test check clean plots chains snapshot crossed scan
 
 .DEFAULT_GOAL := all
 
@@ -20,6 +20,14 @@ lane: all
 # the lane at ss with twice the corner's wire load on every local net, outside CI
 lane-wires: all
 	GALENA_WIRE_SCALE=2 signoff sim $(CONFIG) lane --corner ss --out build/lane-wires
+
+# the lane at tt on transistors with its sampling point and DQ VREF moved, against the model,
+# outside CI; the points reuse the header, netlist and block runs of one run of bench model
+scan: all
+	signoff sim $(CONFIG) model --corner tt --out build/scan/blocks
+	$(PYTHON) bench/margin_scan.py --blocks build/scan/blocks/spec/model/tt --out build/scan/points
+	$(PYTHON) bench/plot_margin_scan.py --csv build/scan/points/margin_scan.csv --out doc/margin_scan_tt.png \
+		--title "margin scan, long channel, long mode, tt"
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt

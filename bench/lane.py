@@ -202,6 +202,58 @@ def meas(*arguments):
     return tool(MEAS, *arguments)
 
 
+def lane_body(folder, setup, pattern_file, codes, gate_open, stop):
+    """The lane deck below its header and netlist, with the codes (DQ VREF, DQS VREF, quarter, deskew)."""
+    vref_code, dqs_vref_code, quarter_code, deskew_code = codes
+    return f"""
+.include {ROOT}/bench/lane_top.sp
+.include {folder}/channels.sp
+.include {pattern_file}
+
+* supplies, ramped with no initial conditions on the blocks
+Vbit vdd_bit 0 PWL(0 0 100p 0 {100e-12 + SUPPLY_RAMP} {{vdd}})
+Vbyte vdd_byte 0 PWL(0 0 100p 0 {100e-12 + SUPPLY_RAMP} {{vdd}})
+Vsense_dq term_dq_vss 0 0
+Vsense_dqs term_dqs_vss 0 0
+
+* channels; the neighbours end in their own terminations
+xchannel dram_n1 dram_dq dram_n2 far_n1 pad_dq far_n2 0 {setup["coupled"]}
+xstrobe dram_dqs pad_dqs 0 {setup["single"]}
+Rfar_n1 far_n1 0 40
+Rfar_n2 far_n2 0 40
+
+* static codes and controls from the logic's supply, through their own branches
+Vcontrols_bit controls_bit vdd_bit 0
+Vcontrols_byte controls_byte vdd_byte 0
+{code_sources("vr_dq", vref_code, 6, "controls_bit")}
+{code_sources("vr_dqs", dqs_vref_code, 6, "controls_byte")}
+{code_sources("q", quarter_code, 3, "controls_byte")}
+{code_sources("d", deskew_code, 6, "controls_bit")}
+{code_sources("t", TERM_CODE, 4, "controls_bit")}
+Rlong long {setup["mode_rail"]} 100
+Vgate gate_source 0 PWL(0 0 {gate_open} 0 {gate_open + 20e-12} {{vdd}})
+Rgate gate_source gate_en 200
+
+xlane pad_dq pad_dqs long gate_en
++ vr_dq5 vr_dq4 vr_dq3 vr_dq2 vr_dq1 vr_dq0 vr_dqs5 vr_dqs4 vr_dqs3 vr_dqs2 vr_dqs1 vr_dqs0
++ q2 q1 q0 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
++ rxp rxn clk clkb div2 div4 e3 e2 e1 e0 o3 o2 o1 o0
++ vdd_bit vdd_byte 0 term_dq_vss term_dqs_vss lane_top
+
+* the quarter line's MOS gate loads leave internal nodes with no DC path at ss, -40 C
+.options klu rshunt=1e12
+* only the written vectors are kept, not every node and branch of the channels
+.save {SAVED}
+.tran 1p {stop} 0 1p
+.control
+set filetype=binary
+run
+write {folder}/lane.raw {SAVED}
+let last = time[length(time) - 1]
+echo lane_end $&last
+.endc"""
+
+
 def main(argv=None):
     setup = lane_setup(arguments(argv).channel)
     channel, mode = setup["channel"], setup["mode"]
@@ -279,53 +331,8 @@ def main(argv=None):
     if len(neighbours) != 2 * len(wire) + 1:
         raise BenchError("the bench DRAM's neighbour patterns do not match the DQ burst")
 
-    body = f"""
-.include {ROOT}/bench/lane_top.sp
-.include {folder}/channels.sp
-.include {pattern_file}
-
-* supplies, ramped with no initial conditions on the blocks
-Vbit vdd_bit 0 PWL(0 0 100p 0 {100e-12 + SUPPLY_RAMP} {{vdd}})
-Vbyte vdd_byte 0 PWL(0 0 100p 0 {100e-12 + SUPPLY_RAMP} {{vdd}})
-Vsense_dq term_dq_vss 0 0
-Vsense_dqs term_dqs_vss 0 0
-
-* channels; the neighbours end in their own terminations
-xchannel dram_n1 dram_dq dram_n2 far_n1 pad_dq far_n2 0 {setup["coupled"]}
-xstrobe dram_dqs pad_dqs 0 {setup["single"]}
-Rfar_n1 far_n1 0 40
-Rfar_n2 far_n2 0 40
-
-* static codes and controls from the logic's supply, through their own branches
-Vcontrols_bit controls_bit vdd_bit 0
-Vcontrols_byte controls_byte vdd_byte 0
-{code_sources("vr_dq", vref_code, 6, "controls_bit")}
-{code_sources("vr_dqs", dqs_vref_code, 6, "controls_byte")}
-{code_sources("q", quarter_code, 3, "controls_byte")}
-{code_sources("d", deskew_code, 6, "controls_bit")}
-{code_sources("t", TERM_CODE, 4, "controls_bit")}
-Rlong long {setup["mode_rail"]} 100
-Vgate gate_source 0 PWL(0 0 {gate_open} 0 {gate_open + 20e-12} {{vdd}})
-Rgate gate_source gate_en 200
-
-xlane pad_dq pad_dqs long gate_en
-+ vr_dq5 vr_dq4 vr_dq3 vr_dq2 vr_dq1 vr_dq0 vr_dqs5 vr_dqs4 vr_dqs3 vr_dqs2 vr_dqs1 vr_dqs0
-+ q2 q1 q0 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
-+ rxp rxn clk clkb div2 div4 e3 e2 e1 e0 o3 o2 o1 o0
-+ vdd_bit vdd_byte 0 term_dq_vss term_dqs_vss lane_top
-
-* the quarter line's MOS gate loads leave internal nodes with no DC path at ss, -40 C
-.options klu rshunt=1e12
-* only the written vectors are kept, not every node and branch of the channels
-.save {SAVED}
-.tran 1p {stop} 0 1p
-.control
-set filetype=binary
-run
-write {folder}/lane.raw {SAVED}
-let last = time[length(time) - 1]
-echo lane_end $&last
-.endc"""
+    body = lane_body(folder, setup, pattern_file, (vref_code, dqs_vref_code, quarter_code, deskew_code),
+                     gate_open, stop)
     deck = corner.deck("lane", f"galena lane, {channel} channel, {mode} mode, {corner.name}", body)
     text = corner.ngspice(deck, "lane_end")
     reached = float(re.search(r"lane_end\s+([-+0-9.eE]+)", text).group(1))

@@ -306,6 +306,21 @@ The model agrees with the transistors within 20% on height and width at every co
 
 ![DQ receiver output eye, long channel, long mode, ss (transistors)](lane_eye_ss.png)
 
+## Sampling margin at tt
+
+The margin scan (`make scan`, outside CI) runs the whole lane on transistors at tt, long channel and long mode, with the codes trained on the model, then with the strobe lag moved by -45 to +45 ps in steps of 15 ps (quarter-UI and deskew codes) and with the DQ VREF moved by -12 to +12 codes in steps of 4. Each point carries 64 bits of PRBS7, and the model's `galena-model read` predicts its errors for the same wire sequences, gate time and codes. A window is the run of error-free points around the trained one, so its edges are known to one step (15 ps, and 11.7 mV at the pad).
+
+| Window (long channel, long mode, tt) | Low edge | High edge | Centre | Width |
+|---|---|---|---|---|
+| sampling shift, transistors (lane) | -14.3 ps | +30.4 ps | +8.0 ps | 44.7 ps |
+| sampling shift, model | -29.6 ps | +30.4 ps | +0.4 ps | 60.0 ps |
+| DQ VREF at the pad, transistors (lane) | -11.7 mV | +11.7 mV | 0 mV | 23.4 mV |
+| DQ VREF at the pad, model | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
+
+Figures from one `make scan` on this revision, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt. The scan took 4,997 CPU s (83 CPU minutes, 315 s of them in the block runs and 4,653 s in the 13 lane transients) and 27 minutes of wall time with four points at a time. The transistors sample 8 to 10 ps earlier against the data than the model, because the model's strobe lag is 6.6 to 7.5 ps too long (the DQS receiver and the strobe gate's drive in the block runs) and its DQ receiver output 1 to 3 ps early. With the scan's step this shows as narrower transistor windows, and finer points put the transistor sampling window at 51 to 67 ps against the model's 66 ps (design note Margin scan). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
+
+![errors against sampling shift and DQ VREF, transistors and model, tt](margin_scan_tt.png)
+
 ## Short channel on transistors
 
 The short-channel lane (bench lane_short, bench/lane.py with `--channel short`) runs the same flow on the short channel (3.27 dB at 5 GHz). DQ and its neighbours go over channel_short and DQS over channel_short_single. The DQ receiver is in short mode and the codes are trained on the model in short mode. The DQS receiver stays in long mode, as the lane top ties it in every lane.

@@ -1,0 +1,96 @@
+# Margin scan
+
+The margin scan runs the whole lane on transistors at tt (long channel, long mode) with its sampling point and its DQ VREF moved away from the trained codes, and counts the errors at each point beside the model's prediction for exactly the same codes. The eye rows compare the model with the transistors on the eye alone. The scan compares them on the sampling margin as well, which is what the samplers see.
+
+## Method
+
+`make scan` runs outside CI. It first runs `signoff sim signoff/galena.toml model --corner tt --out build/scan/blocks`, which gives the corner's header and netlist and the block runs of bench model (the same block_runs that bench lane calls). bench/margin_scan.py then works from that run folder. It reads the corner's models, supply, temperature and resistor scale from the header that signoff wrote, uses the netlist cells.spice of the same folder, trains the x16 logic on the model with `galena-logic train` as bench lane does, and builds each point's deck with lane_body from bench/lane.py. Each point is therefore the lane deck of bench lane with four bursts (64 bits of PRBS7) in place of eight and its own codes. It runs in its own folder under build/scan/points, with at most four ngspice runs at once.
+
+| Point | Codes moved | Values |
+|---|---|---|
+| trained | none | DQ VREF 25, DQS VREF 28, quarter-UI 5, deskew 20, strobe lag 343.4 ps |
+| time | quarter-UI and deskew | lag moved by -45, -30, -15, +15, +30 and +45 ps |
+| vref | DQ VREF | -12, -8, -4, +4, +8 and +12 codes |
+
+The lag of a setting is tq[q] + td(code) - td(0) from the block runs' rising delays, with td interpolated between the measured deskew codes, as bench lane computes it. The scan keeps the setting whose lag is nearest the target. Lags within half a deskew step (0.78 ps at tt) of the nearest count as equal, and of those the quarter-UI setting nearest the trained one is kept, so that the shifts from -15 to +45 ps move the deskew line alone and those of -30 and -45 ps take quarter-UI setting 4. Every achieved shift lies within 0.7 ps of its target.
+
+Errors are counted as bench lane counts them. galena-meas bits reads the demux outputs from gate_en onwards and slides the 70 recovered bits along the wire sequence (idle bits, data, idle bits) to the offset with the fewest errors. For the model, `galena-model read` gets the same DQ and DQS wire sequences, the same gate_en time on its own time axis (from the start of the preamble), the gate left open to the end, and the point's codes. Its 70 sampler decisions are aligned freely along the same wire in bench/margin_scan.py (align_errors), which takes the first offset with the fewest errors as galena-meas does. The eye at the DQ receiver output is measured at every point as in bench lane, and a point whose eye can't be measured keeps its error count.
+
+A window is the run of error-free points that holds the trained point. Its edges are the outermost error-free points, so the scan's step (15 ps, and 4 codes or 11.7 mV at the pad) is its resolution.
+
+## Results
+
+| Point | Shift (ps) | VREF (mV) | q, deskew | Errors, transistors | Errors, model | Eye, transistors (mV / UI) |
+|---|---|---|---|---|---|---|
+| time-45ps | -45.0 | 0 | 4, 6 | 11 | 9 | 680.3 / 0.677 |
+| time-30ps | -29.6 | 0 | 4, 17 | 3 | 0 | 684.2 / 0.688 |
+| time-15ps | -14.3 | 0 | 5, 10 | 0 | 0 | 694.2 / 0.689 |
+| trained | 0 | 0 | 5, 20 | 0 | 0 | 682.8 / 0.692 |
+| time+15ps | +14.9 | 0 | 5, 30 | 0 | 0 | 662.0 / 0.693 |
+| time+30ps | +30.4 | 0 | 5, 40 | 0 | 0 | 682.1 / 0.689 |
+| time+45ps | +44.4 | 0 | 5, 49 | 3 | 8 | 681.0 / 0.676 |
+| vref-12 | 0 | -35.0 | 5, 20 | 3 | 1 | 347.2 / 0.710 |
+| vref-8 | 0 | -23.4 | 5, 20 | 1 | 0 | 493.1 / 0.705 |
+| vref-4 | 0 | -11.7 | 5, 20 | 0 | 0 | 620.7 / 0.694 |
+| vref+4 | 0 | +11.7 | 5, 20 | 0 | 0 | 653.9 / 0.699 |
+| vref+8 | 0 | +23.4 | 5, 20 | 1 | 0 | 545.3 / 0.702 |
+| vref+12 | 0 | +35.0 | 5, 20 | 2 | 1 | 413.3 / 0.716 |
+
+Every point compared 70 bits (64 data bits). The VREF shifts are DAC levels from the block runs, referred to the trained code's 110.5 mV. The transistor eye's height moves with VREF because the eye is measured about zero at the receiver output.
+
+| Window | Low edge | High edge | Centre | Width |
+|---|---|---|---|---|
+| sampling shift, transistors | -14.3 ps | +30.4 ps | +8.0 ps | 44.7 ps |
+| sampling shift, model | -29.6 ps | +30.4 ps | +0.4 ps | 60.0 ps |
+| DQ VREF, transistors | -11.7 mV | +11.7 mV | 0 mV | 23.4 mV |
+| DQ VREF, model | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
+
+Figures from one `make scan` (build/scan/points, transistors for the lane and the model where named). The scan took 27.0 minutes of wall time and 4,997 CPU s: 315 s of block runs, 4,653 s in the 13 lane transients (332 to 374 s each) and the rest in the training and the model. The centres of the sampling windows differ by 7.7 ps, under one step, and those of the VREF windows agree. The widths differ by 25% and 50%, so the cause was looked for.
+
+![errors against sampling shift and DQ VREF, transistors and model, tt](../margin_scan_tt.png)
+
+## Why the windows differ
+
+The transistors sample about 8 to 10 ps earlier against the data than the model does, and the scan's coarse steps turn that shift into a narrower transistor window on both axes. The lag that the model takes from the block runs is 3 to 4 ps too long in the DQS receiver and 3.4 ps too long in the strobe gate and delay lines. The rest comes from the DQ receiver, whose output is 1 to 3 ps later on transistors than in the model.
+
+The strobe path was taken apart on a copy of the trained point's deck that also saves the DQS receiver output (xlane.dqs_p, xlane.dqs_n), the gated strobe and the quarter-UI line's output, run by hand to 7.5 ns (about 30 UIs of data). Its crossings were compared with `galena-model trace` of the same wire sequences and with `galena-model read` of the trained codes.
+
+| Stage (trained point) | Rising edges | Falling edges |
+|---|---|---|
+| DQS pad crossing of DQS VREF, transistors against the model (whole point, 37 edges each) | +0.3 ps | +0.2 ps |
+| DQS receiver output crossing, transistors against the model | -3.2 ps | -4.0 ps |
+| DQS receiver output to clk, transistors | 340.0 ps | 337.2 ps |
+| the same from the block runs (tq5 + td(20) - td(0)) | 343.4 ps | 340.7 ps |
+| clk, transistors against the model | -6.6 ps | -7.5 ps |
+| DQ receiver output crossing, transistors against the model (whole point, 14 crossings each) | +2.7 ps (sd 3.2) | +1.1 ps (sd 2.6) |
+
+The spread of every figure from the DQS receiver output onwards is under 0.6 ps over its 16 to 18 edges. The DQS VREF in the lane is 119.4 mV against the block runs' 119.3 mV, so the DQS threshold and the channel are ruled out, and with them the model's use of the DQ line's Z-parameters for the strobe.
+
+The strobe delays of the block runs (bench/strobe_delays.sp) drive the strobe gate from an ideal source, 300 mV peak to peak differential through 40 ohm at a 0.45 V common mode with 20 ps edges (15 mV/ps). In the lane the DQS receiver drives it with about 900 mV peak to peak at 0.395 V, 21.5 mV/ps at the crossing. Settings 4 to 7 of the block runs' deck were run again by hand with swing = 0.225 and cm = 0.395. tq5 came out at 312.3 ps against 315.2 ps and tqf5 at 310.0 ps against 312.7 ps, so the gate's drive accounts for 2.9 and 2.7 ps of the 3.4 and 3.5 ps. The rest is within the deskew line's interpolation between codes 16 and 32.
+
+The model runs the DQS receiver with the DQ receiver's parameters, which the block runs fit with both samplers as the load. On transistors the DQS receiver drives the strobe gate instead and is 3 to 4 ps ahead of the model, while the DQ receiver is 1 to 3 ps behind it. No receiver run with the strobe gate as load was made, so the load is a likely cause and not a shown one.
+
+The errors bear the shift out. Three more transistor points were run with the committed script (`--shifts=-22,37 --vref-steps=6`, build/scan/extra2), and the model alone was stepped by hand through every second picosecond of shift and every VREF code with the scan's own functions.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| errors at -22.6 ps | 2 (data bits 6 and 54) | 0 |
+| errors at +36.6 ps | 0 | 1 |
+| errors at +17.5 mV | 0 | 0 |
+| error-free shifts, finest known | edges between -22.6 and -14.3 ps and between +36.6 and +44.4 ps | -32.5 to +33.5 ps (2 ps steps) |
+| error-free VREF codes at the trained timing | edges between 17 and 21 and between 31 and 33 | 17 to 34 (-23.4 to +26.3 mV) |
+| error-free VREF codes with the sampling 6 to 9 ps earlier | | 18 to 33 (-20.4 to +23.4 mV) |
+
+The transistor window is thus 51 to 67 ps wide against the model's 66 ps, and its centre lies 6.5 to 14.5 ps later in shift than the model's (+0.5 ps), which matches the 8 to 10 ps measured along the paths. At -45 ps the transistors' sampling point lies more than half a UI ahead of the eye centre. The free alignment then places it one UI off (first bit 12 against 13) and reports the error pattern of the late side of the previous bit, which the model shows from +44 to +47 ps.
+
+The same bits set the VREF edges in both. The low edge fails data bit 54, a lone zero after five ones, and the high edge fails data bit 6, the first one after the idle line. With the sampling 9 ps earlier the model fails bit 54 at code 17 exactly as the transistors do. At code 33 the transistors fail bit 6 where the model is still clean, so the transistors' first one after the idle line is lower than the model's by up to one code (about 3 mV at the pad), the same difference that is larger at ss. Each edge therefore moves by one code at most, and the 4-code step turns that into 23.4 against 46.7 mV.
+
+The sampler's delay (8.0 ps) and aperture (10.0 ps) from the block runs are not separated from the rest. The measured clk and DQ timing (8 to 10 ps) matches the shift that the errors show to within the scan's resolution, so the sampler's delay on transistors can differ from its block run by a few picoseconds at most. gate_en is driven differently in the lane (a ramp through 200 ohm) and in the strobe delay bench (a logic-sized inverter), but it is static while the measured edges pass and so does not enter the steady delays.
+
+## Fix not applied
+
+The gate's drive in bench/strobe_delays.sp is clearly at the cause of 2.9 ps. The change would move the block runs' strobe delays at every corner, and with them the trained codes, the committed logic snapshots and the lane rows, which need the model bench, `make snapshot` and the lanes run again at all three corners. It is therefore left as a proposal: drive the strobe delay deck with the DQS receiver's output swing and common mode at each corner, or from a DQS receiver. A DQS receiver fitted with the strobe gate as its load is the second proposal. Neither was tried beyond the hand runs above.
+
+## Running it
+
+`make scan PYTHON=.venv/bin/python` runs the block runs, the 13 points and the plot (doc/margin_scan_tt.png, written by bench/plot_margin_scan.py from build/scan/points/margin_scan.csv). The plot needs matplotlib, which the project's venv holds. `--only` runs some of the points, and `--shifts` and `--vref-steps` give other steps. The scan stays out of CI and of signoff/galena.toml. A point whose lane run fails is reported with its model errors and the scan exits non-zero. The pytest file tests/test_margin_scan.py covers the lag picker, the error count on a known sequence with a known shift (tests/cases/margin_scan/shifted_read.txt) and the window edges.
