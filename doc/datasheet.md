@@ -208,11 +208,11 @@ Every row of the specification and every row the project adds is listed below wi
 | prbs_ss | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 at ss | bench lane, transistors | met |
 | prbs_all | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 | bench lane, transistors | met |
 | prbs_bits | bits compared in one lane run | 128 | 128 | 128 | at least 127 (project goal at least 128) | bench lane, transistors | met |
-| eye_height | eye height at the DQ receiver output (mV, differential) | 668.1 | 378.3 | 773.4 | at least 100 at ss | bench lane, transistors | met |
-| eye_width | eye width at the DQ receiver output (UI) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss | bench lane, transistors | met |
+| eye_height | eye height at the DQ receiver output (mV, differential) | 657.3 | 374.9 | 755.8 | at least 100 at ss | bench lane, transistors | met |
+| eye_width | eye width at the DQ receiver output (UI) | 0.653 | 0.697 | 0.614 | at least 0.6 at ss | bench lane, transistors | met |
 | energy | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt | bench lane, transistors | met |
-| agree_height | model against transistors, eye height (%) | 2.9 | 19.2 | 5.5 | at most 20 | bench lane, model and transistors | met |
-| agree_width | model against transistors, eye width (%) | 1.4 | 0.8 | 0.8 | at most 20 | bench lane, model and transistors | met |
+| agree_height | model against transistors, eye height (%) | 4.56 | 19.64 | 2.51 | at most 20 | bench lane, model and transistors | met |
+| agree_width | model against transistors, eye width (%) | 1.34 | 2.67 | 1.11 | at most 20 | bench lane, model and transistors | met |
 | short_errors | PRBS7 errors, short channel, short mode | 0 | 0 | 0 | 0 (stretch) | bench lane_short, transistors | met |
 | model_height | eye height, long channel, long mode (mV) | 704.8 | 458.4 | 769.2 | at least 100 | bench model, model | met |
 | model_width | eye width, long channel, long mode (UI) | 0.702 | 0.756 | 0.654 | at least 0.6 | bench model, model | met |
@@ -255,7 +255,7 @@ Every row of the specification and every row the project adds is listed below wi
 | flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
-Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows (eye, energy and agreement, with the transistor eye's window at the model's latency) are those of the clean-clone CI run of commit 80724de. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
@@ -300,7 +300,7 @@ Figures from bench lane at each corner on this revision (transistors, and the mo
 
 The eye, agreement and energy figures in these tables, and those of the short channel below, were measured with the transistor eye's window starting a channel delay after bit 0, 72 ps ahead of the model's at tt. With both windows at the model's latency and the strobe delays of the DQS receiver feed, the lane at tt gave 0 errors in 128 bits, an eye of 657.3 mV and 0.653 UI against the model's 687.2 mV and 0.662 UI (4.6% and 1.3%), 0.2634 pJ per bit and trained codes 25, 28, 5 and 22 (`signoff sim signoff/galena.toml lane --corner tt`, design review RM6). The other corners and the short lane have not been rerun with it.
 
-The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.2%), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (design note Model against transistors: the buffer loop). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
+The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.64% with both eyes over the same bits, CI run of commit 80724de), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (design note Model against transistors: the buffer loop). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 
 ![DQ receiver output eye, long channel, long mode, tt (transistors)](lane_eye_tt.png)
 

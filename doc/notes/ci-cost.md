@@ -4,7 +4,85 @@ CI runs `make all` and then `make check`. `make check` starts the tests (`python
 
 ## Landing of the review's repairs
 
-The submission that ended at commit 3e5e692 (the read FIFO's synchroniser reset, the control-margin check, the derate in the SDC and the logic bench's listed misses) passed CI in 2,006 s at its landing, 33.4 minutes, on the landing machine. Its run folders are not kept here, so this note has no table by bench for it. The revision after it adds cost in two places. The strobe delay deck now feeds the gate from the DQS receiver, with its DAC and the termination, and starts the strobe 0.5 ns later so that the receiver has settled, which took the deck's three parts from 70 to 76 CPU s each to 148 to 158 s at tt and one model bench's block runs from 283 to 528 CPU s. Every lane, short lane and model bench and the faults check's model runs repeat those block runs, 15 in all, so about 3,700 CPU s more. The flow bench reads the parasitics of every net and the logic bench checks the duty error at every bit, which cost little. Nothing was cut against it. The next clean-clone run of that revision gives its figures below this section's heading once it is made.
+The submission that ended at commit 3e5e692 (the read FIFO's synchroniser reset, the control-margin check, the derate in the SDC and the logic bench's listed misses) passed CI in 2,006 s at its landing, 33.4 minutes, on the landing machine. Its run folders are not kept here.
+
+The revision after it adds cost in two places and cuts nothing. The strobe delay deck feeds the gate from the DQS receiver, with its DAC and the termination, and starts the strobe 0.5 ns later so that the receiver has settled. That took the deck's three parts from 70 to 76 CPU s each to 148 to 158 s at tt, and one model bench's block runs from 283 to 528 CPU s. Every lane, short lane and model bench and the faults check's model runs repeat those block runs, 15 in all. The flow bench reads the parasitics of every net, and the logic bench checks the duty error at every bit, which cost little.
+
+The clean-clone run of commit 80724de (`bash .ci/run`, CI=true, empty HOME, on this 8-core machine with no other work) took 3,932 s, 65.5 minutes, and ended with SIGNOFF OPEN: 36 of 42 spec items passed, every failure on the pending list, and the faults check caught 4 of 4. `make check` took 3,847 s of wall time and 28,426 CPU seconds with its children (27,960 user, 466 system), which would fill eight cores for 59.2 minutes, four for 118 and two for 237. The hour is missed by 332 s on this machine. pytest passed 394 cases in 730 s beside the rest.
+
+The flow set the length. It took 3,140 s (build/flow/wall_time.txt), 1,957 s of it and 8,053 CPU s in detailed routing, whose violations after each iteration were 5,877, 662, 385, 6 and 0, the same counts as the runs outside CI of the same RTL. The flow bench then waited no time and ended at 3,267 s, and the faults check ran from 3,271 to 3,847 s. Every other bench run had ended by 2,674 s. The lanes took 1,369 to 1,403 CPU s and the short lanes 1,276 to 1,305, as in the run of commit 19827d8, and the model benches 610 to 666 CPU s against 423 to 476, the strobe deck's extra cost. The next cut is therefore in the flow's detailed routing or in the logic's size (the cell row), not in the benches.
+
+| Check | Bench | Point | Start (s) | End (s) | Wall (s) | CPU (s) |
+|---|---|---|---|---|---|---|
+| spec | flow | tt | 1 | 3267 | 3266 | 790 |
+| spec | deskew | ss_temp_-40 | 1 | 497 | 496 | 576 |
+| spec | lane | tt | 1 | 1814 | 1813 | 1369 |
+| spec | lane | ff | 1 | 1874 | 1873 | 1403 |
+| spec | lane | ss | 1 | 1808 | 1807 | 1398 |
+| spec | lane_short | ff | 1 | 1690 | 1689 | 1292 |
+| spec | lane_short | tt | 1 | 1610 | 1609 | 1276 |
+| spec | lane_short | ss | 1 | 1655 | 1654 | 1305 |
+| spec | deskew | ss_temp_125 | 497 | 788 | 291 | 524 |
+| spec | deskew | ff_temp_-40 | 788 | 970 | 182 | 502 |
+| spec | deskew | ff_temp_125 | 970 | 1176 | 206 | 492 |
+| spec | offset | tt_temp_-40 | 1177 | 1637 | 460 | 264 |
+| spec | offset | tt_temp_125 | 1610 | 2008 | 398 | 207 |
+| spec | offset | ss_temp_-40 | 1637 | 2182 | 545 | 253 |
+| spec | offset | ss_temp_125 | 1655 | 2155 | 500 | 235 |
+| spec | offset | ff_temp_-40 | 1690 | 2207 | 517 | 226 |
+| spec | offset | ff_temp_125 | 1808 | 2412 | 605 | 230 |
+| spec | model | tt | 1815 | 2369 | 555 | 632 |
+| spec | model | ss | 1874 | 2469 | 595 | 666 |
+| spec | model | ff | 2009 | 2524 | 516 | 610 |
+| spec | rx_wires | ss | 2155 | 2674 | 519 | 452 |
+| spec | logic | tt | 2182 | 2497 | 314 | 390 |
+| spec | term_rl | tt_temp_-40 | 2207 | 2229 | 21 | one ngspice run |
+| spec | term_rl | tt_temp_125 | 2229 | 2240 | 11 | one ngspice run |
+| spec | term_rl | ss_temp_-40 | 2240 | 2265 | 25 | one ngspice run |
+| spec | term_rl | ss_temp_125 | 2265 | 2303 | 38 | one ngspice run |
+| spec | term_rl | ff_temp_-40 | 2303 | 2326 | 23 | one ngspice run |
+| spec | term_rl | ff_temp_125 | 2326 | 2335 | 9 | one ngspice run |
+| spec | rx_ac | tt_temp_-40 | 2335 | 2368 | 33 | one ngspice run |
+| spec | rx_ac | tt_temp_125 | 2368 | 2393 | 25 | one ngspice run |
+| spec | rx_ac | ss_temp_-40 | 2370 | 2403 | 33 | one ngspice run |
+| spec | rx_ac | ss_temp_125 | 2393 | 2414 | 21 | one ngspice run |
+| spec | rx_ac | ff_temp_-40 | 2403 | 2426 | 23 | one ngspice run |
+| spec | rx_ac | ff_temp_125 | 2413 | 2427 | 15 | one ngspice run |
+| spec | channel | tt | 2414 | 2507 | 93 | 37 |
+| spec | deskew | ff_cap_scale_1.15_temp_-40 | 2426 | 2652 | 226 | 455 |
+| deskew_wrong_bit | deskew | ff_temp_-40 | 3271 | 3605 | 334 | 483 |
+| deskew_wrong_bit | deskew | ff_temp_125 | 3271 | 3597 | 326 | 469 |
+| long_zero_control | model | tt | 3271 | 3678 | 407 | 597 |
+| long_zero_control | model | ss | 3271 | 3684 | 413 | 616 |
+| routed_db | flow | tt | 3275 | 3620 | 345 | 741 |
+| deskew_timeout | logic | tt | 3379 | 3471 | 92 | 78 |
+| long_zero_control | model | ff | 3678 | 3847 | 169 | 531 |
+
+bench runs: 43; CPU printed by 31, 19101 s in all; 12 single ngspice runs, 278 s of wall time in all
+
+| Flow stage | Wall (s) | CPU (s) |
+|---|---|---|
+| 1_1_yosys_canonicalize | 4 | 3 |
+| 1_2_yosys | 332 | 98 |
+| 1_synth | 30 | 10 |
+| 2_1_floorplan | 140 | 44 |
+| 2_2_floorplan_macro | 22 | 7 |
+| 2_3_floorplan_tapcell | 24 | 9 |
+| 2_4_floorplan_pdn | 30 | 10 |
+| 3_1_place_gp_skip_io | 50 | 21 |
+| 3_2_place_iop | 20 | 9 |
+| 3_3_place_gp | 157 | 155 |
+| 3_4_place_resized | 28 | 30 |
+| 3_5_place_dp | 30 | 22 |
+| 4_1_cts | 88 | 103 |
+| 5_1_grt | 109 | 168 |
+| 5_2_route | 1957 | 8053 |
+| 5_3_fillcell | 8 | 8 |
+| 6_1_fill | 7 | 7 |
+| 6_1_merge | 6 | 6 |
+| 6_report | 51 | 65 |
+
+flow stages: 3093 s of wall time, 8829 CPU s
 
 ## Smaller logic and shorter bench runs
 
