@@ -312,12 +312,12 @@ The margin scan (`make scan`, outside CI) runs the whole lane on transistors at 
 
 | Window (long channel, long mode, tt) | Low edge | High edge | Centre | Width |
 |---|---|---|---|---|
-| sampling shift, transistors (lane) | -14.3 ps | +30.4 ps | +8.0 ps | 44.7 ps |
-| sampling shift, model | -29.6 ps | +30.4 ps | +0.4 ps | 60.0 ps |
-| DQ VREF at the pad, transistors (lane) | -11.7 mV | +11.7 mV | 0 mV | 23.4 mV |
+| sampling shift, transistors (lane) | -14.5 ps | +30.5 ps | +8.0 ps | 45.0 ps |
+| sampling shift, model | -29.8 ps | +30.5 ps | +0.4 ps | 60.3 ps |
+| DQ VREF at the pad, transistors (lane) | -11.7 mV | +23.4 mV | +5.8 mV | 35.0 mV |
 | DQ VREF at the pad, model | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 
-Figures from one `make scan` on commit 4a44720, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt. That commit's strobe delay runs still drove the gate from ideal sources, and this revision feeds it from the DQS receiver, which the note finds to be most of the gate's part of the difference. The scan has not been run again since. The scan took 4,997 CPU s (83 CPU minutes, 315 s of them in the block runs and 4,653 s in the 13 lane transients) and 27 minutes of wall time with four points at a time. The transistors sample 8 to 10 ps earlier against the data than the model, because the model's strobe lag is 6.6 to 7.5 ps too long (the DQS receiver and the strobe gate's drive in the block runs) and its DQ receiver output 1 to 3 ps early. With the scan's step this shows as narrower transistor windows, and finer points put the transistor sampling window at 51 to 67 ps against the model's 66 ps (design note Margin scan). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
+Figures from one `make scan PYTHON=.venv/bin/python` on commit 74d78f3 in a clean clone, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt, in which the strobe gate takes the DQS receiver's output. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 22. The scan took 4,816 CPU s (493 s in the block runs, 4,323 s in the 13 lane transients) and about 24 minutes of wall time with four points at a time. The first scan, on commit 4a44720 with the gate driven from ideal sources in the block runs (deskew 20), gave the same timing windows to the step and a transistor VREF window of -11.7 to +11.7 mV. The transistors still sample 8 to 10 ps earlier against the data than the model does, which shows as narrower transistor windows at the scan's step; the model's strobe lag and its DQS receiver are the causes found so far (design note Margin scan). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
 
 ![errors against sampling shift and DQ VREF, transistors and model, tt](margin_scan_tt.png)
 

@@ -91,6 +91,10 @@ The sampler's delay (8.0 ps) and aperture (10.0 ps) from the block runs are not 
 
 The gate's drive in bench/strobe_delays.sp is clearly at the cause of 2.9 ps. The change would move the block runs' strobe delays at every corner, and with them the trained codes, the committed logic snapshots and the lane rows, which need the model bench, `make snapshot` and the lanes run again at all three corners. It is therefore left as a proposal: drive the strobe delay deck with the DQS receiver's output swing and common mode at each corner, or from a DQS receiver. A DQS receiver fitted with the strobe gate as its load is the second proposal. Neither was tried beyond the hand runs above.
 
+## After the strobe gate took the receiver's output
+
+The block runs now drive the strobe gate from the DQS receiver, the second proposal's first half. A second scan on commit 74d78f3 trained deskew 22 in place of 20 and gave the same timing windows to the step: -14.5 to +30.5 ps on transistors (centre +8.0 ps, 45.0 ps wide) against -29.8 to +30.5 ps in the model (centre +0.4 ps, 60.3 ps). The transistors' VREF window widened to -11.7 to +23.4 mV (35.0 mV, centre +5.8 mV) against the model's -23.4 to +23.4 mV. The timing centres still differ by 7.6 ps, under one step, and the widths by 25%, so the part of the strobe lag that the DQS receiver's own delay carries (3 to 4 ps, the model's DQS path using the DQ receiver's parameters with the samplers as load) and the DQ receiver's 1 to 3 ps remain. The scan took 4,816 CPU s.
+
 ## Running it
 
 `make scan PYTHON=.venv/bin/python` runs the block runs, the 13 points and the plot (doc/margin_scan_tt.png, written by bench/plot_margin_scan.py from build/scan/points/margin_scan.csv). The plot needs matplotlib, which the project's venv holds. `--only` runs some of the points, and `--shifts` and `--vref-steps` give other steps. The scan stays out of CI and of signoff/galena.toml. A point whose lane run fails is reported with its model errors and the scan exits non-zero. The pytest file tests/test_margin_scan.py covers the lag picker, the error count on a known sequence with a known shift (tests/cases/margin_scan/shifted_read.txt) and the window edges.
