@@ -329,6 +329,9 @@ LOOP_TAU_RANGE = (1e-14, 1e-8)
 LOOP_FIT_TOP = 20e9
 LOOP_FIT_STRIDE = 8
 LOOP_FIT_LIMIT = 0.05
+# a DC sweep whose z and e columns are this close to parallel cannot split a from gx
+DC_SPLIT_LIMIT = 0.02
+DC_SPLIT_GX = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 
 
 # the receiver's two loop stages: the second Cherry-Hooper stage, whose feedback is one
@@ -383,13 +386,23 @@ def loop_statics(stage, sweep):
     e = node_difference(sweep, stage["loop"])
     w = node_difference(sweep, stage["output"])
     tas_name, dc_name, pair_name, _ = stage["names"]
-    (a, gx), *_ = np.linalg.lstsq(np.column_stack([z, -e]), (e + w) / 2, rcond=None)
+    columns = np.column_stack([z, -e])
+    (a, gx), *_ = np.linalg.lstsq(columns, (e + w) / 2, rcond=None)
     spread = float(np.sqrt(np.mean(((e + w) / 2 - a * z + gx * e) ** 2)) / np.max(np.abs((e + w) / 2)))
     log(f"{stage['label']} at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
+    values = {tas_name: checked_fit(tas_name, u, z), pair_name: checked_fit(pair_name, e, w)}
+    singular = np.linalg.svd(columns / np.linalg.norm(columns, axis=0), compute_uv=False)
+    if singular[-1] < DC_SPLIT_LIMIT * singular[0]:
+        # a stage that stays linear over the sweep gives z and e in a fixed ratio, so the sweep
+        # fixes only a z - gx e; the AC fit then picks gx on that line (loop_dynamics)
+        line = (float(z @ ((e + w) / 2) / (z @ z)), float(z @ e / (z @ z)))
+        log(f"{stage['label']} at DC: z and e move together (singular values {singular[-1]:.2e} of "
+            f"{singular[0]:.2e}), so a = {line[0]:.4f} + {line[1]:.4f} gx and gx comes from the AC fit")
+        values[f"{dc_name}_line"] = line
+        return values
     if not (a > 0) or gx < 0 or spread > FIT_LIMIT:
         raise BenchError(f"{stage['label']} at DC: a {a:.4g}, gx {gx:.4g} with {spread * 100:.2f}% residual")
-    values = {tas_name: checked_fit(tas_name, u, z), dc_name: (float(a), float(gx)),
-              pair_name: checked_fit(pair_name, e, w)}
+    values[dc_name] = (float(a), float(gx))
     if "transfer" in stage:
         table = transfer_table(e, w)
         values[stage["transfer"]] = table
@@ -475,6 +488,39 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
     return np.exp(np.clip(logs, low, high)), math.sqrt(cost / len(error))
 
 
+def split_on_line(stage, runs, tas_gain, loop_gain, line):
+    """a and gx on the DC line a = line[0] + line[1] gx, at the gx whose AC fits are closest.
+
+    runs holds (form, freq, e, w) of each mode; the worse of their residuals is minimised.
+    """
+    best = None
+    for gx in DC_SPLIT_GX:
+        a = line[0] + line[1] * gx
+        if not a > 0:
+            continue
+        rms = max(fit_loop(form, freq, e, w, a, gx, tas_gain, loop_gain)[1] for form, freq, e, w in runs)
+        if best is None or rms < best[2]:
+            best = (a, gx, rms)
+    if best is None:
+        raise BenchError(f"{stage['label']} at DC: no positive a on the line a = {line[0]:.4g} + {line[1]:.4g} gx")
+    log(f"{stage['label']} at DC: a {best[0]:.4f}, gx {best[1]:.4f} from the AC fits "
+        f"({best[2] * 100:.2f}% residual in the worse mode)")
+    return float(best[0]), float(best[1])
+
+
+def ac_runs(stage, runs):
+    """(form, freq, e / u, w / u) of a stage in each mode's AC run, at the frequencies fitted."""
+    kept_runs = []
+    for mode, vectors in runs.items():
+        form = mode if stage["switched"] else "short"
+        freq = np.real(vectors["frequency"])
+        u = node_difference(vectors, stage["input"])
+        kept = np.nonzero(freq <= LOOP_FIT_TOP)[0][::LOOP_FIT_STRIDE]
+        kept_runs.append((form, freq[kept], (node_difference(vectors, stage["loop"]) / u)[kept],
+                          (node_difference(vectors, stage["output"]) / u)[kept]))
+    return kept_runs
+
+
 def loop_dynamics(stage, mode, vectors, values):
     """The stage's time constants in a mode; a stage with no switched branch takes the short form."""
     form = mode if stage["switched"] else "short"
@@ -484,8 +530,8 @@ def loop_dynamics(stage, mode, vectors, values):
     w = node_difference(vectors, stage["output"]) / u
     kept = np.nonzero(freq <= LOOP_FIT_TOP)[0][::LOOP_FIT_STRIDE]
     tas_name, dc_name, pair_name, _ = stage["names"]
-    a, gx = values[dc_name]
     tas_gain, loop_gain = values[tas_name][1], values[pair_name][1]
+    a, gx = values[dc_name]
     fit = (form, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
     constants, rms = fit_loop(*fit)
     rho = dict(zip(LOOP_NAMES[form], constants)).get("rho", 1.0)
@@ -913,8 +959,13 @@ echo receiver_run_complete
     reached = np.abs(v - values["rx_ch1_tanh"][2]) <= FIT_SPAN
     for stage in LOOP_STAGES.values():
         values.update(loop_statics(stage, {name: vector[reached] for name, vector in sweep.items()}))
-    for mode in ("long", "short"):
-        vectors = read_raw(folder / f"rx_ac_{mode}.raw")
+    runs = {mode: read_raw(folder / f"rx_ac_{mode}.raw") for mode in ("long", "short")}
+    for stage in LOOP_STAGES.values():
+        tas_name, dc_name, pair_name, _ = stage["names"]
+        if f"{dc_name}_line" in values:
+            values[dc_name] = split_on_line(stage, ac_runs(stage, runs), values[tas_name][1], values[pair_name][1],
+                                            values.pop(f"{dc_name}_line"))
+    for mode, vectors in runs.items():
         for stage in LOOP_STAGES.values():
             values[f"{stage['names'][3]}_{mode}"] = loop_dynamics(stage, mode, vectors, values)
 

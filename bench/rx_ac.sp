@@ -97,8 +97,8 @@ print pad_mean_mv vref_mv ch_cm_mv out_cm_mv
 
 * drain-source voltage of every tail, then of every other current source, at the pad mean
 let tails = vector(11)
-let tails[0] = v(vdd) - v(xrx.sa1)
-let tails[1] = v(vdd) - v(xrx.sb1)
+let tails[0] = v(vdd) - v(xrx.t1)
+let tails[1] = v(vdd) - v(xrx.s10)
 let tails[2] = v(vdd) - v(xrx.s2)
 let tails[3] = v(vdd) - v(xrx.sa2)
 let tails[4] = v(vdd) - v(xrx.sb2)
@@ -110,19 +110,18 @@ let tails[9] = v(xrx.s8)
 let tails[10] = v(vdd) - v(xrx.s9)
 let tail_vds_min_mv = 1000*vecmin(tails)
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
-let sources = vector(12)
+let sources = vector(11)
 let sources[0] = v(xrx.x1n)
 let sources[1] = v(xrx.x1p)
 let sources[2] = v(xrx.y1p)
 let sources[3] = v(xrx.y1n)
-let sources[4] = v(xrx.x2n)
-let sources[5] = v(xrx.x2p)
-let sources[6] = v(vdd) - v(xrx.chp)
-let sources[7] = v(vdd) - v(xrx.chn)
-let sources[8] = v(vdd) - v(xrx.x3n)
-let sources[9] = v(vdd) - v(xrx.x3p)
-let sources[10] = v(vdd) - v(outp)
-let sources[11] = v(vdd) - v(outn)
+let sources[4] = v(xrx.k2)
+let sources[5] = v(vdd) - v(xrx.chp)
+let sources[6] = v(vdd) - v(xrx.chn)
+let sources[7] = v(vdd) - v(xrx.x3n)
+let sources[8] = v(vdd) - v(xrx.x3p)
+let sources[9] = v(vdd) - v(outp)
+let sources[10] = v(vdd) - v(outn)
 let source_vds_min_mv = 1000*vecmin(sources)
 echo "source_vds_min_mv = $&source_vds_min_mv"
 set vrefdc = "$&v(inn)"

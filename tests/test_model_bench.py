@@ -209,6 +209,34 @@ def test_transfer_table_refuses_a_sweep_that_cannot_serve(w, message):
         model_bench.transfer_table(np.linspace(-0.15, 0.15, len(w)), w)
 
 
+def test_loop_statics_leave_a_and_gx_to_the_ac_fit_when_z_and_e_move_together():
+    # a stage that stays linear over the sweep: z and e in a fixed ratio, so only a z - gx e is known
+    u = np.linspace(-0.3, 0.3, 61)
+    z = 0.4 * u
+    e = 0.05 * u
+    w = 6.2 * e
+    sweep = {"v(xrx.y1p)": u, "v(xrx.y1n)": 0 * u, "v(xrx.sa2)": z, "v(xrx.sb2)": 0 * u,
+             "v(xrx.x2p)": e, "v(xrx.x2n)": 0 * u, "v(xrx.chp)": w, "v(xrx.chn)": 0 * u}
+    values = model_bench.loop_statics(model_bench.LOOP_STAGES["second"], sweep)
+    assert "rx_ch2_dc" not in values
+    intercept, slope = values["rx_ch2_dc_line"]
+    # every point of the line balances the sweep
+    for gx in (0.0, 0.6, 3.0):
+        assert np.allclose((e + w) / 2, (intercept + slope * gx) * z - gx * e)
+
+
+def test_ac_fits_pick_gx_on_the_dc_line():
+    freq = 25e6 * np.arange(1, 801)
+    a, gx, tas_gain, loop_gain = 1.04, 3.0, 0.41, 6.2
+    e, w = model_bench.loop_response("short", LOOP["short"], a, gx, tas_gain, loop_gain, freq)
+    # at DC (e + w) / 2 = a z - gx e with z = tas_gain u, so the line through the true point is
+    ratio = (e[0] / tas_gain).real
+    line = (a - gx * ratio, ratio)
+    runs = [("short", freq[::8], e[::8], w[::8])]
+    picked = model_bench.split_on_line(model_bench.LOOP_STAGES["second"], runs, tas_gain, loop_gain, line)
+    assert picked == pytest.approx((a, gx), rel=1e-6)
+
+
 def test_loop_statics_refuse_an_inverted_loop():
     e = np.linspace(-0.15, 0.15, 61)
     w = 0.41 * np.tanh(6.2 * e / 0.41)

@@ -90,10 +90,60 @@ Attempt 8 takes the first stage's tail from a local reference of vdd times a res
 
 The one-device runs give 28.4, 30.5 and 29.9 mV at tt, ss, 125 C and ff, -40 C, led by the second stage's loads (10.9 mV), its transimpedance pair (10.4 mV) and its split tails (8.1 mV), which the lower first-stage gain at these points no longer divides down. The first stage's gain still spreads from 1.13 to 2.05. Operating points at ss, -40 and 125 C show why: the pair's transconductance falls from 9.1 to 6.4 mS at the same current, the transimpedance pair's loop gain from 6.6 to 4.0 as its output conductances double, and the sink resistor takes 52% and then 63% of the signal current. The DC gain row misses at ss, 125 C and the compression row at both ff points.
 
-## What stands in the way
+## Attempt 9, the receiver as built
+
+Attempt 9 starts from attempt 8 and changes the one element that the bound above rests on, the resistor sink at x1. Most of the first TAS current now leaves x1 through a 400-fin NMOS source (Nsk1p, Nsk1n, 450 uA at tt) whose gate copies the tail's own vdd·k/R reference, so the sinks follow the tail at every corner. A 540 ohm resistor on each side carries the rest and sets x1 near 0.12 V. The source's output resistance is about three times the resistor's, so the share of the signal current that the sinks take falls, and the first stage's gain from the pad rises from 1.13 to 2.05 (attempt 8) to 1.08 to 1.86 with 180 ohm of source degeneration and 820 ohm of feedback in place of 150 and 1100 ohm. The larger gain paid for more degeneration, so the first TAS stays linear at ff, 125 C, where attempt 8 compressed. The second TIS pair and its loads went from 72 to 144 and 180 fins at the same current density, which halved their offset at the pad, and the second stage's feedback fell to 3 kohm to keep the long-mode peaking at 5 GHz. The buffer TAS degeneration went from 900 to 600 ohm and the zero's capacitors from 45 to 47.5 fF.
+
+The wider second TIS raised the gain of the second stage's common-mode loop. With its 50 fF compensation the loop oscillated at about 2.7 GHz at tt and ff, -40 C, which the offset bench showed first: at tt, -40 C one seed's decisions repeated the pattern 110 whatever the pad level, and the bench stopped on "the flip moved between the wide and the fine staircase". A transient of the receiver alone at the pad mean showed the oscillation growing from the operating point. Cc2 is now 300 fF. With a 30 uA, 50 ps common-mode current kick into y1, ch and the first TIS tail, every point of tt, ss and ff at -40 and 125 C settles within 5 ns, and the offset bench runs every seed.
+
+Every figure below is from the schematic. The receiver rows come from `signoff sim signoff/galena.toml rx_ac --corner C` and the offset rows from `signoff sim signoff/galena.toml offset --corner C` at tt, ss and ff on this netlist.
+
+| Point | DC gain (dB) | CH compression (dB) | Long mode at 5 GHz (dB) | Short mode at 5 GHz (dB) | Peak (GHz) | Noise at the pad (mV) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 17.14 | 0.24 | 8.99 | 0.07 | 5.02 | 3.40 |
+| tt, 125 C | 13.39 | 0.84 | 5.71 | -0.31 | 4.69 | 4.12 |
+| ss, -40 C | 16.99 | 0.30 | 8.72 | 0.11 | 4.18 | 3.49 |
+| ss, 125 C | 12.85 | 0.98 | 5.23 | -0.38 | 3.81 | 4.28 |
+| ff, -40 C | 17.44 | 0.35 | 7.27 | 0.02 | 6.32 | 3.19 |
+| ff, 125 C | 13.67 | 0.95 | 5.11 | -0.26 | 5.77 | 3.99 |
+
+| Point | Worst residual after training (mV) | Receiver offset before training, sigma (mV) | Worst untrained (mV) | Seeds beyond the DAC's span |
+|---|---|---|---|---|
+| tt, -40 C | 2.39 | 21.8 | 40.6 | 0 |
+| tt, 125 C | 3.01 | 24.5 | 41.4 | 0 |
+| ss, -40 C | 1.80 | 20.5 | 35.2 | 0 |
+| ss, 125 C | 3.63 | 25.0 | 41.6 | 0 |
+| ff, -40 C | 3.90 | 23.1 | 49.7 | 0 |
+| ff, 125 C | 4.39 | 25.3 | 43.0 | 0 |
+
+The specification's offset row (12 mV) is met at every corner and temperature end, because every seed's flip now lies inside the DAC's span. The receiver's own sigma of 20.5 to 25.3 mV still misses the plan's 15 mV, the noise at the pad (3.19 to 4.28 mV) misses its 1.5 mV, and the long-mode peak at ss, 125 C lies at 3.81 GHz against 4 (3.99 GHz before, the next point of the bench's frequency grid lower). The DC gain, compression and peaking rows hold with the least margin at ss, 125 C (12.85 dB, 0.98 dB) and ff, 125 C (5.11 dB).
+
+### Allocation
+
+One-device-at-a-time operating points of the bench's circuit (each device shifted by its own sigma, the output referred to the pad over the DC gain) give the offset of each matched pair at the pad. The noise shares come from ngspice's noise summary of the rx_ac deck in long mode, 0.1 to 20 GHz, at tt, 25 C and ss, 125 C. The first stage draws about 2.4 mA at tt and 25 C, and the rx_ac deck's supply, which feeds the receiver, its bias, the DAC and both samplers, 5.15 mA there (2.59 mA with the receiver built before attempt 9).
+
+| Source | Fins or ohms | Current at tt, 25 C | Offset at the pad, pair (mV), range over the seven points | Share of the output noise power, tt 25 C / ss 125 C |
+|---|---|---|---|---|
+| second TAS split tails Ntail3p, Ntail3n | 100 | 210 uA each | 10.0 to 16.4 | 18.1 / 12.6% |
+| second TIS pair Nfb2p, Nfb2n | 144 | 340 uA each | 11.6 to 13.8 | 8.2 / 9.2% |
+| second TIS loads Nl2p, Nl2n | 180 | 410 uA each | 10.1 to 11.0 | 8.1 / 7.9% |
+| second TAS resistors Rb2p, Rb2n | 450 ohm | 290 uA each | none (ideal) | 27.9 / 27.7% |
+| second TIS feedback Rf2p, Rf2n | 3 kohm | | none (ideal) | 8.1 / 8.2% |
+| first TAS sinks Nsk1p, Nsk1n | 400 | 450 uA each | 6.1 to 8.4 | 5.5 / 4.3% |
+| buffer TAS sources Nsrc3p, Nsrc3n | 40 | 97 uA each | 6.6 to 9.0 | 4.1 / 5.5% |
+| buffer TAS pair Nin3p, Nin3n | 40 | 97 uA each | 5.1 to 7.2 | |
+| first TIS loads Nl1p, Nl1n | 180 | 440 uA each | 3.4 to 6.2 | |
+| second TAS pair Nin2p, Nin2n | 48 | 210 uA each | 3.4 to 5.8 | |
+| first TIS pair Nfb1p, Nfb1n | 216 | 600 uA each | 3.4 to 5.0 | |
+| first TAS pair Nin1p, Nin1n | 320 | 520 uA each | 2.5 | |
+| root sum of squares, every device | | | 24.8 to 28.3 | |
+
+The largest three offset terms are the second stage's split tails, its TIS pair and its loads. The largest noise term is the second TAS's pair of 450 ohm resistors to the common-mode device Nk2, which carry the TAS current and the feedback current at x2 with only about 0.13 V across them, so their noise current is large for the current they carry. A 1% mismatch between the two resistors of each matched pair would add 4.7 to 7.4 mV at the pad (root sum over the pairs, operating points at tt, -40, 25 and 125 C, ss, 125 C and ff, -40 C, outside the benches), most of it from Rb2p and Rb2n.
+
+## What stood in the way of attempts 6 to 8
 
 The first transadmittance stage is a PMOS pair whose gates sit on the pad, which is at 0 V for a low bit. Its drains must therefore sit at or under about 0.12 V at 125 C, and its whole current must leave them through a sink with that voltage across it. A resistor sink carries no mismatch, but its conductance is its current over 0.12 V, and the current is set by the linear range (about 1.3 times the signal current at 135 mV). So the share of the signal current that the sink takes from the transimpedance stage, Rb / (Rb + Rf / (1 + A)), does not depend on the stage's size, only on the transimpedance loop gain A, which a single stage at 0.7 V cannot hold above about 4 to 7 over temperature. The same sink sets a noise floor of about 4 to 5 nV per root hertz at the pad, and the long-mode peaking gives the receiver an effective noise bandwidth near 28 GHz, so the first stage alone uses most of the 1.5 mV budget. A first stage whose gain holds within the plan's window of 1.5 to 2 at every point, with a second stage near unity, was not reached.
 
 ## What would close it
 
-The worst of 20 seeds lies near 2.2 sigma, so the DAC's reach of about 85 mV either side of the pad mean needs a receiver offset sigma under about 35 mV at ss, 125 C, where attempt 3 gets to 46 mV. A larger first-stage gain costs linearity in the first TAS, and larger current sources cost capacitance on the nodes that set the peaking. The likely way out is a per-bit offset trim in the receiver itself, a small current DAC on the first TIS input trained ahead of VREF, which leaves VREF for the pad's level. That is a change of architecture with its own review, and the offset row stays open until it is made. Attempts 6 to 8 add that the first stage's gain needs a transimpedance loop gain well above what one stage holds at 0.7 V, or a first stage whose drains are not pinned near ground by the pad's level: for example a level shift ahead of an NMOS pair, or a supply above 0.7 V for the receiver's front end. The trim would take the offset, not the noise. The rows rx_offset_sigma, rx_noise_pad and offset stay pending with the receiver as built.
+The offset row is closed by attempt 9. The plan's 15 mV for the receiver's own sigma needs about 1.7 times less offset from the second stage, whose split tails, TIS pair and loads give 10 to 16 mV each at the pad behind a first-stage gain of 1.08 to 1.86. Widening them again at the same current density costs capacitance on x2 and ch, which already sets the long-mode peaking at ff, 125 C (5.11 dB against 5). A first stage with a gain near 2.5 at every point would divide them down instead, but its gain still falls by 40% from -40 to 125 C, because its transconductance and its TIS loop gain both fall with temperature. The same holds for the noise, where the second TAS's resistors to Nk2, its tails and its TIS take 70% of the output noise power. A per-bit offset trim would not help the noise. The rows rx_offset_sigma, rx_noise_pad and rx_peak_frequency stay pending with their best figures.
