@@ -380,30 +380,31 @@ def balance_slope(table):
     return float((y[high] - y[low]) / (x[high] - x[low]))
 
 
-def loop_statics(stage, sweep):
+def loop_statics(stage, sweep, prefix="", keep_transfer=True):
     u = node_difference(sweep, stage["input"])
     z = node_difference(sweep, stage["tas"])
     e = node_difference(sweep, stage["loop"])
     w = node_difference(sweep, stage["output"])
-    tas_name, dc_name, pair_name, _ = stage["names"]
+    tas_name, dc_name, pair_name, _ = (prefix + name for name in stage["names"])
+    label = f"{prefix.rstrip('_').upper()} {stage['label']}".lstrip()
     columns = np.column_stack([z, -e])
     (a, gx), *_ = np.linalg.lstsq(columns, (e + w) / 2, rcond=None)
     spread = float(np.sqrt(np.mean(((e + w) / 2 - a * z + gx * e) ** 2)) / np.max(np.abs((e + w) / 2)))
-    log(f"{stage['label']} at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
+    log(f"{label} at DC: a {a:.4f}, gx {gx:.4f}, rms residual {spread * 100:.2f}% of the peak")
     values = {tas_name: checked_fit(tas_name, u, z), pair_name: checked_fit(pair_name, e, w)}
     singular = np.linalg.svd(columns / np.linalg.norm(columns, axis=0), compute_uv=False)
     if singular[-1] < DC_SPLIT_LIMIT * singular[0]:
         # a stage that stays linear over the sweep gives z and e in a fixed ratio, so the sweep
-        # fixes only a z - gx e; the AC fit then picks gx on that line (loop_dynamics)
+        # fixes only a z - gx e; the AC fits then pick gx on that line (split_on_line)
         line = (float(z @ ((e + w) / 2) / (z @ z)), float(z @ e / (z @ z)))
-        log(f"{stage['label']} at DC: z and e move together (singular values {singular[-1]:.2e} of "
-            f"{singular[0]:.2e}), so a = {line[0]:.4f} + {line[1]:.4f} gx and gx comes from the AC fit")
+        log(f"{label} at DC: z and e move together (singular values {singular[-1]:.2e} of "
+            f"{singular[0]:.2e}), so a = {line[0]:.4f} + {line[1]:.4f} gx and gx comes from the AC fits")
         values[f"{dc_name}_line"] = line
         return values
     if not (a > 0) or gx < 0 or spread > FIT_LIMIT:
-        raise BenchError(f"{stage['label']} at DC: a {a:.4g}, gx {gx:.4g} with {spread * 100:.2f}% residual")
+        raise BenchError(f"{label} at DC: a {a:.4g}, gx {gx:.4g} with {spread * 100:.2f}% residual")
     values[dc_name] = (float(a), float(gx))
-    if "transfer" in stage:
+    if keep_transfer and "transfer" in stage:
         table = transfer_table(e, w)
         values[stage["transfer"]] = table
         mean = (table[-1] - table[1]) / (table[-2] - table[0])
@@ -449,7 +450,8 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
 
     def residual(logs):
         try:
-            e, w = loop_response(mode, np.exp(np.clip(logs, low, high)), a, gx, tas_gain, loop_gain, freq)
+            with np.errstate(over="ignore", invalid="ignore"):
+                e, w = loop_response(mode, np.exp(np.clip(logs, low, high)), a, gx, tas_gain, loop_gain, freq)
         except np.linalg.LinAlgError:
             # a singular network is a step to refuse, like one that overflows
             return np.full(4 * len(freq), np.inf)
@@ -488,7 +490,7 @@ def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, ite
     return np.exp(np.clip(logs, low, high)), math.sqrt(cost / len(error))
 
 
-def split_on_line(stage, runs, tas_gain, loop_gain, line):
+def split_on_line(stage, runs, tas_gain, loop_gain, line, label=None):
     """a and gx on the DC line a = line[0] + line[1] gx, at the gx whose AC fits are closest.
 
     runs holds (form, freq, e, w) of each mode; the worse of their residuals is minimised.
@@ -502,8 +504,8 @@ def split_on_line(stage, runs, tas_gain, loop_gain, line):
         if best is None or rms < best[2]:
             best = (a, gx, rms)
     if best is None:
-        raise BenchError(f"{stage['label']} at DC: no positive a on the line a = {line[0]:.4g} + {line[1]:.4g} gx")
-    log(f"{stage['label']} at DC: a {best[0]:.4f}, gx {best[1]:.4f} from the AC fits "
+        raise BenchError(f"{label or stage['label']} at DC: no positive a on the line a = {line[0]:.4g} + {line[1]:.4g} gx")
+    log(f"{label or stage['label']} at DC: a {best[0]:.4f}, gx {best[1]:.4f} from the AC fits "
         f"({best[2] * 100:.2f}% residual in the worse mode)")
     return float(best[0]), float(best[1])
 
@@ -521,19 +523,31 @@ def ac_runs(stage, runs):
     return kept_runs
 
 
-def loop_dynamics(stage, mode, vectors, values):
-    """The stage's time constants in a mode; a stage with no switched branch takes the short form."""
+def loop_dynamics(stage, mode, vectors, values, prefix="", start=None):
+    """The stage's time constants in a mode; a stage with no switched branch takes the short form.
+
+    start gives other time constants of the same form to fit from as well, and the closer fit is kept.
+    """
     form = mode if stage["switched"] else "short"
     freq = np.real(vectors["frequency"])
     u = node_difference(vectors, stage["input"])
     e = node_difference(vectors, stage["loop"]) / u
     w = node_difference(vectors, stage["output"]) / u
     kept = np.nonzero(freq <= LOOP_FIT_TOP)[0][::LOOP_FIT_STRIDE]
-    tas_name, dc_name, pair_name, _ = stage["names"]
+    tas_name, dc_name, pair_name, _ = (prefix + name for name in stage["names"])
+    label = f"{prefix.rstrip('_').upper()} {stage['label']}".lstrip()
     tas_gain, loop_gain = values[tas_name][1], values[pair_name][1]
     a, gx = values[dc_name]
     fit = (form, freq[kept], e[kept], w[kept], a, gx, tas_gain, loop_gain)
     constants, rms = fit_loop(*fit)
+    if start is not None:
+        # a coupling fitted to nothing sits far below the range, where its logarithm cannot move
+        low, high = LOOP_TAU_RANGE
+        seed = {name: min(max(value, low), high) if name != "rho" else value
+                for name, value in zip(LOOP_NAMES[form], start)}
+        seeded = fit_loop(*fit, start=seed)
+        if seeded[1] < rms:
+            constants, rms = seeded
     rho = dict(zip(LOOP_NAMES[form], constants)).get("rho", 1.0)
     if form == "long" and (rms > LOOP_FIT_LIMIT or not LOOP_RHO_RANGE[0] <= rho <= LOOP_RHO_RANGE[1]):
         # a response with no zero to find: fit again within bounds, from the usual start and from
@@ -541,13 +555,13 @@ def loop_dynamics(stage, mode, vectors, values):
         short, _ = fit_loop("short", *fit[1:])
         cut = dict(zip(LOOP_NAMES["short"], short), tau_q=LOOP_START["tau_q"], rho=LOOP_RHO_RANGE[1] / 10)
         tries = [fit_loop(*fit, bounded=True), fit_loop(*fit, start=cut, bounded=True)]
-        log(f"{stage['label']}, {mode} mode: rho {rho:.3g} with {rms * 100:.2f}% unbounded, "
+        log(f"{label}, {mode} mode: rho {rho:.3g} with {rms * 100:.2f}% unbounded, "
             f"{tries[0][1] * 100:.2f}% and {tries[1][1] * 100:.2f}% within bounds")
         constants, rms = min(tries, key=lambda item: item[1])
     named = ", ".join(f"{name} {value:.4g}" for name, value in zip(LOOP_NAMES[form], constants))
-    log(f"{stage['label']}, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
+    log(f"{label}, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
     if rms > LOOP_FIT_LIMIT or not np.all(np.isfinite(constants)):
-        raise BenchError(f"{stage['label']}, {mode} mode: fit residual {rms * 100:.2f}% of the DC gain, "
+        raise BenchError(f"{label}, {mode} mode: fit residual {rms * 100:.2f}% of the DC gain, "
                          f"over {LOOP_FIT_LIMIT * 100:.0f}%")
     return constants
 
@@ -557,6 +571,15 @@ def buffer_dynamics(mode, vectors, values):
 
 
 # parameter file
+
+# the DQS receiver's long-mode entries, which snapshots written before its own run lack; the
+# strobe path then runs on the DQ receiver's
+STROBE_RECEIVER = [
+    ("dqs_rx_ch1_long", "2N"), ("dqs_rx_out_long", "2N"),
+    ("dqs_rx_ch1_tanh", 3), ("dqs_rx_ch2_tas_tanh", 3), ("dqs_rx_ch2_dc", 2), ("dqs_rx_ch2_tanh", 3),
+    ("dqs_rx_ch2_loop_long", 4),
+    ("dqs_rx_tas_tanh", 3), ("dqs_rx_loop_dc", 2), ("dqs_rx_loop_tanh", 3), ("dqs_rx_loop_long", 6),
+]
 
 ENTRIES = [
     ("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("ui_s", 1),
@@ -571,6 +594,7 @@ ENTRIES = [
     ("rx_tas_tanh", 3), ("rx_loop_dc", 2), ("rx_loop_tanh", 3), ("rx_loop_transfer", "pairs"),
     ("rx_loop_long", 6), ("rx_loop_short", 4),
     ("rx_noise_v", 1),
+    *STROBE_RECEIVER,
     ("sampler_offset_v", 1), ("sampler_delay_s", 1), ("sampler_aperture_s", 1),
     ("quarter_s", 8), ("quarter_fall_s", 8), ("deskew_code", "M"), ("deskew_s", "M"), ("deskew_fall_s", "M"),
     ("dac_v", 64), ("pad_mean_v", 1),
@@ -635,8 +659,11 @@ def read_params(path):
         if not np.all(np.isfinite(numbers)):
             raise BenchError(f"{where}: non-finite number")
         found[name] = numbers
-    # snapshots written before the measured transfer still serve the link, as in the model's reader
-    missing = [name for name in rules if name not in found and name != "rx_loop_transfer"]
+    # snapshots written before the measured transfer or the DQS receiver's run still serve the
+    # link, as in the model's reader, but the DQS receiver's entries come all or none
+    strobe = [name for name, _ in STROBE_RECEIVER]
+    optional = {"rx_loop_transfer"} | (set(strobe) if not any(name in found for name in strobe) else set())
+    missing = [name for name in rules if name not in found and name not in optional]
     if missing:
         raise BenchError(f"{path}: missing {', '.join(missing)}")
     points = len(found["freq_hz"])
@@ -838,7 +865,36 @@ echo channel_run_complete
     return values
 
 
-def receiver_netlist(vref_code, dram_dc):
+RECEIVER_PROBES = " ".join(f"v({node})" for node in ("pad", "vref", "xrx.y1p", "xrx.y1n", "xrx.sa2", "xrx.sb2",
+                                                        "xrx.x2p", "xrx.x2n", "xrx.chp", "xrx.chn", "xrx.s3p",
+                                                        "xrx.s3n", "xrx.x3p", "xrx.x3n", "outp", "outn"))
+
+# the loads on the receiver outputs as lane_top wires them
+RECEIVER_LOADS = {
+    "samplers": """
+* both samplers as lane_top wires them. The lane's clocks are complementary, so one sampler is always
+* evaluating with its input pair on: clk_even is held high and clk_odd low
+xs_even outp outn clk_even q_even qb_even vdd 0 sampler
+xs_odd outp outn clk_odd q_odd qb_odd vdd 0 sampler
+Rclk_even clk_even vdd 100
+Rclk_odd clk_odd 0 100
+Cq_even q_even 0 {1.5e-15*cap_scale}
+Cq_odd q_odd 0 {1.5e-15*cap_scale}
+""",
+    "strobe_gate": """
+* the strobe gate as lane_top wires it, held open through 200 ohm as the lane's gate_en drive
+xgate outp outn gate_en gated open vdd 0 strobe_gate
+Rgate_en gate_en vdd 200
+Cw_gated gated 0 {cwire*cap_scale}
+Cw_open open 0 {cwire*cap_scale}
+""",
+}
+
+
+def receiver_netlist(vref_code, dram_dc, load="samplers"):
+    # the DQ receiver's mode pin is switched through 100 ohm, the DQS receiver's is tied to its supply
+    mode_pin = "Vlong long_source 0 {vdd}\nRlong long_source long 100" if load == "samplers" \
+        else "Vlong long 0 {vdd}"
     return f"""
 Vsupply vdd 0 {{vdd}}
 
@@ -848,44 +904,25 @@ Rdram src pad {DRAM_SOURCE}
 xterm pad {code_pins("t", 4)} vdd 0 term
 {code_sources("t", TERM_CODE, 4)}
 
-* VREF from the DQ DAC at the code nearest the pad mean
+* VREF from the DAC at the code nearest the pad mean
 xdac {code_pins("r", 6)} vref vdd 0 vref_dac
 {code_sources("r", vref_code, 6)}
 
-Vlong long_source 0 {{vdd}}
-Rlong long_source long 100
+{mode_pin}
 xbias nbias pbias vdd 0 rx_bias
 xrx pad vref outp outn long nbias pbias vdd 0 rx
-
-* both samplers as lane_top wires them, clocks held low
-xs_even outp outn clk_even q_even qb_even vdd 0 sampler
-xs_odd outp outn clk_odd q_odd qb_odd vdd 0 sampler
-Rclk_even clk_even 0 100
-Rclk_odd clk_odd 0 100
-Cq_even q_even 0 {{1.5e-15*cap_scale}}
-Cq_odd q_odd 0 {{1.5e-15*cap_scale}}
-"""
+{RECEIVER_LOADS[load]}"""
 
 
-def receiver(corner, vref_code, vref_level, division):
-    """Small-signal responses, DC transfers and output noise of the DQ receiver.
-
-    division is the pad level over the DRAM's open-circuit level, from the pad level run.
-    """
-    sweep_from = (vref_level - SWEEP_SPAN - 0.05) / division
-    sweep_to = (vref_level + SWEEP_SPAN + 0.05) / division
-    probes = " ".join(f"v({node})" for node in ("pad", "vref", "xrx.y1p", "xrx.y1n", "xrx.sa2", "xrx.sb2",
-                                                   "xrx.x2p", "xrx.x2n", "xrx.chp", "xrx.chn", "xrx.s3p",
-                                                   "xrx.s3n", "xrx.x3p", "xrx.x3n", "outp", "outn"))
-    noise_points = round((NOISE_BAND[1] - NOISE_BAND[0]) / STEP_HZ) + 1
-    folder = corner.folder
-    body = receiver_netlist(vref_code, vref_level / division) + f"""
+def receiver_balance(folder, stem, division, level):
+    """Control lines that trim the DRAM level onto VREF and run the long-mode AC there."""
+    return f"""
 .options keepopinfo
 .control
 set filetype=ascii
 
 * the DRAM level that puts the pad on VREF, so both inputs sit at the pad mean
-let level = {vref_level / division:.6f}
+let level = {level:.6f}
 let pass = 0
 while pass < 3
   alter vdram dc = $&level
@@ -897,14 +934,87 @@ alter vdram dc = $&level
 
 * the operating point is read from the one that the AC run keeps, to avoid solving it twice
 {ac_sweep()}
-write {folder}/rx_ac_long.raw {probes}
+write {folder}/{stem}_ac_long.raw {RECEIVER_PROBES}
 setplot previous
 let input_dc = v(pad) - v(vref)
 let output_cm = (v(outp) + v(outn))/2
 echo receiver_input_dc = $&input_dc
 echo receiver_output_cm = $&output_cm
 echo receiver_pad_dc = $&level
+"""
 
+
+def receiver_sweep(folder, stem, vref_level, division):
+    sweep_from = (vref_level - SWEEP_SPAN - 0.05) / division
+    sweep_to = (vref_level + SWEEP_SPAN + 0.05) / division
+    return f"""dc vdram {sweep_from:.4f} {sweep_to:.4f} 0.002
+write {folder}/{stem}_dc_long.raw {RECEIVER_PROBES}
+echo receiver_run_complete
+.endc"""
+
+
+def receiver_printed(text, names):
+    printed = figures(text)
+    for name in names:
+        if name not in printed:
+            raise BenchError(f"receiver run printed no {name}")
+    if abs(printed["receiver_input_dc"]) > 1e-4:
+        raise BenchError(f"receiver inputs left {printed['receiver_input_dc'] * 1e3:.2f} mV apart")
+    return printed
+
+
+def receiver_fits(folder, stem, modes, prefix="", keep_transfer=True, starts=None):
+    """Responses, tanh fits and loop stages from a receiver run's AC and DC raw files.
+
+    starts gives each loop entry's time constants from another fit of the same cell, to fit from as well.
+    """
+    values = {}
+    label = f"{prefix.rstrip('_').upper()} receiver".lstrip()
+    for mode in modes:
+        vectors = read_raw(folder / f"{stem}_ac_{mode}.raw")
+        check_grid(vectors, f"{stem}_ac_{mode}.raw")
+        differential = vectors["v(pad)"] - vectors["v(vref)"]
+        values[f"{prefix}rx_ch1_{mode}"] = (vectors["v(xrx.y1p)"] - vectors["v(xrx.y1n)"]) / differential
+        values[f"{prefix}rx_out_{mode}"] = (vectors["v(outp)"] - vectors["v(outn)"]) / differential
+        out = values[f"{prefix}rx_out_{mode}"]
+        log(f"{label} {mode} mode: DC gain {20 * np.log10(abs(out[0])):.2f} dB, "
+            f"5 GHz over DC {20 * np.log10(abs(out[199]) / abs(out[0])):.2f} dB")
+
+    # the DC transfers are those of long mode, whose switch carries no DC current
+    sweep = read_raw(folder / f"{stem}_dc_long.raw")
+    v = sweep["v(pad)"] - sweep["v(vref)"]
+    if v.min() > -SWEEP_SPAN or v.max() < SWEEP_SPAN:
+        raise BenchError(f"{label} DC sweep covers {v.min() * 1e3:.0f} to {v.max() * 1e3:.0f} mV only")
+    # the pad stays between ground and its high level, so only that span of v is fitted
+    y1 = sweep["v(xrx.y1p)"] - sweep["v(xrx.y1n)"]
+    values[f"{prefix}rx_ch1_tanh"] = checked_fit(f"{prefix}rx_ch1_tanh", v, y1, FIT_SPAN)
+    reached = np.abs(v - values[f"{prefix}rx_ch1_tanh"][2]) <= FIT_SPAN
+    for stage in LOOP_STAGES.values():
+        values.update(loop_statics(stage, {name: vector[reached] for name, vector in sweep.items()}, prefix,
+                                   keep_transfer))
+    runs = {mode: read_raw(folder / f"{stem}_ac_{mode}.raw") for mode in modes}
+    for stage in LOOP_STAGES.values():
+        tas_name, dc_name, pair_name, _ = (prefix + name for name in stage["names"])
+        if f"{dc_name}_line" in values:
+            values[dc_name] = split_on_line(stage, ac_runs(stage, runs), values[tas_name][1], values[pair_name][1],
+                                            values.pop(f"{dc_name}_line"),
+                                            f"{prefix.rstrip('_').upper()} {stage['label']}".lstrip())
+    for mode, vectors in runs.items():
+        for stage in LOOP_STAGES.values():
+            name = f"{stage['names'][3]}_{mode}"
+            values[prefix + name] = loop_dynamics(stage, mode, vectors, values, prefix, (starts or {}).get(name))
+    return values
+
+
+def receiver(corner, vref_code, vref_level, division):
+    """Small-signal responses, DC transfers and output noise of the DQ receiver.
+
+    division is the pad level over the DRAM's open-circuit level, from the pad level run.
+    """
+    noise_points = round((NOISE_BAND[1] - NOISE_BAND[0]) / STEP_HZ) + 1
+    folder = corner.folder
+    body = receiver_netlist(vref_code, vref_level / division) \
+        + receiver_balance(folder, "rx", division, vref_level / division) + f"""
 * output noise without KLU, long mode
 noise v(outp,outn) vdram lin {noise_points} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}
 * the plots are numbered across analyses, so the spectrum is found as the one before the total
@@ -916,58 +1026,18 @@ write {folder}/rx_noise.raw onoise_spectrum
 * the sweeps come last, so that every small-signal run keeps the trimmed DRAM level
 alter vlong dc = 0
 {ac_sweep()}
-write {folder}/rx_ac_short.raw {probes}
+write {folder}/rx_ac_short.raw {RECEIVER_PROBES}
 alter vlong dc = {corner.vdd}
-dc vdram {sweep_from:.4f} {sweep_to:.4f} 0.002
-write {folder}/rx_dc_long.raw {probes}
-echo receiver_run_complete
-.endc"""
+""" + receiver_sweep(folder, "rx", vref_level, division)
     text = corner.ngspice(corner.deck("receiver", "DQ receiver, both modes, sampler loads", body),
                           "receiver_run_complete")
-    printed = figures(text)
-    for name in ("receiver_input_dc", "receiver_output_cm", "receiver_noise_total"):
-        if name not in printed:
-            raise BenchError(f"receiver run printed no {name}")
-    if abs(printed["receiver_input_dc"]) > 1e-4:
-        raise BenchError(f"receiver inputs left {printed['receiver_input_dc'] * 1e3:.2f} mV apart")
+    printed = receiver_printed(text, ("receiver_input_dc", "receiver_output_cm", "receiver_noise_total"))
 
-    values = {}
-    for mode in ("long", "short"):
-        vectors = read_raw(folder / f"rx_ac_{mode}.raw")
-        check_grid(vectors, f"rx_ac_{mode}.raw")
-        if mode == "long":
-            # 1 V behind the DRAM's 40 ohm, so the pad takes (1 - v(pad)) / 40
-            pad = vectors["v(pad)"]
-            values["pad_z"] = DRAM_SOURCE * pad / (1 - pad)
-            log(f"pad impedance {abs(values['pad_z'][3]):.2f} ohm at 100 MHz, "
-                f"{abs(values['pad_z'][199]):.2f} ohm at 5 GHz")
-        differential = vectors["v(pad)"] - vectors["v(vref)"]
-        values[f"rx_ch1_{mode}"] = (vectors["v(xrx.y1p)"] - vectors["v(xrx.y1n)"]) / differential
-        values[f"rx_out_{mode}"] = (vectors["v(outp)"] - vectors["v(outn)"]) / differential
-        out = values[f"rx_out_{mode}"]
-        log(f"receiver {mode} mode: DC gain {20 * np.log10(abs(out[0])):.2f} dB, "
-            f"5 GHz over DC {20 * np.log10(abs(out[199]) / abs(out[0])):.2f} dB")
-
-    # the DC transfers are those of long mode, whose switch carries no DC current
-    sweep = read_raw(folder / "rx_dc_long.raw")
-    v = sweep["v(pad)"] - sweep["v(vref)"]
-    if v.min() > -SWEEP_SPAN or v.max() < SWEEP_SPAN:
-        raise BenchError(f"receiver DC sweep covers {v.min() * 1e3:.0f} to {v.max() * 1e3:.0f} mV only")
-    # the pad stays between ground and its high level, so only that span of v is fitted
-    y1 = sweep["v(xrx.y1p)"] - sweep["v(xrx.y1n)"]
-    values["rx_ch1_tanh"] = checked_fit("rx_ch1_tanh", v, y1, FIT_SPAN)
-    reached = np.abs(v - values["rx_ch1_tanh"][2]) <= FIT_SPAN
-    for stage in LOOP_STAGES.values():
-        values.update(loop_statics(stage, {name: vector[reached] for name, vector in sweep.items()}))
-    runs = {mode: read_raw(folder / f"rx_ac_{mode}.raw") for mode in ("long", "short")}
-    for stage in LOOP_STAGES.values():
-        tas_name, dc_name, pair_name, _ = stage["names"]
-        if f"{dc_name}_line" in values:
-            values[dc_name] = split_on_line(stage, ac_runs(stage, runs), values[tas_name][1], values[pair_name][1],
-                                            values.pop(f"{dc_name}_line"))
-    for mode, vectors in runs.items():
-        for stage in LOOP_STAGES.values():
-            values[f"{stage['names'][3]}_{mode}"] = loop_dynamics(stage, mode, vectors, values)
+    # 1 V behind the DRAM's 40 ohm, so the pad takes (1 - v(pad)) / 40
+    pad = read_raw(folder / "rx_ac_long.raw")["v(pad)"]
+    values = {"pad_z": DRAM_SOURCE * pad / (1 - pad)}
+    log(f"pad impedance {abs(values['pad_z'][3]):.2f} ohm at 100 MHz, {abs(values['pad_z'][199]):.2f} ohm at 5 GHz")
+    values.update(receiver_fits(folder, "rx", ("long", "short")))
 
     spectrum = np.real(read_raw(folder / "rx_noise.raw")["onoise_spectrum"])
     if len(spectrum) != noise_points:
@@ -976,6 +1046,24 @@ echo receiver_run_complete
     log(f"receiver noise {values['rx_noise_v'] * 1e3:.3f} mV rms "
         f"(ngspice's own total {printed['receiver_noise_total'] * 1e3:.3f} mV)")
     return values, printed["receiver_output_cm"]
+
+
+def strobe_receiver(corner, vref_code, vref_level, division, data):
+    """The DQS receiver's long-mode responses and DC transfers, driving the strobe gate.
+
+    The pad level run has the strobe's own single line, so its VREF code serves the DQS pad. The
+    loops are also fitted from the DQ receiver's long-mode constants (data), the same cell's.
+    """
+    folder = corner.folder
+    body = receiver_netlist(vref_code, vref_level / division, "strobe_gate") \
+        + receiver_balance(folder, "dqs_rx", division, vref_level / division) \
+        + receiver_sweep(folder, "dqs_rx", vref_level, division)
+    text = corner.ngspice(corner.deck("strobe_receiver", "DQS receiver, long mode, strobe gate load", body),
+                          "receiver_run_complete")
+    printed = receiver_printed(text, ("receiver_input_dc", "receiver_output_cm"))
+    log(f"DQS receiver output common mode {printed['receiver_output_cm'] * 1e3:.1f} mV")
+    starts = {name: data[name] for name in ("rx_ch2_loop_long", "rx_loop_long")}
+    return receiver_fits(folder, "dqs_rx", ("long",), "dqs_", keep_transfer=False, starts=starts)
 
 
 # sampler
@@ -1249,6 +1337,7 @@ def other_block_runs(corner, references):
     responses, common_mode = receiver(corner, vref_code, vref_level, 2 * mean / DRAM_SWING)
     values.update(responses)
     log(f"receiver output common mode {common_mode * 1e3:.1f} mV")
+    values.update(strobe_receiver(corner, vref_code, vref_level, 2 * mean / DRAM_SWING, responses))
     values.update(sampler(corner, common_mode))
     return values
 

@@ -57,6 +57,7 @@ def rows(values):
         ("rx_loop_long, tau_x, tau_q and tau_o (ps), rho",
          f"{loop_long[0] * 1e12:.1f}, {loop_long[1] * 1e12:.0f}, {loop_long[3] * 1e12:.1f}, {loop_long[2]:.3f}"),
         ("output noise, 0.1 to 20 GHz (mV rms)", f"{values['rx_noise_v'][0] * 1e3:.1f}"),
+        *strobe_receiver_rows(values),
         ("sampler offset (mV)", f"{values['sampler_offset_v'][0] * 1e3:.2f}"),
         ("sampler delay after the clk crossing (ps)", f"{values['sampler_delay_s'][0] * 1e12:.2f}"),
         ("sampler aperture, 10 to 90% (ps)", f"{values['sampler_aperture_s'][0] * 1e12:.2f}"),
@@ -64,6 +65,21 @@ def rows(values):
          f"{values['quarter_s'][0] * 1e12:.1f}, {values['quarter_s'][7] * 1e12:.1f}"),
         ("deskew range, code 0 to 63 (ps)", f"{(values['deskew_s'][-1] - values['deskew_s'][0]) * 1e12:.1f}"),
         ("DAC span (mV)", f"{dac[0] * 1e3:.1f} to {dac[-1] * 1e3:.1f}"),
+    ]
+
+
+def strobe_receiver_rows(values):
+    """The DQS receiver on the strobe gate, which snapshots written before its run lack."""
+    names = ("DQS receiver on the strobe gate, 5 GHz over 25 MHz (dB)",
+             "dqs_rx_loop_long, tau_x, tau_q and tau_o (ps), rho")
+    if "dqs_rx_out_long" not in values:
+        return [(name, "not in the snapshot") for name in names]
+    response = spectrum(values, "dqs_rx_out_long")
+    loop_long = values["dqs_rx_loop_long"]
+    return [
+        (names[0], f"{decibels(at(values, 'dqs_rx_out_long', 5e9) / response[0]):.2f}"),
+        (names[1], f"{loop_long[0] * 1e12:.1f}, {loop_long[1] * 1e12:.0f}, {loop_long[3] * 1e12:.1f}, "
+                   f"{loop_long[2]:.3f}"),
     ]
 
 

@@ -219,7 +219,8 @@ private:
 struct Link::State {
     State(const std::string& file, Channel channel, Mode mode)
         // the strobe receiver's mode is tied to long in every lane
-        : params(read_params(file)), path(params, channel, mode), strobe_path(params, channel, Mode::Long)
+        : params(read_params(file)), path(params, channel, mode),
+          strobe_path(params.strobe_receiver(), channel, Mode::Long)
     {
     }
 

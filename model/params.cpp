@@ -97,7 +97,13 @@ const std::map<std::string, Count>& layout()
         {"rx_tas_tanh", Count::three}, {"rx_loop_dc", Count::two},
         {"rx_loop_tanh", Count::three}, {"rx_loop_transfer", Count::table},
         {"rx_loop_long", Count::six}, {"rx_loop_short", Count::four},
-        {"rx_noise_v", Count::one}, {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
+        {"rx_noise_v", Count::one},
+        {"dqs_rx_ch1_long", Count::pairs}, {"dqs_rx_out_long", Count::pairs},
+        {"dqs_rx_ch1_tanh", Count::three}, {"dqs_rx_ch2_tas_tanh", Count::three}, {"dqs_rx_ch2_dc", Count::two},
+        {"dqs_rx_ch2_tanh", Count::three}, {"dqs_rx_ch2_loop_long", Count::four},
+        {"dqs_rx_tas_tanh", Count::three}, {"dqs_rx_loop_dc", Count::two}, {"dqs_rx_loop_tanh", Count::three},
+        {"dqs_rx_loop_long", Count::six},
+        {"sampler_offset_v", Count::one}, {"sampler_delay_s", Count::one},
         {"sampler_aperture_s", Count::one}, {"quarter_s", Count::eight}, {"quarter_fall_s", Count::eight},
         {"deskew_code", Count::codes}, {"deskew_s", Count::codes}, {"deskew_fall_s", Count::codes},
         {"dac_v", Count::sixty_four}, {"pad_mean_v", Count::one},
@@ -105,9 +111,9 @@ const std::map<std::string, Count>& layout()
     return names;
 }
 
-bool optional(const std::string& name)
+bool strobe_entry(const std::string& name)
 {
-    return name == "rx_loop_transfer";
+    return name.compare(0, 4, "dqs_") == 0;
 }
 
 struct Entry {
@@ -148,8 +154,12 @@ public:
                                      + std::to_string(entries_[key].line) + ")");
             entries_[key] = entry;
         }
+        // the dqs_ entries come all or none
+        bool strobe = false;
+        for (const auto& item : entries_)
+            strobe = strobe || strobe_entry(item.first);
         for (const auto& item : layout())
-            if (!entries_.count(item.first) && !optional(item.first))
+            if (!entries_.count(item.first) && item.first != "rx_loop_transfer" && (strobe || !strobe_entry(item.first)))
                 throw std::runtime_error(name_ + ": missing entry '" + item.first + "'");
 
         size_t points = entries_["freq_hz"].words.size();
@@ -270,7 +280,8 @@ public:
         if (!(out.a > 0) || out.gx < 0)
             fail(dc, "needs a positive a and a gx of at least 0");
         out.loop_long = loop(long_key, switched);
-        out.loop_short = loop(short_key, false);
+        if (!short_key.empty())
+            out.loop_short = loop(short_key, false);
         return out;
     }
 
@@ -307,6 +318,21 @@ double Params::strobe_delay(int quarter, int deskew, bool rising) const
     double share = (deskew - deskew_code[k - 1]) / (deskew_code[k] - deskew_code[k - 1]);
     double at_code = line[k - 1] + share * (line[k] - line[k - 1]);
     return at_q[quarter] + at_code - line.front();
+}
+
+Params Params::strobe_receiver() const
+{
+    Params out = *this;
+    if (!has_dqs_rx)
+        return out;
+    out.rx_ch1_long = dqs_rx_ch1_long;
+    out.rx_out_long = dqs_rx_out_long;
+    out.rx_ch1_tanh = dqs_rx_ch1_tanh;
+    out.rx_ch2 = dqs_rx_ch2;
+    out.rx_ch2.loop_short = rx_ch2.loop_short;
+    out.rx_buffer = dqs_rx_buffer;
+    out.rx_buffer.loop_short = rx_buffer.loop_short;
+    return out;
 }
 
 Params parse_params(const std::string& text, const std::string& source_name)
@@ -364,6 +390,16 @@ Params parse_params(const std::string& text, const std::string& source_name)
     p.rx_buffer = reader.loop_stage("rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop_long", "rx_loop_short", true);
     if (reader.has("rx_loop_transfer"))
         p.rx_loop_transfer = reader.transfer("rx_loop_transfer");
+    p.has_dqs_rx = reader.has("dqs_rx_ch1_long");
+    if (p.has_dqs_rx) {
+        p.dqs_rx_ch1_long = reader.spectrum("dqs_rx_ch1_long");
+        p.dqs_rx_out_long = reader.spectrum("dqs_rx_out_long");
+        p.dqs_rx_ch1_tanh = reader.tanh("dqs_rx_ch1_tanh");
+        p.dqs_rx_ch2 = reader.loop_stage("dqs_rx_ch2_tas_tanh", "dqs_rx_ch2_dc", "dqs_rx_ch2_tanh",
+                                         "dqs_rx_ch2_loop_long", "", false);
+        p.dqs_rx_buffer = reader.loop_stage("dqs_rx_tas_tanh", "dqs_rx_loop_dc", "dqs_rx_loop_tanh",
+                                            "dqs_rx_loop_long", "", true);
+    }
 
     p.rx_noise_v = reader.number("rx_noise_v");
     // a noise run that failed silently gives zero, which would credit the statistical eye

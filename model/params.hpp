@@ -35,6 +35,9 @@
 // | rx_loop_long | 6 | tau_x, tau_q, rho, tau_o, tau_g, tau_h: the loop's time constants, switched-capacitor branch and gate-drain coupling in long mode |
 // | rx_loop_short | 4 | tau_x, tau_o, tau_g, tau_h: the same in short mode, with no switched branch |
 // | rx_noise_v | 1 | rms noise at outp - outn, long mode |
+// | dqs_rx_ch1_long, dqs_rx_out_long | 2N each | the DQS receiver in long mode, its outputs on the strobe gate, as rx_ch1_long and rx_out_long |
+// | dqs_rx_ch1_tanh, dqs_rx_ch2_tas_tanh, dqs_rx_ch2_dc, dqs_rx_ch2_tanh, dqs_rx_ch2_loop_long | 3, 3, 2, 3, 4 | the same receiver's first stage and second stage, as the rx_ entries |
+// | dqs_rx_tas_tanh, dqs_rx_loop_dc, dqs_rx_loop_tanh, dqs_rx_loop_long | 3, 2, 3, 6 | the same receiver's buffer loop, as the rx_ entries |
 // | sampler_offset_v | 1 | sampler input-referred offset, nominal devices |
 // | sampler_delay_s | 1 | clk crossing at half supply to the effective sampling instant |
 // | sampler_aperture_s | 1 | width of the sampler's sensitivity window |
@@ -48,8 +51,10 @@
 //
 // A reader fails, naming the entry, on a missing entry, a duplicate, an unknown name, a
 // wrong count of values, or a number that does not parse or is not finite. rx_loop_transfer
-// alone may be missing, because snapshots written before it still serve the link, which runs
-// the buffer on rx_loop_tanh; the statistical eye fails without it.
+// may be missing, because snapshots written before it still serve the link, which runs the
+// buffer on rx_loop_tanh; the statistical eye fails without it. The dqs_ entries may be
+// missing all together, for snapshots written before the DQS receiver had its own run; the
+// strobe path then runs on the DQ receiver's long-mode entries.
 
 namespace galena::model {
 
@@ -118,6 +123,11 @@ struct Params {
     LoopStage rx_ch2, rx_buffer;
     Transfer rx_loop_transfer;   // empty when the file has none
     double rx_noise_v = 0;
+    // the DQS receiver in long mode, whose loop stages have no short-mode constants
+    bool has_dqs_rx = false;
+    Spectrum dqs_rx_ch1_long, dqs_rx_out_long;
+    Tanh dqs_rx_ch1_tanh;
+    LoopStage dqs_rx_ch2, dqs_rx_buffer;
     double sampler_offset_v = 0, sampler_delay_s = 0, sampler_aperture_s = 0;
     std::vector<double> quarter_s, quarter_fall_s;
     std::vector<double> deskew_code, deskew_s, deskew_fall_s;
@@ -129,6 +139,10 @@ struct Params {
     // strobe delay from the DQS receiver output's crossing to clk's edge of the same
     // direction at (q, code)
     double strobe_delay(int quarter, int deskew, bool rising = true) const;
+
+    // a copy whose long-mode receiver is the DQS receiver, for the strobe path; the same
+    // parameters where the file has no dqs_ entries
+    Params strobe_receiver() const;
 };
 
 Params read_params(const std::string& path);

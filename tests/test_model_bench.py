@@ -275,6 +275,9 @@ def sample_values(points=4):
         for z in ("z11", "z12", "z21", "z22"):
             values[f"channel_{kind}_{z}"] = response
         values[f"fext_{kind}"] = 0.01 * response
+    for name, _ in model_bench.STROBE_RECEIVER:
+        values[name] = values[name[len("dqs_"):]]
+    values["dqs_rx_loop_long"] = (16e-12, 150e-12, 0.05, 12e-12, 4.2e-12, 1.6e-12)
     return values
 
 
@@ -290,6 +293,7 @@ def test_parameter_file_format(tmp_path):
     assert entries["deskew_code"] == ["0", "16", "32", "48", "63"]
     assert len(entries["dac_v"]) == 64
     assert float(entries["sampler_delay_s"][0]) == -2e-12
+    assert len(entries["dqs_rx_out_long"]) == 8
     read = model_bench.read_params(path)
     assert np.allclose(read["freq_hz"], 25e6 * np.arange(1, 5))
 
@@ -314,6 +318,32 @@ def test_parameter_reader_takes_a_file_without_the_measured_transfer(tmp_path):
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
                             if not line.startswith("rx_loop_transfer ")))
     assert "rx_loop_transfer" not in model_bench.read_params(path)
+
+
+def test_receiver_loads_are_wired_as_in_the_lane():
+    data = model_bench.receiver_netlist(29, 0.25)
+    strobe = model_bench.receiver_netlist(29, 0.25, "strobe_gate")
+    assert "xs_even outp outn clk_even" in data and "xs_odd outp outn clk_odd" in data
+    assert "Rclk_even clk_even vdd 100" in data and "Rclk_odd clk_odd 0 100" in data
+    assert "xgate outp outn gate_en gated open vdd 0 strobe_gate" in strobe
+    assert "sampler" not in strobe
+    assert "xrx pad vref outp outn long" in strobe and "Vlong long 0 {vdd}" in strobe
+
+
+def test_parameter_reader_takes_a_file_without_the_strobe_receiver(tmp_path):
+    path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "test")
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("dqs_")))
+    read = model_bench.read_params(path)
+    assert not any(name.startswith("dqs_") for name in read)
+
+
+def test_parameter_reader_refuses_part_of_the_strobe_receiver(tmp_path):
+    path = model_bench.write_params(tmp_path / "tt.params", sample_values(), "test")
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("dqs_rx_loop_long ")))
+    with pytest.raises(BenchError, match="missing dqs_rx_loop_long"):
+        model_bench.read_params(path)
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import expect_failure
-from test_model_params import flat, model, model_binary, series_resistance, write  # noqa: F401
+from test_model_params import flat, model, model_binary, series_resistance, with_strobe_receiver, write  # noqa: F401
 
 UI = 100e-12
 DATA = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1]
@@ -128,6 +128,25 @@ def test_dqs_offset_moves_rising_and_falling_apart(model, lane):
     # the loop's small lag differs by about 0.05 ps between the two crossing levels
     for before, after in zip(base, moved):
         assert after[0] - before[0] == pytest.approx(-2.0 if before[1] else 2.0, abs=0.1)
+
+
+SLOW_LOOP = [0.05e-12, 0.05e-12, 1.0, 5e-12, 0.0, 0.0]
+
+
+def test_strobe_runs_on_the_dqs_receiver(model, tmp_path):
+    base = read(model, write(tmp_path / "base.params", lane_values()))
+    own = read(model, write(tmp_path / "own.params", with_strobe_receiver(lane_values(), rx_loop_long=SLOW_LOOP)))
+    # the DQ receiver alone slowed leaves the strobe where it was
+    data = read(model, write(tmp_path / "data.params", with_strobe_receiver(lane_values(rx_loop_long=SLOW_LOOP),
+                                                                           rx_loop_long=lane_values()["rx_loop_long"])))
+    # with no entries of its own the strobe follows the DQ receiver
+    shared = read(model, write(tmp_path / "shared.params", lane_values(rx_loop_long=SLOW_LOOP)))
+    lag = own[0][0] - base[0][0]
+    assert lag > 1.0
+    for before, after in zip(base, own):
+        assert after[0] - before[0] == pytest.approx(lag, abs=0.1)
+    assert [time for time, _, _ in data] == pytest.approx([time for time, _, _ in base], abs=1e-6)
+    assert [time for time, _, _ in shared] == pytest.approx([time for time, _, _ in own], abs=1e-6)
 
 
 def test_duty_error_lengthens_the_high_phase(model, lane):

@@ -299,6 +299,38 @@ def test_a_file_without_the_measured_transfer_serves_the_link_but_not_the_statis
     expect_failure(model("figures", "--params", path), "rx_loop_transfer")
 
 
+STROBE_RECEIVER = ("rx_ch1_long", "rx_out_long", "rx_ch1_tanh", "rx_ch2_tas_tanh", "rx_ch2_dc", "rx_ch2_tanh",
+                   "rx_ch2_loop_long", "rx_tas_tanh", "rx_loop_dc", "rx_loop_tanh", "rx_loop_long")
+
+
+def with_strobe_receiver(values, **changes):
+    """The DQS receiver's entries, copied from the DQ receiver's long-mode ones unless given."""
+    values = dict(values)
+    for name in STROBE_RECEIVER:
+        values["dqs_" + name] = changes.get(name, values[name])
+    return values
+
+
+def test_a_file_with_the_strobe_receiver_reads(model, tmp_path):
+    path = write(tmp_path / "strobe.params", with_strobe_receiver(flat()))
+    assert pulse(model, path)["pad_high_mv"] == pytest.approx(500 * 40 / 82, rel=1e-5)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda lines: [line for line in lines if not line.startswith("dqs_rx_loop_dc ")], ["missing", "dqs_rx_loop_dc"]),
+    (lambda lines: [line for line in lines if not line.startswith("dqs_rx_out_long ")], ["missing", "dqs_rx_out_long"]),
+    (replace("dqs_rx_ch1_long", "dqs_rx_ch1_long 1 0"), ["dqs_rx_ch1_long", "expected 200"]),
+    (replace("dqs_rx_loop_tanh", "dqs_rx_loop_tanh 0.45 -6 0"), ["dqs_rx_loop_tanh", "positive"]),
+    (replace("dqs_rx_loop_long", "dqs_rx_loop_long 1e-12 1e-12 0 1e-12 0 0"), ["dqs_rx_loop_long", "positive"]),
+    (replace("dqs_rx_ch2_loop_long", "dqs_rx_ch2_loop_long 1e-12 1e-12 0 0 0"), ["dqs_rx_ch2_loop_long", "expected 4"]),
+])
+def test_a_bad_or_partial_strobe_receiver_fails(model, tmp_path, change, words):
+    lines = change(text(with_strobe_receiver(flat())).splitlines())
+    path = tmp_path / "bad.params"
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(model("pulse", "--params", path, "--channel", "long"), *words)
+
+
 def test_unreadable_file_fails(model, tmp_path):
     expect_failure(model("pulse", "--params", tmp_path / "absent.params", "--channel", "long"),
                    "absent.params", "cannot read")

@@ -13,6 +13,7 @@ Every run uses the blocks as they stand in spice/, one ngspice process at a time
 | channels | channel_z.sp | AC, 1 A into the DQ line at one port, the other port open | channel_long_z*, channel_short_z* |
 | crosstalk | channel_fext.sp | AC, 1 V behind 40 ohm at n1's DRAM end (n2's on every hundredth point, to confirm that it couples alike), every other DRAM end 40 ohm and 200 fF to ground, the neighbours' far ends in 40 ohm, the DQ pad in term at code 8 at the pad mean | fext_long, fext_short |
 | receiver | receiver.sp | operating point, AC in both modes, noise, DC sweep (long mode), with every stage's inner nodes probed | pad_z, rx_ch1_*, rx_ch2_*, rx_out_*, rx_tas_tanh, rx_loop_*, rx_noise_v |
+| DQS receiver | strobe_receiver.sp | operating point, AC and DC sweep in long mode, the outputs on the strobe gate | dqs_rx_* |
 | sampler | sampler_trip.sp, sampler_coarse.sp, sampler_fine.sp | transient | sampler_offset_v, sampler_delay_s, sampler_aperture_s |
 | strobe delays | bench/strobe_delays.sp | transient at 12 settings, the strobe gate fed by the DQS receiver from the pad, each ended just after its last clk fall, in three parts side by side | quarter_s, quarter_fall_s, deskew_code, deskew_s, deskew_fall_s |
 
@@ -24,7 +25,7 @@ channel.py writes the coupled ladders. Both neighbours are terminated in 40 ohm 
 
 ### Receiver
 
-The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. That check and the output common mode read the operating point that the long-mode AC run keeps (`.options keepopinfo`). Both samplers load the outputs as lane_top wires them, with their clocks held low through 100 ohm and 1.5 fF on each q. Responses are formed from the probed nodes, (y1p - y1n) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
+The bench DRAM drives the pad through its 40 ohm source, with the termination at code 8. VREF comes from the DQ DAC at the code nearest the pad mean, and the DRAM's DC level is trimmed in three operating points until the pad sits on VREF within 0.1 mV, so both inputs are at the corner's pad mean to within half a DAC step. That check and the output common mode read the operating point that the long-mode AC run keeps (`.options keepopinfo`). Both samplers load the outputs as lane_top wires them, with 1.5 fF on each q. clk_even is held high through 100 ohm and clk_odd low, because the two clocks are complementary in the lane, so one sampler is always in its evaluation phase with its input pair conducting. At the balanced operating point that sampler's latch settles between its two states, with the pair's drains near ground as after a decision, so the pair loads the receiver with the gate capacitance of a conducting channel as it does in the lane. With both clocks held low, as before, the fitted receiver was 2.2 ps faster than the receiver on transistors with clocked samplers (design note Margin scan, The receivers' loads). Responses are formed from the probed nodes, (y1p - y1n) / (inp - inn) and (outp - outn) / (inp - inn), so the input network does not enter them. The code pins of the termination and the DAC go through 1 kohm to vdd or ground.
 
 pad_z comes from the same long-mode AC run. With 1 V of AC behind the DRAM's 40 ohm, the pad takes (1 - v(pad)) / 40, so pad_z = 40 v(pad) / (1 - v(pad)). It includes the pad capacitance, the termination at code 8 and the receiver's input at the pad mean. A separate run with 1 A into the pad (held at the DAC level through a 1 H inductor) agreed with it to 2e-6 at tt.
 
@@ -33,6 +34,10 @@ The DC sweep steps the DRAM source so that inp - inn covers at least ±250 mV (t
 The second Cherry-Hooper stage and the buffer are loops (link model note), and their static parts come from the points of the same sweep within that span. For each stage the transadmittance output (sa2 - sb2, s3p - s3n) is fitted against its input as a tanh (rx_ch2_tas_tanh, rx_tas_tanh), the pair's output against the loop input node (x2p - x2n to chp - chn, x3p - x3n to outp - outn) as a tanh (rx_ch2_tanh, rx_loop_tanh), and a and gx (rx_ch2_dc, rx_loop_dc) come from a least-squares fit of (e + w) / 2 = a z - gx e. The buffer's pair is also kept as measured (rx_loop_transfer): of the sweep's points, sorted by x3p - x3n, the 41 nearest to even steps of outp - outn, which puts them closest together in input around balance, where the slope is steepest. In the model bench at tt on the blocks of commit e36e354 (schematic), its slope there is 10.29, against 8.75 for the tanh and 2.56 from end to end of the table. The bench fails when a tanh's rms residual exceeds 5% of the largest fitted output, or when the pair's transfer does not rise strictly or its output does not cross 0. The loops' time constants are fitted to the AC runs of both modes.
 
 The noise run (long mode, default solver) covers 0.1 to 20 GHz on the 25 MHz grid, and rx_noise_v is the root of the integrated output spectrum. It includes the DRAM's source resistance, the termination and the DAC, as in the lane.
+
+### DQS receiver
+
+The DQS receiver is the same cell as the DQ receiver, but in the lane it drives the strobe gate, whose input pairs have 4 fins a device, in place of the samplers' 80-fin pairs. Its run is the receiver run in long mode alone, with the mode pin tied to the supply as in lane_top and the strobe gate on the outputs, held open through 200 ohm, with the wire load on the gate's outputs. The pad level run drives the strobe's own single line, so the VREF code nearest its pad mean serves the DQS pad as well. The run has the DRAM trim, the long-mode AC and the DC sweep, and the dqs_ entries come from the same fits as the DQ receiver's. The noise, the short mode and the measured transfer are left out, because the strobe path does not use them. Each loop is fitted from the usual start and again from the DQ receiver's long-mode constants, and the closer fit is kept. The model's strobe path runs on the dqs_ entries, and on the DQ receiver's long-mode entries in a file that has none.
 
 ### Sampler
 
@@ -50,7 +55,7 @@ The strobe delay deck drives the DQS pad from the bench DRAM through 40 ohm into
 
 ## Snapshot for the logic bench
 
-When GALENA_SNAPSHOT names a file, `block_runs` also writes the parameter file there, with a first line saying that `make snapshot` generated it. `make snapshot` runs the bench at tt, ss and ff into bench/logic/snapshot/. The last comment line of every parameter file gives the git blob id of each block netlist that the runs used. The committed snapshots were written before rx_loop_transfer existed. The link and the logic bench run the buffer on its tanh and read them as they are, while `galena-model figures` on them stops on the missing transfer until `make snapshot` is run again.
+When GALENA_SNAPSHOT names a file, `block_runs` also writes the parameter file there, with a first line saying that `make snapshot` generated it. `make snapshot` runs the bench at tt, ss and ff into bench/logic/snapshot/. The last comment line of every parameter file gives the git blob id of each block netlist that the runs used. The committed snapshots were written before rx_loop_transfer existed. The link and the logic bench run the buffer on its tanh and read them as they are, while `galena-model figures` on them stops on the missing transfer until `make snapshot` is run again. They were also written before the DQS receiver had its own run and before the held sampler clock, so the logic bench's strobe path runs on the DQ receiver's entries fitted with both sampler clocks low.
 
 ## Results
 
@@ -110,3 +115,5 @@ The runs of this bench take 57 to 88 s at a corner. The strobe delay deck, with 
 **Strobe delay deck failing its operating point.** In one tt run, made while the samplers, divider and demuxes were being added to bench/strobe_delays.sp as clock loads, the transient operating point failed for q = 7 and for deskew code 16 (gmin and source stepping failed, trouble at gate_en). The deck printed -1 for those delays, and the bench stopped there, as it must. Later runs of the deck as committed passed at every corner.
 
 **Sampler decisions out of order near the trip point.** With the 80-fin input pair at ss, 125 C, the staircase gave 0 0 1 0 1 1 across the trip point on the way up (and the mirror image on the way down), because an input of 0.1 mV does not resolve within the clock's high phase and the SR latch keeps the previous decision. The first flip found no single change and failed the run. A flip is now placed by counting the decisions on each side, which allows up to two of them out of order, and the run still fails on a scattered sweep or when both ends of a sweep agree.
+
+**DQS buffer loop fit at ff.** The first model bench run at ff with the DQS receiver's own run fitted its buffer loop from the usual start to rho 2e20 with a residual of 32.9%, and to 5.35% within bounds, and the bench failed. The fit now also starts from the DQ receiver's long-mode constants, with every time constant raised to at least 1e-14 s, because a coupling fitted to nothing (1e-102 s at ff) cannot move in its logarithm. That fit reached 2.05% at ff, and tt and ss came out as before.
