@@ -773,7 +773,8 @@ the receiver's redesign are taken up here, and each row below replaces that revi
 its finding. The lane bench's comparison of the two eyes, the return-loss and strobe delay
 benches, and the written reasons beside the termination switch and the strobe gate's pair were
 read against the link model and against operating points of the blocks. RM2, RM6, RM7 and RM8
-are fixed, RM1 is not. The lane was rerun at tt only.
+are fixed, RM1 in part: the specification's offset row is met and the receiver's own offset and
+noise rows are not.
 
 .. list-table::
    :header-rows: 1
@@ -789,19 +790,22 @@ are fixed, RM1 is not. The lane was rerun at tt only.
        pad and its input-referred noise about 8 to 11 mV rms, both from current sources on one
        side of its signal nodes behind a first stage of gain 0.44 (schematic).
      - serious
-     - Not fixed. The offset bench prints the receiver's own offset before training
-       (rx_offset_sigma_mv, sigma over the seeds of its zero against the pad level) and
-       rx_ac its output noise from 0.1 to 20 GHz over its DC gain from the pad
-       (rx_noise_pad_mv), under two project rows of at most 15 and 1.5 mV at every corner
-       and temperature end, both in signoff/pending. Three redesigns to the revised plan
-       (one tail with source resistors, resistor sinks, common-mode loops through one
-       device, a first-stage tail held by a resistor reference) brought the noise at the
-       pad to 2.7 to 4.5 mV and the one-device offset to 20 to 30 mV, but each missed the
-       compression, DC gain or peaking rows at some point, and the first stage's gain
-       spread from 1.1 to 2.1 over the points. The receiver as built is kept (receiver
-       offset note, Attempts on the revised plan and What stands in the way).
-     - bench rx_ac at every corner (8.09 to 11.32 mV), bench offset at every corner (75.0 to 82.3 mV);
-       the attempts on scratch copies of bench/rx_ac.sp and of the offset bench.
+     - Fixed in part (attempt 9 of the receiver offset note). The first stage has one tail for
+       both sides from a vdd·k/R reference, 180 ohm source resistors, and most of its current
+       leaving x1 through 400-fin NMOS sinks on the same reference beside 540 ohm resistors,
+       so the sinks take little signal current and the first stage's gain from the pad is
+       1.08 to 1.86 (0.34 to 0.51 before). The second stage's common-mode loop acts through
+       one device (Nk2) and matched resistors, its TIS pair and loads are twice as wide, and
+       its compensation is 300 fF, because 50 fF let it oscillate at -40 C. The note gives
+       the allocation by source (offset at the pad, noise share, fins or ohms, current). The
+       offset bench prints rx_offset_sigma_mv and rx_ac prints rx_noise_pad_mv under two
+       project rows of at most 15 and 1.5 mV. Both still miss (20.5 to 25.3 mV and 3.19 to
+       4.28 mV), led by the second stage, and stay in signoff/pending.
+     - bench offset at every corner: worst residual 1.80 to 4.39 mV against 12 with no seed
+       beyond the DAC's span (48.5 to 86.7 mV before), rx_offset_sigma_mv 20.5 to 25.3 (75.0
+       to 82.3); bench rx_ac at every corner: rx_noise_pad_mv 3.19 to 4.28 (7.43 to 11.32),
+       DC gain 12.85 dB or more, compression 0.98 dB or less, long mode 5.11 dB or more
+       (schematic).
    * - RM2
      - tt. The statistical eye referred the receiver's output noise to the buffer pair's input
        through the gain of the tanh fitted over the pair's whole DC sweep (8.75) and mapped the

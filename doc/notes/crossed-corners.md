@@ -33,6 +33,21 @@ All figures are from the schematic, one run of each deck at each crossing, on th
 
 The DAC's largest step at ff_high_rc (3.07 mV) is the known supply-ratiometric miss of the plan's 3 mV step at the high supply, the same as at the ff corner, and not a specification row.
 
+### The receiver of attempt 9
+
+The receiver of attempt 9 (receiver offset note) was run again at the four crossings with `make crossed`, with the same decks. The receiver's rows and the return loss, which now sees the wider first-stage pair on the pad:
+
+| Bench (blocks) | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|
+| term_rl (term, rx), return loss (dB) | 14.56 | 16.85 | 17.62 | 15.02 |
+| rx_ac (rx, rx_bias), DC gain (dB) | 16.99 | 13.49 | **8.13** | 18.67 |
+| rx_ac, long mode at 5 GHz over DC (dB) | 8.72 | **4.98** | **4.21** | 8.79 |
+| rx_ac, short mode at 5 GHz over DC (dB) | 0.11 | -0.28 | -0.32 | 0.04 |
+| rx_ac, long-mode peak (GHz) | 4.18 | 5.64 | 5.38 | 4.18 |
+| rx_ac, Cherry-Hooper compression (dB) | 0.30 | 0.89 | 0.74 | 0.56 |
+
+The ss_low_rc crossing is 2.3 dB further from the DC gain row than before, and ff_hot_low (ff devices at 125 C on the low supply) now misses the long-mode row by 0.02 dB. The new first stage takes its tail and sink currents from vdd over a resistor, so with R 15% low they rise by 18% on slow devices at 125 C, while its gain-setting resistors fall by 15%. The cause of the extra loss at ss_low_rc was not looked into further.
+
 ## What failed
 
 The receiver at ss devices with R and C 15% low (ss_low_rc) gives a DC gain of 10.39 dB against the project's 12 dB and a long-mode response at 5 GHz of 4.35 dB against the specification's 5 dB. Its gains are ratios of resistors to the transconductance of slow devices at 125 C, and the constant-gm bias holds gm R only where R and the devices move together, as they do at the locked corners. Low R with slow devices takes about 2.5 dB off the DC gain and with it the buffer's loop gain, which bounds the boost of the switched zero. It was not mended in this revision and stands in signoff/pending as crossed_rx_ss_low_rc.
