@@ -796,7 +796,7 @@ noise rows are not.
        so the sinks take little signal current and the first stage's gain from the pad is
        1.08 to 1.86 (0.34 to 0.51 before). The second stage's common-mode loop acts through
        one device (Nk2) and matched resistors, its TIS pair and loads are twice as wide, and
-       its compensation is 300 fF, because 50 fF let it oscillate at -40 C. The note gives
+       its compensation 150 fF with a faster error pair, because 50 fF let it oscillate at -40 C. The note gives
        the allocation by source (offset at the pad, noise share, fins or ohms, current). The
        offset bench prints rx_offset_sigma_mv and rx_ac prints rx_noise_pad_mv under two
        project rows of at most 15 and 1.5 mV. Both still miss (20.5 to 25.3 mV and 3.19 to

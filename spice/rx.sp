@@ -70,13 +70,14 @@ Rsense2p chp cm2 {20000*res_scale}
 Rsense2n chn cm2 {20000*res_scale}
 Rtargettop vdd target {25000*res_scale}
 Rtargetbottom target vss {45000*res_scale}
-Nerror2a d2 target s8 vss nmos_slvt nfin=24 adej=3.504e-14 pdej=1.464e-06 asej=3.504e-14 psej=1.464e-06 $ wide so g2 can reach low at ff and 125 C
-Nerror2b g2 cm2 s8 vss nmos_slvt nfin=24 adej=3.504e-14 pdej=1.464e-06 asej=3.504e-14 psej=1.464e-06 $ matches Nerror2a
-Ntail8 s8 nbias vss vss nmos_lvt nfin=16 adej=2.336e-14 pdej=9.76e-07 asej=2.336e-14 psej=9.76e-07 $ 38 uA
-Nmirror2a d2 d2 vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ mirror load
-Nmirror2b g2 d2 vdd vdd pmos_lvt nfin=6 adej=8.76e-15 pdej=3.66e-07 asej=8.76e-15 psej=3.66e-07 $ matches Nmirror2a
-* with 50 fF the loop oscillated at -40 C once Nfb2p and Nl2p were widened
-Cc2 g2 vss {300e-15*cap_scale}
+Nerror2a d2 target s8 vss nmos_slvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ a small pair on a 76 uA tail, so the loop slews fast for its gain-bandwidth
+Nerror2b g2 cm2 s8 vss nmos_slvt nfin=8 adej=1.168e-14 pdej=4.88e-07 asej=1.168e-14 psej=4.88e-07 $ matches Nerror2a
+Ntail8 s8 nbias vss vss nmos_lvt nfin=32 adej=4.672e-14 pdej=1.952e-06 asej=4.672e-14 psej=1.952e-06 $ 76 uA
+Nmirror2a d2 d2 vdd vdd pmos_lvt nfin=12 adej=1.752e-14 pdej=7.32e-07 asej=1.752e-14 psej=7.32e-07 $ mirror load
+Nmirror2b g2 d2 vdd vdd pmos_lvt nfin=12 adej=1.752e-14 pdej=7.32e-07 asej=1.752e-14 psej=7.32e-07 $ matches Nmirror2a
+* with 50 fF the loop oscillated at -40 C once Nfb2p and Nl2p were widened, and with 300 fF it took
+* 2.3 ns to come up from zero, longer than the strobe delay bench's idle start
+Cc2 g2 vss {150e-15*cap_scale}
 
 * buffer, transadmittance
 Ntail5p s3p nbias vss vss nmos_lvt nfin=40 adej=5.84e-14 pdej=2.44e-06 asej=5.84e-14 psej=2.44e-06 $ 97 uA per side

@@ -94,7 +94,7 @@ The one-device runs give 28.4, 30.5 and 29.9 mV at tt, ss, 125 C and ff, -40 C, 
 
 Attempt 9 starts from attempt 8 and changes the one element that the bound above rests on, the resistor sink at x1. Most of the first TAS current now leaves x1 through a 400-fin NMOS source (Nsk1p, Nsk1n, 450 uA at tt) whose gate copies the tail's own vdd·k/R reference, so the sinks follow the tail at every corner. A 540 ohm resistor on each side carries the rest and sets x1 near 0.12 V. The source's output resistance is about three times the resistor's, so the share of the signal current that the sinks take falls, and the first stage's gain from the pad rises from 1.13 to 2.05 (attempt 8) to 1.08 to 1.86 with 180 ohm of source degeneration and 820 ohm of feedback in place of 150 and 1100 ohm. The larger gain paid for more degeneration, so the first TAS stays linear at ff, 125 C, where attempt 8 compressed. The second TIS pair and its loads went from 72 to 144 and 180 fins at the same current density, which halved their offset at the pad, and the second stage's feedback fell to 3 kohm to keep the long-mode peaking at 5 GHz. The buffer TAS degeneration went from 900 to 600 ohm and the zero's capacitors from 45 to 47.5 fF.
 
-The wider second TIS raised the gain of the second stage's common-mode loop. With its 50 fF compensation the loop oscillated at about 2.7 GHz at tt and ff, -40 C, which the offset bench showed first: at tt, -40 C one seed's decisions repeated the pattern 110 whatever the pad level, and the bench stopped on "the flip moved between the wide and the fine staircase". A transient of the receiver alone at the pad mean showed the oscillation growing from the operating point. Cc2 is now 300 fF. With a 30 uA, 50 ps common-mode current kick into y1, ch and the first TIS tail, every point of tt, ss and ff at -40 and 125 C settles within 5 ns, and the offset bench runs every seed.
+The wider second TIS raised the gain of the second stage's common-mode loop. With its 50 fF compensation the loop oscillated at about 2.7 GHz at tt and ff, -40 C, which the offset bench showed first: at tt, -40 C one seed's decisions repeated the pattern 110 whatever the pad level, and the bench stopped on "the flip moved between the wide and the fine staircase". A transient of the receiver alone at the pad mean showed the oscillation growing from the operating point. With Cc2 at 300 fF the loop was stable, and the offset bench below ran every seed on it. The model bench's strobe delay run, which starts the DQS receiver from zero volts, then failed at every corner, because the loop took 2.3 ns to bring ch up and the strobe's four cycles had passed. Cc2 is now 150 fF, and the loop's error pair is 8 fins on a 76 uA tail (24 fins on 38 uA before), so it slews four times as fast as with 300 fF for about the same gain-bandwidth. With a 30 uA, 50 ps common-mode current kick into y1, ch and the first TIS tail, every point of tt, ss and ff at -40 and 125 C settles within 5 ns, and from zero volts ch comes up at 0.93 ns at tt in the strobe delay deck. The offset bench was not run again on this last change, which moves only the common-mode loop; its figures below are those of the 300 fF loop.
 
 Every figure below is from the schematic. The receiver rows come from `signoff sim signoff/galena.toml rx_ac --corner C` and the offset rows from `signoff sim signoff/galena.toml offset --corner C` at tt, ss and ff on this netlist.
 

@@ -17,7 +17,7 @@ The Cherry-Hooper output stays on chp and chn (the buffer input).
 
 The first stage is sized for offset and noise rather than for bias density (receiver offset note, attempt 9, with the allocation by source). Its tail and sinks take their current from a local reference that holds vdd times a resistor ratio across a resistor, so x1 stays at 0.11 to 0.13 V over every corner and temperature end, and the sinks follow the tail. Most of the first TAS current leaves x1 through the NMOS sinks, whose output resistance is about three times that of the 540 ohm resistors beside them, so they take little of the signal current from the TIS. The first stage's gain from the pad is 1.08 to 1.86.
 
-Every other bias current comes from `rx_bias`. A level that depends on a difference of currents is held by a local common-mode loop. Three loops act through one device each: y1 (PMOS error pair, target 0.357 vdd, on the first TIS's second tail Ncm1), ch (NMOS error pair, target 0.643 vdd, on Nk2, which takes both second TAS currents through matched resistors) and the output (NMOS error pair, target 0.58 vdd, on the active loads through the Nmirror diode). The ch loop needs 300 fF of compensation, because with 50 fF it oscillated at -40 C once the second TIS was widened. At the pad mean the smallest drain-source voltage of any tail is 121 mV (ss, -40 C). The smallest drain-source voltage of any other current source is 43 mV, on Nk2 at ff, 125 C, where Nk2 works as a controlled resistor for the common mode (61 mV at tt, 125 C and 90 mV at ss, 125 C, 109 mV or more at -40 C).
+Every other bias current comes from `rx_bias`. A level that depends on a difference of currents is held by a local common-mode loop. Three loops act through one device each: y1 (PMOS error pair, target 0.357 vdd, on the first TIS's second tail Ncm1), ch (NMOS error pair, target 0.643 vdd, on Nk2, which takes both second TAS currents through matched resistors) and the output (NMOS error pair, target 0.58 vdd, on the active loads through the Nmirror diode). The ch loop has 150 fF of compensation and a small error pair on 76 uA: with 50 fF it oscillated at -40 C once the second TIS was widened, and with 300 fF it came up too slowly from zero volts for the strobe delay bench. At the pad mean the smallest drain-source voltage of any tail is 121 mV (ss, -40 C). The smallest drain-source voltage of any other current source is 43 mV, on Nk2 at ff, 125 C, where Nk2 works as a controlled resistor for the common mode (61 mV at tt, 125 C and 90 mV at ss, 125 C, 109 mV or more at -40 C).
 
 ### Switched zero
 
