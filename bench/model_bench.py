@@ -558,7 +558,17 @@ def loop_dynamics(stage, mode, vectors, values, prefix="", start=None):
         log(f"{label}, {mode} mode: rho {rho:.3g} with {rms * 100:.2f}% unbounded, "
             f"{tries[0][1] * 100:.2f}% and {tries[1][1] * 100:.2f}% within bounds")
         constants, rms = min(tries, key=lambda item: item[1])
-    named = ", ".join(f"{name} {value:.4g}" for name, value in zip(LOOP_NAMES[form], constants))
+    names = LOOP_NAMES[form]
+    if any(value < LOOP_TAU_RANGE[0] for name, value in zip(names, constants) if name in ("tau_x", "tau_q", "tau_o")):
+        # a node with no time constant of its own fits towards zero, which the model can't step,
+        # so the fit is made again within bounds from where it ended
+        low, high = LOOP_TAU_RANGE
+        seed = {name: min(max(value, low), high) if name != "rho" else value for name, value in zip(names, constants)}
+        unbounded = rms
+        constants, rms = fit_loop(*fit, start=seed, bounded=True)
+        log(f"{label}, {mode} mode: a time constant under {low:.0e} s with {unbounded * 100:.2f}% unbounded, "
+            f"{rms * 100:.2f}% within bounds")
+    named = ", ".join(f"{name} {value:.4g}" for name, value in zip(names, constants))
     log(f"{label}, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
     if rms > LOOP_FIT_LIMIT or not np.all(np.isfinite(constants)):
         raise BenchError(f"{label}, {mode} mode: fit residual {rms * 100:.2f}% of the DC gain, "
