@@ -456,3 +456,17 @@ def test_doubled_wires_need_exactly_one_cwire(tmp_path, monkeypatch, text):
 def test_a_wire_scale_of_zero_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="GALENA_WIRE_SCALE"):
         corner_in(tmp_path, monkeypatch, ".param cwire=1.5e-16\n", scale="0")
+
+
+def test_a_loop_node_without_a_time_constant_is_fitted_within_bounds():
+    freq = 25e6 * np.arange(1, 801)
+    constants = (1e-17, 15e-12, 3.4e-12, 1.1e-12)
+    e, w = model_bench.loop_response("short", constants, 1.05, 0.75, 0.6, 6.2, freq)
+    zero = np.zeros_like(freq)
+    vectors = {"frequency": freq, "v(xrx.y1p)": np.ones_like(freq), "v(xrx.y1n)": zero,
+               "v(xrx.x2p)": e, "v(xrx.x2n)": zero, "v(xrx.chp)": w, "v(xrx.chn)": zero}
+    values = {"rx_ch2_tas_tanh": (0.3, 0.6, 0.0), "rx_ch2_tanh": (0.4, 6.2, 0.0), "rx_ch2_dc": (1.05, 0.75)}
+    fitted = model_bench.loop_dynamics(model_bench.LOOP_STAGES["second"], "long", vectors, values)
+    low, high = model_bench.LOOP_TAU_RANGE
+    assert np.all(fitted >= low * (1 - 1e-9)) and np.all(fitted <= high)
+    assert fitted[1] == pytest.approx(15e-12, rel=0.02)
