@@ -329,6 +329,7 @@ LOOP_TAU_RANGE = (1e-14, 1e-8)
 LOOP_FIT_TOP = 20e9
 LOOP_FIT_STRIDE = 8
 LOOP_FIT_LIMIT = 0.05
+LOOP_NODE_FLOOR = 2e-12
 # a DC sweep whose z and e columns are this close to parallel cannot split a from gx
 DC_SPLIT_LIMIT = 0.02
 DC_SPLIT_GX = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
@@ -439,13 +440,16 @@ def loop_response(mode, constants, a, gx, tas_gain, loop_gain, freq):
 
 
 def fit_loop(mode, freq, e_measured, w_measured, a, gx, tas_gain, loop_gain, iterations=100, start=None,
-             bounded=False):
+             bounded=False, node_floor=None):
     """Time constants by damped Gauss-Newton on their logarithms, e and w weighted alike."""
     scale = abs(w_measured[0])
     low = np.full(len(LOOP_NAMES[mode]), -np.inf)
     high = np.full(len(LOOP_NAMES[mode]), np.inf)
     if bounded:
         ranges = [LOOP_RHO_RANGE if name == "rho" else LOOP_TAU_RANGE for name in LOOP_NAMES[mode]]
+        if node_floor is not None:
+            ranges = [(node_floor, LOOP_TAU_RANGE[1]) if name == "tau_x" else bounds
+                      for name, bounds in zip(LOOP_NAMES[mode], ranges)]
         low, high = np.log(np.array(ranges)).T
 
     def residual(logs):
@@ -559,15 +563,17 @@ def loop_dynamics(stage, mode, vectors, values, prefix="", start=None):
             f"{tries[0][1] * 100:.2f}% and {tries[1][1] * 100:.2f}% within bounds")
         constants, rms = min(tries, key=lambda item: item[1])
     names = LOOP_NAMES[form]
-    if any(value < LOOP_TAU_RANGE[0] for name, value in zip(names, constants) if name in ("tau_x", "tau_q", "tau_o")):
-        # a node with no time constant of its own fits towards zero, which the model can't step,
-        # so the fit is made again within bounds from where it ended
+    if any(value < LOOP_NODE_FLOOR for name, value in zip(names, constants) if name == "tau_x"):
+        # a loop node that fits towards no time constant of its own makes the model's loop too
+        # stiff for its step, so the fit is made again with the node's time constant held at a
+        # floor that the model steps in a few substeps
         low, high = LOOP_TAU_RANGE
         seed = {name: min(max(value, low), high) if name != "rho" else value for name, value in zip(names, constants)}
+        seed["tau_x"] = LOOP_NODE_FLOOR
         unbounded = rms
-        constants, rms = fit_loop(*fit, start=seed, bounded=True)
-        log(f"{label}, {mode} mode: a time constant under {low:.0e} s with {unbounded * 100:.2f}% unbounded, "
-            f"{rms * 100:.2f}% within bounds")
+        constants, rms = fit_loop(*fit, start=seed, bounded=True, node_floor=LOOP_NODE_FLOOR)
+        log(f"{label}, {mode} mode: tau_x under {LOOP_NODE_FLOOR:.0e} s with {unbounded * 100:.2f}% unbounded, "
+            f"{rms * 100:.2f}% with it held at or above")
     named = ", ".join(f"{name} {value:.4g}" for name, value in zip(names, constants))
     log(f"{label}, {mode} mode: {named}; rms residual {rms * 100:.2f}% of the DC gain")
     if rms > LOOP_FIT_LIMIT or not np.all(np.isfinite(constants)):

@@ -458,7 +458,7 @@ def test_a_wire_scale_of_zero_fails(tmp_path, monkeypatch):
         corner_in(tmp_path, monkeypatch, ".param cwire=1.5e-16\n", scale="0")
 
 
-def test_a_loop_node_without_a_time_constant_is_fitted_within_bounds():
+def test_a_loop_node_without_a_time_constant_is_held_at_the_floor():
     freq = 25e6 * np.arange(1, 801)
     constants = (1e-17, 15e-12, 3.4e-12, 1.1e-12)
     e, w = model_bench.loop_response("short", constants, 1.05, 0.75, 0.6, 6.2, freq)
@@ -469,4 +469,5 @@ def test_a_loop_node_without_a_time_constant_is_fitted_within_bounds():
     fitted = model_bench.loop_dynamics(model_bench.LOOP_STAGES["second"], "long", vectors, values)
     low, high = model_bench.LOOP_TAU_RANGE
     assert np.all(fitted >= low * (1 - 1e-9)) and np.all(fitted <= high)
-    assert fitted[1] == pytest.approx(15e-12, rel=0.02)
+    assert fitted[0] >= model_bench.LOOP_NODE_FLOOR * (1 - 1e-9)
+    assert fitted[1] == pytest.approx(15e-12, rel=0.1)

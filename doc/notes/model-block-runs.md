@@ -118,4 +118,4 @@ The runs of this bench take 57 to 88 s at a corner. The strobe delay deck, with 
 
 **DQS buffer loop fit at ff.** The first model bench run at ff with the DQS receiver's own run fitted its buffer loop from the usual start to rho 2e20 with a residual of 32.9%, and to 5.35% within bounds, and the bench failed. The fit now also starts from the DQ receiver's long-mode constants, with every time constant raised to at least 1e-14 s, because a coupling fitted to nothing (1e-102 s at ff) cannot move in its logarithm. That fit reached 2.05% at ff, and tt and ss came out as before.
 
-**Second Cherry-Hooper stage with gx below zero.** With the receiver of attempt 9 (receiver offset note) every lane run stopped at the second stage's DC fit with gx from -0.39 to -3.03 (tt, ss and ff), where the loop input node x2 carries a 450 ohm resistor to the common-mode device on each side and should give gx near Rf2 / (2 Rb2), about 3. The stage stays linear over the whole sweep, so z and e keep a fixed ratio and the sweep fixes only a z - gx e: the columns of the regression have singular values 0.006 to 0.015 of each other (0.010 for the receiver built before, whose split happened to come out positive, and 0.07 to 0.11 for the buffer loop). An operating point at tt, 25 C balanced x2's currents with a = 1.04 and gx = 3.33 once the split tails' output conductance was counted. Where the two columns are closer than 0.02, the bench now keeps the DC line a = a0 + k gx and takes gx from the AC fits, at the grid point (0 to 8) whose worse residual over the stage's modes is smallest. The second stage came out at gx 2.0, 0.75 and 6.0 at tt, ss and ff with 0.65 to 3.27% residual, every time constant within the fit limit. Two pytest cases cover the deferred split and the pick on known responses.
+**Second Cherry-Hooper stage with gx below zero.** With the receiver of attempt 9 (receiver offset note) every lane run stopped at the second stage's DC fit with gx from -0.39 to -3.03 (tt, ss and ff), where the loop input node x2 carries a 450 ohm resistor to the common-mode device on each side and should give gx near Rf2 / (2 Rb2), about 3. The stage stays linear over the whole sweep, so z and e keep a fixed ratio and the sweep fixes only a z - gx e: the columns of the regression have singular values 0.006 to 0.015 of each other (0.010 for the receiver built before, whose split happened to come out positive, and 0.07 to 0.11 for the buffer loop). An operating point at tt, 25 C balanced x2's currents with a = 1.04 and gx = 3.33 once the split tails' output conductance was counted. Where the two columns are closer than 0.02, the bench now keeps the DC line a = a0 + k gx and takes gx from the AC fits, at the grid point (0 to 8) whose worse residual over the stage's modes is smallest. The second stage came out at gx 2.0, 0.75 and 6.0 at tt, ss and ff with 0.65 to 3.27% residual, every time constant within the fit limit. Two pytest cases cover the deferred split and the pick on known responses. The AC fits of this stage then drove its loop-node time constant tau_x towards zero (1e-119 s and exact zeros), which the parameter reader refuses, and the model's loop stepper, which takes substeps against the loop's fastest rate, would need hundreds a step: a CI run with tau_x held at 1e-14 s spent more than 12 minutes in one training at tt and ff against about 40 s. Where tau_x fits under 2 ps the fit is now made again with tau_x held at 2 ps or more. The residuals rise from 0.49 to 3.28% to 1.24 to 3.53% (tt, ss and ff, both modes), and a training at tt on those entries took 67 s.
