@@ -214,13 +214,13 @@ Every row of the specification and every row the project adds is listed below wi
 | agree_height | model against transistors, eye height (%) | 4.56 | 19.64 | 2.51 | at most 20 | bench lane, model and transistors | met |
 | agree_width | model against transistors, eye width (%) | 1.34 | 2.67 | 1.11 | at most 20 | bench lane, model and transistors | met |
 | short_errors | PRBS7 errors, short channel, short mode | 0 | 0 | 0 | 0 (stretch) | bench lane_short, transistors | met |
-| model_height | eye height, long channel, long mode (mV) | 704.8 | 458.4 | 769.2 | at least 100 | bench model, model | met |
-| model_width | eye width, long channel, long mode (UI) | 0.702 | 0.756 | 0.654 | at least 0.6 | bench model, model | met |
-| model_short_height | eye height, short channel, short mode (mV) | 928.9 | 653.8 | 1023.8 | at least 100 (stretch) | bench model, model | met |
-| model_short_width | eye width, short channel, short mode (UI) | 0.904 | 0.905 | 0.910 | at least 0.6 (stretch) | bench model, model | met |
-| model_long_in_short_mode | eye height, long channel read in short mode (mV) | 182.0 | 95.1 | 224.4 | printed (stretch) | bench model, model | printed |
-| model_short_in_long_mode | eye height, short channel read in long mode (mV) | 969.6 | 773.0 | 1048.1 | printed (stretch) | bench model, model | printed |
-| margin | timing margin at a bit error rate of 1e-12, long channel (UI) | -0.071 | -0.245 | -0.047 | at least 0.2 (stretch) | bench model, model estimate | not met |
+| model_height | eye height, long channel, long mode (mV) | 682.8 | 452.3 | 748.8 | at least 100 | bench model, model | met |
+| model_width | eye width, long channel, long mode (UI) | 0.706 | 0.759 | 0.664 | at least 0.6 | bench model, model | met |
+| model_short_height | eye height, short channel, short mode (mV) | 925.4 | 657.7 | 1014.8 | at least 100 (stretch) | bench model, model | met |
+| model_short_width | eye width, short channel, short mode (UI) | 0.908 | 0.905 | 0.916 | at least 0.6 (stretch) | bench model, model | met |
+| model_long_in_short_mode | eye height, long channel read in short mode (mV) | 189.0 | 98.0 | 231.2 | printed (stretch) | bench model, model | printed |
+| model_short_in_long_mode | eye height, short channel read in long mode (mV) | 947.9 | 765.6 | 1021.6 | printed (stretch) | bench model, model | printed |
+| margin | timing margin at a bit error rate of 1e-12, long channel (UI) | -0.090 | -0.245 | -0.065 | at least 0.2 (stretch) | bench model, model estimate | not met |
 | return_loss | return loss, 0.1 to 5 GHz, code 8 (dB), -40 / 125 C | 16.85 / 16.67 | 14.69 / 14.20 | 16.70 / 16.96 | at least 12 | bench term_rl, schematic | met |
 | peaking_short | response at 5 GHz over DC, short mode (dB), -40 / 125 C | 0.58 / -0.08 | 0.86 / -0.03 | 0.36 / -0.11 | -3 to 1 | bench rx_ac, schematic | met |
 | peaking_long | response at 5 GHz over DC, long mode (dB), -40 / 125 C | 9.49 / 6.04 | 9.64 / 5.66 | 7.40 / 5.23 | at least 5 | bench rx_ac, schematic | met |
@@ -255,7 +255,7 @@ Every row of the specification and every row the project adds is listed below wi
 | flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
-Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows (eye, energy and agreement, with the transistor eye's window at the model's latency) are those of the clean-clone CI run of commit 80724de. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The offset rows, short_errors, the margin, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows (eye, energy and agreement, with the transistor eye's window at the model's latency) are those of the clean-clone CI run of commit 80724de. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The model rows were run again at each corner after the DQS receiver got its own block run and the DQ receiver's run took one sampler clock high (design note Margin scan, The receivers' loads). The lane rows, the agreement rows among them, have not been run with those block runs. The offset rows, short_errors, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
@@ -312,12 +312,12 @@ The margin scan (`make scan`, outside CI) runs the whole lane on transistors at 
 
 | Window (long channel, long mode, tt) | Low edge | High edge | Centre | Width |
 |---|---|---|---|---|
-| sampling shift, transistors (lane) | -14.5 ps | +30.5 ps | +8.0 ps | 45.0 ps |
-| sampling shift, model | -29.8 ps | +30.5 ps | +0.4 ps | 60.3 ps |
-| DQ VREF at the pad, transistors (lane) | -11.7 mV | +23.4 mV | +5.8 mV | 35.0 mV |
+| sampling shift, transistors (lane) | -14.8 ps | +30.7 ps | +7.9 ps | 45.5 ps |
+| sampling shift, model | -30.1 ps | +30.7 ps | +0.3 ps | 60.8 ps |
+| DQ VREF at the pad, transistors (lane) | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 | DQ VREF at the pad, model | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 
-Figures from one `make scan PYTHON=.venv/bin/python` on commit 74d78f3 in a clean clone, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt, in which the strobe gate takes the DQS receiver's output. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 22. The scan took 4,816 CPU s (493 s in the block runs, 4,323 s in the 13 lane transients) and about 24 minutes of wall time with four points at a time. The first scan, on commit 4a44720 with the gate driven from ideal sources in the block runs (deskew 20), gave the same timing windows to the step and a transistor VREF window of -11.7 to +11.7 mV. The transistors still sample 8 to 10 ps earlier against the data than the model does, which shows as narrower transistor windows at the scan's step; the model's strobe lag and its DQS receiver are the causes found so far (design note Margin scan). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
+Figures from one `make scan PYTHON=.venv/bin/python` on commit dd39760, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt, in which the DQS receiver is fitted with the strobe gate as its load and the DQ receiver with one sampler clock held high. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 25. The scan took 6,154 CPU s (701 s in the block runs, 5,413 s in the 13 lane transients) and 32 minutes of wall time with four points at a time, on a shared machine. The VREF windows now agree. The previous scan, on commit 74d78f3 with both receivers on one set of entries (deskew 22), gave the same sampling windows to the step and a transistor VREF window of -11.7 to +23.4 mV. Two more transistor points (-21.8 ps error-free, +36.9 ps with 3 errors) put the transistors' window centre between +0.3 and +7.6 ps against the model's +2.0 ps at finer steps, where before the change it lay 6.5 to 14.5 ps later than the model's. The remaining difference at the scan's step is that the transistors fail at -30.1 ps where the model is clean (design note Margin scan, The receivers' loads). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
 
 ![errors against sampling shift and DQ VREF, transistors and model, tt](margin_scan_tt.png)
 
@@ -401,23 +401,23 @@ Figures from `signoff sim signoff/galena.toml lane --corner CORNER` with the sup
 
 ## Link model
 
-The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters and each neighbour's far-end crosstalk at the DQ pad, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops, the receiver's output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (design notes Link model and Block runs for the link model). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
+The model follows the read path in circuit order at each corner, from parameters that the model bench takes from block simulations at that corner: the channels' Z-parameters and each neighbour's far-end crosstalk at the DQ pad, the pad impedance with the termination at code 8 and the receiver attached, the first Cherry-Hooper stage's response with a tanh fit of its DC transfer, the second Cherry-Hooper stage and the buffer as their feedback loops, fitted once for the DQ receiver with the samplers as load and once for the DQS receiver with the strobe gate as load, the receiver's output noise from a .noise run, the sampler's offset, delay and aperture, the strobe path's rising and falling delays against code, and the DAC's levels (design notes Link model and Block runs for the link model). Each eye is measured on a PRBS7 period sent after idle bits at the VREF code that gives the largest height.
 
 The timing margin is an estimate from the statistical eye of the long channel in long mode. It is the bathtub's width at 1e-12 less the sampler aperture, 4 ps of duty error after trim and 6 ps of deskew quantisation and training error. The bathtub assumes Gaussian random jitter between the data and the sampling instant, and the receiver's output noise referred to the input of the buffer's pair over the slope of the pair's measured DC transfer at balance, with the levels mapped back through that transfer, so that the pair's limiting compresses the noise.
 
 | Figure (model) | tt | ss | ff |
 |---|---|---|---|
 | random jitter (ps rms) | 1 | 1 | 1 |
-| receiver output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 |
+| receiver output noise, 0.1 to 20 GHz (mV rms) | 66.4 | 49.8 | 68.6 |
 | sampler aperture, 10 to 90% (ps) | 10.0 | 14.5 | 7.0 |
 | buffer pair's measured slope at balance | 10.29 | 7.11 | 11.77 |
-| noise referred to the pair's input over that slope (mV rms) | 6.53 | 7.09 | 5.91 |
-| bathtub width at 1e-12 (UI) | 0.129 | 0 | 0.123 |
-| lowest bit error rate | 4.4e-17 | 1.4e-10 | 3.6e-17 |
-| margin (UI) | -0.071 | -0.245 | -0.047 |
+| noise referred to the pair's input over that slope (mV rms) | 6.45 | 7.01 | 5.83 |
+| bathtub width at 1e-12 (UI) | 0.110 | 0 | 0.105 |
+| lowest bit error rate | 1.0e-15 | 1.8e-10 | 4.5e-16 |
+| margin (UI) | -0.090 | -0.245 | -0.065 |
 | margin with the noise added at the output instead (UI) | -0.200 | -0.245 | -0.170 |
 
-Figures from `signoff sim signoff/galena.toml model --corner CORNER` on this revision, run for each corner as `make snapshot` runs it. The snapshots these runs wrote were not committed, because on them the logic case duty_trim_large fails at tt (pending item snapshot_duty_trim), so bench/logic/snapshot/ still holds the snapshots made before the strobe gate took the DQS receiver's output. The receiver's noise, 8.1 to 11.3 mV rms at the pad, keeps the margin negative at every corner.
+Figures from `signoff sim signoff/galena.toml model --corner CORNER` on this revision, whose block runs fit the DQS receiver with the strobe gate as its load and the DQ receiver with one sampler clock held high. bench/logic/snapshot/ still holds the snapshots made before the strobe gate took the DQS receiver's output, because on snapshots of the later block runs the logic case duty_trim_large fails at tt (pending item snapshot_duty_trim). The receiver's noise, 8.1 to 11.3 mV rms at the pad, keeps the margin negative at every corner.
 
 ![statistical eye, long channel, long mode, ss (model)](bathtub_ss.png)
 

@@ -2,6 +2,10 @@
 
 CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
+## The DQS receiver's own run
+
+The block runs gained a run of the DQS receiver with the strobe gate as its load (design note Block runs for the link model). In the model bench runs made for the change it took 9.3, 7.2 and 10.3 CPU s at tt, ss and ff, under 2% of the bench's 493 to 595 s, and 13.0 s in the block runs of the margin scan on commit dd39760, which ran beside three more ngspice processes. Every lane, short lane and model bench and the faults check's model runs repeat the block runs, 15 sets in CI, so it adds about 2.5 CPU minutes. The DQ receiver's run, now with one sampler clock held high, took 19.6, 10.4 and 20.3 s against 12.9 s at tt with both clocks low, on a machine shared with other work, so that difference is not firm. pytest gained 11 cases.
+
 ## Landing of the review's repairs
 
 The submission that ended at commit 3e5e692 (the read FIFO's synchroniser reset, the control-margin check, the derate in the SDC and the logic bench's listed misses) passed CI in 2,006 s at its landing, 33.4 minutes, on the landing machine. Its run folders are not kept here.

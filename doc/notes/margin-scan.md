@@ -47,7 +47,7 @@ Every point compared 70 bits (64 data bits). The VREF shifts are DAC levels from
 
 Figures from one `make scan` (build/scan/points, transistors for the lane and the model where named). The scan took 27.0 minutes of wall time and 4,997 CPU s: 315 s of block runs, 4,653 s in the 13 lane transients (332 to 374 s each) and the rest in the training and the model. The centres of the sampling windows differ by 7.7 ps, under one step, and those of the VREF windows agree. The widths differ by 25% and 50%, so the cause was looked for.
 
-![errors against sampling shift and DQ VREF, transistors and model, tt](../margin_scan_tt.png)
+The plot of the latest scan is in the section The receivers' loads.
 
 ## Why the windows differ
 
@@ -94,6 +94,72 @@ The gate's drive in bench/strobe_delays.sp is clearly at the cause of 2.9 ps. Th
 ## After the strobe gate took the receiver's output
 
 The block runs now drive the strobe gate from the DQS receiver, the second proposal's first half. A second scan on commit 74d78f3 trained deskew 22 in place of 20 and gave the same timing windows to the step: -14.5 to +30.5 ps on transistors (centre +8.0 ps, 45.0 ps wide) against -29.8 to +30.5 ps in the model (centre +0.4 ps, 60.3 ps). The transistors' VREF window widened to -11.7 to +23.4 mV (35.0 mV, centre +5.8 mV) against the model's -23.4 to +23.4 mV. The timing centres still differ by 7.6 ps, under one step, and the widths by 25%, so the part of the strobe lag that the DQS receiver's own delay carries (3 to 4 ps, the model's DQS path using the DQ receiver's parameters with the samplers as load) and the DQ receiver's 1 to 3 ps remain. The scan took 4,816 CPU s.
+
+## The receivers' loads
+
+Both receivers are the same cell, but the DQ receiver drives the two samplers, whose input pairs have 80 fins a device, while the DQS receiver drives the strobe gate, whose input devices have 4. The model ran both on one set of entries, fitted with the samplers on the outputs and both sampler clocks held low. In the lane the two clocks are complementary, so one sampler is always evaluating with its input pair conducting, while with its clock low a pair's tail floats up until the pair barely conducts.
+
+The loads were compared on a block deck run by hand at tt (transistors). The receiver run's netlist, with the bench DRAM behind 40 ohm and 200 fF, the long channel's single line, the termination at code 8 and VREF at code 29, carried 6 idle bits, 6 strobe cycles and 40 bits of PRBS7 from 1 ns, with the supplies ramped from zero. Its 28 output crossings were compared between loads and with `galena-model trace` of the same wire at code 29 on the block runs' entries before and after the change below. A positive figure means that the transistors cross later.
+
+| Load on the receiver outputs | Against both clocks low | Against the model, old entries (all, strobe cycles, PRBS) | Against the model, new entries (all, strobe cycles, PRBS) |
+|---|---|---|---|
+| both samplers, clocks held low (the old block run) | 0 | -0.25, -1.12, +0.30 ps | |
+| both samplers, clocked at 5 GHz at the lane's sampling phase | +2.42 ps | +2.16, +1.41, +2.65 ps | -0.17, -1.07, +0.40 ps |
+| both samplers, clk_even held high and clk_odd low | +1.42 ps | +1.16, +0.37, +1.68 ps | -1.17, -2.11, -0.57 ps |
+| strobe gate, held open | -1.63 ps | -1.88, -2.83, -1.26 ps | +0.48, -0.24, +0.94 ps |
+
+The spread between loads is under 0.3 ps over the 28 crossings, and that against the model 1.2 to 1.8 ps. The new entries are the DQ receiver's with clk_even held high for the sampler rows and the DQS receiver's own (dqs_ entries) for the gate row. With the old entries the DQS receiver came out 1.9 ps late in the model (2.8 ps on the strobe cycles) and the DQ receiver 2.2 ps early, which matches the 3 to 4 ps and 1 to 3 ps measured along the lane. With the sampler clock edges at the data crossings instead of mid-eye the clocked load gave +1.97 ps. With the DRAM straight at the pad (20 ps edges at the receiver) the gate gave -1.0 ps and the clocked samplers +1.2 ps.
+
+The block runs now fit the DQS receiver with the strobe gate on its outputs, and the DQ receiver with clk_even held high (design note Block runs for the link model). The model's strobe path takes the dqs_ entries, and the DQ path keeps its own code. A held clock is a static stand-in for the clocked samplers. In a transient it gives +1.42 of the clocked +2.42 ps. The rest most likely comes from the sampler in reset, whose pair may not have cut off again 50 ps after its clock falls, which was not measured. The AC fit around the held clock's operating point, where that sampler's latch sits balanced, loads the receiver more than the held transient, and on this deck it lands within 0.2 ps of the clocked samplers. The trained point moved from deskew 22 to 25 (4.5 ps of strobe lag later), because the model's strobe now arrives earlier and its data later.
+
+The margin scan was run again on commit dd39760 with `make scan PYTHON=.venv/bin/python`. The training gave VREF 25, DQS VREF 28, quarter 5 and deskew 25, a strobe lag of 348.1 ps.
+
+| Point | Shift (ps) | VREF (mV) | q, deskew | Errors, transistors | Errors, model | Eye, transistors (mV / UI) |
+|---|---|---|---|---|---|---|
+| time-45ps | -45.6 | 0 | 4, 11 | 10 | 9 | 680.5 / 0.679 |
+| time-30ps | -30.1 | 0 | 5, 4 | 2 | 0 | 687.8 / 0.689 |
+| time-15ps | -14.8 | 0 | 5, 15 | 0 | 0 | 695.2 / 0.691 |
+| trained | 0 | 0 | 5, 25 | 0 | 0 | 645.0 / 0.693 |
+| time+15ps | +15.1 | 0 | 5, 35 | 0 | 0 | 680.9 / 0.692 |
+| time+30ps | +30.7 | 0 | 5, 45 | 0 | 0 | 681.4 / 0.679 |
+| time+45ps | +44.4 | 0 | 5, 54 | 8 | 8 | 680.7 / 0.677 |
+| vref-12 | 0 | -35.0 | 5, 25 | 1 | 1 | 342.3 / 0.711 |
+| vref-8 | 0 | -23.4 | 5, 25 | 0 | 0 | 480.5 / 0.705 |
+| vref-4 | 0 | -11.7 | 5, 25 | 0 | 0 | 588.8 / 0.695 |
+| vref+4 | 0 | +11.7 | 5, 25 | 0 | 0 | 617.3 / 0.699 |
+| vref+8 | 0 | +23.4 | 5, 25 | 0 | 0 | 523.8 / 0.703 |
+| vref+12 | 0 | +35.0 | 5, 25 | 1 | 1 | 394.9 / 0.716 |
+
+| Window | Before (commit 74d78f3) | After (commit dd39760) |
+|---|---|---|
+| sampling shift, transistors | -14.5 to +30.5 ps, centre +8.0 ps, width 45.0 ps | -14.8 to +30.7 ps, centre +7.9 ps, width 45.5 ps |
+| sampling shift, model | -29.8 to +30.5 ps, centre +0.4 ps, width 60.3 ps | -30.1 to +30.7 ps, centre +0.3 ps, width 60.8 ps |
+| DQ VREF, transistors | -11.7 to +23.4 mV, centre +5.8 mV, width 35.0 mV | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV |
+| DQ VREF, model | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV |
+
+The VREF windows now agree in centre and width. On transistors code 17 (vref-8) is now error-free, because the lane samples its data 4.5 ps later than before. The sampling windows did not move at the scan's step. Their centres differ by 7.6 ps, within one step, and their widths by 25%, over the 10% asked for.
+
+Two more transistor points were run with the committed script on the same block runs (`--shifts=-22,37 --vref-steps=6 --only time-22ps,time+37ps`, build/scan/extra), and the model alone was stepped through every deskew code near 2 ps apart and every VREF code with the scan's own functions.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| errors at -21.8 ps | 0 | 0 |
+| errors at +36.9 ps | 3 | 1 |
+| error-free shifts, finest known | edges between -30.1 and -21.8 ps and between +30.7 and +36.9 ps | -31.5 to +35.4 ps (errors at -34.3 and +38.4 ps) |
+| error-free VREF codes at the trained timing | edges between codes 13 and 17 and between 33 and 37 | 17 to 34 (-23.4 to +26.3 mV) |
+
+Before the change the transistors' finest-known window was centred 6.5 to 14.5 ps later than the model's. It is now centred between +0.3 and +7.6 ps against the model's +2.0 ps, so the two overlap, and its width lies between 52.5 and 67.0 ps against the model's 66.9 to 72.7 ps. At the 15 ps step the transistors still fail at -30.1 ps, 8.3 ps or less beyond their edge, where the model is clean by more than 1.4 ps. A width agreement within 10% at this step needs both edges on the same side of the -30 ps point, which the scan's resolution cannot show for a difference of a few picoseconds.
+
+The scan took 6,154 CPU s and 32.0 minutes of wall time on a shared machine: 701 s in the block runs (with the two receiver runs) and 5,453 s in the points, of which 5,413 s in the 13 lane transients (374 to 453 s each, against 332 to 374 s in the first scan). The two extra points took 664 CPU s.
+
+![errors against sampling shift and DQ VREF, transistors and model, tt](../margin_scan_tt.png)
+
+Problems met on the way:
+
+- A hand deck of the DQS receiver on the strobe gate behind the long channel failed its operating point (gmin and source stepping failed, trouble at the DRAM node) with the DRAM low. It ran with the supplies ramped from zero and `uic`. The block run, with the DRAM straight at the pad, reaches its operating point at every corner.
+- A `.nodeset` of the held sampler's latch to a decided state was not followed. The operating point came out with outm and outp both at 0.312 V and the same fit as without it, so it was dropped.
+- The DQS receiver's buffer loop fit failed at ff from the usual start (5.35% residual against 5%). It now also starts from the DQ receiver's constants (design note Block runs for the link model).
+- The extra points' run ended with exit 1, because its summary looks for the trained point, which `--only` left out. Its table of points was written before that.
 
 ## Running it
 

@@ -77,6 +77,8 @@ Block figures at each corner's own temperature, read from the committed snapshot
 | rx_loop_tanh, A (mV) and g | 497, 8.75 | 407, 6.23 | 537, 10.80 |
 | rx_loop_long, tau_x, tau_q and tau_o (ps), rho | 16.6, 108, 17.0, 0.047 | 18.4, 151, 14.1, 0.064 | 14.5, 73, 19.2, 0.037 |
 | output noise, 0.1 to 20 GHz (mV rms) | 67.2 | 50.4 | 69.6 |
+| DQS receiver on the strobe gate, 5 GHz over 25 MHz (dB) | not in the snapshot | not in the snapshot | not in the snapshot |
+| dqs_rx_loop_long, tau_x, tau_q and tau_o (ps), rho | not in the snapshot | not in the snapshot | not in the snapshot |
 | sampler offset (mV) | 0.00 | 0.00 | 0.00 |
 | sampler delay after the clk crossing (ps) | 8.03 | 10.04 | 5.72 |
 | sampler aperture, 10 to 90% (ps) | 10.00 | 14.50 | 6.99 |
@@ -85,6 +87,18 @@ Block figures at each corner's own temperature, read from the committed snapshot
 | DAC span (mV) | 37.5 to 221.5 | 35.8 to 210.4 | 39.4 to 232.5 |
 
 The buffer's DC transfer is the same in both modes, because the long-mode zero is a switched capacitor.
+
+The snapshots predate the DQS receiver's run and the held sampler clock. The model bench on this revision (`signoff sim signoff/galena.toml model --corner CORNER`, schematic) gave the figures below. The runs at tt and ss were made before the DQS receiver's loop fit got its second start, and a refit of their raw files with it gave the same entries. The load changes the buffer loop's output time constant and little else, and the tanh fits of the DC transfers agree between the two runs within 0.1%.
+
+| Figure | tt, 25 C | ss, 125 C | ff, -40 C |
+|---|---|---|---|
+| DQ receiver, long mode, 5 GHz over 25 MHz (dB) | 8.48 | 5.58 | 7.73 |
+| DQS receiver on the strobe gate, long mode, 5 GHz over 25 MHz (dB) | 8.18 | 5.70 | 7.14 |
+| rx_loop_long, tau_x, tau_q and tau_o (ps), rho | 17.1, 109, 22.4, 0.049 | 18.5, 151, 16.5, 0.064 | 14.7, 73, 23.6, 0.037 |
+| dqs_rx_loop_long, tau_x, tau_q and tau_o (ps), rho | 16.3, 108, 14.1, 0.050 | 18.3, 151, 11.3, 0.066 | 13.8, 73, 16.0, 0.040 |
+| output noise, 0.1 to 20 GHz (mV rms) | 66.4 | 49.8 | 68.6 |
+
+With both sampler clocks held low the same run at tt gave tau_o 17.0 ps, 8.38 dB and 67.2 mV.
 
 On the receiver of the first repair pass, a noise summary for each device of the tt receiver deck put 43% of the output noise power in the second transadmittance stage's current sinks (Nsink2p, Nsink2n), 20% in its split tails (Ntail3p, Ntail3n) and 8% in its degeneration resistor (Rdeg2). rx_noise_v is small-signal at the balanced operating point, so it overstates the noise at the output when the buffer limits, and the statistical eye refers it to the buffer pair's input over the measured transfer's slope at balance.
 
@@ -102,7 +116,7 @@ CPU seconds of each run in the snapshot runs, on a shared machine.
 | strobe delays | 379.4 | 431.6 | 447.5 |
 | total | 456 | 529 | 558 |
 
-The runs of this bench take 57 to 88 s at a corner. The strobe delay deck, with its clock loads from the samplers, divider and demuxes, takes 6 to 7.5 minutes on its own, so the whole set is well over the 3 minutes it should take.
+In the same model bench runs (two cores of a shared machine) the DQS receiver's run took 9.3, 7.2 and 10.3 CPU s at tt, ss and ff, under 2% of the bench's 493 to 595 s, and the DQ receiver's run 19.6, 10.4 and 20.3 s. The runs of this bench take 57 to 88 s at a corner. The strobe delay deck, with its clock loads from the samplers, divider and demuxes, takes 6 to 7.5 minutes on its own, so the whole set is well over the 3 minutes it should take.
 
 ## Problems met
 

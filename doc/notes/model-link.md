@@ -47,7 +47,7 @@ The DQ receiver takes the lane's mode. The DQS receiver's mode pin is tied to lo
 
 ## Strobe and samplers
 
-The DQS pad waveform comes from the same channel and pad model, and the DQS receiver is the same receiver model against the DQS VREF, with dqs_offset added at its pad. The strobe is the DQS receiver output's differential zero crossings. The strobe gate changes state only while the strobe is low, so at each rising crossing it takes the state of gate_en (high from gate_open_s until gate_close_s) and holds it through the high phase. A crossing that passes the gate gives a sampler clock edge at
+The DQS pad waveform comes from the same channel and pad model, and the DQS receiver is the same receiver model against the DQS VREF, with dqs_offset added at its pad. It runs in long mode on its own entries (dqs_rx_*), fitted with the strobe gate on its outputs, because the gate loads it far less than the two samplers load the DQ receiver. A parameter file without them (the committed snapshots) runs it on the DQ receiver's long-mode entries. The strobe is the DQS receiver output's differential zero crossings. The strobe gate changes state only while the strobe is low, so at each rising crossing it takes the state of gate_en (high from gate_open_s until gate_close_s) and holds it through the high phase. A crossing that passes the gate gives a sampler clock edge at
 
     t_clk = t_crossing + quarter_s[q] + deskew(code) - deskew_s(0)
 
