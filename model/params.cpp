@@ -158,9 +158,11 @@ public:
         bool strobe = false;
         for (const auto& item : entries_)
             strobe = strobe || strobe_entry(item.first);
-        for (const auto& item : layout())
-            if (!entries_.count(item.first) && item.first != "rx_loop_transfer" && (strobe || !strobe_entry(item.first)))
+        for (const auto& item : layout()) {
+            bool optional = item.first == "rx_loop_transfer" || (!strobe && strobe_entry(item.first));
+            if (!entries_.count(item.first) && !optional)
                 throw std::runtime_error(name_ + ": missing entry '" + item.first + "'");
+        }
 
         size_t points = entries_["freq_hz"].words.size();
         size_t codes = entries_["deskew_code"].words.size();

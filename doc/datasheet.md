@@ -255,7 +255,7 @@ Every row of the specification and every row the project adds is listed below wi
 | flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
-Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows (eye, energy and agreement, with the transistor eye's window at the model's latency) are those of the clean-clone CI run of commit 80724de. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The model rows were run again at each corner after the DQS receiver got its own block run and the DQ receiver's run took one sampler clock high (design note Margin scan, The receivers' loads). The lane rows, the agreement rows among them, have not been run with those block runs. The offset rows, short_errors, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows (eye, energy and agreement, with the transistor eye's window at the model's latency) are those of the clean-clone CI run of commit 80724de. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The model rows were run again at each corner after the DQS receiver got its own block run and the DQ receiver's run took one sampler clock high (design note Margin scan, The receivers' loads). The lane rows keep the CI figures. Bench lane at tt and ss with those block runs is given in section Lane on transistors. The offset rows, short_errors, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
@@ -298,7 +298,7 @@ Errors, eye, agreement and energy are rows of the specification. The same runs g
 
 Figures from bench lane at each corner on this revision (transistors, and the model where named). At ff the trained DQ VREF is one code lower than before the strobe delays were measured on the last edges (a change of at most 0.23 ps in the block runs' delays), which moved the eye height there from 784.3 to 773.4 mV. The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
 
-The eye, agreement and energy figures in these tables, and those of the short channel below, were measured with the transistor eye's window starting a channel delay after bit 0, 72 ps ahead of the model's at tt. With both windows at the model's latency and the strobe delays of the DQS receiver feed, the lane at tt gave 0 errors in 128 bits, an eye of 657.3 mV and 0.653 UI against the model's 687.2 mV and 0.662 UI (4.6% and 1.3%), 0.2634 pJ per bit and trained codes 25, 28, 5 and 22 (`signoff sim signoff/galena.toml lane --corner tt`, design review RM6). The other corners and the short lane have not been rerun with it.
+The eye, agreement and energy figures in these tables, and those of the short channel below, were measured with the transistor eye's window starting a channel delay after bit 0, 72 ps ahead of the model's at tt. With both windows at the model's latency and the strobe delays of the DQS receiver feed, the lane at tt gave 0 errors in 128 bits, an eye of 657.3 mV and 0.653 UI against the model's 687.2 mV and 0.662 UI (4.6% and 1.3%), 0.2634 pJ per bit and trained codes 25, 28, 5 and 22 (`signoff sim signoff/galena.toml lane --corner tt`, design review RM6). The other corners and the short lane have not been rerun with it. With the DQS receiver fitted on the strobe gate and the DQ receiver with one sampler clock held high (commit dd39760), the same bench gave 0 errors in 128 bits at tt, an eye of 635.0 mV and 0.654 UI against the model's 669.8 mV and 0.666 UI (5.5% and 1.9%), 0.2636 pJ per bit and codes 25, 28, 5 and 25 (strobe lag 348.1 ps). At ss it gave 0 errors, 382.6 mV and 0.698 UI against 442.9 mV and 0.717 UI (15.8% and 2.8%), 0.2715 pJ per bit and codes 30, 34, 4 and 31, whose strobe lag of 447.0 ps lies 3 ps inside the 450 ps bound. ff and the short lane were not run with those block runs.
 
 The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.64% with both eyes over the same bits, CI run of commit 80724de), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (design note Model against transistors: the buffer loop). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
 

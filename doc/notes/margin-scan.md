@@ -110,7 +110,7 @@ The loads were compared on a block deck run by hand at tt (transistors). The rec
 
 The spread between loads is under 0.3 ps over the 28 crossings, and that against the model 1.2 to 1.8 ps. The new entries are the DQ receiver's with clk_even held high for the sampler rows and the DQS receiver's own (dqs_ entries) for the gate row. With the old entries the DQS receiver came out 1.9 ps late in the model (2.8 ps on the strobe cycles) and the DQ receiver 2.2 ps early, which matches the 3 to 4 ps and 1 to 3 ps measured along the lane. With the sampler clock edges at the data crossings instead of mid-eye the clocked load gave +1.97 ps. With the DRAM straight at the pad (20 ps edges at the receiver) the gate gave -1.0 ps and the clocked samplers +1.2 ps.
 
-The block runs now fit the DQS receiver with the strobe gate on its outputs, and the DQ receiver with clk_even held high (design note Block runs for the link model). The model's strobe path takes the dqs_ entries, and the DQ path keeps its own code. A held clock is a static stand-in for the clocked samplers. In a transient it gives +1.42 of the clocked +2.42 ps. The rest most likely comes from the sampler in reset, whose pair may not have cut off again 50 ps after its clock falls, which was not measured. The AC fit around the held clock's operating point, where that sampler's latch sits balanced, loads the receiver more than the held transient, and on this deck it lands within 0.2 ps of the clocked samplers. The trained point moved from deskew 22 to 25 (4.5 ps of strobe lag later), because the model's strobe now arrives earlier and its data later.
+The block runs now fit the DQS receiver with the strobe gate on its outputs, and the DQ receiver with clk_even held high (design note Block runs for the link model). The model's strobe path takes the dqs_ entries, and the DQ path keeps its own code. A held clock is a static stand-in for the clocked samplers. In a transient it gives +1.42 of the clocked +2.42 ps. The rest most likely comes from the sampler in reset, whose pair may not have cut off again 50 ps after its clock falls, which was not measured. The AC fit around the held clock's operating point, where that sampler's latch sits balanced, loads the receiver more than the held transient, and on this deck it lands within 0.2 ps of the clocked samplers. The trained point moved from deskew 22 to 25 (4.5 ps of strobe lag later), because the model's strobe now arrives earlier and its data later. Bench lane at tt on these block runs gave an eye of 635.0 mV and 0.654 UI on transistors against the model's 669.8 mV and 0.666 UI (5.5% and 1.9%), where the run before the change gave 657.3 mV and 0.653 UI against 687.2 mV and 0.662 UI (4.6% and 1.3%).
 
 The margin scan was run again on commit dd39760 with `make scan PYTHON=.venv/bin/python`. The training gave VREF 25, DQS VREF 28, quarter 5 and deskew 25, a strobe lag of 348.1 ps.
 
