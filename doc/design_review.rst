@@ -799,13 +799,15 @@ noise rows are not.
        its compensation 150 fF with a faster error pair, because 50 fF let it oscillate at -40 C. The note gives
        the allocation by source (offset at the pad, noise share, fins or ohms, current). The
        offset bench prints rx_offset_sigma_mv and rx_ac prints rx_noise_pad_mv under two
-       project rows of at most 15 and 1.5 mV. Both still miss (20.5 to 25.3 mV and 3.19 to
+       project rows of at most 15 and 1.5 mV. Both still miss (20.7 to 25.7 mV and 3.19 to
        4.28 mV), led by the second stage, and stay in signoff/pending.
-     - bench offset at every corner: worst residual 1.80 to 4.39 mV against 12 with no seed
-       beyond the DAC's span (48.5 to 86.7 mV before), rx_offset_sigma_mv 20.5 to 25.3 (75.0
-       to 82.3); bench rx_ac at every corner: rx_noise_pad_mv 3.19 to 4.28 (7.43 to 11.32),
-       DC gain 12.85 dB or more, compression 0.98 dB or less, long mode 5.11 dB or more
-       (schematic).
+     - Clean-clone CI run of commit e2fa60d: bench offset at every corner, worst residual
+       2.16 to 4.33 mV against 12 with no seed beyond the DAC's span (48.5 to 86.7 mV
+       before), rx_offset_sigma_mv 20.7 to 25.7 (75.0 to 82.3); bench rx_ac at every corner,
+       rx_noise_pad_mv 3.19 to 4.28 (7.43 to 11.32), DC gain 12.82 dB or more, compression
+       0.98 dB or less, long mode 5.10 dB or more (schematic); bench model, margin at 1e-12
+       0.218, 0.170 and 0.267 UI at tt, ss and ff (-0.090, -0.245 and -0.065 before, model);
+       bench lane, 0 errors and agreement 17.39% or better at every corner (transistors).
    * - RM2
      - tt. The statistical eye referred the receiver's output noise to the buffer pair's input
        through the gain of the tanh fitted over the pair's whole DC sweep (8.75) and mapped the

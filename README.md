@@ -21,38 +21,38 @@ the long one.
 
 ## Results
 
-The figures below are those of the clean-clone CI run of commit 19827d8 (`make check`, which writes every row's figure to build/signoff/galena/spec/table.md and values.csv). The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
+The figures below are those of the clean-clone CI run of commit e2fa60d (`make check`, which writes every row's figure to build/signoff/galena/spec/table.md and values.csv), except where the source says otherwise. The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 | bench lane, transistors |
 | bits compared in the run | 128 | 128 | 128 | at least 127 | bench lane, transistors |
-| eye height at the DQ receiver output (mV, differential) | 668.1 | 378.3 | 773.4 | at least 100 at ss | bench lane, transistors |
-| eye width at the DQ receiver output (UI) | 0.653 | 0.712 | 0.614 | at least 0.6 at ss | bench lane, transistors |
-| model against transistors, eye height / width (%) | 2.9 / 1.4 | 19.2 / 0.8 | 5.5 / 0.8 | at most 20 | bench lane, model and transistors |
-| energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt | bench lane, transistors |
+| eye height at the DQ receiver output (mV, differential) | 617.2 | 368.0 | 612.5 | at least 100 at ss | bench lane, transistors |
+| eye width at the DQ receiver output (UI) | 0.660 | 0.691 | 0.644 | at least 0.6 at ss | bench lane, transistors |
+| model against transistors, eye height / width (%) | 5.25 / 3.45 | 17.39 / 4.50 | 10.08 / 3.37 | at most 20 | bench lane, model and transistors |
+| energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.468 | 0.457 | 0.513 | at most 1.2 at tt | bench lane, transistors |
 | PRBS7 errors, short channel, short mode | 0 | 0 | 0 | 0 (stretch) | bench lane_short, transistors |
-| eye height at the DQ receiver output, short channel (mV) | 868.5 | 618.2 | 979.0 | | bench lane_short, transistors |
-| eye height / width with every wire load doubled (mV / UI) | 660.5 / 0.670 | 403.9 / 0.698 | 759.7 / 0.624 | at least 100 / 0.6 at ss (stretch) | bench rx_wires, schematic |
-| worst offset at the pad after VREF training, 20 seeds, -40 / 125 C (mV) | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic |
-| eye height / width, long channel, long mode (mV / UI) | 704.8 / 0.702 | 458.4 / 0.756 | 769.2 / 0.654 | at least 100 / 0.6 | bench model, model |
-| timing margin at 1e-12, 1 ps rms jitter (UI) | -0.179 | -0.245 | -0.070 | at least 0.2 (stretch) | bench model, model estimate |
-| logic cases run / failed checks / unknown after reset | 19 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus; two checks of ff_duty_trim_large are listed misses, under the row ff_duty_trim |
-| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 34.9 / 18.5 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow`, run outside CI |
-| logic cells in the flow's synthesis | 24,236 | | | at most 18,000 (project row) | bench flow, run outside CI |
-| return loss, 0.1 to 5 GHz, code 8 (dB) | 16.74 | 14.25 | 16.76 | at least 12 | bench term_rl, schematic |
-| receiver response at 5 GHz, long mode (dB) | 6.04 | 5.66 | 5.23 | at least 5 | bench rx_ac, schematic |
-| receiver response at 5 GHz, short mode (dB) | 0.58 | 0.86 | 0.36 | -3 to 1 | bench rx_ac, schematic |
-| receiver DC gain, pad to sampler input (dB) | 13.38 | 12.96 | 13.63 | at least 12 | bench rx_ac, schematic |
-| long-mode peak (GHz) | 4.80 to 5.26 | 3.99 to 4.37 | 5.90 to 6.47 | 4 to 6.5 | bench rx_ac, schematic |
+| eye height at the DQ receiver output, short channel (mV) | 839.2 | 607.2 | 882.6 | | bench lane_short, transistors |
+| eye height / width with every wire load doubled (mV / UI) | | 378.4 / 0.678 | | at least 100 / 0.6 at ss (stretch) | bench rx_wires, schematic |
+| worst offset at the pad after VREF training, 20 seeds, -40 / 125 C (mV) | 2.51 / 4.33 | 2.16 / 3.11 | 3.33 / 3.33 | at most 12 | bench offset, schematic |
+| receiver's own offset before training, sigma (mV) | 24.94 | 25.40 | 25.67 | at most 15 (project row) | bench offset, schematic |
+| receiver noise at the pad, 0.1 to 20 GHz (mV rms) | 4.12 | 4.28 | 3.99 | at most 1.5 (project row) | bench rx_ac, schematic |
+| eye height / width, long channel, long mode (mV / UI) | 662.6 / 0.722 | 438.7 / 0.759 | 703.4 / 0.705 | at least 100 / 0.6 | bench model, model |
+| timing margin at 1e-12, 1 ps rms jitter (UI) | 0.218 | 0.170 | 0.267 | at least 0.2 (stretch) | bench model, model estimate |
+| logic cases run / failed checks / unknown after reset | 19 / 0 / 0 | | | at least 8 / 0 / 0 | bench logic, model and Icarus; sixteen checks of ff_duty_trim_large are listed misses, under the row ff_duty_trim |
+| routed logic: violations / worst setup slack / worst hold slack, 5% derate, slow and fast corners (ps) | 0 / 34.9 / 18.5 | | | 0 / at least 0 / at least 0 | bench flow, routed database of `make flow` |
+| logic cells in the flow's synthesis | 24,236 | | | at most 18,000 (project row) | bench flow |
+| return loss, 0.1 to 5 GHz, code 8, receiver on the pad (dB) | 16.48 | 14.08 | 16.57 | at least 12 | bench term_rl, schematic |
+| receiver response at 5 GHz, long mode (dB) | 5.71 | 5.23 | 5.10 | at least 5 | bench rx_ac, schematic |
+| receiver response at 5 GHz, short mode (dB) | 0.08 | 0.11 | 0.02 | -3 to 1 | bench rx_ac, schematic |
+| receiver DC gain, pad to sampler input (dB) | 13.40 | 12.82 | 13.65 | at least 12 | bench rx_ac, schematic |
+| long-mode peak (GHz) | 4.69 to 5.02 | 3.81 to 4.18 | 5.77 to 6.32 | 4 to 6.5 | bench rx_ac, schematic |
 | largest deskew step at ss (ps) | | 4.77 | | at most 6 | bench deskew, schematic |
 | monotonic deskew range at ff (ps) | | | 67.8 | at least 50 | bench deskew, schematic |
 | long and short channel loss at 5 GHz (dB) | 10.25, 3.27 | | | 10 to 10.5, 3 to 3.5 | bench channel |
 | far-end crosstalk, long channel (dB) | -30.1 | | | at least -35 | bench channel |
 
-Two bench changes made after that run move figures of this table (design review, Review of the landed receiver and model). The return-loss bench now has the receiver on the pad, which gives 16.67, 14.20 and 16.70 dB at tt, ss and ff (`signoff sim`, schematic). The lane now takes the transistor eye over the same bits as the model's, which at tt gives 657.3 mV, 0.653 UI and 4.6 / 1.3% of agreement (`signoff sim`, transistors and model). The other corners of the lane have not been rerun.
-
-A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training is far over its limit, because the receiver's own offset spread (about 80 mV sigma at the pad) reaches beyond the VREF DAC's range on 4 to 7 seeds of 20 (design note Receiver offset beyond the VREF range). The receiver's long-mode peak at ss, 125 C and its noise are measured and not met yet, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (24,236 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 34.9 ps of setup and 18.5 ps of hold slack with a 5% derate, 582.8 ps on the bounded clock crossings, in a flow run outside CI on this revision). In the clean-clone CI run of commit 19827d8 on this machine the flow took 3,619 s on eight cores and the whole run 4,399 s (73.3 minutes), and CI passed in 2,006 s at the landing of commit 3e5e692 (CI cost note). That run's faults check missed routed_db, because the flow bench stopped at the damaged database's extraction; the bench now counts the violations without the extraction (logic flow note). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
+A run of 128 bits shows that the lane carries the pattern. It proves no low error rate, because ngspice's devices are silent in a transient. The receiver's offset after VREF training meets its limit at every corner and temperature end, because the receiver's own offset spread (20.7 to 25.7 mV sigma at the pad) now keeps every seed inside the VREF DAC's range (design note Receiver offset beyond the VREF range, attempt 9). The receiver's own offset and noise still miss the plan's 15 and 1.5 mV, its long-mode peak at ss, 125 C lies at 3.81 GHz against 4, the strobe path loses the first short strobe pulses after an idle line at ss, and the logic has no read-gate training. Each stands in signoff/pending with its reason. The logic (24,236 cells in the flow's synthesis, over its own row of 18,000) goes through the stock OpenROAD flow in every CI run, beside the benches, and routes clean at 625 MHz and 1.25 GHz (0 violations, 34.9 ps of setup and 18.5 ps of hold slack with a 5% derate, 582.8 ps on the bounded clock crossings). In the clean-clone CI run of commit e2fa60d on this machine `make check` took 3,808 s and the whole run 3,895 s (CI cost note). That run failed its faults check on long_zero_control, whose patch no longer applied to the new receiver; the patch was remade and the fault group alone was run again on that clone (design note Circuit faults). Two circuit faults, a logic fault and a damaged routed database are planted as patches in tests/faults/ and caught by the rows that they move (design notes Circuit faults, Read logic and Logic flow).
 
 ## Use
 

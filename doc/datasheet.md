@@ -90,10 +90,10 @@ The DQ receiver drives both samplers and the DQS receiver drives the strobe gate
 
 | Figure (schematic, bench rx_ac and bench offset) | tt | ss | ff |
 |---|---|---|---|
-| output noise, 0.1 to 20 GHz in long mode, over the DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 |
-| offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 81.31 / 81.13 | 82.29 / 75.01 | 80.30 / 82.10 |
+| output noise, 0.1 to 20 GHz in long mode, over the DC gain from the pad (mV rms), -40 / 125 C | 3.40 / 4.12 | 3.49 / 4.28 | 3.19 / 3.99 |
+| offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 22.06 / 24.94 | 20.69 / 25.40 | 23.39 / 25.67 |
 
-The kit's resistors are ideal and carry no mismatch, so the offset bench sees none. A 1% mismatch between the two resistors of each matched pair would add 1.1 to 1.8 mV at the pad (root sum over the pairs, almost all from the second stage's feedback pair Rf2p and Rf2n), from operating points that move one resistor at a time by 1% at tt (-40, 25 and 125 C), ss, 125 C and ff, -40 C, outside the benches.
+The kit's resistors are ideal and carry no mismatch, so the offset bench sees none. A 1% mismatch between the two resistors of each matched pair would add 4.7 to 7.4 mV at the pad (root sum over the pairs, most of it from the second stage's resistors to its common-mode device, Rb2p and Rb2n), from operating points that move one resistor at a time by 1% at tt (-40, 25 and 125 C), ss, 125 C and ff, -40 C, outside the benches. The allocation of the receiver's offset and noise by source is in the design note Receiver offset beyond the VREF range (attempt 9, Allocation).
 
 ### strobe_gate
 
@@ -208,29 +208,29 @@ Every row of the specification and every row the project adds is listed below wi
 | prbs_ss | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 at ss | bench lane, transistors | met |
 | prbs_all | PRBS7 errors, long channel, long mode | 0 | 0 | 0 | 0 | bench lane, transistors | met |
 | prbs_bits | bits compared in one lane run | 128 | 128 | 128 | at least 127 (project goal at least 128) | bench lane, transistors | met |
-| eye_height | eye height at the DQ receiver output (mV, differential) | 657.3 | 374.9 | 755.8 | at least 100 at ss | bench lane, transistors | met |
-| eye_width | eye width at the DQ receiver output (UI) | 0.653 | 0.697 | 0.614 | at least 0.6 at ss | bench lane, transistors | met |
-| energy | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.263 | 0.271 | 0.273 | at most 1.2 at tt | bench lane, transistors | met |
-| agree_height | model against transistors, eye height (%) | 4.56 | 19.64 | 2.51 | at most 20 | bench lane, model and transistors | met |
-| agree_width | model against transistors, eye width (%) | 1.34 | 2.67 | 1.11 | at most 20 | bench lane, model and transistors | met |
+| eye_height | eye height at the DQ receiver output (mV, differential) | 617.2 | 368.0 | 612.5 | at least 100 at ss | bench lane, transistors | met |
+| eye_width | eye width at the DQ receiver output (UI) | 0.660 | 0.691 | 0.644 | at least 0.6 at ss | bench lane, transistors | met |
+| energy | energy per bit, DQ slice with termination and one eighth of the strobe path (pJ) | 0.468 | 0.457 | 0.513 | at most 1.2 at tt | bench lane, transistors | met |
+| agree_height | model against transistors, eye height (%) | 5.25 | 17.39 | 10.08 | at most 20 | bench lane, model and transistors | met |
+| agree_width | model against transistors, eye width (%) | 3.45 | 4.50 | 3.37 | at most 20 | bench lane, model and transistors | met |
 | short_errors | PRBS7 errors, short channel, short mode | 0 | 0 | 0 | 0 (stretch) | bench lane_short, transistors | met |
-| model_height | eye height, long channel, long mode (mV) | 682.8 | 452.3 | 748.8 | at least 100 | bench model, model | met |
-| model_width | eye width, long channel, long mode (UI) | 0.706 | 0.759 | 0.664 | at least 0.6 | bench model, model | met |
-| model_short_height | eye height, short channel, short mode (mV) | 925.4 | 657.7 | 1014.8 | at least 100 (stretch) | bench model, model | met |
-| model_short_width | eye width, short channel, short mode (UI) | 0.908 | 0.905 | 0.916 | at least 0.6 (stretch) | bench model, model | met |
-| model_long_in_short_mode | eye height, long channel read in short mode (mV) | 189.0 | 98.0 | 231.2 | printed (stretch) | bench model, model | printed |
-| model_short_in_long_mode | eye height, short channel read in long mode (mV) | 947.9 | 765.6 | 1021.6 | printed (stretch) | bench model, model | printed |
-| margin | timing margin at a bit error rate of 1e-12, long channel (UI) | -0.090 | -0.245 | -0.065 | at least 0.2 (stretch) | bench model, model estimate | not met |
-| return_loss | return loss, 0.1 to 5 GHz, code 8 (dB), -40 / 125 C | 16.85 / 16.67 | 14.69 / 14.20 | 16.70 / 16.96 | at least 12 | bench term_rl, schematic | met |
-| peaking_short | response at 5 GHz over DC, short mode (dB), -40 / 125 C | 0.58 / -0.08 | 0.86 / -0.03 | 0.36 / -0.11 | -3 to 1 | bench rx_ac, schematic | met |
-| peaking_long | response at 5 GHz over DC, long mode (dB), -40 / 125 C | 9.49 / 6.04 | 9.64 / 5.66 | 7.40 / 5.23 | at least 5 | bench rx_ac, schematic | met |
-| offset | worst offset at the pad after VREF training, 20 seeds (mV), -40 / 125 C | 67.4 / 82.5 | 86.7 / 81.1 | 48.5 / 72.9 | at most 12 | bench offset, schematic | not met |
+| model_height | eye height, long channel, long mode (mV) | 662.6 | 438.7 | 703.4 | at least 100 | bench model, model | met |
+| model_width | eye width, long channel, long mode (UI) | 0.722 | 0.759 | 0.705 | at least 0.6 | bench model, model | met |
+| model_short_height | eye height, short channel, short mode (mV) | 877.2 | 630.0 | 940.6 | at least 100 (stretch) | bench model, model | met |
+| model_short_width | eye width, short channel, short mode (UI) | 0.907 | 0.906 | 0.912 | at least 0.6 (stretch) | bench model, model | met |
+| model_long_in_short_mode | eye height, long channel read in short mode (mV) | 154.3 | 87.2 | 174.8 | printed (stretch) | bench model, model | printed |
+| model_short_in_long_mode | eye height, short channel read in long mode (mV) | 920.7 | 744.2 | 984.8 | printed (stretch) | bench model, model | printed |
+| margin | timing margin at a bit error rate of 1e-12, long channel (UI) | 0.218 | 0.170 | 0.267 | at least 0.2 (stretch) | bench model, model estimate | not met at ss |
+| return_loss | return loss, 0.1 to 5 GHz, code 8 (dB), -40 / 125 C | 16.68 / 16.48 | 14.56 / 14.08 | 16.57 / 16.75 | at least 12 | bench term_rl, schematic | met |
+| peaking_short | response at 5 GHz over DC, short mode (dB), -40 / 125 C | 0.07 / -0.31 | 0.11 / -0.38 | 0.02 / -0.26 | -3 to 1 | bench rx_ac, schematic | met |
+| peaking_long | response at 5 GHz over DC, long mode (dB), -40 / 125 C | 8.99 / 5.71 | 8.72 / 5.23 | 7.27 / 5.10 | at least 5 | bench rx_ac, schematic | met |
+| offset | worst offset at the pad after VREF training, 20 seeds (mV), -40 / 125 C | 2.51 / 4.33 | 2.16 / 3.11 | 3.33 / 3.33 | at most 12 | bench offset, schematic | met |
 | offset_seeds | mismatch seeds in each offset run | 20 | 20 | 20 | at least 20 | bench offset, schematic | met |
 | offset_avt | threshold mismatch coefficient behind the seeds (mV um) | 1.2 | 1.2 | 1.2 | at least 1.2 | bench offset, schematic | met |
 | deskew_step | largest deskew step (ps), -40 / 125 C | | 3.03 / 4.77 | | at most 6 at ss | bench deskew, schematic | met |
 | deskew_range | monotonic deskew range (ps), -40 / 125 C | | | 67.8 / 78.6 | at least 50 at ff | bench deskew, schematic | met |
-| wires_height | eye height with every wire load doubled (mV) | 660.5 | 403.9 | 759.7 | at least 100 at ss (stretch) | bench rx_wires, schematic | met |
-| wires_width | eye width with every wire load doubled (UI) | 0.670 | 0.698 | 0.624 | at least 0.6 at ss (stretch) | bench rx_wires, schematic | met |
+| wires_height | eye height with every wire load doubled (mV) | not rerun | 378.4 | not rerun | at least 100 at ss (stretch) | bench rx_wires, schematic | met |
+| wires_width | eye width with every wire load doubled (UI) | not rerun | 0.678 | not rerun | at least 0.6 at ss (stretch) | bench rx_wires, schematic | met |
 | channel_long | long channel insertion loss at 5 GHz (dB) | 10.25 | | | 10 to 10.5 | bench channel | met |
 | channel_short | short channel insertion loss at 5 GHz (dB) | 3.27 | | | 3 to 3.5 | bench channel | met |
 | channel_pulse | transient pulse against the inverse FFT of S21, worse channel (% of peak) | 0.077 | | | at most 5 | bench channel | met |
@@ -244,28 +244,27 @@ Every row of the specification and every row the project adds is listed below wi
 | flow_derate | timing derate applied, early and late (%) | 5 | | | at least 5 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
 | flow_ctl_period | controller clock period timed (ns) | 1.6 | | | at most 1.6 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
 | flow_rd_period | strobe-domain clock period timed (ns) | 0.8 | | | at most 0.8 | bench flow on the routed database of `make flow`, CI run (flow note, Results) | met |
-| rx_dc_gain | receiver DC gain, pad to sampler input (dB), -40 / 125 C | 18.74 / 13.38 | 18.01 / 12.96 | 19.40 / 13.63 | at least 12 | bench rx_ac, schematic | met |
-| rx_ch_compression | Cherry-Hooper compression at 125 mV from VREF (dB), -40 / 125 C | 0.42 / 0.80 | 0.47 / 0.76 | 0.46 / 0.88 | at most 1 | bench rx_ac, schematic | met |
-| rx_peak_frequency | frequency of the long-mode peak (GHz), -40 / 125 C | 5.26 / 4.80 | 4.37 / 3.99 | 6.47 / 5.90 | 4 to 6.5 | bench rx_ac, schematic | not met |
+| rx_dc_gain | receiver DC gain, pad to sampler input (dB), -40 / 125 C | 17.14 / 13.40 | 16.99 / 12.82 | 17.44 / 13.65 | at least 12 | bench rx_ac, schematic | met |
+| rx_ch_compression | Cherry-Hooper compression at 125 mV from VREF (dB), -40 / 125 C | 0.24 / 0.84 | 0.30 / 0.98 | 0.35 / 0.95 | at most 1 | bench rx_ac, schematic | met |
+| rx_peak_frequency | frequency of the long-mode peak (GHz), -40 / 125 C | 5.02 / 4.69 | 4.18 / 3.81 | 6.32 / 5.77 | 4 to 6.5 | bench rx_ac, schematic | not met |
 | deskew_range_high_c | monotonic deskew range, -40 C with every capacitor 15% high (ps) | | | 70.9 | at least 50 | bench deskew, schematic | met |
-| rx_noise_pad | receiver output noise, 0.1 to 20 GHz, over its DC gain from the pad (mV rms), -40 / 125 C | 8.09 / 10.98 | 8.71 / 11.32 | 7.43 / 10.34 | at most 1.5 | bench rx_ac, schematic | not met |
-| rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 81.31 / 81.13 | 82.29 / 75.01 | 80.30 / 82.10 | at most 15 | bench offset, schematic | not met |
+| rx_noise_pad | receiver output noise, 0.1 to 20 GHz, over its DC gain from the pad (mV rms), -40 / 125 C | 3.40 / 4.12 | 3.49 / 4.28 | 3.19 / 3.99 | at most 1.5 | bench rx_ac, schematic | not met |
+| rx_offset_sigma | receiver offset before training at the pad, sigma over 20 seeds (mV), -40 / 125 C | 22.06 / 24.94 | 20.69 / 25.40 | 23.39 / 25.67 | at most 15 | bench offset, schematic | not met |
 | ff_duty_trim | listed logic checks that fail, duty error at the samplers at ff with 8 ps injected | 16 | | | at most 0 | bench logic, model | not met |
 | flow_crossing | worst slack of the strobe-domain to clk_ctl bounds, slow and fast corners (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
-Every figure comes from the benches of signoff/galena.toml on this revision. The lane rows (eye, energy and agreement, with the transistor eye's window at the model's latency) are those of the clean-clone CI run of commit 80724de. The lane rows come from bench lane at each corner and the model rows from `signoff sim signoff/galena.toml model --corner CORNER`. The model rows were run again at each corner after the DQS receiver got its own block run and the DQ receiver's run took one sampler clock high (design note Margin scan, The receivers' loads). The lane rows keep the CI figures. Bench lane at tt and ss with those block runs is given in section Lane on transistors. The offset rows, short_errors, rx_dc_gain, rx_peak_frequency and the wires rows at ss are those of the last CI run on a clean clone (`.ci/run`), which ended in SIGNOFF OPEN with every failure in signoff/pending. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. The return loss comes from `signoff sim signoff/galena.toml term_rl` at each corner, with the receiver on the pad, and the other receiver rows and the deskew rows from `signoff sim` of bench/rx_ac.sp and bench/deskew.sp at each corner, which runs both temperature ends (rx_ac was run again at tt with the same figures). deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml in the clean-clone CI run of commit e2fa60d (`.ci/run`, SIGNOFF FAIL on the planted fault long_zero_control, whose patch no longer applied to the new receiver, with every spec failure in signoff/pending), except where a row says otherwise. The fault's patch was then made for the new receiver (commit d680092) and the fault group alone was run again (section Planted faults). The wires rows at tt and ff were not rerun on the receiver of attempt 9; they are bench rx_wires rows that CI runs at ss only. deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
 | Row | Best figure | Reason |
 |---|---|---|
-| offset | 86.7 mV at ss, -40 C as built, and 71.2 mV with the third of five receiver changes, which was tried in a copy and not kept because it breaks the short-mode peaking row | the receiver's own offset before training has a sigma of 74 to 81 mV at the pad, so 4 to 7 seeds of 20 put the flip beyond the DAC's 40 to 210 mV and training stops at an end code (design note Receiver offset beyond the VREF range) |
-| rx_peak_frequency | 3.99 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of 1.622 between ss, 125 C and ff, -40 C (6.47 over 3.99 GHz) against the window's 1.625 (6.5 over 4 GHz) |
-| margin | -0.047 UI at ff, -0.245 UI at ss | the receiver's noise (8.1 to 11.3 mV rms at the pad), mostly from the second transadmittance stage's sinks and tails in weak inversion, closes the statistical eye at 1e-12 (design note Receiver noise) |
-| rx_noise_pad | 7.43 mV rms at ff, -40 C, against 1.5 | as for the margin; three redesigns to the revised plan reached 2.7 to 4.5 mV but missed the compression, DC gain or peaking rows (design note Receiver offset beyond the VREF range, Attempts on the revised plan) |
-| rx_offset_sigma | 75.0 mV at ss, 125 C, against 15 | the receiver's current sources on one side of its signal nodes, behind a first stage of gain 0.34 to 0.51; the best redesign reached 20.0 mV at tt, 125 C and lost its second stage's gain for 6 of 20 seeds at -40 C (same note) |
+| rx_peak_frequency | 3.81 GHz at ss, 125 C, against 4 | the T network's R and C both follow the passive spread, so the peak moves by a ratio of about 1.62 between ss, 125 C and ff, -40 C (6.32 over 3.81 GHz on the bench's grid) against the window's 1.625 (6.5 over 4 GHz) |
+| margin (stretch) | 0.170 UI at ss against 0.2; 0.218 and 0.267 UI at tt and ff | the receiver's noise at the pad (3.19 to 4.28 mV rms) and the sampler's 14.5 ps aperture at ss (design note Receiver offset beyond the VREF range, attempt 9) |
+| rx_noise_pad | 4.28 mV rms at ss, 125 C, against 1.5 | 70% of the output noise power comes from the second Cherry-Hooper stage (its resistors to the common-mode device, its split tails and its TIS) behind a first stage whose gain from the pad is 1.08 to 1.86 (same note, Allocation) |
+| rx_offset_sigma | 25.67 mV at ff, 125 C, against 15 | the second stage's split tails, TIS pair and loads give 10 to 16 mV each at the pad behind the same first-stage gain (same note) |
 | logic_cells | 24,236 cells in the flow's synthesis against 18,000 | the passes so far are recorded in the design note Logic size and the half-cycle slot path; the tracker ring, the FIFO words and the per-bit codes still hold most of the flops |
 | ff_duty_trim | 16 listed checks at ff | the trim leaves -4.29 to -4.72 ps of duty error at the samplers against 4 ps at ff with 8 ps injected, while the logic's own residual raises no flag; the cause is not yet found (logic bench, model) |
 
@@ -275,12 +274,12 @@ These are not rows of the specification. Each stands in signoff/pending with its
 
 | Item | State |
 |---|---|
-| rx_linearity | the Cherry-Hooper stages' DC gain runs from 1.12 (ss, 125 C) to 2.00 (ff, -40 C) against the plan's gain near 1.5, with at most 0.88 dB of compression at 125 mV |
+| rx_linearity | the first stage's gain from the pad runs from 1.08 (ss, 125 C) to 1.86 (ff, -40 C) against the plan's 1.5 or more, and the two Cherry-Hooper stages together from -0.33 to 2.68 dB against the plan's 3.5 to 6 dB, with at most 0.98 dB of compression at 125 mV |
 | sampler_aperture | the sampler's aperture is 10, 14.5 and 7 ps at tt, ss and ff against the timing budget's 5 ps, and the model's margin subtracts the measured value |
 | dac_step_ff | the VREF DAC's largest step is 3.07 mV at ff against the plan's 3 mV, because a supply-ratiometric string can't hold both the 40 to 210 mV span and a 3 mV step over 0.665 to 0.735 V |
 | demux_postamble_q0 | after the postamble both demux q0 outputs hold the postamble's idle sample, and rd_deser takes the last word from the held slots on the divider reset's div4 edge |
 | strobe_fixed_delay | the strobe path's fixed delay is 180, 250 and 136 ps at tt, ss and ff against the plan's 90 ps, so the read preamble toggles for four cycles |
-| crossed_rx_ss_low_rc | with ss devices and R and C 15% low (125 C, 0.665 V) the receiver's DC gain is 10.39 dB against 12 and its long-mode response at 5 GHz 4.35 dB against 5 |
+| crossed_rx_ss_low_rc | with ss devices and R and C 15% low (125 C, 0.665 V) the receiver's DC gain is 8.13 dB against 12 and its long-mode response at 5 GHz 4.21 dB against 5, and with ff devices at 125 C on 0.665 V the long-mode response is 4.98 dB against 5 |
 | gate_training | the logic has no read-gate training, so the read latency must match the round trip within about half a UI |
 | strobe_first_pulse | at ss the quarter and deskew lines shorten a strobe high phase under about 85 ps far more than the steady 10 ps, and the first toggling cycles after an idle line are the shortest (design note First strobe pulses after an idle line) |
 
@@ -292,15 +291,15 @@ Errors, eye, agreement and energy are rows of the specification. The same runs g
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, same run in the model (mV) | 687.2 | 451.0 | 730.6 |
-| eye width, same run in the model (UI) | 0.662 | 0.718 | 0.619 |
+| eye height, same run in the model (mV) | 649.6 | 432.0 | 674.2 |
+| eye width, same run in the model (UI) | 0.682 | 0.722 | 0.666 |
 | pad mean level (mV) | 121.7 | 132.4 | 110.6 |
+| trained codes: DQ VREF, DQS VREF, quarter-UI, deskew | 25, 28, 5, 23 | 31, 33, 4, 31 | 20, 23, 4, 27 |
+| strobe lag (ps) | 345.1 | 448.1 | 252.0 |
 
-Figures from bench lane at each corner on this revision (transistors, and the model where named). At ff the trained DQ VREF is one code lower than before the strobe delays were measured on the last edges (a change of at most 0.23 ps in the block runs' delays), which moved the eye height there from 784.3 to 773.4 mV. The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. In the run at tt the block runs took 6.8 CPU minutes (5.5 of them in the strobe delay runs, which go in three parts side by side) and 3 minutes of wall time, the training 38 s and the lane transient 8.7 minutes, 12.3 minutes in all, on a machine shared with the other two lane runs.
+Figures from bench lane at each corner in the clean-clone CI run of commit e2fa60d (transistors, and the model where named), on the receiver of attempt 9 and the block runs in which the DQS receiver is fitted with the strobe gate as its load and the DQ receiver with one sampler clock held high. Both eyes are measured over the same 128 UIs, from the model's latency. The energy counts the DQ supply, the DQ termination's dissipation, and one eighth of the strobe path's supply and termination, over the 128 data bits at the pad. It rose from 0.263 to 0.468 pJ per bit at tt with the receiver's current.
 
-The eye, agreement and energy figures in these tables, and those of the short channel below, were measured with the transistor eye's window starting a channel delay after bit 0, 72 ps ahead of the model's at tt. With both windows at the model's latency and the strobe delays of the DQS receiver feed, the lane at tt gave 0 errors in 128 bits, an eye of 657.3 mV and 0.653 UI against the model's 687.2 mV and 0.662 UI (4.6% and 1.3%), 0.2634 pJ per bit and trained codes 25, 28, 5 and 22 (`signoff sim signoff/galena.toml lane --corner tt`, design review RM6). The other corners and the short lane have not been rerun with it. With the DQS receiver fitted on the strobe gate and the DQ receiver with one sampler clock held high (commit dd39760), the same bench gave 0 errors in 128 bits at tt, an eye of 635.0 mV and 0.654 UI against the model's 669.8 mV and 0.666 UI (5.5% and 1.9%), 0.2636 pJ per bit and codes 25, 28, 5 and 25 (strobe lag 348.1 ps). At ss it gave 0 errors, 382.6 mV and 0.698 UI against 442.9 mV and 0.717 UI (15.8% and 2.8%), 0.2715 pJ per bit and codes 30, 34, 4 and 31, whose strobe lag of 447.0 ps lies 3 ps inside the 450 ps bound. ff and the short lane were not run with those block runs.
-
-The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (19.64% with both eyes over the same bits, CI run of commit 80724de), where the model's lone one after the idle preamble still comes out about 0.04 V above the transistors' (design note Model against transistors: the buffer loop). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient.
+The model agrees with the transistors within 20% on height and width at every corner, with the neighbours' patterns of the lane's own bench DRAM added as crosstalk. The nearest is the height at ss (17.39%), where the model's lone one after the idle preamble still comes out above the transistors' (design note Model against transistors: the buffer loop). A run of 128 bits shows that the lane carries the pattern with its real edges and ISI. It proves no low error rate, because ngspice's devices are silent in a transient. The eye plots below were drawn from an earlier lane run, on the receiver built before attempt 9, and were not redrawn.
 
 ![DQ receiver output eye, long channel, long mode, tt (transistors)](lane_eye_tt.png)
 
@@ -317,7 +316,7 @@ The margin scan (`make scan`, outside CI) runs the whole lane on transistors at 
 | DQ VREF at the pad, transistors (lane) | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 | DQ VREF at the pad, model | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 
-Figures from one `make scan PYTHON=.venv/bin/python` on commit dd39760, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt, in which the DQS receiver is fitted with the strobe gate as its load and the DQ receiver with one sampler clock held high. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 25. The scan took 6,154 CPU s (701 s in the block runs, 5,413 s in the 13 lane transients) and 32 minutes of wall time with four points at a time, on a shared machine. The VREF windows now agree. The previous scan, on commit 74d78f3 with both receivers on one set of entries (deskew 22), gave the same sampling windows to the step and a transistor VREF window of -11.7 to +23.4 mV. Two more transistor points (-21.8 ps error-free, +36.9 ps with 3 errors) put the transistors' window centre between +0.3 and +7.6 ps against the model's +2.0 ps at finer steps, where before the change it lay 6.5 to 14.5 ps later than the model's. The remaining difference at the scan's step is that the transistors fail at -30.1 ps where the model is clean (design note Margin scan, The receivers' loads). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
+Figures from one `make scan PYTHON=.venv/bin/python` on commit dd39760, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt, in which the DQS receiver is fitted with the strobe gate as its load and the DQ receiver with one sampler clock held high. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 25. The scan took 6,154 CPU s (701 s in the block runs, 5,413 s in the 13 lane transients) and 32 minutes of wall time with four points at a time, on a shared machine. The VREF windows now agree. The previous scan, on commit 74d78f3 with both receivers on one set of entries (deskew 22), gave the same sampling windows to the step and a transistor VREF window of -11.7 to +23.4 mV. Two more transistor points (-21.8 ps error-free, +36.9 ps with 3 errors) put the transistors' window centre between +0.3 and +7.6 ps against the model's +2.0 ps at finer steps, where before the change it lay 6.5 to 14.5 ps later than the model's. The remaining difference at the scan's step is that the transistors fail at -30.1 ps where the model is clean (design note Margin scan, The receivers' loads). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points. The scan ran on the receiver built before attempt 9 and was not run again on the present one.
 
 ![errors against sampling shift and DQ VREF, transistors and model, tt](margin_scan_tt.png)
 
@@ -328,14 +327,12 @@ The short-channel lane (bench lane_short, bench/lane.py with `--channel short`) 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bits compared | 128 | 128 | 128 |
-| eye height / width at the DQ receiver output (mV / UI, transistors) | 868.5 / 0.880 | 618.2 / 0.880 | 979.0 / 0.885 |
-| eye height / width, same run in the model (mV / UI) | 924.5 / 0.899 | 648.3 / 0.900 | 1019.8 / 0.905 |
-| model against transistors, height / width (%) | 6.5 / 2.1 | 4.9 / 2.3 | 4.2 / 2.4 |
-| energy per bit (pJ, transistors) | 0.277 | 0.285 | 0.287 |
-| strobe latency for gate_en, short channel (ps, model) | 122.8 | 131.9 | 116.4 |
-| first clk high phase inside the gate (ps, transistors) | 97 | 93 | 95 |
+| eye height / width at the DQ receiver output (mV / UI, transistors) | 839.2 / 0.884 | 607.2 / 0.888 | 882.6 / 0.887 |
+| eye height / width, same run in the model (mV / UI) | 873.2 / 0.902 | 624.9 / 0.901 | 934.3 / 0.907 |
+| model against transistors, height / width (%) | 4.05 / 1.99 | 2.91 / 1.50 | 5.86 / 2.24 |
+| energy per bit (pJ, transistors) | 0.482 | 0.469 | 0.527 |
 
-Figures from `signoff sim signoff/galena.toml lane_short --corner CORNER` (transistors, and the model where named). The last CI run gave the same errors, eyes, agreement, energy and codes. One run takes 13.4 CPU minutes at tt. On every corner the first clk pulse inside the gate is the third toggling cycle's (design note Short-channel lane).
+Figures from bench lane_short at each corner in the clean-clone CI run of commit e2fa60d (transistors, and the model where named), 0 errors in 128 bits at every corner. The strobe latency for gate_en and the first clk pulse inside the gate were not read out of this run.
 
 ## Trained codes and training time
 
@@ -384,20 +381,20 @@ Each block of the lane top has its own supply branch, so the lane's energy per b
 | Block (pJ/bit, transistors) | tt | ss | ff |
 |---|---|---|---|
 | DQ termination | 0.0461 | 0.0461 | 0.0453 |
-| DQ receiver | 0.1656 | 0.1748 | 0.1708 |
+| DQ receiver | 0.3478 | 0.3400 | 0.3839 |
 | DQ DAC | 0.0011 | 0.0009 | 0.0014 |
-| deskew and clock drivers | 0.0072 | 0.0071 | 0.0085 |
+| deskew and clock drivers | 0.0075 | 0.0073 | 0.0092 |
 | samplers | 0.0093 | 0.0083 | 0.0109 |
 | divider and demux | 0.0045 | 0.0041 | 0.0052 |
 | one eighth of the strobe termination | 0.0049 | 0.0049 | 0.0049 |
-| one eighth of the strobe receiver | 0.0209 | 0.0221 | 0.0214 |
+| one eighth of the strobe receiver | 0.0437 | 0.0427 | 0.0481 |
 | one eighth of the bias | 0.0011 | 0.0012 | 0.0011 |
 | one eighth of the strobe gate | 0.0009 | 0.0007 | 0.0012 |
 | one eighth of the quarter-UI line | 0.0015 | 0.0011 | 0.0016 |
 | one eighth of the strobe DAC | 0.0001 | 0.0001 | 0.0002 |
-| total | 0.2632 | 0.2713 | 0.2726 |
+| total | 0.4684 | 0.4574 | 0.5129 |
 
-Figures from `signoff sim signoff/galena.toml lane --corner CORNER` with the supply branches, in a copy of the project at this revision's benches, rounded to four places from the printed figures (energy_term_pj and the others). The totals equal those of the lane runs before the branches were added at tt and ss (0.2632 and 0.2713 pJ). The receivers draw 71% of the total, and the whole lane stays under a quarter of the 1.2 pJ/bit row.
+Figures from bench lane at each corner in the clean-clone CI run of commit e2fa60d, rounded to four places from the printed figures (energy_term_pj and the others). The receivers draw 84% of the total (74% before attempt 9), and the whole lane stays under half of the 1.2 pJ/bit row.
 
 ## Link model
 
@@ -408,16 +405,16 @@ The timing margin is an estimate from the statistical eye of the long channel in
 | Figure (model) | tt | ss | ff |
 |---|---|---|---|
 | random jitter (ps rms) | 1 | 1 | 1 |
-| receiver output noise, 0.1 to 20 GHz (mV rms) | 66.4 | 49.8 | 68.6 |
+| receiver output noise, 0.1 to 20 GHz (mV rms) | 23.66 | 18.51 | 23.46 |
 | sampler aperture, 10 to 90% (ps) | 10.0 | 14.5 | 7.0 |
-| buffer pair's measured slope at balance | 10.29 | 7.11 | 11.77 |
-| noise referred to the pair's input over that slope (mV rms) | 6.45 | 7.01 | 5.83 |
-| bathtub width at 1e-12 (UI) | 0.110 | 0 | 0.105 |
-| lowest bit error rate | 1.0e-15 | 1.8e-10 | 4.5e-16 |
-| margin (UI) | -0.090 | -0.245 | -0.065 |
-| margin with the noise added at the output instead (UI) | -0.200 | -0.245 | -0.170 |
+| buffer pair's measured slope at balance | 10.32 | 7.19 | 11.79 |
+| noise referred to the pair's input over that slope (mV rms) | 2.29 | 2.57 | 1.99 |
+| bathtub width at 1e-12 (UI) | 0.418 | 0.415 | 0.437 |
+| lowest bit error rate | 1.5e-70 | 2.1e-47 | 1.1e-65 |
+| margin (UI) | 0.218 | 0.170 | 0.267 |
+| margin with the noise added at the output instead (UI) | 0.213 | 0.160 | 0.264 |
 
-Figures from `signoff sim signoff/galena.toml model --corner CORNER` on this revision, whose block runs fit the DQS receiver with the strobe gate as its load and the DQ receiver with one sampler clock held high. bench/logic/snapshot/ still holds the snapshots made before the strobe gate took the DQS receiver's output, because on snapshots of the later block runs the logic case duty_trim_large fails at tt (pending item snapshot_duty_trim). The receiver's noise, 8.1 to 11.3 mV rms at the pad, keeps the margin negative at every corner.
+Figures from bench model at each corner in the clean-clone CI run of commit e2fa60d, whose block runs fit the DQS receiver with the strobe gate as its load and the DQ receiver with one sampler clock held high. bench/logic/snapshot/ still holds the snapshots made before the strobe gate took the DQS receiver's output, because on snapshots of the later block runs the logic case duty_trim_large fails at tt (pending item snapshot_duty_trim). With the receiver of attempt 9 the noise at the pad fell from 7.4 to 11.3 mV rms to 3.2 to 4.3 mV rms, and the margin at 1e-12 went from -0.090, -0.245 and -0.065 UI to 0.218, 0.170 and 0.267 UI. The stretch row's 0.2 UI is met at tt and ff and missed at ss. The bathtub plot below was drawn on the receiver built before attempt 9 and was not redrawn.
 
 ![statistical eye, long channel, long mode, ss (model)](bathtub_ss.png)
 
@@ -425,29 +422,29 @@ Figures from `signoff sim signoff/galena.toml model --corner CORNER` on this rev
 
 Mismatch is a seeded threshold shift (DELVTRAND) on every transistor of the DQ receiver, its bias block and both samplers, 105 devices. Its sigma is A_VT over the root of the gate area, with A_VT = 1.2 mV um, a fin 70.5 nm wide (2 hfin + tfin) and L = 21 nm, so one fin has 31.2 mV and a device of n fins 31.2 mV over the root of n. Seeds 1 to 20 draw the shifts in netlist order. For each seed the offset bench (bench offset, bench/offset.py) holds the pad at the DRAM's mean level through 40 ohm with the termination at code 8, steps VREF around the receiver's zero at 0.5 mV a strobe cycle with both samplers clocked, and finds where each sampler's decision flips. The DQ's VREF code is trained to the DAC level nearest the middle of the two flips, with the DAC's own levels at the corner, and the residual of each sampler is referred to the pad. A known-answer run moves the receiver's zero by exactly the 10 mV given to its pad-side input device.
 
-| Corner, temperature | Worst residual (mV) | Mean (mV) | Sigma (mV) | Both samplers' flips before training, sigma (mV) | Receiver's own offset before training, sigma (mV) | Seeds beyond the DAC's span |
-|---|---|---|---|---|---|---|
-| tt, 25 C | 73.7 | -2.8 | 21.0 | 79.2 | not run | 4 |
-| tt, -40 C | 67.4 | -4.2 | 21.7 | 80.5 | 81.3 | 4 |
-| tt, 125 C | 82.5 | -1.0 | 22.5 | 80.3 | 81.1 | 5 |
-| ss, -40 C | 86.7 | -7.3 | 26.3 | 81.4 | 82.3 | 4 |
-| ss, 125 C | 81.1 | -4.3 | 21.0 | 74.2 | 75.0 | 4 |
-| ff, -40 C | 48.5 | 1.5 | 19.0 | 79.7 | 80.3 | 7 |
-| ff, 125 C | 72.9 | 1.8 | 21.4 | 81.5 | 82.1 | 5 |
+| Corner, temperature | Worst residual (mV) | Mean (mV) | Sigma (mV) | Both samplers' flips before training, sigma (mV) | Receiver's own offset before training, sigma (mV) | Half the samplers' split at the pad, sigma (mV) | Seeds beyond the DAC's span |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 2.51 | 0.51 | 0.90 | 21.57 | 22.06 | 1.15 | 0 |
+| tt, 125 C | 4.33 | 0.07 | 1.27 | 24.24 | 24.94 | 1.97 | 0 |
+| ss, -40 C | 2.16 | -0.24 | 0.87 | 20.21 | 20.69 | 0.99 | 0 |
+| ss, 125 C | 3.11 | -0.08 | 1.27 | 24.65 | 25.40 | 1.95 | 0 |
+| ff, -40 C | 3.33 | -0.11 | 1.05 | 22.90 | 23.39 | 1.60 | 0 |
+| ff, 125 C | 3.33 | -0.15 | 1.33 | 24.94 | 25.67 | 2.05 | 0 |
 
-Figures from `signoff sim signoff/galena.toml offset --corner CORNER` at each corner, which runs the bench at the corner's own temperature and at -40 and 125 C, equal to those of the last CI run. Mean and sigma are over the 40 sampler residuals of a run. The receiver's own offset (rx_offset_sigma_mv, row rx_offset_sigma) is the sigma over the seeds of the VREF level where the receiver's output crosses zero, against the pad level and referred to the pad. It comes from `signoff sim signoff/galena.toml offset --corner CORNER` on this revision (75.0 to 82.3 mV, with the other columns the same as before to their last digit) and is not run at tt, 25 C, which the bench no longer visits. Wherever training reaches the flip the residual is under 2.4 mV, and half the difference between the two samplers has a sigma of 1.9 to 4.0 mV at the pad. Each seed takes about 10 CPU seconds, a run about 3.5 CPU minutes.
+Figures from bench offset at each corner in the clean-clone CI run of commit e2fa60d, on the receiver of attempt 9 (design note Receiver offset beyond the VREF range). Mean and sigma are over the 40 sampler residuals of a run. The receiver's own offset (rx_offset_sigma_mv, row rx_offset_sigma) is the sigma over the seeds of the VREF level where the receiver's output crosses zero, against the pad level and referred to the pad. Every seed's flips now lie inside the DAC's span, so training reaches them and the worst residual is 4.33 mV against the specification's 12. With the receiver built before, the worst residual was 48.5 to 86.7 mV and the receiver's own sigma 75.0 to 82.3 mV, with 4 to 7 seeds beyond the span. A run takes about 5 CPU minutes (290 s at tt, 125 C).
 
-The receiver's offset comes mostly from its current sources. Operating points at tt that shift one device at a time by its own sigma give these terms at the pad for each pair, and their root sum of squares over every device is 80.7 mV (90.5 mV at ss, 125 C and 76.4 mV at ff, -40 C).
+The receiver's offset by source, from operating points that shift one device at a time by its own sigma, at the seven corner and temperature points (root sum of squares over every device 24.8 to 28.3 mV at the pad):
 
-| Devices | Fins | Offset at the pad for one sigma (mV) |
+| Devices | Fins | Offset at the pad for one sigma, pair (mV) |
 |---|---|---|
-| Nsink2p, Nsink2n (second transadmittance sinks) | 40 | 39.1 |
-| Ntail3p, Ntail3n (second transadmittance tails) | 40 | 21.4 |
-| Ntrim2p, Ntrim2n (second transimpedance trim) | 4 | 19.2 |
-| Nsink1p, Nsink1n (first transadmittance sinks) | 72 | 18.4 |
-| Ntail1p, Ntail1n (first transadmittance tails) | 72 | 13.5 |
-| Nin2p, Nin2n (second transadmittance pair) | 48 | 10.3 |
-| Nin1p, Nin1n (first transadmittance pair) | 96 | 3.2 |
+| Ntail3p, Ntail3n (second transadmittance split tails) | 100 | 10.0 to 16.4 |
+| Nfb2p, Nfb2n (second transimpedance pair) | 144 | 11.6 to 13.8 |
+| Nl2p, Nl2n (second transimpedance loads) | 180 | 10.1 to 11.0 |
+| Nsrc3p, Nsrc3n (buffer transadmittance sources) | 40 | 6.6 to 9.0 |
+| Nsk1p, Nsk1n (first transadmittance sinks) | 400 | 6.1 to 8.4 |
+| Nin1p, Nin1n (first transadmittance pair) | 320 | 2.5 |
+
+These operating points were made on the receiver with the second stage's common-mode loop at 300 fF, which moves only the common mode.
 
 Each sampler on its own was measured by bench/sampler_offset.sp on copies set to each corner (20 seeds, threshold shifts on every device, figures at the sampler input).
 

@@ -2,6 +2,10 @@
 
 CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
+## The receiver of attempt 9
+
+The clean-clone CI run of commit e2fa60d (`bash .ci/run`, CI=true, an empty HOME, this 8-core machine with nothing else running) took 3,895 s of wall time, 295 s over the hour on this machine. `make check` took 3,808 s and 28,497 s of user CPU with its children. The spec check took 3,538 s and the faults check 270 s, pytest 698 s (408 cases) on its one core, and the flow 3,400 s, of which detailed routing took 2,189 s and 8,961 CPU s (stage times from the flow's logs by doc/ci_cost.py). The run folders of the bench runs were emptied by the faults-only run made afterwards on the same clone, so the table by bench run was not made for this run. A training at tt on entries with the second Cherry-Hooper stage's loop node held at 2 ps took 67 s in a run by hand, against about 40 s before, because the model's loop stepper takes that node in several substeps (design note Block runs for the link model). Two runs before it were stopped: one when its lanes stopped at the second stage's DC fit, and one whose trainings at tt and ff had run for 12 minutes on a loop node of 1e-14 s.
+
 ## The DQS receiver's own run
 
 The block runs gained a run of the DQS receiver with the strobe gate as its load (design note Block runs for the link model). In the model bench runs made for the change it took 9.3, 7.2 and 10.3 CPU s at tt, ss and ff, under 2% of the bench's 493 to 595 s, and 13.0 s in the block runs of the margin scan on commit dd39760, which ran beside three more ngspice processes. Every lane, short lane and model bench and the faults check's model runs repeat the block runs, 15 sets in CI, so it adds about 2.5 CPU minutes. The DQ receiver's run, now with one sampler clock held high, took 19.6, 10.4 and 20.3 s against 12.9 s at tt with both clocks low, on a machine shared with other work, so that difference is not firm. pytest gained 11 cases.

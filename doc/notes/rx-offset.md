@@ -94,7 +94,7 @@ The one-device runs give 28.4, 30.5 and 29.9 mV at tt, ss, 125 C and ff, -40 C, 
 
 Attempt 9 starts from attempt 8 and changes the one element that the bound above rests on, the resistor sink at x1. Most of the first TAS current now leaves x1 through a 400-fin NMOS source (Nsk1p, Nsk1n, 450 uA at tt) whose gate copies the tail's own vdd·k/R reference, so the sinks follow the tail at every corner. A 540 ohm resistor on each side carries the rest and sets x1 near 0.12 V. The source's output resistance is about three times the resistor's, so the share of the signal current that the sinks take falls, and the first stage's gain from the pad rises from 1.13 to 2.05 (attempt 8) to 1.08 to 1.86 with 180 ohm of source degeneration and 820 ohm of feedback in place of 150 and 1100 ohm. The larger gain paid for more degeneration, so the first TAS stays linear at ff, 125 C, where attempt 8 compressed. The second TIS pair and its loads went from 72 to 144 and 180 fins at the same current density, which halved their offset at the pad, and the second stage's feedback fell to 3 kohm to keep the long-mode peaking at 5 GHz. The buffer TAS degeneration went from 900 to 600 ohm and the zero's capacitors from 45 to 47.5 fF.
 
-The wider second TIS raised the gain of the second stage's common-mode loop. With its 50 fF compensation the loop oscillated at about 2.7 GHz at tt and ff, -40 C, which the offset bench showed first: at tt, -40 C one seed's decisions repeated the pattern 110 whatever the pad level, and the bench stopped on "the flip moved between the wide and the fine staircase". A transient of the receiver alone at the pad mean showed the oscillation growing from the operating point. With Cc2 at 300 fF the loop was stable, and the offset bench below ran every seed on it. The model bench's strobe delay run, which starts the DQS receiver from zero volts, then failed at every corner, because the loop took 2.3 ns to bring ch up and the strobe's four cycles had passed. Cc2 is now 150 fF, and the loop's error pair is 8 fins on a 76 uA tail (24 fins on 38 uA before), so it slews four times as fast as with 300 fF for about the same gain-bandwidth. With a 30 uA, 50 ps common-mode current kick into y1, ch and the first TIS tail, every point of tt, ss and ff at -40 and 125 C settles within 5 ns, and from zero volts ch comes up at 0.93 ns at tt in the strobe delay deck. The offset bench was not run again on this last change, which moves only the common-mode loop; its figures below are those of the 300 fF loop.
+The wider second TIS raised the gain of the second stage's common-mode loop. With its 50 fF compensation the loop oscillated at about 2.7 GHz at tt and ff, -40 C, which the offset bench showed first: at tt, -40 C one seed's decisions repeated the pattern 110 whatever the pad level, and the bench stopped on "the flip moved between the wide and the fine staircase". A transient of the receiver alone at the pad mean showed the oscillation growing from the operating point. With Cc2 at 300 fF the loop was stable, and the offset bench below ran every seed on it. The model bench's strobe delay run, which starts the DQS receiver from zero volts, then failed at every corner, because the loop took 2.3 ns to bring ch up and the strobe's four cycles had passed. Cc2 is now 150 fF, and the loop's error pair is 8 fins on a 76 uA tail (24 fins on 38 uA before), so it slews four times as fast as with 300 fF for about the same gain-bandwidth. With a 30 uA, 50 ps common-mode current kick into y1, ch and the first TIS tail, every point of tt, ss and ff at -40 and 125 C settles within 5 ns, and from zero volts ch comes up at 0.93 ns at tt in the strobe delay deck.
 
 Every figure below is from the schematic. The receiver rows come from `signoff sim signoff/galena.toml rx_ac --corner C` and the offset rows from `signoff sim signoff/galena.toml offset --corner C` at tt, ss and ff on this netlist.
 
@@ -109,14 +109,16 @@ Every figure below is from the schematic. The receiver rows come from `signoff s
 
 | Point | Worst residual after training (mV) | Receiver offset before training, sigma (mV) | Worst untrained (mV) | Seeds beyond the DAC's span |
 |---|---|---|---|---|
-| tt, -40 C | 2.39 | 21.8 | 40.6 | 0 |
-| tt, 125 C | 3.01 | 24.5 | 41.4 | 0 |
-| ss, -40 C | 1.80 | 20.5 | 35.2 | 0 |
-| ss, 125 C | 3.63 | 25.0 | 41.6 | 0 |
-| ff, -40 C | 3.90 | 23.1 | 49.7 | 0 |
-| ff, 125 C | 4.39 | 25.3 | 43.0 | 0 |
+| tt, -40 C | 2.51 | 22.1 | 43.0 | 0 |
+| tt, 125 C | 4.33 | 24.9 | 48.7 | 0 |
+| ss, -40 C | 2.16 | 20.7 | 42.7 | 0 |
+| ss, 125 C | 3.11 | 25.4 | 48.2 | 0 |
+| ff, -40 C | 3.33 | 23.4 | 48.0 | 0 |
+| ff, 125 C | 3.33 | 25.7 | 49.6 | 0 |
 
-The specification's offset row (12 mV) is met at every corner and temperature end, because every seed's flip now lies inside the DAC's span. The receiver's own sigma of 20.5 to 25.3 mV still misses the plan's 15 mV, the noise at the pad (3.19 to 4.28 mV) misses its 1.5 mV, and the long-mode peak at ss, 125 C lies at 3.81 GHz against 4 (3.99 GHz before, the next point of the bench's frequency grid lower). The DC gain, compression and peaking rows hold with the least margin at ss, 125 C (12.85 dB, 0.98 dB) and ff, 125 C (5.11 dB).
+The offset figures are those of the clean-clone CI run of commit e2fa60d, on the final netlist with the 150 fF loop. The same bench on the 300 fF loop had given worst residuals of 1.80 to 4.39 mV and sigmas of 20.5 to 25.3 mV.
+
+The specification's offset row (12 mV) is met at every corner and temperature end, because every seed's flip now lies inside the DAC's span. The receiver's own sigma of 20.7 to 25.7 mV still misses the plan's 15 mV, the noise at the pad (3.19 to 4.28 mV) misses its 1.5 mV, and the long-mode peak at ss, 125 C lies at 3.81 GHz against 4 (3.99 GHz before, the next point of the bench's frequency grid lower). The DC gain, compression and peaking rows hold with the least margin at ss, 125 C (12.85 dB, 0.98 dB) and ff, 125 C (5.11 dB).
 
 ### Allocation
 
