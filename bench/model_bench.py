@@ -1031,7 +1031,10 @@ def receiver(corner, vref_code, vref_level, division):
     folder = corner.folder
     body = receiver_netlist(vref_code, vref_level / division) \
         + receiver_balance(folder, "rx", division, vref_level / division) + f"""
-* output noise without KLU, long mode
+* output noise without KLU, long mode. The bench integrates the spectrum itself and logs ngspice's own
+* total beside it: with the zero switch off at zero bias (its gate held low), that total came out as
+* NaN at 400 and 797 points from 0.1 to 20 GHz and as a number at 200, and as a number with the
+* switch taken out, while the spectrum held no NaN
 noise v(outp,outn) vdram lin {noise_points} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}
 * the plots are numbered across analyses, so the spectrum is found as the one before the total
 let total = onoise_total
@@ -1047,7 +1050,7 @@ alter vlong dc = {corner.vdd}
 """ + receiver_sweep(folder, "rx", vref_level, division)
     text = corner.ngspice(corner.deck("receiver", "DQ receiver, both modes, sampler loads", body),
                           "receiver_run_complete")
-    printed = receiver_printed(text, ("receiver_input_dc", "receiver_output_cm", "receiver_noise_total"))
+    printed = receiver_printed(text, ("receiver_input_dc", "receiver_output_cm"))
 
     # 1 V behind the DRAM's 40 ohm, so the pad takes (1 - v(pad)) / 40
     pad = read_raw(folder / "rx_ac_long.raw")["v(pad)"]
@@ -1058,9 +1061,13 @@ alter vlong dc = {corner.vdd}
     spectrum = np.real(read_raw(folder / "rx_noise.raw")["onoise_spectrum"])
     if len(spectrum) != noise_points:
         raise BenchError("receiver noise run gave a short spectrum")
+    if not np.all(np.isfinite(spectrum)):
+        raise BenchError("receiver noise spectrum holds a value that is not a number")
     values["rx_noise_v"] = math.sqrt(np.trapezoid(spectrum ** 2, dx=STEP_HZ))
-    log(f"receiver noise {values['rx_noise_v'] * 1e3:.3f} mV rms "
-        f"(ngspice's own total {printed['receiver_noise_total'] * 1e3:.3f} mV)")
+    own = printed.get("receiver_noise_total")
+    own_text = f"{own * 1e3:.3f} mV" if own is not None and own >= 0 \
+        else "not a number, from its power-law fit between grid points"
+    log(f"receiver noise {values['rx_noise_v'] * 1e3:.3f} mV rms from the spectrum (ngspice's own total {own_text})")
     return values, printed["receiver_output_cm"]
 
 

@@ -21,3 +21,9 @@ The buffer now runs as its loop (link model note), integrated by the midpoint ru
 ## Short-mode training twenty times slower
 
 With the buffer still a convolution, one x16 training on the short channel in short mode took 2006 s of CPU against about 50 s in long mode, because the short-mode buffer response had a slow, small tail that kept its taps long. The taps were then cut at 1e-7 of their energy. The loop model has no taps, and its substeps are set by the loop's fastest rate in each mode.
+
+## ngspice's noise total with the zero switch off
+
+With the planted fault long_zero_control (the zero switch Nz's gate held at vss), the model bench's receiver run at tt and ff stopped with "receiver run printed no receiver_noise_total": ngspice printed its onoise_total as -NAN, which the bench's figure reader does not take as a number. The spectrum itself held no NaN. Runs of the same receiver deck by hand at tt (transistors) showed the cause in the total and not in the circuit. With the switch's gate at vss, and with the unpatched receiver in short mode, whose switch is off at zero bias in the same way, the total came out as NaN on 400 and 797 points from 0.1 to 20 GHz and as a number on 40 and 200 points; with the switch replaced by 1 Tohm it was a number on 797 points. ngspice integrates each noise generator separately between grid points, and the off switch's generator is what its integration does not survive on a fine grid. The exact term was not found.
+
+The bench's noise figure was always its own trapezoidal integral of the spectrum (rx_noise_v); ngspice's total was read only to log it beside that. The bench now needs only the spectrum, refuses a spectrum that holds a value that is not a number, and logs ngspice's total when it is one. On the patched copy at tt, `signoff sim signoff/galena.toml model --corner tt` then ran to its end: 15.14 mV rms at the output from the spectrum, model_width 0.389 UI against 0.6 (missed, so the fault moves its row). bench/rx_ac.sp still reads onoise_total for rx_noise_pad_mv in long mode, where the switch is on and the total is a number.
