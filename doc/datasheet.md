@@ -229,8 +229,8 @@ Every row of the specification and every row the project adds is listed below wi
 | offset_avt | threshold mismatch coefficient behind the seeds (mV um) | 1.2 | 1.2 | 1.2 | at least 1.2 | bench offset, schematic | met |
 | deskew_step | largest deskew step (ps), -40 / 125 C | | 3.03 / 4.77 | | at most 6 at ss | bench deskew, schematic | met |
 | deskew_range | monotonic deskew range (ps), -40 / 125 C | | | 67.8 / 78.6 | at least 50 at ff | bench deskew, schematic | met |
-| wires_height | eye height with every wire load doubled (mV) | not rerun | 378.4 | not rerun | at least 100 at ss (stretch) | bench rx_wires, schematic | met |
-| wires_width | eye width with every wire load doubled (UI) | not rerun | 0.678 | not rerun | at least 0.6 at ss (stretch) | bench rx_wires, schematic | met |
+| wires_height | eye height with every wire load doubled (mV) | 611.2 | 378.4 | 656.4 | at least 100 at ss (stretch) | bench rx_wires, schematic | met |
+| wires_width | eye width with every wire load doubled (UI) | 0.659 | 0.678 | 0.632 | at least 0.6 at ss (stretch) | bench rx_wires, schematic | met |
 | channel_long | long channel insertion loss at 5 GHz (dB) | 10.25 | | | 10 to 10.5 | bench channel | met |
 | channel_short | short channel insertion loss at 5 GHz (dB) | 3.27 | | | 3 to 3.5 | bench channel | met |
 | channel_pulse | transient pulse against the inverse FFT of S21, worse channel (% of peak) | 0.077 | | | at most 5 | bench channel | met |
@@ -255,7 +255,7 @@ Every row of the specification and every row the project adds is listed below wi
 | flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
-Every figure comes from the benches of signoff/galena.toml in the clean-clone CI run of commit e2fa60d (`.ci/run`, SIGNOFF FAIL on the planted fault long_zero_control, whose patch no longer applied to the new receiver, with every spec failure in signoff/pending), except where a row says otherwise. The fault's patch was then made for the new receiver (commit d680092) and the fault group alone was run again (section Planted faults). The wires rows at tt and ff were not rerun on the receiver of attempt 9; they are bench rx_wires rows that CI runs at ss only. deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml in the clean-clone CI run of commit e2fa60d (`.ci/run`, SIGNOFF FAIL on the planted fault long_zero_control, whose patch no longer applied to the new receiver, with every spec failure in signoff/pending), except where a row says otherwise. The fault's patch was then made for the new receiver (commit d680092) and the fault group alone was run again (section Planted faults). The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires` at those corners on commit b1cf532 (schematic), since CI runs that bench at ss only. deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
@@ -461,11 +461,12 @@ The estimated wire load of every local net stands in for the layout. The doubled
 
 | Figure (schematic) | tt | ss | ff |
 |---|---|---|---|
-| eye height at 1x wire load (mV) | 648.1 | 397.1 | 749.1 |
-| eye width at 1x wire load (UI) | 0.663 | 0.694 | 0.619 |
-| change from 1x to 2x, height (mV) / width (UI) | +12.3 / +0.007 | +6.8 / +0.005 | +10.7 / +0.005 |
+| eye height at 1x wire load (mV) | 599.0 | not printed by CI | 647.4 |
+| eye width at 1x wire load (UI) | 0.653 | not printed by CI | 0.627 |
+| eye height / width at 2x wire load (mV / UI) | 611.2 / 0.659 | 378.4 / 0.678 | 656.4 / 0.632 |
+| change from 1x to 2x, height (mV) / width (UI) | +12.2 / +0.006 | | +9.0 / +0.004 |
 
-The ss figures come from the last CI run and the tt and ff figures from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff`. Doubling the wire loads leaves the eye at the receiver output as it is within 2% on height and 1% on width, and slightly more open at every corner.
+The ss figures come from the clean-clone CI run of commit e2fa60d, which prints the 2x eye only, and the tt and ff figures from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff` on commit b1cf532, all on the receiver of attempt 9. Doubling the wire loads leaves the eye at the receiver output as it is within 2% on height and 1% on width, and slightly more open at tt and ff (receiver wires note).
 
 The whole lane was also run at ss with every wire load doubled, the block runs and the training included (`make lane-wires`, outside CI, transistors).
 
