@@ -66,7 +66,7 @@ A run of 128 bits shows that the lane carries the pattern. It proves no low erro
 | `make flow` | runs the logic through the stock OpenROAD flow on ASAP7 into build/flow/ (flow/flow.sh); 28 minutes alone on eight cores, in a run outside CI |
 | `make snapshot` | reruns the model bench's block runs at each corner into bench/logic/snapshot/, which the logic bench reads |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
-| `make scan` | runs the transistor lane at typical with its sampling point and DQ VREF moved, beside the model's prediction, and draws doc/margin_scan_tt.png (outside CI, 27 minutes on four cores; pass PYTHON=.venv/bin/python for the plot) |
+| `make scan` | runs the transistor lane at typical with its sampling point and DQ VREF moved, beside the model's prediction, and draws doc/margin_scan_tt.png (outside CI, 30 minutes on four cores; pass PYTHON=.venv/bin/python for the plot) |
 | `make plots` | redraws the eyes, the bathtub and the training trace from the runs that `make check` left |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone.

@@ -311,12 +311,14 @@ The margin scan (`make scan`, outside CI) runs the whole lane on transistors at 
 
 | Window (long channel, long mode, tt) | Low edge | High edge | Centre | Width |
 |---|---|---|---|---|
-| sampling shift, transistors (lane) | -14.8 ps | +30.7 ps | +7.9 ps | 45.5 ps |
-| sampling shift, model | -30.1 ps | +30.7 ps | +0.3 ps | 60.8 ps |
+| sampling shift, transistors (lane) | -14.6 ps | +30.6 ps | +8.0 ps | 45.2 ps |
+| sampling shift, model | -29.9 ps | +30.6 ps | +0.3 ps | 60.5 ps |
 | DQ VREF at the pad, transistors (lane) | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 | DQ VREF at the pad, model | -23.4 mV | +23.4 mV | 0 mV | 46.7 mV |
 
-Figures from one `make scan PYTHON=.venv/bin/python` on commit dd39760, the lane points on transistors and the predictions from the model, with the block runs of bench model at tt, in which the DQS receiver is fitted with the strobe gate as its load and the DQ receiver with one sampler clock held high. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 25. The scan took 6,154 CPU s (701 s in the block runs, 5,413 s in the 13 lane transients) and 32 minutes of wall time with four points at a time, on a shared machine. The VREF windows now agree. The previous scan, on commit 74d78f3 with both receivers on one set of entries (deskew 22), gave the same sampling windows to the step and a transistor VREF window of -11.7 to +23.4 mV. Two more transistor points (-21.8 ps error-free, +36.9 ps with 3 errors) put the transistors' window centre between +0.3 and +7.6 ps against the model's +2.0 ps at finer steps, where before the change it lay 6.5 to 14.5 ps later than the model's. The remaining difference at the scan's step is that the transistors fail at -30.1 ps where the model is clean (design note Margin scan, The receivers' loads). The plot is drawn by bench/plot_margin_scan.py from the scan's table of points. The scan ran on the receiver built before attempt 9 and was not run again on the present one.
+Figures from one `make scan PYTHON=.venv/bin/python` on the receiver of attempt 9 (commit 0fd7cc1 with the model bench change of commit b1cf532), the lane points on transistors and the predictions from the model, with the block runs of bench model at tt. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 23. The scan took 5,777 CPU s (587 s in the block runs, 5,116 s in the 13 lane transients) and 29.8 minutes of wall time with four points at a time, on a machine shared during its first part. The VREF windows agree, and the sampling windows' centres differ by 7.7 ps, within one step, but their widths by 25%: the transistors fail at -29.9 ps (2 errors, on a lone one after the idle line and a lone zero after five ones) where the model is clean.
+
+Three more transistor points (error-free at -25.7, -21.6 and +36.8 ps) and the model stepped through every setting put the transistors' window at 62.5 to 74.3 ps wide, centred at +3.5 to +9.4 ps, against the model's 68.3 to 71.2 ps (-29.9 to +38.4 ps error-free), centred at +4.2 to +4.3 ps. At those steps the two agree within what is known, and the scan's 15 ps step turns a difference of less than 5.6 ps at the early edge into one of 15 ps. The difference comes from the DQ receiver's buffer in long mode: a crossing after a lone bit comes 3.6 ps earlier on transistors than in the model, and one after a run of three or more 0.6 ps later, while the second stage's output agrees within 0.5 ps. The output common-mode loop, the zero switch's nonlinearity, the loop pair's tail capacitance and the transadmittance stage were ruled out by runs. The fix, a buffer model whose limited output carries the T network's current, was not made (design note Margin scan, On the receiver of attempt 9). The previous scan, on the receiver built before attempt 9 (commit dd39760), gave -14.8 to +30.7 ps on transistors and -30.1 to +30.7 ps in the model, with the same VREF windows. The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
 
 ![errors against sampling shift and DQ VREF, transistors and model, tt](margin_scan_tt.png)
 

@@ -47,7 +47,7 @@ Every point compared 70 bits (64 data bits). The VREF shifts are DAC levels from
 
 Figures from one `make scan` (build/scan/points, transistors for the lane and the model where named). The scan took 27.0 minutes of wall time and 4,997 CPU s: 315 s of block runs, 4,653 s in the 13 lane transients (332 to 374 s each) and the rest in the training and the model. The centres of the sampling windows differ by 7.7 ps, under one step, and those of the VREF windows agree. The widths differ by 25% and 50%, so the cause was looked for.
 
-The plot of the latest scan is in the section The receivers' loads.
+The plot of the latest scan is in the section On the receiver of attempt 9.
 
 ## Why the windows differ
 
@@ -152,7 +152,7 @@ Before the change the transistors' finest-known window was centred 6.5 to 14.5 p
 
 The scan took 6,154 CPU s and 32.0 minutes of wall time on a shared machine: 701 s in the block runs (with the two receiver runs) and 5,453 s in the points, of which 5,413 s in the 13 lane transients (374 to 453 s each, against 332 to 374 s in the first scan). The two extra points took 664 CPU s.
 
-![errors against sampling shift and DQ VREF, transistors and model, tt](../margin_scan_tt.png)
+The plot of this scan was replaced by that of the next section.
 
 Problems met on the way:
 
@@ -160,6 +160,77 @@ Problems met on the way:
 - A `.nodeset` of the held sampler's latch to a decided state was not followed. The operating point came out with outm and outp both at 0.312 V and the same fit as without it, so it was dropped.
 - The DQS receiver's buffer loop fit failed at ff from the usual start (5.35% residual against 5%). It now also starts from the DQ receiver's constants (design note Block runs for the link model).
 - The extra points' run ended with exit 1, because its summary looks for the trained point, which `--only` left out. Its table of points was written before that.
+
+## On the receiver of attempt 9
+
+The scan was run again on the receiver of attempt 9 (receiver offset note), with `make scan PYTHON=.venv/bin/python` on commit 0fd7cc1 carrying the model bench change of commit b1cf532, which changes only how the noise run's total is read. Two rx_wires runs and a model bench run shared the machine during its first part. The training gave VREF 25, DQS VREF 28, quarter 5 and deskew 23, a strobe lag of 345.1 ps.
+
+| Point | Shift (ps) | VREF (mV) | q, deskew | Errors, transistors | Errors, model | Eye, transistors (mV / UI) |
+|---|---|---|---|---|---|---|
+| time-45ps | -45.3 | 0 | 4, 9 | 12 | 12 | 646.3 / 0.693 |
+| time-30ps | -29.9 | 0 | 5, 2 | 2 | 0 | 655.1 / 0.706 |
+| time-15ps | -14.6 | 0 | 5, 13 | 0 | 0 | 662.8 / 0.707 |
+| trained | 0 | 0 | 5, 23 | 0 | 0 | 631.2 / 0.710 |
+| time+15ps | +15.0 | 0 | 5, 33 | 0 | 0 | 642.8 / 0.709 |
+| time+30ps | +30.6 | 0 | 5, 43 | 0 | 0 | 647.7 / 0.695 |
+| time+45ps | +44.4 | 0 | 5, 52 | 6 | 6 | 646.6 / 0.691 |
+| vref-12 | 0 | -35.0 | 5, 23 | 2 | 1 | 351.8 / 0.724 |
+| vref-8 | 0 | -23.4 | 5, 23 | 0 | 0 | 485.3 / 0.720 |
+| vref-4 | 0 | -11.7 | 5, 23 | 0 | 0 | 586.2 / 0.712 |
+| vref+4 | 0 | +11.7 | 5, 23 | 0 | 0 | 594.5 / 0.704 |
+| vref+8 | 0 | +23.4 | 5, 23 | 0 | 0 | 483.9 / 0.705 |
+| vref+12 | 0 | +35.0 | 5, 23 | 2 | 1 | 343.3 / 0.717 |
+
+| Window (scan's step) | Receiver built before attempt 9 (commit dd39760) | Receiver of attempt 9 |
+|---|---|---|
+| sampling shift, transistors | -14.8 to +30.7 ps, centre +7.9 ps, width 45.5 ps | -14.6 to +30.6 ps, centre +8.0 ps, width 45.2 ps |
+| sampling shift, model | -30.1 to +30.7 ps, centre +0.3 ps, width 60.8 ps | -29.9 to +30.6 ps, centre +0.3 ps, width 60.5 ps |
+| DQ VREF, transistors | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV |
+| DQ VREF, model | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV | -23.4 to +23.4 mV, centre 0 mV, width 46.7 mV |
+
+The scan took 5,777 CPU s (587 s in the block runs, 5,116 s in the 13 lane transients of 348 to 420 s each) and 29.8 minutes of wall time. At the scan's step the VREF windows agree, and the sampling windows' centres differ by 7.7 ps, within one step, but their widths by 25%, because the transistors fail at -29.9 ps (received bits 7 and 57: the lone one after the idle line and the lone zero after five ones) where the model is clean.
+
+![errors against sampling shift and DQ VREF, transistors and model, tt](../margin_scan_tt.png)
+
+Three more transistor points were run with the committed script (`--shifts=-22,-26,37 --only time-22ps,time-26ps,time+37ps --jobs 3`, build/scan/extra, 1,153 CPU s; it ended with exit 1 as before, after writing its table), and the model alone was stepped through every quarter-UI and deskew setting from -40 to +45 ps and every VREF code from 10 to 40 with the scan's own functions.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| errors at -25.7 / -21.6 / +36.8 ps | 0 / 0 / 0 | 0 / 0 / 0 |
+| error-free shifts, finest known | edges between -29.9 and -25.7 ps and between +36.8 and +44.4 ps | -29.9 to +38.4 ps (errors at -31.3 and +39.9 ps) |
+| width and centre, finest known | 62.5 to 74.3 ps, +3.5 to +9.4 ps | 68.3 to 71.2 ps, +4.2 to +4.3 ps |
+| error-free VREF codes at the trained timing | edges between codes 13 and 17 and between 33 and 37 | 17 to 34 (-23.4 to +26.3 mV) |
+
+At the finest steps run, the two windows overlap in width (62.5 to 74.3 against 68.3 to 71.2 ps), and the model's centre lies within the range of the transistors' (+3.5 to +9.4 ps). The transistors' low edge lies between -29.9 and -25.7 ps and the model's between -31.3 and -29.9 ps, less than 5.6 ps apart, and that is enough to put them on either side of the scan's -30 ps point.
+
+### Where the few picoseconds come from
+
+The failing bits are lone bits after runs, so the DQ receiver's data-dependent timing was compared stage by stage. The lane's pad waveform at the trained point (galena-meas dump of build/scan/points/trained/lane.raw, 0.2 ps step) was replayed as a voltage source at the pad of a block deck built from the block runs' receiver deck: termination at code 8, the DAC at code 25, the DQ receiver in long mode and both samplers with clk_even high and clk_odd low, at tt (transistors, 2.8 to 3 CPU minutes a run, none of it committed). Its output crossings lie 0.80 ps (sd 0.40) before the lane's own over all 28, so the deck stands for the lane. `galena-model trace` of the same wire sequences with the neighbours at code 25 gives the model's second-stage output (stages), buffer loop input (loop_input) and output. Each of the 28 crossings was classed by the run of equal bits before it; the figures are transistors less model, in ps, after aligning the pads (they agree within 0.38 ps over 28 crossings).
+
+| Node | All | After one bit (13) | After two (5) | After three or more (10) | Rising | Falling |
+|---|---|---|---|---|---|---|
+| second stage output, chp - chn | +0.20 | +0.03 | +0.12 | +0.47 | +0.58 | -0.17 |
+| buffer loop input, x3p - x3n | +0.80 | -0.71 | +0.82 | +2.75 | +1.55 | +0.05 |
+| receiver output, outp - outn | -1.74 | -3.64 | -1.46 | +0.60 | -0.85 | -2.62 |
+| receiver output, the same deck in short mode (model in short mode) | +0.50 | -0.20 | +0.21 | +1.55 | +0.67 | +0.32 |
+
+Up to the second stage the model holds to 0.5 ps whatever came before. In the buffer, a crossing after one bit comes 3.6 ps earlier on transistors than in the model and one after a run 0.6 ps later, so a lone bit after a run is 4 to 5 ps narrower on transistors. That is the size of the difference at the early edge. In short mode the spread is 1.75 ps in place of 4.24, so most of it comes with the long-mode branch of the buffer's feedback. On transistors the limited output also droops by about 30 mV during a run (from about 430 to 400 mV differential), while the model's stays flat at 460 mV, and the loop input swings less far past each transition (100 against 125 mV after a rising edge).
+
+Runs of the same deck with one part changed ruled out four causes (output crossings after one bit / after three or more, ps against the model):
+
+| Change on the block deck | After one bit | After three or more |
+|---|---|---|
+| none | -3.64 | +0.60 |
+| the active loads' gate held at its operating point (0.374 V), so the output common-mode loop does not act | -3.68 | +0.78 |
+| the zero switch Nz replaced by its on resistance at the operating point (166 ohm) | -3.65 | +0.60 |
+| the loop pair's tail Ntail6 replaced by an ideal 0.913 mA source, without its 432 fins of drain capacitance | -3.11 | +1.03 |
+| none; the buffer's transadmittance output s3p - s3n against the model's Z of the measured chp - chn | 0.95 mV rms, 3.3 mV at most, over a ±40 mV swing | |
+
+So neither the output common-mode loop, nor the switch's nonlinearity, nor the tail node's charge, nor the transadmittance stage sets it. What is left is the buffer's transimpedance loop in limiting with its long-mode branch: the model's loop (link model note) limits its output by a static tanh of the loop input, F(e), with time constants fitted to small-signal runs at balance, and its output equation has no term for the current that the T network draws from the output. On transistors a limited output is the active load's current into the T network, whose switched capacitor goes on charging during a run, which would give the droop and the narrow lone bits. That last step was not shown by a run.
+
+### Fix not applied
+
+The fix at its cause is in the model: the buffer's output equation should carry the T network's current, and its limit should follow the load current, fitted on a large-signal transient block run as well as on the AC runs at balance. It changes the model's equations, the block runs at every corner, the trained codes and the lane and agreement rows, and was not made in this session. The sampling windows therefore still differ by 25% in width at the scan's step, while at the finest steps run they overlap.
 
 ## Running it
 
