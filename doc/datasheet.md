@@ -318,7 +318,7 @@ The margin scan (`make scan`, outside CI) runs the whole lane on transistors at 
 
 Figures from one `make scan PYTHON=.venv/bin/python` on the receiver of attempt 9 (commit 0fd7cc1 with the model bench change of commit b1cf532), the lane points on transistors and the predictions from the model, with the block runs of bench model at tt. The trained codes were VREF 25, DQS VREF 28, quarter 5 and deskew 23. The scan took 5,777 CPU s (587 s in the block runs, 5,116 s in the 13 lane transients) and 29.8 minutes of wall time with four points at a time, on a machine shared during its first part. The VREF windows agree, and the sampling windows' centres differ by 7.7 ps, within one step, but their widths by 25%: the transistors fail at -29.9 ps (2 errors, on a lone one after the idle line and a lone zero after five ones) where the model is clean.
 
-Three more transistor points (error-free at -25.7, -21.6 and +36.8 ps) and the model stepped through every setting put the transistors' window at 62.5 to 74.3 ps wide, centred at +3.5 to +9.4 ps, against the model's 68.3 to 71.2 ps (-29.9 to +38.4 ps error-free), centred at +4.2 to +4.3 ps. At those steps the two agree within what is known, and the scan's 15 ps step turns a difference of less than 5.6 ps at the early edge into one of 15 ps. The difference comes from the DQ receiver's buffer in long mode: a crossing after a lone bit comes 3.6 ps earlier on transistors than in the model, and one after a run of three or more 0.6 ps later, while the second stage's output agrees within 0.5 ps. The output common-mode loop, the zero switch's nonlinearity, the loop pair's tail capacitance and the transadmittance stage were ruled out by runs. The fix, a buffer model whose limited output carries the T network's current, was not made (design note Margin scan, On the receiver of attempt 9). The previous scan, on the receiver built before attempt 9 (commit dd39760), gave -14.8 to +30.7 ps on transistors and -30.1 to +30.7 ps in the model, with the same VREF windows. The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
+Three more transistor points (error-free at -25.7, -21.6 and +36.8 ps) and the model stepped through every setting put the transistors' window at 62.5 to 74.3 ps wide, centred at +3.5 to +9.4 ps, against the model's 68.3 to 71.2 ps (-29.9 to +38.4 ps error-free), centred at +4.2 to +4.3 ps. At those steps the two agree within what is known, and the scan's 15 ps step turns a difference of less than 5.6 ps at the early edge into one of 15 ps. The difference comes from the DQ receiver's buffer in long mode: a crossing after a lone bit comes 3.6 ps earlier on transistors than in the model, and one after a run of three or more 0.6 ps later, while the second stage's output agrees within 0.5 ps. The output common-mode loop, the zero switch's nonlinearity, the loop pair's tail capacitance and the transadmittance stage were ruled out by runs, and the model's buffer loop driven by the transistors' own transadmittance output keeps the difference. The fix, the loop's time constants fitted on a large-signal transient as well as at balance and a limited output that follows the load current, was not made (design note Margin scan, On the receiver of attempt 9). The previous scan, on the receiver built before attempt 9 (commit dd39760), gave -14.8 to +30.7 ps on transistors and -30.1 to +30.7 ps in the model, with the same VREF windows. The plot is drawn by bench/plot_margin_scan.py from the scan's table of points.
 
 ![errors against sampling shift and DQ VREF, transistors and model, tt](margin_scan_tt.png)
 

@@ -228,9 +228,11 @@ Runs of the same deck with one part changed ruled out four causes (output crossi
 
 So neither the output common-mode loop, nor the switch's nonlinearity, nor the tail node's charge, nor the transadmittance stage sets it. What is left is the buffer's transimpedance loop in limiting with its long-mode branch: the model's loop (link model note) limits its output by a static tanh of the loop input, F(e), with time constants fitted to small-signal runs at balance, and its output equation has no term for the current that the T network draws from the output. On transistors a limited output is the active load's current into the T network, whose switched capacitor goes on charging during a run, which would give the droop and the narrow lone bits. That last step was not shown by a run.
 
+The model's own buffer loop was then run outside the model, in a Python copy of its equations and integration (scratch, not committed; it reproduces `galena-model trace` to 0.013 mV rms on the output), driven by the transistors' own transadmittance output s3p - s3n from the block deck, so that everything ahead of the loop is the transistors'. Its loop input still follows x3p - x3n within 6.0 mV rms, and its output crossings still come 2.37 ps early after one bit and 1.21 ps late after three or more (29.2 mV rms on the output). The loop's equations with the AC fit's time constants therefore carry the difference by themselves. Scaling one time constant at a time: tau_o at 0.6 of its fitted value takes the spread between those two classes from 3.6 to 1.0 ps but moves every crossing 4 to 5 ps later, and tau_h, tau_g and tau_x move all crossings together more than they change the spread. A coordinate search over the four time constants against this transient's crossings (five rounds, not converged) reached tau_x, tau_o, tau_g and tau_h at 1.02, 0.83, 1.21 and 0.57 of the AC fit's values, with the crossings' rms from 3.06 to 1.36 ps, the spread from 3.6 to 2.2 ps and the output's rms error from 29.2 to 22.8 mV. Time constants fitted at balance thus describe the loop's large-signal transitions less well than a fit on a transient does, and even the transient's fit leaves 2 ps of the spread, which the loop's form (a static tanh of its input at the output) does not reach.
+
 ### Fix not applied
 
-The fix at its cause is in the model: the buffer's output equation should carry the T network's current, and its limit should follow the load current, fitted on a large-signal transient block run as well as on the AC runs at balance. It changes the model's equations, the block runs at every corner, the trained codes and the lane and agreement rows, and was not made in this session. The sampling windows therefore still differ by 25% in width at the scan's step, while at the finest steps run they overlap.
+The fix at its cause is in the model and its block runs: the buffer loop's time constants fitted on a large-signal transient block run of the receiver as well as on the AC runs at balance, and an output equation whose limited output follows the active load's current into the T network rather than a static tanh of the loop input. It changes the model's equations, the block runs at every corner, the trained codes and the lane and agreement rows, and was not made in this session. The sampling windows therefore still differ by 25% in width at the scan's step, while at the finest steps run they overlap.
 
 ## Running it
 
