@@ -21,7 +21,7 @@ the long one.
 
 ## Results
 
-The figures below are those of the clean-clone CI run of commit e2fa60d (`make check`, which writes every row's figure to build/signoff/galena/spec/table.md and values.csv), except where the source says otherwise. The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
+The figures below are those of the clean-clone CI run of commit e2fa60d, which the run of commit b79fc67 repeated in every row compared (`make check`, which writes every row's figure to build/signoff/galena/spec/table.md and values.csv), except where the source says otherwise. The lane figures come from bench lane at each corner. It runs the blocks that give the link model its parameters, trains an x16 interface on the model with the read logic in Verilator, and then runs the lane with the codes found for its own bit, every block of the data path as transistors in one ngspice deck from the bench DRAM through the long channel to the demux outputs. The block figures come from their own decks on the schematic at both ends of the temperature range, and the worse of the two is given. The datasheet gives every row of the specification with its figure at each corner and temperature end and the run that made it.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|

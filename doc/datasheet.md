@@ -255,7 +255,7 @@ Every row of the specification and every row the project adds is listed below wi
 | flow_pointer | worst slack of the Gray pointers under their 800 ps bound (ns) | 0.5828 | | | at least 0 | bench flow on the routed database of `make flow`, run outside CI | met |
 | logic_cells | cells in the flow's synthesis | 24,236 | | | at most 18,000 | bench flow | not met |
 
-Every figure comes from the benches of signoff/galena.toml in the clean-clone CI run of commit e2fa60d (`.ci/run`, SIGNOFF FAIL on the planted fault long_zero_control, whose patch no longer applied to the new receiver, with every spec failure in signoff/pending), except where a row says otherwise. The fault's patch was then made for the new receiver (commit d680092) and the fault group alone was run again (section Planted faults). The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires` at those corners on commit b1cf532 (schematic), since CI runs that bench at ss only. deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
+Every figure comes from the benches of signoff/galena.toml in the clean-clone CI run of commit e2fa60d (`.ci/run`, SIGNOFF FAIL on the planted fault long_zero_control, whose patch no longer applied to the new receiver, with every spec failure in signoff/pending), except where a row says otherwise. The clean-clone CI run of commit b79fc67 (exit 0, SIGNOFF OPEN with every spec failure in signoff/pending, all four planted faults caught) gave the same figures in every row compared with it: the lanes' errors, eye, energy and margin rows and the receiver's offset, noise and DC gain rows. The wires rows at tt and ff come from `signoff sim signoff/galena.toml rx_wires` at those corners on commit b1cf532 (schematic), since CI runs that bench at ss only. deskew_range_high_c is the crossed case that the deskew bench runs at ff. The logic rows come from `signoff sim signoff/galena.toml logic` on the committed snapshots, and the channel rows from bench channel.
 
 ### Rows not met
 
@@ -463,12 +463,12 @@ The estimated wire load of every local net stands in for the layout. The doubled
 
 | Figure (schematic) | tt | ss | ff |
 |---|---|---|---|
-| eye height at 1x wire load (mV) | 599.0 | not printed by CI | 647.4 |
-| eye width at 1x wire load (UI) | 0.653 | not printed by CI | 0.627 |
+| eye height at 1x wire load (mV) | 599.0 | 372.0 | 647.4 |
+| eye width at 1x wire load (UI) | 0.653 | 0.674 | 0.627 |
 | eye height / width at 2x wire load (mV / UI) | 611.2 / 0.659 | 378.4 / 0.678 | 656.4 / 0.632 |
-| change from 1x to 2x, height (mV) / width (UI) | +12.2 / +0.006 | | +9.0 / +0.004 |
+| change from 1x to 2x, height (mV) / width (UI) | +12.2 / +0.006 | +6.4 / +0.004 | +9.0 / +0.004 |
 
-The ss figures come from the clean-clone CI run of commit e2fa60d, which prints the 2x eye only, and the tt and ff figures from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff` on commit b1cf532, all on the receiver of attempt 9. Doubling the wire loads leaves the eye at the receiver output as it is within 2% on height and 1% on width, and slightly more open at tt and ff (receiver wires note).
+The ss figures come from the bench's log in the clean-clone CI run of commit b79fc67 (its 2x eye is also that of the run of commit e2fa60d), and the tt and ff figures from `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff` on commit b1cf532, all on the receiver of attempt 9. Doubling the wire loads leaves the eye at the receiver output as it is within 2% on height and 1% on width, and slightly more open at tt and ff (receiver wires note).
 
 The whole lane was also run at ss with every wire load doubled, the block runs and the training included (`make lane-wires`, outside CI, transistors).
 
@@ -520,9 +520,9 @@ Four faults are kept as patches in tests/faults/, two in circuits, one in the lo
 
 | Fault | Slip | Row | Figure with the fault |
 |---|---|---|---|
-| long_zero_control | the buffer's zero switch driven from the first stage's common-mode reference instead of the mode pin | model_width | 0.420 to 0.428 UI at the three corners |
+| long_zero_control | the buffer's zero switch held off, its gate tied to vss in place of the mode pin | model_width | 0.358 to 0.400 UI at the three corners |
 | deskew_wrong_bit | the code1 and code2 loads of the deskew line swapped in its generator | deskew_range | 4.4 and 5.3 ps at ff, -40 and 125 C |
-| deskew_timeout | the dwell time-out counter held at zero while any bit lacks words, so it never expires | logic_failures | 110 failed checks, strobe_absent among them on its cycle bound (hand run in a scratch copy, 2 min 45 s) |
-| routed_db | a register of the routed database moved onto another after routing, as a hand ECO gone wrong; the flow is not run again | flow_violations | 16 violations (9 DRC markers at every tiling, 5 open nets, 2 placement violations) |
+| deskew_timeout | the dwell time-out counter held at zero while any bit lacks words, so it never expires | logic_failures | 129 failed checks |
+| routed_db | a register of the routed database moved onto another after routing, as a hand ECO gone wrong; the flow is not run again | flow_violations | 12 violations |
 
-The circuit faults' figures are those of the faults check in a CI run, which caught both (design note Circuit faults). The faults check of the clean-clone CI run of commit 460699a caught all four (892 s): long_zero_control 0.420 to 0.428 UI, deskew_wrong_bit 4.40 and 5.32 ps, deskew_timeout 110 failed checks and routed_db 16 violations, in the copy that held the database of that run's own flow.
+The figures are those of the faults check of the clean-clone CI run of commit b79fc67, which caught all four in 808 s, with deskew_wrong_bit at 4.40 and 5.32 ps (design note Circuit faults). Before it, the faults check of the clean-clone CI run of commit 460699a had caught all four (892 s) on the receiver built before attempt 9: long_zero_control, whose patch then tied the switch's gate to the first stage's common-mode reference, at 0.420 to 0.428 UI, deskew_wrong_bit at 4.40 and 5.32 ps, deskew_timeout at 110 failed checks and routed_db at 16 violations, in the copy that held the database of that run's own flow.

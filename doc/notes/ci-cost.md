@@ -2,6 +2,26 @@
 
 CI runs `make all` and then `make check`. `make check` starts the tests (`python3 -m pytest -q tests`, one core), the flow (`make flow`, in the background, holding build/flow.lock) and `signoff run signoff/galena.toml` at once. The lock's rows put the flow's rows first, so the spec check queues the flow bench first, and the bench waits on the lock until the flow has ended before it reads the routed database. Every other bench run starts in the first minute beside the flow. `.ci/run` prints its own wall time and the wall and CPU time of `make check` with its children.
 
+## The clean-clone run of commit b79fc67
+
+The clean-clone CI run of commit b79fc67 (`bash .ci/run`, CI=true, an empty HOME, this 8-core machine) ended with exit 0 and SIGNOFF OPEN after 4,345 s of wall time, 745 s over the hour on this machine. Beside it ran one scratch Python process at nice 19 (47 CPU s in its first 32 minutes, ended 52 minutes in). `make check` took 4,263 s and 29,852 s of user CPU with its children. The spec check took 3,454 s, the faults check 808 s and pytest 691 s (408 cases) on its one core. The flow took 3,327 s, of which detailed routing took 2,062 s and 8,418 CPU s, and it ended the spec check as before: every other bench run had ended 2,882 s in. The table is from doc/ci_cost.py on that run's folders.
+
+| Check | Bench | Point | Start (s) | End (s) | Wall (s) | CPU (s) |
+|---|---|---|---|---|---|---|
+| spec | flow | tt | 1 | 3455 | 3454 | 778 |
+| spec | lane | tt / ss / ff | 1 | 1929 / 1872 / 2036 | 1928 / 1871 / 2034 | 1439 / 1398 / 1504 |
+| spec | lane_short | tt / ss / ff | 1 | 1754 / 1675 / 1843 | 1753 / 1674 / 1842 | 1351 / 1300 / 1416 |
+| spec | model | tt / ss / ff | 1929 / 2036 / 2195 | 2431 / 2610 / 2738 | 502 / 575 / 543 | 616 / 672 / 648 |
+| spec | rx_wires | ss | 2340 | 2882 | 542 | 481 |
+| long_zero_control | model | tt | 3460 | 4262 | 802 | 986 |
+| long_zero_control | model | ss | 3460 | 3866 | 406 | 598 |
+| long_zero_control | model | ff | 3866 | 4059 | 193 | 631 |
+| deskew_wrong_bit | deskew | ff, -40 / 125 C | 3460 | 3796 / 3785 | 337 / 325 | 487 / 470 |
+| routed_db | flow | tt | 3464 | 3810 | 346 | 733 |
+| deskew_timeout | logic | tt | 3574 | 3663 | 89 | 79 |
+
+The faults check is 538 s longer than in the run of commit e2fa60d, where long_zero_control's patch failed to apply, and about 200 s longer than in the run of commit 460699a (892 s against the check's 808 s here, but with long_zero_control ending 7.7 minutes in there). Its model run at tt now runs to its end: before the model bench's fix of commit b1cf532 it stopped at the noise total after about 600 CPU s (link model problems note, ngspice's noise total with the zero switch off). It took 986 CPU s in 802 s of wall time beside the other faults' runs, against 598 s at ss, and it ends the check. No cut was made in this session; the critical path is still the flow and then that run.
+
 ## The receiver of attempt 9
 
 The clean-clone CI run of commit e2fa60d (`bash .ci/run`, CI=true, an empty HOME, this 8-core machine with nothing else running) took 3,895 s of wall time, 295 s over the hour on this machine. `make check` took 3,808 s and 28,497 s of user CPU with its children. The spec check took 3,538 s and the faults check 270 s, pytest 698 s (408 cases) on its one core, and the flow 3,400 s, of which detailed routing took 2,189 s and 8,961 CPU s (stage times from the flow's logs by doc/ci_cost.py). The run folders of the bench runs were emptied by the faults-only run made afterwards on the same clone, so the table by bench run was not made for this run. A training at tt on entries with the second Cherry-Hooper stage's loop node held at 2 ps took 67 s in a run by hand, against about 40 s before, because the model's loop stepper takes that node in several substeps (design note Block runs for the link model). Two runs before it were stopped: one when its lanes stopped at the second stage's DC fit, and one whose trainings at tt and ff had run for 12 minutes on a loop node of 1e-14 s.

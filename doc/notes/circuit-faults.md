@@ -9,7 +9,7 @@ Two planted faults show that the specification's rows see a wiring slip in the r
 
 ## Receiver zero switch on the wrong control
 
-The patch wires the gate of Nz, the switch that closes the buffer's feedback zero in long mode, to vss instead of the mode pin `long`, so the switch stays off in both modes. Before the receiver of attempt 9 it wired the gate to `low`, the first-stage common-mode reference, which was 12/70 of vdd; in that receiver `low` is 0.357 vdd, the old patch no longer applied to rx.sp, and the CI run of commit e2fa60d stopped its faults check on it. With the remade patch, `signoff sim signoff/galena.toml model` on a patched copy gave model_width 0.358 UI and model_height 91.2 mV at ss, against 0.6 UI and 100 mV. At tt and ff the patched copy's model bench stopped with "receiver run printed no receiver_noise_total", and the clean-clone CI run of commit 0fd7cc1 failed its faults check on that (2 of 3 runs gave no value). ngspice's own noise total is NaN with the switch off at zero bias, while the spectrum that the bench integrates is whole (link model problems note, ngspice's noise total with the zero switch off). The bench no longer needs that total, and on a patched copy at tt it then gave model_width 0.389 UI. Long mode then has the short-mode response. The leakage of the switch at 125 C adds up to 0.8 dB at 5 GHz, and short mode stays within its row.
+The patch wires the gate of Nz, the switch that closes the buffer's feedback zero in long mode, to vss instead of the mode pin `long`, so the switch stays off in both modes. Before the receiver of attempt 9 it wired the gate to `low`, the first-stage common-mode reference, which was 12/70 of vdd; in that receiver `low` is 0.357 vdd, the old patch no longer applied to rx.sp, and the CI run of commit e2fa60d stopped its faults check on it. With the remade patch, `signoff sim signoff/galena.toml model` on a patched copy gave model_width 0.358 UI and model_height 91.2 mV at ss, against 0.6 UI and 100 mV. At tt and ff the patched copy's model bench stopped with "receiver run printed no receiver_noise_total", and the clean-clone CI run of commit 0fd7cc1 failed its faults check on that (2 of 3 runs gave no value). ngspice's own noise total is NaN with the switch off at zero bias, while the spectrum that the bench integrates is whole (link model problems note, ngspice's noise total with the zero switch off). The bench no longer needs that total, and on a patched copy at tt it then gave model_width 0.389 UI. The faults check of the clean-clone CI run of commit b79fc67 caught the fault with model_width at 0.358 to 0.400 UI over the three corners (the model bench's three runs in the copy took 406, 802 and 193 s of wall time, the tt run beside the other faults' runs). Long mode then has the short-mode response. The leakage of the switch at 125 C adds up to 0.8 dB at 5 GHz, and short mode stays within its row.
 
 The figures are the receiver's response at 5 GHz over DC, from `signoff sim signoff/galena.toml rx_ac --corner C` on the schematic, in a clean copy and in a copy with the patch applied.
 

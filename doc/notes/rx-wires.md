@@ -66,18 +66,18 @@ The CPU time counts both transients and the DAC level run (12 to 19 s), with 2.5
 
 ## On the receiver of attempt 9
 
-The table above was made on the receiver built before attempt 9 (receiver offset note). The bench was run again at tt and ff on the present receiver, with `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff` on commit b1cf532 (schematic), while a margin scan shared the machine. The ss figures are the CI run's, which prints only the 2x eye.
+The table above was made on the receiver built before attempt 9 (receiver offset note). The bench was run again at tt and ff on the present receiver, with `signoff sim signoff/galena.toml rx_wires --corner tt` and `--corner ff` on commit b1cf532 (schematic), while a margin scan shared the machine. The ss figures are from the bench's log in the clean-clone CI run of commit b79fc67.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height, 1x wire load (mV, differential) | 598.98 | not printed by CI | 647.37 | |
-| eye width, 1x wire load (UI) | 0.653 | not printed by CI | 0.627 | |
+| eye height, 1x wire load (mV, differential) | 598.98 | 371.96 | 647.37 | |
+| eye width, 1x wire load (UI) | 0.653 | 0.674 | 0.627 | |
 | eye height, 2x wire load (mV, differential) | 611.18 | 378.38 | 656.39 | at least 100 at ss (stretch) |
 | eye width, 2x wire load (UI) | 0.659 | 0.678 | 0.632 | at least 0.6 at ss (stretch) |
-| height change, 2x less 1x (mV) | 12.19 | | 9.02 | |
-| width change, 2x less 1x (UI) | 0.006 | | 0.004 | |
+| height change, 2x less 1x (mV) | 12.19 | 6.42 | 9.02 | |
+| width change, 2x less 1x (UI) | 0.006 | 0.004 | 0.004 | |
 | DQ VREF code | 29 | | 23 | |
-| clk and clkb edges from the eye centre, 1x / 2x (ps) | 4.4 / 6.1 | | 10.2 / 11.2 | within 25 |
-| CPU time of the corner (s) | 518 | | 509 | |
+| clk and clkb edges from the eye centre, 1x / 2x (ps) | 4.4 / 6.1 | 1.4 / 3.0 | 10.2 / 11.2 | within 25 |
+| CPU time of the corner (s) | 518 | 480 | 509 | |
 
-The ss column comes from the clean-clone CI run of commit e2fa60d. Doubling the wire loads still opens the eye slightly, by 9 to 12 mV and 0.004 to 0.006 UI. At 1x the eye is 49 mV lower at tt and 102 mV lower at ff than on the old receiver, and its width moved by -0.010 and +0.008 UI; the cause of the lower height was not looked into.
+Doubling the wire loads still opens the eye slightly, by 9 to 12 mV and 0.004 to 0.006 UI. At 1x the eye is 49 mV lower at tt and 102 mV lower at ff than on the old receiver, and its width moved by -0.010 and +0.008 UI; the cause of the lower height was not looked into.
