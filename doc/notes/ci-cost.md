@@ -20,7 +20,7 @@ The clean-clone CI run of commit b79fc67 (`bash .ci/run`, CI=true, an empty HOME
 | routed_db | flow | tt | 3464 | 3810 | 346 | 733 |
 | deskew_timeout | logic | tt | 3574 | 3663 | 89 | 79 |
 
-The faults check is 538 s longer than in the run of commit e2fa60d, where long_zero_control's patch failed to apply, and about 200 s longer than in the run of commit 460699a (892 s against the check's 808 s here, but with long_zero_control ending 7.7 minutes in there). Its model run at tt now runs to its end: before the model bench's fix of commit b1cf532 it stopped at the noise total after about 600 CPU s (link model problems note, ngspice's noise total with the zero switch off). It took 986 CPU s in 802 s of wall time beside the other faults' runs, against 598 s at ss, and it ends the check. No cut was made in this session; the critical path is still the flow and then that run.
+The faults check is 538 s longer than in the run of commit e2fa60d, where long_zero_control's patch failed to apply, and 84 s shorter than in the run of commit 460699a (892 s, on the receiver built before attempt 9). Its model run at tt now runs to its end: before the model bench's fix of commit b1cf532 it stopped at the noise total after about 600 CPU s (link model problems note, ngspice's noise total with the zero switch off). It took 986 CPU s in 802 s of wall time beside the other faults' runs, against 598 s at ss, and it ends the check. No cut was made in this session; the critical path is still the flow and then that run.
 
 ## The receiver of attempt 9
 
