@@ -279,6 +279,7 @@ These are not rows of the specification. Each stands in signoff/pending with its
 | dac_step_ff | the VREF DAC's largest step is 3.07 mV at ff against the plan's 3 mV, because a supply-ratiometric string can't hold both the 40 to 210 mV span and a 3 mV step over 0.665 to 0.735 V |
 | demux_postamble_q0 | after the postamble both demux q0 outputs hold the postamble's idle sample, and rd_deser takes the last word from the held slots on the divider reset's div4 edge |
 | strobe_fixed_delay | the strobe path's fixed delay is 180, 250 and 136 ps at tt, ss and ff against the plan's 90 ps, so the read preamble toggles for four cycles |
+| scan_window_width | the margin scan's sampling windows at tt are 45.2 ps on transistors and 60.5 ps in the model at the scan's 15 ps step, 25% apart, with centres 7.7 ps apart; at finer steps they overlap, and the model's buffer loop makes lone bits after runs 4 to 5 ps wider than the transistors do (section Sampling margin at tt) |
 | crossed_rx_ss_low_rc | with ss devices and R and C 15% low (125 C, 0.665 V) the receiver's DC gain is 8.13 dB against 12 and its long-mode response at 5 GHz 4.21 dB against 5, and with ff devices at 125 C on 0.665 V the long-mode response is 4.98 dB against 5 |
 | gate_training | the logic has no read-gate training, so the read latency must match the round trip within about half a UI |
 | strobe_first_pulse | at ss the quarter and deskew lines shorten a strobe high phase under about 85 ps far more than the steady 10 ps, and the first toggling cycles after an idle line are the shortest (design note First strobe pulses after an idle line) |
