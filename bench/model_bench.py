@@ -1066,7 +1066,7 @@ alter vlong dc = {corner.vdd}
     values["rx_noise_v"] = math.sqrt(np.trapezoid(spectrum ** 2, dx=STEP_HZ))
     own = printed.get("receiver_noise_total")
     own_text = f"{own * 1e3:.3f} mV" if own is not None and own >= 0 \
-        else "not a number, from its power-law fit between grid points"
+        else "printed as not a number"
     log(f"receiver noise {values['rx_noise_v'] * 1e3:.3f} mV rms from the spectrum (ngspice's own total {own_text})")
     return values, printed["receiver_output_cm"]
 
